@@ -1,0 +1,110 @@
+//! Cells of the folded-cascode OTA.
+
+use crate::geom::um;
+use crate::intent::{Group, Manifest, Ring};
+use crate::matched::{draw_in_ring, Abba, CommonCentroid, Interdigitated, Members};
+use crate::mos::{HvNmos, HvPmos, Mos, MosKind};
+use crate::view::CellView;
+use crate::Error;
+
+/// Widest finger that a matched group is split into.
+pub const MAX_FINGER: i64 = 10_000;
+
+/// Sizes of the input pair and the fold sources, in nm.
+#[derive(Clone, Copy, Debug)]
+pub struct OtaSizes {
+    pub pair_w: i64,
+    pub pair_l: i64,
+    pub fold_w: i64,
+    pub fold_l: i64,
+    pub dummies: u32,
+}
+
+impl Default for OtaSizes {
+    fn default() -> Self {
+        OtaSizes { pair_w: 80_000, pair_l: 1_000, fold_w: 320_000, fold_l: 2_000, dummies: 1 }
+    }
+}
+
+fn names(list: &[&str]) -> Vec<String> {
+    list.iter().map(|s| s.to_string()).collect()
+}
+
+fn group<K: MosKind>(name: &str, kind: &str, pattern: &str, device: &Mos<K>, members: &Members, dummies: u32) -> Group {
+    Group {
+        name: name.to_string(),
+        kind: kind.to_string(),
+        pattern: pattern.to_string(),
+        model: K::MODEL.to_string(),
+        devices: members.names.clone(),
+        gates: members.gates.clone(),
+        w_finger_nm: device.w_finger(),
+        l_nm: device.l(),
+        fingers: device.fingers(),
+        rail: members.rail.clone(),
+        end_dummies: dummies,
+    }
+}
+
+/// Input pair M1 and M2 as A B B A in a p+ ring tied to VSS.
+pub fn ota_pair(sizes: &OtaSizes) -> Result<CellView, Error> {
+    let device = Mos::<HvNmos>::split(sizes.pair_w, sizes.pair_l, MAX_FINGER, 4)?;
+    let pair = CommonCentroid::<Abba, HvNmos>::new(device, sizes.dummies)?;
+    let members = Members {
+        names: names(&["M1", "M2"]),
+        gates: names(&["INP", "INN"]),
+        drains: names(&["D1", "D2"]),
+        source: "TAIL".into(),
+        rail: "VSS".into(),
+    };
+    let drawn = draw_in_ring("ota_pair", pair.device(), &pair.units(), pair.dummies(), &members)?;
+    let manifest = Manifest {
+        cell: "ota_pair".into(),
+        groups: vec![group("pair", "common_centroid", "ABBA", pair.device(), &members, pair.dummies())],
+        rings: vec![Ring { name: "pair_ring".into(), tap: "ptap".into(), net: "VSS".into(), encloses: vec!["pair".into()] }],
+    };
+    CellView::new(drawn, &["INP", "INN", "D1", "D2", "TAIL", "VSS"], manifest, &describe("input pair", &device))
+}
+
+/// Fold sources M4 and M5, interdigitated, in an n-well ring tied to VDD.
+pub fn ota_fold(sizes: &OtaSizes) -> Result<CellView, Error> {
+    let device = Mos::<HvPmos>::split(sizes.fold_w, sizes.fold_l, MAX_FINGER, 4)?;
+    let fold = Interdigitated::<HvPmos, 2>::new(device, sizes.dummies)?;
+    let members = Members {
+        names: names(&["M4", "M5"]),
+        gates: names(&["G", "G"]),
+        drains: names(&["D4", "D5"]),
+        source: "VDD".into(),
+        rail: "VDD".into(),
+    };
+    let drawn = draw_in_ring("ota_fold", fold.device(), &fold.units(), fold.dummies(), &members)?;
+    let manifest = Manifest {
+        cell: "ota_fold".into(),
+        groups: vec![group("fold", "interdigitated", "ABAB mirrored", fold.device(), &members, fold.dummies())],
+        rings: vec![Ring { name: "fold_ring".into(), tap: "ntap".into(), net: "VDD".into(), encloses: vec!["fold".into()] }],
+    };
+    CellView::new(drawn, &["G", "D4", "D5", "VDD"], manifest, &describe("fold sources", &device))
+}
+
+fn describe<K: MosKind>(role: &str, device: &Mos<K>) -> String {
+    format!(
+        "{role}: {} of {} x {} um by {} um",
+        K::MODEL,
+        device.fingers(),
+        um(device.w_finger()),
+        um(device.l())
+    )
+}
+
+/// Every cell that `make` builds, by name.
+pub fn all(sizes: &OtaSizes) -> Result<Vec<CellView>, Error> {
+    Ok(vec![ota_pair(sizes)?, ota_fold(sizes)?])
+}
+
+pub fn by_name(name: &str, sizes: &OtaSizes) -> Result<CellView, Error> {
+    match name {
+        "ota_pair" => ota_pair(sizes),
+        "ota_fold" => ota_fold(sizes),
+        _ => Err(Error::new(format!("no cell named {name}"))),
+    }
+}

@@ -1,0 +1,224 @@
+//! One row of fingers that share diffusion, with dummy islands at both ends.
+//!
+//! The matched groups describe a row as a sequence of units, each an even number
+//! of fingers of one device with source diffusion at both ends, so that
+//! neighbouring units share a source. Drains and the common source are gathered
+//! on Metal2 straps over the diffusion; gates are gathered on Metal1 bars above
+//! and below the row.
+
+use crate::geom::{Point, Rect};
+use crate::layout::{spread, Layout};
+use crate::mos::{Mos, MosKind};
+use crate::tech::*;
+use crate::Error;
+
+/// Diffusion from the gate to the far side of a contact column (Cnt.f, Cnt.a, Cnt.c).
+const END: i64 = CNT_F + CNT_A + CNT_C;
+/// Diffusion between two gates that carries a contact column.
+const SHARED: i64 = 2 * CNT_F + CNT_A;
+/// Metal1 of a contact column reaches this far past the contact, which also holds a Via1 (V1.c).
+const COLUMN_SIDE: i64 = 50;
+/// Offset of the gate contact above the diffusion. It keeps the gate bar 0.27 um clear of the
+/// contact columns below it, beyond M1.e, and the contact 0.3 um off Activ (Cnt.e).
+const GATE_CONTACT: i64 = 300;
+const STRAP_MAX: i64 = 600;
+
+#[derive(Clone, Debug)]
+pub struct RowNets {
+    pub source: String,
+    pub gates: Vec<String>,
+    pub drains: Vec<String>,
+    pub rail: String,
+}
+
+#[derive(Clone, Debug)]
+pub struct Row {
+    pub layout: Layout,
+    /// Gate bars on Metal1, by net.
+    pub gate_bars: Vec<(String, Rect)>,
+    /// Source and drain straps on Metal2, by net.
+    pub straps: Vec<(String, Rect)>,
+    /// Metal1 bars of the dummy islands, left then right, to be run out to the ring.
+    pub dummy_bars: Vec<Rect>,
+    /// Channel of each finger, by device index; dummies are not listed.
+    pub channels: Vec<(usize, Rect)>,
+    pub dummy_channels: Vec<Rect>,
+    /// Every Activ of the row, dummies included.
+    pub diffusion: Rect,
+}
+
+fn contact_column(layout: &mut Layout, x: i64, w: i64, net: &str) -> Result<Rect, Error> {
+    let ys = spread(0, w, CNT_A, CNT_B, CNT_C);
+    if ys.is_empty() {
+        return Err(Error::new(format!("a finger {w} nm wide holds no contact")));
+    }
+    for y in &ys {
+        layout.add(CONT, Rect::new(x, *y, x + CNT_A, y + CNT_A), Some(net))?;
+    }
+    let column = Rect::new(x - COLUMN_SIDE, ys[0] - M1_C1, x + CNT_A + COLUMN_SIDE, ys[ys.len() - 1] + CNT_A + M1_C1);
+    layout.add(METAL1, column, Some(net))?;
+    Ok(column)
+}
+
+/// Gate poly of one finger, with its contacts on top (`up`) or below, and the contacted pad's extent.
+fn gate(layout: &mut Layout, x: i64, l: i64, w: i64, up: bool, net: &str) -> Result<Rect, Error> {
+    let reach = GATE_CONTACT + CNT_A + CNT_D;
+    let poly = if up { Rect::new(x, -GAT_C, x + l, w + reach) } else { Rect::new(x, -reach, x + l, w + GAT_C) };
+    layout.add(GATPOLY, poly, Some(net))?;
+    let y = if up { w + GATE_CONTACT } else { -GATE_CONTACT - CNT_A };
+    for cx in spread(x, x + l, CNT_A, CNT_B, CNT_D) {
+        layout.add(CONT, Rect::new(cx, y, cx + CNT_A, y + CNT_A), Some(net))?;
+    }
+    Ok(Rect::new(x, y - M1_C1, x + l, y + CNT_A + M1_C1))
+}
+
+/// Draw a row. `units` lists (device index, finger count); each count must be even.
+pub fn draw<K: MosKind>(name: &str, device: &Mos<K>, units: &[(usize, u32)], dummies: u32, nets: &RowNets) -> Result<Row, Error> {
+    let (w, l) = (device.w_finger(), device.l());
+    let mut layout = Layout::new(name);
+    if units.iter().any(|(_, f)| f % 2 != 0 || *f == 0) {
+        return Err(Error::new(format!("{name}: every unit of a row needs an even, non-zero finger count")));
+    }
+    if units.iter().any(|(d, _)| *d >= nets.drains.len() || *d >= nets.gates.len()) {
+        return Err(Error::new(format!("{name}: a unit names a device that has no nets")));
+    }
+    let gate_nets: Vec<&String> = {
+        let mut seen: Vec<&String> = Vec::new();
+        for g in &nets.gates {
+            if !seen.contains(&g) {
+                seen.push(g);
+            }
+        }
+        seen
+    };
+    if gate_nets.len() > 2 {
+        return Err(Error::new(format!("{name}: a row can gather at most two gate nets")));
+    }
+    let upper = gate_nets[0].clone();
+
+    // fingers, left to right
+    let mut fingers: Vec<usize> = Vec::new();
+    for (d, f) in units {
+        fingers.extend(std::iter::repeat_n(*d, *f as usize));
+    }
+    let count = fingers.len() as i64;
+    let pitch = l + SHARED;
+    let gate_x = |k: i64| END + k * pitch;
+    let length = gate_x(count - 1) + l + END;
+    let diffusion_main = Rect::new(0, 0, length, w);
+    layout.add(ACTIV, diffusion_main, None)?;
+
+    let mut channels = Vec::new();
+    let mut gate_pads: Vec<(String, Rect)> = Vec::new();
+    for (k, d) in fingers.iter().enumerate() {
+        let x = gate_x(k as i64);
+        let net = &nets.gates[*d];
+        let pad = gate(&mut layout, x, l, w, *net == upper, net)?;
+        gate_pads.push((net.clone(), pad));
+        channels.push((*d, Rect::new(x, 0, x + l, w)));
+    }
+
+    // diffusion nets: source at each unit end, the unit's drain between
+    let mut region_nets = vec![nets.source.clone()];
+    for (d, f) in units {
+        for j in 1..=*f {
+            region_nets.push(if j % 2 == 1 { nets.drains[*d].clone() } else { nets.source.clone() });
+        }
+    }
+    let mut columns: Vec<(String, Rect)> = Vec::new();
+    for (r, net) in region_nets.iter().enumerate() {
+        let x = if r == 0 { CNT_C } else { gate_x(r as i64 - 1) + l + CNT_F };
+        columns.push((net.clone(), contact_column(&mut layout, x, w, net)?));
+    }
+
+    // gate bars
+    let mut gate_bars = Vec::new();
+    for net in &gate_nets {
+        let pads: Vec<&Rect> = gate_pads.iter().filter(|(n, _)| n == *net).map(|(_, r)| r).collect();
+        let bar = pads.iter().skip(1).fold(*pads[0], |a, r| a.union(r));
+        layout.add(METAL1, bar, Some(net))?;
+        gate_bars.push(((*net).clone(), bar));
+    }
+
+    // dummy islands
+    let mut dummy_bars = Vec::new();
+    let mut dummy_channels = Vec::new();
+    let mut diffusion = diffusion_main;
+    if dummies > 0 {
+        let island = END + dummies as i64 * l + (dummies as i64 - 1) * SHARED + END;
+        for left in [true, false] {
+            let x0 = if left { -ACT_B - island } else { length + ACT_B };
+            let rect = Rect::new(x0, 0, x0 + island, w);
+            layout.add(ACTIV, rect, None)?;
+            diffusion = diffusion.union(&rect);
+            let mut cols = Vec::new();
+            for r in 0..=dummies as i64 {
+                let x = if r == 0 { x0 + CNT_C } else { x0 + END + (r - 1) * pitch + l + CNT_F };
+                cols.push(contact_column(&mut layout, x, w, &nets.rail)?);
+            }
+            let mut bar = cols.iter().skip(1).fold(cols[0], |a, c| a.union(c));
+            for k in 0..dummies as i64 {
+                let x = x0 + END + k * pitch;
+                let pad = gate(&mut layout, x, l, w, true, &nets.rail)?;
+                dummy_channels.push(Rect::new(x, 0, x + l, w));
+                bar = bar.union(&pad);
+            }
+            let bar = Rect::new(bar.x0, w + GATE_CONTACT - M1_C1, bar.x1, w + GATE_CONTACT + CNT_A + M1_C1);
+            layout.add(METAL1, bar, Some(&nets.rail))?;
+            for c in &cols {
+                layout.add(METAL1, Rect::new(c.x0, c.y1 - M1_C1, c.x1, bar.y1), Some(&nets.rail))?;
+            }
+            dummy_bars.push(bar);
+        }
+    }
+
+    // straps
+    let mut strap_nets: Vec<String> = vec![nets.source.clone()];
+    for d in &nets.drains {
+        if !strap_nets.contains(d) {
+            strap_nets.push(d.clone());
+        }
+    }
+    let tracks = strap_nets.len() as i64;
+    let slot = w / tracks;
+    let height = (slot - 2 * MN_E).min(STRAP_MAX);
+    let height = height - height.rem_euclid(2 * GRID);
+    if height < V1_A + 2 * MN_C1 {
+        return Err(Error::new(format!(
+            "{name}: fingers {} um wide leave no room for {tracks} Metal2 straps",
+            crate::geom::um(w)
+        )));
+    }
+    let first = columns[0].1.x0;
+    let last = columns[columns.len() - 1].1.x1;
+    let mut straps = Vec::new();
+    for (i, net) in strap_nets.iter().enumerate() {
+        let centre = slot * i as i64 + slot / 2;
+        let centre = centre - centre.rem_euclid(GRID);
+        let strap = Rect::new(first, centre - height / 2, last, centre + height / 2);
+        layout.add(METAL2, strap, Some(net))?;
+        for (n, col) in &columns {
+            if n == net {
+                let mid = col.center();
+                layout.add(VIA1, via_at(mid.x, centre), Some(net))?;
+            }
+        }
+        straps.push((net.clone(), strap));
+    }
+
+    Ok(Row { layout, gate_bars, straps, dummy_bars, channels, dummy_channels, diffusion })
+}
+
+/// A Via1 centred on (x, y), snapped down to the grid.
+pub fn via_at(x: i64, y: i64) -> Rect {
+    let x0 = x - V1_A / 2;
+    let y0 = y - V1_A / 2;
+    let x0 = x0 - x0.rem_euclid(GRID);
+    let y0 = y0 - y0.rem_euclid(GRID);
+    Rect::new(x0, y0, x0 + V1_A, y0 + V1_A)
+}
+
+/// Centre of a rectangle, for labels.
+pub fn centre(r: &Rect) -> Point {
+    r.center()
+}

@@ -1,0 +1,130 @@
+//! Layer map and design rules of IHP SG13G2 used by the primitives.
+//!
+//! Layer numbers follow the kit's KLayout layer definitions. Rule values are
+//! in nanometres and carry the rule names of SG13G2 Layout Rules.
+
+use crate::Error;
+
+/// Manufacturing grid.
+pub const GRID: i64 = 5;
+
+/// The only kit that the library draws for.
+pub const KIT: &str = "ihp-sg13g2";
+
+pub fn check_kit(name: &str) -> Result<(), Error> {
+    if name == KIT {
+        Ok(())
+    } else {
+        Err(Error::new(format!("kit '{name}' is not supported; the library draws for {KIT} only")))
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Layer {
+    pub name: &'static str,
+    pub number: i16,
+    pub datatype: i16,
+}
+
+const fn layer(name: &'static str, number: i16, datatype: i16) -> Layer {
+    Layer { name, number, datatype }
+}
+
+pub const ACTIV: Layer = layer("Activ", 1, 0);
+pub const GATPOLY: Layer = layer("GatPoly", 5, 0);
+pub const NSD: Layer = layer("nSD", 7, 0);
+pub const CONT: Layer = layer("Cont", 6, 0);
+pub const METAL1: Layer = layer("Metal1", 8, 0);
+pub const METAL1_PIN: Layer = layer("Metal1.pin", 8, 2);
+pub const METAL2: Layer = layer("Metal2", 10, 0);
+pub const METAL2_PIN: Layer = layer("Metal2.pin", 10, 2);
+pub const PSD: Layer = layer("pSD", 14, 0);
+pub const VIA1: Layer = layer("Via1", 19, 0);
+pub const SALBLOCK: Layer = layer("SalBlock", 28, 0);
+pub const NWELL: Layer = layer("NWell", 31, 0);
+pub const THICKGATEOX: Layer = layer("ThickGateOx", 44, 0);
+pub const EXTBLOCK: Layer = layer("EXTBlock", 111, 0);
+pub const PR_BOUNDARY: Layer = layer("prBoundary", 189, 4);
+
+/// Pin layer and LEF name of a routing metal.
+pub fn pin_of(metal: Layer) -> Option<(Layer, &'static str)> {
+    match metal {
+        METAL1 => Some((METAL1_PIN, "Metal1")),
+        METAL2 => Some((METAL2_PIN, "Metal2")),
+        _ => None,
+    }
+}
+
+pub const ALL_LAYERS: [Layer; 15] = [
+    ACTIV, GATPOLY, NSD, CONT, METAL1, METAL1_PIN, METAL2, METAL2_PIN, PSD, VIA1, SALBLOCK, NWELL,
+    THICKGATEOX, EXTBLOCK, PR_BOUNDARY,
+];
+
+// Activ
+pub const ACT_A: i64 = 150;
+pub const ACT_B: i64 = 210;
+pub const ACT_C: i64 = 230;
+
+// ThickGateOx
+pub const TGO_A: i64 = 270;
+pub const TGO_C: i64 = 340;
+pub const TGO_F: i64 = 860;
+
+// GatPoly
+pub const GAT_A3: i64 = 450;
+pub const GAT_A4: i64 = 400;
+pub const GAT_B: i64 = 180;
+pub const GAT_B1: i64 = 250;
+pub const GAT_C: i64 = 180;
+pub const GAT_D: i64 = 70;
+
+// pSD
+pub const PSD_C: i64 = 180;
+pub const PSD_C1: i64 = 30;
+pub const PSD_D: i64 = 180;
+pub const PSD_I1: i64 = 400;
+pub const PSD_J1: i64 = 400;
+
+// NWell
+pub const NW_A: i64 = 620;
+pub const NW_C1: i64 = 620;
+pub const NW_D1: i64 = 620;
+pub const NW_E1: i64 = 620;
+
+// Cont
+pub const CNT_A: i64 = 160;
+pub const CNT_B: i64 = 180;
+pub const CNT_C: i64 = 70;
+pub const CNT_D: i64 = 70;
+pub const CNT_E: i64 = 140;
+pub const CNT_F: i64 = 110;
+pub const CNT_G2: i64 = 90;
+
+// Metal1
+pub const M1_A: i64 = 160;
+pub const M1_B: i64 = 180;
+pub const M1_C1: i64 = 50;
+pub const M1_E: i64 = 220;
+
+// Metal2 to Metal5
+pub const MN_A: i64 = 200;
+pub const MN_B: i64 = 210;
+pub const MN_C1: i64 = 50;
+pub const MN_E: i64 = 240;
+
+// Via1
+pub const V1_A: i64 = 190;
+pub const V1_B: i64 = 220;
+pub const V1_C: i64 = 10;
+pub const V1_C1: i64 = 50;
+
+// latch-up
+pub const LU_A: i64 = 20_000;
+pub const LU_B: i64 = 20_000;
+
+/// Model range of the hv devices (W per finger and L), from the kit's model cards.
+pub const HV_W_MIN: i64 = 300;
+pub const HV_W_MAX: i64 = 10_000;
+pub const HV_NMOS_L_MIN: i64 = 450;
+pub const HV_PMOS_L_MIN: i64 = 400;
+pub const HV_L_MAX: i64 = 10_000;
