@@ -26,6 +26,27 @@ impl Default for OtaSizes {
     }
 }
 
+impl OtaSizes {
+    /// Set one size from `key=value`, lengths in um.
+    pub fn set(&mut self, assignment: &str) -> Result<(), Error> {
+        let (key, value) = assignment
+            .split_once('=')
+            .ok_or_else(|| Error::new(format!("'{assignment}' is not KEY=VALUE")))?;
+        let length = || crate::geom::parse_um(value);
+        match key {
+            "pair_w" => self.pair_w = length()?,
+            "pair_l" => self.pair_l = length()?,
+            "fold_w" => self.fold_w = length()?,
+            "fold_l" => self.fold_l = length()?,
+            "dummies" => {
+                self.dummies = value.parse().map_err(|_| Error::new(format!("dummies must be a count, not '{value}'")))?
+            }
+            _ => return Err(Error::new(format!("no size named '{key}' (pair_w, pair_l, fold_w, fold_l, dummies)"))),
+        }
+        Ok(())
+    }
+}
+
 fn names(list: &[&str]) -> Vec<String> {
     list.iter().map(|s| s.to_string()).collect()
 }
@@ -99,6 +120,23 @@ fn describe<K: MosKind>(role: &str, device: &Mos<K>) -> String {
 /// Every cell that `make` builds, by name.
 pub fn all(sizes: &OtaSizes) -> Result<Vec<CellView>, Error> {
     Ok(vec![ota_pair(sizes)?, ota_fold(sizes)?])
+}
+
+/// Make the named cells (every cell when none is named) and write their views under `out`.
+/// Every view of every cell is made before the first file is written.
+pub fn build(names: &[String], sizes: &OtaSizes, out: &std::path::Path) -> Result<Vec<CellView>, Error> {
+    let views = if names.is_empty() {
+        all(sizes)?
+    } else {
+        names.iter().map(|n| by_name(n, sizes)).collect::<Result<Vec<_>, _>>()?
+    };
+    for view in &views {
+        view.lef()?;
+    }
+    for view in &views {
+        view.write(out)?;
+    }
+    Ok(views)
 }
 
 pub fn by_name(name: &str, sizes: &OtaSizes) -> Result<CellView, Error> {

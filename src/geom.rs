@@ -104,3 +104,27 @@ pub fn um(nm: i64) -> String {
         format!("{sign}{whole}.{}", digits.trim_end_matches('0'))
     }
 }
+
+/// Parse micrometres written in decimal ("80", "0.45") into nanometres, exactly.
+pub fn parse_um(text: &str) -> Result<i64, Error> {
+    let bad = || Error::new(format!("'{text}' is not a length in um"));
+    let (negative, body) = match text.strip_prefix('-') {
+        Some(rest) => (true, rest),
+        None => (false, text),
+    };
+    let (whole, frac) = body.split_once('.').unwrap_or((body, ""));
+    if whole.is_empty() && frac.is_empty() {
+        return Err(bad());
+    }
+    if !whole.chars().chain(frac.chars()).all(|c| c.is_ascii_digit()) {
+        return Err(bad());
+    }
+    let frac = frac.trim_end_matches('0');
+    if frac.len() > 3 {
+        return Err(Error::new(format!("{text} um is finer than the 1 nm database unit")));
+    }
+    let whole: i64 = if whole.is_empty() { 0 } else { whole.parse().map_err(|_| bad())? };
+    let frac_nm: i64 = if frac.is_empty() { 0 } else { format!("{frac:0<3}").parse().map_err(|_| bad())? };
+    let nm = whole.checked_mul(1000).and_then(|v| v.checked_add(frac_nm)).ok_or_else(bad)?;
+    Ok(if negative { -nm } else { nm })
+}

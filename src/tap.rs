@@ -43,7 +43,7 @@ fn tap_rect<T: TapKind>(layout: &mut Layout, rect: Rect, net: &str, along_x: boo
     let along = if along_x { (rect.x0, rect.x1) } else { (rect.y0, rect.y1) };
     let centre = (across.0 + across.1) / 2 - CNT_A / 2;
     let centre = centre - centre.rem_euclid(GRID);
-    let margin = CNT_C.max(CNT_G2);
+    let margin = CNT_C;
     for p in spread(along.0, along.1, CNT_A, CNT_B, margin) {
         let cut = if along_x {
             Rect::new(p, centre, p + CNT_A, centre + CNT_A)
@@ -65,7 +65,7 @@ pub struct Tap<T: TapKind> {
 
 impl<T: TapKind> Tap<T> {
     pub fn new(width: i64, height: i64) -> Result<Self, Error> {
-        let least = CNT_A + 2 * CNT_C.max(CNT_G2);
+        let least = CNT_A + 2 * CNT_C;
         if width < least || height < least {
             return Err(Error::new(format!("a {} must be at least {least} nm on each side", T::NAME)));
         }
@@ -88,7 +88,7 @@ pub struct GuardRing<T: TapKind> {
 
 impl<T: TapKind> GuardRing<T> {
     pub fn new(width: i64) -> Result<Self, Error> {
-        let least = CNT_A + 2 * CNT_C.max(CNT_G2);
+        let least = CNT_A + 2 * CNT_C;
         if width < least {
             return Err(Error::new(format!("a {} ring must be at least {least} nm wide", T::NAME)));
         }

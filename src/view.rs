@@ -125,7 +125,13 @@ impl CellView {
         let mut lib = LefLibrary::new();
         lib.version = Some(LefDecimal::new(58, 1));
         lib.macros.push(mac);
-        lib.to_string().map_err(|e| Error::new(format!("{}: LEF not written: {e:?}", self.name())))
+        let text = lib.to_string().map_err(|e| Error::new(format!("{}: LEF not written: {e:?}", self.name())))?;
+        // lef21 0.2 ends the MACRO line with a semicolon, which its own reader and others refuse
+        let wrong = format!("MACRO {} ; ", self.name());
+        if !text.contains(&wrong) {
+            return Err(Error::new(format!("{}: LEF writer output has changed, check the MACRO line", self.name())));
+        }
+        Ok(text.replacen(&wrong, &format!("MACRO {}", self.name()), 1))
     }
 
     /// Write every view into `root/{spice,gds,lef,intent}/`. Every view is made before the first file is written.

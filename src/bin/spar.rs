@@ -5,30 +5,25 @@ use spar_weave::cells::{self, OtaSizes};
 use spar_weave::tech;
 use spar_weave::Error;
 
-const USAGE: &str = "usage: spar build [--kit NAME] [--out DIR] [CELL ...]";
+const USAGE: &str = "usage: spar build [--kit NAME] [--out DIR] [--size KEY=UM ...] [CELL ...]";
 
 fn build(args: &[String]) -> Result<(), Error> {
     let mut out = PathBuf::from("build");
     let mut kit = tech::KIT.to_string();
     let mut names = Vec::new();
+    let mut sizes = OtaSizes::default();
     let mut rest = args.iter();
     while let Some(arg) = rest.next() {
         match arg.as_str() {
             "--out" => out = PathBuf::from(rest.next().ok_or_else(|| Error::new("--out needs a folder"))?),
+            "--size" => sizes.set(rest.next().ok_or_else(|| Error::new("--size needs KEY=UM"))?)?,
             "--kit" => kit = rest.next().ok_or_else(|| Error::new("--kit needs a name"))?.clone(),
             flag if flag.starts_with('-') => return Err(Error::new(format!("unknown option {flag}\n{USAGE}"))),
             name => names.push(name.to_string()),
         }
     }
     tech::check_kit(&kit)?;
-    let sizes = OtaSizes::default();
-    let views = if names.is_empty() {
-        cells::all(&sizes)?
-    } else {
-        names.iter().map(|n| cells::by_name(n, &sizes)).collect::<Result<Vec<_>, _>>()?
-    };
-    for view in &views {
-        view.write(&out)?;
+    for view in cells::build(&names, &sizes, &out)? {
         println!("{}: {}, {:.1} um2", view.name(), view.size_text(), view.area_um2());
     }
     Ok(())

@@ -1,0 +1,54 @@
+# spar-weave: `make` builds every view of every cell, `make test` runs the tests and the sign-off.
+
+CARGO ?= cargo
+SPAR := target/release/spar
+BUILD := build
+CONFIGS := signoff/ota.toml
+APT_TOOLS := pdftotext:poppler-utils
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all deps views committed test cargo-test signoff pending clean
+
+all: views
+
+# tools that the tests call; installed from Debian where missing
+deps:
+	@for pair in $(APT_TOOLS); do \
+	  tool=$${pair%%:*}; package=$${pair#*:}; \
+	  if ! command -v $$tool >/dev/null 2>&1; then \
+	    echo "installing $$package for $$tool"; \
+	    (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$package >/dev/null) || exit 1; \
+	  fi; \
+	done
+	@command -v $(CARGO) >/dev/null || { echo "cargo is missing"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is missing: it is the project's sign-off command"; exit 1; }
+
+$(SPAR): deps Cargo.toml Cargo.lock $(wildcard src/*.rs src/bin/*.rs)
+	$(CARGO) build --release --locked
+
+views: $(SPAR)
+	$(SPAR) build --out $(BUILD)
+
+# copy the built views over the committed ones after a deliberate change
+committed: views
+	mkdir -p views
+	cp $(BUILD)/spice/*.spice views/spice/
+	cp $(BUILD)/lef/*.lef views/lef/
+	cp $(BUILD)/intent/*.toml views/intent/
+
+cargo-test: deps
+	$(CARGO) test --release --locked
+
+signoff: views
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending (open rows):"
+	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$' | sed 's/^/  /'
+
+test: cargo-test views
+	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,119 @@
+use std::path::PathBuf;
+use std::process::Command;
+
+use spar_weave::tech::*;
+
+/// Rule, value printed in SG13G2 Layout Rules (Rev. 0.4) in um, and the constant the library uses.
+const PRINTED: &[(&str, &str, i64)] = &[
+    ("Act.a", "0.15", ACT_A),
+    ("Act.b", "0.21", ACT_B),
+    ("Act.c", "0.23", ACT_C),
+    ("TGO.a", "0.27", TGO_A),
+    ("TGO.c", "0.34", TGO_C),
+    ("TGO.f", "0.86", TGO_F),
+    ("Gat.a3", "0.45", GAT_A3),
+    ("Gat.a4", "0.40", GAT_A4),
+    ("Gat.b", "0.18", GAT_B),
+    ("Gat.b1", "0.25", GAT_B1),
+    ("Gat.c", "0.18", GAT_C),
+    ("Gat.d", "0.07", GAT_D),
+    ("pSD.c", "0.18", PSD_C),
+    ("pSD.c1", "0.03", PSD_C1),
+    ("pSD.d", "0.18", PSD_D),
+    ("pSD.i1", "0.40", PSD_I1),
+    ("pSD.j1", "0.40", PSD_J1),
+    ("NW.a", "0.62", NW_A),
+    ("NW.c1", "0.62", NW_C1),
+    ("NW.d1", "0.62", NW_D1),
+    ("NW.e1", "0.62", NW_E1),
+    ("Cnt.a", "0.16", CNT_A),
+    ("Cnt.b", "0.18", CNT_B),
+    ("Cnt.c", "0.07", CNT_C),
+    ("Cnt.d", "0.07", CNT_D),
+    ("Cnt.e", "0.14", CNT_E),
+    ("Cnt.f", "0.11", CNT_F),
+    ("Cnt.g2", "0.09", CNT_G2),
+    ("M1.a", "0.16", M1_A),
+    ("M1.b", "0.18", M1_B),
+    ("M1.c1", "0.05", M1_C1),
+    ("M1.e", "0.22", M1_E),
+    ("Mn.a", "0.20", MN_A),
+    ("Mn.b", "0.21", MN_B),
+    ("Mn.c1", "0.05", MN_C1),
+    ("Mn.e", "0.24", MN_E),
+    ("V1.a", "0.19", V1_A),
+    ("V1.b", "0.22", V1_B),
+    ("V1.c", "0.01", V1_C),
+    ("V1.c1", "0.05", V1_C1),
+    ("LU.a", "20.00", LU_A),
+    ("LU.b", "20.00", LU_B),
+];
+
+fn nm(printed: &str) -> i64 {
+    spar_weave::geom::parse_um(printed).unwrap()
+}
+
+#[test]
+fn constants_equal_the_printed_rules() {
+    for (rule, printed, constant) in PRINTED {
+        assert_eq!(nm(printed), *constant, "{rule}: the document prints {printed} um");
+    }
+}
+
+#[test]
+fn layers_follow_the_kit_layer_table() {
+    let expected = [
+        (ACTIV, 1, 0),
+        (GATPOLY, 5, 0),
+        (CONT, 6, 0),
+        (NSD, 7, 0),
+        (METAL1, 8, 0),
+        (METAL1_PIN, 8, 2),
+        (METAL2, 10, 0),
+        (METAL2_PIN, 10, 2),
+        (PSD, 14, 0),
+        (VIA1, 19, 0),
+        (SALBLOCK, 28, 0),
+        (NWELL, 31, 0),
+        (THICKGATEOX, 44, 0),
+        (EXTBLOCK, 111, 0),
+    ];
+    for (layer, number, datatype) in expected {
+        assert_eq!((layer.number, layer.datatype), (number, datatype), "{}", layer.name);
+    }
+}
+
+/// The table above against the kit's own copy of the document. A missing document or
+/// pdftotext fails the test.
+#[test]
+fn table_matches_the_kit_document() {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit's folder");
+    let pdf = PathBuf::from(root).join("ihp-sg13g2/libs.doc/doc/SG13G2_os_layout_rules.pdf");
+    assert!(pdf.exists(), "{} is missing", pdf.display());
+    let run = Command::new("pdftotext").args(["-layout"]).arg(&pdf).arg("-").output().expect("pdftotext must be installed");
+    assert!(run.status.success(), "pdftotext failed on {}", pdf.display());
+    let text = String::from_utf8_lossy(&run.stdout);
+    for (rule, printed, _) in PRINTED {
+        let value = printed_value(&text, rule).unwrap_or_else(|| panic!("{rule} is not in the document"));
+        assert_eq!(value, *printed, "{rule}");
+    }
+}
+
+/// Value of the first table row of a rule: the last word of the line that starts with its name.
+fn printed_value(text: &str, rule: &str) -> Option<String> {
+    text.lines()
+        .map(str::trim_start)
+        .find(|line| line.split_whitespace().next() == Some(rule))
+        .and_then(|line| line.split_whitespace().last())
+        .map(str::to_string)
+}
+
+/// The reader above finds a wrong value and a missing rule.
+#[test]
+fn document_reader_catches_a_wrong_or_missing_row() {
+    let text = " Act.b            Min. Activ space or notch            0.22\n Cnt.a  Min. and max. Cont width 0.16\n";
+    assert_ne!(printed_value(text, "Act.b").as_deref(), Some("0.21"));
+    assert_eq!(printed_value(text, "Cnt.a").as_deref(), Some("0.16"));
+    assert_eq!(printed_value(text, "Gat.a3"), None);
+    assert_eq!(printed_value(text, "Act"), None);
+}
