@@ -1,5 +1,5 @@
 VERSION 5.8 ; 
-MACRO ota_fold ; 
+MACRO ota_fold
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
     SIZE 163.640 BY 15.370 ;

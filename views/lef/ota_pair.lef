@@ -1,5 +1,5 @@
 VERSION 5.8 ; 
-MACRO ota_pair ; 
+MACRO ota_pair
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
     SIZE 29.900 BY 14.800 ;
