@@ -8,7 +8,7 @@ APT_TOOLS := pdftotext:poppler-utils
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps views committed test cargo-test signoff pending clean
+.PHONY: all deps views committed test cargo-test signoff pending studies clean
 
 all: views
 
@@ -49,6 +49,13 @@ pending:
 
 test: cargo-test views
 	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+# studies run outside CI, each in a run folder of its own with the kit's .spiceinit beside the deck
+studies:
+	rm -rf $(BUILD)/studies/moscap && mkdir -p $(BUILD)/studies/moscap
+	cp studies/moscap/moscap_cv.sp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/studies/moscap/
+	cd $(BUILD)/studies/moscap && PDK=ihp-sg13g2 ngspice -b moscap_cv.sp > moscap_cv.out 2>&1
+	sed -n '/^vg_v/,/^Note: Simulation/p' $(BUILD)/studies/moscap/moscap_cv.out | grep -v '^Note' | grep -v 'Doing analysis\|SPARSE\|Data Rows\|^$$'
 
 clean:
 	rm -rf $(BUILD)

@@ -21,7 +21,8 @@ const COLUMN_SIDE: i64 = 50;
 /// Offset of the gate contact above the diffusion. It keeps the gate bar 0.27 um clear of the
 /// contact columns below it, beyond M1.e, and the contact 0.3 um off Activ (Cnt.e).
 const GATE_CONTACT: i64 = 300;
-const STRAP_MAX: i64 = 600;
+/// Tall enough for two Via1 stacked across the strap (V1.b, Mn.c1).
+const STRAP_MAX: i64 = 2 * V1_A + V1_B + 2 * MN_C1;
 
 #[derive(Clone, Debug)]
 pub struct RowNets {
@@ -197,10 +198,13 @@ pub fn draw<K: MosKind>(name: &str, device: &Mos<K>, units: &[(usize, u32)], dum
         let centre = centre - centre.rem_euclid(GRID);
         let strap = Rect::new(first, centre - height / 2, last, centre + height / 2);
         layout.add(METAL2, strap, Some(net))?;
+        let rows = spread(strap.y0, strap.y1, V1_A, V1_B, MN_C1);
         for (n, col) in &columns {
             if n == net {
                 let mid = col.center();
-                layout.add(VIA1, via_at(mid.x, centre), Some(net))?;
+                for y in &rows {
+                    layout.add(VIA1, via_at(mid.x, y + V1_A / 2), Some(net))?;
+                }
             }
         }
         straps.push((net.clone(), strap));

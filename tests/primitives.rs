@@ -163,3 +163,74 @@ fn command_line_off_grid_and_finger_errors() {
     assert!(!run.status.success());
     assert_eq!(files_under(&out), 0);
 }
+
+#[test]
+fn default_pair_keeps_the_offset_area() {
+    let sizes = OtaSizes::default();
+    let view = cells::ota_pair(&sizes).unwrap();
+    let group = &view.manifest.groups[0];
+    let area_um2 = (group.w_finger_nm * group.fingers as i64) as f64 * group.l_nm as f64 * 1e-6;
+    assert!(area_um2 >= 80.0, "W L of each input device is {area_um2} um2");
+    assert_eq!(group.fingers % 2, 0);
+}
+
+#[test]
+fn ports_must_sit_on_their_own_metal() {
+    let mut layout = Layout::new("t");
+    layout.add(tech::METAL1, Rect::new(0, 0, 1000, 300), Some("A")).unwrap();
+    layout.add(tech::GATPOLY, Rect::new(0, 1000, 1000, 1300), Some("B")).unwrap();
+    use spar_weave::layout::Direction::Input;
+    assert!(layout.add_port("B", Input, tech::METAL1, Rect::new(0, 0, 1000, 300)).is_err(), "another net's metal");
+    assert!(layout.add_port("B", Input, tech::GATPOLY, Rect::new(0, 1000, 1000, 1300)).is_err(), "not a routing metal");
+    assert!(layout.add_port("A", Input, tech::METAL1, Rect::new(0, 0, 1005, 300)).is_err(), "reaches past its metal");
+    assert!(layout.add_port("A", Input, tech::METAL1, Rect::new(0, 0, 1000, 300)).is_ok());
+    assert!(layout.add_port("A", Input, tech::METAL1, Rect::new(0, 0, 500, 300)).is_err(), "labelled twice");
+}
+
+#[test]
+fn rows_refuse_what_they_cannot_wire() {
+    use spar_weave::row::{draw, RowNets};
+    let nets = |gates: &[&str]| RowNets {
+        source: "S".into(),
+        gates: gates.iter().map(|g| g.to_string()).collect(),
+        drains: vec!["D1".into(), "D2".into(), "D3".into()],
+        rail: "VSS".into(),
+    };
+    let device = Mos::<HvNmos>::new(10_000, 1000, 2).unwrap();
+    let three_gates = draw("t", &device, &[(0, 2), (1, 2), (2, 2)], 1, &nets(&["A", "B", "C"])).unwrap_err();
+    assert!(three_gates.0.contains("two gate nets"), "{three_gates}");
+    let odd = draw("t", &device, &[(0, 3)], 1, &nets(&["A", "B", "C"])).unwrap_err();
+    assert!(odd.0.contains("even"), "{odd}");
+    let missing = draw("t", &device, &[(5, 2)], 1, &nets(&["A", "B", "C"])).unwrap_err();
+    assert!(missing.0.contains("no nets"), "{missing}");
+
+    // four straps need room: 1.2 um fingers cannot hold them, 10 um fingers can
+    let narrow = Mos::<HvNmos>::new(1200, 1000, 2).unwrap();
+    let crowded = draw("t", &narrow, &[(0, 2), (1, 2), (2, 2)], 1, &nets(&["A", "A", "A"])).unwrap_err();
+    assert!(crowded.0.contains("no room"), "{crowded}");
+    assert!(draw("t", &device, &[(0, 2), (1, 2), (2, 2)], 1, &nets(&["A", "A", "A"])).is_ok());
+}
+
+#[test]
+fn netlist_ports_and_labels_must_agree() {
+    use spar_weave::intent::Manifest;
+    use spar_weave::matched::{draw_in_ring, Members};
+    use spar_weave::view::CellView;
+    let device = Mos::<HvNmos>::new(10_000, 1000, 4).unwrap();
+    let pair = CommonCentroid::<Abba, HvNmos>::new(device, 1).unwrap();
+    let members = Members {
+        names: vec!["M1".into(), "M2".into()],
+        gates: vec!["INP".into(), "INN".into()],
+        drains: vec!["D1".into(), "D2".into()],
+        source: "TAIL".into(),
+        rail: "VSS".into(),
+    };
+    let drawn = draw_in_ring("t", pair.device(), &pair.units(), 1, &members).unwrap();
+    let manifest = || Manifest { cell: "t".into(), groups: vec![], rings: vec![] };
+    let all = ["INP", "INN", "D1", "D2", "TAIL", "VSS"];
+    assert!(CellView::new(drawn.clone(), &all, manifest(), "t").is_ok());
+    let short = CellView::new(drawn.clone(), &all[..5], manifest(), "t").unwrap_err();
+    assert!(short.0.contains("not a port"), "{short}");
+    let extra = CellView::new(drawn, &["INP", "INN", "D1", "D2", "TAIL", "VSS", "OUT"], manifest(), "t").unwrap_err();
+    assert!(extra.0.contains("not labelled"), "{extra}");
+}

@@ -33,7 +33,7 @@ MACRO ota_fold
                 RECT 145.950 2.730 146.210 12.510 ; 
                 RECT 155.470 2.730 155.730 12.510 ; 
             LAYER Metal2 ;
-                RECT 5.530 7.315 158.110 7.915 ; 
+                RECT 5.530 7.265 158.110 7.965 ; 
         END 
     END D4 
     PIN D5 
@@ -58,7 +58,7 @@ MACRO ota_fold
                 RECT 141.190 2.730 141.450 12.510 ; 
                 RECT 150.710 2.730 150.970 12.510 ; 
             LAYER Metal2 ;
-                RECT 5.530 10.650 158.110 11.250 ; 
+                RECT 5.530 10.600 158.110 11.300 ; 
         END 
     END D5 
     PIN VDD 
@@ -116,8 +116,8 @@ MACRO ota_fold
                 RECT 0.620 12.870 5.280 13.130 ; 
                 RECT 158.360 12.870 163.020 13.130 ; 
             LAYER Metal2 ;
-                RECT 5.530 3.985 158.110 4.585 ; 
-                RECT 0.620 3.985 163.020 4.585 ; 
+                RECT 5.530 3.935 158.110 4.635 ; 
+                RECT 0.620 3.935 163.020 4.635 ; 
         END 
     END VDD 
 END ota_fold 

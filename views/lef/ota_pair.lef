@@ -29,7 +29,7 @@ MACRO ota_pair
                 RECT 21.720 2.510 21.980 12.290 ; 
                 RECT 24.480 2.510 24.740 12.290 ; 
             LAYER Metal2 ;
-                RECT 3.780 7.095 26.120 7.695 ; 
+                RECT 3.780 7.045 26.120 7.745 ; 
         END 
     END D1 
     PIN D2 
@@ -42,7 +42,7 @@ MACRO ota_pair
                 RECT 16.200 2.510 16.460 12.290 ; 
                 RECT 18.960 2.510 19.220 12.290 ; 
             LAYER Metal2 ;
-                RECT 3.780 10.430 26.120 11.030 ; 
+                RECT 3.780 10.380 26.120 11.080 ; 
         END 
     END D2 
     PIN TAIL 
@@ -60,7 +60,7 @@ MACRO ota_pair
                 RECT 23.100 2.510 23.360 12.290 ; 
                 RECT 25.860 2.510 26.120 12.290 ; 
             LAYER Metal2 ;
-                RECT 3.780 3.765 26.120 4.365 ; 
+                RECT 3.780 3.715 26.120 4.415 ; 
         END 
     END TAIL 
     PIN VSS 
