@@ -1,6 +1,7 @@
 # spar-weave: `make` builds every view of every cell, `make test` runs the tests and the sign-off.
 
 CARGO ?= cargo
+SHELL := /bin/bash
 SPAR := target/release/spar
 BUILD := build
 CONFIGS := signoff/ota.toml
@@ -38,7 +39,8 @@ committed: views
 	cp $(BUILD)/intent/*.toml views/intent/
 
 cargo-test: deps
-	$(CARGO) test --release --locked
+	@mkdir -p $(BUILD)
+	set -o pipefail; $(CARGO) test --release --locked 2>&1 | tee $(BUILD)/cargo-test.out
 
 signoff: views
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -48,7 +50,10 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$' | sed 's/^/  /'
 
 test: cargo-test views
-	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	@$(MAKE) --no-print-directory signoff; status=$$?; \
+	$(MAKE) --no-print-directory pending; \
+	awk '/^test result:/ { passed += $$4; failed += $$6 } END { print "tests: " passed " passed, " failed " failed" }' $(BUILD)/cargo-test.out | tee $(BUILD)/test-summary.txt; \
+	exit $$status
 
 # studies run outside CI, each in a run folder of its own with the kit's .spiceinit beside the deck
 studies:

@@ -1,0 +1,94 @@
+Design review
+=============
+
+Every finding against the plan, and against changes to it, is a row below with the case that failed, its severity, the fix (or the reason for none) and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names that part, and the part's row on the pending list carries the rule.
+
+First review of the plan
+------------------------
+
+Three reviewers rebuilt the OTA schematic from the plan's sizes with the kit's hv models and worked each case at tt, ss_hot and ff_cold. The plan already carries every fix below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 26 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Drops of 0.2 V across R1 and R2 put the current sources in the knee
+     - high
+     - The cascodes' larger VGS takes 45 mV to 70 mV more, so M4, M5 sit at 0.156 V and M10, M11 at 0.159 V against saturation voltages of 0.19 V to 0.31 V. Open-loop gain is 53.7 dB at tt, 49.9 dB at ss_hot and 56.5 dB at ff_cold.
+     - Each drop is the simulated saturation voltage at ss_hot plus the cascode shift plus 0.1 V (about 0.5 V). The sizing code refuses a design in which any current source has VDS below its saturation voltage plus 0.1 V at any corner.
+     - Not built yet: a sizing test in which 0.2 V drops are refused (``sizing:procedure``), and the dc_gain row on the schematic and on the extracted OTA (``bench:loop``).
+   * - A square-law K' fit makes the input pair five times too small
+     - high
+     - Vt from the linear region and K' = 2 Id L / (W Vov^2) give Kn of 209 to 254 uA/V^2. S1 then gives W1 = 15.5 um, 4.6 MHz of unity-gain frequency and 7.2 mV of 3 sigma offset.
+     - K' is fitted as gm^2 L / (2 Id W) at each device's operating point and iterated until S1 reproduces gm1 within 2%. The input devices keep W L of at least 80 um^2.
+     - The test ``default_pair_keeps_the_offset_area`` holds the drawn pair at W L of at least 80 um^2 per device. Not built yet: the 2% test of the fit (``sizing:kprime``), and the ugf and offset rows.
+   * - The offset budget left out length mismatch and systematic offset
+     - high
+     - The kit varies L by an absolute 3 nm per instance, adding 0.31 mV, 0.39 mV and 0.12 mV. With the knee bias the mean offset was -2.1 mV at ss_hot and mean minus 3 sigma was -7.7 mV over 40 samples.
+     - The budget carries the L terms and the systematic offset from the operating point, and this hand sum is compared with the 40-sample result.
+     - Not built yet: the comparison test and the offset row (``bench:offset``).
+   * - Slew falls below 8 V/us with the fold sources in the knee, so fold_below_tail has no passing baseline
+     - high
+     - With the pair steering I3 to one side, I5 falls from 125 uA to 116 uA at tt. The step bench gives 7.7 V/us at tt and 7.06 V/us at ss_hot.
+     - The bias of the first finding, and a check of each fold source's VSD during slewing on both edges in the sizing code.
+     - Not built yet: the slew_rate row at three corners (``bench:step``) and the fault entry (``fault:fold_below_tail``).
+   * - The step bench left the input range at 3.0 V
+     - medium
+     - A 1 V step around VDD/2 at ss_hot takes the input to 1.0 V, below the 1.2 V input range.
+     - The step runs between fixed levels of 1.2 V and 2.2 V at every corner.
+     - Not built yet: the step bench (``bench:step``).
+   * - The trim DAC's full scale barely covers the offset at ff_cold
+     - medium
+     - gm1 is largest at ff_cold, so a full-scale sink of 3.85 uA moves the offset by only 4.7 mV there, against an expected 3 sigma of about 4.1 mV.
+     - The LSB current is sized for a full scale of at least 6 mV each way at ff_cold (about 0.7 uA a step).
+     - Not built yet: the trim DAC's rows for range and step (``cell:ota_trim_dac``).
+   * - The stretch swing rows cannot be met as planned
+     - none
+     - The 0.5 V drops put the low end of the output near 0.6 V, and 2.9 V cannot be reached from the 3.0 V supply of ss_hot.
+     - No fix. The rows are stretch rows, their limits stay, and they will stand unmet with their best figures.
+     - Not built yet: the swing bench (``bench:swing``), which reports both figures at every corner.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification. Each held for the plan as written. None of the parts they concern is built yet, so each rule stands in the description of its part on the pending list and in the changes to the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 26 26 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - The sign of a trim code is undefined, and no bench applies a non-zero code
+     - high
+     - The plan says only that TRIM[3] chooses the fold node. A user and a DAC designer who read the sign differently turn +4 mV into about +8 mV, past the 6 mV limit, with fuses that cannot be restored. Every table bench ties TRIM to VSS.
+     - TRIM[3] = 1 lowers ``vos_mv``. A bench measures ``vos_mv`` at all 16 codes and checks the sign, each step and the full scale at every corner.
+     - Not built yet: ``cell:ota_trim_dac`` and its bench.
+   * - A CLK edge while READ is low overwrites the stored trim code
+     - high
+     - With READ low no current flows in the fuses or references, so a latch fired by CLK decides from its own offset and Q can change. The ``read`` bench pulses READ and CLK together and never meets this state.
+     - A rising CLK edge with READ low leaves Q unchanged. The ``read`` bench lowers READ and CLK after each read, pulses CLK once more, and only then compares Q.
+     - Not built yet: ``cell:fuse_bank`` and ``bench:read``.
+   * - The crossing corners are run with a bench that cannot see the OTA fail
+     - medium
+     - The shortest OTA bench is ``supply``, with only a 400 uA maximum. Fold sources pushed into the knee by low resistors and slow transistors give about 54 dB and 7.7 V/us while the supply current stays near 272.5 uA, so the crossing passes.
+     - Each crossing runs ``loop``, ``step`` and ``supply`` on the OTA against the binding limits, outside CI.
+     - Not built yet: ``study:crossings``.
+   * - No bench measures the OTA at the ends of its input range
+     - medium
+     - ``loop`` runs at VDD/2, never below 1.5 V, and the slope of ``step`` is taken between 1.4 V and 2.0 V while one input is still high. A tail source that leaves saturation below 1.35 V passes every row.
+     - With OUT held at VDD/2, the input common mode is set to 1.2 V and to VDD - 0.6 V, and DC gain and tail current are checked at both, at every corner.
+     - Not built yet: carried by the row ``bench:loop``.
+   * - The Miller OTA has no capacitor to be built from
+     - high
+     - The library has no capacitor, and a MOS gate collapses where its bias passes through zero. The MOS capacitance study shows an hv NMOS gate of 10 um by 10 um falling from 443 fF at -3 V to 127 fF at 0.25 V, and an hv PMOS gate to 164 fF at -0.5 V.
+     - A primitive for the kit's MIM capacitor, with its layers and rules in ``tech`` and its plates in the intent check, comes before the Miller variant is sized.
+     - The MOS capacitance study (``make studies``, outside CI). Not built yet: the MIM primitive and ``cell:miller``.
