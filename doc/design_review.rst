@@ -92,3 +92,63 @@ These cases were found by reading the plan and the specification. Each held for 
      - The library has no capacitor, and a MOS gate collapses where its bias passes through zero. The MOS capacitance study shows an hv NMOS gate of 10 um by 10 um falling from 443 fF at -3 V to 127 fF at 0.25 V, and an hv PMOS gate to 164 fF at -0.5 V.
      - A primitive for the kit's MIM capacitor, with its layers and rules in ``tech`` and its plates in the intent check, comes before the Miller variant is sized.
      - The MOS capacitance study (``make studies``, outside CI). Not built yet: the MIM primitive and ``cell:miller``.
+
+Review of the changes to the plan
+---------------------------------
+
+A reviewer who had no part in the changes was given only the plan and the changes to it, worked the cases below with the kit's layout rules, exact arithmetic and ngspice operating points, and reported nine faults. No DRC or LVS was run in the review. The cases that held were the A B B A pair and its centroids (finger index 7.5 for both), the mirrored interdigitation of the fold sources (centroid 15.5 for both), the 0.51 um pitch break at the dummy islands, the 0.27 um clearance of the gate bars, the dummies' terminals on the rail, and the rule values used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 26 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Shared source columns would short distinct source nets
+     - high
+     - The fold cascodes M6 and M7 have the fold nodes as sources. Drawn as A B B A units with shared source columns, the column between A and B joins the two fold nodes, and the output loses the differential signal. The cascode row of ``CascodeMirror`` has the same form.
+     - A matched group carries one source net in its type, so such a row cannot be described. Groups with a source per device will put each unit on its own Activ with symmetric breaks.
+     - The type ``Members`` has a single ``source``. Not built yet: the rows with a source per device (``cell:ota_mirror``, ``cell:ota``).
+   * - Strap bands would fall off the 5 nm grid
+     - medium
+     - Three straps on a 10 um finger make bands of 3333.33 nm with centres at 1666.67 nm and 8333.33 nm.
+     - Each strap centre is rounded down to the grid. The changes to the plan now say so.
+     - ``every_shape_is_on_the_grid_and_ports_are_labelled``, and DRC on both cells.
+   * - A finger count that is a multiple of 4 could not split the mirror
+     - medium
+     - M10 and M11 at 100 um need 10 fingers by the plan. 12 fingers give 8333.33 nm, off the grid, and the split was refused.
+     - The split takes the fewest fingers of at most 10 um whose count is a multiple of 4 and whose width lies on the grid (16 fingers of 6.25 um for 100 um). Only the one-row A B B A is built, and ``CascodeMirror`` will be two one-row groups.
+     - ``split_finds_the_fewest_fingers_on_the_grid``.
+   * - A latch clocked with READ low decides from its offset
+     - medium
+     - With READ low there is no read current, so both latch inputs are at VSS and the extra CLK pulse of the ``read`` bench can flip a stored bit.
+     - CLK is gated by READ inside ``fuse_bank``, so the rule that a CLK edge with READ low leaves Q unchanged has a mechanism.
+     - Not built yet: ``cell:fuse_bank`` and ``bench:read``.
+   * - The trim sign rule fails at code 8
+     - low
+     - In sign-magnitude, 1000 has magnitude 0, so it cannot lower ``vos_mv``.
+     - The rule holds for magnitudes 1 to 7, and code 8 equals code 0.
+     - Not built yet: ``cell:ota_trim_dac`` and its bench.
+   * - Port text only on the pin datatype
+     - low
+     - The kit's KLayout LVS deck reads net names from 8/25 and 10/25, so text on 8/2 and 10/2 alone is not seen there.
+     - Text is written on both the pin and the text datatype.
+     - ``every_shape_is_on_the_grid_and_ports_are_labelled`` checks both sets of labels, and the lvs check of ``signoff`` passes with them.
+   * - The common-mode end check had no bench and no criterion
+     - low
+     - ``loop`` is a follower, so OUT equals the input common mode and cannot sit at VDD/2 with the input at 1.2 V. The reviewer's operating points put the tail node of the pair at 0.40 V to 0.41 V at the three corners and 0.33 V at ss and -40 C, with the gates at 1.2 V.
+     - An open-loop bench with a DC servo. DC gain must meet the dc_gain limit, and M3 must keep VDS at least its saturation voltage plus 0.1 V.
+     - Not built yet: carried by the row ``bench:loop``.
+   * - The MIM top plate lies outside the intent check's layers
+     - low
+     - The top plate is reached through Vmim or TopVia1 to TopMetal1, which the check did not trace.
+     - The check traces MIM, Vmim, TopVia1 and TopMetal1 once the MIM primitive exists.
+     - Not built yet: the MIM primitive and ``cell:miller``.
+   * - The crossing benches were named for the OTA only
+     - low
+     - The change gave the OTA three benches at each crossing and said nothing of ``fuse_bank``.
+     - ``fuse_bank`` runs ``read`` at each crossing.
+     - Not built yet: ``study:crossings``.

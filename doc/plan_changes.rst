@@ -6,11 +6,15 @@ The plan is followed as written except where this page says otherwise. Each chan
 Matched rows
 ------------
 
-A matched group is drawn as one row of fingers on one Activ. The row is a sequence of units. Each unit is an even number of fingers of one device, with source diffusion at both of its ends, so neighbouring units share a source contact column.
+A matched group is drawn as one row of fingers on one Activ. The row is a sequence of units. Each unit is an even number of fingers of one device, with source diffusion at both of its ends, so neighbouring units share a source contact column. A group therefore has one source net for all of its members, and its type holds a single source. Groups whose members have sources of their own (the fold cascodes M6 and M7, and the cascode row of ``CascodeMirror``, whose sources are the drains of M10 and M11) cannot be drawn this way. They will place each unit on its own Activ, Act.b apart, with the breaks placed symmetrically so that the centroids still coincide.
+
+A device is split into the fewest fingers of at most 10 um whose count suits its group and whose width lies on the 5 nm grid. For M10 and M11 at W = 100 um this gives 16 fingers of 6.25 um, because 12 fingers would be 8.333 um wide.
 
 ``CommonCentroid<Abba>`` splits each device into two groups and places them A B B A. Each group must hold an even number of fingers, so the finger count per device must be a multiple of 4. The input pair at W = 80 um and L = 1 um becomes 8 fingers of 10 um per device, drawn as 4 A, 4 B, 4 B, 4 A.
 
-``Interdigitated<N>`` uses units of two fingers. The first half of the row cycles the devices A B A B, and the second half repeats the first in reverse, so the centroids of the devices coincide. The finger count per device must also be a multiple of 4. The fold sources at W = 320 um and L = 2 um become 32 fingers of 10 um per device, 64 fingers in one row. The cell is 163.6 um by 15.4 um.
+``Interdigitated<N>`` uses units of two fingers. The first half of the row cycles the devices A B A B, and the second half repeats the first in reverse, so the centroids of the devices coincide. The finger count per device must also be a multiple of 4. The fold sources at W = 320 um and L = 2 um become 32 fingers of 10 um per device, 64 fingers in one row. The cell is 163.64 um by 15.37 um, measured to the NWell edge.
+
+Only the one-row form of ``CommonCentroid<Abba>`` is built. ``CascodeMirror`` will be two groups of one row each, the mirror row and the cascode row.
 
 Dummies
 -------
@@ -22,7 +26,7 @@ Wiring inside a group
 
 Gates are contacted above or below the diffusion, never over it. The first gate net of the row is gathered on a Metal1 bar above the row and the second on a bar below it. A row with more than two gate nets is refused. Each gate contact sits 0.3 um off Activ, which keeps the bar 0.27 um clear of the contact columns below it.
 
-Sources and drains are gathered on horizontal Metal2 straps over the diffusion, one strap a net. The straps divide the finger width equally and are at most 0.7 um wide, which holds two Via1 across the strap on every contact column of its net. A source on the rail (the fold sources on VDD) is also tied to the ring through Via1 at both ends of its strap.
+Sources and drains are gathered on horizontal Metal2 straps over the diffusion, one strap a net. The finger width is divided into equal bands, one a strap, and each strap is centred in its band with the centre rounded down to the 5 nm grid. A strap is at most 0.7 um wide, which holds two Via1 across it on every contact column of its net. The Metal1 of a contact column is 0.26 um wide, so each Via1 has 0.035 um of Metal1 on either side (V1.c). A source on the rail (the fold sources on VDD) is also tied to the ring through Via1 at both ends of its strap.
 
 Rings and implants
 ------------------
@@ -32,15 +36,15 @@ The ring is 0.6 um of tap diffusion with one row of contacts and Metal1 over its
 Ports
 -----
 
-Each port is labelled in the top cell on the pin datatype of its metal (Metal1 8/2, Metal2 10/2), with a pin shape equal to the bar, strap or ring side that it names. Gate nets are labelled on their bars, source and drain nets on their straps, and the rail on the bottom side of the ring. The LEF abstract gives each pin every Metal1 and Metal2 rectangle of its net. Metal of a net that is not a port goes under OBS.
+Each port has a pin shape on the pin datatype of its metal (Metal1 8/2, Metal2 10/2), equal to the bar, strap or ring side that it names, and its text on both the pin datatype and the text datatype (8/25, 10/25). Magic reads ports from the pin datatype, and the kit's KLayout LVS deck reads net names from the text datatype. Gate nets are labelled on their bars, source and drain nets on their straps, and the rail on the bottom side of the ring. The LEF abstract gives each pin every Metal1 and Metal2 rectangle of its net. Metal of a net that is not a port goes under OBS.
 
 Rules added by the second review of the plan
 --------------------------------------------
 
 These apply to parts not built yet, and stand in the descriptions of those parts on the pending list.
 
-- ``TRIM[3] = 1`` lowers ``vos_mv``. The trim DAC gets a bench that measures ``vos_mv`` at all 16 codes and checks the sign, each step and the full scale at every corner.
-- A rising CLK edge while READ is low leaves Q unchanged. The ``read`` bench lowers READ and CLK after each read, pulses CLK once more, and only then compares Q.
-- Each crossing of the ranges runs ``loop``, ``step`` and ``supply`` on the OTA against the binding limits of the table, outside CI.
-- The OTA is held to the dc_gain limit, and its tail current is checked, with OUT at VDD/2 and the input common mode at 1.2 V and at VDD - 0.6 V, at every corner.
-- A primitive for the kit's MIM capacitor, with its layers and rules in ``tech`` and its plates in the intent check, comes before the Miller variant is sized.
+- For magnitudes 1 to 7, ``TRIM[3] = 1`` lowers ``vos_mv`` by the magnitude times the step, and ``TRIM[3] = 0`` raises it by the same. Code 8 (1000) has magnitude 0 and equals code 0. The trim DAC gets a bench that measures ``vos_mv`` at all 16 codes and checks the sign, each step and the full scale at every corner.
+- A rising CLK edge while READ is low leaves Q unchanged. With READ low both latch inputs sit at VSS, so a clocked latch would decide from its own offset. CLK is therefore gated by READ inside ``fuse_bank``. The ``read`` bench lowers READ and CLK after each read, pulses CLK once more, and only then compares Q.
+- Each crossing of the ranges runs ``loop``, ``step`` and ``supply`` on the OTA, and ``read`` on ``fuse_bank``, against the binding limits of the table, outside CI.
+- An open-loop bench with a DC servo holds OUT at VDD/2 with the input common mode at 1.2 V and at VDD - 0.6 V. At both points and every corner, the DC gain must meet the dc_gain limit and the tail source M3 must keep VDS at least its saturation voltage plus 0.1 V, the margin that the sizing code asks of every current source.
+- A primitive for the kit's MIM capacitor, with its layers and rules in ``tech``, comes before the Miller variant is sized. The intent check then traces nets through MIM, Vmim, TopVia1 and TopMetal1 as well, because the top plate is reached through them.

@@ -71,21 +71,25 @@ impl<K: MosKind> Mos<K> {
         Ok(Mos { w_finger, l, fingers, kind: PhantomData })
     }
 
-    /// A device of total width `w`, split into the fewest fingers of at most `max_finger`, rounded up to a multiple of `multiple`.
+    /// A device of total width `w` in the fewest fingers of at most `max_finger` whose count is a
+    /// multiple of `multiple` and whose width lies on the grid.
     pub fn split(w: i64, l: i64, max_finger: i64, multiple: u32) -> Result<Self, Error> {
         require_grid(w, "total width")?;
         if w <= 0 || max_finger <= 0 || multiple == 0 {
             return Err(Error::new(format!("{}: cannot split a width of {} um", K::MODEL, um(w))));
         }
-        let mut fingers = ((w + max_finger - 1) / max_finger) as u32;
-        fingers = fingers.div_ceil(multiple) * multiple;
-        if w % fingers as i64 != 0 || (w / fingers as i64) % tech::GRID != 0 {
-            return Err(Error::new(format!(
-                "{}: {} um does not split into {fingers} fingers on the {} nm grid",
-                K::MODEL,
-                um(w),
-                tech::GRID
-            )));
+        let least = ((w + max_finger - 1) / max_finger) as u32;
+        let mut fingers = least.div_ceil(multiple) * multiple;
+        while w % fingers as i64 != 0 || (w / fingers as i64) % tech::GRID != 0 {
+            fingers += multiple;
+            if w / (fingers as i64) < tech::HV_W_MIN {
+                return Err(Error::new(format!(
+                    "{}: {} um splits into no multiple of {multiple} fingers on the {} nm grid",
+                    K::MODEL,
+                    um(w),
+                    tech::GRID
+                )));
+            }
         }
         Self::new(w / fingers as i64, l, fingers)
     }

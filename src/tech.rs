@@ -36,8 +36,10 @@ pub const NSD: Layer = layer("nSD", 7, 0);
 pub const CONT: Layer = layer("Cont", 6, 0);
 pub const METAL1: Layer = layer("Metal1", 8, 0);
 pub const METAL1_PIN: Layer = layer("Metal1.pin", 8, 2);
+pub const METAL1_TEXT: Layer = layer("Metal1.text", 8, 25);
 pub const METAL2: Layer = layer("Metal2", 10, 0);
 pub const METAL2_PIN: Layer = layer("Metal2.pin", 10, 2);
+pub const METAL2_TEXT: Layer = layer("Metal2.text", 10, 25);
 pub const PSD: Layer = layer("pSD", 14, 0);
 pub const VIA1: Layer = layer("Via1", 19, 0);
 pub const SALBLOCK: Layer = layer("SalBlock", 28, 0);
@@ -55,9 +57,19 @@ pub fn pin_of(metal: Layer) -> Option<(Layer, &'static str)> {
     }
 }
 
-pub const ALL_LAYERS: [Layer; 15] = [
-    ACTIV, GATPOLY, NSD, CONT, METAL1, METAL1_PIN, METAL2, METAL2_PIN, PSD, VIA1, SALBLOCK, NWELL,
-    THICKGATEOX, EXTBLOCK, PR_BOUNDARY,
+/// Text layer of a routing metal. Magic reads port labels from the pin datatype and the
+/// kit's KLayout LVS deck reads net names from the text datatype, so a port is labelled on both.
+pub fn text_of(metal: Layer) -> Option<Layer> {
+    match metal {
+        METAL1 => Some(METAL1_TEXT),
+        METAL2 => Some(METAL2_TEXT),
+        _ => None,
+    }
+}
+
+pub const ALL_LAYERS: [Layer; 17] = [
+    ACTIV, GATPOLY, NSD, CONT, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT, PSD, VIA1,
+    SALBLOCK, NWELL, THICKGATEOX, EXTBLOCK, PR_BOUNDARY,
 ];
 
 // Activ

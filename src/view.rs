@@ -71,14 +71,17 @@ impl CellView {
         for port in &self.layout.ports {
             let (pin, _) = tech::pin_of(port.layer).expect("ports lie on routing metal");
             cell.elems.push(boundary(pin, &port.rect));
+            let text = tech::text_of(port.layer).expect("ports lie on routing metal");
             let at = port.rect.center();
-            cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-                string: port.name.clone(),
-                layer: pin.number,
-                texttype: pin.datatype,
-                xy: GdsPoint::new(at.x as i32, at.y as i32),
-                ..Default::default()
-            }));
+            for layer in [pin, text] {
+                cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                    string: port.name.clone(),
+                    layer: layer.number,
+                    texttype: layer.datatype,
+                    xy: GdsPoint::new(at.x as i32, at.y as i32),
+                    ..Default::default()
+                }));
+            }
         }
         let mut lib = GdsLibrary::new(self.name());
         lib.structs.push(cell);

@@ -234,3 +234,18 @@ fn netlist_ports_and_labels_must_agree() {
     let extra = CellView::new(drawn, &["INP", "INN", "D1", "D2", "TAIL", "VSS", "OUT"], manifest(), "t").unwrap_err();
     assert!(extra.0.contains("not labelled"), "{extra}");
 }
+
+#[test]
+fn split_finds_the_fewest_fingers_on_the_grid() {
+    let pair = Mos::<HvNmos>::split(80_000, 1000, 10_000, 4).unwrap();
+    assert_eq!((pair.fingers(), pair.w_finger()), (8, 10_000));
+    let fold = Mos::<HvPmos>::split(320_000, 2000, 10_000, 4).unwrap();
+    assert_eq!((fold.fingers(), fold.w_finger()), (32, 10_000));
+    // 100 um: 12 fingers would be 8333.3 nm, so 16 fingers of 6.25 um
+    let mirror = Mos::<HvNmos>::split(100_000, 4000, 10_000, 4).unwrap();
+    assert_eq!((mirror.fingers(), mirror.w_finger()), (16, 6250));
+    assert_eq!(mirror.w_total(), 100_000);
+    // an odd count of grid steps never divides into an even finger count
+    let e = Mos::<HvNmos>::split(40_005, 1000, 10_000, 4).unwrap_err();
+    assert!(e.0.contains("no multiple of 4"), "{e}");
+}

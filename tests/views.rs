@@ -125,14 +125,19 @@ fn every_shape_is_on_the_grid_and_ports_are_labelled() {
         let out = built(name, "grid");
         let lib = GdsLibrary::load(out.join(format!("gds/{name}.gds"))).unwrap();
         let mut labels = Vec::new();
+        let mut texts = Vec::new();
         for elem in &lib.structs[0].elems {
             match elem {
                 GdsElement::GdsBoundary(b) => {
                     assert!(b.xy.iter().all(|p| p.x % 5 == 0 && p.y % 5 == 0), "{name}: off-grid point");
                 }
                 GdsElement::GdsTextElem(t) => {
-                    assert!(matches!((t.layer, t.texttype), (8, 2) | (10, 2)), "{name}: label {} off the pin layers", t.string);
-                    labels.push(t.string.clone());
+                    assert!(matches!((t.layer, t.texttype), (8, 2) | (10, 2) | (8, 25) | (10, 25)), "{name}: label {} off the pin and text layers", t.string);
+                    if t.texttype == 2 {
+                        labels.push(t.string.clone());
+                    } else {
+                        texts.push(t.string.clone());
+                    }
                 }
                 _ => {}
             }
@@ -142,7 +147,9 @@ fn every_shape_is_on_the_grid_and_ports_are_labelled() {
         let mut ports: Vec<String> = subckt.split_whitespace().skip(2).map(String::from).collect();
         ports.sort();
         labels.sort();
+        texts.sort();
         assert_eq!(labels, ports, "{name}");
+        assert_eq!(texts, ports, "{name}");
     }
 }
 
