@@ -7,7 +7,6 @@ BUILD := build
 CONFIGS := signoff/ota.toml
 APT_TOOLS := pdftotext:poppler-utils
 
-export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all deps views committed test cargo-test signoff pending studies clean
 
@@ -23,6 +22,7 @@ deps:
 	  fi; \
 	done
 	@command -v $(CARGO) >/dev/null || { echo "cargo is missing"; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT must name the folder that holds ihp-sg13g2"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing: it is the project's sign-off command"; exit 1; }
 
 $(SPAR): deps Cargo.toml Cargo.lock $(wildcard src/*.rs src/bin/*.rs)
@@ -58,7 +58,7 @@ test: cargo-test views
 # studies run outside CI, each in a run folder of its own with the kit's .spiceinit beside the deck
 studies:
 	rm -rf $(BUILD)/studies/moscap && mkdir -p $(BUILD)/studies/moscap
-	cp studies/moscap/moscap_cv.sp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/studies/moscap/
+	cp studies/moscap/moscap_cv.sp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/studies/moscap/
 	cd $(BUILD)/studies/moscap && PDK=ihp-sg13g2 ngspice -b moscap_cv.sp > moscap_cv.out 2>&1
 	sed -n '/^vg_v/,/^Note: Simulation/p' $(BUILD)/studies/moscap/moscap_cv.out | grep -v '^Note' | grep -v 'Doing analysis\|SPARSE\|Data Rows\|^$$'
 

@@ -80,43 +80,40 @@ fn spice_devices(text: &str) -> Vec<(String, f64, f64, u32)> {
     devices
 }
 
-#[test]
-fn pair_gds_matches_its_spice_view() {
-    let out = built("ota_pair", "pair");
-    let lib = GdsLibrary::load(out.join("gds/ota_pair.gds")).unwrap();
-    let spice = fs::read_to_string(out.join("spice/ota_pair.spice")).unwrap();
+/// Channels read back from the GDS against the SPICE view: one per finger, dummies included,
+/// the same total width and length, and the matched fingers on one Activ.
+fn check_against_spice(name: &str, length_nm: i64, members: [&str; 2], matched_fingers: u32) {
+    let out = built(name, "spice");
+    let lib = GdsLibrary::load(out.join(format!("gds/{name}.gds"))).unwrap();
+    let spice = fs::read_to_string(out.join(format!("spice/{name}.spice"))).unwrap();
     let devices = spice_devices(&spice);
     let chans = channels(&lib);
 
     let fingers: u32 = devices.iter().map(|d| d.3).sum();
-    assert_eq!(chans.len() as u32, fingers, "one channel per finger, dummies included");
+    assert_eq!(chans.len() as u32, fingers, "{name}: one channel per finger");
     let total_w_nm: i64 = chans.iter().map(|c| c.height()).sum();
     let spice_w_nm: f64 = devices.iter().map(|d| d.1 * 1000.0).sum();
-    assert_eq!(total_w_nm as f64, spice_w_nm);
-    for c in &chans {
-        assert_eq!(c.width(), 1000, "gate length");
-    }
+    assert_eq!(total_w_nm as f64, spice_w_nm, "{name}");
+    assert!(chans.iter().all(|c| c.width() == length_nm), "{name}: gate length");
+    assert!(devices.iter().all(|d| (d.2 * 1000.0).round() as i64 == length_nm), "{name}: l in the netlist");
 
-    // the pair's own fingers lie on one Activ, the dummies on islands of their own
+    // the members' fingers lie on one Activ, the dummies on islands of their own
     let active = rects(&lib, tech::ACTIV);
     let row = active.iter().filter(|a| chans.iter().any(|c| a.contains(c))).max_by_key(|a| a.width()).unwrap();
     let on_row = chans.iter().filter(|c| row.contains(c)).count() as u32;
-    let pair_fingers: u32 = devices.iter().filter(|d| d.0 == "XM1" || d.0 == "XM2").map(|d| d.3).sum();
-    assert_eq!(on_row, pair_fingers);
-    assert_eq!(pair_fingers, 16);
+    let member_fingers: u32 = devices.iter().filter(|d| members.iter().any(|m| d.0 == format!("X{m}"))).map(|d| d.3).sum();
+    assert_eq!(on_row, member_fingers, "{name}");
+    assert_eq!(member_fingers, matched_fingers, "{name}");
+}
+
+#[test]
+fn pair_gds_matches_its_spice_view() {
+    check_against_spice("ota_pair", 1000, ["M1", "M2"], 16);
 }
 
 #[test]
 fn fold_gds_matches_its_spice_view() {
-    let out = built("ota_fold", "fold");
-    let lib = GdsLibrary::load(out.join("gds/ota_fold.gds")).unwrap();
-    let spice = fs::read_to_string(out.join("spice/ota_fold.spice")).unwrap();
-    let devices = spice_devices(&spice);
-    let chans = channels(&lib);
-    assert_eq!(chans.len() as u32, devices.iter().map(|d| d.3).sum::<u32>());
-    let total_w_nm: i64 = chans.iter().map(|c| c.height()).sum();
-    assert_eq!(total_w_nm as f64, devices.iter().map(|d| d.1 * 1000.0).sum::<f64>());
-    assert!(devices.iter().any(|d| d.0 == "XM4" && d.1 == 320.0 && d.3 == 32));
+    check_against_spice("ota_fold", 2000, ["M4", "M5"], 64);
 }
 
 #[test]
