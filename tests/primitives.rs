@@ -249,3 +249,22 @@ fn split_finds_the_fewest_fingers_on_the_grid() {
     let e = Mos::<HvNmos>::split(40_005, 1000, 10_000, 4).unwrap_err();
     assert!(e.0.contains("no multiple of 4"), "{e}");
 }
+
+#[test]
+fn a_tap_holds_its_contacts_inside_its_diffusion() {
+    let mut layout = Layout::new("t");
+    let rect = Tap::<PTap>::new(780, 780).unwrap().draw(&mut layout, 0, 0, "VSS").unwrap();
+    let cuts: Vec<Rect> = layout.on(tech::CONT).map(|s| s.rect).collect();
+    assert_eq!(cuts.len(), 2);
+    for c in &cuts {
+        assert_eq!((c.width(), c.height()), (tech::CNT_A, tech::CNT_A));
+        assert!(rect.grow(-tech::CNT_C).contains(c), "Cnt.c");
+    }
+    let implant = layout.on(tech::PSD).next().unwrap().rect;
+    assert!(implant.grow(-tech::CNT_G2).contains(&rect), "Cnt.g2");
+
+    let mut well = Layout::new("t");
+    Tap::<NTap>::new(300, 1000).unwrap().draw(&mut well, 0, 0, "VDD").unwrap();
+    assert!(well.on(tech::PSD).next().is_none(), "an n+ tap has no pSD");
+    assert_eq!(well.on(tech::CONT).count(), 3, "three cuts fit in 0.86 um");
+}
