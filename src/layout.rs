@@ -1,6 +1,6 @@
 //! A flat drawn cell: shapes that know their net, and the ports labelled on metal.
 
-use crate::geom::{bounds, Point, Rect};
+use crate::geom::{bounds, Rect};
 use crate::tech::{self, Layer};
 use crate::Error;
 
@@ -92,18 +92,6 @@ impl Layout {
         for p in &mut self.ports {
             p.rect = p.rect.shift(dx, dy);
         }
-    }
-
-    /// Merge another drawing, moved by (dx, dy).
-    pub fn absorb(&mut self, other: &Layout, dx: i64, dy: i64) {
-        for s in &other.shapes {
-            self.shapes.push(Shape { layer: s.layer, rect: s.rect.shift(dx, dy), net: s.net.clone() });
-        }
-    }
-
-    /// Label position of a port: the centre of its rectangle.
-    pub fn label_at(port: &Port) -> Point {
-        port.rect.center()
     }
 }
 

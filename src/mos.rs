@@ -12,8 +12,6 @@ pub trait MosKind: Copy + fmt::Debug {
     const MODEL: &'static str;
     const P_TYPE: bool;
     const L_MIN: i64;
-    /// Tap diffusion that ties the body: p+ in the substrate or n+ in the well.
-    const TAP_IS_P: bool = !Self::P_TYPE;
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]

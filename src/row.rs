@@ -6,7 +6,7 @@
 //! on Metal2 straps over the diffusion; gates are gathered on Metal1 bars above
 //! and below the row.
 
-use crate::geom::{Point, Rect};
+use crate::geom::Rect;
 use crate::layout::{spread, Layout};
 use crate::mos::{Mos, MosKind};
 use crate::tech::*;
@@ -220,9 +220,4 @@ pub fn via_at(x: i64, y: i64) -> Rect {
     let x0 = x0 - x0.rem_euclid(GRID);
     let y0 = y0 - y0.rem_euclid(GRID);
     Rect::new(x0, y0, x0 + V1_A, y0 + V1_A)
-}
-
-/// Centre of a rectangle, for labels.
-pub fn centre(r: &Rect) -> Point {
-    r.center()
 }

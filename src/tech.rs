@@ -67,11 +67,6 @@ pub fn text_of(metal: Layer) -> Option<Layer> {
     }
 }
 
-pub const ALL_LAYERS: [Layer; 17] = [
-    ACTIV, GATPOLY, NSD, CONT, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT, PSD, VIA1,
-    SALBLOCK, NWELL, THICKGATEOX, EXTBLOCK, PR_BOUNDARY,
-];
-
 // Activ
 pub const ACT_A: i64 = 150;
 pub const ACT_B: i64 = 210;
