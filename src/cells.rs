@@ -130,11 +130,14 @@ pub fn build(names: &[String], sizes: &OtaSizes, out: &std::path::Path) -> Resul
     } else {
         names.iter().map(|n| by_name(n, sizes)).collect::<Result<Vec<_>, _>>()?
     };
+    let mut files = Vec::new();
     for view in &views {
-        view.lef()?;
+        files.extend(view.files()?);
     }
-    for view in &views {
-        view.write(out)?;
+    for (folder, name, data) in files {
+        let dir = out.join(folder);
+        std::fs::create_dir_all(&dir)?;
+        std::fs::write(dir.join(name), data)?;
     }
     Ok(views)
 }

@@ -6,7 +6,7 @@ use std::marker::PhantomData;
 use crate::geom::Rect;
 use crate::layout::{Direction, Layout};
 use crate::mos::{Mos, MosKind};
-use crate::row::{self, via_at, RowNets};
+use crate::row::{self, vias_across, RowNets};
 use crate::tap::{GuardRing, NTap, PTap};
 use crate::tech::*;
 use crate::Error;
@@ -163,11 +163,7 @@ pub fn draw_in_ring<K: MosKind>(
             let run = Rect::new(left.x0, strap.y0, right.x1, strap.y1);
             layout.add(METAL2, run, Some(net))?;
             for side in [left, right] {
-                let x = side.center().x;
-                for y in crate::layout::spread(strap.y0, strap.y1, V1_A, V1_B, MN_C1) {
-                    let via = via_at(x, y + V1_A / 2);
-                    layout.add(VIA1, via, Some(net))?;
-                }
+                vias_across(&mut layout, side.center().x, strap, net)?;
             }
         }
     }

@@ -198,19 +198,23 @@ pub fn draw<K: MosKind>(name: &str, device: &Mos<K>, units: &[(usize, u32)], dum
         let centre = centre - centre.rem_euclid(GRID);
         let strap = Rect::new(first, centre - height / 2, last, centre + height / 2);
         layout.add(METAL2, strap, Some(net))?;
-        let rows = spread(strap.y0, strap.y1, V1_A, V1_B, MN_C1);
         for (n, col) in &columns {
             if n == net {
-                let mid = col.center();
-                for y in &rows {
-                    layout.add(VIA1, via_at(mid.x, y + V1_A / 2), Some(net))?;
-                }
+                vias_across(&mut layout, col.center().x, &strap, net)?;
             }
         }
         straps.push((net.clone(), strap));
     }
 
     Ok(Row { layout, gate_bars, straps, dummy_bars, channels, dummy_channels, diffusion })
+}
+
+/// As many Via1 as fit across a horizontal Metal2 strap, centred on x.
+pub fn vias_across(layout: &mut Layout, x: i64, strap: &Rect, net: &str) -> Result<(), Error> {
+    for y in spread(strap.y0, strap.y1, V1_A, V1_B, MN_C1) {
+        layout.add(VIA1, via_at(x, y + V1_A / 2), Some(net))?;
+    }
+    Ok(())
 }
 
 /// A Via1 centred on (x, y), snapped down to the grid.

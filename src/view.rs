@@ -1,8 +1,6 @@
 //! The views of a cell: SPICE, GDS, LEF and the intent manifest, all from one drawing.
 
 use std::collections::BTreeMap;
-use std::fs;
-use std::path::Path;
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
 use lef21::{
@@ -137,25 +135,17 @@ impl CellView {
         Ok(text.replacen(&wrong, &format!("MACRO {}", self.name()), 1))
     }
 
-    /// Write every view into `root/{spice,gds,lef,intent}/`. Every view is made before the first file is written.
-    pub fn write(&self, root: &Path) -> Result<(), Error> {
-        let spice = self.spice();
-        let lef = self.lef()?;
-        let manifest = self.manifest.to_toml();
-        let gds = self.gds();
-        let mut bytes = Vec::new();
-        gds.write(&mut bytes).map_err(|e| Error::new(format!("{}: GDS not written: {e:?}", self.name())))?;
-        for (folder, ext, data) in [
-            ("spice", "spice", spice.as_bytes()),
-            ("lef", "lef", lef.as_bytes()),
-            ("intent", "toml", manifest.as_bytes()),
-            ("gds", "gds", bytes.as_slice()),
-        ] {
-            let dir = root.join(folder);
-            fs::create_dir_all(&dir)?;
-            fs::write(dir.join(format!("{}.{ext}", self.name())), data)?;
-        }
-        Ok(())
+    /// Every view as (folder, file name, contents), made in memory.
+    pub fn files(&self) -> Result<Vec<(&'static str, String, Vec<u8>)>, Error> {
+        let mut gds = Vec::new();
+        self.gds().write(&mut gds).map_err(|e| Error::new(format!("{}: GDS not written: {e:?}", self.name())))?;
+        let name = self.name();
+        Ok(vec![
+            ("spice", format!("{name}.spice"), self.spice().into_bytes()),
+            ("lef", format!("{name}.lef"), self.lef()?.into_bytes()),
+            ("intent", format!("{name}.toml"), self.manifest.to_toml().into_bytes()),
+            ("gds", format!("{name}.gds"), gds),
+        ])
     }
 
     /// Area of the drawing in um^2.
