@@ -8,7 +8,7 @@ CONFIGS := signoff/ota.toml
 APT_TOOLS := pdftotext:poppler-utils
 
 
-.PHONY: all deps views committed test cargo-test signoff pending studies clean
+.PHONY: all deps views committed test cargo-test signoff crosscheck pending studies clean
 
 all: views
 
@@ -28,7 +28,9 @@ deps:
 $(SPAR): deps Cargo.toml Cargo.lock $(wildcard src/*.rs src/bin/*.rs)
 	$(CARGO) build --release --locked
 
+# characterisation is rebuilt beside the committed record, which the sizing reads
 views: $(SPAR)
+	$(SPAR) characterise --out $(BUILD)/kprime.toml --runs $(BUILD)/characterise
 	$(SPAR) build --out $(BUILD)
 
 # copy the built views over the committed ones after a deliberate change
@@ -37,6 +39,7 @@ committed: views
 	cp $(BUILD)/spice/*.spice views/spice/
 	cp $(BUILD)/lef/*.lef views/lef/
 	cp $(BUILD)/intent/*.toml views/intent/
+	cp $(BUILD)/kprime.toml views/kprime.toml
 
 cargo-test: deps
 	@mkdir -p $(BUILD)
@@ -45,12 +48,17 @@ cargo-test: deps
 signoff: views
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# second methods against the table that the sign-off just wrote
+crosscheck:
+	set -o pipefail; $(CARGO) test --release --locked --test crosscheck -- --ignored 2>&1 | tee -a $(BUILD)/cargo-test.out
+
 pending:
 	@echo "signoff/pending (open rows):"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$' | sed 's/^/  /'
 
 test: cargo-test views
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
+	$(MAKE) --no-print-directory crosscheck || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	awk '/^test result:/ { passed += $$4; failed += $$6 } END { print "tests: " passed " passed, " failed " failed" }' $(BUILD)/cargo-test.out | tee $(BUILD)/test-summary.txt; \
 	exit $$status

@@ -27,6 +27,14 @@ impl Default for OtaSizes {
 }
 
 impl OtaSizes {
+    /// The pair and fold sizes of a sized OTA.
+    pub fn from_design(design: &crate::ota::Design) -> Self {
+        let (pair_w, pair_l, _) = design.geometry("M1");
+        let (fold_w, fold_l, _) = design.geometry("M4");
+        let nm = |m: f64| (m * 1e9).round() as i64;
+        OtaSizes { pair_w: nm(pair_w), pair_l: nm(pair_l), fold_w: nm(fold_w), fold_l: nm(fold_l), dummies: 1 }
+    }
+
     /// Set one size from `key=value`, lengths in um.
     pub fn set(&mut self, assignment: &str) -> Result<(), Error> {
         let (key, value) = assignment
@@ -125,21 +133,58 @@ pub fn all(sizes: &OtaSizes) -> Result<Vec<CellView>, Error> {
 /// Make the named cells (every cell when none is named) and write their views under `out`.
 /// Every view of every cell is made before the first file is written.
 pub fn build(names: &[String], sizes: &OtaSizes, out: &std::path::Path) -> Result<Vec<CellView>, Error> {
+    build_with(names, sizes, None, out)
+}
+
+/// As `build`, with the schematic of the whole OTA when a sized design is given.
+pub fn build_with(
+    names: &[String],
+    sizes: &OtaSizes,
+    design: Option<&crate::ota::Design>,
+    out: &std::path::Path,
+) -> Result<Vec<CellView>, Error> {
+    let (views, files) = render(names, sizes, design)?;
+    write(&files, out)?;
+    Ok(views)
+}
+
+/// A view file: folder under the build, file name and contents.
+pub type ViewFile = (&'static str, String, Vec<u8>);
+
+/// Every view of the named cells (all when none is named), in memory.
+pub fn render(
+    names: &[String],
+    sizes: &OtaSizes,
+    design: Option<&crate::ota::Design>,
+) -> Result<(Vec<CellView>, Vec<ViewFile>), Error> {
+    let wanted = |n: &str| names.is_empty() || names.iter().any(|m| m == n);
+    let drawn: Vec<String> = names.iter().filter(|n| n.as_str() != "ota").cloned().collect();
     let views = if names.is_empty() {
         all(sizes)?
     } else {
-        names.iter().map(|n| by_name(n, sizes)).collect::<Result<Vec<_>, _>>()?
+        drawn.iter().map(|n| by_name(n, sizes)).collect::<Result<Vec<_>, _>>()?
     };
     let mut files = Vec::new();
     for view in &views {
         files.extend(view.files()?);
     }
+    if wanted("ota") {
+        if let Some(design) = design {
+            files.push(("spice", "ota.spice".to_string(), design.netlist().into_bytes()));
+        } else if !names.is_empty() {
+            return Err(Error::new("ota: the schematic needs a sized design"));
+        }
+    }
+    Ok((views, files))
+}
+
+pub fn write(files: &[ViewFile], out: &std::path::Path) -> Result<(), Error> {
     for (folder, name, data) in files {
         let dir = out.join(folder);
         std::fs::create_dir_all(&dir)?;
         std::fs::write(dir.join(name), data)?;
     }
-    Ok(views)
+    Ok(())
 }
 
 pub fn by_name(name: &str, sizes: &OtaSizes) -> Result<CellView, Error> {

@@ -1,12 +1,18 @@
 //! Typed layout primitives for the IHP SG13G2 3.3 V devices.
 
 pub mod cells;
+pub mod characterise;
+pub mod crosscheck;
 pub mod geom;
 pub mod intent;
 pub mod layout;
 pub mod matched;
 pub mod mos;
+pub mod ngspice;
+pub mod offset;
+pub mod ota;
 pub mod row;
+pub mod sizing;
 pub mod tap;
 pub mod tech;
 pub mod view;

@@ -2,30 +2,92 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 use spar_weave::cells::{self, OtaSizes};
+use spar_weave::characterise;
+use spar_weave::ota::{self, Targets};
 use spar_weave::tech;
 use spar_weave::Error;
 
-const USAGE: &str = "usage: spar build [--kit NAME] [--out DIR] [--size KEY=UM ...] [CELL ...]";
+const USAGE: &str = "usage: spar build [--kit NAME] [--out DIR] [--kprime FILE] [--target KEY=VALUE ...] [--size KEY=UM ...] [CELL ...]
+       spar characterise [--out FILE] [--runs DIR]";
+
+fn value<'a>(rest: &mut impl Iterator<Item = &'a String>, flag: &str) -> Result<&'a String, Error> {
+    rest.next().ok_or_else(|| Error::new(format!("{flag} needs a value\n{USAGE}")))
+}
 
 fn build(args: &[String]) -> Result<(), Error> {
     let mut out = PathBuf::from("build");
+    let mut kprime = PathBuf::from("views/kprime.toml");
     let mut kit = tech::KIT.to_string();
     let mut names = Vec::new();
-    let mut sizes = OtaSizes::default();
+    let mut overrides = Vec::new();
+    let mut targets = Targets::default();
     let mut rest = args.iter();
     while let Some(arg) = rest.next() {
         match arg.as_str() {
-            "--out" => out = PathBuf::from(rest.next().ok_or_else(|| Error::new("--out needs a folder"))?),
-            "--size" => sizes.set(rest.next().ok_or_else(|| Error::new("--size needs KEY=UM"))?)?,
-            "--kit" => kit = rest.next().ok_or_else(|| Error::new("--kit needs a name"))?.clone(),
+            "--out" => out = PathBuf::from(value(&mut rest, arg)?),
+            "--kprime" => kprime = PathBuf::from(value(&mut rest, arg)?),
+            "--size" => overrides.push(value(&mut rest, arg)?.clone()),
+            "--target" => targets.set(value(&mut rest, arg)?)?,
+            "--kit" => kit = value(&mut rest, arg)?.clone(),
             flag if flag.starts_with('-') => return Err(Error::new(format!("unknown option {flag}\n{USAGE}"))),
             name => names.push(name.to_string()),
         }
     }
     tech::check_kit(&kit)?;
-    for view in cells::build(&names, &sizes, &out)? {
+
+    // size and draw, then hold every current source out of its knee before any view is written
+    let text = std::fs::read_to_string(&kprime)
+        .map_err(|e| Error::new(format!("{}: {e} (run spar characterise)", kprime.display())))?;
+    let process = characterise::read_process(&text, &kprime.display().to_string())?;
+    let design = ota::size(&targets, &process)?;
+    let mut sizes = OtaSizes::from_design(&design);
+    for assignment in &overrides {
+        sizes.set(assignment)?;
+    }
+    let (views, files) = cells::render(&names, &sizes, Some(&design))?;
+
+    let rows = ota::check_operating_point(&design, &out.join("sizing"))?;
+    let tightest = rows.iter().min_by(|a, b| a.spare().total_cmp(&b.spare())).expect("rows exist");
+    println!(
+        "ota: operating point holds at {} points; tightest {} at {} ({}), {:.0} mV spare",
+        rows.len(),
+        tightest.device,
+        tightest.corner,
+        tightest.bias.name(),
+        tightest.spare() * 1e3
+    );
+
+    cells::write(&files, &out)?;
+    for view in views {
         println!("{}: {}, {:.1} um2", view.name(), view.size_text(), view.area_um2());
     }
+    Ok(())
+}
+
+fn characterise(args: &[String]) -> Result<(), Error> {
+    let mut out = PathBuf::from("build/kprime.toml");
+    let mut runs = PathBuf::from("build/characterise");
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--out" => out = PathBuf::from(value(&mut rest, arg)?),
+            "--runs" => runs = PathBuf::from(value(&mut rest, arg)?),
+            other => return Err(Error::new(format!("unknown argument {other}\n{USAGE}"))),
+        }
+    }
+    let result = characterise::characterise(&Targets::default(), &runs)?;
+    if let Some(dir) = out.parent() {
+        std::fs::create_dir_all(dir)?;
+    }
+    std::fs::write(&out, result.to_toml())?;
+    println!(
+        "characterise: {} passes, gm1 {:.1} uS predicted against {:.1} uS simulated, S1 {:.2}, W1 L1 {:.1} um2",
+        result.passes,
+        result.gm1_predicted * 1e6,
+        result.gm1_simulated * 1e6,
+        result.s1,
+        result.input_area_um2
+    );
     Ok(())
 }
 
@@ -33,6 +95,7 @@ fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("build") => build(&args[1..]),
+        Some("characterise") => characterise(&args[1..]),
         _ => Err(Error::new(USAGE)),
     };
     match result {

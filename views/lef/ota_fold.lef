@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO ota_fold
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 163.640 BY 15.370 ;
+    SIZE 315.960 BY 14.995 ;
     PIN G 
         DIRECTION INPUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal1 ;
-                RECT 5.850 12.870 157.790 13.130 ; 
+                RECT 5.850 12.495 310.110 12.755 ; 
         END 
     END G 
     PIN D4 
@@ -16,24 +16,40 @@ MACRO ota_fold
         USE ANALOG ; 
         PORT 
             LAYER Metal1 ;
-                RECT 7.910 2.730 8.170 12.510 ; 
-                RECT 17.430 2.730 17.690 12.510 ; 
-                RECT 26.950 2.730 27.210 12.510 ; 
-                RECT 36.470 2.730 36.730 12.510 ; 
-                RECT 45.990 2.730 46.250 12.510 ; 
-                RECT 55.510 2.730 55.770 12.510 ; 
-                RECT 65.030 2.730 65.290 12.510 ; 
-                RECT 74.550 2.730 74.810 12.510 ; 
-                RECT 88.830 2.730 89.090 12.510 ; 
-                RECT 98.350 2.730 98.610 12.510 ; 
-                RECT 107.870 2.730 108.130 12.510 ; 
-                RECT 117.390 2.730 117.650 12.510 ; 
-                RECT 126.910 2.730 127.170 12.510 ; 
-                RECT 136.430 2.730 136.690 12.510 ; 
-                RECT 145.950 2.730 146.210 12.510 ; 
-                RECT 155.470 2.730 155.730 12.510 ; 
+                RECT 7.910 2.710 8.170 12.150 ; 
+                RECT 17.430 2.710 17.690 12.150 ; 
+                RECT 26.950 2.710 27.210 12.150 ; 
+                RECT 36.470 2.710 36.730 12.150 ; 
+                RECT 45.990 2.710 46.250 12.150 ; 
+                RECT 55.510 2.710 55.770 12.150 ; 
+                RECT 65.030 2.710 65.290 12.150 ; 
+                RECT 74.550 2.710 74.810 12.150 ; 
+                RECT 84.070 2.710 84.330 12.150 ; 
+                RECT 93.590 2.710 93.850 12.150 ; 
+                RECT 103.110 2.710 103.370 12.150 ; 
+                RECT 112.630 2.710 112.890 12.150 ; 
+                RECT 122.150 2.710 122.410 12.150 ; 
+                RECT 131.670 2.710 131.930 12.150 ; 
+                RECT 141.190 2.710 141.450 12.150 ; 
+                RECT 150.710 2.710 150.970 12.150 ; 
+                RECT 164.990 2.710 165.250 12.150 ; 
+                RECT 174.510 2.710 174.770 12.150 ; 
+                RECT 184.030 2.710 184.290 12.150 ; 
+                RECT 193.550 2.710 193.810 12.150 ; 
+                RECT 203.070 2.710 203.330 12.150 ; 
+                RECT 212.590 2.710 212.850 12.150 ; 
+                RECT 222.110 2.710 222.370 12.150 ; 
+                RECT 231.630 2.710 231.890 12.150 ; 
+                RECT 241.150 2.710 241.410 12.150 ; 
+                RECT 250.670 2.710 250.930 12.150 ; 
+                RECT 260.190 2.710 260.450 12.150 ; 
+                RECT 269.710 2.710 269.970 12.150 ; 
+                RECT 279.230 2.710 279.490 12.150 ; 
+                RECT 288.750 2.710 289.010 12.150 ; 
+                RECT 298.270 2.710 298.530 12.150 ; 
+                RECT 307.790 2.710 308.050 12.150 ; 
             LAYER Metal2 ;
-                RECT 5.530 7.265 158.110 7.965 ; 
+                RECT 5.530 7.080 310.430 7.780 ; 
         END 
     END D4 
     PIN D5 
@@ -41,24 +57,40 @@ MACRO ota_fold
         USE ANALOG ; 
         PORT 
             LAYER Metal1 ;
-                RECT 12.670 2.730 12.930 12.510 ; 
-                RECT 22.190 2.730 22.450 12.510 ; 
-                RECT 31.710 2.730 31.970 12.510 ; 
-                RECT 41.230 2.730 41.490 12.510 ; 
-                RECT 50.750 2.730 51.010 12.510 ; 
-                RECT 60.270 2.730 60.530 12.510 ; 
-                RECT 69.790 2.730 70.050 12.510 ; 
-                RECT 79.310 2.730 79.570 12.510 ; 
-                RECT 84.070 2.730 84.330 12.510 ; 
-                RECT 93.590 2.730 93.850 12.510 ; 
-                RECT 103.110 2.730 103.370 12.510 ; 
-                RECT 112.630 2.730 112.890 12.510 ; 
-                RECT 122.150 2.730 122.410 12.510 ; 
-                RECT 131.670 2.730 131.930 12.510 ; 
-                RECT 141.190 2.730 141.450 12.510 ; 
-                RECT 150.710 2.730 150.970 12.510 ; 
+                RECT 12.670 2.710 12.930 12.150 ; 
+                RECT 22.190 2.710 22.450 12.150 ; 
+                RECT 31.710 2.710 31.970 12.150 ; 
+                RECT 41.230 2.710 41.490 12.150 ; 
+                RECT 50.750 2.710 51.010 12.150 ; 
+                RECT 60.270 2.710 60.530 12.150 ; 
+                RECT 69.790 2.710 70.050 12.150 ; 
+                RECT 79.310 2.710 79.570 12.150 ; 
+                RECT 88.830 2.710 89.090 12.150 ; 
+                RECT 98.350 2.710 98.610 12.150 ; 
+                RECT 107.870 2.710 108.130 12.150 ; 
+                RECT 117.390 2.710 117.650 12.150 ; 
+                RECT 126.910 2.710 127.170 12.150 ; 
+                RECT 136.430 2.710 136.690 12.150 ; 
+                RECT 145.950 2.710 146.210 12.150 ; 
+                RECT 155.470 2.710 155.730 12.150 ; 
+                RECT 160.230 2.710 160.490 12.150 ; 
+                RECT 169.750 2.710 170.010 12.150 ; 
+                RECT 179.270 2.710 179.530 12.150 ; 
+                RECT 188.790 2.710 189.050 12.150 ; 
+                RECT 198.310 2.710 198.570 12.150 ; 
+                RECT 207.830 2.710 208.090 12.150 ; 
+                RECT 217.350 2.710 217.610 12.150 ; 
+                RECT 226.870 2.710 227.130 12.150 ; 
+                RECT 236.390 2.710 236.650 12.150 ; 
+                RECT 245.910 2.710 246.170 12.150 ; 
+                RECT 255.430 2.710 255.690 12.150 ; 
+                RECT 264.950 2.710 265.210 12.150 ; 
+                RECT 274.470 2.710 274.730 12.150 ; 
+                RECT 283.990 2.710 284.250 12.150 ; 
+                RECT 293.510 2.710 293.770 12.150 ; 
+                RECT 303.030 2.710 303.290 12.150 ; 
             LAYER Metal2 ;
-                RECT 5.530 10.600 158.110 11.300 ; 
+                RECT 5.530 10.290 310.430 10.990 ; 
         END 
     END D5 
     PIN VDD 
@@ -66,58 +98,90 @@ MACRO ota_fold
         USE POWER ; 
         PORT 
             LAYER Metal1 ;
-                RECT 5.530 2.730 5.790 12.510 ; 
-                RECT 10.290 2.730 10.550 12.510 ; 
-                RECT 15.050 2.730 15.310 12.510 ; 
-                RECT 19.810 2.730 20.070 12.510 ; 
-                RECT 24.570 2.730 24.830 12.510 ; 
-                RECT 29.330 2.730 29.590 12.510 ; 
-                RECT 34.090 2.730 34.350 12.510 ; 
-                RECT 38.850 2.730 39.110 12.510 ; 
-                RECT 43.610 2.730 43.870 12.510 ; 
-                RECT 48.370 2.730 48.630 12.510 ; 
-                RECT 53.130 2.730 53.390 12.510 ; 
-                RECT 57.890 2.730 58.150 12.510 ; 
-                RECT 62.650 2.730 62.910 12.510 ; 
-                RECT 67.410 2.730 67.670 12.510 ; 
-                RECT 72.170 2.730 72.430 12.510 ; 
-                RECT 76.930 2.730 77.190 12.510 ; 
-                RECT 81.690 2.730 81.950 12.510 ; 
-                RECT 86.450 2.730 86.710 12.510 ; 
-                RECT 91.210 2.730 91.470 12.510 ; 
-                RECT 95.970 2.730 96.230 12.510 ; 
-                RECT 100.730 2.730 100.990 12.510 ; 
-                RECT 105.490 2.730 105.750 12.510 ; 
-                RECT 110.250 2.730 110.510 12.510 ; 
-                RECT 115.010 2.730 115.270 12.510 ; 
-                RECT 119.770 2.730 120.030 12.510 ; 
-                RECT 124.530 2.730 124.790 12.510 ; 
-                RECT 129.290 2.730 129.550 12.510 ; 
-                RECT 134.050 2.730 134.310 12.510 ; 
-                RECT 138.810 2.730 139.070 12.510 ; 
-                RECT 143.570 2.730 143.830 12.510 ; 
-                RECT 148.330 2.730 148.590 12.510 ; 
-                RECT 153.090 2.730 153.350 12.510 ; 
-                RECT 157.850 2.730 158.110 12.510 ; 
-                RECT 2.640 2.730 2.900 12.510 ; 
-                RECT 5.020 2.730 5.280 12.510 ; 
-                RECT 2.640 12.870 5.280 13.130 ; 
-                RECT 2.640 12.460 2.900 13.130 ; 
-                RECT 5.020 12.460 5.280 13.130 ; 
-                RECT 158.360 2.730 158.620 12.510 ; 
-                RECT 160.740 2.730 161.000 12.510 ; 
-                RECT 158.360 12.870 161.000 13.130 ; 
-                RECT 158.360 12.460 158.620 13.130 ; 
-                RECT 160.740 12.460 161.000 13.130 ; 
-                RECT 0.620 0.620 163.020 1.220 ; 
-                RECT 0.620 14.150 163.020 14.750 ; 
-                RECT 0.620 1.220 1.220 14.150 ; 
-                RECT 162.420 1.220 163.020 14.150 ; 
-                RECT 0.620 12.870 5.280 13.130 ; 
-                RECT 158.360 12.870 163.020 13.130 ; 
+                RECT 5.530 2.710 5.790 12.150 ; 
+                RECT 10.290 2.710 10.550 12.150 ; 
+                RECT 15.050 2.710 15.310 12.150 ; 
+                RECT 19.810 2.710 20.070 12.150 ; 
+                RECT 24.570 2.710 24.830 12.150 ; 
+                RECT 29.330 2.710 29.590 12.150 ; 
+                RECT 34.090 2.710 34.350 12.150 ; 
+                RECT 38.850 2.710 39.110 12.150 ; 
+                RECT 43.610 2.710 43.870 12.150 ; 
+                RECT 48.370 2.710 48.630 12.150 ; 
+                RECT 53.130 2.710 53.390 12.150 ; 
+                RECT 57.890 2.710 58.150 12.150 ; 
+                RECT 62.650 2.710 62.910 12.150 ; 
+                RECT 67.410 2.710 67.670 12.150 ; 
+                RECT 72.170 2.710 72.430 12.150 ; 
+                RECT 76.930 2.710 77.190 12.150 ; 
+                RECT 81.690 2.710 81.950 12.150 ; 
+                RECT 86.450 2.710 86.710 12.150 ; 
+                RECT 91.210 2.710 91.470 12.150 ; 
+                RECT 95.970 2.710 96.230 12.150 ; 
+                RECT 100.730 2.710 100.990 12.150 ; 
+                RECT 105.490 2.710 105.750 12.150 ; 
+                RECT 110.250 2.710 110.510 12.150 ; 
+                RECT 115.010 2.710 115.270 12.150 ; 
+                RECT 119.770 2.710 120.030 12.150 ; 
+                RECT 124.530 2.710 124.790 12.150 ; 
+                RECT 129.290 2.710 129.550 12.150 ; 
+                RECT 134.050 2.710 134.310 12.150 ; 
+                RECT 138.810 2.710 139.070 12.150 ; 
+                RECT 143.570 2.710 143.830 12.150 ; 
+                RECT 148.330 2.710 148.590 12.150 ; 
+                RECT 153.090 2.710 153.350 12.150 ; 
+                RECT 157.850 2.710 158.110 12.150 ; 
+                RECT 162.610 2.710 162.870 12.150 ; 
+                RECT 167.370 2.710 167.630 12.150 ; 
+                RECT 172.130 2.710 172.390 12.150 ; 
+                RECT 176.890 2.710 177.150 12.150 ; 
+                RECT 181.650 2.710 181.910 12.150 ; 
+                RECT 186.410 2.710 186.670 12.150 ; 
+                RECT 191.170 2.710 191.430 12.150 ; 
+                RECT 195.930 2.710 196.190 12.150 ; 
+                RECT 200.690 2.710 200.950 12.150 ; 
+                RECT 205.450 2.710 205.710 12.150 ; 
+                RECT 210.210 2.710 210.470 12.150 ; 
+                RECT 214.970 2.710 215.230 12.150 ; 
+                RECT 219.730 2.710 219.990 12.150 ; 
+                RECT 224.490 2.710 224.750 12.150 ; 
+                RECT 229.250 2.710 229.510 12.150 ; 
+                RECT 234.010 2.710 234.270 12.150 ; 
+                RECT 238.770 2.710 239.030 12.150 ; 
+                RECT 243.530 2.710 243.790 12.150 ; 
+                RECT 248.290 2.710 248.550 12.150 ; 
+                RECT 253.050 2.710 253.310 12.150 ; 
+                RECT 257.810 2.710 258.070 12.150 ; 
+                RECT 262.570 2.710 262.830 12.150 ; 
+                RECT 267.330 2.710 267.590 12.150 ; 
+                RECT 272.090 2.710 272.350 12.150 ; 
+                RECT 276.850 2.710 277.110 12.150 ; 
+                RECT 281.610 2.710 281.870 12.150 ; 
+                RECT 286.370 2.710 286.630 12.150 ; 
+                RECT 291.130 2.710 291.390 12.150 ; 
+                RECT 295.890 2.710 296.150 12.150 ; 
+                RECT 300.650 2.710 300.910 12.150 ; 
+                RECT 305.410 2.710 305.670 12.150 ; 
+                RECT 310.170 2.710 310.430 12.150 ; 
+                RECT 2.640 2.710 2.900 12.150 ; 
+                RECT 5.020 2.710 5.280 12.150 ; 
+                RECT 2.640 12.495 5.280 12.755 ; 
+                RECT 2.640 12.100 2.900 12.755 ; 
+                RECT 5.020 12.100 5.280 12.755 ; 
+                RECT 310.680 2.710 310.940 12.150 ; 
+                RECT 313.060 2.710 313.320 12.150 ; 
+                RECT 310.680 12.495 313.320 12.755 ; 
+                RECT 310.680 12.100 310.940 12.755 ; 
+                RECT 313.060 12.100 313.320 12.755 ; 
+                RECT 0.620 0.620 315.340 1.220 ; 
+                RECT 0.620 13.775 315.340 14.375 ; 
+                RECT 0.620 1.220 1.220 13.775 ; 
+                RECT 314.740 1.220 315.340 13.775 ; 
+                RECT 0.620 12.495 5.280 12.755 ; 
+                RECT 310.680 12.495 315.340 12.755 ; 
             LAYER Metal2 ;
-                RECT 5.530 3.935 158.110 4.635 ; 
-                RECT 0.620 3.935 163.020 4.635 ; 
+                RECT 5.530 3.870 310.430 4.570 ; 
+                RECT 0.620 3.870 315.340 4.570 ; 
         END 
     END VDD 
 END ota_fold 

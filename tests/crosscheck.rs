@@ -1,0 +1,169 @@
+//! The comparisons marked ignored read the table of a finished `signoff run signoff/ota.toml`;
+//! `make test` runs them after the sign-off with `--ignored`.
+
+use std::path::{Path, PathBuf};
+
+use spar_weave::characterise;
+use spar_weave::crosscheck::{self, at_corner, pick, read_values};
+use spar_weave::ngspice::{self, Corner, CORNERS, TT};
+use spar_weave::offset;
+use spar_weave::ota::{self, Bias, Targets};
+
+const VALUES: &str = "build/signoff/ota/spec/values.csv";
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("crosscheck").join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    dir
+}
+
+fn values() -> Vec<crosscheck::Value> {
+    let text = std::fs::read_to_string(VALUES).unwrap_or_else(|e| panic!("{VALUES}: {e}; run the sign-off first"));
+    read_values(&text).unwrap()
+}
+
+fn second(deck: &str, corner: &Corner) -> std::collections::BTreeMap<String, f64> {
+    let template = std::fs::read_to_string(format!("tests/cases/second/{deck}.sp")).unwrap();
+    let netlist = std::fs::canonicalize("views/spice/ota.spice").unwrap();
+    let text = at_corner(&template, corner, netlist.to_str().unwrap()).unwrap();
+    let out = ngspice::run(&scratch(&format!("{deck}_{}", corner.name)), &text).unwrap();
+    ngspice::figures(&out).unwrap()
+}
+
+#[test]
+#[ignore]
+fn loop_gain_against_open_loop_with_a_dc_servo() {
+    let values = values();
+    for corner in CORNERS {
+        let open = second("openloop", &corner);
+        let gain = pick(&values, "dc_gain", corner.name, "schematic").unwrap()[0];
+        let ugf = pick(&values, "ugf", corner.name, "schematic").unwrap()[0];
+        let pm = pick(&values, "phase_margin", corner.name, "schematic").unwrap()[0];
+        assert!((gain - open["gain_db"]).abs() < 1.0, "{}: {gain} dB against {}", corner.name, open["gain_db"]);
+        assert!((ugf / open["ugf_mhz"] - 1.0).abs() < 0.05, "{}: {ugf} MHz against {}", corner.name, open["ugf_mhz"]);
+        assert!((pm - open["pm_deg"]).abs() < 3.0, "{}: {pm} deg against {}", corner.name, open["pm_deg"]);
+    }
+}
+
+#[test]
+#[ignore]
+fn slew_against_tail_current_over_load() {
+    // the schematic has no wiring, so the load is the bench's 10 pF alone
+    let values = values();
+    for corner in CORNERS {
+        let i3 = second("slew_op", &corner)["i3_ua"] * 1e-6;
+        let predicted = i3 / 10e-12 / 1e6;
+        let edges = pick(&values, "slew_rate", corner.name, "schematic").unwrap();
+        assert_eq!(edges.len(), 2, "{}: one figure for each edge", corner.name);
+        for (edge, sr) in ["rising", "falling"].iter().zip(&edges) {
+            assert!((sr / predicted - 1.0).abs() < 0.10, "{} {edge}: {sr} V/us against {predicted}", corner.name);
+        }
+    }
+}
+
+#[test]
+#[ignore]
+fn supply_current_against_the_branches() {
+    let values = values();
+    for corner in CORNERS {
+        let sum = second("branches", &corner)["branch_sum_ua"];
+        let idd = pick(&values, "supply_current", corner.name, "schematic").unwrap()[0];
+        assert!((idd / sum - 1.0).abs() < 0.01, "{}: {idd} uA against {sum}", corner.name);
+    }
+}
+
+#[test]
+#[ignore]
+fn offset_hand_sum_against_forty_samples() {
+    let values = values();
+    let ends = pick(&values, "offset", "tt, 3sigma of 40 samples", "schematic").unwrap();
+    assert_eq!(ends.len(), 2);
+    let (low, high) = (ends[0].min(ends[1]), ends[0].max(ends[1]));
+    let sampled_sigma = (high - low) / 6.0 * 1e-3;
+    let sampled_mean = (high + low) / 2.0 * 1e-3;
+
+    let text = std::fs::read_to_string("views/kprime.toml").unwrap();
+    let process = characterise::read_process(&text, "views/kprime.toml").unwrap();
+    let design = ota::size(&Targets::default(), &process).unwrap();
+    let op = ota::operating_point(&design, &TT, Bias::Quiescent, &scratch("offset_op")).unwrap();
+    let (nmos, pmos) = offset::kit_mismatch().unwrap();
+    let budget = offset::budget(&design, &op, &nmos, &pmos).unwrap();
+
+    // forty samples estimate sigma to about 11%, so the band is a factor of sqrt(2) each way,
+    // which still refuses a factor of 2
+    let ratio = budget.sigma() / sampled_sigma;
+    assert!((0.5f64.sqrt()..=2f64.sqrt()).contains(&ratio), "hand sigma {} against {sampled_sigma}", budget.sigma());
+    // a 40-sample mean carries sigma / sqrt(40) of error
+    let allowed = 3.0 * sampled_sigma / 40f64.sqrt();
+    assert!((sampled_mean - budget.systematic).abs() < allowed, "mean {sampled_mean} against {}", budget.systematic);
+}
+
+#[test]
+fn values_table_is_read_exactly() {
+    let text = "row,where,value,unit,netlist\nslew_rate,tt,10.1,V/us,schematic\nslew_rate,tt,9.3,V/us,schematic\n\
+                offset,\"tt, 3sigma of 40 samples\",-3.0,mV,schematic\n";
+    let values = read_values(text).unwrap();
+    assert_eq!(pick(&values, "slew_rate", "tt", "schematic").unwrap(), vec![10.1, 9.3]);
+    assert_eq!(pick(&values, "offset", "tt, 3sigma of 40 samples", "schematic").unwrap(), vec![-3.0]);
+    assert!(pick(&values, "slew_rate", "ss_hot", "schematic").is_err());
+    assert!(pick(&values, "slew_rate", "tt", "extracted").is_err());
+}
+
+#[test]
+fn values_table_missing_or_garbled_fails() {
+    assert!(read_values("").is_err());
+    assert!(read_values("row,where,value\n").is_err());
+    assert!(read_values("row,where,value,unit,netlist\ndc_gain,tt,8o.1,dB,schematic\n").is_err());
+    assert!(read_values("row,where,value,unit,netlist\ndc_gain,tt,80.1,dB\n").is_err());
+    assert!(read_values("row,where,value,unit,netlist\noffset,\"tt, 3sigma,-3.0,mV,schematic\n").is_err());
+    assert!(read_values("row,where,value,unit,netlist\ndc_gain,tt,nan,dB,schematic\n").is_err());
+}
+
+#[test]
+fn decks_move_to_a_corner() {
+    let template = "t\n.lib cornerMOShv.lib mos_tt\n.lib cornerRES.lib res_typ\n.include views/spice/ota.spice\nv1 a 0 {vdd}\n";
+    let deck = at_corner(template, &CORNERS[1], "/x/ota.spice").unwrap();
+    assert!(deck.contains(".temp 125\n") && deck.contains("mos_ss") && deck.contains("res_wcs"));
+    assert!(deck.contains(".include /x/ota.spice") && deck.contains("v1 a 0 3\n"));
+    assert!(at_corner("t\nv1 a 0 {vdd}\n", &TT, "/x").is_err());
+    assert!(at_corner("", &TT, "/x").is_err());
+}
+
+#[test]
+fn offset_budget_by_hand_at_one_point() {
+    // M1 alone: 7 mV um over sqrt(81.78 um2), 3 nm over 1 um times Id / gm, as a hand sum takes them
+    let text = std::fs::read_to_string("views/kprime.toml").unwrap();
+    let process = characterise::read_process(&text, "views/kprime.toml").unwrap();
+    let design = ota::size(&Targets::default(), &process).unwrap();
+    let mut op = ota::Operating {
+        corner: "tt",
+        bias: Bias::Quiescent,
+        devices: Default::default(),
+        nodes: [("inp".to_string(), 1.65), ("out".to_string(), 1.6499)].into_iter().collect(),
+        idd: 0.0,
+    };
+    let device = ngspice::DeviceOp { ids: 50e-6, gm: 700e-6, gds: 5e-6, vds: 2.0, vgs: 0.9, vdss: 0.15, vth: 0.79 };
+    for name in offset::CONTRIBUTORS {
+        op.devices.insert(name.to_string(), device);
+    }
+    let (nmos, pmos) = offset::kit_mismatch().unwrap();
+    let budget = offset::budget(&design, &op, &nmos, &pmos).unwrap();
+    let m1 = &budget.terms[0];
+    let (w, l, _) = design.geometry("M1");
+    assert!((m1.vt - 0.007 / (w * l * 1e12).sqrt()).abs() < 1e-9);
+    assert!((m1.length - 3e-9 / 1e-6 * 50e-6 / 700e-6).abs() < 1e-9);
+    assert!((budget.systematic - 1e-4).abs() < 1e-9);
+
+    op.devices.remove("M10");
+    assert!(offset::budget(&design, &op, &nmos, &pmos).is_err());
+}
+
+#[test]
+fn mismatch_library_missing_or_garbled_fails() {
+    let good = ".param sg13g2_hv_nmos_delvto_mm = 0.007\n.param sg13g2_hv_nmos_factuo_mm = 0.005\n\
+                .param sg13g2_hv_nmos_dw_mm = 3e-9\n.param sg13g2_hv_nmos_dl_mm = 3e-9\n";
+    let both = format!("{good}{}", good.replace("nmos", "pmos"));
+    assert!(offset::read_mismatch(&both, "m").is_ok());
+    assert!(offset::read_mismatch(good, "m").is_err());
+    assert!(offset::read_mismatch(&both.replace("0.007", "seven"), "m").is_err());
+}
