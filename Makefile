@@ -24,6 +24,7 @@ deps:
 	@command -v $(CARGO) >/dev/null || { echo "cargo is missing"; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT must name the folder that holds ihp-sg13g2"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing: it is the project's sign-off command"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "ngspice is missing: the sizing and characterisation run it"; exit 1; }
 
 $(SPAR): deps Cargo.toml Cargo.lock $(wildcard src/*.rs src/bin/*.rs)
 	$(CARGO) build --release --locked
@@ -69,6 +70,10 @@ studies:
 	cp studies/moscap/moscap_cv.sp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/studies/moscap/
 	cd $(BUILD)/studies/moscap && PDK=ihp-sg13g2 ngspice -b moscap_cv.sp > moscap_cv.out 2>&1
 	sed -n '/^vg_v/,/^Note: Simulation/p' $(BUILD)/studies/moscap/moscap_cv.out | grep -v '^Note' | grep -v 'Doing analysis\|SPARSE\|Data Rows\|^$$'
+	rm -rf $(BUILD)/studies/offset_mc && mkdir -p $(BUILD)/studies/offset_mc
+	cp studies/offset_mc/offset_mc.sp views/spice/ota.spice $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/studies/offset_mc/
+	cd $(BUILD)/studies/offset_mc && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b offset_mc.sp > offset_mc.out 2>&1
+	grep '^vos_' $(BUILD)/studies/offset_mc/offset_mc.out
 
 clean:
 	rm -rf $(BUILD)

@@ -21,27 +21,27 @@ Three reviewers rebuilt the OTA schematic from the plan's sizes with the kit's h
      - high
      - The cascodes' larger VGS takes 45 mV to 70 mV more, so M4, M5 sit at 0.156 V and M10, M11 at 0.159 V against saturation voltages of 0.19 V to 0.31 V. Open-loop gain is 53.7 dB at tt, 49.9 dB at ss_hot and 56.5 dB at ff_cold.
      - Each drop is the simulated saturation voltage at ss_hot plus the cascode shift plus 0.1 V (about 0.5 V). The sizing code refuses a design in which any current source has VDS below its saturation voltage plus 0.1 V at any corner.
-     - Not built yet: a sizing test in which 0.2 V drops are refused (``sizing:procedure``), and the dc_gain row on the schematic and on the extracted OTA (``bench:loop``).
+     - ``drops_of_0_2_v_are_refused`` (M4, M5, M10 and M11 refused at ss_hot) and ``refused_operating_point_writes_no_view``. The dc_gain row is met on the schematic, 83.88 dB to 84.92 dB over the three corners (Folded-cascode OTA, Sign-off table). Not built yet: the row on the extracted OTA (``cell:ota``).
    * - A square-law K' fit makes the input pair five times too small
      - high
      - Vt from the linear region and K' = 2 Id L / (W Vov^2) give Kn of 209 to 254 uA/V^2. S1 then gives W1 = 15.5 um, 4.6 MHz of unity-gain frequency and 7.2 mV of 3 sigma offset.
      - K' is fitted as gm^2 L / (2 Id W) at each device's operating point and iterated until S1 reproduces gm1 within 2%. The input devices keep W L of at least 80 um^2.
-     - The test ``default_pair_keeps_the_offset_area`` holds the drawn pair at W L of at least 80 um^2 per device. Not built yet: the 2% test of the fit (``sizing:kprime``), and the ugf and offset rows.
+     - ``fitted_s1_reproduces_gm1`` sweeps M1 afresh at ss_hot and holds the procedure's gm1 within 2% of it and W1 L1 at 80 um^2 or more (81.78 um^2 as sized). ``kprime_against_a_hand_calculation`` holds K' against the slope of the swept current. The ugf row is met on the schematic, 8.38 MHz to 12.03 MHz. Not built yet: the rows on the extracted OTA (``cell:ota``).
    * - The offset budget left out length mismatch and systematic offset
      - high
      - The kit varies L by an absolute 3 nm per instance, adding 0.31 mV, 0.39 mV and 0.12 mV. With the knee bias the mean offset was -2.1 mV at ss_hot and mean minus 3 sigma was -7.7 mV over 40 samples.
      - The budget carries the L terms and the systematic offset from the operating point, and this hand sum is compared with the 40-sample result.
-     - Not built yet: the comparison test and the offset row (``bench:offset``).
+     - ``offset_hand_sum_against_forty_samples``: the hand sum gives a sigma of 1.298 mV against 0.974 mV from the 40 samples of the sign-off, inside the factor of sqrt(2) that the test allows, and a 300-sample study gives 1.285 mV (Folded-cascode OTA, Offset budget). The offset row is met on the schematic at -3.01 mV and 2.83 mV. Not built yet: the row on the extracted OTA (``cell:ota``).
    * - Slew falls below 8 V/us with the fold sources in the knee, so fold_below_tail has no passing baseline
      - high
      - With the pair steering I3 to one side, I5 falls from 125 uA to 116 uA at tt. The step bench gives 7.7 V/us at tt and 7.06 V/us at ss_hot.
      - The bias of the first finding, and a check of each fold source's VSD during slewing on both edges in the sizing code.
-     - Not built yet: the slew_rate row at three corners (``bench:step``) and the fault entry (``fault:fold_below_tail``).
+     - The operating-point check holds M4 and M5 with the tail steered each way at three corners (``committed_design_holds_every_source``, 34 mV spare at the tightest point). The slew_rate row is met on the schematic, 9.35 V/us to 10.30 V/us, and ``fold_below_tail`` is caught on the schematic at 7.86 V/us (ss_hot, rising edge). Not built yet: both on the extracted OTA (``cell:ota``, ``fault:fold_below_tail``).
    * - The step bench left the input range at 3.0 V
      - medium
      - A 1 V step around VDD/2 at ss_hot takes the input to 1.0 V, below the 1.2 V input range.
      - The step runs between fixed levels of 1.2 V and 2.2 V at every corner.
-     - Not built yet: the step bench (``bench:step``).
+     - The step bench runs between 1.2 V and 2.2 V at every corner.
    * - The trim DAC's full scale barely covers the offset at ff_cold
      - medium
      - gm1 is largest at ff_cold, so a full-scale sink of 3.85 uA moves the offset by only 4.7 mV there, against an expected 3 sigma of about 4.1 mV.

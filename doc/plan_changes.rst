@@ -1,7 +1,7 @@
 Changes to the plan
 ===================
 
-The plan is followed as written except where this page says otherwise. Each change below was made while the foundation cells ``ota_pair`` and ``ota_fold`` were drawn, or was taken from the second review of the plan. The review of these changes is recorded in the design review table.
+The plan is followed as written except where this page says otherwise. Each change below was made while the foundation cells ``ota_pair`` and ``ota_fold`` were drawn, while the OTA was sized, or was taken from the second review of the plan. The review of these changes is recorded in the design review table.
 
 Matched rows
 ------------
@@ -10,9 +10,9 @@ A matched group is drawn as one row of fingers on one Activ. The row is a sequen
 
 A device is split into the fewest fingers of at most 10 um whose count suits its group and whose width lies on the 5 nm grid. For M10 and M11 at W = 100 um this gives 16 fingers of 6.25 um, because 12 fingers would be 8.333 um wide.
 
-``CommonCentroid<Abba>`` splits each device into two groups and places them A B B A. Each group must hold an even number of fingers, so the finger count per device must be a multiple of 4. The input pair at W = 80 um and L = 1 um becomes 8 fingers of 10 um per device, drawn as 4 A, 4 B, 4 B, 4 A.
+``CommonCentroid<Abba>`` splits each device into two groups and places them A B B A. Each group must hold an even number of fingers, so the finger count per device must be a multiple of 4. The input pair at W = 80 um and L = 1 um would be 8 fingers of 10 um per device, drawn as 4 A, 4 B, 4 B, 4 A. As sized (W = 81.78 um) it is 12 fingers of 6.815 um per device.
 
-``Interdigitated<N>`` uses units of two fingers. The first half of the row cycles the devices A B A B, and the second half repeats the first in reverse, so the centroids of the devices coincide. The finger count per device must also be a multiple of 4. The fold sources at W = 320 um and L = 2 um become 32 fingers of 10 um per device, 64 fingers in one row. The cell is 163.64 um by 15.37 um, measured to the NWell edge.
+``Interdigitated<N>`` uses units of two fingers. The first half of the row cycles the devices A B A B, and the second half repeats the first in reverse, so the centroids of the devices coincide. The finger count per device must also be a multiple of 4. The fold sources at W = 320 um and L = 2 um would be 32 fingers of 10 um per device, 64 fingers in one row, in a cell of 163.64 um by 15.37 um. As sized (W = 616 um) they are 64 fingers of 9.625 um per device, 128 in one row, and the cell is 315.96 um by 14.995 um.
 
 Only the one-row form of ``CommonCentroid<Abba>`` is built. ``CascodeMirror`` will be two groups of one row each, the mirror row and the cascode row.
 
@@ -37,6 +37,19 @@ Ports
 -----
 
 Each port has a pin shape on the pin datatype of its metal (Metal1 8/2, Metal2 10/2), equal to the bar, strap or ring side that it names, and its text on both the pin datatype and the text datatype (8/25, 10/25). Magic reads ports from the pin datatype, and the kit's KLayout LVS deck reads net names from the text datatype. Gate nets are labelled on their bars, source and drain nets on their straps, and the rail on the bottom side of the ring. The LEF abstract gives each pin every Metal1 and Metal2 rectangle of its net. Metal of a net that is not a port goes under OBS.
+
+Sizing of the OTA
+-----------------
+
+The cells take their sizes from ``sizing::folded_cascode`` through ``ota::size``. Where the plan leaves a choice open, the sizing makes it as follows.
+
+- Every K' that the procedure uses is the fit at ss_hot, for the current sources as well as for the input pair, so that each source keeps its overdrive where mobility is lowest. The fold sources come out at 616 um by 2 um and the mirror at 228 um by 4 um, against the 320 um and 100 um of the plan's offset budget.
+- The tail is a whole ratio of IBIAS. The 103 uA that the slew target asks for is rounded to the nearest multiple of 10 uA, so I3 is 100 uA, as the plan's current budget has it. MB1, M3 and MB2 are 4, 40 and 5 units of one finger, which makes the tail ratio 10 and the bias sink ratio 1.25.
+- The bias branch is a replica of both fold halves. M12 and M13 copy M4 and M6, and M14 and M15 copy M5 and M7, each source at the current density of M4 and each cascode at the quiescent density of M6, which gives 12.5 uA in all. The thesis sizes S13 equal to S6 at 125 uA. Here the densities match, because the drop across R1 sets the fold sources' voltage only if the bias cascodes have the gate-source voltage of M6 and M7.
+- R1 and R2 are whole numbers of one rppd unit, 1 um wide. The unit is R2 divided by the count (1 to 4) that lets R1 be rounded up to a whole number of units with the least excess. Both resistors are rounded up, never down.
+- The operating-point check runs at tt, ss_hot and ff_cold, once as a follower at mid-supply, and twice open loop with OUT held at mid-supply and the inputs 0.5 V apart each way. At rest it holds M3, M4, M5, M10, M11, M12, M14 and MB2, and while steered it holds M4 and M5, each at VDS of at least its simulated saturation voltage plus 0.1 V.
+- At the lowest input common mode of 1.2 V, step 8 leaves the tail 0.1 V above its overdrive, and it takes the input pair's simulated gate-source voltage at its worst corner (tt or ss_hot) in place of the thesis's square-law estimate.
+- ``make test`` compares each bench figure with its second method after the sign-off, from the sign-off's own table of values.
 
 Rules added by the second review of the plan
 --------------------------------------------

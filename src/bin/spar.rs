@@ -3,12 +3,14 @@ use std::process::ExitCode;
 
 use spar_weave::cells::{self, OtaSizes};
 use spar_weave::characterise;
+use spar_weave::ngspice;
 use spar_weave::ota::{self, Targets};
 use spar_weave::tech;
 use spar_weave::Error;
 
 const USAGE: &str = "usage: spar build [--kit NAME] [--out DIR] [--kprime FILE] [--target KEY=VALUE ...] [--size KEY=UM ...] [CELL ...]
-       spar characterise [--out FILE] [--runs DIR]";
+       spar characterise [--out FILE] [--runs DIR]
+       spar size [--kprime FILE] [--target KEY=VALUE ...]";
 
 fn value<'a>(rest: &mut impl Iterator<Item = &'a String>, flag: &str) -> Result<&'a String, Error> {
     rest.next().ok_or_else(|| Error::new(format!("{flag} needs a value\n{USAGE}")))
@@ -64,6 +66,34 @@ fn build(args: &[String]) -> Result<(), Error> {
     Ok(())
 }
 
+fn size(args: &[String]) -> Result<(), Error> {
+    let mut kprime = PathBuf::from("views/kprime.toml");
+    let mut targets = Targets::default();
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--kprime" => kprime = PathBuf::from(value(&mut rest, arg)?),
+            "--target" => targets.set(value(&mut rest, arg)?)?,
+            other => return Err(Error::new(format!("unknown argument {other}\n{USAGE}"))),
+        }
+    }
+    let text = std::fs::read_to_string(&kprime).map_err(|e| Error::new(format!("{}: {e}", kprime.display())))?;
+    let process = characterise::read_process(&text, &kprime.display().to_string())?;
+    let design = ota::size(&targets, &process)?;
+    let s = &design.sized;
+    println!("currents (uA): I3 {:.2}  I4 = I5 {:.2}  I6 = I7 {:.2}  I12 {:.2}", s.i3 * 1e6, s.i4 * 1e6, s.i6 * 1e6, s.i12 * 1e6);
+    for n in 1..=14 {
+        println!("S{n} = {:.2}", s.s[n]);
+    }
+    println!("S1 from the gain-bandwidth alone = {:.2}; least S4 for the input range = {:.2}", s.s1_bandwidth, s.s4_common_mode);
+    println!("R1 = {:.0} ohm, R2 = {:.0} ohm (procedure); drawn {:.0} ohm and {:.0} ohm", s.r1, s.r2, design.resistance("R1"), design.resistance("R2"));
+    println!("power = {:.3} mW at {} V; gain estimate {:.0} ({:.1} dB)", s.power * 1e3, ngspice::SS_HOT.vdd, s.gain, 20.0 * s.gain.log10());
+    for device in &design.devices {
+        println!("{:<4} {}", device.name, device.nets.join(" "));
+    }
+    Ok(())
+}
+
 fn characterise(args: &[String]) -> Result<(), Error> {
     let mut out = PathBuf::from("build/kprime.toml");
     let mut runs = PathBuf::from("build/characterise");
@@ -96,6 +126,7 @@ fn main() -> ExitCode {
     let result = match args.first().map(String::as_str) {
         Some("build") => build(&args[1..]),
         Some("characterise") => characterise(&args[1..]),
+        Some("size") => size(&args[1..]),
         _ => Err(Error::new(USAGE)),
     };
     match result {

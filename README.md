@@ -8,10 +8,16 @@ The blocks built on it are a folded-cascode OTA (3.3 V, 10 pF), a 4-bit trim-fus
 
 | command | does |
 |---|---|
-| `make` | builds `spar` and writes every view of every cell into `build/` |
-| `make test` | `cargo test`, `make`, `signoff run` on every configuration, then prints `signoff/pending` |
+| `make` | builds `spar`, characterises the hv devices, sizes the OTA and writes every view of every cell into `build/` |
+| `make test` | `cargo test`, `make`, `signoff run` on every configuration, the second methods against the sign-off's figures, then prints `signoff/pending` |
 
-Both install what they need that is missing (`poppler-utils` from Debian, for the rule-table test). `make committed` copies the built SPICE, LEF and intent views over the committed ones in `views/` after a deliberate change, and `make studies` runs the studies in `studies/`, which are kept out of CI.
+Both install what they need that is missing (`poppler-utils` from Debian, for the rule-table test). `make committed` copies the built SPICE, LEF, intent views and `kprime.toml` over the committed ones in `views/` after a deliberate change, and `make studies` runs the studies in `studies/`, which are kept out of CI.
+
+| `spar` command | does |
+|---|---|
+| `spar characterise` | fits K' of each hv device role from ngspice operating points and iterates with the sizing until gm1 agrees within 2% (`build/kprime.toml`) |
+| `spar size` | prints what the sizing procedure returns from `views/kprime.toml` |
+| `spar build` | sizes the OTA, runs its operating-point check at three corners, and writes the views |
 
 ## Tools the project needs
 
@@ -19,7 +25,8 @@ Both install what they need that is missing (`poppler-utils` from Debian, for th
 |---|---|
 | `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS with Magic and Netgen, extraction, the LEF check, the benches over corners and mismatch, the rebuilt views and the faults |
 | cargo and rustc | the library and the `spar` command |
-| ngspice, Magic, Netgen, KLayout | called by `signoff`, and ngspice by the studies |
+| ngspice | the characterisation, the sizing's operating-point check, the second methods and the studies, and called by `signoff` |
+| Magic, Netgen, KLayout | called by `signoff` |
 | the IHP SG13G2 kit under `$PDK_ROOT` | models, decks and the layout rules document |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, which lists every unmet row and every part not built yet. `make test` fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
@@ -28,18 +35,20 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | cell | contents | ports | size |
 |---|---|---|---|
-| `ota_pair` | input pair M1, M2 (hv NMOS, 80 um / 1 um each, 8 fingers of 10 um) as A B B A, one dummy at each end, p+ ring on VSS | INP INN D1 D2 TAIL VSS | 29.9 um x 14.8 um |
-| `ota_fold` | fold sources M4, M5 (hv PMOS, 320 um / 2 um each, 32 fingers of 10 um) interdigitated, one dummy at each end, n-well ring on VDD | G D4 D5 VDD | 163.64 um x 15.37 um |
+| `ota_pair` | input pair M1, M2 (hv NMOS, 81.78 um / 1 um each, 12 fingers of 6.815 um) as A B B A, one dummy at each end, p+ ring on VSS | INP INN D1 D2 TAIL VSS | 40.94 um x 11.615 um |
+| `ota_fold` | fold sources M4, M5 (hv PMOS, 616 um / 2 um each, 64 fingers of 9.625 um) interdigitated, one dummy at each end, n-well ring on VDD | G D4 D5 VDD | 315.96 um x 14.995 um |
+| `ota` | the whole OTA, schematic only (`views/spice/ota.spice`): M1 to M15, MB1, MB2, R1 and R2 | VDD VSS INP INN OUT IBIAS | not laid out |
 
-`spar build --size KEY=UM` changes a size (`pair_w`, `pair_l`, `fold_w`, `fold_l`, and `dummies` as a count). A size off the 5 nm grid or outside the model range is refused and no file is written.
+The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a drawn size (`pair_w`, `pair_l`, `fold_w`, `fold_l`, and `dummies` as a count), and `--target KEY=VALUE` a design target (`slew_vus`, `load_pf`, `gbw_mhz`, `fold_factor`, `vsat`). A size off the 5 nm grid or outside the model range, a target that the procedure refuses, or a design that fails the operating-point check is refused and no view is written. The design, its sizing and its figures are described in `doc/ota.rst`.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| `src/` | the library: `tech` (layers and rules), `geom`, `mos`, `tap`, `row`, `matched`, `view` (writers), `cells` |
-| `views/` | committed SPICE, LEF and intent views, held equal to `build/` by `[[rebuilt]]` |
+| `src/` | the library: `tech` (layers and rules), `geom`, `mos`, `tap`, `row`, `matched`, `view` (writers), `cells`, `sizing` (the procedure), `ota` (sized devices, netlist, operating-point check), `characterise`, `ngspice`, `offset` (hand sum), `crosscheck` |
+| `views/` | committed SPICE, LEF and intent views and `kprime.toml`, held equal to `build/` by `[[rebuilt]]` |
+| `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | Rust tests |
+| `tests/` | Rust tests, the second-method decks in `tests/cases/second/`, and the fault patches in `tests/faults/` |
 | `studies/` | short simulations run outside CI |
 | `doc/` | the design review table and the changes to the plan |
