@@ -86,7 +86,7 @@ These cases were found by reading the plan and the specification. Each held for 
      - medium
      - ``loop`` runs at VDD/2, never below 1.5 V, and the slope of ``step`` is taken between 1.4 V and 2.0 V while one input is still high. A tail source that leaves saturation below 1.35 V passes every row.
      - With OUT held at VDD/2, the input common mode is set to 1.2 V and to VDD - 0.6 V, and DC gain and tail current are checked at both, at every corner.
-     - Not built yet: carried by the row ``bench:loop``.
+     - M3 at 1.2 V is held by the sizing's operating-point check at every corner (``committed_design_holds_every_source``). Not built yet: the DC gain at both ends and M3 at VDD - 0.6 V, carried by the row ``bench:loop``.
    * - The Miller OTA has no capacitor to be built from
      - high
      - The library has no capacitor, and a MOS gate collapses where its bias passes through zero. The MOS capacitance study shows an hv NMOS gate of 10 um by 10 um falling from 443 fF at -3 V to 127 fF at 0.25 V, and an hv PMOS gate to 164 fF at -0.5 V.
@@ -141,7 +141,7 @@ A reviewer who had no part in the changes was given only the plan and the change
      - low
      - ``loop`` is a follower, so OUT equals the input common mode and cannot sit at VDD/2 with the input at 1.2 V. The reviewer's operating points put the tail node of the pair at 0.40 V to 0.41 V at the three corners and 0.33 V at ss and -40 C, with the gates at 1.2 V.
      - An open-loop bench with a DC servo. DC gain must meet the dc_gain limit, and M3 must keep VDS at least its saturation voltage plus 0.1 V.
-     - Not built yet: carried by the row ``bench:loop``.
+     - M3 at 1.2 V, OUT held at mid-supply by a servo, is part of the sizing's operating-point check (0.40 V to 0.42 V of VDS against 0.14 V to 0.20 V of saturation voltage). Not built yet: the bench with the dc_gain criterion, carried by the row ``bench:loop``.
    * - The MIM top plate lies outside the intent check's layers
      - low
      - The top plate is reached through Vmim or TopVia1 to TopMetal1, which the check did not trace.

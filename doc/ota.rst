@@ -118,7 +118,7 @@ R2          0.223 V (M10)         0.204 V         0.1 V      0.513 V
 Operating-point check
 ---------------------
 
-Before ``spar build`` writes any view it runs the schematic's operating point at tt, ss_hot and ff_cold, once as a follower at mid-supply and twice open loop with OUT held at mid-supply and the inputs 0.5 V apart each way, which steers the whole tail to one side as slewing does. At rest every current source (M3, M4, M5, M10, M11, M12, M14 and MB2) must have VDS of at least its simulated saturation voltage (the model's ``vdss``) plus 0.1 V. While steered, M4 and M5 must meet the same margin, because a fold source in its knee gives up current as its drain moves. A design that fails is refused with the device, corner, bias and shortfall named, and nothing is written. On the committed design the tightest of the 36 points is M4 at ss_hot with the tail steered to M2, 34 mV above the margin. With 0.2 V drops the check refuses M4, M5, M10 and M11 at ss_hot (test ``drops_of_0_2_v_are_refused``).
+Before ``spar build`` writes any view it runs the schematic's operating point at tt, ss_hot and ff_cold, once as a follower at mid-supply, twice open loop with OUT held at mid-supply and the inputs 0.5 V apart each way, which steers the whole tail to one side as slewing does, and once with both inputs at the lowest common mode of 1.2 V and a servo holding OUT at mid-supply. At rest every current source (M3, M4, M5, M10, M11, M12, M14 and MB2) must have VDS of at least its simulated saturation voltage (the model's ``vdss``) plus 0.1 V. While steered, M4 and M5 must meet the same margin, because a fold source in its knee gives up current as its drain moves. At 1.2 V M3 must meet it, and has 0.40 V to 0.42 V of VDS against saturation voltages of 0.14 V to 0.20 V. A design that fails is refused with the device, corner, bias and shortfall named, and nothing is written. On the committed design the tightest of the 39 points is M4 at ss_hot with the tail steered to M2, 34 mV above the margin. With 0.2 V drops the check refuses M4, M5, M10 and M11 at ss_hot (test ``drops_of_0_2_v_are_refused``).
 
 Benches
 -------
@@ -201,5 +201,5 @@ Not done
 --------
 
 * The OTA is not laid out, so no row is measured after extraction, and ``fold_below_tail`` is caught on the schematic only.
-* The open-loop bench at the ends of the input common mode is not written. A probe on a hand-sized netlist during bench development put M3 at ss_hot with 1.2 V at the inputs 15 mV short of its saturation voltage plus 0.1 V, so the 0.1 V tail margin of the sizing may not be enough there.
+* The open-loop bench at the ends of the input common mode is not written, so the DC gain at 1.2 V and at VDD - 0.6 V is not measured. The operating-point check holds M3 at 1.2 V only.
 * The operating-point check steers the tail at mid-supply only.

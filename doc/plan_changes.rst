@@ -47,7 +47,7 @@ The cells take their sizes from ``sizing::folded_cascode`` through ``ota::size``
 - The tail is a whole ratio of IBIAS. The 103 uA that the slew target asks for is rounded to the nearest multiple of 10 uA, so I3 is 100 uA, as the plan's current budget has it. MB1, M3 and MB2 are 4, 40 and 5 units of one finger, which makes the tail ratio 10 and the bias sink ratio 1.25.
 - The bias branch is a replica of both fold halves. M12 and M13 copy M4 and M6, and M14 and M15 copy M5 and M7, each source at the current density of M4 and each cascode at the quiescent density of M6, which gives 12.5 uA in all. The thesis sizes S13 equal to S6 at 125 uA. Here the densities match, because the drop across R1 sets the fold sources' voltage only if the bias cascodes have the gate-source voltage of M6 and M7.
 - R1 and R2 are whole numbers of one rppd unit, 1 um wide. The unit is R2 divided by the count (1 to 4) that lets R1 be rounded up to a whole number of units with the least excess. Both resistors are rounded up, never down.
-- The operating-point check runs at tt, ss_hot and ff_cold, once as a follower at mid-supply, and twice open loop with OUT held at mid-supply and the inputs 0.5 V apart each way. At rest it holds M3, M4, M5, M10, M11, M12, M14 and MB2, and while steered it holds M4 and M5, each at VDS of at least its simulated saturation voltage plus 0.1 V.
+- The operating-point check runs at tt, ss_hot and ff_cold, once as a follower at mid-supply, twice open loop with OUT held at mid-supply and the inputs 0.5 V apart each way. At rest it holds M3, M4, M5, M10, M11, M12, M14 and MB2, and while steered it holds M4 and M5, each at VDS of at least its simulated saturation voltage plus 0.1 V. A fourth operating point puts both inputs at 1.2 V, with a servo holding OUT at mid-supply, and holds M3 to the same margin.
 - At the lowest input common mode of 1.2 V, step 8 leaves the tail 0.1 V above its overdrive, and it takes the input pair's simulated gate-source voltage at its worst corner (tt or ss_hot) in place of the thesis's square-law estimate.
 - ``make test`` compares each bench figure with its second method after the sign-off, from the sign-off's own table of values.
 

@@ -398,6 +398,8 @@ pub enum Bias {
     Quiescent,
     /// Open loop, OUT held at mid-supply, the whole tail steered to M1 (+1) or M2 (-1).
     Steered(i8),
+    /// Both inputs near the lowest common mode, a servo holding OUT at mid-supply.
+    LowInput,
 }
 
 impl Bias {
@@ -406,6 +408,7 @@ impl Bias {
             Bias::Quiescent => "quiescent",
             Bias::Steered(side) if *side > 0 => "steered_to_m1",
             Bias::Steered(_) => "steered_to_m2",
+            Bias::LowInput => "lowest_input",
         }
     }
 }
@@ -427,6 +430,12 @@ pub fn op_deck(design: &Design, corner: &Corner, bias: Bias) -> String {
             let _ = writeln!(deck, "vin inp 0 {}", mid + side as f64 * STEER);
             let _ = writeln!(deck, "vn inn 0 {mid}");
             let _ = writeln!(deck, "vo out 0 {mid}");
+            deck.push_str("xdut vdd 0 inp inn out ibias ota\n");
+        }
+        Bias::LowInput => {
+            // the servo splits its output about the common mode, so OUT settles at mid-supply
+            let _ = writeln!(deck, "vmid mid 0 {mid}\nvcm cm 0 {}", Targets::default().vin_min);
+            deck.push_str("eservo diff 0 mid out 100\neinp inp cm diff 0 0.5\neinn inn cm diff 0 -0.5\n");
             deck.push_str("xdut vdd 0 inp inn out ibias ota\n");
         }
     }
@@ -479,6 +488,7 @@ pub fn read_operating(design: &Design, corner: &Corner, bias: Bias, text: &str) 
 /// Current sources held above their knee, at rest and while slewing.
 pub const QUIESCENT_SOURCES: [&str; 8] = ["M3", "M4", "M5", "M10", "M11", "M12", "M14", "MB2"];
 pub const SLEWING_SOURCES: [&str; 2] = ["M4", "M5"];
+pub const LOW_INPUT_SOURCES: [&str; 1] = ["M3"];
 
 /// One current source's headroom at one bias and corner.
 #[derive(Clone, Debug, PartialEq)]
@@ -502,6 +512,7 @@ pub fn headroom(op: &Operating) -> Result<Vec<Headroom>, Error> {
     let list: &[&str] = match op.bias {
         Bias::Quiescent => &QUIESCENT_SOURCES,
         Bias::Steered(_) => &SLEWING_SOURCES,
+        Bias::LowInput => &LOW_INPUT_SOURCES,
     };
     list.iter()
         .map(|name| {
@@ -539,11 +550,11 @@ pub fn judge(rows: &[Headroom]) -> Result<(), Error> {
     }
 }
 
-/// Run the check at every corner, at rest and steered both ways.
+/// Run the check at every corner, at rest, steered both ways, and at the lowest input common mode.
 pub fn check_operating_point(design: &Design, dir: &Path) -> Result<Vec<Headroom>, Error> {
     let mut rows = Vec::new();
     for corner in CORNERS {
-        for bias in [Bias::Quiescent, Bias::Steered(1), Bias::Steered(-1)] {
+        for bias in [Bias::Quiescent, Bias::Steered(1), Bias::Steered(-1), Bias::LowInput] {
             let op = operating_point(design, &corner, bias, dir)?;
             rows.extend(headroom(&op)?);
         }

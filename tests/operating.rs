@@ -55,7 +55,9 @@ fn drops_of_0_2_v_are_refused() {
 fn committed_design_holds_every_source() {
     let design = ota::size(&Targets::default(), &committed()).unwrap();
     let rows = ota::check_operating_point(&design, &scratch("committed")).unwrap();
-    assert_eq!(rows.len(), 3 * (8 + 2 + 2));
+    assert_eq!(rows.len(), 3 * (8 + 2 + 2 + 1));
+    let tail = rows.iter().filter(|r| r.bias == Bias::LowInput).count();
+    assert_eq!(tail, 3);
 }
 
 #[test]
