@@ -1,4 +1,4 @@
-//! Input offset by hand: the kit's mismatch figures referred to the input through the operating point.
+//! Input offset from the kit's mismatch figures, referred to the input through the operating point.
 
 use std::collections::BTreeMap;
 use std::path::Path;

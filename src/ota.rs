@@ -350,7 +350,7 @@ impl Design {
         }
     }
 
-    /// Drawn resistance of R1 or R2 at the typical corner, by hand from the kit's sheet and heads.
+    /// Drawn resistance of R1 or R2 at the typical corner, from the kit's sheet and head resistance.
     pub fn resistance(&self, name: &str) -> f64 {
         match &self.device(name).part {
             Part::Rppd { w, l, units } => rppd_ohms(*w, *l) * *units as f64,

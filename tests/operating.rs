@@ -177,3 +177,20 @@ fn refused_operating_point_writes_no_view() {
     assert!(String::from_utf8_lossy(&run.stderr).contains("operating-point check refused"));
     assert!(!out.join("spice").exists());
 }
+
+#[test]
+fn drawn_resistors_against_a_dc_run() {
+    // the sheet-and-head figure that sizes R1 and R2, against the kit's rppd model at tt
+    let design = ota::size(&Targets::default(), &committed()).unwrap();
+    let netlist = design.netlist();
+    for (name, from, to) in [("R1", "PB1", "PB2"), ("R2", "NG", "NM")] {
+        let units: Vec<&str> = netlist.lines().filter(|l| l.starts_with(&format!("X{name}_"))).collect();
+        let mut deck = format!("{name} alone\n{}", TT.header());
+        deck.push_str(&format!(".subckt chain {from} {to} VSS\n{}\n.ends\n", units.join("\n")));
+        deck.push_str(&format!("xr a 0 0 chain\nva a 0 0.5\n.control\nop\nlet r = -0.5 / i(va)\necho \"r = $&r\"\n.endc\n.end\n"));
+        let out = ngspice::run(&scratch(&format!("resistor_{name}")), &deck).unwrap();
+        let simulated = ngspice::figure(&ngspice::figures(&out).unwrap(), "r").unwrap();
+        let drawn = design.resistance(name);
+        assert!((simulated / drawn - 1.0).abs() < 0.05, "{name}: {simulated} ohm against {drawn}");
+    }
+}
