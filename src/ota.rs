@@ -224,24 +224,27 @@ fn nets(list: &[&str]) -> Vec<String> {
     list.iter().map(|s| s.to_string()).collect()
 }
 
-/// rppd of `ohms` at width `w` nm, from the kit's sheet and head resistance at the typical corner.
+/// rppd of `ohms` at width `w` nm, its length rounded up to the grid.
 pub fn rppd_length(ohms: f64, w: i64) -> Result<i64, Error> {
     let w_um = w as f64 / 1000.0;
     let squares = (ohms - 2.0 * RPPD_HEAD_OHM_UM / w_um) / RPPD_SHEET;
     if !(squares > 0.0) {
         return Err(Error::new(format!("rppd: {ohms} ohm is less than its heads")));
     }
-    Ok(ceil_grid(squares * w as f64))
+    Ok(ceil_grid(squares * (w + RPPD_WIDTH_GAIN) as f64))
 }
 
 /// Sheet resistance of rppd at the typical corner, ohm per square.
 pub const RPPD_SHEET: f64 = 260.0;
 /// Resistance of one rppd head, ohm um.
 pub const RPPD_HEAD_OHM_UM: f64 = 35.0;
+/// Electrical width over drawn width, nm: the kit's subcircuit adds 6 nm and its model another 6 nm.
+pub const RPPD_WIDTH_GAIN: i64 = 12;
 
+/// Resistance of one rppd unit at the typical corner, from the kit's sheet and head figures.
 pub fn rppd_ohms(w: i64, l: i64) -> f64 {
     let w_um = w as f64 / 1000.0;
-    RPPD_SHEET * l as f64 / w as f64 + 2.0 * RPPD_HEAD_OHM_UM / w_um
+    RPPD_SHEET * l as f64 / (w + RPPD_WIDTH_GAIN) as f64 + 2.0 * RPPD_HEAD_OHM_UM / w_um
 }
 
 /// The smallest count of reference units that makes both mirror ratios whole.

@@ -63,6 +63,21 @@ fn slew_against_tail_current_over_load() {
 
 #[test]
 #[ignore]
+fn slew_edges_in_the_order_printed() {
+    // the signed slope at each edge's midpoint tells the edges apart; they differ by about 8%
+    let values = values();
+    for corner in CORNERS {
+        let slopes = second("slew_edges", &corner);
+        let (rise, fall) = (slopes["rise_vus"], slopes["fall_vus"]);
+        assert!(rise > 0.0 && fall < 0.0, "{}: rising {rise}, falling {fall}", corner.name);
+        let edges = pick(&values, "slew_rate", corner.name, "schematic").unwrap();
+        assert!((edges[0] / rise - 1.0).abs() < 0.03, "{}: first figure {} against rising {rise}", corner.name, edges[0]);
+        assert!((edges[1] / -fall - 1.0).abs() < 0.03, "{}: second figure {} against falling {fall}", corner.name, edges[1]);
+    }
+}
+
+#[test]
+#[ignore]
 fn supply_current_against_the_branches() {
     let values = values();
     for corner in CORNERS {

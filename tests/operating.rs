@@ -191,6 +191,6 @@ fn drawn_resistors_against_a_dc_run() {
         let out = ngspice::run(&scratch(&format!("resistor_{name}")), &deck).unwrap();
         let simulated = ngspice::figure(&ngspice::figures(&out).unwrap(), "r").unwrap();
         let drawn = design.resistance(name);
-        assert!((simulated / drawn - 1.0).abs() < 0.05, "{name}: {simulated} ohm against {drawn}");
+        assert!((simulated / drawn - 1.0).abs() < 0.01, "{name}: {simulated} ohm against {drawn}");
     }
 }

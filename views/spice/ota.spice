@@ -19,24 +19,24 @@ XM14 PXB PB1 VDD VDD sg13_hv_pmos w=30.8u l=2u ng=4
 XM15 PB1 PB2 PXB VDD sg13_hv_pmos w=13.62u l=1u ng=2
 XMB1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=21.48u l=2u ng=4
 XMB2 PB2 IBIAS VSS VSS sg13_hv_nmos w=26.85u l=2u ng=5
-XR1_1 PB1 R1_1 VSS rppd w=1u l=8.745u
-XR1_2 R1_1 R1_2 VSS rppd w=1u l=8.745u
-XR1_3 R1_2 R1_3 VSS rppd w=1u l=8.745u
-XR1_4 R1_3 R1_4 VSS rppd w=1u l=8.745u
-XR1_5 R1_4 R1_5 VSS rppd w=1u l=8.745u
-XR1_6 R1_5 R1_6 VSS rppd w=1u l=8.745u
-XR1_7 R1_6 R1_7 VSS rppd w=1u l=8.745u
-XR1_8 R1_7 R1_8 VSS rppd w=1u l=8.745u
-XR1_9 R1_8 R1_9 VSS rppd w=1u l=8.745u
-XR1_10 R1_9 R1_10 VSS rppd w=1u l=8.745u
-XR1_11 R1_10 R1_11 VSS rppd w=1u l=8.745u
-XR1_12 R1_11 R1_12 VSS rppd w=1u l=8.745u
-XR1_13 R1_12 R1_13 VSS rppd w=1u l=8.745u
-XR1_14 R1_13 R1_14 VSS rppd w=1u l=8.745u
-XR1_15 R1_14 R1_15 VSS rppd w=1u l=8.745u
-XR1_16 R1_15 R1_16 VSS rppd w=1u l=8.745u
-XR1_17 R1_16 PB2 VSS rppd w=1u l=8.745u
-XR2_1 NG R2_1 VSS rppd w=1u l=8.745u
-XR2_2 R2_1 R2_2 VSS rppd w=1u l=8.745u
-XR2_3 R2_2 NM VSS rppd w=1u l=8.745u
+XR1_1 PB1 R1_1 VSS rppd w=1u l=8.85u
+XR1_2 R1_1 R1_2 VSS rppd w=1u l=8.85u
+XR1_3 R1_2 R1_3 VSS rppd w=1u l=8.85u
+XR1_4 R1_3 R1_4 VSS rppd w=1u l=8.85u
+XR1_5 R1_4 R1_5 VSS rppd w=1u l=8.85u
+XR1_6 R1_5 R1_6 VSS rppd w=1u l=8.85u
+XR1_7 R1_6 R1_7 VSS rppd w=1u l=8.85u
+XR1_8 R1_7 R1_8 VSS rppd w=1u l=8.85u
+XR1_9 R1_8 R1_9 VSS rppd w=1u l=8.85u
+XR1_10 R1_9 R1_10 VSS rppd w=1u l=8.85u
+XR1_11 R1_10 R1_11 VSS rppd w=1u l=8.85u
+XR1_12 R1_11 R1_12 VSS rppd w=1u l=8.85u
+XR1_13 R1_12 R1_13 VSS rppd w=1u l=8.85u
+XR1_14 R1_13 R1_14 VSS rppd w=1u l=8.85u
+XR1_15 R1_14 R1_15 VSS rppd w=1u l=8.85u
+XR1_16 R1_15 R1_16 VSS rppd w=1u l=8.85u
+XR1_17 R1_16 PB2 VSS rppd w=1u l=8.85u
+XR2_1 NG R2_1 VSS rppd w=1u l=8.85u
+XR2_2 R2_1 R2_2 VSS rppd w=1u l=8.85u
+XR2_3 R2_2 NM VSS rppd w=1u l=8.85u
 .ends
