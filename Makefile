@@ -34,13 +34,16 @@ views: $(SPAR)
 	$(SPAR) characterise --out $(BUILD)/kprime.toml --runs $(BUILD)/characterise
 	$(SPAR) build --out $(BUILD)
 
-# copy the built views over the committed ones after a deliberate change
-committed: views
-	mkdir -p views
+# characterise, then size from the new record, and copy the built views over the committed ones
+# after a deliberate change
+committed: $(SPAR)
+	$(SPAR) characterise --out $(BUILD)/kprime.toml --runs $(BUILD)/characterise
+	mkdir -p views/spice views/lef views/intent
+	cp $(BUILD)/kprime.toml views/kprime.toml
+	$(SPAR) build --out $(BUILD)
 	cp $(BUILD)/spice/*.spice views/spice/
 	cp $(BUILD)/lef/*.lef views/lef/
 	cp $(BUILD)/intent/*.toml views/intent/
-	cp $(BUILD)/kprime.toml views/kprime.toml
 
 cargo-test: deps
 	@mkdir -p $(BUILD)

@@ -152,3 +152,53 @@ A reviewer who had no part in the changes was given only the plan and the change
      - The change gave the OTA three benches at each crossing and said nothing of ``fuse_bank``.
      - ``fuse_bank`` runs ``read`` at each crossing.
      - Not built yet: ``study:crossings``.
+
+Review of the sizing
+--------------------
+
+A reviewer who had no part in the sizing was given only the plan, the section of the changes to the plan on sizing, and the sized schematic, and worked the cases below with arithmetic and ngspice runs of the schematic at tt, ss_hot and ff_cold. Every binding row held in the reviewer's runs. The cases that held were the rest check at every corner (smallest margin 0.181 V, M4 at ss_hot), the steered fold sources (0.134 V), the replica bias branch (VSG13 within 2 mV of VSG6, VDS12 within 2 mV of VDS4), the tail ratio (9.98 to 10.15), the input pair's worst VGS at 1.2 V, the resistor count rule, the fingers and grid of every device, and the supply and offset second methods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 26 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - While slewing, the check holds only the fold sources
+     - high
+     - Steered with INP - INN = +0.5 V at ss_hot, M10 and M11 carry about 30 uA and sit at 0.125 V and 0.131 V of VDS against 0.181 V of saturation voltage, and similarly at tt and ff_cold. The plan asks every current source to be held while slewing.
+     - No fix. A larger R2 would hold the mirror on this edge but would put M6 in triode on the other (about 13 kOhm, 1.7 V at 130 uA, by the reviewer's estimate). The check holds the fold sources while steered, as the work item asks, and the changes to the plan say plainly that the mirror sits in its knee there.
+     - The slew_rate row on the schematic, 9.35 V/us to 10.30 V/us with the mirror in its knee. The plan's rule stays unmet for the mirror.
+   * - Step 8 holds the tail by its overdrive, not its saturation voltage, and nothing checked 1.2 V
+     - medium
+     - At ss_hot M3 has 0.135 V of overdrive but 0.198 V of saturation voltage, so a tail that meets step 8 exactly would sit 37 mV above its knee instead of 100 mV. The rest check ran only at mid-supply.
+     - The operating-point check holds M3 at its simulated saturation voltage plus 0.1 V with both inputs at 1.2 V at every corner, and the steered runs name their common mode (mid-supply).
+     - ``committed_design_holds_every_source`` (M3 at 1.2 V has 0.40 V to 0.42 V of VDS against 0.14 V to 0.20 V).
+   * - The bias sink carries 6% more than its ratio
+     - low
+     - MB2 sinks 13.29 uA at tt (ratio 1.33 against 1.25) because its drain sits at 1.97 V and that of MB1 at 0.72 V. The fold sources then carry 132.6 uA and the supply is 288.5 uA against the 272.5 uA of the plan's budget.
+     - No fix in the schematic yet. The figures of the OTA page give the simulated currents, and the rule that the tail cell holds its ratios within 3% stands in the row of ``cell:ota_tail``.
+     - Not built yet: ``cell:ota_tail`` and its ratio test. The supply_current row is met on the schematic (283.1 uA to 295.9 uA).
+   * - The rppd unit was sized 1.15% low
+     - low
+     - The unit of 8.745 um was reckoned at 2343.7 Ohm, and the kit's model gives 2316.8 Ohm, because the model's electrical width is 12 nm wider than drawn.
+     - The unit length uses the electrical width and is rounded up to the grid.
+     - ``drawn_resistors_against_a_dc_run`` holds R1 and R2 within 1% of a DC run of the kit's rppd at tt.
+   * - Rounding the tail to the nearest 10 uA lowers the slew target
+     - low
+     - 103 uA becomes 100 uA, so the target falls from 10 V/us to 9.71 V/us into 10.3 pF. A tie was undefined.
+     - No change to the rounding, because the plan's budget has I3 = 100 uA and the slew rows are met at every corner with at least 1.35 V/us to spare. A tie rounds up.
+     - ``whole_tail_ratio_rounds_to_the_nearest_multiple`` and the slew_rate row.
+   * - The second methods were undefined, and a swapped edge could pass
+     - medium
+     - The operating-point side of each comparison is not in the sign-off's table, and I3 / CL predicts both edges alike, so swapping the rising and falling figures keeps both within 4%.
+     - The second-method decks run on the same schematic at each corner, with the tolerances given on the OTA page. The signed slope at each edge's midpoint is held within 3% of the figure that the step bench printed for that edge, and the two edges differ by about 8%.
+     - ``slew_edges_in_the_order_printed`` and the other comparisons of ``tests/crosscheck.rs``.
+   * - The check was not run at the crossings
+     - low
+     - At ss, 125 C, 3.0 V with res_bcs the steered fold sources have 0.066 V above their saturation voltage, and at ff, 125 C, 3.0 V with res_bcs 0.081 V, against the 0.1 V asked. The rows still held at the first (80.7 dB, 9.31 V/us, 8.37 MHz, 75.4 degrees).
+     - No fix yet. The two cases are written into the row of ``study:crossings``.
+     - Not built yet: ``study:crossings``.

@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO ota_fold
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 315.960 BY 14.995 ;
+    SIZE 315.960 BY 14.990 ;
     PIN G 
         DIRECTION INPUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal1 ;
-                RECT 5.850 12.495 310.110 12.755 ; 
+                RECT 5.850 12.490 310.110 12.750 ; 
         END 
     END G 
     PIN D4 
@@ -49,7 +49,7 @@ MACRO ota_fold
                 RECT 298.270 2.710 298.530 12.150 ; 
                 RECT 307.790 2.710 308.050 12.150 ; 
             LAYER Metal2 ;
-                RECT 5.530 7.080 310.430 7.780 ; 
+                RECT 5.530 7.075 310.430 7.775 ; 
         END 
     END D4 
     PIN D5 
@@ -90,7 +90,7 @@ MACRO ota_fold
                 RECT 293.510 2.710 293.770 12.150 ; 
                 RECT 303.030 2.710 303.290 12.150 ; 
             LAYER Metal2 ;
-                RECT 5.530 10.290 310.430 10.990 ; 
+                RECT 5.530 10.285 310.430 10.985 ; 
         END 
     END D5 
     PIN VDD 
@@ -165,20 +165,20 @@ MACRO ota_fold
                 RECT 310.170 2.710 310.430 12.150 ; 
                 RECT 2.640 2.710 2.900 12.150 ; 
                 RECT 5.020 2.710 5.280 12.150 ; 
-                RECT 2.640 12.495 5.280 12.755 ; 
-                RECT 2.640 12.100 2.900 12.755 ; 
-                RECT 5.020 12.100 5.280 12.755 ; 
+                RECT 2.640 12.490 5.280 12.750 ; 
+                RECT 2.640 12.100 2.900 12.750 ; 
+                RECT 5.020 12.100 5.280 12.750 ; 
                 RECT 310.680 2.710 310.940 12.150 ; 
                 RECT 313.060 2.710 313.320 12.150 ; 
-                RECT 310.680 12.495 313.320 12.755 ; 
-                RECT 310.680 12.100 310.940 12.755 ; 
-                RECT 313.060 12.100 313.320 12.755 ; 
+                RECT 310.680 12.490 313.320 12.750 ; 
+                RECT 310.680 12.100 310.940 12.750 ; 
+                RECT 313.060 12.100 313.320 12.750 ; 
                 RECT 0.620 0.620 315.340 1.220 ; 
-                RECT 0.620 13.775 315.340 14.375 ; 
-                RECT 0.620 1.220 1.220 13.775 ; 
-                RECT 314.740 1.220 315.340 13.775 ; 
-                RECT 0.620 12.495 5.280 12.755 ; 
-                RECT 310.680 12.495 315.340 12.755 ; 
+                RECT 0.620 13.770 315.340 14.370 ; 
+                RECT 0.620 1.220 1.220 13.770 ; 
+                RECT 314.740 1.220 315.340 13.770 ; 
+                RECT 0.620 12.490 5.280 12.750 ; 
+                RECT 310.680 12.490 315.340 12.750 ; 
             LAYER Metal2 ;
                 RECT 5.530 3.870 310.430 4.570 ; 
                 RECT 0.620 3.870 315.340 4.570 ; 

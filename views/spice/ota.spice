@@ -1,42 +1,42 @@
 * ota (folded-cascode OTA, schematic)
 * written by spar build from sizing::folded_cascode and views/kprime.toml
-* I3 100.00 uA, I4 = I5 125.00 uA, I6 = I7 75.00 uA, I12 12.50 uA, R1 39843 ohm, R2 7031 ohm
+* I3 100.00 uA, I4 = I5 125.00 uA, I6 = I7 75.00 uA, I12 12.50 uA, R1 40018 ohm, R2 7062 ohm
 .subckt ota VDD VSS INP INN OUT IBIAS
 XM1 F1 INP T VSS sg13_hv_nmos w=81.78u l=1u ng=12
 XM2 F2 INN T VSS sg13_hv_nmos w=81.78u l=1u ng=12
 XM3 T IBIAS VSS VSS sg13_hv_nmos w=214.8u l=2u ng=40
-XM4 F1 PB1 VDD VDD sg13_hv_pmos w=616u l=2u ng=64
-XM5 F2 PB1 VDD VDD sg13_hv_pmos w=616u l=2u ng=64
-XM6 NG PB2 F1 VDD sg13_hv_pmos w=163.35u l=1u ng=18
-XM7 OUT PB2 F2 VDD sg13_hv_pmos w=163.35u l=1u ng=18
-XM8 NM NG C1 VSS sg13_hv_nmos w=45.33u l=1u ng=6
-XM9 OUT NG C2 VSS sg13_hv_nmos w=45.33u l=1u ng=6
+XM4 F1 PB1 VDD VDD sg13_hv_pmos w=615.68u l=2u ng=64
+XM5 F2 PB1 VDD VDD sg13_hv_pmos w=615.68u l=2u ng=64
+XM6 NG PB2 F1 VDD sg13_hv_pmos w=163.26u l=1u ng=18
+XM7 OUT PB2 F2 VDD sg13_hv_pmos w=163.26u l=1u ng=18
+XM8 NM NG C1 VSS sg13_hv_nmos w=45.3u l=1u ng=6
+XM9 OUT NG C2 VSS sg13_hv_nmos w=45.3u l=1u ng=6
 XM10 C1 NM VSS VSS sg13_hv_nmos w=228u l=4u ng=24
 XM11 C2 NM VSS VSS sg13_hv_nmos w=228u l=4u ng=24
 XM12 PXA PB1 VDD VDD sg13_hv_pmos w=30.8u l=2u ng=4
-XM13 PB1 PB2 PXA VDD sg13_hv_pmos w=13.62u l=1u ng=2
+XM13 PB1 PB2 PXA VDD sg13_hv_pmos w=13.61u l=1u ng=2
 XM14 PXB PB1 VDD VDD sg13_hv_pmos w=30.8u l=2u ng=4
-XM15 PB1 PB2 PXB VDD sg13_hv_pmos w=13.62u l=1u ng=2
+XM15 PB1 PB2 PXB VDD sg13_hv_pmos w=13.61u l=1u ng=2
 XMB1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=21.48u l=2u ng=4
 XMB2 PB2 IBIAS VSS VSS sg13_hv_nmos w=26.85u l=2u ng=5
-XR1_1 PB1 R1_1 VSS rppd w=1u l=8.85u
-XR1_2 R1_1 R1_2 VSS rppd w=1u l=8.85u
-XR1_3 R1_2 R1_3 VSS rppd w=1u l=8.85u
-XR1_4 R1_3 R1_4 VSS rppd w=1u l=8.85u
-XR1_5 R1_4 R1_5 VSS rppd w=1u l=8.85u
-XR1_6 R1_5 R1_6 VSS rppd w=1u l=8.85u
-XR1_7 R1_6 R1_7 VSS rppd w=1u l=8.85u
-XR1_8 R1_7 R1_8 VSS rppd w=1u l=8.85u
-XR1_9 R1_8 R1_9 VSS rppd w=1u l=8.85u
-XR1_10 R1_9 R1_10 VSS rppd w=1u l=8.85u
-XR1_11 R1_10 R1_11 VSS rppd w=1u l=8.85u
-XR1_12 R1_11 R1_12 VSS rppd w=1u l=8.85u
-XR1_13 R1_12 R1_13 VSS rppd w=1u l=8.85u
-XR1_14 R1_13 R1_14 VSS rppd w=1u l=8.85u
-XR1_15 R1_14 R1_15 VSS rppd w=1u l=8.85u
-XR1_16 R1_15 R1_16 VSS rppd w=1u l=8.85u
-XR1_17 R1_16 PB2 VSS rppd w=1u l=8.85u
-XR2_1 NG R2_1 VSS rppd w=1u l=8.85u
-XR2_2 R2_1 R2_2 VSS rppd w=1u l=8.85u
-XR2_3 R2_2 NM VSS rppd w=1u l=8.85u
+XR1_1 PB1 R1_1 VSS rppd w=1u l=8.89u
+XR1_2 R1_1 R1_2 VSS rppd w=1u l=8.89u
+XR1_3 R1_2 R1_3 VSS rppd w=1u l=8.89u
+XR1_4 R1_3 R1_4 VSS rppd w=1u l=8.89u
+XR1_5 R1_4 R1_5 VSS rppd w=1u l=8.89u
+XR1_6 R1_5 R1_6 VSS rppd w=1u l=8.89u
+XR1_7 R1_6 R1_7 VSS rppd w=1u l=8.89u
+XR1_8 R1_7 R1_8 VSS rppd w=1u l=8.89u
+XR1_9 R1_8 R1_9 VSS rppd w=1u l=8.89u
+XR1_10 R1_9 R1_10 VSS rppd w=1u l=8.89u
+XR1_11 R1_10 R1_11 VSS rppd w=1u l=8.89u
+XR1_12 R1_11 R1_12 VSS rppd w=1u l=8.89u
+XR1_13 R1_12 R1_13 VSS rppd w=1u l=8.89u
+XR1_14 R1_13 R1_14 VSS rppd w=1u l=8.89u
+XR1_15 R1_14 R1_15 VSS rppd w=1u l=8.89u
+XR1_16 R1_15 R1_16 VSS rppd w=1u l=8.89u
+XR1_17 R1_16 PB2 VSS rppd w=1u l=8.89u
+XR2_1 NG R2_1 VSS rppd w=1u l=8.89u
+XR2_2 R2_1 R2_2 VSS rppd w=1u l=8.89u
+XR2_3 R2_2 NM VSS rppd w=1u l=8.89u
 .ends
