@@ -27,19 +27,19 @@ Device   Type      W (um)        L (um)       Fingers  Role
 =======  ========  ============  ===========  =======  ======================================
 M1, M2   hv NMOS   81.78         1            12       input pair
 M3       hv NMOS   214.8         2            40       tail, 40 units of 5.37 um
-M4, M5   hv PMOS   616           2            64       fold sources
-M6, M7   hv PMOS   163.35        1            18       fold cascodes
-M8, M9   hv NMOS   45.33         1            6        mirror cascodes
+M4, M5   hv PMOS   615.68        2            64       fold sources
+M6, M7   hv PMOS   163.26        1            18       fold cascodes
+M8, M9   hv NMOS   45.3          1            6        mirror cascodes
 M10, M11 hv NMOS   228           4            24       mirror
 M12, M14 hv PMOS   30.8          2            4        bias branch sources, one per fold half
-M13, M15 hv PMOS   13.62         1            2        bias branch cascodes, one per fold half
+M13, M15 hv PMOS   13.61         1            2        bias branch cascodes, one per fold half
 MB1      hv NMOS   21.48         2            4        IBIAS diode, 4 units
 MB2      hv NMOS   26.85         2            5        bias sink, 5 units
-R1       rppd      1             8.745 each   17       bias branch resistor, 39.84 kOhm
-R2       rppd      1             8.745 each   3        mirror self-bias resistor, 7.03 kOhm
+R1       rppd      1             8.89 each    17       bias branch resistor, 40.02 kOhm
+R2       rppd      1             8.89 each    3        mirror self-bias resistor, 7.06 kOhm
 =======  ========  ============  ===========  =======  ======================================
 
-The bias branch is a replica of both fold halves. M12 and M13 copy M4 and M6, and M14 and M15 copy M5 and M7, each at the current density of the device it copies, so that the two halves together draw 12.5 uA, one tenth of a fold source. MB2 sinks that current from the node PB2, and R1 between PB1 (the gates of M4, M5, M12 and M14) and PB2 (the gates of the cascodes) sets the drain-source voltage of the fold sources. R2 lies between the gates of the mirror cascodes (NG) and the mirror (NM) in the left branch and sets the drain-source voltage of M10 and M11 in the same way. The tail, the diode and the sink are whole numbers of one unit (40, 4 and 5), so their ratios (10 and 1.25) are exact. R1 and R2 are whole numbers of one rppd unit of 2.34 kOhm. Every rppd body terminal is on VSS.
+The bias branch is a replica of both fold halves. M12 and M13 copy M4 and M6, and M14 and M15 copy M5 and M7, each at the current density of the device it copies, so that the two halves together draw 12.5 uA, one tenth of a fold source, by their sizes. MB2 sinks that current from the node PB2, and R1 between PB1 (the gates of M4, M5, M12 and M14) and PB2 (the gates of the cascodes) sets the drain-source voltage of the fold sources. R2 lies between the gates of the mirror cascodes (NG) and the mirror (NM) in the left branch and sets the drain-source voltage of M10 and M11 in the same way. The tail, the diode and the sink are whole numbers of one unit (40, 4 and 5), so their ratios (10 and 1.25) are exact. R1 and R2 are whole numbers of one rppd unit of 2.35 kOhm, whose length comes from the kit's sheet resistance over its electrical width (12 nm wider than drawn) and is rounded up to the grid. Every rppd body terminal is on VSS.
 
 Sizing
 ------
@@ -62,7 +62,9 @@ The slew target asks for 103 uA. The tail is a whole ratio of IBIAS, so I3 is ro
 
 Every K' is taken at ss_hot, where mobility is lowest, so that the current sources keep their overdrive at the hot corner. The gain-bandwidth target asks for S1 = 81.75, just above the 80 that the input area needs at L = 1 um. The fold sources come out at S = 307.9, about twice the plan's first estimate, because the hv PMOS K' at 125 C is 13.0 uA/V^2.
 
-The procedure returns 0.818 mW at 3.0 V and a gain estimate of 81.1 dB, from the lambda of each device at its own operating point.
+The procedure returns 0.818 mW at 3.0 V and a gain estimate of 81.2 dB, from the lambda of each device at its own operating point.
+
+The schematic draws more than the procedure's currents. MB2 sinks 13.28 uA at tt against the 12.5 uA of its 5 to 4 units, because its drain sits at 1.97 V and that of MB1 at 0.72 V. The fold sources then carry 132.5 uA (a fold factor of 1.33), and the OTA draws 288.3 uA at tt against the 272.5 uA of the plan's budget.
 
 Where the thesis departs from its own equations
 -----------------------------------------------
@@ -93,15 +95,15 @@ Figures from ``views/kprime.toml`` (five passes):
 ==============  ======  ==========  ================  ================
 Role            Device  L (um)      K' at tt (uA/V^2)  K' at ss_hot
 ==============  ======  ==========  ================  ================
-input           M1      1           64.06             41.51
+input           M1      1           64.05             41.50
 tail            M3      2           60.52             39.48
 fold            M5      2           20.58             12.96
-fold cascode    M7      1           22.35             14.67
-mirror cascode  M9      1           80.01             52.91
-mirror          M11     4           63.41             41.99
+fold cascode    M7      1           22.35             14.68
+mirror cascode  M9      1           80.03             52.94
+mirror          M11     4           63.42             42.00
 ==============  ======  ==========  ================  ================
 
-At the last pass the procedure predicts gm1 = 582.56 uS and M1 alone gives 582.61 uS at ss_hot. Each fit also records K' from the slope of the swept current (the drain current 2 mV either side of the operating point), which agrees with the model's gm to better than 0.1% in every role. The tests ``fitted_s1_reproduces_gm1`` and ``kprime_against_a_hand_calculation`` repeat both comparisons with fresh sweeps.
+At the last pass the procedure predicts gm1 = 582.54 uS and M1 alone gives 582.59 uS at ss_hot. Each fit also records K' from the slope of the swept current (the drain current 2 mV either side of the operating point), which agrees with the model's gm to better than 0.03% in every role. The tests ``fitted_s1_reproduces_gm1`` and ``kprime_against_a_hand_calculation`` repeat both comparisons with fresh sweeps.
 
 Resistor drops
 --------------
@@ -111,14 +113,16 @@ Each resistor's drop is the saturation voltage of the source it protects, plus t
 ==========  ====================  ==============  =========  ===========
 Resistor    Saturation voltage    Cascode shift   Margin     Drop
 ==========  ====================  ==============  =========  ===========
-R1          0.199 V (M4)          0.192 V         0.1 V      0.498 V
-R2          0.223 V (M10)         0.204 V         0.1 V      0.513 V
+R1          0.199 V (M4)          0.195 V         0.1 V      0.494 V
+R2          0.223 V (M10)         0.206 V         0.1 V      0.529 V
 ==========  ====================  ==============  =========  ===========
+
+The design was sized with the drops of the pass before the last (0.498 V and 0.529 V), which lie within 5 mV of these.
 
 Operating-point check
 ---------------------
 
-Before ``spar build`` writes any view it runs the schematic's operating point at tt, ss_hot and ff_cold, once as a follower at mid-supply, twice open loop with OUT held at mid-supply and the inputs 0.5 V apart each way, which steers the whole tail to one side as slewing does, and once with both inputs at the lowest common mode of 1.2 V and a servo holding OUT at mid-supply. At rest every current source (M3, M4, M5, M10, M11, M12, M14 and MB2) must have VDS of at least its simulated saturation voltage (the model's ``vdss``) plus 0.1 V. While steered, M4 and M5 must meet the same margin, because a fold source in its knee gives up current as its drain moves. At 1.2 V M3 must meet it, and has 0.40 V to 0.42 V of VDS against saturation voltages of 0.14 V to 0.20 V. A design that fails is refused with the device, corner, bias and shortfall named, and nothing is written. On the committed design the tightest of the 39 points is M4 at ss_hot with the tail steered to M2, 34 mV above the margin. With 0.2 V drops the check refuses M4, M5, M10 and M11 at ss_hot (test ``drops_of_0_2_v_are_refused``).
+Before ``spar build`` writes any view it runs the schematic's operating point at tt, ss_hot and ff_cold, once as a follower at mid-supply, twice open loop with OUT held at mid-supply and the inputs 0.5 V apart each way, which steers the whole tail to one side as slewing does, and once with both inputs at the lowest common mode of 1.2 V and a servo holding OUT at mid-supply. At rest every current source (M3, M4, M5, M10, M11, M12, M14 and MB2) must have VDS of at least its simulated saturation voltage (the model's ``vdss``) plus 0.1 V. While steered, M4 and M5 must meet the same margin, because a fold source in its knee gives up current as its drain moves. At 1.2 V M3 must meet it, and has 0.40 V to 0.42 V of VDS against saturation voltages of 0.14 V to 0.20 V. A design that fails is refused with the device, corner, bias and shortfall named, and nothing is written. On the committed design the tightest of the 39 points is M4 at ss_hot with the tail steered to M2, 40 mV above the margin. With 0.2 V drops the check refuses M4, M5, M10 and M11 at ss_hot (test ``drops_of_0_2_v_are_refused``).
 
 Benches
 -------
@@ -142,18 +146,18 @@ The offset servo has a gain of 100 because larger gains converge only through so
 Sign-off table
 --------------
 
-The table that ``signoff run signoff/ota.toml`` wrote (``build/signoff/ota/spec/table.md``) on the schematic, with the value at each corner from ``values.csv`` of the same run. Offset is the mean less and plus three sigma of 40 fixed-seed mismatch samples at tt.
+The table that ``signoff run signoff/ota.toml`` wrote (``build/signoff/ota/spec/table.md``) on the schematic, with the value at each corner from ``values.csv`` of the same run, made on 2026-12-25 with the views of commit 4d0429e. Offset is the mean less and plus three sigma of 40 fixed-seed mismatch samples at tt.
 
 ================  =========  ==============  ==============  ==============  ======
 Row               Limit      tt              ss_hot          ff_cold         Unit
 ================  =========  ==============  ==============  ==============  ======
-dc_gain           >= 70      84.92           83.88           84.88           dB
+dc_gain           >= 70      85.04           84.04           84.99           dB
 ugf               >= 5       10.39           8.38            12.03           MHz
-phase_margin      >= 60      74.60           75.14           74.10           deg
-slew_rate rising  >= 8       10.14           9.92            10.30           V/us
+phase_margin      >= 60      74.59           75.13           74.09           deg
+slew_rate rising  >= 8       10.14           9.93            10.31           V/us
 slew_rate falling >= 8       9.36            9.35            9.38            V/us
 offset            -6 to 6    -3.01 / 2.83                                    mV
-supply_current    <= 400     288.5           283.1           295.9           uA
+supply_current    <= 400     288.3           282.9           295.7           uA
 ugf_7mhz          >= 7       10.39           8.38            12.03           MHz
 ================  =========  ==============  ==============  ==============  ======
 
@@ -170,6 +174,8 @@ Figure         Second method                                                Held
 loop           open-loop AC from INP to OUT, INN held at the DC level of   1 dB, 5% and 3 degrees at every corner
                OUT by a 1 GH and 1 F servo
 step           I3 from the follower's operating point over the 10 pF load  10% for each edge at every corner
+step, edges    signed slope of each edge at its midpoint (1.7 V) in a        3% for each edge in the order printed
+               second transient of the same step
 supply         drain currents of M4, M5, M12, M14 and the IBIAS source     1% at every corner
 offset         the hand sum below                                          sigma within a factor of sqrt(2), mean
                                                                            within three standard errors
@@ -195,7 +201,7 @@ The six devices sum to a sigma of 1.298 mV, and the systematic offset from the f
 Fault
 -----
 
-``tests/faults/fold_below_tail.patch`` sizes the fold sources at 0.8 times the tail in ``sizing::folded_cascode``, whatever the fold factor of the targets. The design still passes the operating-point check (14 mV spare), and the sign-off's fault check rebuilds it and finds the slew_rate row failing on the schematic, 7.86 V/us on the rising edge at ss_hot. At tt and ff_cold the patched design still slews above 8 V/us (9.10 V/us and 9.87 V/us on the rising edge), because the bias nodes couple to the falling fold node and lift the current of M5 while it slews, so the fault is caught at ss_hot alone.
+``tests/faults/fold_below_tail.patch`` sizes the fold sources at 0.8 times the tail in ``sizing::folded_cascode``, whatever the fold factor of the targets. The patched design still passes the operating-point check (20 mV spare), and the sign-off's fault check rebuilds it and finds the slew_rate row failing on the schematic, 7.81 V/us on the rising edge at ss_hot, while the other five edge figures meet 8 V/us (the largest is 9.87 V/us). The fault is therefore caught at ss_hot alone, and by a small margin. At tt the patched M5 carries 85.0 uA at rest, but during the rising edge PB1 sits 15 mV below its rest level and M5 carries 98.2 uA, so the output slews faster than I4 / CL predicts.
 
 Not done
 --------
