@@ -21,7 +21,7 @@ Three reviewers rebuilt the OTA schematic from the plan's sizes with the kit's h
      - high
      - The cascodes' larger VGS takes 45 mV to 70 mV more, so M4, M5 sit at 0.156 V and M10, M11 at 0.159 V against saturation voltages of 0.19 V to 0.31 V. Open-loop gain is 53.7 dB at tt, 49.9 dB at ss_hot and 56.5 dB at ff_cold.
      - Each drop is the simulated saturation voltage at ss_hot plus the cascode shift plus 0.1 V (about 0.5 V). The sizing code refuses a design in which any current source has VDS below its saturation voltage plus 0.1 V at any corner.
-     - ``drops_of_0_2_v_are_refused`` (M4, M5, M10 and M11 refused at ss_hot) and ``refused_operating_point_writes_no_view``. The dc_gain row is met on the schematic, 83.88 dB to 84.92 dB over the three corners (Folded-cascode OTA, Sign-off table). Not built yet: the row on the extracted OTA (``cell:ota``).
+     - ``drops_of_0_2_v_are_refused`` (M4, M5, M10 and M11 refused at ss_hot) and ``refused_operating_point_writes_no_view``. The dc_gain row is met on the schematic, 84.04 dB to 85.04 dB over the three corners (Folded-cascode OTA, Sign-off table). Not built yet: the row on the extracted OTA (``cell:ota``).
    * - A square-law K' fit makes the input pair five times too small
      - high
      - Vt from the linear region and K' = 2 Id L / (W Vov^2) give Kn of 209 to 254 uA/V^2. S1 then gives W1 = 15.5 um, 4.6 MHz of unity-gain frequency and 7.2 mV of 3 sigma offset.
@@ -36,7 +36,7 @@ Three reviewers rebuilt the OTA schematic from the plan's sizes with the kit's h
      - high
      - With the pair steering I3 to one side, I5 falls from 125 uA to 116 uA at tt. The step bench gives 7.7 V/us at tt and 7.06 V/us at ss_hot.
      - The bias of the first finding, and a check of each fold source's VSD during slewing on both edges in the sizing code.
-     - The operating-point check holds M4 and M5 with the tail steered each way at three corners (``committed_design_holds_every_source``, 34 mV spare at the tightest point). The slew_rate row is met on the schematic, 9.35 V/us to 10.30 V/us, and ``fold_below_tail`` is caught on the schematic at 7.86 V/us (ss_hot, rising edge). Not built yet: both on the extracted OTA (``cell:ota``, ``fault:fold_below_tail``).
+     - The operating-point check holds M4 and M5 with the tail steered each way at three corners (``committed_design_holds_every_source``, 40 mV spare at the tightest point). The slew_rate row is met on the schematic, 9.35 V/us to 10.31 V/us, and ``fold_below_tail`` is caught on the schematic at 7.81 V/us (ss_hot, rising edge). Not built yet: both on the extracted OTA (``cell:ota``, ``fault:fold_below_tail``).
    * - The step bench left the input range at 3.0 V
      - medium
      - A 1 V step around VDD/2 at ss_hot takes the input to 1.0 V, below the 1.2 V input range.
@@ -171,7 +171,7 @@ A reviewer who had no part in the sizing was given only the plan, the section of
      - high
      - Steered with INP - INN = +0.5 V at ss_hot, M10 and M11 carry about 30 uA and sit at 0.125 V and 0.131 V of VDS against 0.181 V of saturation voltage, and similarly at tt and ff_cold. The plan asks every current source to be held while slewing.
      - No fix. A larger R2 would hold the mirror on this edge but would put M6 in triode on the other (about 13 kOhm, 1.7 V at 130 uA, by the reviewer's estimate). The check holds the fold sources while steered, as the work item asks, and the changes to the plan say plainly that the mirror sits in its knee there.
-     - The slew_rate row on the schematic, 9.35 V/us to 10.30 V/us with the mirror in its knee. The plan's rule stays unmet for the mirror.
+     - The slew_rate row on the schematic, 9.35 V/us to 10.31 V/us with the mirror in its knee. The plan's rule stays unmet for the mirror.
    * - Step 8 holds the tail by its overdrive, not its saturation voltage, and nothing checked 1.2 V
      - medium
      - At ss_hot M3 has 0.135 V of overdrive but 0.198 V of saturation voltage, so a tail that meets step 8 exactly would sit 37 mV above its knee instead of 100 mV. The rest check ran only at mid-supply.
@@ -181,7 +181,7 @@ A reviewer who had no part in the sizing was given only the plan, the section of
      - low
      - MB2 sinks 13.29 uA at tt (ratio 1.33 against 1.25) because its drain sits at 1.97 V and that of MB1 at 0.72 V. The fold sources then carry 132.6 uA and the supply is 288.5 uA against the 272.5 uA of the plan's budget.
      - No fix in the schematic yet. The figures of the OTA page give the simulated currents, and the rule that the tail cell holds its ratios within 3% stands in the row of ``cell:ota_tail``.
-     - Not built yet: ``cell:ota_tail`` and its ratio test. The supply_current row is met on the schematic (283.1 uA to 295.9 uA).
+     - Not built yet: ``cell:ota_tail`` and its ratio test. The supply_current row is met on the schematic (282.9 uA to 295.7 uA).
    * - The rppd unit was sized 1.15% low
      - low
      - The unit of 8.745 um was reckoned at 2343.7 Ohm, and the kit's model gives 2316.8 Ohm, because the model's electrical width is 12 nm wider than drawn.

@@ -12,7 +12,7 @@ A device is split into the fewest fingers of at most 10 um whose count suits its
 
 ``CommonCentroid<Abba>`` splits each device into two groups and places them A B B A. Each group must hold an even number of fingers, so the finger count per device must be a multiple of 4. The input pair at W = 80 um and L = 1 um would be 8 fingers of 10 um per device, drawn as 4 A, 4 B, 4 B, 4 A. As sized (W = 81.78 um) it is 12 fingers of 6.815 um per device.
 
-``Interdigitated<N>`` uses units of two fingers. The first half of the row cycles the devices A B A B, and the second half repeats the first in reverse, so the centroids of the devices coincide. The finger count per device must also be a multiple of 4. The fold sources at W = 320 um and L = 2 um would be 32 fingers of 10 um per device, 64 fingers in one row, in a cell of 163.64 um by 15.37 um. As sized (W = 616 um) they are 64 fingers of 9.625 um per device, 128 in one row, and the cell is 315.96 um by 14.995 um.
+``Interdigitated<N>`` uses units of two fingers. The first half of the row cycles the devices A B A B, and the second half repeats the first in reverse, so the centroids of the devices coincide. The finger count per device must also be a multiple of 4. The fold sources at W = 320 um and L = 2 um would be 32 fingers of 10 um per device, 64 fingers in one row, in a cell of 163.64 um by 15.37 um. As sized (W = 615.68 um) they are 64 fingers of 9.62 um per device, 128 in one row, and the cell is 315.96 um by 14.99 um.
 
 Only the one-row form of ``CommonCentroid<Abba>`` is built. ``CascodeMirror`` will be two groups of one row each, the mirror row and the cascode row.
 
@@ -43,7 +43,7 @@ Sizing of the OTA
 
 The cells take their sizes from ``sizing::folded_cascode`` through ``ota::size``. Where the plan leaves a choice open, the sizing makes it as follows.
 
-- Every K' that the procedure uses is the fit at ss_hot, for the current sources as well as for the input pair, so that each source keeps its overdrive where mobility is lowest. The fold sources come out at 616 um by 2 um and the mirror at 228 um by 4 um, against the 320 um and 100 um of the plan's offset budget.
+- Every K' that the procedure uses is the fit at ss_hot, for the current sources as well as for the input pair, so that each source keeps its overdrive where mobility is lowest. The fold sources come out at 615.68 um by 2 um and the mirror at 228 um by 4 um, against the 320 um and 100 um of the plan's offset budget.
 - The tail is a whole ratio of IBIAS. The 103 uA that the slew target asks for is rounded to the nearest multiple of 10 uA (a tie rounds up), so I3 is 100 uA, as the plan's current budget has it. MB1, M3 and MB2 are 4, 40 and 5 units of one finger, which makes the tail ratio 10 and the bias sink ratio 1.25.
 - The bias branch is a replica of both fold halves. M12 and M13 copy M4 and M6, and M14 and M15 copy M5 and M7, each source at the current density of M4 and each cascode at the quiescent density of M6, which gives 12.5 uA in all. The thesis sizes S13 equal to S6 at 125 uA. Here the densities match, because the drop across R1 sets the fold sources' voltage only if the bias cascodes have the gate-source voltage of M6 and M7.
 - R1 and R2 are whole numbers of one rppd unit, 1 um wide. The unit is R2 divided by the count (1 to 4) that lets R1 be rounded up to a whole number of units with the least excess, so R2 is exact and R1 is rounded up. The unit's length comes from the kit's sheet resistance (260 Ohm per square at tt) over its electrical width, 12 nm wider than drawn, less its two heads of 35 Ohm um, and is rounded up to the 5 nm grid.

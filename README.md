@@ -36,7 +36,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | cell | contents | ports | size |
 |---|---|---|---|
 | `ota_pair` | input pair M1, M2 (hv NMOS, 81.78 um / 1 um each, 12 fingers of 6.815 um) as A B B A, one dummy at each end, p+ ring on VSS | INP INN D1 D2 TAIL VSS | 40.94 um x 11.615 um |
-| `ota_fold` | fold sources M4, M5 (hv PMOS, 616 um / 2 um each, 64 fingers of 9.625 um) interdigitated, one dummy at each end, n-well ring on VDD | G D4 D5 VDD | 315.96 um x 14.995 um |
+| `ota_fold` | fold sources M4, M5 (hv PMOS, 615.68 um / 2 um each, 64 fingers of 9.62 um) interdigitated, one dummy at each end, n-well ring on VDD | G D4 D5 VDD | 315.96 um x 14.99 um |
 | `ota` | the whole OTA, schematic only (`views/spice/ota.spice`): M1 to M15, MB1, MB2, R1 and R2 | VDD VSS INP INN OUT IBIAS | not laid out |
 
 The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a drawn size (`pair_w`, `pair_l`, `fold_w`, `fold_l`, and `dummies` as a count), and `--target KEY=VALUE` a design target (`slew_vus`, `load_pf`, `gbw_mhz`, `fold_factor`, `vsat`). A size off the 5 nm grid or outside the model range, a target that the procedure refuses, or a design that fails the operating-point check is refused and no view is written. The design, its sizing and its figures are described in `doc/ota.rst`.
