@@ -75,7 +75,7 @@ studies:
 	sed -n '/^vg_v/,/^Note: Simulation/p' $(BUILD)/studies/moscap/moscap_cv.out | grep -v '^Note' | grep -v 'Doing analysis\|SPARSE\|Data Rows\|^$$'
 	rm -rf $(BUILD)/studies/offset_mc && mkdir -p $(BUILD)/studies/offset_mc
 	cp studies/offset_mc/offset_mc.sp views/spice/ota.spice $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/studies/offset_mc/
-	cd $(BUILD)/studies/offset_mc && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b offset_mc.sp > offset_mc.out 2>&1
+	cd $(BUILD)/studies/offset_mc && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 OMP_WAIT_POLICY=PASSIVE ngspice -b offset_mc.sp > offset_mc.out 2>&1
 	grep '^vos_' $(BUILD)/studies/offset_mc/offset_mc.out
 
 clean:

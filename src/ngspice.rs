@@ -65,6 +65,8 @@ pub fn run(dir: &Path, deck: &str) -> Result<String, Error> {
         .current_dir(dir)
         .env("PDK", "ihp-sg13g2")
         .env("OMP_NUM_THREADS", "1")
+        // an idle OpenMP worker spins by default, which starves runs that share a core
+        .env("OMP_WAIT_POLICY", "PASSIVE")
         .output()
         .map_err(|e| Error::new(format!("cannot start ngspice: {e}")))?;
     let mut text = String::from_utf8_lossy(&output.stdout).into_owned();
