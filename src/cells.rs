@@ -133,17 +133,7 @@ pub fn all(sizes: &OtaSizes) -> Result<Vec<CellView>, Error> {
 /// Make the named cells (every cell when none is named) and write their views under `out`.
 /// Every view of every cell is made before the first file is written.
 pub fn build(names: &[String], sizes: &OtaSizes, out: &std::path::Path) -> Result<Vec<CellView>, Error> {
-    build_with(names, sizes, None, out)
-}
-
-/// As `build`, with the schematic of the whole OTA when a sized design is given.
-pub fn build_with(
-    names: &[String],
-    sizes: &OtaSizes,
-    design: Option<&crate::ota::Design>,
-    out: &std::path::Path,
-) -> Result<Vec<CellView>, Error> {
-    let (views, files) = render(names, sizes, design)?;
+    let (views, files) = render(names, sizes, None)?;
     write(&files, out)?;
     Ok(views)
 }

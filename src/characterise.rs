@@ -370,6 +370,13 @@ impl Characterised {
     }
 }
 
+/// Read the [process] table of the kprime record at `path`.
+pub fn load_process(path: &Path) -> Result<Process, Error> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| Error::new(format!("{}: {e} (run spar characterise)", path.display())))?;
+    read_process(&text, &path.display().to_string())
+}
+
 /// Read the [process] table of a kprime record.
 pub fn read_process(text: &str, origin: &str) -> Result<Process, Error> {
     let table = read_tables(text, origin)?;

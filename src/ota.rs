@@ -198,6 +198,7 @@ impl Device {
 /// The sized OTA.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Design {
+    pub targets: Targets,
     pub sized: Sized,
     pub devices: Vec<Device>,
     /// Units of the IBIAS diode, the tail and the bias sink, all of one finger.
@@ -332,7 +333,7 @@ pub fn size(targets: &Targets, process: &Process) -> Result<Design, Error> {
         Device { name: "R1".into(), nets: nets(&["PB1", "PB2"]), part: Part::Rppd { w: r_w, l: r_l, units: r1_units } },
         Device { name: "R2".into(), nets: nets(&["NG", "NM"]), part: Part::Rppd { w: r_w, l: r_l, units: r2_units } },
     ];
-    Ok(Design { sized, devices, units: (n_ref, n_tail, n_sink) })
+    Ok(Design { targets: *targets, sized, devices, units: (n_ref, n_tail, n_sink) })
 }
 
 impl Design {
@@ -423,7 +424,7 @@ pub fn op_deck(design: &Design, corner: &Corner, bias: Bias) -> String {
     deck.push_str(&corner.header());
     deck.push_str(&design.netlist());
     let _ = writeln!(deck, "vdd vdd 0 {}", corner.vdd);
-    let _ = writeln!(deck, "ib vdd ibias {}", Targets::default().ibias);
+    let _ = writeln!(deck, "ib vdd ibias {}", design.targets.ibias);
     match bias {
         Bias::Quiescent => {
             let _ = writeln!(deck, "vin inp 0 {mid}");
@@ -437,7 +438,7 @@ pub fn op_deck(design: &Design, corner: &Corner, bias: Bias) -> String {
         }
         Bias::LowInput => {
             // the servo splits its output about the common mode, so OUT settles at mid-supply
-            let _ = writeln!(deck, "vmid mid 0 {mid}\nvcm cm 0 {}", Targets::default().vin_min);
+            let _ = writeln!(deck, "vmid mid 0 {mid}\nvcm cm 0 {}", design.targets.vin_min);
             deck.push_str("eservo diff 0 mid out 100\neinp inp cm diff 0 0.5\neinn inn cm diff 0 -0.5\n");
             deck.push_str("xdut vdd 0 inp inn out ibias ota\n");
         }

@@ -97,8 +97,7 @@ fn offset_hand_sum_against_forty_samples() {
     let sampled_sigma = (high - low) / 6.0 * 1e-3;
     let sampled_mean = (high + low) / 2.0 * 1e-3;
 
-    let text = std::fs::read_to_string("views/kprime.toml").unwrap();
-    let process = characterise::read_process(&text, "views/kprime.toml").unwrap();
+    let process = characterise::load_process(Path::new("views/kprime.toml")).unwrap();
     let design = ota::size(&Targets::default(), &process).unwrap();
     let op = ota::operating_point(&design, &TT, Bias::Quiescent, &scratch("offset_op")).unwrap();
     let (nmos, pmos) = offset::kit_mismatch().unwrap();
@@ -147,8 +146,7 @@ fn decks_move_to_a_corner() {
 #[test]
 fn offset_budget_by_hand_at_one_point() {
     // M1 alone: 7 mV um over sqrt(81.78 um2), 3 nm over 1 um times Id / gm, as a hand sum takes them
-    let text = std::fs::read_to_string("views/kprime.toml").unwrap();
-    let process = characterise::read_process(&text, "views/kprime.toml").unwrap();
+    let process = characterise::load_process(Path::new("views/kprime.toml")).unwrap();
     let design = ota::size(&Targets::default(), &process).unwrap();
     let mut op = ota::Operating {
         corner: "tt",

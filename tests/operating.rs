@@ -12,8 +12,7 @@ fn scratch(name: &str) -> PathBuf {
 }
 
 fn committed() -> Process {
-    let text = std::fs::read_to_string("views/kprime.toml").unwrap();
-    characterise::read_process(&text, "views/kprime.toml").unwrap()
+    characterise::load_process(Path::new("views/kprime.toml")).unwrap()
 }
 
 fn row(device: &str, vds: f64, vdss: f64) -> Headroom {

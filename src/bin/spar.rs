@@ -38,10 +38,7 @@ fn build(args: &[String]) -> Result<(), Error> {
     tech::check_kit(&kit)?;
 
     // size and draw, then hold every current source out of its knee before any view is written
-    let text = std::fs::read_to_string(&kprime)
-        .map_err(|e| Error::new(format!("{}: {e} (run spar characterise)", kprime.display())))?;
-    let process = characterise::read_process(&text, &kprime.display().to_string())?;
-    let design = ota::size(&targets, &process)?;
+    let design = ota::size(&targets, &characterise::load_process(&kprime)?)?;
     let mut sizes = OtaSizes::from_design(&design);
     for assignment in &overrides {
         sizes.set(assignment)?;
@@ -77,9 +74,7 @@ fn size(args: &[String]) -> Result<(), Error> {
             other => return Err(Error::new(format!("unknown argument {other}\n{USAGE}"))),
         }
     }
-    let text = std::fs::read_to_string(&kprime).map_err(|e| Error::new(format!("{}: {e}", kprime.display())))?;
-    let process = characterise::read_process(&text, &kprime.display().to_string())?;
-    let design = ota::size(&targets, &process)?;
+    let design = ota::size(&targets, &characterise::load_process(&kprime)?)?;
     let s = &design.sized;
     println!("currents (uA): I3 {:.2}  I4 = I5 {:.2}  I6 = I7 {:.2}  I12 {:.2}", s.i3 * 1e6, s.i4 * 1e6, s.i6 * 1e6, s.i12 * 1e6);
     for n in 1..=14 {
