@@ -8,7 +8,7 @@ CONFIGS := signoff/ota.toml
 APT_TOOLS := pdftotext:poppler-utils
 
 
-.PHONY: all deps views committed test cargo-test signoff crosscheck pending studies clean
+.PHONY: all deps views cells check committed test cargo-test signoff crosscheck pending studies bench-check clean
 
 all: views
 
@@ -33,6 +33,21 @@ $(SPAR): deps Cargo.toml Cargo.lock $(wildcard src/*.rs src/bin/*.rs)
 views: $(SPAR)
 	$(SPAR) characterise --out $(BUILD)/kprime.toml --runs $(BUILD)/characterise
 	$(SPAR) build --out $(BUILD)
+
+# the drawn cells and the schematic from the committed record, without characterising
+cells: $(SPAR)
+	$(SPAR) build --out $(BUILD)
+
+# the intent check of every built cell that has a manifest
+check: $(SPAR)
+	@status=0; found=0; \
+	for manifest in $(BUILD)/intent/*.toml; do \
+	  [ -e "$$manifest" ] || continue; found=1; \
+	  cell=$$(basename $$manifest .toml); \
+	  $(SPAR) check $(BUILD)/gds/$$cell.gds $$manifest || status=1; \
+	done; \
+	if [ $$found = 0 ]; then echo "check: no manifest under $(BUILD)/intent"; exit 1; fi; \
+	exit $$status
 
 # characterise, then size from the new record, and copy the built views over the committed ones
 # after a deliberate change
@@ -61,7 +76,8 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$' | sed 's/^/  /'
 
 test: cargo-test views
-	@$(MAKE) --no-print-directory signoff; status=$$?; \
+	@$(MAKE) --no-print-directory check; status=$$?; \
+	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory crosscheck || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	awk '/^test result:/ { passed += $$4; failed += $$6 } END { print "tests: " passed " passed, " failed " failed" }' $(BUILD)/cargo-test.out | tee $(BUILD)/test-summary.txt; \
@@ -77,6 +93,23 @@ studies:
 	cp studies/offset_mc/offset_mc.sp views/spice/ota.spice $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/studies/offset_mc/
 	cd $(BUILD)/studies/offset_mc && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 OMP_WAIT_POLICY=PASSIVE ngspice -b offset_mc.sp > offset_mc.out 2>&1
 	grep '^vos_' $(BUILD)/studies/offset_mc/offset_mc.out
+
+# wall time of the kit's klayout lvs beside spar check, both on core 1
+# run_lvs.py exits with 0 on a mismatch too, so its verdict is left in run_lvs.out
+# the recipe shell is pinned so that every check run inherits the core
+bench-check:
+	rm -rf $(BUILD)/bench_check/lvs && mkdir -p $(BUILD)/bench_check/lvs
+	PDK=ihp-sg13g2 /usr/bin/time -f %e -o $(BUILD)/bench_check/lvs/wall taskset -c 1 \
+	  $$PYTHON_EXE $$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \
+	  --layout=$(BUILD)/gds/ota_fold.gds --netlist=views/spice/ota_fold.spice --topcell=ota_fold \
+	  --run_mode=deep --run_dir=$(BUILD)/bench_check/lvs > $(BUILD)/bench_check/lvs/run_lvs.out 2>&1
+	@awk 'END { printf "klayout lvs ota_fold: %.1f s\n", $$1 }' $(BUILD)/bench_check/lvs/wall
+	@taskset -cp 1 $$$$ > /dev/null; start=$$(date +%s.%N); \
+	for run in $$(seq 20); do \
+	  $(SPAR) check $(BUILD)/gds/ota_fold.gds $(BUILD)/intent/ota_fold.toml > /dev/null || exit 1; \
+	done; \
+	end=$$(date +%s.%N); \
+	awk -v start=$$start -v end=$$end 'BEGIN { printf "spar check ota_fold: %.3f s, mean of 20\n", (end - start) / 20 }'
 
 clean:
 	rm -rf $(BUILD)

@@ -51,6 +51,22 @@ The cells take their sizes from ``sizing::folded_cascode`` through ``ota::size``
 - At the lowest input common mode of 1.2 V, step 8 leaves the tail 0.1 V above its overdrive, and it takes the input pair's simulated gate-source voltage at its worst corner (tt or ss_hot) in place of the thesis's square-law estimate.
 - ``make test`` compares each bench figure with its second method after the sign-off, from the sign-off's own table of values.
 
+Intent check
+------------
+
+The manifest is read and written with ``serde`` and ``toml``. Besides the fields that the plan implies, each group names its drains, its source and ``member_net``, the terminal whose net tells its members apart. That is ``gate`` for the input pair, whose members have gates of their own, and ``drain`` for the fold sources and the mirror, whose members share a gate. A manifest that does not parse, lacks a field, carries a field the check does not know or names a group that is not in the GDS is an error.
+
+Where the plan leaves a choice open, ``spar check`` makes it as follows.
+
+- A channel is GatPoly over Activ. The poly must cross the Activ rectangle under it in one direction, and the Activ left on either side is the source and drain. A gate that ends inside the Activ or covers it whole, two gates that overlap, and a Cont on a gate over diffusion are errors.
+- Every layer of the file must be one that the check knows: the conductors it traces, pSD, NWell and ThickGateOx, and nSD, SalBlock, EXTBlock, prBoundary and the metals' pin and text datatypes, which it reads past. An unknown layer anywhere in the file is an error, not only near the groups, because the check places no region before it has found the devices.
+- A label must lie on metal of its own layer, and two different labels on one net are an error.
+- A member of a group told apart by drains is a channel with the member's gate on its gate and the member's drain on one of its sides, so that a cascode whose source is the same node is never counted with it.
+- The finger count, finger width and length of each member are compared with the manifest, and a difference is a miss.
+- A row is the set of member channels with the same extent across the gate. From the outermost member at each end, the check walks outward through the gates in the same band, each no more than 2 um edge to edge from the one before, and counts them while gate, source and drain are all on the rail. The dummy islands of the library sit 0.89 um from the row, and the 2 um reach keeps a gate of a neighbouring block from being counted.
+- The ring is the merged tap diffusion of the ring's kind on the ring's net whose bounds hold the most devices of the enclosed groups (the smaller on a tie). Its devices are the members' channels and the dummies counted for those groups. In the flood fill, empty cells join across corners, so diffusion that meets only at a corner does not close a loop, and a second hole (a strap of tap diffusion across the ring) is a miss.
+- Centroid offsets are decided as exact fractions of the summed channel areas. They are printed rounded to 0.1 nm.
+
 Rules added by the second review of the plan
 --------------------------------------------
 

@@ -1,7 +1,7 @@
 //! Cells of the folded-cascode OTA.
 
 use crate::geom::um;
-use crate::intent::{Group, Manifest, Ring};
+use crate::intent::{Group, Manifest, MemberNet, Ring};
 use crate::matched::{draw_in_ring, Abba, CommonCentroid, Interdigitated, Members};
 use crate::mos::{HvNmos, HvPmos, Mos, MosKind};
 use crate::view::CellView;
@@ -59,7 +59,15 @@ fn names(list: &[&str]) -> Vec<String> {
     list.iter().map(|s| s.to_string()).collect()
 }
 
-fn group<K: MosKind>(name: &str, kind: &str, pattern: &str, device: &Mos<K>, members: &Members, dummies: u32) -> Group {
+fn group<K: MosKind>(
+    name: &str,
+    kind: &str,
+    pattern: &str,
+    device: &Mos<K>,
+    members: &Members,
+    member_net: MemberNet,
+    dummies: u32,
+) -> Group {
     Group {
         name: name.to_string(),
         kind: kind.to_string(),
@@ -67,6 +75,9 @@ fn group<K: MosKind>(name: &str, kind: &str, pattern: &str, device: &Mos<K>, mem
         model: K::MODEL.to_string(),
         devices: members.names.clone(),
         gates: members.gates.clone(),
+        drains: members.drains.clone(),
+        source: members.source.clone(),
+        member_net,
         w_finger_nm: device.w_finger(),
         l_nm: device.l(),
         fingers: device.fingers(),
@@ -89,7 +100,8 @@ pub fn ota_pair(sizes: &OtaSizes) -> Result<CellView, Error> {
     let drawn = draw_in_ring("ota_pair", pair.device(), &pair.units(), pair.dummies(), &members)?;
     let manifest = Manifest {
         cell: "ota_pair".into(),
-        groups: vec![group("pair", "common_centroid", "ABBA", pair.device(), &members, pair.dummies())],
+        kit: crate::tech::KIT.into(),
+        groups: vec![group("pair", "common_centroid", "ABBA", pair.device(), &members, MemberNet::Gate, pair.dummies())],
         rings: vec![Ring { name: "pair_ring".into(), tap: "ptap".into(), net: "VSS".into(), encloses: vec!["pair".into()] }],
     };
     CellView::new(drawn, &["INP", "INN", "D1", "D2", "TAIL", "VSS"], manifest, &describe("input pair", &device))
@@ -109,7 +121,8 @@ pub fn ota_fold(sizes: &OtaSizes) -> Result<CellView, Error> {
     let drawn = draw_in_ring("ota_fold", fold.device(), &fold.units(), fold.dummies(), &members)?;
     let manifest = Manifest {
         cell: "ota_fold".into(),
-        groups: vec![group("fold", "interdigitated", "ABAB mirrored", fold.device(), &members, fold.dummies())],
+        kit: crate::tech::KIT.into(),
+        groups: vec![group("fold", "interdigitated", "ABAB mirrored", fold.device(), &members, MemberNet::Drain, fold.dummies())],
         rings: vec![Ring { name: "fold_ring".into(), tap: "ntap".into(), net: "VDD".into(), encloses: vec!["fold".into()] }],
     };
     CellView::new(drawn, &["G", "D4", "D5", "VDD"], manifest, &describe("fold sources", &device))

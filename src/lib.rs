@@ -2,6 +2,7 @@
 
 pub mod cells;
 pub mod characterise;
+pub mod check;
 pub mod crosscheck;
 pub mod geom;
 pub mod intent;

@@ -143,7 +143,7 @@ impl CellView {
         Ok(vec![
             ("spice", format!("{name}.spice"), self.spice().into_bytes()),
             ("lef", format!("{name}.lef"), self.lef()?.into_bytes()),
-            ("intent", format!("{name}.toml"), self.manifest.to_toml().into_bytes()),
+            ("intent", format!("{name}.toml"), self.manifest.to_toml()?.into_bytes()),
             ("gds", format!("{name}.gds"), gds),
         ])
     }

@@ -9,6 +9,7 @@ use spar_weave::tech;
 use spar_weave::Error;
 
 const USAGE: &str = "usage: spar build [--kit NAME] [--out DIR] [--kprime FILE] [--target KEY=VALUE ...] [--size KEY=UM ...] [CELL ...]
+       spar check CELL.gds CELL.toml
        spar characterise [--out FILE] [--runs DIR]
        spar size [--kprime FILE] [--target KEY=VALUE ...]";
 
@@ -116,11 +117,28 @@ fn characterise(args: &[String]) -> Result<(), Error> {
     Ok(())
 }
 
+/// Prints the decisions; a miss is an error after the report is out.
+fn check(args: &[String]) -> Result<(), Error> {
+    let [gds, manifest] = args else {
+        return Err(Error::new(format!("check needs a GDS and a manifest\n{USAGE}")));
+    };
+    let report = spar_weave::check::check(gds.as_ref(), manifest.as_ref()).map_err(|e| Error::new(format!("check: {e}")))?;
+    for line in &report.lines {
+        println!("{line}");
+    }
+    if report.passed() {
+        Ok(())
+    } else {
+        Err(Error::new(format!("check: {} missed {}", report.cell, report.misses.join(", "))))
+    }
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("build") => build(&args[1..]),
         Some("characterise") => characterise(&args[1..]),
+        Some("check") => check(&args[1..]),
         Some("size") => size(&args[1..]),
         _ => Err(Error::new(USAGE)),
     };

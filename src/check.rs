@@ -1,0 +1,1155 @@
+//! The intent check: reads a cell's GDS and its manifest, and proves centroids, dummies and rings.
+
+use std::collections::{BTreeMap, HashMap};
+use std::path::Path;
+
+use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStrans};
+
+use crate::geom::{Point, Rect};
+use crate::intent::{Group, Manifest, MemberNet, Ring};
+use crate::Error;
+
+/// Centroids of the members of a group must agree within one grid step.
+pub const CENTROID_LIMIT: i64 = 5;
+/// A dummy must lie within this edge-to-edge distance of the gate before it in its row.
+pub const DUMMY_REACH: i64 = 2000;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Layer {
+    Activ,
+    GatPoly,
+    Cont,
+    Metal(usize),
+    Via(usize),
+    PSd,
+    NWell,
+    ThickGateOx,
+    Ignored,
+}
+
+/// Layers that the check knows, by GDS layer and datatype. Anything else is an error.
+fn layer_of(layer: i16, datatype: i16) -> Option<Layer> {
+    use Layer::*;
+    Some(match (layer, datatype) {
+        (1, 0) => Activ,
+        (5, 0) => GatPoly,
+        (6, 0) => Cont,
+        (8, 0) => Metal(1),
+        (10, 0) => Metal(2),
+        (30, 0) => Metal(3),
+        (50, 0) => Metal(4),
+        (67, 0) => Metal(5),
+        (19, 0) => Via(1),
+        (29, 0) => Via(2),
+        (49, 0) => Via(3),
+        (66, 0) => Via(4),
+        (14, 0) => PSd,
+        (31, 0) => NWell,
+        (44, 0) => ThickGateOx,
+        // nSD, SalBlock, EXTBlock, prBoundary, and the pin shapes of the metals
+        (7, 0) | (28, 0) | (111, 0) | (189, 0) | (189, 4) => Ignored,
+        (8 | 10 | 30 | 50 | 67, 2) => Ignored,
+        _ => return None,
+    })
+}
+
+/// Metal of a label layer (pin or text datatype).
+fn label_metal(layer: i16, datatype: i16) -> Option<usize> {
+    if datatype != 2 && datatype != 25 {
+        return None;
+    }
+    match layer {
+        8 => Some(1),
+        10 => Some(2),
+        30 => Some(3),
+        50 => Some(4),
+        67 => Some(5),
+        _ => None,
+    }
+}
+
+#[derive(Clone, Debug)]
+struct Label {
+    text: String,
+    metal: usize,
+    at: Point,
+}
+
+#[derive(Clone, Debug, Default)]
+struct Flat {
+    shapes: Vec<(Layer, Rect)>,
+    labels: Vec<Label>,
+}
+
+/// Rotation by quarter turns after an optional reflection about x, then a shift.
+#[derive(Clone, Copy, Debug)]
+struct Transform {
+    m: [[i64; 2]; 2],
+    dx: i64,
+    dy: i64,
+}
+
+impl Transform {
+    const IDENTITY: Transform = Transform { m: [[1, 0], [0, 1]], dx: 0, dy: 0 };
+
+    fn apply(&self, x: i64, y: i64) -> (i64, i64) {
+        (self.m[0][0] * x + self.m[0][1] * y + self.dx, self.m[1][0] * x + self.m[1][1] * y + self.dy)
+    }
+
+    /// `self` after `inner`: a point of the child goes through `inner`, then through `self`.
+    fn then(&self, inner: &Transform) -> Transform {
+        let mut m = [[0; 2]; 2];
+        for (i, row) in m.iter_mut().enumerate() {
+            for (j, v) in row.iter_mut().enumerate() {
+                *v = self.m[i][0] * inner.m[0][j] + self.m[i][1] * inner.m[1][j];
+            }
+        }
+        let (dx, dy) = self.apply(inner.dx, inner.dy);
+        Transform { m, dx, dy }
+    }
+}
+
+fn strans_transform(strans: &Option<GdsStrans>, at: &GdsPoint, what: &str) -> Result<Transform, String> {
+    let mut t = Transform { dx: at.x as i64, dy: at.y as i64, ..Transform::IDENTITY };
+    let Some(s) = strans else { return Ok(t) };
+    if s.abs_mag || s.abs_angle {
+        return Err(format!("{what} uses absolute magnification or angle"));
+    }
+    if let Some(mag) = s.mag {
+        if mag != 1.0 {
+            return Err(format!("{what} is magnified by {mag}"));
+        }
+    }
+    let angle = s.angle.unwrap_or(0.0);
+    let turns = angle / 90.0;
+    if turns.fract() != 0.0 {
+        return Err(format!("{what} is rotated by {angle} degrees, not a multiple of 90"));
+    }
+    let rotation = match (turns as i64).rem_euclid(4) {
+        0 => [[1, 0], [0, 1]],
+        1 => [[0, -1], [1, 0]],
+        2 => [[-1, 0], [0, -1]],
+        _ => [[0, 1], [-1, 0]],
+    };
+    let reflection = if s.reflected { [[1, 0], [0, -1]] } else { [[1, 0], [0, 1]] };
+    for (i, row) in t.m.iter_mut().enumerate() {
+        for (j, v) in row.iter_mut().enumerate() {
+            *v = rotation[i][0] * reflection[0][j] + rotation[i][1] * reflection[1][j];
+        }
+    }
+    Ok(t)
+}
+
+fn rectangle(xy: &[GdsPoint]) -> Option<Rect> {
+    if xy.len() != 5 || xy[0] != xy[4] {
+        return None;
+    }
+    let xs: Vec<i64> = xy[..4].iter().map(|p| p.x as i64).collect();
+    let ys: Vec<i64> = xy[..4].iter().map(|p| p.y as i64).collect();
+    let r = Rect::new(*xs.iter().min()?, *ys.iter().min()?, *xs.iter().max()?, *ys.iter().max()?);
+    if r.is_empty() {
+        return None;
+    }
+    // every corner of the box appears, and every edge is horizontal or vertical
+    for k in 0..4 {
+        let (a, b) = (&xy[k], &xy[k + 1]);
+        if a.x != b.x && a.y != b.y {
+            return None;
+        }
+        if (a.x as i64 != r.x0 && a.x as i64 != r.x1) || (a.y as i64 != r.y0 && a.y as i64 != r.y1) {
+            return None;
+        }
+    }
+    let mut corners: Vec<(i32, i32)> = xy[..4].iter().map(|p| (p.x, p.y)).collect();
+    corners.sort();
+    corners.dedup();
+    if corners.len() != 4 {
+        return None;
+    }
+    Some(r)
+}
+
+fn read_gds(path: &Path) -> Result<Flat, String> {
+    let bytes = std::fs::read(path).map_err(|e| format!("cannot be read ({e})"))?;
+    let library = GdsLibrary::from_bytes(bytes).map_err(|e| format!("is not a readable GDS ({e:?})"))?;
+    let db = library.units.db_unit();
+    if (db - 1e-9).abs() > 1e-15 {
+        return Err(format!("has a database unit of {db} m, not 1 nm"));
+    }
+    let by_name: HashMap<&str, &gds21::GdsStruct> = library.structs.iter().map(|s| (s.name.as_str(), s)).collect();
+    let mut referenced: Vec<&str> = Vec::new();
+    for s in &library.structs {
+        for e in &s.elems {
+            match e {
+                GdsElement::GdsStructRef(r) => referenced.push(&r.name),
+                GdsElement::GdsArrayRef(r) => referenced.push(&r.name),
+                _ => {}
+            }
+        }
+    }
+    let tops: Vec<&gds21::GdsStruct> = library.structs.iter().filter(|s| !referenced.contains(&s.name.as_str())).collect();
+    let top = match tops.as_slice() {
+        [one] => *one,
+        [] => return Err("has no top cell".into()),
+        many => {
+            let names: Vec<&str> = many.iter().map(|s| s.name.as_str()).collect();
+            return Err(format!("has {} top cells ({})", many.len(), names.join(", ")));
+        }
+    };
+    let mut flat = Flat::default();
+    flatten(top, &Transform::IDENTITY, &by_name, &mut flat, 0)?;
+    Ok(flat)
+}
+
+fn flatten(
+    cell: &gds21::GdsStruct,
+    t: &Transform,
+    by_name: &HashMap<&str, &gds21::GdsStruct>,
+    flat: &mut Flat,
+    depth: usize,
+) -> Result<(), String> {
+    if depth > 64 {
+        return Err(format!("nests instances more than 64 deep at {} (a cycle?)", cell.name));
+    }
+    let child = |name: &str| by_name.get(name).copied().ok_or_else(|| format!("instantiates {name}, which it does not hold"));
+    for e in &cell.elems {
+        match e {
+            GdsElement::GdsBoundary(b) => {
+                let layer = layer_of(b.layer, b.datatype)
+                    .ok_or_else(|| format!("has a shape on unknown layer {}/{} in {}", b.layer, b.datatype, cell.name))?;
+                let r = rectangle(&b.xy).ok_or_else(|| {
+                    let p = &b.xy[0];
+                    format!(
+                        "has a polygon on {}/{} at ({}, {}) in {} that is not a rectangle",
+                        b.layer, b.datatype, p.x, p.y, cell.name
+                    )
+                })?;
+                let (x0, y0) = t.apply(r.x0, r.y0);
+                let (x1, y1) = t.apply(r.x1, r.y1);
+                if layer != Layer::Ignored {
+                    flat.shapes.push((layer, Rect::new(x0, y0, x1, y1)));
+                }
+            }
+            GdsElement::GdsPath(p) => {
+                if p.width.unwrap_or(0) != 0 {
+                    return Err(format!("has a path of width {} on {}/{} in {}", p.width.unwrap_or(0), p.layer, p.datatype, cell.name));
+                }
+                layer_of(p.layer, p.datatype)
+                    .ok_or_else(|| format!("has a path on unknown layer {}/{} in {}", p.layer, p.datatype, cell.name))?;
+            }
+            GdsElement::GdsTextElem(text) => {
+                if let Some(metal) = label_metal(text.layer, text.texttype) {
+                    let (x, y) = t.apply(text.xy.x as i64, text.xy.y as i64);
+                    flat.labels.push(Label { text: text.string.clone(), metal, at: Point::new(x, y) });
+                } else if layer_of(text.layer, text.texttype).is_none() {
+                    return Err(format!("has text {} on unknown layer {}/{}", text.string, text.layer, text.texttype));
+                }
+            }
+            GdsElement::GdsStructRef(r) => {
+                let inner = strans_transform(&r.strans, &r.xy, &format!("instance of {} in {}", r.name, cell.name))?;
+                flatten(child(&r.name)?, &t.then(&inner), by_name, flat, depth + 1)?;
+            }
+            GdsElement::GdsArrayRef(a) => {
+                let what = format!("array of {} in {}", a.name, cell.name);
+                if a.cols <= 0 || a.rows <= 0 {
+                    return Err(format!("{what} has {} columns and {} rows", a.cols, a.rows));
+                }
+                let (o, c, r) = (&a.xy[0], &a.xy[1], &a.xy[2]);
+                let step = |p: &GdsPoint, n: i16| -> Result<(i64, i64), String> {
+                    let (dx, dy) = ((p.x - o.x) as i64, (p.y - o.y) as i64);
+                    if dx % n as i64 != 0 || dy % n as i64 != 0 || (dx != 0 && dy != 0) {
+                        return Err(format!("{what} has a step that is not Manhattan on the database grid"));
+                    }
+                    Ok((dx / n as i64, dy / n as i64))
+                };
+                let (cx, cy) = step(c, a.cols)?;
+                let (rx, ry) = step(r, a.rows)?;
+                let target = child(&a.name)?;
+                for i in 0..a.cols as i64 {
+                    for j in 0..a.rows as i64 {
+                        let at = GdsPoint::new((o.x as i64 + i * cx + j * rx) as i32, (o.y as i64 + i * cy + j * ry) as i32);
+                        let inner = strans_transform(&a.strans, &at, &what)?;
+                        flatten(target, &t.then(&inner), by_name, flat, depth + 1)?;
+                    }
+                }
+            }
+            GdsElement::GdsNode(_) => return Err(format!("has a NODE element in {}, which the check does not read", cell.name)),
+            GdsElement::GdsBox(_) => return Err(format!("has a BOX element in {}, which the check does not read", cell.name)),
+        }
+    }
+    Ok(())
+}
+
+/// Rectangles of one layer, binned for overlap queries.
+struct Index {
+    rects: Vec<Rect>,
+    bins: HashMap<(i64, i64), Vec<usize>>,
+}
+
+const BIN: i64 = 2000;
+
+impl Index {
+    fn new(rects: Vec<Rect>) -> Self {
+        let mut bins: HashMap<(i64, i64), Vec<usize>> = HashMap::new();
+        for (i, r) in rects.iter().enumerate() {
+            for bx in r.x0.div_euclid(BIN)..=r.x1.div_euclid(BIN) {
+                for by in r.y0.div_euclid(BIN)..=r.y1.div_euclid(BIN) {
+                    bins.entry((bx, by)).or_default().push(i);
+                }
+            }
+        }
+        Index { rects, bins }
+    }
+
+    /// Indices of rectangles that overlap or touch `r`, each once.
+    fn near(&self, r: &Rect) -> Vec<usize> {
+        let mut found = Vec::new();
+        for bx in r.x0.div_euclid(BIN)..=r.x1.div_euclid(BIN) {
+            for by in r.y0.div_euclid(BIN)..=r.y1.div_euclid(BIN) {
+                if let Some(list) = self.bins.get(&(bx, by)) {
+                    for &i in list {
+                        let o = &self.rects[i];
+                        if o.x0 <= r.x1 && r.x0 <= o.x1 && o.y0 <= r.y1 && r.y0 <= o.y1 {
+                            found.push(i);
+                        }
+                    }
+                }
+            }
+        }
+        found.sort_unstable();
+        found.dedup();
+        found
+    }
+
+    fn overlapping(&self, r: &Rect) -> Vec<usize> {
+        self.near(r).into_iter().filter(|&i| overlap_area(&self.rects[i], r) > 0).collect()
+    }
+}
+
+fn overlap_area(a: &Rect, b: &Rect) -> i128 {
+    let w = a.x1.min(b.x1) - a.x0.max(b.x0);
+    let h = a.y1.min(b.y1) - a.y0.max(b.y0);
+    if w > 0 && h > 0 {
+        w as i128 * h as i128
+    } else {
+        0
+    }
+}
+
+/// Overlap, or a shared edge of positive length. A touch at one corner does not join.
+fn joined(a: &Rect, b: &Rect) -> bool {
+    let w = a.x1.min(b.x1) - a.x0.max(b.x0);
+    let h = a.y1.min(b.y1) - a.y0.max(b.y0);
+    w >= 0 && h >= 0 && (w > 0 || h > 0)
+}
+
+fn intersect(a: &Rect, b: &Rect) -> Rect {
+    Rect::new(a.x0.max(b.x0), a.y0.max(b.y0), a.x1.min(b.x1), a.y1.min(b.y1))
+}
+
+/// `a` less `b`, as up to four rectangles.
+fn subtract(a: &Rect, b: &Rect) -> Vec<Rect> {
+    if overlap_area(a, b) == 0 {
+        return vec![*a];
+    }
+    let mut out = Vec::new();
+    if b.y0 > a.y0 {
+        out.push(Rect::new(a.x0, a.y0, a.x1, b.y0));
+    }
+    if b.y1 < a.y1 {
+        out.push(Rect::new(a.x0, b.y1, a.x1, a.y1));
+    }
+    let (y0, y1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+    if b.x0 > a.x0 {
+        out.push(Rect::new(a.x0, y0, b.x0, y1));
+    }
+    if b.x1 < a.x1 {
+        out.push(Rect::new(b.x1, y0, a.x1, y1));
+    }
+    out
+}
+
+/// Whether the union of `cover` holds all of `r`.
+fn covered(r: &Rect, cover: &Index) -> bool {
+    let mut rest = vec![*r];
+    for i in cover.overlapping(r) {
+        rest = rest.iter().flat_map(|p| subtract(p, &cover.rects[i])).collect();
+        if rest.is_empty() {
+            return true;
+        }
+    }
+    rest.is_empty()
+}
+
+fn touches_any(r: &Rect, index: &Index) -> bool {
+    !index.overlapping(r).is_empty()
+}
+
+struct Sets {
+    parent: Vec<usize>,
+}
+
+impl Sets {
+    fn new(n: usize) -> Self {
+        Sets { parent: (0..n).collect() }
+    }
+
+    fn find(&mut self, mut i: usize) -> usize {
+        while self.parent[i] != i {
+            self.parent[i] = self.parent[self.parent[i]];
+            i = self.parent[i];
+        }
+        i
+    }
+
+    fn join(&mut self, a: usize, b: usize) {
+        let (a, b) = (self.find(a), self.find(b));
+        if a != b {
+            self.parent[a.max(b)] = a.min(b);
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Flavour {
+    Nmos,
+    Pmos,
+}
+
+impl Flavour {
+    fn model(self) -> &'static str {
+        match self {
+            Flavour::Nmos => "sg13_hv_nmos",
+            Flavour::Pmos => "sg13_hv_pmos",
+        }
+    }
+}
+
+/// One gate finger over diffusion.
+#[derive(Clone, Debug)]
+struct Channel {
+    rect: Rect,
+    /// Current flows along x (a vertical gate).
+    along_x: bool,
+    flavour: Flavour,
+    gate: String,
+    /// Diffusion before and after the gate along the current.
+    sides: [String; 2],
+}
+
+impl Channel {
+    fn width(&self) -> i64 {
+        if self.along_x { self.rect.height() } else { self.rect.width() }
+    }
+
+    fn length(&self) -> i64 {
+        if self.along_x { self.rect.width() } else { self.rect.height() }
+    }
+
+    /// Extent along the row and across it.
+    fn along(&self) -> (i64, i64) {
+        if self.along_x { (self.rect.x0, self.rect.x1) } else { (self.rect.y0, self.rect.y1) }
+    }
+
+    fn across(&self) -> (i64, i64) {
+        if self.along_x { (self.rect.y0, self.rect.y1) } else { (self.rect.x0, self.rect.x1) }
+    }
+
+    fn on(&self, net: &str) -> bool {
+        self.gate == net && self.sides.iter().all(|s| s == net)
+    }
+}
+
+#[derive(Clone, Debug)]
+struct TapPiece {
+    rect: Rect,
+    p_plus: bool,
+    net: String,
+}
+
+/// The extracted cell: devices, tap diffusion and net counts.
+struct Cell {
+    channels: Vec<Channel>,
+    taps: Vec<TapPiece>,
+    nets: usize,
+    labelled: usize,
+}
+
+fn extract(flat: &Flat) -> Result<Cell, String> {
+    let of = |layer: Layer| -> Vec<Rect> { flat.shapes.iter().filter(|(l, _)| *l == layer).map(|(_, r)| *r).collect() };
+    let activ = Index::new(of(Layer::Activ));
+    let poly = Index::new(of(Layer::GatPoly));
+    let cont = Index::new(of(Layer::Cont));
+    let metals: Vec<Index> = (1..=5).map(|n| Index::new(of(Layer::Metal(n)))).collect();
+    let vias: Vec<Index> = (1..=4).map(|n| Index::new(of(Layer::Via(n)))).collect();
+    let psd = Index::new(of(Layer::PSd));
+    let nwell = Index::new(of(Layer::NWell));
+    let tgo = Index::new(of(Layer::ThickGateOx));
+    let um = |v: i64| v as f64 / 1000.0;
+
+    // gates over diffusion
+    let mut gates: Vec<(Rect, usize, bool)> = Vec::new();
+    for arect in &activ.rects {
+        for p in poly.overlapping(arect) {
+            let prect = &poly.rects[p];
+            let channel = intersect(arect, prect);
+            let vertical = prect.y0 <= arect.y0 && prect.y1 >= arect.y1;
+            let horizontal = prect.x0 <= arect.x0 && prect.x1 >= arect.x1;
+            if vertical == horizontal {
+                return Err(format!(
+                    "has GatPoly at ({}, {}) um that {} the Activ under it",
+                    um(channel.x0),
+                    um(channel.y0),
+                    if vertical { "covers the whole of" } else { "ends inside" }
+                ));
+            }
+            if let Some((other, _, _)) = gates.iter().find(|(g, _, _)| overlap_area(g, &channel) > 0) {
+                if *other != channel {
+                    return Err(format!("has gates that overlap at ({}, {}) um", um(channel.x0), um(channel.y0)));
+                }
+                continue;
+            }
+            gates.push((channel, p, vertical));
+        }
+    }
+    let gate_index = Index::new(gates.iter().map(|(r, _, _)| *r).collect());
+
+    // diffusion pieces: Activ less every gate
+    let mut pieces: Vec<Rect> = Vec::new();
+    for arect in &activ.rects {
+        let mut rest = vec![*arect];
+        for g in gate_index.overlapping(arect) {
+            rest = rest.iter().flat_map(|r| subtract(r, &gate_index.rects[g])).collect();
+        }
+        pieces.extend(rest);
+    }
+    let pieces = Index::new(pieces);
+
+    // nodes: pieces, poly, cont, metals, vias
+    let mut offsets = Vec::new();
+    let mut total = 0;
+    let layers: Vec<&Index> = [&pieces, &poly, &cont].into_iter().chain(metals.iter()).chain(vias.iter()).collect();
+    for l in &layers {
+        offsets.push(total);
+        total += l.rects.len();
+    }
+    let (piece_at, poly_at, cont_at) = (offsets[0], offsets[1], offsets[2]);
+    let metal_at = |n: usize| offsets[2 + n];
+    let via_at = |n: usize| offsets[7 + n];
+    let mut sets = Sets::new(total);
+
+    for (k, index) in [(piece_at, &pieces), (poly_at, &poly)].into_iter().chain((1..=5).map(|n| (metal_at(n), &metals[n - 1]))) {
+        for (i, r) in index.rects.iter().enumerate() {
+            for j in index.near(r) {
+                if j > i && joined(r, &index.rects[j]) {
+                    sets.join(k + i, k + j);
+                }
+            }
+        }
+    }
+    for (i, c) in cont.rects.iter().enumerate() {
+        if touches_any(c, &gate_index) {
+            return Err(format!("has a Cont on a gate over diffusion at ({}, {}) um", um(c.x0), um(c.y0)));
+        }
+        let on_poly = poly.overlapping(c);
+        let on_piece = pieces.overlapping(c);
+        if !on_poly.is_empty() && !on_piece.is_empty() {
+            return Err(format!("has a Cont on both GatPoly and Activ at ({}, {}) um", um(c.x0), um(c.y0)));
+        }
+        for p in on_poly {
+            sets.join(cont_at + i, poly_at + p);
+        }
+        for p in on_piece {
+            sets.join(cont_at + i, piece_at + p);
+        }
+        for m in metals[0].overlapping(c) {
+            sets.join(cont_at + i, metal_at(1) + m);
+        }
+    }
+    for n in 1..=4 {
+        for (i, v) in vias[n - 1].rects.iter().enumerate() {
+            for m in metals[n - 1].overlapping(v) {
+                sets.join(via_at(n) + i, metal_at(n) + m);
+            }
+            for m in metals[n].overlapping(v) {
+                sets.join(via_at(n) + i, metal_at(n + 1) + m);
+            }
+        }
+    }
+
+    // names from labels
+    let mut names: BTreeMap<usize, String> = BTreeMap::new();
+    for label in &flat.labels {
+        let metal = &metals[label.metal - 1];
+        let spot = Rect { x0: label.at.x, y0: label.at.y, x1: label.at.x, y1: label.at.y };
+        let under = metal.near(&spot);
+        let Some(&first) = under.first() else {
+            return Err(format!(
+                "has label {} at ({}, {}) um on no Metal{}",
+                label.text,
+                um(label.at.x),
+                um(label.at.y),
+                label.metal
+            ));
+        };
+        let root = sets.find(metal_at(label.metal) + first);
+        if let Some(old) = names.get(&root) {
+            if *old != label.text {
+                return Err(format!("joins labels {old} and {} on one net", label.text));
+            }
+        }
+        names.insert(root, label.text.clone());
+    }
+    let mut roots: Vec<usize> = (0..total).map(|i| sets.find(i)).collect();
+    roots.sort_unstable();
+    roots.dedup();
+    let mut name_of = |node: usize| -> String {
+        let root = sets.find(node);
+        names.get(&root).cloned().unwrap_or_else(|| format!("~{root}"))
+    };
+
+    // transistors
+    let mut channels = Vec::new();
+    for (rect, p, vertical) in &gates {
+        let at = format!("({}, {}) um", um(rect.x0), um(rect.y0));
+        if !covered(rect, &tgo) {
+            return Err(format!("has a gate at {at} outside ThickGateOx, which is no 3.3 V device"));
+        }
+        let in_psd = touches_any(rect, &psd);
+        let in_nwell = touches_any(rect, &nwell);
+        let flavour = if !in_psd && !in_nwell {
+            Flavour::Nmos
+        } else if covered(rect, &psd) && covered(rect, &nwell) {
+            Flavour::Pmos
+        } else {
+            return Err(format!("has a gate at {at} that is neither hv NMOS nor hv PMOS (pSD or NWell covers part of it)"));
+        };
+        let mut sides = Vec::new();
+        for before in [true, false] {
+            let edge = match (*vertical, before) {
+                (true, true) => Rect { x0: rect.x0, y0: rect.y0, x1: rect.x0, y1: rect.y1 },
+                (true, false) => Rect { x0: rect.x1, y0: rect.y0, x1: rect.x1, y1: rect.y1 },
+                (false, true) => Rect { x0: rect.x0, y0: rect.y0, x1: rect.x1, y1: rect.y0 },
+                (false, false) => Rect { x0: rect.x0, y0: rect.y1, x1: rect.x1, y1: rect.y1 },
+            };
+            let mut nets: Vec<String> = pieces
+                .near(&edge)
+                .into_iter()
+                .filter(|&i| joined(&pieces.rects[i], &edge) && overlap_area(&pieces.rects[i], rect) == 0)
+                .filter(|&i| {
+                    let r = &pieces.rects[i];
+                    if *vertical { r.y1.min(edge.y1) > r.y0.max(edge.y0) } else { r.x1.min(edge.x1) > r.x0.max(edge.x0) }
+                })
+                .map(|i| name_of(piece_at + i))
+                .collect();
+            nets.sort();
+            nets.dedup();
+            match nets.as_slice() {
+                [one] => sides.push(one.clone()),
+                [] => return Err(format!("has a gate at {at} with no diffusion on one side")),
+                _ => return Err(format!("has a gate at {at} with diffusion of several nets on one side")),
+            }
+        }
+        channels.push(Channel {
+            rect: *rect,
+            along_x: *vertical,
+            flavour,
+            gate: name_of(poly_at + p),
+            sides: [sides[0].clone(), sides[1].clone()],
+        });
+    }
+
+    // tap diffusion: pieces beside no gate
+    let mut taps = Vec::new();
+    for (i, r) in pieces.rects.iter().enumerate() {
+        if !gate_index.near(r).is_empty() {
+            continue;
+        }
+        let p_plus = touches_any(r, &psd);
+        let in_nwell = touches_any(r, &nwell);
+        if p_plus == in_nwell {
+            continue;
+        }
+        taps.push(TapPiece { rect: *r, p_plus, net: name_of(piece_at + i) });
+    }
+
+    Ok(Cell { channels, taps, nets: roots.len(), labelled: names.len() })
+}
+
+/// What the check found and decided, line by line.
+#[derive(Clone, Debug, Default)]
+pub struct Report {
+    pub cell: String,
+    pub lines: Vec<String>,
+    /// Decisions that failed, by name.
+    pub misses: Vec<String>,
+}
+
+impl Report {
+    pub fn passed(&self) -> bool {
+        self.misses.is_empty()
+    }
+
+    pub fn verdict(&self) -> String {
+        if self.passed() {
+            format!("check {}: pass", self.cell)
+        } else {
+            format!("check {}: FAIL ({})", self.cell, self.misses.join(", "))
+        }
+    }
+}
+
+fn verdict(ok: bool) -> &'static str {
+    if ok { "pass" } else { "FAIL" }
+}
+
+/// Read both files and make every decision. An input that cannot be checked is an error.
+pub fn check(gds: &Path, manifest: &Path) -> Result<Report, Error> {
+    let fault = |file: &Path, reason: String| Error::new(format!("{}: {reason}", file.display()));
+    let intent = Manifest::load(manifest)?;
+    let flat = read_gds(gds).map_err(|r| fault(gds, r))?;
+    let cell = extract(&flat).map_err(|r| fault(gds, r))?;
+    let mut report = Report { cell: intent.cell.clone(), ..Default::default() };
+    report.lines.push(format!("check {}: {} against {}", intent.cell, gds.display(), manifest.display()));
+    let nmos = cell.channels.iter().filter(|c| c.flavour == Flavour::Nmos).count();
+    report.lines.push(format!(
+        "read: {} transistors ({nmos} hv NMOS, {} hv PMOS), {} nets, {} labelled",
+        cell.channels.len(),
+        cell.channels.len() - nmos,
+        cell.nets,
+        cell.labelled
+    ));
+
+    // members of every group, before any decision
+    let mut members: Vec<Vec<Vec<usize>>> = Vec::new();
+    for g in &intent.groups {
+        let mut found = Vec::new();
+        for (i, device) in g.devices.iter().enumerate() {
+            let list: Vec<usize> = (0..cell.channels.len()).filter(|&c| is_member(&cell.channels[c], g, i)).collect();
+            if list.is_empty() {
+                return Err(fault(
+                    manifest,
+                    format!(
+                        "group {}: {} ({} {} on {}) has no {} channel in {}",
+                        g.name,
+                        device,
+                        match g.member_net {
+                            MemberNet::Gate => "gate",
+                            MemberNet::Drain => "drain",
+                        },
+                        g.member_nets()[i],
+                        g.gates[i],
+                        g.model,
+                        gds.display()
+                    ),
+                ));
+            }
+            found.push(list);
+        }
+        members.push(found);
+    }
+
+    let mut dummies_of: Vec<Vec<usize>> = Vec::new();
+    for (g, found) in intent.groups.iter().zip(&members) {
+        sizes(&mut report, g, found, &cell.channels);
+        centroid(&mut report, g, found, &cell.channels);
+        dummies_of.push(dummies(&mut report, g, found, &cell.channels));
+    }
+    for r in &intent.rings {
+        let mut devices = Vec::new();
+        for name in &r.encloses {
+            let k = intent.groups.iter().position(|g| &g.name == name).expect("validated");
+            devices.extend(members[k].iter().flatten().copied());
+            devices.extend(dummies_of[k].iter().copied());
+        }
+        ring(&mut report, r, &devices, &cell);
+    }
+    report.lines.push(report.verdict());
+    Ok(report)
+}
+
+fn is_member(c: &Channel, g: &Group, i: usize) -> bool {
+    if c.flavour.model() != g.model {
+        return false;
+    }
+    match g.member_net {
+        MemberNet::Gate => c.gate == g.gates[i],
+        MemberNet::Drain => c.gate == g.gates[i] && c.sides.contains(&g.drains[i]),
+    }
+}
+
+fn sizes(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Channel]) {
+    let um = |v: f64| v / 1000.0;
+    for (device, list) in g.devices.iter().zip(found) {
+        let fingers: Vec<&Channel> = list.iter().map(|&c| &channels[c]).collect();
+        let area: i128 = fingers.iter().map(|c| c.rect.area()).sum();
+        let (sx, sy) = weighted(&fingers);
+        let lo = fingers.iter().map(|c| c.along().0).min().unwrap_or(0);
+        let hi = fingers.iter().map(|c| c.along().1).max().unwrap_or(0);
+        let mut wrong = Vec::new();
+        if fingers.len() != g.fingers as usize {
+            wrong.push(format!("{} fingers, the manifest says {}", fingers.len(), g.fingers));
+        }
+        if fingers.iter().any(|c| c.width() != g.w_finger_nm || c.length() != g.l_nm) {
+            wrong.push(format!(
+                "fingers are not {} x {} um",
+                crate::geom::um(g.w_finger_nm),
+                crate::geom::um(g.l_nm)
+            ));
+        }
+        let w = fingers[0].width();
+        let l = fingers[0].length();
+        let mut line = format!(
+            "member {} {device}: {} fingers of {} x {} um, {:.2} um2, centroid ({:.4}, {:.4}) um, fingers from {:.3} to {:.3} um",
+            g.name,
+            fingers.len(),
+            crate::geom::um(w),
+            crate::geom::um(l),
+            area as f64 * 1e-6,
+            um(sx as f64 / (2.0 * area as f64)),
+            um(sy as f64 / (2.0 * area as f64)),
+            um(lo as f64),
+            um(hi as f64),
+        );
+        if !wrong.is_empty() {
+            line.push_str(&format!(": FAIL ({})", wrong.join(", ")));
+            report.misses.push(format!("member {} {device}", g.name));
+        }
+        report.lines.push(line);
+    }
+}
+
+/// Sums of area times twice the centre, in x and y.
+fn weighted(fingers: &[&Channel]) -> (i128, i128) {
+    let mut sx = 0i128;
+    let mut sy = 0i128;
+    for c in fingers {
+        sx += c.rect.area() * (c.rect.x0 + c.rect.x1) as i128;
+        sy += c.rect.area() * (c.rect.y0 + c.rect.y1) as i128;
+    }
+    (sx, sy)
+}
+
+fn centroid(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Channel]) {
+    let sums: Vec<(i128, i128, i128)> = found
+        .iter()
+        .map(|list| {
+            let fingers: Vec<&Channel> = list.iter().map(|&c| &channels[c]).collect();
+            let (sx, sy) = weighted(&fingers);
+            (fingers.iter().map(|c| c.rect.area()).sum(), sx, sy)
+        })
+        .collect();
+    let (a0, x0, y0) = sums[0];
+    // offsets as exact fractions: (s_m a_0 - s_0 a_m) / (2 a_m a_0)
+    let mut worst = [(0i128, 1i128); 2];
+    for &(am, xm, ym) in &sums[1..] {
+        let den = 2 * am * a0;
+        for (axis, (sm, s0)) in [(xm, x0), (ym, y0)].into_iter().enumerate() {
+            let num = sm * a0 - s0 * am;
+            let (wn, wd) = worst[axis];
+            if num.abs() * wd > wn.abs() * den {
+                worst[axis] = (num, den);
+            }
+        }
+    }
+    let ok = worst.iter().all(|(n, d)| n.abs() <= CENTROID_LIMIT as i128 * d);
+    let nm = |(n, d): (i128, i128)| n as f64 / d as f64;
+    report.lines.push(format!(
+        "centroid {}: offset x {:.1} nm, y {:.1} nm (limit {CENTROID_LIMIT} nm): {}",
+        g.name,
+        nm(worst[0]),
+        nm(worst[1]),
+        verdict(ok)
+    ));
+    if !ok {
+        report.misses.push(format!("centroid {}", g.name));
+    }
+}
+
+/// Counts the dummies at both ends of every row of a group; returns the dummies counted.
+fn dummies(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Channel]) -> Vec<usize> {
+    let all: Vec<usize> = found.iter().flatten().copied().collect();
+    let mut rows: BTreeMap<(bool, i64, i64), Vec<usize>> = BTreeMap::new();
+    for &c in &all {
+        let ch = &channels[c];
+        let (a, b) = ch.across();
+        rows.entry((!ch.along_x, a, b)).or_default().push(c);
+    }
+    let count = rows.len();
+    let mut counted = Vec::new();
+    for (k, ((vertical_row, a, b), list)) in rows.iter().enumerate() {
+        // every gate of the same orientation in the band, in order along the row
+        let mut band: Vec<usize> = (0..channels.len())
+            .filter(|&c| {
+                let ch = &channels[c];
+                let (p, q) = ch.across();
+                ch.along_x == !vertical_row && p < *b && *a < q
+            })
+            .collect();
+        band.sort_by_key(|&c| channels[c].along());
+        let first = band.iter().position(|c| list.contains(c)).expect("members lie in their band");
+        let last = band.iter().rposition(|c| list.contains(c)).expect("members lie in their band");
+        let mut ends = [0u32; 2];
+        for (end, step) in [(0usize, -1i64), (1, 1)] {
+            let mut at = if end == 0 { first } else { last } as i64;
+            loop {
+                let next = at + step;
+                if next < 0 || next >= band.len() as i64 {
+                    break;
+                }
+                let (here, there) = (&channels[band[at as usize]], &channels[band[next as usize]]);
+                let gap = if step < 0 { here.along().0 - there.along().1 } else { there.along().0 - here.along().1 };
+                if gap > DUMMY_REACH || !there.on(&g.rail) {
+                    break;
+                }
+                ends[end] += 1;
+                counted.push(band[next as usize]);
+                at = next;
+            }
+        }
+        let ok = ends.iter().all(|&n| n >= g.end_dummies);
+        let (low, high) = if *vertical_row { ("bottom", "top") } else { ("left", "right") };
+        report.lines.push(format!(
+            "dummies {} row {} of {count}: {low} {}, {high} {} (need {}): {}",
+            g.name,
+            k + 1,
+            ends[0],
+            ends[1],
+            g.end_dummies,
+            verdict(ok)
+        ));
+        if !ok && !report.misses.contains(&format!("dummies {}", g.name)) {
+            report.misses.push(format!("dummies {}", g.name));
+        }
+    }
+    counted
+}
+
+fn ring(report: &mut Report, r: &Ring, devices: &[usize], cell: &Cell) {
+    let p_plus = r.tap == "ptap";
+    let taps: Vec<Rect> = cell.taps.iter().filter(|t| t.p_plus == p_plus && t.net == r.net).map(|t| t.rect).collect();
+    let mut sets = Sets::new(taps.len());
+    for i in 0..taps.len() {
+        for j in i + 1..taps.len() {
+            if joined(&taps[i], &taps[j]) {
+                sets.join(i, j);
+            }
+        }
+    }
+    let mut parts: BTreeMap<usize, Vec<Rect>> = BTreeMap::new();
+    for (i, t) in taps.iter().enumerate() {
+        parts.entry(sets.find(i)).or_default().push(*t);
+    }
+    let rects: Vec<Rect> = devices.iter().map(|&c| cell.channels[c].rect).collect();
+
+    // the part whose bounds hold the most devices, the smaller on a tie
+    let mut best: Option<(usize, i128, Vec<Rect>)> = None;
+    for part in parts.into_values() {
+        let outline = crate::geom::bounds(part.iter()).expect("a part has a piece");
+        let held = rects.iter().filter(|d| outline.contains(d)).count();
+        if held == 0 {
+            continue;
+        }
+        let better = match &best {
+            None => true,
+            Some((n, area, _)) => held > *n || (held == *n && outline.area() < *area),
+        };
+        if better {
+            best = Some((held, outline.area(), part));
+        }
+    }
+    let (holes, inside) = match &best {
+        Some((_, _, part)) => holes_and_inside(part, &rects),
+        None => (0, 0),
+    };
+    let ok = holes == 1 && inside == rects.len();
+    report.lines.push(format!(
+        "ring {}: {} on {}, {holes} hole{}, {inside} of {} devices inside: {}",
+        r.name,
+        r.tap,
+        r.net,
+        if holes == 1 { "" } else { "s" },
+        rects.len(),
+        verdict(ok)
+    ));
+    if !ok {
+        report.misses.push(format!("ring {}", r.name));
+    }
+}
+
+/// Holes of a merged set of rectangles, found by flood fill on the grid of their own edges,
+/// and how many devices lie inside a hole. Empty cells join across corners, so diffusion
+/// that touches only at a corner does not close a loop.
+fn holes_and_inside(part: &[Rect], devices: &[Rect]) -> (usize, usize) {
+    let outline = crate::geom::bounds(part.iter()).expect("a part has a piece");
+    let mut xs = vec![outline.x0 - 1, outline.x1 + 1];
+    let mut ys = vec![outline.y0 - 1, outline.y1 + 1];
+    for r in part.iter().chain(devices.iter().filter(|d| outline.contains(d))) {
+        xs.extend([r.x0, r.x1]);
+        ys.extend([r.y0, r.y1]);
+    }
+    xs.sort_unstable();
+    xs.dedup();
+    ys.sort_unstable();
+    ys.dedup();
+    let (nx, ny) = (xs.len() - 1, ys.len() - 1);
+    let index = Index::new(part.to_vec());
+    let mut filled = vec![false; nx * ny];
+    for i in 0..nx {
+        for j in 0..ny {
+            let cell = Rect::new(xs[i], ys[j], xs[i + 1], ys[j + 1]);
+            filled[i * ny + j] = !index.overlapping(&cell).is_empty();
+        }
+    }
+
+    // label empty regions; region 0 reaches the frame
+    let mut region = vec![usize::MAX; nx * ny];
+    let mut count = 0;
+    for start in 0..nx * ny {
+        if filled[start] || region[start] != usize::MAX {
+            continue;
+        }
+        let mut stack = vec![start];
+        region[start] = count;
+        while let Some(k) = stack.pop() {
+            let (i, j) = ((k / ny) as i64, (k % ny) as i64);
+            for di in -1..=1 {
+                for dj in -1..=1 {
+                    let (a, b) = (i + di, j + dj);
+                    if a < 0 || b < 0 || a >= nx as i64 || b >= ny as i64 {
+                        continue;
+                    }
+                    let n = a as usize * ny + b as usize;
+                    if !filled[n] && region[n] == usize::MAX {
+                        region[n] = count;
+                        stack.push(n);
+                    }
+                }
+            }
+        }
+        count += 1;
+    }
+    let holes = count.saturating_sub(1);
+    let inside = devices
+        .iter()
+        .filter(|d| {
+            if !outline.contains(d) || !index.overlapping(d).is_empty() {
+                return false;
+            }
+            let i = xs.binary_search(&d.x0).expect("device edges are grid lines");
+            let j = ys.binary_search(&d.y0).expect("device edges are grid lines");
+            let r = region[i * ny + j];
+            r != usize::MAX && r != 0
+        })
+        .count();
+    (holes, inside)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn channel(x: i64, y: i64, gate: &str, sides: [&str; 2]) -> Channel {
+        Channel {
+            rect: Rect::new(x, y, x + 1000, y + 2000),
+            along_x: true,
+            flavour: Flavour::Nmos,
+            gate: gate.into(),
+            sides: [sides[0].into(), sides[1].into()],
+        }
+    }
+
+    fn group(members: usize) -> Group {
+        let names: Vec<String> = (0..members).map(|i| format!("M{i}")).collect();
+        Group {
+            name: "trio".into(),
+            kind: "interdigitated".into(),
+            pattern: "ABC".into(),
+            model: "sg13_hv_nmos".into(),
+            devices: names.clone(),
+            gates: names.iter().map(|n| format!("G{n}")).collect(),
+            drains: names.iter().map(|n| format!("D{n}")).collect(),
+            source: "S".into(),
+            member_net: MemberNet::Gate,
+            w_finger_nm: 2000,
+            l_nm: 1000,
+            fingers: 1,
+            rail: "VSS".into(),
+            end_dummies: 1,
+        }
+    }
+
+    #[test]
+    fn centroid_reports_the_worst_member_in_either_order() {
+        for xs in [[0, 5, 10], [0, 10, 5]] {
+            let channels: Vec<Channel> = xs.iter().map(|&x| channel(x, 0, "G", ["S", "D"])).collect();
+            let mut report = Report::default();
+            centroid(&mut report, &group(3), &[vec![0], vec![1], vec![2]], &channels);
+            assert_eq!(report.lines[0], "centroid trio: offset x 10.0 nm, y 0.0 nm (limit 5 nm): FAIL", "{xs:?}");
+        }
+        let channels: Vec<Channel> = [0, 5, -5].iter().map(|&y| channel(0, y, "G", ["S", "D"])).collect();
+        let mut report = Report::default();
+        centroid(&mut report, &group(3), &[vec![0], vec![1], vec![2]], &channels);
+        assert_eq!(report.lines[0], "centroid trio: offset x 0.0 nm, y 5.0 nm (limit 5 nm): pass");
+    }
+
+    #[test]
+    fn dummy_walk_stops_at_the_first_gate_off_the_rail() {
+        // D D X M M, where X has its gate on the rail and one side on a signal
+        let channels = vec![
+            channel(0, 0, "VSS", ["VSS", "VSS"]),
+            channel(1500, 0, "VSS", ["VSS", "VSS"]),
+            channel(3000, 0, "VSS", ["VSS", "OUT"]),
+            channel(4500, 0, "GM0", ["S", "DM0"]),
+            channel(6000, 0, "GM1", ["S", "DM1"]),
+            channel(7500, 0, "VSS", ["VSS", "VSS"]),
+        ];
+        let mut report = Report::default();
+        let counted = dummies(&mut report, &group(2), &[vec![3], vec![4]], &channels);
+        assert_eq!(report.lines[0], "dummies trio row 1 of 1: left 0, right 1 (need 1): FAIL");
+        assert_eq!(counted, vec![5]);
+    }
+
+    #[test]
+    fn a_ring_closed_only_at_a_corner_is_open() {
+        let device = Rect::new(2000, 2000, 3000, 3000);
+        let closed = [
+            Rect::new(0, 0, 5000, 500),
+            Rect::new(0, 4500, 5000, 5000),
+            Rect::new(0, 500, 500, 4500),
+            Rect::new(4500, 500, 5000, 4500),
+        ];
+        assert_eq!(holes_and_inside(&closed, &[device]), (1, 1));
+        // the right side moved out so that it meets the bottom only at a corner
+        let cornered = [closed[0], Rect::new(0, 4500, 5500, 5000), closed[2], Rect::new(5000, 500, 5500, 4500)];
+        assert_eq!(holes_and_inside(&cornered, &[device]), (0, 0));
+        // a strap across the hole makes two holes
+        let strapped = [closed[0], closed[1], closed[2], closed[3], Rect::new(500, 3500, 4500, 3700)];
+        assert_eq!(holes_and_inside(&strapped, &[device]).0, 2);
+    }
+
+    #[test]
+    fn the_ring_is_the_part_that_holds_the_most_devices() {
+        let inner = |x: i64| Channel { rect: Rect::new(x + 2000, 2000, x + 3000, 3000), ..channel(0, 0, "G", ["S", "D"]) };
+        let loop_at = |x: i64| {
+            vec![
+                TapPiece { rect: Rect::new(x, 0, x + 5000, 500), p_plus: true, net: "VSS".into() },
+                TapPiece { rect: Rect::new(x, 4500, x + 5000, 5000), p_plus: true, net: "VSS".into() },
+                TapPiece { rect: Rect::new(x, 500, x + 500, 4500), p_plus: true, net: "VSS".into() },
+                TapPiece { rect: Rect::new(x + 4500, 500, x + 5000, 4500), p_plus: true, net: "VSS".into() },
+            ]
+        };
+        let ring_spec = Ring { name: "r".into(), tap: "ptap".into(), net: "VSS".into(), encloses: vec!["g".into()] };
+        // one loop holds two devices, the other one; either listed first
+        for first in [0, 20_000] {
+            let second = 20_000 - first;
+            let mut taps = loop_at(first);
+            taps.extend(loop_at(second));
+            let channels = vec![inner(0), inner(20_000), Channel { rect: Rect::new(21_000, 1000, 21_500, 1500), ..inner(0) }];
+            let cell = Cell { channels, taps, nets: 0, labelled: 0 };
+            let mut report = Report::default();
+            ring(&mut report, &ring_spec, &[0, 1, 2], &cell);
+            assert_eq!(report.lines[0], "ring r: ptap on VSS, 1 hole, 2 of 3 devices inside: FAIL", "first loop at {first}");
+        }
+    }
+}

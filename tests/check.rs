@@ -1,0 +1,390 @@
+#[path = "cases/intent/generate.rs"]
+mod generate;
+
+use std::fs;
+use std::path::Path;
+use std::process::Command;
+use std::sync::OnceLock;
+
+const WRITTEN: &str = "build/cases/intent";
+const COMMITTED: &str = "tests/cases/intent";
+
+/// Cases on which the check disagrees with the case, with the reading of why. They are reported and do not fail the run.
+const MISSES: &[(&str, &str)] = &[];
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn written() -> &'static [generate::Case] {
+    static CASES: OnceLock<Vec<generate::Case>> = OnceLock::new();
+    CASES.get_or_init(|| generate::write(&root().join(WRITTEN)).expect("cases written"))
+}
+
+#[derive(Clone, Copy, Debug)]
+enum Fault {
+    Gds,
+    Manifest,
+}
+
+/// A line of the report: how it starts, a figure it must hold, and its verdict where it has one.
+#[derive(Clone)]
+struct Line {
+    start: &'static str,
+    figure: String,
+    verdict: Option<bool>,
+    outside: Option<u32>,
+}
+
+fn pass(start: &'static str, figure: &str) -> Line {
+    Line { start, figure: figure.to_string(), verdict: Some(true), outside: None }
+}
+
+fn fail(start: &'static str, figure: &str) -> Line {
+    Line { start, figure: figure.to_string(), verdict: Some(false), outside: None }
+}
+
+fn info(start: &'static str, figure: &str) -> Line {
+    Line { start, figure: figure.to_string(), verdict: None, outside: None }
+}
+
+/// Devices of a ring line (`N of M devices inside`) that lie outside its hole.
+fn outside(line: &str) -> Option<u32> {
+    let head = &line[..line.find(" devices inside")?];
+    let words: Vec<&str> = head.rsplitn(4, ' ').collect();
+    match words[..] {
+        [total, "of", inside, _] => Some(total.parse::<u32>().ok()? - inside.parse::<u32>().ok()?),
+        _ => None,
+    }
+}
+
+enum Expect {
+    Pass(Vec<Line>),
+    Fail(Vec<&'static str>, Vec<Line>),
+    Error(Fault, Vec<&'static str>),
+}
+
+impl Expect {
+    fn brief(&self) -> String {
+        match self {
+            Expect::Pass(_) => "pass".into(),
+            Expect::Fail(failed, _) => format!("FAIL ({})", failed.join(", ")),
+            Expect::Error(fault, _) => format!("error in the {}", if matches!(fault, Fault::Gds) { "GDS" } else { "manifest" }),
+        }
+    }
+}
+
+const NOT_FOUND: &[&str] = &["no such file", "not found", "missing", "does not exist"];
+
+fn expectations() -> Vec<(String, Expect)> {
+    let pair_centroid = || pass("centroid pair:", "offset x 0.0 nm, y 0.0 nm");
+    let pair_dummies = || pass("dummies pair row", "left 1, right 1 (need 1)");
+    let pair_ring = || pass("ring pair_ring:", "ptap on VSS, 1 hole, 10 of 10 devices inside");
+    let fold_ring = || pass("ring fold_ring:", "ntap on VDD, 1 hole, 18 of 18 devices inside");
+    let ring_open = |start| fail(start, "0 holes");
+
+    let mut table = vec![
+        (
+            "nmos_pair".to_string(),
+            Expect::Pass(vec![
+                info("read:", "10 transistors (10 hv NMOS, 0 hv PMOS)"),
+                info("member pair M1:", "4 fingers of"),
+                info("member pair M2:", "4 fingers of"),
+                pair_centroid(),
+                pair_dummies(),
+                pair_ring(),
+            ]),
+        ),
+        (
+            "pmos_fold".to_string(),
+            Expect::Pass(vec![
+                info("read:", "18 transistors (0 hv NMOS, 18 hv PMOS)"),
+                info("member fold M4:", "8 fingers of"),
+                info("member fold M5:", "8 fingers of"),
+                pass("centroid fold:", "offset x 0.0 nm, y 0.0 nm"),
+                pass("dummies fold row", "left 1, right 1 (need 1)"),
+                fold_ring(),
+            ]),
+        ),
+        (
+            "nmos_pair_rotated".to_string(),
+            Expect::Pass(vec![
+                info("read:", "10 transistors (10 hv NMOS, 0 hv PMOS)"),
+                pair_centroid(),
+                pass("dummies pair row", "bottom 1, top 1 (need 1)"),
+                pair_ring(),
+            ]),
+        ),
+    ];
+
+    // member 2 minus member 1, so a first member left of or below the second gives a positive offset
+    for (axis, first, ends) in [("x", "left", "left 1, right 1 (need 1)"), ("y", "below", "bottom 1, top 1 (need 1)")] {
+        for steps in [1, 2] {
+            for (member, sign) in [("a", 1), ("b", -1)] {
+                let offset = (sign * steps * 5) as f64;
+                let figure =
+                    if axis == "x" { format!("offset x {offset:.1} nm, y 0.0 nm") } else { format!("offset x 0.0 nm, y {offset:.1} nm") };
+                let rest = vec![pass("dummies pair row", ends), pair_ring()];
+                let name = format!("centroid_{axis}_{}nm_{member}_{first}", steps * 5);
+                let expect = if steps == 1 {
+                    Expect::Pass([vec![pass("centroid pair:", &figure)], rest].concat())
+                } else {
+                    Expect::Fail(vec!["centroid pair"], [vec![fail("centroid pair:", &figure)], rest].concat())
+                };
+                table.push((name, expect));
+            }
+        }
+    }
+
+    let single = |name: &str, failed: &'static str, lines: Vec<Line>| (name.to_string(), Expect::Fail(vec![failed], lines));
+    table.extend([
+        single(
+            "dummies_short_left",
+            "dummies pair",
+            vec![
+                fail("dummies pair row", "left 1, right 2 (need 2)"),
+                pair_centroid(),
+                pass("ring pair_ring:", "1 hole, 11 of 11 devices inside"),
+            ],
+        ),
+        single(
+            "dummies_short_right",
+            "dummies pair",
+            vec![
+                fail("dummies pair row", "left 2, right 1 (need 2)"),
+                pair_centroid(),
+                pass("ring pair_ring:", "1 hole, 11 of 11 devices inside"),
+            ],
+        ),
+        ("dummy_reach_2000nm".to_string(), Expect::Pass(vec![pair_dummies(), pair_centroid(), pair_ring()])),
+        single("dummy_reach_2005nm", "dummies pair", vec![fail("dummies pair row", "left 1, right 0 (need 1)")]),
+        single("dummy_gate_on_inp", "dummies pair", vec![fail("dummies pair row", "left 0, right 1 (need 1)")]),
+        single("ring_gap_bottom", "ring pair_ring", vec![ring_open("ring pair_ring:"), pair_centroid(), pair_dummies()]),
+        single("ring_gap_top", "ring pair_ring", vec![ring_open("ring pair_ring:"), pair_centroid(), pair_dummies()]),
+        single("ring_gap_left", "ring pair_ring", vec![ring_open("ring pair_ring:"), pair_centroid(), pair_dummies()]),
+        single("ring_gap_right", "ring pair_ring", vec![ring_open("ring pair_ring:"), pair_centroid(), pair_dummies()]),
+        // which channels count as the group's own depends on the dummies the walk still finds, so only the shortfall is fixed
+        single("ring_device_outside", "ring pair_ring", vec![Line { outside: Some(1), ..fail("ring pair_ring:", "ptap on VSS, 1 hole,") }]),
+        single("two_rings_first_open", "ring pair_ring", vec![ring_open("ring pair_ring:"), fold_ring(), pair_centroid(), pair_dummies()]),
+        single("two_rings_second_open", "ring fold_ring", vec![pair_ring(), ring_open("ring fold_ring:"), pair_centroid(), pair_dummies()]),
+    ]);
+
+    let error = |name: &str, fault, words: &[&'static str]| (name.to_string(), Expect::Error(fault, words.to_vec()));
+    table.extend([
+        error("missing_gds", Fault::Gds, NOT_FOUND),
+        error("truncated_gds", Fault::Gds, &["truncat", "end of", "eof", "unexpected", "incomplete"]),
+        error("missing_manifest", Fault::Manifest, NOT_FOUND),
+        error("garbled_manifest", Fault::Manifest, &["parse", "expected", "invalid", "unexpected"]),
+        error("manifest_without_rail", Fault::Manifest, &["rail"]),
+        error("unknown_gate_net", Fault::Manifest, &["INX"]),
+        error("unknown_kit", Fault::Manifest, &["nokit"]),
+        error("instance_45_degrees", Fault::Gds, &["45", "angle", "rotat"]),
+        error("instance_magnified", Fault::Gds, &["mag"]),
+        error("polygon_not_rectangle", Fault::Gds, &["rectangle", "polygon"]),
+        error("unknown_layer", Fault::Gds, &["99"]),
+    ]);
+    table
+}
+
+struct Run {
+    code: Option<i32>,
+    stdout: String,
+    stderr: String,
+}
+
+impl Run {
+    fn brief(&self) -> String {
+        let said = match self.stdout.lines().last() {
+            Some(last) => last.to_string(),
+            None => self.stderr.lines().next().unwrap_or("nothing").to_string(),
+        };
+        format!("exit {:?}, {said}", self.code)
+    }
+}
+
+fn paths(case: &str) -> (String, String) {
+    (format!("{WRITTEN}/{case}.gds"), format!("{WRITTEN}/{case}.toml"))
+}
+
+fn run(case: &str) -> Run {
+    let (gds, manifest) = paths(case);
+    let out = Command::new(env!("CARGO_BIN_EXE_spar")).current_dir(root()).args(["check", &gds, &manifest]).output().expect("spar starts");
+    Run {
+        code: out.status.code(),
+        stdout: String::from_utf8_lossy(&out.stdout).into_owned(),
+        stderr: String::from_utf8_lossy(&out.stderr).into_owned(),
+    }
+}
+
+fn decision(line: &str) -> bool {
+    ["centroid ", "dummies ", "ring "].iter().any(|word| line.starts_with(word))
+}
+
+/// Everything in `run` that departs from `expect`.
+fn judge(case: &str, expect: &Expect, run: &Run) -> Vec<String> {
+    let mut problems = Vec::new();
+    let lines: Vec<&str> = run.stdout.lines().collect();
+
+    if let Expect::Error(fault, words) = expect {
+        let (gds, manifest) = paths(case);
+        let file = if matches!(fault, Fault::Gds) { gds } else { manifest };
+        if run.code != Some(1) {
+            problems.push(format!("exit {:?}, not 1", run.code));
+        }
+        if lines.iter().any(|l| l.contains("pass")) {
+            problems.push("stdout holds a line with pass".into());
+        }
+        if !run.stderr.contains(&format!("spar: check: {file}: ")) {
+            problems.push(format!("stderr does not name {file}: {}", run.stderr.trim_end()));
+        }
+        let reason = run.stderr.to_lowercase();
+        if !words.iter().any(|w| reason.contains(&w.to_lowercase())) {
+            problems.push(format!("stderr gives none of {words:?} as the reason"));
+        }
+        return problems;
+    }
+
+    let (code, wanted) = match expect {
+        Expect::Pass(lines) => (0, lines),
+        Expect::Fail(_, lines) => (1, lines),
+        Expect::Error(..) => unreachable!(),
+    };
+    if run.code != Some(code) {
+        problems.push(format!("exit {:?}, not {code}; stderr: {}", run.code, run.stderr.trim_end()));
+    }
+    if lines.first().map_or(true, |l| !l.starts_with(&format!("check {case}: "))) {
+        problems.push("the first line does not name the cell".into());
+    }
+    for want in wanted {
+        let verdict = match want.verdict {
+            Some(true) => ": pass",
+            Some(false) => ": FAIL",
+            None => "",
+        };
+        let found = lines.iter().any(|l| {
+            l.starts_with(want.start)
+                && l.contains(&want.figure)
+                && l.ends_with(verdict)
+                && want.outside.map_or(true, |count| outside(l) == Some(count))
+        });
+        if !found {
+            let seen: Vec<&str> = lines.iter().copied().filter(|l| l.starts_with(want.start)).collect();
+            let beyond = want.outside.map(|c| format!(" with {c} device outside")).unwrap_or_default();
+            problems.push(format!("no line `{} .. {} .. {verdict}`{beyond}; seen {seen:?}", want.start, want.figure));
+        }
+    }
+
+    let last = lines.last().copied().unwrap_or("");
+    match expect {
+        Expect::Pass(_) => {
+            if last != format!("check {case}: pass") {
+                problems.push(format!("last line `{last}`"));
+            }
+            for line in lines.iter().filter(|l| decision(l) && !l.ends_with(": pass")) {
+                problems.push(format!("decision does not pass: {line}"));
+            }
+        }
+        Expect::Fail(failed, wanted) => {
+            let listed: Vec<&str> = last
+                .strip_prefix(&format!("check {case}: FAIL ("))
+                .and_then(|rest| rest.strip_suffix(')'))
+                .map(|list| list.split(", ").collect())
+                .unwrap_or_default();
+            if listed.is_empty() {
+                problems.push(format!("last line `{last}` lists no failed decision"));
+            }
+            for name in failed {
+                if !listed.iter().any(|l| l.starts_with(name)) {
+                    problems.push(format!("`{name}` missing from the failed list {listed:?}"));
+                }
+            }
+            for want in wanted.iter().filter(|w| w.verdict == Some(true) && decision(w.start)) {
+                let name: Vec<&str> = want.start.trim_end_matches(':').split_whitespace().take(2).collect();
+                let name = name.join(" ");
+                if listed.iter().any(|l| l.starts_with(&name)) {
+                    problems.push(format!("`{name}` is listed as failed"));
+                }
+            }
+        }
+        Expect::Error(..) => unreachable!(),
+    }
+    problems
+}
+
+#[test]
+fn manifests_match_the_generator() {
+    let committed = root().join(COMMITTED);
+    let rewrite = std::env::var_os("SPAR_WRITE_CASES").is_some_and(|v| v == "1");
+    let mut problems = Vec::new();
+    let mut expected = Vec::new();
+    if rewrite {
+        fs::create_dir_all(&committed).unwrap();
+    }
+
+    for case in written() {
+        let Some(text) = &case.manifest else { continue };
+        let file = committed.join(format!("{}.toml", case.name));
+        expected.push(file.clone());
+        if rewrite {
+            fs::write(&file, text).unwrap();
+        } else if fs::read_to_string(&file).ok().as_ref() != Some(text) {
+            problems.push(format!("{} differs from its generator", file.display()));
+        }
+    }
+
+    // a manifest no case writes is stale
+    for entry in fs::read_dir(&committed).unwrap() {
+        let file = entry.unwrap().path();
+        if file.extension().is_some_and(|e| e == "toml") && !expected.contains(&file) {
+            if rewrite {
+                fs::remove_file(&file).unwrap();
+            } else {
+                problems.push(format!("{} is written by no case", file.display()));
+            }
+        }
+    }
+    assert!(problems.is_empty(), "rerun with SPAR_WRITE_CASES=1 to rewrite:\n{}", problems.join("\n"));
+}
+
+#[test]
+fn intent_cases() {
+    let table = expectations();
+    let mut report = Vec::new();
+    let mut misses = Vec::new();
+    let mut unexpected = Vec::new();
+
+    for case in written() {
+        let Some((_, expect)) = table.iter().find(|(name, _)| *name == case.name) else {
+            unexpected.push(format!("{}: no expectation", case.name));
+            continue;
+        };
+        let run = run(&case.name);
+        let problems = judge(&case.name, expect, &run);
+        report.push(format!("{:<24} expected {:<28} got {}", case.name, expect.brief(), run.brief()));
+        if problems.is_empty() {
+            continue;
+        }
+        let listed = MISSES.iter().find(|(name, _)| *name == case.name);
+        let text = format!("{}:\n    {}", case.name, problems.join("\n    "));
+        match listed {
+            Some((_, why)) => misses.push(format!("{text}\n    listed miss: {why}")),
+            None => unexpected.push(text),
+        }
+    }
+    for (name, _) in &table {
+        if !written().iter().any(|c| &c.name == name) {
+            unexpected.push(format!("{name}: expected but never generated"));
+        }
+    }
+    for (name, _) in MISSES {
+        if !misses.iter().any(|m| m.starts_with(&format!("{name}:"))) {
+            eprintln!("listed miss {name} now agrees with its case");
+        }
+    }
+
+    eprintln!("{}", report.join("\n"));
+    if !misses.is_empty() {
+        eprintln!("\nlisted misses:\n{}", misses.join("\n"));
+    }
+    assert!(unexpected.is_empty(), "cases in disagreement with spar check:\n{}", unexpected.join("\n"));
+}

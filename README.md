@@ -1,6 +1,6 @@
 # spar-weave
 
-spar-weave is a Rust library of typed layout primitives for the 3.3 V devices of IHP SG13G2 (`sg13_hv_nmos`, `sg13_hv_pmos`, `rppd`). One typed description of a cell writes its SPICE netlist, its GDS (through `gds21`) and its LEF abstract (through `lef21`). Matching intent (common centroid, interdigitation, end dummies, guard rings) is part of a primitive's type, and the intent of every cell is written to a manifest beside its views.
+spar-weave is a Rust library of typed layout primitives for the 3.3 V devices of IHP SG13G2 (`sg13_hv_nmos`, `sg13_hv_pmos`, `rppd`). One typed description of a cell writes its SPICE netlist, its GDS (through `gds21`) and its LEF abstract (through `lef21`). Matching intent (common centroid, interdigitation, end dummies, guard rings) is part of a primitive's type, and the intent of every cell is written to a manifest beside its views. `spar check` reads the GDS back and proves from it alone that centroids coincide, rows end in dummies on the rail and guard rings are closed, which LVS cannot see.
 
 The blocks built on it are a folded-cascode OTA (3.3 V, 10 pF), a 4-bit trim-fuse read path and, later, a two-stage Miller OTA.
 
@@ -9,21 +9,23 @@ The blocks built on it are a folded-cascode OTA (3.3 V, 10 pF), a 4-bit trim-fus
 | command | does |
 |---|---|
 | `make` | builds `spar`, characterises the hv devices, sizes the OTA and writes every view of every cell into `build/` |
-| `make test` | `cargo test`, `make`, `signoff run` on every configuration, the second methods against the sign-off's figures, then prints `signoff/pending` |
+| `make check` | `spar check` on every built cell that has a manifest |
+| `make test` | `cargo test`, `make`, `make check`, `signoff run` on every configuration, the second methods against the sign-off's figures, then prints `signoff/pending` |
 
-Both install what they need that is missing (`poppler-utils` from Debian, for the rule-table test). `make committed` copies the built SPICE, LEF, intent views and `kprime.toml` over the committed ones in `views/` after a deliberate change, and `make studies` runs the studies in `studies/`, which are kept out of CI.
+Both install what they need that is missing (`poppler-utils` from Debian, for the rule-table test). `make committed` copies the built SPICE, LEF, intent views and `kprime.toml` over the committed ones in `views/` after a deliberate change, `make cells` redraws the cells and the schematic from the committed `kprime.toml` without characterising, `make studies` runs the studies in `studies/`, and `make bench-check` times `spar check` against the kit's KLayout LVS on `ota_fold`. The last two are kept out of CI.
 
 | `spar` command | does |
 |---|---|
 | `spar characterise` | fits K' of each hv device role from ngspice operating points and iterates with the sizing until gm1 agrees within 2% (`build/kprime.toml`) |
 | `spar size` | prints what the sizing procedure returns from `views/kprime.toml` |
 | `spar build` | sizes the OTA, runs its operating-point check at three corners, and writes the views |
+| `spar check CELL.gds CELL.toml` | the intent check: centroids, dummies and rings read from the GDS against the manifest (`doc/intent_check.rst`) |
 
 ## Tools the project needs
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS with Magic and Netgen, extraction, the LEF check, the benches over corners and mismatch, the rebuilt views and the faults |
+| `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS with Magic and Netgen, extraction, the LEF check, the benches over corners and mismatch, the rebuilt views and the faults (`missing_dummy` and `ring_gap` through `make check`) |
 | cargo and rustc | the library and the `spar` command |
 | ngspice | the characterisation, the sizing's operating-point check, the second methods and the studies, and called by `signoff` |
 | Magic, Netgen, KLayout | called by `signoff` |
@@ -45,10 +47,10 @@ The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a
 
 | path | contents |
 |---|---|
-| `src/` | the library: `tech` (layers and rules), `geom`, `mos`, `tap`, `row`, `matched`, `view` (writers), `cells`, `sizing` (the procedure), `ota` (sized devices, netlist, operating-point check), `characterise`, `ngspice`, `offset` (hand sum), `crosscheck` |
+| `src/` | the library: `tech` (layers and rules), `geom`, `mos`, `tap`, `row`, `matched`, `view` (writers), `cells`, `sizing` (the procedure), `ota` (sized devices, netlist, operating-point check), `characterise`, `ngspice`, `offset` (hand sum), `crosscheck`, `intent` (the manifest), `check` (the intent check) |
 | `views/` | committed SPICE, LEF and intent views and `kprime.toml`, held equal to `build/` by `[[rebuilt]]` |
 | `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | Rust tests, the second-method decks in `tests/cases/second/`, and the fault patches in `tests/faults/` |
+| `tests/` | Rust tests, the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, and the fault patches in `tests/faults/` |
 | `studies/` | short simulations run outside CI |
-| `doc/` | the design review table and the changes to the plan |
+| `doc/` | the OTA, the intent check, the design review table and the changes to the plan |
