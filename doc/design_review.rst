@@ -202,3 +202,78 @@ A reviewer who had no part in the sizing was given only the plan, the section of
      - At ss, 125 C, 3.0 V with res_bcs the steered fold sources have 0.066 V above their saturation voltage, and at ff, 125 C, 3.0 V with res_bcs 0.081 V, against the 0.1 V asked. The rows still held at the first (80.7 dB, 9.31 V/us, 8.37 MHz, 75.4 degrees).
      - No fix yet. The two cases are written into the row of ``study:crossings``.
      - Not built yet: ``study:crossings``.
+
+Review of the intent check
+--------------------------
+
+A reviewer who had no part in the check was given only the plan and the section of the changes to the plan on the intent check, drew 35 small cells with KLayout's Python and ran ``spar check`` on each. The reviewer reported twelve faults. The cases that held were the A B B A pair, the two-row A B / B A pair, the mirrored fold, A A B B under both group kinds (6000 nm of offset), an ntap ring outside NWell, ring contacts placed as an array, the whole cell placed mirrored and rotated, two top cells, partial ThickGateOx and partial pSD over a gate, a strap across the ring (two holes), a ring closed only at a corner, an unknown manifest field, a label off its metal, a dummy that shares diffusion with the row, and offsets of 5.0 nm (pass) and 6.25 nm (fail).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 26 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - A row split in two kept no dummies at its inner ends
+     - high
+     - A B at 3 um to 9 um and B A at 40 um to 46 um in one band, dummies only at the outer ends, passed. So did A B X B A with X a gate of another net.
+     - A row is cut into parts wherever another gate lies between two members or two members are more than 2 um apart, and each part must end in its own dummies.
+     - ``a_row_parts_at_a_gap_or_a_foreign_gate``, and the cases ``row_split_gap`` and ``row_split_foreign_gate``.
+   * - Labels of one text on separate nets joined them by name
+     - medium
+     - A dummy tied to a Metal2 island with its own VSS label, not connected to the ring, passed.
+     - One label on two nets that are not connected is an error.
+     - The case ``dummy_floating_rail``.
+   * - Gate direction was never compared
+     - medium
+     - M2 placed with horizontal gates between two halves of M1 with vertical gates, centroids aligned, passed.
+     - Every gate of a group must run in one direction, else the member misses.
+     - ``a_member_with_a_turned_gate_or_a_stray_source_misses``.
+   * - The interdigitation was not proved, and the plan applies the centroid only to common-centroid groups
+     - medium
+     - A A B B B B A A declared as mirrored interdigitation passed. A plain A B A B group with a 5000 nm offset failed.
+     - Each group carries ``sequence``, written from its units, and a pattern decision compares the drawn order with it. The centroid decision applies to every group, as the changes to the plan now say, because the library draws interdigitation mirrored.
+     - ``a_row_parts_at_a_gap_or_a_foreign_gate`` (pattern lines), and the case ``pattern_clustered``.
+   * - Nets ran through the rppd body
+     - medium
+     - An rppd with heads labelled RA and RB gave the error that one net carries both labels, so no cell with a resistor could be checked.
+     - GatPoly under PolyRes joins nothing, and a gate under PolyRes is an error.
+     - The case ``rppd_beside_pair``.
+   * - Labels of instantiated cells named nets
+     - medium
+     - The pair placed as an instance that kept its D1 label, with FOLD1 on the same node in the top cell, gave an error.
+     - Only labels of the top cell name nets, where the plan places the ports.
+     - The case ``labels_in_subcell``, and ``nmos_pair_rotated`` with its labels in the top cell.
+   * - The ring was chosen by its bounds
+     - low
+     - A closed ptap ring with an open C of ptap inside it, joined on Metal1, failed with 0 holes.
+     - A part with exactly one hole that holds every device passes, whatever else lies near it.
+     - ``an_open_part_inside_a_closed_ring_does_not_hide_it``, and the case ``ring_inner_c``.
+   * - Recognition works on drawn rectangles
+     - low
+     - A gate drawn as two overlapping GatPoly rectangles, and Activ that abuts or overlaps under a gate, gave errors.
+     - No change. These are errors, never passes, and the library draws each finger as one rectangle over one Activ. The changes to the plan and the check's page state the rule.
+     - The error cases of ``tests/check.rs``. The limit is written down.
+   * - The manifest's source was not checked
+     - low
+     - A fold finger with its outer diffusion on net X passed.
+     - Every finger must have the member's drain on one side and the group's source on the other.
+     - ``a_member_with_a_turned_gate_or_a_stray_source_misses``, and the case ``source_wrong``.
+   * - A manifest with no ring and no dummies passed
+     - low
+     - ``end_dummies = 0`` and no ``[[ring]]`` passed on a cell without either.
+     - Both are manifest errors.
+     - The cases ``manifest_no_dummies`` and ``manifest_no_ring``.
+   * - The band was undefined
+     - low
+     - A 1 um dummy on the centre line of a 2 um row was not counted.
+     - The band is every gate whose extent across the row overlaps the members'. That dummy sat 2.89 um from the last member gate, beyond the 2 um reach, which is why it was not counted.
+     - ``a_row_parts_at_a_gap_or_a_foreign_gate`` counts a narrower dummy within reach.
+   * - Nofill and filler datatypes were unknown layers
+     - low
+     - Metal1 nofill (8/23) over the group gave an error.
+     - The filler (22) and nofill (23) datatypes of Activ, GatPoly and the metals are read past.
+     - The case ``nofill_over_pair``.

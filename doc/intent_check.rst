@@ -38,23 +38,26 @@ The GDS is read with ``gds21``. Its database unit must be 1 nm. The one cell tha
    * - labels
      - pin (2) and text (25) datatypes of each metal
      - net names
-   * - nSD, SalBlock, EXTBlock, prBoundary, pin shapes
-     - 7/0, 28/0, 111/0, 189/0, 189/4, metal/2
+   * - PolyRes
+     - 128/0
+     - marks a resistor body, whose GatPoly joins nothing
+   * - nSD, SalBlock, EXTBlock, prBoundary, pin shapes, filler, nofill
+     - 7/0, 28/0, 111/0, 189/0, 189/4, metal/2, and 22 and 23 of Activ, GatPoly and the metals
      - read past
 
 Devices and nets
 ----------------
 
-A channel is GatPoly over Activ. The poly must cross the Activ rectangle under it in one direction, and the Activ left on either side is the source and the drain. The channel must lie inside ThickGateOx. It is an hv NMOS when it touches neither pSD nor NWell, and an hv PMOS when pSD and NWell both cover it. Any other channel is an error, so a 1.2 V device never passes unseen.
+A channel is GatPoly over Activ. The poly must cross the Activ rectangle under it in one direction, and the Activ left on either side is the source and the drain. Each gate finger must be drawn as one GatPoly rectangle across one Activ rectangle. The channel must lie inside ThickGateOx and outside PolyRes. It is an hv NMOS when it touches neither pSD nor NWell, and an hv PMOS when pSD and NWell both cover it. Any other channel is an error, so a 1.2 V device never passes unseen.
 
-Shapes of one layer are joined where they overlap or share an edge. A touch at a single corner does not join. Nets are named by the labels on the pin and text datatypes, each placed on metal of its own layer. A label on no metal, or two different labels on one net, is an error.
+Shapes of one layer are joined where they overlap or share an edge. A touch at a single corner does not join. GatPoly under PolyRes joins nothing, so the heads of an rppd are two nets. Nets are named by the labels of the top cell on the pin and text datatypes, each placed on metal of its own layer. Labels inside instantiated cells are read past. A label on no metal, two different labels on one net, and one label on two nets that are not connected are errors.
 
 Tap diffusion is Activ that touches no gate. It is a ptap when pSD covers it outside NWell, and an ntap in NWell without pSD.
 
 Manifest
 --------
 
-The manifest is TOML, read and written with ``serde``. A missing field, an unknown field, a file that does not parse and a group whose members have no channel in the GDS are errors that name the file and the field or group.
+The manifest is TOML, read and written with ``serde``. A missing field, an unknown field, a file that does not parse, a group whose members have no channel in the GDS, ``end_dummies = 0``, a ``sequence`` that does not hold one letter for each finger of each member, and a group that no ring encloses are errors that name the file and the field or group.
 
 .. list-table::
    :header-rows: 1
@@ -68,6 +71,8 @@ The manifest is TOML, read and written with ``serde``. A missing field, an unkno
      - members and their nets
    * - ``group.member_net``
      - ``gate`` or ``drain``: the terminal whose net tells the members apart
+   * - ``group.sequence``
+     - the members along each row, one letter a finger (A for the first device), rows apart by ``/``
    * - ``group.model``, ``w_finger_nm``, ``l_nm``, ``fingers``
      - device type, and the size of each member
    * - ``group.rail``, ``end_dummies``
@@ -75,7 +80,7 @@ The manifest is TOML, read and written with ``serde``. A missing field, an unkno
    * - ``ring.tap``, ``net``, ``encloses``
      - ``ptap`` or ``ntap``, the ring's net, and the groups inside it
 
-A member of a group told apart by gates is every channel of the group's type with that gate. A member told apart by drains is every channel with the member's gate on its gate and the member's drain on one side, so that a cascode whose source is the same node is not counted. Each member's finger count, finger width and length must equal the manifest's.
+A member of a group told apart by gates is every channel of the group's type with that gate. A member told apart by drains is every channel with the member's gate on its gate and the member's drain on one side, so that a cascode whose source is the same node is not counted. Each member's finger count, finger width and length must equal the manifest's, every finger must have the member's drain on one side and the group's source on the other, and every gate of the group must run in one direction.
 
 Decisions
 ---------
@@ -88,10 +93,12 @@ Decisions
      - Passes when
    * - centroid
      - The area-weighted centroid of each member's channels lies within 5 nm (one grid step) of the first member's, in x and in y. The offsets are decided as exact fractions.
+   * - pattern
+     - The members along each row, read as letters, equal ``sequence``.
    * - dummies
-     - Each end of each row of the group ends in at least ``end_dummies`` dummy gates. A row is the set of member channels with the same extent across the gate. From the outermost member the check walks outward through the gates in the same band, each no more than 2 um edge to edge from the one before, and counts them while gate, source and drain are all on the rail.
+     - Each end of each part of each row ends in at least ``end_dummies`` dummy gates. A row is the set of member channels with the same extent across the gate, and it is cut into parts wherever another gate lies between two members or two members are more than 2 um apart edge to edge. From the outermost member of a part the check walks outward through the gates whose extent across the row overlaps the members', each no more than 2 um edge to edge from the one before, and counts them while gate, source and drain are all on the rail.
    * - rings
-     - The ring's tap diffusion, merged, has exactly one hole, and the hole holds every member channel and every counted dummy of the enclosed groups. Of the merged parts of that kind on the ring's net, the one whose bounds hold the most devices is the ring.
+     - A merged part of the ring's tap diffusion (its kind, on its net) has exactly one hole, and the hole holds every member channel and every counted dummy of the enclosed groups. When no part does, the report gives the part with the most devices inside a hole.
 
 Closure is decided by flood fill on a grid compressed to the coordinates of the ring's own edges and of the devices. Empty cells join across corners, so a ring closed only by a corner touch is open, and a one-grid gap in any side opens it.
 
@@ -107,6 +114,7 @@ The check prints one line for what it read, one line for each member, one for ea
    member pair M1: 12 fingers of 6.815 x 1 um, 81.78 um2, centroid (20.4700, 5.8075) um, fingers from 4.100 to 36.840 um
    member pair M2: 12 fingers of 6.815 x 1 um, 81.78 um2, centroid (20.4700, 5.8075) um, fingers from 12.380 to 28.560 um
    centroid pair: offset x 0.0 nm, y 0.0 nm (limit 5 nm): pass
+   pattern pair: AAAAAABBBBBBBBBBBBAAAAAA drawn as in the manifest: pass
    dummies pair row 1 of 1: left 1, right 1 (need 1): pass
    ring pair_ring: ptap on VSS, 1 hole, 26 of 26 devices inside: pass
    check ota_pair: pass
@@ -163,4 +171,6 @@ Limits
 - The check sees only the layers above. TopMetal1 and TopMetal2 are not traced, and MIM is not known yet, so a cell that uses them is refused.
 - It does not check how the members' sources and drains are wired beyond the net that tells them apart. That is left to LVS.
 - A row must be a straight band of gates of one width. A group drawn in two rows has two rows, and each must end in its own dummies.
+- Recognition works on the drawn rectangles, not on merged layers. A gate drawn from two GatPoly rectangles, or over two Activ rectangles that meet under it, is refused as an error.
+- Resistors are recognised only as bodies that join nothing. Their values and the matching of ``RppdArray`` are not checked yet.
 - A ring must be a single loop. Two rings of the same kind and net that touch are one part with two holes, and are a miss.

@@ -54,17 +54,20 @@ The cells take their sizes from ``sizing::folded_cascode`` through ``ota::size``
 Intent check
 ------------
 
-The manifest is read and written with ``serde`` and ``toml``. Besides the fields that the plan implies, each group names its drains, its source and ``member_net``, the terminal whose net tells its members apart. That is ``gate`` for the input pair, whose members have gates of their own, and ``drain`` for the fold sources and the mirror, whose members share a gate. A manifest that does not parse, lacks a field, carries a field the check does not know or names a group that is not in the GDS is an error.
+The manifest is read and written with ``serde`` and ``toml``. Besides the fields that the plan implies, each group names its drains, its source, ``member_net`` and ``sequence``. ``member_net`` is the terminal whose net tells the members apart, ``gate`` for the input pair, whose members have gates of their own, and ``drain`` for the fold sources and the mirror, whose members share a gate. ``sequence`` lists the members along each row, one letter a finger (A for the first device), rows apart by a slash. A manifest that does not parse, lacks a field, carries a field the check does not know, names a group that is not in the GDS, asks for no end dummies or leaves a group outside every ring is an error.
 
 Where the plan leaves a choice open, ``spar check`` makes it as follows.
 
-- A channel is GatPoly over Activ. The poly must cross the Activ rectangle under it in one direction, and the Activ left on either side is the source and drain. A gate that ends inside the Activ or covers it whole, two gates that overlap, and a Cont on a gate over diffusion are errors.
-- Every layer of the file must be one that the check knows: the conductors it traces, pSD, NWell and ThickGateOx, and nSD, SalBlock, EXTBlock, prBoundary and the metals' pin and text datatypes, which it reads past. An unknown layer anywhere in the file is an error, not only near the groups, because the check places no region before it has found the devices.
-- A label must lie on metal of its own layer, and two different labels on one net are an error.
+- A channel is GatPoly over Activ. The poly must cross the Activ rectangle under it in one direction, and the Activ left on either side is the source and drain. A gate that ends inside the Activ or covers it whole, two gates that overlap, a gate under PolyRes and a Cont on a gate over diffusion are errors. Recognition works on the drawn rectangles, so every gate finger must be one GatPoly rectangle across one Activ rectangle. A gate drawn from two rectangles is refused, never passed.
+- GatPoly under PolyRes is a resistor body. It joins nothing, so the two heads of an rppd are two nets.
+- Every layer of the file must be one that the check knows: the conductors it traces, pSD, NWell, ThickGateOx and PolyRes, and nSD, SalBlock, EXTBlock, prBoundary, the metals' pin and text datatypes and the filler and nofill datatypes, which it reads past. An unknown layer anywhere in the file is an error, not only near the groups, because the check places no region before it has found the devices.
+- Nets are named by the labels of the top cell only, where the plan places the ports. Labels inside instantiated cells are read past. A label must lie on metal of its own layer, two different labels on one net are an error, and so is one label on two nets that are not connected, so a dummy or ring tied to a floating island that carries the rail's name is refused.
 - A member of a group told apart by drains is a channel with the member's gate on its gate and the member's drain on one of its sides, so that a cascode whose source is the same node is never counted with it.
-- The finger count, finger width and length of each member are compared with the manifest, and a difference is a miss.
-- A row is the set of member channels with the same extent across the gate. From the outermost member at each end, the check walks outward through the gates in the same band, each no more than 2 um edge to edge from the one before, and counts them while gate, source and drain are all on the rail. The dummy islands of the library sit 0.89 um from the row, and the 2 um reach keeps a gate of a neighbouring block from being counted.
-- The ring is the merged tap diffusion of the ring's kind on the ring's net whose bounds hold the most devices of the enclosed groups (the smaller on a tie). Its devices are the members' channels and the dummies counted for those groups. In the flood fill, empty cells join across corners, so diffusion that meets only at a corner does not close a loop, and a second hole (a strap of tap diffusion across the ring) is a miss.
+- The finger count, finger width and length of each member are compared with the manifest. Every finger must have the member's drain on one side and the group's source on the other, and every gate of the group must run in one direction. A difference is a miss.
+- The centroid decision applies to every matched group, the interdigitated ones included. The library draws interdigitation mirrored, so the centroids of its members coincide.
+- The order of the members along each row is compared with ``sequence``, which ``spar build`` writes from the units of the group. This proves the interdigitation, which the centroid alone does not (A A B B B B A A has the centroids of A B B A).
+- A row is the set of member channels with the same extent across the gate. It is cut into parts wherever another gate lies between two members or two members are more than 2 um apart edge to edge. From the outermost member at each end of each part, the check walks outward through the gates whose extent across the row overlaps the members', each no more than 2 um edge to edge from the one before, and counts them while gate, source and drain are all on the rail. The dummy islands of the library sit 0.89 um from the row, and the 2 um reach keeps a gate of a neighbouring block from being counted.
+- The ring is found among the merged parts of tap diffusion of the ring's kind on the ring's net that hold a device of the enclosed groups within their bounds. A part with exactly one hole that holds every device passes, whatever else lies near it. Otherwise the report gives the part with the most devices inside a hole. The devices are the members' channels and the dummies counted for those groups. In the flood fill, empty cells join across corners, so diffusion that meets only at a corner does not close a loop, and a second hole (a strap of tap diffusion across the ring) is a miss.
 - Centroid offsets are decided as exact fractions of the summed channel areas. They are printed rounded to 0.1 nm.
 
 Rules added by the second review of the plan

@@ -66,8 +66,10 @@ fn group<K: MosKind>(
     device: &Mos<K>,
     members: &Members,
     member_net: MemberNet,
+    units: &[(usize, u32)],
     dummies: u32,
 ) -> Group {
+    let sequence = units.iter().flat_map(|(d, f)| std::iter::repeat_n((b'A' + *d as u8) as char, *f as usize)).collect();
     Group {
         name: name.to_string(),
         kind: kind.to_string(),
@@ -78,6 +80,7 @@ fn group<K: MosKind>(
         drains: members.drains.clone(),
         source: members.source.clone(),
         member_net,
+        sequence,
         w_finger_nm: device.w_finger(),
         l_nm: device.l(),
         fingers: device.fingers(),
@@ -101,7 +104,7 @@ pub fn ota_pair(sizes: &OtaSizes) -> Result<CellView, Error> {
     let manifest = Manifest {
         cell: "ota_pair".into(),
         kit: crate::tech::KIT.into(),
-        groups: vec![group("pair", "common_centroid", "ABBA", pair.device(), &members, MemberNet::Gate, pair.dummies())],
+        groups: vec![group("pair", "common_centroid", "ABBA", pair.device(), &members, MemberNet::Gate, &pair.units(), pair.dummies())],
         rings: vec![Ring { name: "pair_ring".into(), tap: "ptap".into(), net: "VSS".into(), encloses: vec!["pair".into()] }],
     };
     CellView::new(drawn, &["INP", "INN", "D1", "D2", "TAIL", "VSS"], manifest, &describe("input pair", &device))
@@ -122,7 +125,7 @@ pub fn ota_fold(sizes: &OtaSizes) -> Result<CellView, Error> {
     let manifest = Manifest {
         cell: "ota_fold".into(),
         kit: crate::tech::KIT.into(),
-        groups: vec![group("fold", "interdigitated", "ABAB mirrored", fold.device(), &members, MemberNet::Drain, fold.dummies())],
+        groups: vec![group("fold", "interdigitated", "ABAB mirrored", fold.device(), &members, MemberNet::Drain, &fold.units(), fold.dummies())],
         rings: vec![Ring { name: "fold_ring".into(), tap: "ntap".into(), net: "VDD".into(), encloses: vec!["fold".into()] }],
     };
     CellView::new(drawn, &["G", "D4", "D5", "VDD"], manifest, &describe("fold sources", &device))

@@ -24,6 +24,7 @@ enum Layer {
     PSd,
     NWell,
     ThickGateOx,
+    PolyRes,
     Ignored,
 }
 
@@ -46,9 +47,12 @@ fn layer_of(layer: i16, datatype: i16) -> Option<Layer> {
         (14, 0) => PSd,
         (31, 0) => NWell,
         (44, 0) => ThickGateOx,
+        (128, 0) => PolyRes,
         // nSD, SalBlock, EXTBlock, prBoundary, and the pin shapes of the metals
         (7, 0) | (28, 0) | (111, 0) | (189, 0) | (189, 4) => Ignored,
         (8 | 10 | 30 | 50 | 67, 2) => Ignored,
+        // filler and nofill
+        (1 | 5 | 8 | 10 | 30 | 50 | 67, 22 | 23) => Ignored,
         _ => return None,
     })
 }
@@ -238,10 +242,11 @@ fn flatten(
                     .ok_or_else(|| format!("has a path on unknown layer {}/{} in {}", p.layer, p.datatype, cell.name))?;
             }
             GdsElement::GdsTextElem(text) => {
-                if let Some(metal) = label_metal(text.layer, text.texttype) {
+                // ports are labelled in the top cell, so labels of instantiated cells are read past
+                if let Some(metal) = label_metal(text.layer, text.texttype).filter(|_| depth == 0) {
                     let (x, y) = t.apply(text.xy.x as i64, text.xy.y as i64);
                     flat.labels.push(Label { text: text.string.clone(), metal, at: Point::new(x, y) });
-                } else if layer_of(text.layer, text.texttype).is_none() {
+                } else if label_metal(text.layer, text.texttype).is_none() && layer_of(text.layer, text.texttype).is_none() {
                     return Err(format!("has text {} on unknown layer {}/{}", text.string, text.layer, text.texttype));
                 }
             }
@@ -369,16 +374,18 @@ fn subtract(a: &Rect, b: &Rect) -> Vec<Rect> {
     out
 }
 
+/// What is left of `r` outside every rectangle of `cut`.
+fn less(r: &Rect, cut: &Index) -> Vec<Rect> {
+    let mut rest = vec![*r];
+    for i in cut.overlapping(r) {
+        rest = rest.iter().flat_map(|p| subtract(p, &cut.rects[i])).collect();
+    }
+    rest
+}
+
 /// Whether the union of `cover` holds all of `r`.
 fn covered(r: &Rect, cover: &Index) -> bool {
-    let mut rest = vec![*r];
-    for i in cover.overlapping(r) {
-        rest = rest.iter().flat_map(|p| subtract(p, &cover.rects[i])).collect();
-        if rest.is_empty() {
-            return true;
-        }
-    }
-    rest.is_empty()
+    less(r, cover).is_empty()
 }
 
 fn touches_any(r: &Rect, index: &Index) -> bool {
@@ -479,6 +486,7 @@ fn extract(flat: &Flat) -> Result<Cell, String> {
     let of = |layer: Layer| -> Vec<Rect> { flat.shapes.iter().filter(|(l, _)| *l == layer).map(|(_, r)| *r).collect() };
     let activ = Index::new(of(Layer::Activ));
     let poly = Index::new(of(Layer::GatPoly));
+    let resistor = Index::new(of(Layer::PolyRes));
     let cont = Index::new(of(Layer::Cont));
     let metals: Vec<Index> = (1..=5).map(|n| Index::new(of(Layer::Metal(n)))).collect();
     let vias: Vec<Index> = (1..=4).map(|n| Index::new(of(Layer::Via(n)))).collect();
@@ -488,7 +496,7 @@ fn extract(flat: &Flat) -> Result<Cell, String> {
     let um = |v: i64| v as f64 / 1000.0;
 
     // gates over diffusion
-    let mut gates: Vec<(Rect, usize, bool)> = Vec::new();
+    let mut gates: Vec<(Rect, bool)> = Vec::new();
     for arect in &activ.rects {
         for p in poly.overlapping(arect) {
             let prect = &poly.rects[p];
@@ -503,32 +511,30 @@ fn extract(flat: &Flat) -> Result<Cell, String> {
                     if vertical { "covers the whole of" } else { "ends inside" }
                 ));
             }
-            if let Some((other, _, _)) = gates.iter().find(|(g, _, _)| overlap_area(g, &channel) > 0) {
+            if let Some((other, _)) = gates.iter().find(|(g, _)| overlap_area(g, &channel) > 0) {
                 if *other != channel {
                     return Err(format!("has gates that overlap at ({}, {}) um", um(channel.x0), um(channel.y0)));
                 }
                 continue;
             }
-            gates.push((channel, p, vertical));
+            if touches_any(&channel, &resistor) {
+                return Err(format!("has a gate at ({}, {}) um under PolyRes", um(channel.x0), um(channel.y0)));
+            }
+            gates.push((channel, vertical));
         }
     }
-    let gate_index = Index::new(gates.iter().map(|(r, _, _)| *r).collect());
+    let gate_index = Index::new(gates.iter().map(|(r, _)| *r).collect());
 
     // diffusion pieces: Activ less every gate
-    let mut pieces: Vec<Rect> = Vec::new();
-    for arect in &activ.rects {
-        let mut rest = vec![*arect];
-        for g in gate_index.overlapping(arect) {
-            rest = rest.iter().flat_map(|r| subtract(r, &gate_index.rects[g])).collect();
-        }
-        pieces.extend(rest);
-    }
-    let pieces = Index::new(pieces);
+    let pieces = Index::new(activ.rects.iter().flat_map(|a| less(a, &gate_index)).collect());
+
+    // GatPoly under PolyRes is a resistor body, which joins nothing
+    let poly_wires = Index::new(poly.rects.iter().flat_map(|p| less(p, &resistor)).collect());
 
     // nodes: pieces, poly, cont, metals, vias
     let mut offsets = Vec::new();
     let mut total = 0;
-    let layers: Vec<&Index> = [&pieces, &poly, &cont].into_iter().chain(metals.iter()).chain(vias.iter()).collect();
+    let layers: Vec<&Index> = [&pieces, &poly_wires, &cont].into_iter().chain(metals.iter()).chain(vias.iter()).collect();
     for l in &layers {
         offsets.push(total);
         total += l.rects.len();
@@ -538,7 +544,7 @@ fn extract(flat: &Flat) -> Result<Cell, String> {
     let via_at = |n: usize| offsets[7 + n];
     let mut sets = Sets::new(total);
 
-    for (k, index) in [(piece_at, &pieces), (poly_at, &poly)].into_iter().chain((1..=5).map(|n| (metal_at(n), &metals[n - 1]))) {
+    for (k, index) in [(piece_at, &pieces), (poly_at, &poly_wires)].into_iter().chain((1..=5).map(|n| (metal_at(n), &metals[n - 1]))) {
         for (i, r) in index.rects.iter().enumerate() {
             for j in index.near(r) {
                 if j > i && joined(r, &index.rects[j]) {
@@ -551,7 +557,7 @@ fn extract(flat: &Flat) -> Result<Cell, String> {
         if touches_any(c, &gate_index) {
             return Err(format!("has a Cont on a gate over diffusion at ({}, {}) um", um(c.x0), um(c.y0)));
         }
-        let on_poly = poly.overlapping(c);
+        let on_poly = poly_wires.overlapping(c);
         let on_piece = pieces.overlapping(c);
         if !on_poly.is_empty() && !on_piece.is_empty() {
             return Err(format!("has a Cont on both GatPoly and Activ at ({}, {}) um", um(c.x0), um(c.y0)));
@@ -600,6 +606,12 @@ fn extract(flat: &Flat) -> Result<Cell, String> {
         }
         names.insert(root, label.text.clone());
     }
+    let mut seen: BTreeMap<&str, usize> = BTreeMap::new();
+    for (root, text) in &names {
+        if seen.insert(text, *root).is_some() {
+            return Err(format!("has label {text} on two nets that are not connected"));
+        }
+    }
     let mut roots: Vec<usize> = (0..total).map(|i| sets.find(i)).collect();
     roots.sort_unstable();
     roots.dedup();
@@ -610,7 +622,7 @@ fn extract(flat: &Flat) -> Result<Cell, String> {
 
     // transistors
     let mut channels = Vec::new();
-    for (rect, p, vertical) in &gates {
+    for (rect, vertical) in &gates {
         let at = format!("({}, {}) um", um(rect.x0), um(rect.y0));
         if !covered(rect, &tgo) {
             return Err(format!("has a gate at {at} outside ThickGateOx, which is no 3.3 V device"));
@@ -654,7 +666,7 @@ fn extract(flat: &Flat) -> Result<Cell, String> {
             rect: *rect,
             along_x: *vertical,
             flavour,
-            gate: name_of(poly_at + p),
+            gate: name_of(poly_at + poly_wires.overlapping(rect)[0]),
             sides: [sides[0].clone(), sides[1].clone()],
         });
     }
@@ -753,6 +765,7 @@ pub fn check(gds: &Path, manifest: &Path) -> Result<Report, Error> {
     for (g, found) in intent.groups.iter().zip(&members) {
         sizes(&mut report, g, found, &cell.channels);
         centroid(&mut report, g, found, &cell.channels);
+        pattern(&mut report, g, found, &cell.channels);
         dummies_of.push(dummies(&mut report, g, found, &cell.channels));
     }
     for r in &intent.rings {
@@ -780,7 +793,8 @@ fn is_member(c: &Channel, g: &Group, i: usize) -> bool {
 
 fn sizes(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Channel]) {
     let um = |v: f64| v / 1000.0;
-    for (device, list) in g.devices.iter().zip(found) {
+    let direction = channels[found[0][0]].along_x;
+    for (i, (device, list)) in g.devices.iter().zip(found).enumerate() {
         let fingers: Vec<&Channel> = list.iter().map(|&c| &channels[c]).collect();
         let area: i128 = fingers.iter().map(|c| c.rect.area()).sum();
         let (sx, sy) = weighted(&fingers);
@@ -791,10 +805,24 @@ fn sizes(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Chann
             wrong.push(format!("{} fingers, the manifest says {}", fingers.len(), g.fingers));
         }
         if fingers.iter().any(|c| c.width() != g.w_finger_nm || c.length() != g.l_nm) {
+            wrong.push(format!("fingers are not {} x {} um", crate::geom::um(g.w_finger_nm), crate::geom::um(g.l_nm)));
+        }
+        if fingers.iter().any(|c| c.along_x != direction) {
+            wrong.push("gates of the group run in two directions".to_string());
+        }
+        let terminals = |c: &Channel| {
+            let (a, b) = (&c.sides[0], &c.sides[1]);
+            (*a == g.drains[i] && *b == g.source) || (*b == g.drains[i] && *a == g.source)
+        };
+        if let Some(c) = fingers.iter().find(|c| !terminals(c)) {
             wrong.push(format!(
-                "fingers are not {} x {} um",
-                crate::geom::um(g.w_finger_nm),
-                crate::geom::um(g.l_nm)
+                "a finger at ({:.3}, {:.3}) um has diffusion on {} and {}, not {} and {}",
+                um(c.rect.x0 as f64),
+                um(c.rect.y0 as f64),
+                c.sides[0],
+                c.sides[1],
+                g.drains[i],
+                g.source
             ));
         }
         let w = fingers[0].width();
@@ -866,8 +894,22 @@ fn centroid(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Ch
     }
 }
 
-/// Counts the dummies at both ends of every row of a group; returns the dummies counted.
-fn dummies(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Channel]) -> Vec<usize> {
+/// A run of member gates along one band, with no other gate between them and none further
+/// apart than the dummy reach.
+struct Part {
+    /// The row runs along y (horizontal gates).
+    up: bool,
+    /// Every gate of the band in order along the row, and the run's first and last place in it.
+    band: Vec<usize>,
+    first: usize,
+    last: usize,
+}
+
+fn gap(channels: &[Channel], before: usize, after: usize) -> i64 {
+    channels[after].along().0 - channels[before].along().1
+}
+
+fn parts(found: &[Vec<usize>], channels: &[Channel]) -> Vec<Part> {
     let all: Vec<usize> = found.iter().flatten().copied().collect();
     let mut rows: BTreeMap<(bool, i64, i64), Vec<usize>> = BTreeMap::new();
     for &c in &all {
@@ -875,44 +917,59 @@ fn dummies(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Cha
         let (a, b) = ch.across();
         rows.entry((!ch.along_x, a, b)).or_default().push(c);
     }
-    let count = rows.len();
-    let mut counted = Vec::new();
-    for (k, ((vertical_row, a, b), list)) in rows.iter().enumerate() {
-        // every gate of the same orientation in the band, in order along the row
+    let mut out = Vec::new();
+    for ((up, a, b), list) in rows {
         let mut band: Vec<usize> = (0..channels.len())
             .filter(|&c| {
                 let ch = &channels[c];
                 let (p, q) = ch.across();
-                ch.along_x == !vertical_row && p < *b && *a < q
+                ch.along_x == !up && p < b && a < q
             })
             .collect();
         band.sort_by_key(|&c| channels[c].along());
-        let first = band.iter().position(|c| list.contains(c)).expect("members lie in their band");
-        let last = band.iter().rposition(|c| list.contains(c)).expect("members lie in their band");
+        let places: Vec<usize> = (0..band.len()).filter(|&k| list.contains(&band[k])).collect();
+        let mut first = places[0];
+        for pair in places.windows(2) {
+            if pair[1] != pair[0] + 1 || gap(channels, band[pair[0]], band[pair[1]]) > DUMMY_REACH {
+                out.push(Part { up, band: band.clone(), first, last: pair[0] });
+                first = pair[1];
+            }
+        }
+        out.push(Part { up, band, first, last: *places.last().expect("a row has members") });
+    }
+    out
+}
+
+/// Counts the dummies at both ends of every part of every row; returns the dummies counted.
+fn dummies(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Channel]) -> Vec<usize> {
+    let parts = parts(found, channels);
+    let mut counted = Vec::new();
+    for (k, part) in parts.iter().enumerate() {
         let mut ends = [0u32; 2];
         for (end, step) in [(0usize, -1i64), (1, 1)] {
-            let mut at = if end == 0 { first } else { last } as i64;
+            let mut at = if end == 0 { part.first } else { part.last } as i64;
             loop {
                 let next = at + step;
-                if next < 0 || next >= band.len() as i64 {
+                if next < 0 || next >= part.band.len() as i64 {
                     break;
                 }
-                let (here, there) = (&channels[band[at as usize]], &channels[band[next as usize]]);
-                let gap = if step < 0 { here.along().0 - there.along().1 } else { there.along().0 - here.along().1 };
-                if gap > DUMMY_REACH || !there.on(&g.rail) {
+                let (here, there) = (part.band[at as usize], part.band[next as usize]);
+                let apart = if step < 0 { gap(channels, there, here) } else { gap(channels, here, there) };
+                if apart > DUMMY_REACH || !channels[there].on(&g.rail) {
                     break;
                 }
                 ends[end] += 1;
-                counted.push(band[next as usize]);
+                counted.push(there);
                 at = next;
             }
         }
         let ok = ends.iter().all(|&n| n >= g.end_dummies);
-        let (low, high) = if *vertical_row { ("bottom", "top") } else { ("left", "right") };
+        let (low, high) = if part.up { ("bottom", "top") } else { ("left", "right") };
         report.lines.push(format!(
-            "dummies {} row {} of {count}: {low} {}, {high} {} (need {}): {}",
+            "dummies {} row {} of {}: {low} {}, {high} {} (need {}): {}",
             g.name,
             k + 1,
+            parts.len(),
             ends[0],
             ends[1],
             g.end_dummies,
@@ -923,6 +980,25 @@ fn dummies(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Cha
         }
     }
     counted
+}
+
+/// The members along each part, one letter a finger, against the manifest's sequence.
+fn pattern(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Channel]) {
+    let letter = |c: usize| {
+        let member = found.iter().position(|list| list.contains(&c)).expect("parts hold members only");
+        (b'A' + member as u8) as char
+    };
+    let drawn: Vec<String> = parts(found, channels)
+        .iter()
+        .map(|part| part.band[part.first..=part.last].iter().map(|&c| letter(c)).collect())
+        .collect();
+    let drawn = drawn.join("/");
+    if drawn == g.sequence {
+        report.lines.push(format!("pattern {}: {drawn} drawn as in the manifest: pass", g.name));
+    } else {
+        report.lines.push(format!("pattern {}: drawn {drawn}, the manifest has {}: FAIL", g.name, g.sequence));
+        report.misses.push(format!("pattern {}", g.name));
+    }
 }
 
 fn ring(report: &mut Report, r: &Ring, devices: &[usize], cell: &Cell) {
@@ -942,26 +1018,27 @@ fn ring(report: &mut Report, r: &Ring, devices: &[usize], cell: &Cell) {
     }
     let rects: Vec<Rect> = devices.iter().map(|&c| cell.channels[c].rect).collect();
 
-    // the part whose bounds hold the most devices, the smaller on a tie
-    let mut best: Option<(usize, i128, Vec<Rect>)> = None;
+    // a part that closes around every device passes; else the one with the most inside
+    let mut best: Option<(bool, usize, usize, i128, usize)> = None;
     for part in parts.into_values() {
         let outline = crate::geom::bounds(part.iter()).expect("a part has a piece");
         let held = rects.iter().filter(|d| outline.contains(d)).count();
         if held == 0 {
             continue;
         }
+        let (holes, inside) = holes_and_inside(&part, &rects);
+        let closes = holes == 1 && inside == rects.len();
         let better = match &best {
             None => true,
-            Some((n, area, _)) => held > *n || (held == *n && outline.area() < *area),
+            Some((c, i, h, area, _)) => {
+                (closes, inside, held, -outline.area()) > (*c, *i, *h, -*area)
+            }
         };
         if better {
-            best = Some((held, outline.area(), part));
+            best = Some((closes, inside, held, outline.area(), holes));
         }
     }
-    let (holes, inside) = match &best {
-        Some((_, _, part)) => holes_and_inside(part, &rects),
-        None => (0, 0),
-    };
+    let (holes, inside) = best.map_or((0, 0), |(_, inside, _, _, holes)| (holes, inside));
     let ok = holes == 1 && inside == rects.len();
     report.lines.push(format!(
         "ring {}: {} on {}, {holes} hole{}, {inside} of {} devices inside: {}",
@@ -1071,6 +1148,7 @@ mod tests {
             drains: names.iter().map(|n| format!("D{n}")).collect(),
             source: "S".into(),
             member_net: MemberNet::Gate,
+            sequence: "ABC"[..members].into(),
             w_finger_nm: 2000,
             l_nm: 1000,
             fingers: 1,
@@ -1111,6 +1189,62 @@ mod tests {
     }
 
     #[test]
+    fn a_row_parts_at_a_gap_or_a_foreign_gate() {
+        let rail = || channel(0, 0, "VSS", ["VSS", "VSS"]);
+        let at = |x: i64, c: Channel| Channel { rect: Rect::new(x, 0, x + 1000, 2000), ..c };
+        let a = || channel(0, 0, "GM0", ["S", "DM0"]);
+        let b = || channel(0, 0, "GM1", ["S", "DM1"]);
+        // D A B . . . B A D: 3 um between the halves
+        let split = vec![at(0, rail()), at(1500, a()), at(3000, b()), at(7000, b()), at(8500, a()), at(10000, rail())];
+        let found = [vec![1, 4], vec![2, 3]];
+        let mut report = Report::default();
+        dummies(&mut report, &group(2), &found, &split);
+        assert_eq!(report.lines, [
+            "dummies trio row 1 of 2: left 1, right 0 (need 1): FAIL",
+            "dummies trio row 2 of 2: left 0, right 1 (need 1): FAIL"
+        ]);
+        pattern(&mut report, &Group { sequence: "AB/BA".into(), ..group(2) }, &found, &split);
+        assert_eq!(report.lines[2], "pattern trio: AB/BA drawn as in the manifest: pass");
+
+        // the same halves 2 um apart with a gate of another net between them
+        let foreign = vec![at(0, rail()), at(1500, a()), at(3000, b()), at(4500, channel(0, 0, "BIAS", ["S", "X"])), at(6000, b()), at(7500, a()), at(9000, rail())];
+        let mut report = Report::default();
+        dummies(&mut report, &group(2), &[vec![1, 5], vec![2, 4]], &foreign);
+        assert_eq!(report.lines.len(), 2);
+        assert!(report.lines.iter().all(|l| l.ends_with("FAIL")), "{:?}", report.lines);
+
+        // a narrower dummy inside the band and within reach counts
+        let narrow = Channel { rect: Rect::new(4500, 500, 5500, 1500), ..rail() };
+        let row = vec![at(0, rail()), at(1500, a()), at(3000, b()), narrow];
+        let mut report = Report::default();
+        dummies(&mut report, &group(2), &[vec![1], vec![2]], &row);
+        assert_eq!(report.lines[0], "dummies trio row 1 of 1: left 1, right 1 (need 1): pass");
+        pattern(&mut report, &Group { sequence: "BA".into(), ..group(2) }, &[vec![1], vec![2]], &row);
+        assert_eq!(report.lines[1], "pattern trio: drawn AB, the manifest has BA: FAIL");
+    }
+
+    #[test]
+    fn a_member_with_a_turned_gate_or_a_stray_source_misses() {
+        let a = channel(0, 0, "GM0", ["S", "DM0"]);
+        let b = channel(1500, 0, "GM1", ["DM1", "S"]);
+        let mut report = Report::default();
+        sizes(&mut report, &group(2), &[vec![0], vec![1]], &[a.clone(), b.clone()]);
+        assert!(report.misses.is_empty(), "{:?}", report.lines);
+
+        let turned = Channel { rect: Rect::new(1500, 0, 3500, 1000), along_x: false, ..b.clone() };
+        let mut report = Report::default();
+        sizes(&mut report, &group(2), &[vec![0], vec![1]], &[a.clone(), turned]);
+        assert_eq!(report.misses, ["member trio M1"]);
+        assert!(report.lines[1].ends_with("FAIL (gates of the group run in two directions)"), "{}", report.lines[1]);
+
+        let stray = Channel { sides: ["DM1".into(), "X".into()], ..b };
+        let mut report = Report::default();
+        sizes(&mut report, &group(2), &[vec![0], vec![1]], &[a, stray]);
+        assert_eq!(report.misses, ["member trio M1"]);
+        assert!(report.lines[1].contains("has diffusion on DM1 and X, not DM1 and S"), "{}", report.lines[1]);
+    }
+
+    #[test]
     fn a_ring_closed_only_at_a_corner_is_open() {
         let device = Rect::new(2000, 2000, 3000, 3000);
         let closed = [
@@ -1126,6 +1260,25 @@ mod tests {
         // a strap across the hole makes two holes
         let strapped = [closed[0], closed[1], closed[2], closed[3], Rect::new(500, 3500, 4500, 3700)];
         assert_eq!(holes_and_inside(&strapped, &[device]).0, 2);
+    }
+
+    #[test]
+    fn an_open_part_inside_a_closed_ring_does_not_hide_it() {
+        let tap = |r: Rect| TapPiece { rect: r, p_plus: true, net: "VSS".into() };
+        let closed = vec![
+            tap(Rect::new(0, 0, 10_000, 500)),
+            tap(Rect::new(0, 9500, 10_000, 10_000)),
+            tap(Rect::new(0, 500, 500, 9500)),
+            tap(Rect::new(9500, 500, 10_000, 9500)),
+        ];
+        let open = vec![tap(Rect::new(1500, 1500, 8500, 2000)), tap(Rect::new(1500, 2000, 2000, 8000)), tap(Rect::new(8000, 2000, 8500, 8000))];
+        let ring_spec = Ring { name: "r".into(), tap: "ptap".into(), net: "VSS".into(), encloses: vec!["g".into()] };
+        for taps in [[closed.clone(), open.clone()].concat(), [open, closed].concat()] {
+            let cell = Cell { channels: vec![channel(4500, 4000, "G", ["S", "D"])], taps, nets: 0, labelled: 0 };
+            let mut report = Report::default();
+            ring(&mut report, &ring_spec, &[0], &cell);
+            assert_eq!(report.lines[0], "ring r: ptap on VSS, 1 hole, 1 of 1 devices inside: pass");
+        }
     }
 
     #[test]

@@ -26,6 +26,8 @@ pub struct Group {
     pub drains: Vec<String>,
     pub source: String,
     pub member_net: MemberNet,
+    /// Members along each row, one letter a finger (A the first device), rows apart by '/'.
+    pub sequence: String,
     pub w_finger_nm: i64,
     pub l_nm: i64,
     pub fingers: u32,
@@ -113,6 +115,26 @@ impl Manifest {
             }
             if g.fingers == 0 || g.w_finger_nm <= 0 || g.l_nm <= 0 {
                 return Err(Error::new(format!("group {}: sizes must be positive", g.name)));
+            }
+            if g.end_dummies == 0 {
+                return Err(Error::new(format!("group {}: field `end_dummies` is 0, and every matched row ends in dummies", g.name)));
+            }
+            let letters: Vec<char> = g.sequence.chars().filter(|c| *c != '/').collect();
+            let known = |c: &char| (*c as usize).checked_sub('A' as usize).is_some_and(|k| k < n);
+            if letters.iter().any(|c| !known(c)) || g.sequence.split('/').any(str::is_empty) {
+                return Err(Error::new(format!("group {}: field `sequence` must hold one of A to {} for each finger", g.name, (b'A' + n as u8 - 1) as char)));
+            }
+            if letters.len() != n * g.fingers as usize {
+                return Err(Error::new(format!(
+                    "group {}: field `sequence` holds {} fingers, not {} members of {}",
+                    g.name,
+                    letters.len(),
+                    n,
+                    g.fingers
+                )));
+            }
+            if !self.rings.iter().any(|r| r.encloses.contains(&g.name)) {
+                return Err(Error::new(format!("group {}: no `ring` encloses it", g.name)));
             }
         }
         for r in &self.rings {

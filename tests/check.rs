@@ -79,6 +79,8 @@ const NOT_FOUND: &[&str] = &["no such file", "not found", "missing", "does not e
 fn expectations() -> Vec<(String, Expect)> {
     let pair_centroid = || pass("centroid pair:", "offset x 0.0 nm, y 0.0 nm");
     let pair_dummies = || pass("dummies pair row", "left 1, right 1 (need 1)");
+    let pair_pattern = || pass("pattern pair:", "AABBBBAA drawn as in the manifest");
+    let fold_pattern = || pass("pattern fold:", "AABBAABBBBAABBAA drawn as in the manifest");
     let pair_ring = || pass("ring pair_ring:", "ptap on VSS, 1 hole, 10 of 10 devices inside");
     let fold_ring = || pass("ring fold_ring:", "ntap on VDD, 1 hole, 18 of 18 devices inside");
     let ring_open = |start| fail(start, "0 holes");
@@ -91,6 +93,7 @@ fn expectations() -> Vec<(String, Expect)> {
                 info("member pair M1:", "4 fingers of"),
                 info("member pair M2:", "4 fingers of"),
                 pair_centroid(),
+                pair_pattern(),
                 pair_dummies(),
                 pair_ring(),
             ]),
@@ -102,6 +105,7 @@ fn expectations() -> Vec<(String, Expect)> {
                 info("member fold M4:", "8 fingers of"),
                 info("member fold M5:", "8 fingers of"),
                 pass("centroid fold:", "offset x 0.0 nm, y 0.0 nm"),
+                fold_pattern(),
                 pass("dummies fold row", "left 1, right 1 (need 1)"),
                 fold_ring(),
             ]),
@@ -111,6 +115,7 @@ fn expectations() -> Vec<(String, Expect)> {
             Expect::Pass(vec![
                 info("read:", "10 transistors (10 hv NMOS, 0 hv PMOS)"),
                 pair_centroid(),
+                pair_pattern(),
                 pass("dummies pair row", "bottom 1, top 1 (need 1)"),
                 pair_ring(),
             ]),
@@ -169,6 +174,53 @@ fn expectations() -> Vec<(String, Expect)> {
         single("two_rings_second_open", "ring fold_ring", vec![pair_ring(), ring_open("ring fold_ring:"), pair_centroid(), pair_dummies()]),
     ]);
 
+    // a row in two parts, each short of its dummy at the inner end
+    let split = || {
+        vec![
+            fail("dummies pair row", "1 of 2: left 1, right 0 (need 1)"),
+            fail("dummies pair row", "2 of 2: left 0, right 1 (need 1)"),
+            pass("pattern pair:", "AABB/BBAA drawn as in the manifest"),
+            pair_centroid(),
+            pair_ring(),
+        ]
+    };
+    let clean_pair =
+        || vec![info("read:", "10 transistors (10 hv NMOS, 0 hv PMOS)"), pair_centroid(), pair_pattern(), pair_dummies(), pair_ring()];
+    table.extend([
+        single("row_split_gap", "dummies pair", split()),
+        single("row_split_foreign_gate", "dummies pair", split()),
+        single(
+            "pattern_clustered",
+            "pattern fold",
+            vec![
+                fail("pattern fold:", "drawn AAAABBBBBBBBAAAA, the manifest has AABBAABBBBAABBAA"),
+                pass("centroid fold:", "offset x 0.0 nm, y 0.0 nm"),
+                pass("dummies fold row", "left 1, right 1 (need 1)"),
+                fold_ring(),
+            ],
+        ),
+        single(
+            "source_wrong",
+            "member fold M4",
+            vec![
+                fail("member fold M4:", "8 fingers of"),
+                pass("centroid fold:", "offset x 0.0 nm, y 0.0 nm"),
+                fold_pattern(),
+                pass("dummies fold row", "left 1, right 1 (need 1)"),
+                fold_ring(),
+            ],
+        ),
+        single(
+            "gates_mixed_direction",
+            "member pair",
+            vec![pair_centroid(), pass("ring pair_ring:", "ptap on VSS, 1 hole, 14 of 14 devices inside")],
+        ),
+        ("ring_inner_c".to_string(), Expect::Pass(clean_pair())),
+        ("rppd_beside_pair".to_string(), Expect::Pass(clean_pair())),
+        ("nofill_over_pair".to_string(), Expect::Pass(clean_pair())),
+        ("labels_in_subcell".to_string(), Expect::Pass(clean_pair())),
+    ]);
+
     let error = |name: &str, fault, words: &[&'static str]| (name.to_string(), Expect::Error(fault, words.to_vec()));
     table.extend([
         error("missing_gds", Fault::Gds, NOT_FOUND),
@@ -178,6 +230,10 @@ fn expectations() -> Vec<(String, Expect)> {
         error("manifest_without_rail", Fault::Manifest, &["rail"]),
         error("unknown_gate_net", Fault::Manifest, &["INX"]),
         error("unknown_kit", Fault::Manifest, &["nokit"]),
+        error("manifest_no_dummies", Fault::Manifest, &["end_dummies"]),
+        error("manifest_no_ring", Fault::Manifest, &["ring"]),
+        error("manifest_bad_sequence", Fault::Manifest, &["sequence"]),
+        error("dummy_floating_rail", Fault::Gds, &["VSS"]),
         error("instance_45_degrees", Fault::Gds, &["45", "angle", "rotat"]),
         error("instance_magnified", Fault::Gds, &["mag"]),
         error("polygon_not_rectangle", Fault::Gds, &["rectangle", "polygon"]),
@@ -217,7 +273,7 @@ fn run(case: &str) -> Run {
 }
 
 fn decision(line: &str) -> bool {
-    ["centroid ", "dummies ", "ring "].iter().any(|word| line.starts_with(word))
+    ["centroid ", "pattern ", "dummies ", "ring "].iter().any(|word| line.starts_with(word))
 }
 
 /// Everything in `run` that departs from `expect`.
@@ -261,10 +317,12 @@ fn judge(case: &str, expect: &Expect, run: &Run) -> Vec<String> {
             Some(false) => ": FAIL",
             None => "",
         };
+        // a member line gives its reasons after the verdict
+        let judged = |l: &str| l.ends_with(verdict) || (want.verdict == Some(false) && l.contains(": FAIL (") && l.ends_with(')'));
         let found = lines.iter().any(|l| {
             l.starts_with(want.start)
                 && l.contains(&want.figure)
-                && l.ends_with(verdict)
+                && judged(l)
                 && want.outside.map_or(true, |count| outside(l) == Some(count))
         });
         if !found {

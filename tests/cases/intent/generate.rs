@@ -17,10 +17,18 @@ const METAL1: Layer = (8, 0);
 const METAL1_TEXT: Layer = (8, 25);
 const METAL2: Layer = (10, 0);
 const METAL2_TEXT: Layer = (10, 25);
+const METAL3: Layer = (30, 0);
+const METAL3_TEXT: Layer = (30, 25);
 const PSD: Layer = (14, 0);
 const VIA1: Layer = (19, 0);
+const SALBLOCK: Layer = (28, 0);
+const VIA2: Layer = (29, 0);
 const NWELL: Layer = (31, 0);
 const THICK_GATE_OX: Layer = (44, 0);
+const EXTBLOCK: Layer = (111, 0);
+const POLYRES: Layer = (128, 0);
+const ACTIV_NOFILL: Layer = (1, 23);
+const METAL1_NOFILL: Layer = (8, 23);
 
 // drawn sizes in nm
 const GRID: i64 = 5;
@@ -125,6 +133,18 @@ impl Drawing {
         }
     }
 
+    /// Mirror image about the vertical line at `x`.
+    fn mirrored(&self, x: i64) -> Drawing {
+        let mut d = self.clone();
+        for (_, r) in &mut d.shapes {
+            *r = Rect::new(2 * x - r.x1, r.y0, 2 * x - r.x0, r.y1);
+        }
+        for (_, _, at, _) in &mut d.labels {
+            *at = 2 * x - *at;
+        }
+        d
+    }
+
     fn append(&mut self, other: Drawing) {
         self.shapes.extend(other.shapes);
         self.labels.extend(other.labels);
@@ -158,17 +178,30 @@ fn boundary(layer: Layer, corners: &[(i64, i64)]) -> GdsElement {
     })
 }
 
+/// Where the row of members is broken after a unit.
+#[derive(Clone)]
+enum Break {
+    /// A new Activ, its first gate this far from the last one, edge to edge.
+    Gap(i64),
+    /// One gate on another net in the same Activ.
+    Gate(String),
+}
+
 /// One matched group in its own ring, and the ways a case departs from a clean drawing.
 #[derive(Clone)]
 struct Block {
     group: Group,
     ring: Ring,
     units: Vec<usize>,
+    breaks: Vec<(usize, Break)>,
     shifts: Vec<(usize, i64)>,
     dummies: (u32, u32),
     right_gap: i64,
     dummy_on_signal: bool,
+    floating_dummy: bool,
+    outer_source: Option<String>,
     gap: Option<Side>,
+    inner_c: bool,
     last_finger_outside: bool,
 }
 
@@ -176,9 +209,32 @@ fn names(list: &[&str]) -> Vec<String> {
     list.iter().map(|s| s.to_string()).collect()
 }
 
-fn pair() -> Block {
+/// Letters of a row of two-finger units.
+fn letters(units: &[usize]) -> String {
+    units.iter().flat_map(|&m| [m, m]).map(|m| (b'A' + m as u8) as char).collect()
+}
+
+fn block(group: Group, ring: Ring, units: Vec<usize>) -> Block {
     Block {
-        group: Group {
+        group: Group { sequence: letters(&units), ..group },
+        ring,
+        units,
+        breaks: Vec::new(),
+        shifts: Vec::new(),
+        dummies: (1, 1),
+        right_gap: ISLAND_GAP,
+        dummy_on_signal: false,
+        floating_dummy: false,
+        outer_source: None,
+        gap: None,
+        inner_c: false,
+        last_finger_outside: false,
+    }
+}
+
+fn pair() -> Block {
+    block(
+        Group {
             name: "pair".into(),
             kind: "common_centroid".into(),
             pattern: "ABBA".into(),
@@ -188,26 +244,21 @@ fn pair() -> Block {
             drains: names(&["D1", "D2"]),
             source: "TAIL".into(),
             member_net: MemberNet::Gate,
+            sequence: String::new(),
             w_finger_nm: W,
             l_nm: L,
             fingers: 4,
             rail: "VSS".into(),
             end_dummies: 1,
         },
-        ring: Ring { name: "pair_ring".into(), tap: "ptap".into(), net: "VSS".into(), encloses: names(&["pair"]) },
-        units: vec![0, 1, 1, 0],
-        shifts: Vec::new(),
-        dummies: (1, 1),
-        right_gap: ISLAND_GAP,
-        dummy_on_signal: false,
-        gap: None,
-        last_finger_outside: false,
-    }
+        Ring { name: "pair_ring".into(), tap: "ptap".into(), net: "VSS".into(), encloses: names(&["pair"]) },
+        vec![0, 1, 1, 0],
+    )
 }
 
 fn fold() -> Block {
-    Block {
-        group: Group {
+    block(
+        Group {
             name: "fold".into(),
             kind: "interdigitated".into(),
             pattern: "ABAB mirrored".into(),
@@ -217,21 +268,16 @@ fn fold() -> Block {
             drains: names(&["D4", "D5"]),
             source: "VDD".into(),
             member_net: MemberNet::Drain,
+            sequence: String::new(),
             w_finger_nm: W,
             l_nm: L,
             fingers: 8,
             rail: "VDD".into(),
             end_dummies: 1,
         },
-        ring: Ring { name: "fold_ring".into(), tap: "ntap".into(), net: "VDD".into(), encloses: names(&["fold"]) },
-        units: vec![0, 1, 0, 1, 1, 0, 1, 0],
-        shifts: Vec::new(),
-        dummies: (1, 1),
-        right_gap: ISLAND_GAP,
-        dummy_on_signal: false,
-        gap: None,
-        last_finger_outside: false,
-    }
+        Ring { name: "fold_ring".into(), tap: "ntap".into(), net: "VDD".into(), encloses: names(&["fold"]) },
+        vec![0, 1, 0, 1, 1, 0, 1, 0],
+    )
 }
 
 /// Activ crossed by gates, pieces and gates counted from the left.
@@ -284,41 +330,77 @@ fn dummy_island(count: u32, rail: &str, signal: Option<&str>, x0: i64, inner_fir
 fn draw(block: &Block) -> Drawing {
     let group = &block.group;
     let pmos = group.model == "sg13_hv_pmos";
-    let fingers: Vec<usize> = block.units.iter().flat_map(|&m| [m, m]).collect();
 
-    // row of members
-    let mut pieces = Vec::new();
-    for i in 0..=fingers.len() {
-        pieces.push(if i % 2 == 0 { group.source.clone() } else { group.drains[fingers[i - 1]].clone() });
-    }
-    let mut gates: Vec<(String, i64)> = fingers.iter().map(|&m| (group.gates[m].clone(), 0)).collect();
-    for &(finger, shift) in &block.shifts {
-        gates[finger].1 = shift;
+    // row of members, in one Activ unless broken
+    let source = group.source.clone();
+    let fresh = |x0| Island { x0, pieces: vec![source.clone()], gates: Vec::new(), dummy: false };
+    let mut members = Vec::new();
+    let mut row = fresh(0);
+    let mut finger = 0;
+    for (unit, &m) in block.units.iter().enumerate() {
+        for piece in [group.drains[m].clone(), source.clone()] {
+            let shift = block.shifts.iter().find(|(f, _)| *f == finger).map_or(0, |(_, s)| *s);
+            row.gates.push((group.gates[m].clone(), shift));
+            row.pieces.push(piece);
+            finger += 1;
+        }
+        match block.breaks.iter().find(|(after, _)| *after == unit).map(|(_, b)| b) {
+            Some(Break::Gate(net)) => {
+                row.gates.push((net.clone(), 0));
+                row.pieces.push(source.clone());
+            }
+            Some(Break::Gap(reach)) => {
+                let next = fresh(row.x1() + reach - 2 * DIFFUSION);
+                members.push(std::mem::replace(&mut row, next));
+            }
+            None => {}
+        }
     }
     let outside = block.last_finger_outside.then(|| {
-        let source = pieces.pop().unwrap();
-        let gate = gates.pop().unwrap();
-        (vec![pieces.last().unwrap().clone(), source], vec![gate])
+        let source = row.pieces.pop().unwrap();
+        let gate = row.gates.pop().unwrap();
+        (vec![row.pieces.last().unwrap().clone(), source], vec![gate])
     });
-    let main = Island { x0: 0, pieces, gates, dummy: false };
+    members.push(row);
+    if let Some(net) = &block.outer_source {
+        members[0].pieces[0] = net.clone();
+    }
 
     // dummies at both ends
     let (left_count, right_count) = block.dummies;
     let signal = block.dummy_on_signal.then_some(group.gates[0].as_str());
     let left_length = left_count as i64 * (L + DIFFUSION) + DIFFUSION;
     let left = dummy_island(left_count, &group.rail, signal, -ISLAND_GAP - left_length, false);
-    let right = dummy_island(right_count, &group.rail, None, main.x1() + block.right_gap, true);
+    let right = dummy_island(right_count, &group.rail, None, members.last().unwrap().x1() + block.right_gap, true);
 
+    let foreign: Vec<String> =
+        block.breaks.iter().filter_map(|(_, b)| if let Break::Gate(net) = b { Some(net.clone()) } else { None }).collect();
     let top_net = (group.gates[0] != group.gates[1]).then(|| group.gates[0].clone());
-    let level = |net: &str| if Some(net) == top_net.as_deref() { 2 } else { 1 };
+    let level = |net: &str| {
+        if foreign.iter().any(|n| n == net) {
+            3
+        } else if Some(net) == top_net.as_deref() {
+            2
+        } else {
+            1
+        }
+    };
+    let top_level = if !foreign.is_empty() {
+        3
+    } else if top_net.is_some() {
+        2
+    } else {
+        1
+    };
     let bar_nets = [group.source.clone(), group.drains[0].clone(), group.drains[1].clone()];
-    let bar_level = |net: &str| bar_nets.iter().position(|n| n == net).expect("net has a bar") as i64;
 
     // ring outline and islands
-    let core = Rect::new(left.x0 - 200, bar(2).0, right.x1() + 200, band(if top_net.is_some() { 2 } else { 1 }).1);
+    let core = Rect::new(left.x0 - 200, bar(2).0, right.x1() + 200, band(top_level).1);
     let inner = core.grown(RING_CLEARANCE);
     let outer = inner.grown(RING_WIDTH);
-    let mut islands = vec![left, main, right];
+    let mut islands = vec![left];
+    islands.extend(members);
+    islands.push(right);
     if let Some((pieces, gates)) = outside {
         islands.push(Island { x0: outer.x1 + 1000, pieces, gates, dummy: false });
     }
@@ -337,29 +419,33 @@ fn draw(block: &Block) -> Drawing {
         }
         for (index, net) in island.pieces.iter().enumerate() {
             let x = island.piece_x(index);
-            let count = (W - 240 + 200) / (CONT_SIZE + 200);
-            let start = (W - count * CONT_SIZE - (count - 1) * 200) / 2;
-            for row in 0..count {
-                let y = start + row * (CONT_SIZE + 200);
-                d.add(CONT, Rect::new(x - CONT_SIZE / 2, y, x + CONT_SIZE / 2, y + CONT_SIZE));
-            }
+            piece_contacts(&mut d, x, 0, false);
             if island.dummy {
                 d.add(METAL1, Rect::new(x - COLUMN / 2, 70, x + COLUMN / 2, band(1).1));
-            } else {
-                let (y0, y1) = bar(bar_level(net));
+            } else if let Some(level) = bar_nets.iter().position(|n| n == net) {
+                let (y0, y1) = bar(level as i64);
                 d.add(METAL1, Rect::new(x - COLUMN / 2, y0, x + COLUMN / 2, W - 70));
                 d.add(VIA1, Rect::centred(x, (y0 + y1) / 2, VIA_SIZE, VIA_SIZE));
                 columns.push((x, net.clone()));
+            } else {
+                let column = Rect::new(x - COLUMN / 2, 70, x + COLUMN / 2, W - 70);
+                d.add(METAL1, column);
+                d.label(METAL1_TEXT, net, column);
             }
         }
         if island.dummy {
             let (y0, y1) = band(1);
             let reach = if island.x0 < 0 {
                 Rect::new(inner.x0 - RING_WIDTH / 2, y0, island.piece_x(island.pieces.len() - 1) + COLUMN / 2, y1)
+            } else if block.floating_dummy {
+                Rect::new(island.piece_x(0) - COLUMN / 2, y0, inner.x1 - 300, y1)
             } else {
                 Rect::new(island.piece_x(0) - COLUMN / 2, y0, inner.x1 + RING_WIDTH / 2, y1)
             };
             d.add(METAL1, reach);
+            if block.floating_dummy && island.x0 > 0 {
+                d.label(METAL1_TEXT, &group.rail, reach);
+            }
         }
     }
 
@@ -383,6 +469,7 @@ fn draw(block: &Block) -> Drawing {
     // gates on Metal1 bands
     let mut gate_nets: Vec<String> = group.gates.clone();
     gate_nets.dedup();
+    gate_nets.extend(foreign.iter().cloned());
     for net in &gate_nets {
         let (y0, y1) = band(level(net));
         let (inside, beyond): (Vec<i64>, Vec<i64>) =
@@ -402,7 +489,42 @@ fn draw(block: &Block) -> Drawing {
         }
     }
 
-    // tap ring
+    tap_ring(&mut d, inner, &block.ring.net, pmos, block.gap);
+
+    if block.inner_c {
+        // an open C of tap between ring and row, tied to the ring on Metal1 only
+        assert!(!pmos, "the C is drawn as ptap");
+        let (c_outer, c_inner) = (core.grown(550), core.grown(250));
+        let arms = [
+            (Rect::new(c_outer.x0, c_outer.y0, c_outer.x1, c_inner.y0), true),
+            (Rect::new(c_outer.x0, c_inner.y1, c_outer.x1, c_outer.y1), true),
+            (Rect::new(c_outer.x0, c_inner.y0, c_inner.x0, c_inner.y1), false),
+        ];
+        for (arm, horizontal) in arms {
+            d.add(ACTIV, arm);
+            ring_contacts(&mut d, arm, horizontal);
+            d.add(METAL1, arm);
+            d.add(PSD, arm.grown(150));
+        }
+        let x = snap((c_outer.x0 + c_outer.x1) / 2);
+        d.add(METAL1, Rect::new(x - 150, inner.y0 - 300, x + 150, c_inner.y0));
+    }
+
+    // implants and oxide
+    if pmos {
+        for island in &islands {
+            d.add(PSD, Rect::new(island.x0, 0, island.x1(), W).grown(200));
+        }
+        d.add(NWELL, islands.iter().fold(outer, |r, i| r.union(Rect::new(i.x0, 0, i.x1(), W))).grown(620));
+    }
+    let oxide = d.bounds().grown(270);
+    d.add(THICK_GATE_OX, oxide);
+    d
+}
+
+/// A closed tap ring whose hole is `inner`, labelled on its bottom side.
+fn tap_ring(d: &mut Drawing, inner: Rect, net: &str, ntap: bool, gap: Option<Side>) {
+    let outer = inner.grown(RING_WIDTH);
     let sides = [
         (Side::Bottom, Rect::new(outer.x0, outer.y0, outer.x1, inner.y0)),
         (Side::Top, Rect::new(outer.x0, inner.y1, outer.x1, outer.y1)),
@@ -412,7 +534,7 @@ fn draw(block: &Block) -> Drawing {
     for (side, r) in sides {
         let horizontal = matches!(side, Side::Bottom | Side::Top);
         // only the Activ is cut, so both halves stay on the ring net through Metal1
-        let parts = if block.gap == Some(side) {
+        let parts = if gap == Some(side) {
             if horizontal {
                 let mid = snap((r.x0 + r.x1) / 2);
                 vec![Rect::new(r.x0, r.y0, mid, r.y1), Rect::new(mid + GRID, r.y0, r.x1, r.y1)]
@@ -425,25 +547,29 @@ fn draw(block: &Block) -> Drawing {
         };
         for part in parts {
             d.add(ACTIV, part);
-            ring_contacts(&mut d, part, horizontal);
+            ring_contacts(d, part, horizontal);
         }
         d.add(METAL1, r);
-        if !pmos {
+        if !ntap {
             d.add(PSD, r.grown(150));
         }
     }
-    d.label(METAL1_TEXT, &block.ring.net, sides[0].1);
+    d.label(METAL1_TEXT, net, sides[0].1);
+}
 
-    // implants and oxide
-    if pmos {
-        for island in &islands {
-            d.add(PSD, Rect::new(island.x0, 0, island.x1(), W).grown(200));
-        }
-        d.add(NWELL, islands.iter().fold(outer, |r, i| r.union(Rect::new(i.x0, 0, i.x1(), W))).grown(620));
+/// Contacts across a diffusion piece of width W that starts at `from`, centred on `at`.
+fn piece_contacts(d: &mut Drawing, at: i64, from: i64, along_x: bool) {
+    let count = (W - 240 + 200) / (CONT_SIZE + 200);
+    let start = from + (W - count * CONT_SIZE - (count - 1) * 200) / 2;
+    for k in 0..count {
+        let a = start + k * (CONT_SIZE + 200);
+        let c = if along_x {
+            Rect::new(a, at - CONT_SIZE / 2, a + CONT_SIZE, at + CONT_SIZE / 2)
+        } else {
+            Rect::new(at - CONT_SIZE / 2, a, at + CONT_SIZE / 2, a + CONT_SIZE)
+        };
+        d.add(CONT, c);
     }
-    let oxide = d.bounds().grown(270);
-    d.add(THICK_GATE_OX, oxide);
-    d
 }
 
 fn ring_contacts(d: &mut Drawing, r: Rect, horizontal: bool) {
@@ -499,25 +625,57 @@ fn library(structs: Vec<GdsStruct>) -> Vec<u8> {
     bytes
 }
 
-fn flat(name: &str, blocks: Vec<Block>, transposed: bool) -> Case {
-    Case {
-        name: name.to_string(),
-        gds: Some(library(vec![place(&blocks, transposed).structure(name)])),
-        manifest: Some(text(&manifest(name, &blocks))),
-    }
+fn drawn(name: &str, drawing: &Drawing, blocks: &[Block]) -> Case {
+    Case { name: name.to_string(), gds: Some(library(vec![drawing.structure(name)])), manifest: Some(text(&manifest(name, blocks))) }
 }
 
-/// The clean pair placed once in a top cell through `strans`.
-fn instance(name: &str, strans: GdsStrans) -> Case {
-    let mut top = GdsStruct::new(name);
-    top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+fn flat(name: &str, blocks: Vec<Block>, transposed: bool) -> Case {
+    drawn(name, &place(&blocks, transposed), &blocks)
+}
+
+/// Where a point of a child cell lands in its parent.
+fn placed(strans: &GdsStrans, at: (i64, i64), x: i64, y: i64) -> (i64, i64) {
+    let y = if strans.reflected { -y } else { y };
+    let mag = strans.mag.unwrap_or(1.0);
+    let (sin, cos) = strans.angle.unwrap_or(0.0).to_radians().sin_cos();
+    let (x, y) = (x as f64 * mag, y as f64 * mag);
+    (at.0 + (x * cos - y * sin).round() as i64, at.1 + (x * sin + y * cos).round() as i64)
+}
+
+/// The clean pair placed once in a top cell through `strans` at `at`. The check reads labels
+/// of the top cell only, so the top cell names every port again, `renamed` where it differs.
+fn instance(name: &str, strans: GdsStrans, at: (i64, i64), renamed: Option<(&str, &str)>) -> Case {
+    let core = place(&[pair()], false);
+    let mut top = Drawing::default();
+    for (layer, net, x, y) in &core.labels {
+        let net = match renamed {
+            Some((old, new)) if net == old => new.to_string(),
+            _ => net.clone(),
+        };
+        let (x, y) = placed(&strans, at, *x, *y);
+        top.labels.push((*layer, net, x, y));
+    }
+    let mut cell = top.structure(name);
+    cell.elems.push(GdsElement::GdsStructRef(GdsStructRef {
         name: "pair_core".into(),
-        xy: GdsPoint::new(0, 0),
+        xy: GdsPoint::new(at.0 as i32, at.1 as i32),
         strans: Some(strans),
         ..Default::default()
     }));
-    let core = place(&[pair()], false).structure("pair_core");
-    Case { name: name.to_string(), gds: Some(library(vec![top, core])), manifest: Some(text(&manifest(name, &[pair()]))) }
+
+    let mut block = pair();
+    if let Some((old, new)) = renamed {
+        for net in block.group.drains.iter_mut().chain(block.group.gates.iter_mut()) {
+            if net == old {
+                *net = new.to_string();
+            }
+        }
+    }
+    Case {
+        name: name.to_string(),
+        gds: Some(library(vec![cell, core.structure("pair_core")])),
+        manifest: Some(text(&manifest(name, &[block]))),
+    }
 }
 
 /// The clean pair with one extra element in its cell.
@@ -529,13 +687,172 @@ fn with_element(name: &str, element: GdsElement) -> Case {
     case
 }
 
+/// An rppd resistor along x from (x, y), its heads contacted to Metal1 and labelled RA and RB.
+fn resistor(x: i64, y: i64) -> Drawing {
+    let (head, body, width) = (700, 4000, 500);
+    let poly = Rect::new(x, y, x + 2 * head + body, y + width);
+    let between = Rect::new(x + head, y, x + head + body, y + width);
+    let mut d = Drawing::default();
+    d.add(GATPOLY, poly);
+    d.add(POLYRES, between);
+    d.add(SALBLOCK, Rect::new(between.x0, y - 200, between.x1, y + width + 200));
+    d.add(PSD, poly.grown(200));
+    for (net, centre) in [("RA", x + head / 2), ("RB", poly.x1 - head / 2)] {
+        d.add(CONT, Rect::centred(centre, y + width / 2, CONT_SIZE, CONT_SIZE));
+        let pad = Rect::centred(centre, y + width / 2, PAD, PAD);
+        d.add(METAL1, pad);
+        d.label(METAL1_TEXT, net, pad);
+    }
+    let over = d.bounds().grown(300);
+    d.add(EXTBLOCK, over);
+    d
+}
+
+/// The pair with M1 as four vertical gates in a row and M2 as two blocks of two horizontal
+/// gates, one each side of the row, so that both centroids sit at the middle of the row.
+fn mixed_directions() -> Drawing {
+    let mut d = Drawing::default();
+    let row = Island { x0: 0, pieces: names(&["TAIL", "D1", "TAIL", "D1", "TAIL"]), gates: vec![("INP".into(), 0); 4], dummy: false };
+    let middle = row.x1() / 2;
+    let left = dummy_island(1, "VSS", None, -ISLAND_GAP - L - 2 * DIFFUSION, false);
+    let right = dummy_island(1, "VSS", None, row.x1() + ISLAND_GAP, true);
+    let (y0, y1) = band(1);
+    let mut reaches = Vec::new();
+
+    // M1 row and its dummies
+    for island in [&left, &row, &right] {
+        d.add(ACTIV, Rect::new(island.x0, 0, island.x1(), W));
+        for index in 0..island.gates.len() {
+            let x = island.gate_x(index);
+            d.add(GATPOLY, Rect::new(x, -ENDCAP, x + L, y1));
+            d.add(CONT, Rect::centred(x + L / 2, (y0 + y1) / 2, CONT_SIZE, CONT_SIZE));
+        }
+        for (index, net) in island.pieces.iter().enumerate() {
+            let x = island.piece_x(index);
+            piece_contacts(&mut d, x, 0, false);
+            if island.dummy {
+                d.add(METAL1, Rect::new(x - COLUMN / 2, 70, x + COLUMN / 2, y1));
+            } else {
+                let (b0, b1) = bar(if net == "TAIL" { 0 } else { 1 });
+                d.add(METAL1, Rect::new(x - COLUMN / 2, b0, x + COLUMN / 2, W - 70));
+                d.add(VIA1, Rect::centred(x, (b0 + b1) / 2, VIA_SIZE, VIA_SIZE));
+            }
+        }
+        if island.dummy {
+            d.add(METAL1, Rect::new(island.piece_x(0) - COLUMN / 2, y0, island.piece_x(1) + COLUMN / 2, y1));
+            let outer = island.piece_x(if island.x0 < 0 { 0 } else { 1 });
+            reaches.push((Rect::new(outer - COLUMN / 2, y0, outer + COLUMN / 2, y1), true));
+        }
+    }
+    let strap = Rect::new(row.gate_x(0) + L / 2 - PAD / 2, y0, row.gate_x(3) + L / 2 + PAD / 2, y1);
+    d.add(METAL1, strap);
+    d.label(METAL1_TEXT, "INP", strap);
+    let (b0, b1) = bar(1);
+    let drain = Rect::new(row.piece_x(1) - 200, b0, row.piece_x(3) + 200, b1);
+    d.add(METAL2, drain);
+    d.label(METAL2_TEXT, "D1", drain);
+
+    // M2 block left of the row, bottom to top: dummy, two gates, dummy
+    let mut side = Drawing::default();
+    let (bx0, bx1) = (left.x0 - 2000 - W, left.x0 - 2000);
+    let rail = (bx1 + 300, bx1 + 300 + PAD);
+    let inn = (bx0 - 420 - PAD, bx0 - 420);
+    let height = 2 * L + 3 * DIFFUSION;
+    let by0 = W / 2 - height / 2;
+    let dummy_height = L + 2 * DIFFUSION;
+    let islands = [
+        (by0 - ISLAND_GAP - dummy_height, names(&["VSS", "VSS"])),
+        (by0, names(&["TAIL", "D2", "TAIL"])),
+        (by0 + height + ISLAND_GAP, names(&["VSS", "VSS"])),
+    ];
+    for (iy0, pieces) in &islands {
+        let dummy = pieces[0] == "VSS";
+        let iy1 = iy0 + (pieces.len() as i64 - 1) * L + pieces.len() as i64 * DIFFUSION;
+        side.add(ACTIV, Rect::new(bx0, *iy0, bx1, iy1));
+        // member gates are contacted on the outer side, dummy gates on the side of the row
+        for index in 0..pieces.len() as i64 - 1 {
+            let y = iy0 + DIFFUSION + index * (L + DIFFUSION);
+            let (poly, x) = if dummy {
+                (Rect::new(bx0 - ENDCAP, y, rail.1 + 40, y + L), (rail.0 + rail.1) / 2)
+            } else {
+                (Rect::new(inn.0 - 20, y, bx1 + ENDCAP, y + L), (inn.0 + inn.1) / 2)
+            };
+            side.add(GATPOLY, poly);
+            side.add(CONT, Rect::centred(x, y + L / 2, CONT_SIZE, CONT_SIZE));
+        }
+        for (index, net) in pieces.iter().enumerate() {
+            let y = iy0 + DIFFUSION / 2 + index as i64 * (L + DIFFUSION);
+            piece_contacts(&mut side, y, bx0, true);
+            let x1 = if net == "D2" { bx1 - 70 } else { rail.1 };
+            side.add(METAL1, Rect::new(bx0 + 70, y - COLUMN / 2, x1, y + COLUMN / 2));
+            if net == "D2" {
+                let x = (bx0 + bx1) / 2;
+                side.add(VIA1, Rect::centred(x, y, VIA_SIZE, VIA_SIZE));
+                side.add(METAL2, Rect::centred(x, y, PAD, PAD));
+                side.add(VIA2, Rect::centred(x, y, VIA_SIZE, VIA_SIZE));
+            }
+        }
+        if dummy {
+            let strip = Rect::new(rail.0, iy0 + 70, rail.1, iy1 - 70);
+            side.add(METAL1, strip);
+            reaches.push((strip, *iy0 > by0));
+        } else {
+            // down to the bar below the row, which carries the source of both members
+            let (t0, t1) = bar(0);
+            side.add(METAL1, Rect::new(rail.0, t0, rail.1, iy1 - DIFFUSION / 2 + COLUMN / 2));
+            side.add(VIA1, Rect::centred((rail.0 + rail.1) / 2, (t0 + t1) / 2, VIA_SIZE, VIA_SIZE));
+        }
+    }
+
+    // the M2 block right of the row mirrors the left one
+    let mirrored = side.mirrored(middle);
+    let mirror = |r: Rect| Rect::new(2 * middle - r.x1, r.y0, 2 * middle - r.x0, r.y1);
+    reaches.extend(reaches.clone().into_iter().filter(|(r, _)| r.x1 < left.x0).map(|(r, up)| (mirror(r), up)));
+    d.append(side);
+    d.append(mirrored);
+
+    // source, drain and gate of M2 joined across the row
+    let (t0, t1) = bar(0);
+    let tail = Rect::new(rail.0, t0, 2 * middle - rail.0, t1);
+    d.add(METAL2, tail);
+    d.label(METAL2_TEXT, "TAIL", tail);
+    let y = islands[1].0 + DIFFUSION / 2 + L + DIFFUSION;
+    let over = Rect::new((bx0 + bx1) / 2 - PAD / 2, y - PAD / 2, 2 * middle - (bx0 + bx1) / 2 + PAD / 2, y + PAD / 2);
+    d.add(METAL3, over);
+    d.label(METAL3_TEXT, "D2", over);
+    let top = d.bounds().y1 + 400;
+    let first = islands[1].0 + DIFFUSION + L / 2;
+    for strap in [inn, (2 * middle - inn.1, 2 * middle - inn.0)] {
+        let up = Rect::new(strap.0, first - PAD / 2, strap.1, top + PAD);
+        d.add(METAL1, up);
+        d.add(VIA1, Rect::centred((strap.0 + strap.1) / 2, top + PAD / 2, VIA_SIZE, VIA_SIZE));
+    }
+    d.add(METAL2, Rect::new(inn.0, top, 2 * middle - inn.0, top + PAD));
+    d.label(METAL1_TEXT, "INN", Rect::new(inn.0, first - PAD / 2, inn.1, first + PAD / 2));
+
+    // ring, and every dummy wired straight up or down to it
+    let inner = d.bounds().grown(RING_CLEARANCE);
+    for (r, up) in reaches {
+        let reach = if up {
+            Rect::new(r.x0, r.y0, r.x1, inner.y1 + RING_WIDTH / 2)
+        } else {
+            Rect::new(r.x0, inner.y0 - RING_WIDTH / 2, r.x1, r.y1)
+        };
+        d.add(METAL1, reach);
+    }
+    tap_ring(&mut d, inner, "VSS", false, None);
+    let oxide = d.bounds().grown(270);
+    d.add(THICK_GATE_OX, oxide);
+    d
+}
+
 pub fn cases() -> Vec<Case> {
     let mut cases = Vec::new();
 
     // clean cells
     cases.push(flat("nmos_pair", vec![pair()], false));
     cases.push(flat("pmos_fold", vec![fold()], false));
-    cases.push(instance("nmos_pair_rotated", GdsStrans { reflected: true, angle: Some(90.0), ..Default::default() }));
+    cases.push(instance("nmos_pair_rotated", GdsStrans { reflected: true, angle: Some(90.0), ..Default::default() }, (0, 0), None));
 
     // centroid one and two grid steps apart, either member first
     for (axis, first, transposed) in [("x", "left", false), ("y", "below", true)] {
@@ -565,6 +882,29 @@ pub fn cases() -> Vec<Case> {
     let mut block = pair();
     block.dummy_on_signal = true;
     cases.push(flat("dummy_gate_on_inp", vec![block], false));
+    let mut block = pair();
+    block.floating_dummy = true;
+    cases.push(flat("dummy_floating_rail", vec![block], false));
+
+    // rows split into parts, each of which must end in its own dummies
+    let split = format!("{}/{}", letters(&[0, 1]), letters(&[1, 0]));
+    for (name, gap) in [("row_split_gap", Break::Gap(5000)), ("row_split_foreign_gate", Break::Gate("BIAS".into()))] {
+        let mut block = pair();
+        block.breaks = vec![(1, gap)];
+        block.group.sequence = split.clone();
+        cases.push(flat(name, vec![block], false));
+    }
+
+    // members
+    let mut block = fold();
+    block.units = vec![0, 0, 1, 1, 1, 1, 0, 0];
+    cases.push(flat("pattern_clustered", vec![block], false));
+    let mut block = fold();
+    block.outer_source = Some("X".into());
+    cases.push(flat("source_wrong", vec![block], false));
+    let mut block = pair();
+    block.group.sequence = "AAAA/BB/BB".into();
+    cases.push(drawn("gates_mixed_direction", &mixed_directions(), &[block]));
 
     // rings
     for (name, side) in
@@ -577,6 +917,21 @@ pub fn cases() -> Vec<Case> {
     let mut block = pair();
     block.last_finger_outside = true;
     cases.push(flat("ring_device_outside", vec![block], false));
+    let mut block = pair();
+    block.inner_c = true;
+    cases.push(flat("ring_inner_c", vec![block], false));
+
+    // shapes and labels the check must read past
+    let mut cell = place(&[pair()], false);
+    let beside = cell.bounds();
+    cell.append(resistor(beside.x1 + 2000, 0));
+    cases.push(drawn("rppd_beside_pair", &cell, &[pair()]));
+    let mut cell = place(&[pair()], false);
+    let over = cell.bounds();
+    cell.add(ACTIV_NOFILL, over);
+    cell.add(METAL1_NOFILL, over);
+    cases.push(drawn("nofill_over_pair", &cell, &[pair()]));
+    cases.push(instance("labels_in_subcell", GdsStrans::default(), (7000, 3000), Some(("D1", "FOLD1"))));
     for (name, open) in [("two_rings_first_open", 0), ("two_rings_second_open", 1)] {
         let mut blocks = vec![pair(), fold()];
         blocks[open].gap = Some(Side::Bottom);
@@ -618,8 +973,26 @@ pub fn cases() -> Vec<Case> {
     case.manifest = Some(text(&wrong));
     cases.push(case);
 
-    cases.push(instance("instance_45_degrees", GdsStrans { angle: Some(45.0), ..Default::default() }));
-    cases.push(instance("instance_magnified", GdsStrans { mag: Some(2.0), ..Default::default() }));
+    let mut case = flat("manifest_no_dummies", vec![pair()], false);
+    let mut wrong = pair();
+    wrong.group.end_dummies = 0;
+    case.manifest = Some(text(&manifest("manifest_no_dummies", &[wrong])));
+    cases.push(case);
+
+    let mut case = flat("manifest_no_ring", vec![pair()], false);
+    let mut wrong = manifest("manifest_no_ring", &[pair()]);
+    wrong.rings.clear();
+    case.manifest = Some(text(&wrong).lines().filter(|l| *l != "ring = []").map(|l| format!("{l}\n")).collect());
+    cases.push(case);
+
+    let mut case = flat("manifest_bad_sequence", vec![pair()], false);
+    let mut wrong = pair();
+    wrong.group.sequence = "AABBCCAA".into();
+    case.manifest = Some(text(&manifest("manifest_bad_sequence", &[wrong])));
+    cases.push(case);
+
+    cases.push(instance("instance_45_degrees", GdsStrans { angle: Some(45.0), ..Default::default() }, (0, 0), None));
+    cases.push(instance("instance_magnified", GdsStrans { mag: Some(2.0), ..Default::default() }, (0, 0), None));
 
     let corner = place(&[pair()], false).bounds();
     let (x, y) = (corner.x0 - 3000, corner.y0);
