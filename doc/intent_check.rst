@@ -122,25 +122,28 @@ The check prints one line for what it read, one line for each member, one for ea
 Figures of the OTA cells
 ------------------------
 
-From ``make check`` on the views of the final commit, 2026-12-25.
+From ``make check`` on 2026-12-25, on the views of commit 509559f.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 20 16 16 32
+   :widths: 14 22 14 18 12 20
 
    * - Cell
      - Members
-     - Centroid offset
+     - Centroid offset (x, y)
+     - Pattern
      - Dummies (left, right)
      - Ring
    * - ``ota_pair``
-     - M1, M2: 12 fingers of 6.815 um by 1 um
+     - M1, M2: 12 fingers of 6.815 um by 1 um, 81.78 um2 each
      - 0.0 nm, 0.0 nm
+     - A B B A in units of 6 fingers
      - 1, 1
      - ptap on VSS, 1 hole, 26 of 26 devices inside
    * - ``ota_fold``
-     - M4, M5: 64 fingers of 9.62 um by 2 um
+     - M4, M5: 64 fingers of 9.62 um by 2 um, 1231.36 um2 each
      - 0.0 nm, 0.0 nm
+     - A B A B in units of 2 fingers, mirrored at the middle
      - 1, 1
      - ntap on VDD, 1 hole, 130 of 130 devices inside
 
