@@ -5,6 +5,7 @@ use std::fmt::Write as _;
 use std::path::Path;
 
 use crate::geom::um;
+use crate::mos::{HvNmos, HvPmos, MosKind};
 use crate::ngspice::{self, Corner, SS_HOT, TT};
 use crate::ota::{self, Bias, Design, Process, Targets, ROLES, SOURCE_MARGIN};
 use crate::sizing::{Kprime, Lambda};
@@ -71,9 +72,9 @@ pub fn kprime(gm: f64, id: f64, w: f64, l: f64) -> f64 {
 pub fn sweep_deck(bench: &Bench, corner: &Corner) -> String {
     let top = 3.6;
     let (model, vb, vs, vd, sign) = if bench.p_type {
-        ("sg13_hv_pmos", top, top - bench.vsb, top - bench.vsb - bench.vds, 1.0)
+        (HvPmos::MODEL, top, top - bench.vsb, top - bench.vsb - bench.vds, 1.0)
     } else {
-        ("sg13_hv_nmos", 0.0, bench.vsb, bench.vsb + bench.vds, -1.0)
+        (HvNmos::MODEL, 0.0, bench.vsb, bench.vsb + bench.vds, -1.0)
     };
     let device = format!("@n.x1.n{model}");
     let mut deck = format!("{model} at {:.3} uA, {}\n", bench.id * 1e6, corner.name);

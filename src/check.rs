@@ -5,8 +5,10 @@ use std::path::Path;
 
 use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStrans};
 
-use crate::geom::{Point, Rect};
+use crate::geom::{um, Point, Rect};
 use crate::intent::{Group, Manifest, MemberNet, Ring};
+use crate::mos::{HvNmos, HvPmos, MosKind};
+use crate::tech as t;
 use crate::Error;
 
 /// Centroids of the members of a group must agree within one grid step.
@@ -28,48 +30,53 @@ enum Layer {
     Ignored,
 }
 
-/// Layers that the check knows, by GDS layer and datatype. Anything else is an error.
+/// Layers that the check knows, by GDS layer and datatype, from the layer map in `tech`.
+/// Anything else is an error.
 fn layer_of(layer: i16, datatype: i16) -> Option<Layer> {
     use Layer::*;
-    Some(match (layer, datatype) {
-        (1, 0) => Activ,
-        (5, 0) => GatPoly,
-        (6, 0) => Cont,
-        (8, 0) => Metal(1),
-        (10, 0) => Metal(2),
-        (30, 0) => Metal(3),
-        (50, 0) => Metal(4),
-        (67, 0) => Metal(5),
-        (19, 0) => Via(1),
-        (29, 0) => Via(2),
-        (49, 0) => Via(3),
-        (66, 0) => Via(4),
-        (14, 0) => PSd,
-        (31, 0) => NWell,
-        (44, 0) => ThickGateOx,
-        (128, 0) => PolyRes,
-        // nSD, SalBlock, EXTBlock, prBoundary, and the pin shapes of the metals
-        (7, 0) | (28, 0) | (111, 0) | (189, 0) | (189, 4) => Ignored,
-        (8 | 10 | 30 | 50 | 67, 2) => Ignored,
-        // filler and nofill
-        (1 | 5 | 8 | 10 | 30 | 50 | 67, 22 | 23) => Ignored,
-        _ => return None,
-    })
+    let is = |l: t::Layer| l.number == layer && l.datatype == datatype;
+    let known = [
+        (t::ACTIV, Activ),
+        (t::GATPOLY, GatPoly),
+        (t::CONT, Cont),
+        (t::PSD, PSd),
+        (t::NWELL, NWell),
+        (t::THICKGATEOX, ThickGateOx),
+        (t::POLYRES, PolyRes),
+        // read past: nSD, SalBlock, EXTBlock and prBoundary
+        (t::NSD, Ignored),
+        (t::SALBLOCK, Ignored),
+        (t::EXTBLOCK, Ignored),
+        (t::PR_BOUNDARY, Ignored),
+        (t::PR_BOUNDARY_DRAWING, Ignored),
+    ];
+    if let Some((_, l)) = known.iter().find(|(k, _)| is(*k)) {
+        return Some(*l);
+    }
+    if let Some(n) = t::METALS.iter().position(|m| is(*m)) {
+        return Some(Metal(n + 1));
+    }
+    if let Some(n) = t::VIAS.iter().position(|v| is(*v)) {
+        return Some(Via(n + 1));
+    }
+    // the pin shapes of the metals are read past; their labels are read by `label_metal`
+    if datatype == t::PIN_DATATYPE && label_metal(layer, datatype).is_some() {
+        return Some(Ignored);
+    }
+    // filler and nofill of Activ, GatPoly and the metals
+    let fillable = [t::ACTIV, t::GATPOLY].iter().chain(t::METALS.iter()).any(|l| l.number == layer);
+    if fillable && (datatype == t::FILLER_DATATYPE || datatype == t::NOFILL_DATATYPE) {
+        return Some(Ignored);
+    }
+    None
 }
 
-/// Metal of a label layer (pin or text datatype).
+/// Metal of a label layer (pin or text datatype), counted from 1.
 fn label_metal(layer: i16, datatype: i16) -> Option<usize> {
-    if datatype != 2 && datatype != 25 {
+    if datatype != t::PIN_DATATYPE && datatype != t::TEXT_DATATYPE {
         return None;
     }
-    match layer {
-        8 => Some(1),
-        10 => Some(2),
-        30 => Some(3),
-        50 => Some(4),
-        67 => Some(5),
-        _ => None,
-    }
+    t::METALS.iter().position(|m| m.number == layer).map(|n| n + 1)
 }
 
 #[derive(Clone, Debug)]
@@ -426,8 +433,8 @@ pub enum Flavour {
 impl Flavour {
     fn model(self) -> &'static str {
         match self {
-            Flavour::Nmos => "sg13_hv_nmos",
-            Flavour::Pmos => "sg13_hv_pmos",
+            Flavour::Nmos => HvNmos::MODEL,
+            Flavour::Pmos => HvPmos::MODEL,
         }
     }
 }
@@ -493,7 +500,6 @@ fn extract(flat: &Flat) -> Result<Cell, String> {
     let psd = Index::new(of(Layer::PSd));
     let nwell = Index::new(of(Layer::NWell));
     let tgo = Index::new(of(Layer::ThickGateOx));
-    let um = |v: i64| v as f64 / 1000.0;
 
     // gates over diffusion
     let mut gates: Vec<(Rect, bool)> = Vec::new();
@@ -765,8 +771,9 @@ pub fn check(gds: &Path, manifest: &Path) -> Result<Report, Error> {
     for (g, found) in intent.groups.iter().zip(&members) {
         sizes(&mut report, g, found, &cell.channels);
         centroid(&mut report, g, found, &cell.channels);
-        pattern(&mut report, g, found, &cell.channels);
-        dummies_of.push(dummies(&mut report, g, found, &cell.channels));
+        let rows = parts(found, &cell.channels);
+        pattern(&mut report, g, found, &rows);
+        dummies_of.push(dummies(&mut report, g, &rows, &cell.channels));
     }
     for r in &intent.rings {
         let mut devices = Vec::new();
@@ -792,12 +799,12 @@ fn is_member(c: &Channel, g: &Group, i: usize) -> bool {
 }
 
 fn sizes(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Channel]) {
-    let um = |v: f64| v / 1000.0;
+    // printed figures in micrometres, to a tenth of a nanometre
+    let fixed = |v: f64| v / 1000.0;
     let direction = channels[found[0][0]].along_x;
     for (i, (device, list)) in g.devices.iter().zip(found).enumerate() {
         let fingers: Vec<&Channel> = list.iter().map(|&c| &channels[c]).collect();
-        let area: i128 = fingers.iter().map(|c| c.rect.area()).sum();
-        let (sx, sy) = weighted(&fingers);
+        let (area, sx, sy) = weighted(&fingers);
         let lo = fingers.iter().map(|c| c.along().0).min().unwrap_or(0);
         let hi = fingers.iter().map(|c| c.along().1).max().unwrap_or(0);
         let mut wrong = Vec::new();
@@ -805,7 +812,7 @@ fn sizes(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Chann
             wrong.push(format!("{} fingers, the manifest says {}", fingers.len(), g.fingers));
         }
         if fingers.iter().any(|c| c.width() != g.w_finger_nm || c.length() != g.l_nm) {
-            wrong.push(format!("fingers are not {} x {} um", crate::geom::um(g.w_finger_nm), crate::geom::um(g.l_nm)));
+            wrong.push(format!("fingers are not {} x {} um", um(g.w_finger_nm), um(g.l_nm)));
         }
         if fingers.iter().any(|c| c.along_x != direction) {
             wrong.push("gates of the group run in two directions".to_string());
@@ -816,9 +823,9 @@ fn sizes(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Chann
         };
         if let Some(c) = fingers.iter().find(|c| !terminals(c)) {
             wrong.push(format!(
-                "a finger at ({:.3}, {:.3}) um has diffusion on {} and {}, not {} and {}",
-                um(c.rect.x0 as f64),
-                um(c.rect.y0 as f64),
+                "a finger at ({}, {}) um has diffusion on {} and {}, not {} and {}",
+                um(c.rect.x0),
+                um(c.rect.y0),
                 c.sides[0],
                 c.sides[1],
                 g.drains[i],
@@ -831,13 +838,13 @@ fn sizes(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Chann
             "member {} {device}: {} fingers of {} x {} um, {:.2} um2, centroid ({:.4}, {:.4}) um, fingers from {:.3} to {:.3} um",
             g.name,
             fingers.len(),
-            crate::geom::um(w),
-            crate::geom::um(l),
+            um(w),
+            um(l),
             area as f64 * 1e-6,
-            um(sx as f64 / (2.0 * area as f64)),
-            um(sy as f64 / (2.0 * area as f64)),
-            um(lo as f64),
-            um(hi as f64),
+            fixed(sx as f64 / (2.0 * area as f64)),
+            fixed(sy as f64 / (2.0 * area as f64)),
+            fixed(lo as f64),
+            fixed(hi as f64),
         );
         if !wrong.is_empty() {
             line.push_str(&format!(": FAIL ({})", wrong.join(", ")));
@@ -847,25 +854,23 @@ fn sizes(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Chann
     }
 }
 
-/// Sums of area times twice the centre, in x and y.
-fn weighted(fingers: &[&Channel]) -> (i128, i128) {
+/// The fingers' total area, and the sums of area times twice the centre in x and in y.
+fn weighted(fingers: &[&Channel]) -> (i128, i128, i128) {
+    let mut area = 0i128;
     let mut sx = 0i128;
     let mut sy = 0i128;
     for c in fingers {
+        area += c.rect.area();
         sx += c.rect.area() * (c.rect.x0 + c.rect.x1) as i128;
         sy += c.rect.area() * (c.rect.y0 + c.rect.y1) as i128;
     }
-    (sx, sy)
+    (area, sx, sy)
 }
 
 fn centroid(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Channel]) {
     let sums: Vec<(i128, i128, i128)> = found
         .iter()
-        .map(|list| {
-            let fingers: Vec<&Channel> = list.iter().map(|&c| &channels[c]).collect();
-            let (sx, sy) = weighted(&fingers);
-            (fingers.iter().map(|c| c.rect.area()).sum(), sx, sy)
-        })
+        .map(|list| weighted(&list.iter().map(|&c| &channels[c]).collect::<Vec<_>>()))
         .collect();
     let (a0, x0, y0) = sums[0];
     // offsets as exact fractions: (s_m a_0 - s_0 a_m) / (2 a_m a_0)
@@ -941,8 +946,7 @@ fn parts(found: &[Vec<usize>], channels: &[Channel]) -> Vec<Part> {
 }
 
 /// Counts the dummies at both ends of every part of every row; returns the dummies counted.
-fn dummies(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Channel]) -> Vec<usize> {
-    let parts = parts(found, channels);
+fn dummies(report: &mut Report, g: &Group, parts: &[Part], channels: &[Channel]) -> Vec<usize> {
     let mut counted = Vec::new();
     for (k, part) in parts.iter().enumerate() {
         let mut ends = [0u32; 2];
@@ -983,12 +987,12 @@ fn dummies(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Cha
 }
 
 /// The members along each part, one letter a finger, against the manifest's sequence.
-fn pattern(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Channel]) {
+fn pattern(report: &mut Report, g: &Group, found: &[Vec<usize>], parts: &[Part]) {
     let letter = |c: usize| {
         let member = found.iter().position(|list| list.contains(&c)).expect("parts hold members only");
         (b'A' + member as u8) as char
     };
-    let drawn: Vec<String> = parts(found, channels)
+    let drawn: Vec<String> = parts
         .iter()
         .map(|part| part.band[part.first..=part.last].iter().map(|&c| letter(c)).collect())
         .collect();
@@ -1183,7 +1187,7 @@ mod tests {
             channel(7500, 0, "VSS", ["VSS", "VSS"]),
         ];
         let mut report = Report::default();
-        let counted = dummies(&mut report, &group(2), &[vec![3], vec![4]], &channels);
+        let counted = dummies(&mut report, &group(2), &parts(&[vec![3], vec![4]], &channels), &channels);
         assert_eq!(report.lines[0], "dummies trio row 1 of 1: left 0, right 1 (need 1): FAIL");
         assert_eq!(counted, vec![5]);
     }
@@ -1198,18 +1202,18 @@ mod tests {
         let split = vec![at(0, rail()), at(1500, a()), at(3000, b()), at(7000, b()), at(8500, a()), at(10000, rail())];
         let found = [vec![1, 4], vec![2, 3]];
         let mut report = Report::default();
-        dummies(&mut report, &group(2), &found, &split);
+        dummies(&mut report, &group(2), &parts(&found, &split), &split);
         assert_eq!(report.lines, [
             "dummies trio row 1 of 2: left 1, right 0 (need 1): FAIL",
             "dummies trio row 2 of 2: left 0, right 1 (need 1): FAIL"
         ]);
-        pattern(&mut report, &Group { sequence: "AB/BA".into(), ..group(2) }, &found, &split);
+        pattern(&mut report, &Group { sequence: "AB/BA".into(), ..group(2) }, &found, &parts(&found, &split));
         assert_eq!(report.lines[2], "pattern trio: AB/BA drawn as in the manifest: pass");
 
         // the same halves 2 um apart with a gate of another net between them
         let foreign = vec![at(0, rail()), at(1500, a()), at(3000, b()), at(4500, channel(0, 0, "BIAS", ["S", "X"])), at(6000, b()), at(7500, a()), at(9000, rail())];
         let mut report = Report::default();
-        dummies(&mut report, &group(2), &[vec![1, 5], vec![2, 4]], &foreign);
+        dummies(&mut report, &group(2), &parts(&[vec![1, 5], vec![2, 4]], &foreign), &foreign);
         assert_eq!(report.lines.len(), 2);
         assert!(report.lines.iter().all(|l| l.ends_with("FAIL")), "{:?}", report.lines);
 
@@ -1217,9 +1221,9 @@ mod tests {
         let narrow = Channel { rect: Rect::new(4500, 500, 5500, 1500), ..rail() };
         let row = vec![at(0, rail()), at(1500, a()), at(3000, b()), narrow];
         let mut report = Report::default();
-        dummies(&mut report, &group(2), &[vec![1], vec![2]], &row);
+        dummies(&mut report, &group(2), &parts(&[vec![1], vec![2]], &row), &row);
         assert_eq!(report.lines[0], "dummies trio row 1 of 1: left 1, right 1 (need 1): pass");
-        pattern(&mut report, &Group { sequence: "BA".into(), ..group(2) }, &[vec![1], vec![2]], &row);
+        pattern(&mut report, &Group { sequence: "BA".into(), ..group(2) }, &[vec![1], vec![2]], &parts(&[vec![1], vec![2]], &row));
         assert_eq!(report.lines[1], "pattern trio: drawn AB, the manifest has BA: FAIL");
     }
 

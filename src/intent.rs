@@ -4,6 +4,7 @@ use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
+use crate::mos::{HvNmos, HvPmos, MosKind};
 use crate::Error;
 
 /// Terminal whose net tells the members of a group apart.
@@ -110,7 +111,7 @@ impl Manifest {
                     )));
                 }
             }
-            if g.model != "sg13_hv_nmos" && g.model != "sg13_hv_pmos" {
+            if g.model != HvNmos::MODEL && g.model != HvPmos::MODEL {
                 return Err(Error::new(format!("group {}: field `model` names {}, not an hv device", g.name, g.model)));
             }
             if g.fingers == 0 || g.w_finger_nm <= 0 || g.l_nm <= 0 {

@@ -4,6 +4,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use crate::mos::{HvNmos, HvPmos, MosKind};
 use crate::Error;
 
 /// One process, voltage and temperature point of the specification table.
@@ -122,7 +123,7 @@ pub const OP_FIELDS: [&str; 7] = ["ids", "gm", "gds", "vds", "vgs", "vdss", "vth
 pub fn op_probes(devices: &[(String, String, bool)]) -> String {
     let mut lines = String::new();
     for (name, path, p_type) in devices {
-        let model = if *p_type { "sg13_hv_pmos" } else { "sg13_hv_nmos" };
+        let model = if *p_type { HvPmos::MODEL } else { HvNmos::MODEL };
         for field in OP_FIELDS {
             let var = format!("{}_{}", name.to_ascii_lowercase(), field);
             lines.push_str(&format!("let {var} = @n.{path}.n{model}[{field}]\n"));

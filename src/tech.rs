@@ -46,7 +46,26 @@ pub const SALBLOCK: Layer = layer("SalBlock", 28, 0);
 pub const NWELL: Layer = layer("NWell", 31, 0);
 pub const THICKGATEOX: Layer = layer("ThickGateOx", 44, 0);
 pub const EXTBLOCK: Layer = layer("EXTBlock", 111, 0);
+pub const METAL3: Layer = layer("Metal3", 30, 0);
+pub const METAL4: Layer = layer("Metal4", 50, 0);
+pub const METAL5: Layer = layer("Metal5", 67, 0);
+pub const VIA2: Layer = layer("Via2", 29, 0);
+pub const VIA3: Layer = layer("Via3", 49, 0);
+pub const VIA4: Layer = layer("Via4", 66, 0);
+pub const POLYRES: Layer = layer("PolyRes", 128, 0);
 pub const PR_BOUNDARY: Layer = layer("prBoundary", 189, 4);
+pub const PR_BOUNDARY_DRAWING: Layer = layer("prBoundary", 189, 0);
+
+/// Metal1 to Metal5, lowest first.
+pub const METALS: [Layer; 5] = [METAL1, METAL2, METAL3, METAL4, METAL5];
+/// Via1 to Via4: `VIAS[i]` joins `METALS[i]` to `METALS[i + 1]`.
+pub const VIAS: [Layer; 4] = [VIA1, VIA2, VIA3, VIA4];
+
+/// Datatypes that the kit's layer definitions give every metal beside its drawing.
+pub const PIN_DATATYPE: i16 = 2;
+pub const TEXT_DATATYPE: i16 = 25;
+pub const FILLER_DATATYPE: i16 = 22;
+pub const NOFILL_DATATYPE: i16 = 23;
 
 /// Pin layer and LEF name of a routing metal.
 pub fn pin_of(metal: Layer) -> Option<(Layer, &'static str)> {

@@ -79,10 +79,61 @@ fn layers_follow_the_kit_layer_table() {
         (NWELL, 31, 0),
         (THICKGATEOX, 44, 0),
         (EXTBLOCK, 111, 0),
+        (METAL3, 30, 0),
+        (METAL4, 50, 0),
+        (METAL5, 67, 0),
+        (VIA2, 29, 0),
+        (VIA3, 49, 0),
+        (VIA4, 66, 0),
+        (POLYRES, 128, 0),
+        (PR_BOUNDARY, 189, 4),
+        (PR_BOUNDARY_DRAWING, 189, 0),
     ];
     for (layer, number, datatype) in expected {
         assert_eq!((layer.number, layer.datatype), (number, datatype), "{}", layer.name);
     }
+    assert_eq!(METALS.map(|l| l.number), [8, 10, 30, 50, 67]);
+    assert_eq!(VIAS.map(|l| l.number), [19, 29, 49, 66]);
+    assert_eq!((PIN_DATATYPE, TEXT_DATATYPE, FILLER_DATATYPE, NOFILL_DATATYPE), (2, 25, 22, 23));
+}
+
+/// Every layer of the map against the kit's KLayout layer properties, read as a second
+/// source: `Metal3` is `Metal3.drawing` there, `Metal1.pin` keeps its name. A missing file fails.
+#[test]
+fn layers_match_the_kit_layer_properties() {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit's folder");
+    let lyp = PathBuf::from(root).join("ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp");
+    let text = std::fs::read_to_string(&lyp).unwrap_or_else(|e| panic!("{}: {e}", lyp.display()));
+    let all = [
+        ACTIV, GATPOLY, CONT, NSD, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT, METAL3, METAL4, METAL5, PSD, VIA1,
+        VIA2, VIA3, VIA4, SALBLOCK, NWELL, THICKGATEOX, EXTBLOCK, POLYRES, PR_BOUNDARY_DRAWING,
+    ];
+    for layer in all {
+        let name = if layer.name.contains('.') { layer.name.to_string() } else { format!("{}.drawing", layer.name) };
+        let source = lyp_source(&text, &name).unwrap_or_else(|| panic!("{name} is not in {}", lyp.display()));
+        assert_eq!(source, format!("{}/{}", layer.number, layer.datatype), "{name}");
+    }
+    assert_eq!(lyp_source(&text, "prBoundary.boundary").as_deref(), Some("189/4"));
+}
+
+/// The `source` that follows a layer's `name` in a KLayout layer properties file.
+fn lyp_source(text: &str, name: &str) -> Option<String> {
+    let at = text.find(&format!("<name>{name}</name>"))?;
+    let rest = &text[at..];
+    let open = rest.find("<source>")? + "<source>".len();
+    let close = rest[open..].find("</source>")?;
+    let source = rest[open..open + close].trim();
+    let source = source.split('@').next().unwrap_or(source).trim();
+    Some(source.to_string())
+}
+
+#[test]
+fn layer_properties_reader_takes_the_named_entry_only() {
+    let text = "<name>Metal3.pin</name>\n<source>30/2@1</source>\n<name>Metal3.drawing</name> <source>30/0</source>";
+    assert_eq!(lyp_source(text, "Metal3.drawing").as_deref(), Some("30/0"));
+    assert_eq!(lyp_source(text, "Metal3.pin").as_deref(), Some("30/2"));
+    assert_eq!(lyp_source(text, "Metal4.drawing"), None);
+    assert_eq!(lyp_source("<name>Metal4.drawing</name>", "Metal4.drawing"), None);
 }
 
 /// The table above against the kit's own copy of the document. A missing document or
