@@ -154,8 +154,7 @@ pub fn build(names: &[String], sizes: &OtaSizes, out: &std::path::Path) -> Resul
     Ok(views)
 }
 
-/// A view file: folder under the build, file name and contents.
-pub type ViewFile = (&'static str, String, Vec<u8>);
+pub use crate::view::ViewFile;
 
 /// Every view of the named cells (all when none is named), in memory.
 pub fn render(

@@ -25,6 +25,9 @@ pub struct CellView {
     pub description: String,
 }
 
+/// A view file: folder under the build, file name and contents.
+pub type ViewFile = (&'static str, String, Vec<u8>);
+
 impl CellView {
     pub fn new(drawn: DrawnGroup, ports: &[&str], manifest: Manifest, description: &str) -> Result<Self, Error> {
         let mut layout = drawn.layout;
@@ -136,7 +139,7 @@ impl CellView {
     }
 
     /// Every view as (folder, file name, contents), made in memory.
-    pub fn files(&self) -> Result<Vec<(&'static str, String, Vec<u8>)>, Error> {
+    pub fn files(&self) -> Result<Vec<ViewFile>, Error> {
         let mut gds = Vec::new();
         self.gds().write(&mut gds).map_err(|e| Error::new(format!("{}: GDS not written: {e:?}", self.name())))?;
         let name = self.name();
