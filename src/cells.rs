@@ -79,11 +79,13 @@ fn group<K: MosKind>(
         gates: members.gates.clone(),
         drains: members.drains.clone(),
         source: members.source.clone(),
+        sources: Vec::new(),
         member_net,
         sequence,
         w_finger_nm: device.w_finger(),
         l_nm: device.l(),
         fingers: device.fingers(),
+        units: Vec::new(),
         rail: members.rail.clone(),
         end_dummies: dummies,
     }
@@ -104,6 +106,7 @@ pub fn ota_pair(sizes: &OtaSizes) -> Result<CellView, Error> {
     let manifest = Manifest {
         cell: "ota_pair".into(),
         kit: crate::tech::KIT.into(),
+        arrays: Vec::new(),
         groups: vec![group("pair", "common_centroid", "ABBA", pair.device(), &members, MemberNet::Gate, &pair.units(), pair.dummies())],
         rings: vec![Ring { name: "pair_ring".into(), tap: "ptap".into(), net: "VSS".into(), encloses: vec!["pair".into()] }],
     };
@@ -125,6 +128,7 @@ pub fn ota_fold(sizes: &OtaSizes) -> Result<CellView, Error> {
     let manifest = Manifest {
         cell: "ota_fold".into(),
         kit: crate::tech::KIT.into(),
+        arrays: Vec::new(),
         groups: vec![group("fold", "interdigitated", "ABAB mirrored", fold.device(), &members, MemberNet::Drain, &fold.units(), fold.dummies())],
         rings: vec![Ring { name: "fold_ring".into(), tap: "ntap".into(), net: "VDD".into(), encloses: vec!["fold".into()] }],
     };

@@ -754,6 +754,7 @@ pub fn check(gds: &Path, manifest: &Path) -> Result<Report, Error> {
                         match g.member_net {
                             MemberNet::Gate => "gate",
                             MemberNet::Drain => "drain",
+                            MemberNet::Source => "source",
                         },
                         g.member_nets()[i],
                         g.gates[i],
@@ -795,6 +796,7 @@ fn is_member(c: &Channel, g: &Group, i: usize) -> bool {
     match g.member_net {
         MemberNet::Gate => c.gate == g.gates[i],
         MemberNet::Drain => c.gate == g.gates[i] && c.sides.contains(&g.drains[i]),
+        MemberNet::Source => c.gate == g.gates[i] && c.sides.iter().any(|s| s == g.source_of(i)),
     }
 }
 
@@ -808,8 +810,8 @@ fn sizes(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Chann
         let lo = fingers.iter().map(|c| c.along().0).min().unwrap_or(0);
         let hi = fingers.iter().map(|c| c.along().1).max().unwrap_or(0);
         let mut wrong = Vec::new();
-        if fingers.len() != g.fingers as usize {
-            wrong.push(format!("{} fingers, the manifest says {}", fingers.len(), g.fingers));
+        if fingers.len() != g.member_fingers(i) as usize {
+            wrong.push(format!("{} fingers, the manifest says {}", fingers.len(), g.member_fingers(i)));
         }
         if fingers.iter().any(|c| c.width() != g.w_finger_nm || c.length() != g.l_nm) {
             wrong.push(format!("fingers are not {} x {} um", um(g.w_finger_nm), um(g.l_nm)));
@@ -819,7 +821,8 @@ fn sizes(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Chann
         }
         let terminals = |c: &Channel| {
             let (a, b) = (&c.sides[0], &c.sides[1]);
-            (*a == g.drains[i] && *b == g.source) || (*b == g.drains[i] && *a == g.source)
+            let source = g.source_of(i);
+            (*a == g.drains[i] && b == source) || (*b == g.drains[i] && a == source)
         };
         if let Some(c) = fingers.iter().find(|c| !terminals(c)) {
             wrong.push(format!(
@@ -829,7 +832,7 @@ fn sizes(report: &mut Report, g: &Group, found: &[Vec<usize>], channels: &[Chann
                 c.sides[0],
                 c.sides[1],
                 g.drains[i],
-                g.source
+                g.source_of(i)
             ));
         }
         let w = fingers[0].width();
@@ -1151,11 +1154,13 @@ mod tests {
             gates: names.iter().map(|n| format!("G{n}")).collect(),
             drains: names.iter().map(|n| format!("D{n}")).collect(),
             source: "S".into(),
+            sources: Vec::new(),
             member_net: MemberNet::Gate,
             sequence: "ABC"[..members].into(),
             w_finger_nm: 2000,
             l_nm: 1000,
             fingers: 1,
+            units: Vec::new(),
             rail: "VSS".into(),
             end_dummies: 1,
         }

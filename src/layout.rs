@@ -107,3 +107,36 @@ pub fn spread(lo: i64, hi: i64, size: i64, space: i64, margin: i64) -> Vec<i64> 
     let start = lo + margin + slack - slack.rem_euclid(tech::GRID);
     (0..count).map(|i| start + i * (size + space)).collect()
 }
+
+/// A drawn part of a cell before it is placed: its shapes (no port labels), the metal where each
+/// of its nets can be reached, its netlist lines and its intent.
+#[derive(Clone, Debug, Default)]
+pub struct Block {
+    pub layout: Layout,
+    /// Metal shapes by net, where the cell may label a port or attach a wire.
+    pub terminals: Vec<(String, Layer, Rect)>,
+    pub spice: Vec<String>,
+    pub groups: Vec<crate::intent::Group>,
+    pub arrays: Vec<crate::intent::Array>,
+    pub rings: Vec<crate::intent::Ring>,
+}
+
+impl Block {
+    /// Move every shape and terminal.
+    pub fn shift(&mut self, dx: i64, dy: i64) {
+        for s in &mut self.layout.shapes {
+            s.rect = s.rect.shift(dx, dy);
+        }
+        for p in &mut self.layout.ports {
+            p.rect = p.rect.shift(dx, dy);
+        }
+        for (_, _, r) in &mut self.terminals {
+            *r = r.shift(dx, dy);
+        }
+    }
+
+    /// Terminals of one net on one layer.
+    pub fn terminals_of(&self, net: &str, layer: Layer) -> Vec<Rect> {
+        self.terminals.iter().filter(|(n, l, _)| n == net && *l == layer).map(|(_, _, r)| *r).collect()
+    }
+}

@@ -226,7 +226,7 @@ fn netlist_ports_and_labels_must_agree() {
         rail: "VSS".into(),
     };
     let drawn = draw_in_ring("t", pair.device(), &pair.units(), 1, &members).unwrap();
-    let manifest = || Manifest { cell: "t".into(), kit: "ihp-sg13g2".into(), groups: vec![], rings: vec![] };
+    let manifest = || Manifest { cell: "t".into(), kit: "ihp-sg13g2".into(), groups: vec![], arrays: vec![], rings: vec![] };
     let all = ["INP", "INN", "D1", "D2", "TAIL", "VSS"];
     assert!(CellView::new(drawn.clone(), &all, manifest(), "t").is_ok());
     let short = CellView::new(drawn.clone(), &all[..5], manifest(), "t").unwrap_err();
