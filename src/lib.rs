@@ -13,6 +13,7 @@ pub mod ngspice;
 pub mod offset;
 pub mod ota;
 pub mod row;
+pub mod rppd;
 pub mod sizing;
 pub mod tap;
 pub mod tech;

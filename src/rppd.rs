@@ -1,0 +1,1 @@
+//! The rppd resistor: one unit, and arrays of equal units.
