@@ -35,6 +35,8 @@ pub struct Layout {
     pub name: String,
     pub shapes: Vec<Shape>,
     pub ports: Vec<Port>,
+    /// Names of inner nets, as text on the metal's text layer only; they are no ports.
+    pub labels: Vec<(String, Layer, Rect)>,
 }
 
 impl Layout {
@@ -74,6 +76,18 @@ impl Layout {
         Ok(())
     }
 
+    /// Name an inner net in text, so that the intent check can find members by it.
+    pub fn add_label(&mut self, name: &str, layer: Layer, rect: Rect) -> Result<(), Error> {
+        if tech::text_of(layer).is_none() {
+            return Err(Error::new(format!("{}: label {name} is not on a routing metal", self.name)));
+        }
+        if !self.shapes.iter().any(|s| s.layer == layer && s.rect.contains(&rect) && s.net.as_deref() == Some(name)) {
+            return Err(Error::new(format!("{}: label {name} has no {} of its own net under it", self.name, layer.name)));
+        }
+        self.labels.push((name.to_string(), layer, rect));
+        Ok(())
+    }
+
     pub fn bbox(&self) -> Rect {
         bounds(self.shapes.iter().map(|s| &s.rect)).unwrap_or(Rect::new(0, 0, 0, 0))
     }
@@ -91,6 +105,9 @@ impl Layout {
         }
         for p in &mut self.ports {
             p.rect = p.rect.shift(dx, dy);
+        }
+        for (_, _, r) in &mut self.labels {
+            *r = r.shift(dx, dy);
         }
     }
 }

@@ -12,6 +12,7 @@ pub mod mos;
 pub mod ngspice;
 pub mod offset;
 pub mod ota;
+pub mod route;
 pub mod row;
 pub mod rppd;
 pub mod sizing;

@@ -225,3 +225,268 @@ pub fn via_at(x: i64, y: i64) -> Rect {
     let y0 = y0 - y0.rem_euclid(GRID);
     Rect::new(x0, y0, x0 + V1_A, y0 + V1_A)
 }
+
+/// One unit of a row of islands: `fingers` fingers of member `device` on diffusion of its own,
+/// its regions in the other order when `flip`.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Unit {
+    pub device: usize,
+    pub fingers: u32,
+    pub flip: bool,
+}
+
+/// Nets of a row of islands, by member.
+#[derive(Clone, Debug)]
+pub struct IslandNets {
+    pub gates: Vec<String>,
+    pub drains: Vec<String>,
+    pub sources: Vec<String>,
+    pub rail: String,
+    /// Metal2 straps from the bottom of the row up: every diffusion net, the rail among them where there are dummies.
+    pub tracks: Vec<String>,
+}
+
+/// Where the islands of a row stand.
+#[derive(Clone, Debug)]
+pub enum Placement {
+    /// Side by side at the least spacing, the first unit's island starting at x = 0.
+    Packed,
+    /// Each unit's island centred on its own x, in nm.
+    Centred(Vec<i64>),
+}
+
+/// Dummy islands of a row of islands, each one finger of the row's device with every terminal on the rail.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Dummies {
+    /// This many at each end of the row.
+    Ends(u32),
+    /// This many on each side of every unit.
+    EachUnit(u32),
+}
+
+fn island_width(fingers: u32, l: i64) -> i64 {
+    2 * END + fingers as i64 * l + (fingers as i64 - 1) * SHARED
+}
+
+/// Draw one island at `x0`: its diffusion, gates and contact columns. Returns the gate pads,
+/// the columns by net and the channels.
+fn island(
+    layout: &mut Layout,
+    x0: i64,
+    l: i64,
+    w: i64,
+    regions: &[String],
+    gates: &[(String, bool)],
+) -> Result<(Vec<(String, Rect)>, Vec<(String, Rect)>, Vec<Rect>), Error> {
+    let fingers = gates.len() as i64;
+    let pitch = l + SHARED;
+    layout.add(ACTIV, Rect::new(x0, 0, x0 + island_width(fingers as u32, l), w), None)?;
+    let mut pads = Vec::new();
+    let mut channels = Vec::new();
+    for (k, (net, up)) in gates.iter().enumerate() {
+        let x = x0 + END + k as i64 * pitch;
+        pads.push((net.clone(), gate(layout, x, l, w, *up, net)?));
+        channels.push(Rect::new(x, 0, x + l, w));
+    }
+    let mut columns = Vec::new();
+    for (r, net) in regions.iter().enumerate() {
+        let x = if r == 0 { x0 + CNT_C } else { x0 + END + (r as i64 - 1) * pitch + l + CNT_F };
+        columns.push((net.clone(), contact_column(layout, x, w, net)?));
+    }
+    Ok((pads, columns, channels))
+}
+
+/// Draw a row in which every unit and every dummy stands on diffusion of its own, so that members
+/// whose sources differ can be interleaved. Dummy gates are contacted below the row and tied,
+/// with their diffusion, to the rail's strap.
+pub fn draw_islands<K: MosKind>(
+    name: &str,
+    device: &Mos<K>,
+    units: &[Unit],
+    placement: &Placement,
+    dummies: Dummies,
+    nets: &IslandNets,
+) -> Result<Row, Error> {
+    let (w, l) = (device.w_finger(), device.l());
+    let mut layout = Layout::new(name);
+    let members = nets.gates.len();
+    if nets.drains.len() != members || nets.sources.len() != members {
+        return Err(Error::new(format!("{name}: every member needs a gate, a drain and a source")));
+    }
+    if units.is_empty() || units.iter().any(|u| u.device >= members || u.fingers == 0) {
+        return Err(Error::new(format!("{name}: every unit needs fingers and a member that has nets")));
+    }
+    let upper = nets.gates[units[0].device].clone();
+    let count = match dummies {
+        Dummies::Ends(n) | Dummies::EachUnit(n) => n as i64,
+    };
+    if count > 0 && units.iter().any(|u| nets.gates[u.device] != upper) {
+        return Err(Error::new(format!("{name}: a row of islands with dummies carries one gate net, as the dummies take the space below it")));
+    }
+
+    // x of every island, units and dummies, left to right
+    let unit_width = |u: &Unit| island_width(u.fingers, l);
+    let dummy_width = island_width(1, l);
+    let step = dummy_width + ACT_B;
+    let mut islands: Vec<(i64, Option<usize>)> = Vec::new();
+    match (placement, dummies) {
+        (Placement::Packed, Dummies::Ends(n)) => {
+            let mut x = -(n as i64) * step;
+            for _ in 0..n {
+                islands.push((x, None));
+                x += step;
+            }
+            for (k, u) in units.iter().enumerate() {
+                islands.push((x, Some(k)));
+                x += unit_width(u) + ACT_B;
+            }
+            for _ in 0..n {
+                islands.push((x, None));
+                x += step;
+            }
+        }
+        (Placement::Packed, Dummies::EachUnit(_)) => {
+            return Err(Error::new(format!("{name}: dummies beside every unit need the units' centres")));
+        }
+        (Placement::Centred(centres), _) => {
+            if centres.len() != units.len() {
+                return Err(Error::new(format!("{name}: {} centres for {} units", centres.len(), units.len())));
+            }
+            for (k, (u, centre)) in units.iter().zip(centres).enumerate() {
+                let x0 = centre - unit_width(u) / 2;
+                let x0 = x0 - x0.rem_euclid(GRID);
+                let (before, after) = match dummies {
+                    Dummies::EachUnit(n) => (n as i64, n as i64),
+                    Dummies::Ends(n) if k == 0 && units.len() == 1 => (n as i64, n as i64),
+                    Dummies::Ends(n) if k == 0 => (n as i64, 0),
+                    Dummies::Ends(n) if k + 1 == units.len() => (0, n as i64),
+                    Dummies::Ends(_) => (0, 0),
+                };
+                for d in (1..=before).rev() {
+                    islands.push((x0 - d * step, None));
+                }
+                islands.push((x0, Some(k)));
+                for d in 0..after {
+                    islands.push((x0 + unit_width(u) + ACT_B + d * step, None));
+                }
+            }
+        }
+    }
+    for pair in islands.windows(2) {
+        let width = pair[0].1.map_or(dummy_width, |k| unit_width(&units[k]));
+        if pair[1].0 < pair[0].0 + width + ACT_B {
+            return Err(Error::new(format!("{name}: islands at {} and {} nm are closer than Act.b", pair[0].0, pair[1].0)));
+        }
+    }
+
+    // islands
+    let mut channels = Vec::new();
+    let mut dummy_channels = Vec::new();
+    let mut unit_pads = Vec::new();
+    let mut columns = Vec::new();
+    for (x0, unit) in &islands {
+        match unit {
+            Some(k) => {
+                let u = &units[*k];
+                let (source, drain) = (&nets.sources[u.device], &nets.drains[u.device]);
+                let mut regions: Vec<String> =
+                    (0..=u.fingers).map(|j| if j % 2 == 0 { source.clone() } else { drain.clone() }).collect();
+                if u.flip {
+                    regions.reverse();
+                }
+                let net = &nets.gates[u.device];
+                let gates = vec![(net.clone(), *net == upper); u.fingers as usize];
+                let (pads, cols, chans) = island(&mut layout, *x0, l, w, &regions, &gates)?;
+                unit_pads.extend(pads);
+                columns.extend(cols);
+                channels.extend(chans.into_iter().map(|c| (u.device, c)));
+            }
+            None => {
+                let rail = &nets.rail;
+                let (pads, cols, chans) =
+                    island(&mut layout, *x0, l, w, &[rail.clone(), rail.clone()], &[(rail.clone(), false)])?;
+                let pad = pads[0].1;
+                let bar = cols.iter().fold(pad, |a, (_, c)| a.union(&Rect::new(c.x0, pad.y0, c.x1, pad.y1)));
+                layout.add(METAL1, bar, Some(rail))?;
+                for (_, c) in &cols {
+                    layout.add(METAL1, Rect::new(c.x0, bar.y0, c.x1, c.y0 + M1_C1), Some(rail))?;
+                }
+                columns.extend(cols);
+                dummy_channels.extend(chans);
+            }
+        }
+    }
+
+    // gate bars, the first member's above the row and another below
+    let mut gate_bars: Vec<(String, Rect)> = Vec::new();
+    for (net, pad) in &unit_pads {
+        match gate_bars.iter_mut().find(|(n, _)| n == net) {
+            Some((_, bar)) => *bar = bar.union(pad),
+            None => gate_bars.push((net.clone(), *pad)),
+        }
+    }
+    if gate_bars.len() > 2 {
+        return Err(Error::new(format!("{name}: a row can gather at most two gate nets")));
+    }
+    for (net, bar) in &gate_bars {
+        layout.add(METAL1, *bar, Some(net))?;
+    }
+
+    // straps
+    for (net, _) in &columns {
+        if !nets.tracks.contains(net) {
+            return Err(Error::new(format!("{name}: diffusion net {net} has no Metal2 track")));
+        }
+    }
+    let tracks = nets.tracks.len() as i64;
+    let slot = w / tracks;
+    let height = (slot - 2 * MN_E).min(STRAP_MAX);
+    let height = height - height.rem_euclid(2 * GRID);
+    if height < V1_A + 2 * MN_C1 {
+        return Err(Error::new(format!(
+            "{name}: fingers {} um wide leave no room for {tracks} Metal2 straps",
+            crate::geom::um(w)
+        )));
+    }
+    let first = columns.iter().map(|(_, c)| c.x0).min().expect("a row has columns");
+    let last = columns.iter().map(|(_, c)| c.x1).max().expect("a row has columns");
+    let mut straps = Vec::new();
+    for (i, net) in nets.tracks.iter().enumerate() {
+        let centre = slot * i as i64 + slot / 2;
+        let centre = centre - centre.rem_euclid(GRID);
+        let strap = Rect::new(first, centre - height / 2, last, centre + height / 2);
+        layout.add(METAL2, strap, Some(net))?;
+        for (n, col) in &columns {
+            if n == net {
+                vias_across(&mut layout, col.center().x, &strap, net)?;
+            }
+        }
+        straps.push((net.clone(), strap));
+    }
+
+    let diffusion = crate::geom::bounds(layout.on(ACTIV).map(|s| &s.rect)).expect("a row has diffusion");
+    Ok(Row { layout, gate_bars, straps, dummy_bars: Vec::new(), channels, dummy_channels, diffusion })
+}
+
+impl Row {
+    pub fn shift(&mut self, dx: i64, dy: i64) {
+        for s in &mut self.layout.shapes {
+            s.rect = s.rect.shift(dx, dy);
+        }
+        let moved = |r: &mut Rect| *r = r.shift(dx, dy);
+        self.gate_bars.iter_mut().for_each(|(_, r)| moved(r));
+        self.straps.iter_mut().for_each(|(_, r)| moved(r));
+        self.dummy_bars.iter_mut().for_each(moved);
+        self.channels.iter_mut().for_each(|(_, r)| moved(r));
+        self.dummy_channels.iter_mut().for_each(moved);
+        moved(&mut self.diffusion);
+    }
+
+    pub fn strap(&self, net: &str) -> Option<Rect> {
+        self.straps.iter().find(|(n, _)| n == net).map(|(_, r)| *r)
+    }
+
+    pub fn gate_bar(&self, net: &str) -> Option<Rect> {
+        self.gate_bars.iter().find(|(n, _)| n == net).map(|(_, r)| *r)
+    }
+}

@@ -47,7 +47,11 @@ pub const NWELL: Layer = layer("NWell", 31, 0);
 pub const THICKGATEOX: Layer = layer("ThickGateOx", 44, 0);
 pub const EXTBLOCK: Layer = layer("EXTBlock", 111, 0);
 pub const METAL3: Layer = layer("Metal3", 30, 0);
+pub const METAL3_PIN: Layer = layer("Metal3.pin", 30, 2);
+pub const METAL3_TEXT: Layer = layer("Metal3.text", 30, 25);
 pub const METAL4: Layer = layer("Metal4", 50, 0);
+pub const METAL4_PIN: Layer = layer("Metal4.pin", 50, 2);
+pub const METAL4_TEXT: Layer = layer("Metal4.text", 50, 25);
 pub const METAL5: Layer = layer("Metal5", 67, 0);
 pub const VIA2: Layer = layer("Via2", 29, 0);
 pub const VIA3: Layer = layer("Via3", 49, 0);
@@ -72,6 +76,8 @@ pub fn pin_of(metal: Layer) -> Option<(Layer, &'static str)> {
     match metal {
         METAL1 => Some((METAL1_PIN, "Metal1")),
         METAL2 => Some((METAL2_PIN, "Metal2")),
+        METAL3 => Some((METAL3_PIN, "Metal3")),
+        METAL4 => Some((METAL4_PIN, "Metal4")),
         _ => None,
     }
 }
@@ -82,6 +88,8 @@ pub fn text_of(metal: Layer) -> Option<Layer> {
     match metal {
         METAL1 => Some(METAL1_TEXT),
         METAL2 => Some(METAL2_TEXT),
+        METAL3 => Some(METAL3_TEXT),
+        METAL4 => Some(METAL4_TEXT),
         _ => None,
     }
 }
@@ -143,6 +151,11 @@ pub const V1_A: i64 = 190;
 pub const V1_B: i64 = 220;
 pub const V1_C: i64 = 10;
 pub const V1_C1: i64 = 50;
+
+// Via2 to Via4
+pub const VN_A: i64 = 190;
+pub const VN_B: i64 = 220;
+pub const VN_C1: i64 = 50;
 
 // latch-up
 pub const LU_A: i64 = 20_000;

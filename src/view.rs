@@ -30,7 +30,17 @@ pub type ViewFile = (&'static str, String, Vec<u8>);
 
 impl CellView {
     pub fn new(drawn: DrawnGroup, ports: &[&str], manifest: Manifest, description: &str) -> Result<Self, Error> {
-        let mut layout = drawn.layout;
+        Self::assemble(drawn.layout, drawn.spice, ports, manifest, description)
+    }
+
+    /// A cell from its drawing with ports labelled, its netlist lines and its manifest.
+    pub fn assemble(
+        mut layout: Layout,
+        devices: Vec<String>,
+        ports: &[&str],
+        manifest: Manifest,
+        description: &str,
+    ) -> Result<Self, Error> {
         layout.normalise();
         let ports: Vec<String> = ports.iter().map(|s| s.to_string()).collect();
         let labelled: Vec<&String> = layout.ports.iter().map(|p| &p.name).collect();
@@ -44,7 +54,7 @@ impl CellView {
                 return Err(Error::new(format!("{}: label {p} is not a port of the netlist", layout.name)));
             }
         }
-        Ok(CellView { layout, ports, devices: drawn.spice, manifest, description: description.to_string() })
+        Ok(CellView { layout, ports, devices, manifest, description: description.to_string() })
     }
 
     pub fn name(&self) -> &str {
@@ -83,6 +93,17 @@ impl CellView {
                     ..Default::default()
                 }));
             }
+        }
+        for (name, layer, rect) in &self.layout.labels {
+            let text = tech::text_of(*layer).expect("labels lie on routing metal");
+            let at = rect.center();
+            cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: name.clone(),
+                layer: text.number,
+                texttype: text.datatype,
+                xy: GdsPoint::new(at.x as i32, at.y as i32),
+                ..Default::default()
+            }));
         }
         let mut lib = GdsLibrary::new(self.name());
         lib.structs.push(cell);

@@ -80,7 +80,11 @@ fn layers_follow_the_kit_layer_table() {
         (THICKGATEOX, 44, 0),
         (EXTBLOCK, 111, 0),
         (METAL3, 30, 0),
+        (METAL3_PIN, 30, 2),
+        (METAL3_TEXT, 30, 25),
         (METAL4, 50, 0),
+        (METAL4_PIN, 50, 2),
+        (METAL4_TEXT, 50, 25),
         (METAL5, 67, 0),
         (VIA2, 29, 0),
         (VIA3, 49, 0),
@@ -105,8 +109,8 @@ fn layers_match_the_kit_layer_properties() {
     let lyp = PathBuf::from(root).join("ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp");
     let text = std::fs::read_to_string(&lyp).unwrap_or_else(|e| panic!("{}: {e}", lyp.display()));
     let all = [
-        ACTIV, GATPOLY, CONT, NSD, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT, METAL3, METAL4, METAL5, PSD, VIA1,
-        VIA2, VIA3, VIA4, SALBLOCK, NWELL, THICKGATEOX, EXTBLOCK, POLYRES, PR_BOUNDARY_DRAWING,
+        ACTIV, GATPOLY, CONT, NSD, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN, METAL3_TEXT, METAL4,
+        METAL4_PIN, METAL4_TEXT, METAL5, PSD, VIA1, VIA2, VIA3, VIA4, SALBLOCK, NWELL, THICKGATEOX, EXTBLOCK, POLYRES, PR_BOUNDARY_DRAWING,
     ];
     for layer in all {
         let name = if layer.name.contains('.') { layer.name.to_string() } else { format!("{}.drawing", layer.name) };
