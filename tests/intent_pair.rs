@@ -31,6 +31,7 @@ fn drawn() -> PathBuf {
         fold_w: fold.w_finger_nm * fold.fingers as i64,
         fold_l: fold.l_nm,
         dummies: pair.end_dummies,
+        ..OtaSizes::default()
     };
     let out = Path::new(env!("CARGO_TARGET_TMPDIR")).join("intent_pair");
     let _ = std::fs::remove_dir_all(&out);

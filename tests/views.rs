@@ -64,10 +64,10 @@ fn channels(lib: &GdsLibrary) -> Vec<Rect> {
     found
 }
 
-/// (instance, w in um, l in um, ng) from the SPICE view.
+/// (instance, w in um, l in um, ng) of the MOS devices of the SPICE view.
 fn spice_devices(text: &str) -> Vec<(String, f64, f64, u32)> {
     let mut devices = Vec::new();
-    for line in text.lines().filter(|l| l.starts_with('X')) {
+    for line in text.lines().filter(|l| l.starts_with('X') && l.contains(" sg13_hv_")) {
         let words: Vec<&str> = line.split_whitespace().collect();
         let param = |key: &str| -> String {
             words.iter().find_map(|w| w.strip_prefix(&format!("{key}="))).unwrap_or_else(|| panic!("{key} missing in {line}")).to_string()
@@ -80,9 +80,11 @@ fn spice_devices(text: &str) -> Vec<(String, f64, f64, u32)> {
     devices
 }
 
-/// Channels read back from the GDS against the SPICE view: one per finger, dummies included,
-/// the same total width and length, and the matched fingers on one Activ.
-fn check_against_spice(name: &str, length_nm: i64, members: [&str; 2], matched_fingers: u32) {
+const CELLS: [&str; 5] = ["ota_pair", "ota_fold", "ota_tail", "ota_mirror", "ota_bias"];
+
+/// Channels read back from the GDS against the SPICE view: one per finger, dummies included, and
+/// the same total width at each gate length. Where members share one Activ, their fingers are on it.
+fn check_against_spice(name: &str, shared: Option<([&str; 2], u32)>) {
     let out = built(name, "spice");
     let lib = GdsLibrary::load(out.join(format!("gds/{name}.gds"))).unwrap();
     let spice = fs::read_to_string(out.join(format!("spice/{name}.spice"))).unwrap();
@@ -91,34 +93,47 @@ fn check_against_spice(name: &str, length_nm: i64, members: [&str; 2], matched_f
 
     let fingers: u32 = devices.iter().map(|d| d.3).sum();
     assert_eq!(chans.len() as u32, fingers, "{name}: one channel per finger");
-    let total_w_nm: i64 = chans.iter().map(|c| c.height()).sum();
-    let spice_w_nm: f64 = devices.iter().map(|d| d.1 * 1000.0).sum();
-    assert_eq!(total_w_nm as f64, spice_w_nm, "{name}");
-    assert!(chans.iter().all(|c| c.width() == length_nm), "{name}: gate length");
-    assert!(devices.iter().all(|d| (d.2 * 1000.0).round() as i64 == length_nm), "{name}: l in the netlist");
+    let mut drawn: BTreeMap<i64, i64> = BTreeMap::new();
+    for c in &chans {
+        *drawn.entry(c.width()).or_default() += c.height();
+    }
+    let mut listed: BTreeMap<i64, i64> = BTreeMap::new();
+    for d in &devices {
+        *listed.entry((d.2 * 1000.0).round() as i64).or_default() += (d.1 * 1000.0).round() as i64;
+    }
+    assert_eq!(drawn, listed, "{name}: width at each length, drawn against listed");
 
-    // the members' fingers lie on one Activ, the dummies on islands of their own
-    let active = rects(&lib, tech::ACTIV);
-    let row = active.iter().filter(|a| chans.iter().any(|c| a.contains(c))).max_by_key(|a| a.width()).unwrap();
-    let on_row = chans.iter().filter(|c| row.contains(c)).count() as u32;
-    let member_fingers: u32 = devices.iter().filter(|d| members.iter().any(|m| d.0 == format!("X{m}"))).map(|d| d.3).sum();
-    assert_eq!(on_row, member_fingers, "{name}");
-    assert_eq!(member_fingers, matched_fingers, "{name}");
+    if let Some((members, matched_fingers)) = shared {
+        let active = rects(&lib, tech::ACTIV);
+        let row = active.iter().filter(|a| chans.iter().any(|c| a.contains(c))).max_by_key(|a| a.width()).unwrap();
+        let on_row = chans.iter().filter(|c| row.contains(c)).count() as u32;
+        let member_fingers: u32 =
+            devices.iter().filter(|d| members.iter().any(|m| d.0 == format!("X{m}"))).map(|d| d.3).sum();
+        assert_eq!(on_row, member_fingers, "{name}");
+        assert_eq!(member_fingers, matched_fingers, "{name}");
+    }
 }
 
 #[test]
 fn pair_gds_matches_its_spice_view() {
-    check_against_spice("ota_pair", 1000, ["M1", "M2"], 16);
+    check_against_spice("ota_pair", Some((["M1", "M2"], 24)));
 }
 
 #[test]
 fn fold_gds_matches_its_spice_view() {
-    check_against_spice("ota_fold", 2000, ["M4", "M5"], 64);
+    check_against_spice("ota_fold", Some((["M4", "M5"], 128)));
+}
+
+#[test]
+fn mirror_tail_and_bias_gds_match_their_spice_views() {
+    check_against_spice("ota_mirror", Some((["M10", "M11"], 48)));
+    check_against_spice("ota_bias", Some((["M12", "M14"], 8)));
+    check_against_spice("ota_tail", None);
 }
 
 #[test]
 fn every_shape_is_on_the_grid_and_ports_are_labelled() {
-    for name in ["ota_pair", "ota_fold"] {
+    for name in CELLS {
         let out = built(name, "grid");
         let lib = GdsLibrary::load(out.join(format!("gds/{name}.gds"))).unwrap();
         let mut labels = Vec::new();
@@ -144,15 +159,28 @@ fn every_shape_is_on_the_grid_and_ports_are_labelled() {
         let mut ports: Vec<String> = subckt.split_whitespace().skip(2).map(String::from).collect();
         ports.sort();
         labels.sort();
-        texts.sort();
-        assert_eq!(labels, ports, "{name}");
-        assert_eq!(texts, ports, "{name}");
+        assert_eq!(labels, ports, "{name}: pins");
+
+        // text names every port, and inner nets only where the SPICE view has them
+        for port in &ports {
+            assert!(texts.contains(port), "{name}: no text on {port}");
+        }
+        for inner in texts.iter().filter(|t| !ports.contains(t)) {
+            assert!(spice.lines().any(|l| l.starts_with('X') && l.split_whitespace().any(|w| w == inner)), "{name}: text {inner} names no net");
+        }
     }
 }
 
 #[test]
 fn lef_reads_back() {
-    for (name, ports) in [("ota_pair", vec!["INP", "INN", "D1", "D2", "TAIL", "VSS"]), ("ota_fold", vec!["G", "D4", "D5", "VDD"])] {
+    let cases: [(&str, &[&str]); 5] = [
+        ("ota_pair", &["INP", "INN", "D1", "D2", "TAIL", "VSS"]),
+        ("ota_fold", &["G", "GC", "D4", "D5", "D6", "D7", "VDD"]),
+        ("ota_tail", &["IBIAS", "T", "PB2", "VSS"]),
+        ("ota_mirror", &["NG", "NM", "OUT", "VSS"]),
+        ("ota_bias", &["PB1", "PB2", "VDD", "VSS"]),
+    ];
+    for (name, ports) in cases {
         let out = built(name, "lef");
         let lef = LefLibrary::open(out.join(format!("lef/{name}.lef"))).unwrap();
         assert_eq!(lef.macros.len(), 1);
@@ -162,15 +190,15 @@ fn lef_reads_back() {
         assert_eq!(pins, ports);
 
         let lib = GdsLibrary::load(out.join(format!("gds/{name}.gds"))).unwrap();
-        let mut all = rects(&lib, tech::METAL1);
-        all.extend(rects(&lib, tech::METAL2));
+        let metals = [tech::METAL1, tech::METAL2, tech::METAL3, tech::METAL4];
+        let all: Vec<Rect> = metals.iter().flat_map(|m| rects(&lib, *m)).collect();
         let bbox = all.iter().skip(1).fold(all[0], |a, r| a.union(r));
         let (w, h) = mac.size.unwrap();
         let w_nm = (w * lef21::LefDecimal::from(1000)).to_string().parse::<f64>().unwrap() as i64;
         let h_nm = (h * lef21::LefDecimal::from(1000)).to_string().parse::<f64>().unwrap() as i64;
         assert!(w_nm >= bbox.width() && h_nm >= bbox.height(), "{name}: LEF size holds its metal");
 
-        // every metal rectangle of a port net appears under its pin
+        // every metal rectangle appears once, under a pin or an obstruction
         let mut per_layer: BTreeMap<String, usize> = BTreeMap::new();
         for pin in &mac.pins {
             for port in &pin.ports {
@@ -179,10 +207,12 @@ fn lef_reads_back() {
                 }
             }
         }
-        let m1 = rects(&lib, tech::METAL1).len();
-        let m2 = rects(&lib, tech::METAL2).len();
-        assert_eq!(per_layer.get("Metal1").copied().unwrap_or(0), m1, "{name}");
-        assert_eq!(per_layer.get("Metal2").copied().unwrap_or(0), m2, "{name}");
+        for layer in &mac.obs {
+            *per_layer.entry(layer.layer_name.clone()).or_default() += layer.geometries.len();
+        }
+        for m in metals {
+            assert_eq!(per_layer.get(m.name).copied().unwrap_or(0), rects(&lib, m).len(), "{name}: {}", m.name);
+        }
     }
 }
 

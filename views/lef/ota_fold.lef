@@ -2,7 +2,7 @@ VERSION 5.8 ;
 MACRO ota_fold
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 315.960 BY 14.990 ;
+    SIZE 315.960 BY 26.120 ;
     PIN G 
         DIRECTION INPUT ; 
         USE ANALOG ; 
@@ -11,6 +11,14 @@ MACRO ota_fold
                 RECT 5.850 12.490 310.110 12.750 ; 
         END 
     END G 
+    PIN GC 
+        DIRECTION INPUT ; 
+        USE ANALOG ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 124.405 23.620 191.555 23.880 ; 
+        END 
+    END GC 
     PIN D4 
         DIRECTION INOUT ; 
         USE ANALOG ; 
@@ -48,8 +56,29 @@ MACRO ota_fold
                 RECT 288.750 2.710 289.010 12.150 ; 
                 RECT 298.270 2.710 298.530 12.150 ; 
                 RECT 307.790 2.710 308.050 12.150 ; 
+                RECT 124.085 14.455 124.345 23.215 ; 
+                RECT 127.865 14.455 128.125 23.215 ; 
+                RECT 131.645 14.455 131.905 23.215 ; 
+                RECT 135.425 14.455 135.685 23.215 ; 
+                RECT 139.205 14.455 139.465 23.215 ; 
+                RECT 142.985 14.455 143.245 23.215 ; 
+                RECT 146.765 14.455 147.025 23.215 ; 
+                RECT 150.545 14.455 150.805 23.215 ; 
+                RECT 154.325 14.455 154.585 23.215 ; 
+                RECT 161.375 14.455 161.635 23.215 ; 
+                RECT 165.155 14.455 165.415 23.215 ; 
+                RECT 168.935 14.455 169.195 23.215 ; 
+                RECT 172.715 14.455 172.975 23.215 ; 
+                RECT 176.495 14.455 176.755 23.215 ; 
+                RECT 180.275 14.455 180.535 23.215 ; 
+                RECT 184.055 14.455 184.315 23.215 ; 
+                RECT 187.835 14.455 188.095 23.215 ; 
+                RECT 191.615 14.455 191.875 23.215 ; 
             LAYER Metal2 ;
                 RECT 5.530 7.075 310.430 7.775 ; 
+                RECT 122.195 16.670 193.765 17.370 ; 
+            LAYER Metal3 ;
+                RECT 155.830 7.275 156.130 17.170 ; 
         END 
     END D4 
     PIN D5 
@@ -89,10 +118,85 @@ MACRO ota_fold
                 RECT 283.990 2.710 284.250 12.150 ; 
                 RECT 293.510 2.710 293.770 12.150 ; 
                 RECT 303.030 2.710 303.290 12.150 ; 
+                RECT 125.975 14.455 126.235 23.215 ; 
+                RECT 129.755 14.455 130.015 23.215 ; 
+                RECT 133.535 14.455 133.795 23.215 ; 
+                RECT 137.315 14.455 137.575 23.215 ; 
+                RECT 141.095 14.455 141.355 23.215 ; 
+                RECT 144.875 14.455 145.135 23.215 ; 
+                RECT 148.655 14.455 148.915 23.215 ; 
+                RECT 152.435 14.455 152.695 23.215 ; 
+                RECT 156.215 14.455 156.475 23.215 ; 
+                RECT 159.485 14.455 159.745 23.215 ; 
+                RECT 163.265 14.455 163.525 23.215 ; 
+                RECT 167.045 14.455 167.305 23.215 ; 
+                RECT 170.825 14.455 171.085 23.215 ; 
+                RECT 174.605 14.455 174.865 23.215 ; 
+                RECT 178.385 14.455 178.645 23.215 ; 
+                RECT 182.165 14.455 182.425 23.215 ; 
+                RECT 185.945 14.455 186.205 23.215 ; 
+                RECT 189.725 14.455 189.985 23.215 ; 
             LAYER Metal2 ;
                 RECT 5.530 10.285 310.430 10.985 ; 
+                RECT 122.195 18.485 193.765 19.185 ; 
+            LAYER Metal3 ;
+                RECT 159.830 10.485 160.130 18.985 ; 
         END 
     END D5 
+    PIN D6 
+        DIRECTION INOUT ; 
+        USE ANALOG ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 125.465 14.455 125.725 23.215 ; 
+                RECT 129.245 14.455 129.505 23.215 ; 
+                RECT 133.025 14.455 133.285 23.215 ; 
+                RECT 136.805 14.455 137.065 23.215 ; 
+                RECT 140.585 14.455 140.845 23.215 ; 
+                RECT 144.365 14.455 144.625 23.215 ; 
+                RECT 148.145 14.455 148.405 23.215 ; 
+                RECT 151.925 14.455 152.185 23.215 ; 
+                RECT 155.705 14.455 155.965 23.215 ; 
+                RECT 159.995 14.455 160.255 23.215 ; 
+                RECT 163.775 14.455 164.035 23.215 ; 
+                RECT 167.555 14.455 167.815 23.215 ; 
+                RECT 171.335 14.455 171.595 23.215 ; 
+                RECT 175.115 14.455 175.375 23.215 ; 
+                RECT 178.895 14.455 179.155 23.215 ; 
+                RECT 182.675 14.455 182.935 23.215 ; 
+                RECT 186.455 14.455 186.715 23.215 ; 
+                RECT 190.235 14.455 190.495 23.215 ; 
+            LAYER Metal2 ;
+                RECT 122.195 20.295 193.765 20.995 ; 
+        END 
+    END D6 
+    PIN D7 
+        DIRECTION INOUT ; 
+        USE ANALOG ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 127.355 14.455 127.615 23.215 ; 
+                RECT 131.135 14.455 131.395 23.215 ; 
+                RECT 134.915 14.455 135.175 23.215 ; 
+                RECT 138.695 14.455 138.955 23.215 ; 
+                RECT 142.475 14.455 142.735 23.215 ; 
+                RECT 146.255 14.455 146.515 23.215 ; 
+                RECT 150.035 14.455 150.295 23.215 ; 
+                RECT 153.815 14.455 154.075 23.215 ; 
+                RECT 157.595 14.455 157.855 23.215 ; 
+                RECT 158.105 14.455 158.365 23.215 ; 
+                RECT 161.885 14.455 162.145 23.215 ; 
+                RECT 165.665 14.455 165.925 23.215 ; 
+                RECT 169.445 14.455 169.705 23.215 ; 
+                RECT 173.225 14.455 173.485 23.215 ; 
+                RECT 177.005 14.455 177.265 23.215 ; 
+                RECT 180.785 14.455 181.045 23.215 ; 
+                RECT 184.565 14.455 184.825 23.215 ; 
+                RECT 188.345 14.455 188.605 23.215 ; 
+            LAYER Metal2 ;
+                RECT 122.195 22.110 193.765 22.810 ; 
+        END 
+    END D7 
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
@@ -173,15 +277,27 @@ MACRO ota_fold
                 RECT 310.680 12.490 313.320 12.750 ; 
                 RECT 310.680 12.100 310.940 12.750 ; 
                 RECT 313.060 12.100 313.320 12.750 ; 
+                RECT 122.195 14.455 122.455 23.215 ; 
+                RECT 123.575 14.455 123.835 23.215 ; 
+                RECT 122.195 13.790 123.835 14.050 ; 
+                RECT 122.195 13.790 122.455 14.505 ; 
+                RECT 123.575 13.790 123.835 14.505 ; 
+                RECT 192.125 14.455 192.385 23.215 ; 
+                RECT 193.505 14.455 193.765 23.215 ; 
+                RECT 192.125 13.790 193.765 14.050 ; 
+                RECT 192.125 13.790 192.385 14.505 ; 
+                RECT 193.505 13.790 193.765 14.505 ; 
                 RECT 0.620 0.620 315.340 1.220 ; 
-                RECT 0.620 13.770 315.340 14.370 ; 
-                RECT 0.620 1.220 1.220 13.770 ; 
-                RECT 314.740 1.220 315.340 13.770 ; 
+                RECT 0.620 24.900 315.340 25.500 ; 
+                RECT 0.620 1.220 1.220 24.900 ; 
+                RECT 314.740 1.220 315.340 24.900 ; 
                 RECT 0.620 12.490 5.280 12.750 ; 
                 RECT 310.680 12.490 315.340 12.750 ; 
             LAYER Metal2 ;
                 RECT 5.530 3.870 310.430 4.570 ; 
+                RECT 122.195 14.855 193.765 15.555 ; 
                 RECT 0.620 3.870 315.340 4.570 ; 
+                RECT 0.620 14.855 315.340 15.555 ; 
         END 
     END VDD 
 END ota_fold 
