@@ -13,18 +13,6 @@ use crate::Error;
 
 pub const MODEL: &str = "rppd";
 
-// Rppd, SalBlock and EXTBlock rules (SG13G2 Layout Rules, sections 5.12, 5.13 and 6.3)
-pub const RPPD_A: i64 = 500;
-pub const RPPD_B: i64 = 180;
-pub const RPPD_C: i64 = 200;
-pub const RPPD_D: i64 = 180;
-pub const RPPD_E: i64 = 500;
-pub const SAL_B: i64 = 420;
-pub const SAL_C: i64 = 200;
-pub const SAL_D: i64 = 200;
-pub const EXTB_C: i64 = 310;
-pub const PSD_B: i64 = 310;
-
 /// GatPoly past the body at each end: Rppd.c, one Cont, then Cnt.d.
 pub const HEAD: i64 = RPPD_C + CNT_A + CNT_D;
 

@@ -113,6 +113,7 @@ pub const GAT_C: i64 = 180;
 pub const GAT_D: i64 = 70;
 
 // pSD
+pub const PSD_B: i64 = 310;
 pub const PSD_C: i64 = 180;
 pub const PSD_C1: i64 = 30;
 pub const PSD_D: i64 = 180;
@@ -151,6 +152,19 @@ pub const V1_A: i64 = 190;
 pub const V1_B: i64 = 220;
 pub const V1_C: i64 = 10;
 pub const V1_C1: i64 = 50;
+
+// EXTBlock and SalBlock
+pub const EXTB_C: i64 = 310;
+pub const SAL_B: i64 = 420;
+pub const SAL_C: i64 = 200;
+pub const SAL_D: i64 = 200;
+
+// Rppd
+pub const RPPD_A: i64 = 500;
+pub const RPPD_B: i64 = 180;
+pub const RPPD_C: i64 = 200;
+pub const RPPD_D: i64 = 180;
+pub const RPPD_E: i64 = 500;
 
 // Via2 to Via4
 pub const VN_A: i64 = 190;

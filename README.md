@@ -38,16 +38,27 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | cell | contents | ports | size |
 |---|---|---|---|
 | `ota_pair` | input pair M1, M2 (hv NMOS, 81.78 um / 1 um each, 12 fingers of 6.815 um) as A B B A, one dummy at each end, p+ ring on VSS | INP INN D1 D2 TAIL VSS | 40.94 um x 11.615 um |
-| `ota_fold` | fold sources M4, M5 (hv PMOS, 615.68 um / 2 um each, 64 fingers of 9.62 um) interdigitated, one dummy at each end, n-well ring on VDD | G D4 D5 VDD | 315.96 um x 14.99 um |
+| `ota_fold` | fold sources M4, M5 (hv PMOS, 615.68 um / 2 um each, 64 fingers of 9.62 um) interdigitated on shared diffusion, and above them the fold cascodes M6, M7 (163.26 um / 1 um each, 18 single-finger islands) in a symmetric order, one dummy at each end of both rows, one n-well ring on VDD | G GC D4 D5 D6 D7 VDD | 315.96 um x 26.12 um |
+| `ota_tail` | tail M3, IBIAS diode MB1 and bias sink MB2 (hv NMOS, units of 5.37 um / 2 um, 40, 4 and 5 units), ratioed 10:1 and 5:4 to MB1, one island a unit in a symmetric order, one dummy at each end, p+ ring on VSS | IBIAS T PB2 VSS | 150.92 um x 10.17 um |
+| `ota_mirror` | `CascodeMirror`: mirror M10, M11 (228 um / 4 um each) in units of 4 fingers on shared diffusion, the cascodes M8, M9 (45.3 um / 1 um each) one island over each mirror unit with a dummy on each side, p+ ring on VSS; beside it R2 (3 rppd units of 1 um x 8.89 um in series, 7.06 kOhm) with a dummy unit at each end in a p+ ring of its own | NG NM OUT VSS | 238.06 um x 23.56 um |
+| `ota_bias` | replicas M12, M14 (30.8 um / 2 um each) as A B B A on shared diffusion and their cascodes M13, M15 (13.61 um / 1 um each) on islands above, n-well ring on VDD; beside it R1 (17 rppd units in series, 40.02 kOhm) with a dummy unit at each end in a p+ ring on VSS | PB1 PB2 VDD VSS | 73.36 um x 21.935 um |
 | `ota` | the whole OTA, schematic only (`views/spice/ota.spice`): M1 to M15, MB1, MB2, R1 and R2 | VDD VSS INP INN OUT IBIAS | not laid out |
 
-The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a drawn size (`pair_w`, `pair_l`, `fold_w`, `fold_l`, and `dummies` as a count), and `--target KEY=VALUE` a design target (`slew_vus`, `load_pf`, `gbw_mhz`, `fold_factor`, `vsat`). A size off the 5 nm grid or outside the model range, a target that the procedure refuses, or a design that fails the operating-point check is refused and no view is written. The design, its sizing and its figures are described in `doc/ota.rst`.
+Members whose sources differ (M6 and M7 on the fold nodes, M8 and M9 on the mirror drains, M13 and M15) cannot share diffusion, so they are drawn as a row of islands: each unit on Activ of its own, the second half of the row in the reverse order and with its diffusion reversed, so that every member's centroid falls on the row's centre. The tail devices share their source but are drawn the same way, so that every unit of the ratio stands on an island of the same shape and the ratio is set by the unit count alone.
+
+The fold cascodes M6 and M7 are a second row of `ota_fold` rather than a cell of their own. Their sources are the fold nodes F1 and F2, whose capacitance sets the OTA's second pole, and in one cell these nodes reach the cascodes over 10 um of Metal3, with their capacitance extracted and signed off with the cell. Both rows are PMOS on VDD, so they share one n-well and one ring. The cost is area: the cascode row is 68 um long under a ring that spans the fold row's 316 um, which adds about 3,500 um2 against a cell of their own.
+
+R2 lies in `ota_mirror` rather than in `ota_bias`, because both its ends (the cascode gate NG and the mirror gate NM) are nodes of the mirror, and the mirror gate's pole is the OTA's third. In the cell NG reaches R2 over 43 um of Metal3 and Metal4 and NM over 32 um, where in `ota_bias` they would cross the OTA. R1 and R2 use one unit size, 1 um by 8.89 um, chosen so that both are whole numbers of units.
+
+Inner nets that the intent check needs (C1 and C2 in `ota_mirror`, PXA and PXB in `ota_bias`) are named by text on the metal's text layer only, and are not ports.
+
+The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a drawn size (`pair_w`, `pair_l`, `fold_w`, `fold_l`, the rppd unit's `res_w` and `res_l`, and `dummies` and `tail_reference` as counts), and `--target KEY=VALUE` a design target (`slew_vus`, `load_pf`, `gbw_mhz`, `fold_factor`, `vsat`). A size off the 5 nm grid or outside the model range or the layout rules, a ratio that is no whole number of units, a target that the procedure refuses, or a design that fails the operating-point check is refused and no view is written. The design, its sizing and its figures are described in `doc/ota.rst`.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| `src/` | the library: `tech` (layers and rules), `geom`, `mos`, `tap`, `row`, `matched`, `view` (writers), `cells`, `sizing` (the procedure), `ota` (sized devices, netlist, operating-point check), `characterise`, `ngspice`, `offset` (hand sum), `crosscheck`, `intent` (the manifest), `check` (the intent check) |
+| `src/` | the library: `tech` (layers and rules), `geom`, `mos`, `tap`, `row` (rows on shared diffusion and rows of islands), `matched` (the matched groups, `CascodeMirror` and `Ratioed`), `rppd` (`Rppd` and `RppdArray`), `route` (wires between the parts of a cell), `view` (writers), `cells`, `sizing` (the procedure), `ota` (sized devices, netlist, operating-point check), `characterise`, `ngspice`, `offset` (hand sum), `crosscheck`, `intent` (the manifest), `check` (the intent check) |
 | `views/` | committed SPICE, LEF and intent views and `kprime.toml`, held equal to `build/` by `[[rebuilt]]` |
 | `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply` |
 | `signoff/` | configurations, the locked limits and the pending list |
