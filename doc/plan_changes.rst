@@ -1,12 +1,16 @@
 Changes to the plan
 ===================
 
-The plan is followed as written except where this page says otherwise. Each change below was made while the foundation cells ``ota_pair`` and ``ota_fold`` were drawn, while the OTA was sized, or was taken from the second review of the plan. The review of these changes is recorded in the design review table.
+The plan is followed as written except where this page says otherwise. Each change below was made while the cells were drawn, while the OTA was sized, or was taken from the second review of the plan. The review of these changes is recorded in the design review table.
 
 Matched rows
 ------------
 
-A matched group is drawn as one row of fingers on one Activ. The row is a sequence of units. Each unit is an even number of fingers of one device, with source diffusion at both of its ends, so neighbouring units share a source contact column. A group therefore has one source net for all of its members, and its type holds a single source. Groups whose members have sources of their own (the fold cascodes M6 and M7, and the cascode row of ``CascodeMirror``, whose sources are the drains of M10 and M11) cannot be drawn this way. They will place each unit on its own Activ, Act.b apart, with the breaks placed symmetrically so that the centroids still coincide.
+A matched group whose members share a source is drawn as one row of fingers on one Activ. The row is a sequence of units. Each unit is an even number of fingers of one device, with source diffusion at both of its ends, so neighbouring units share a source contact column.
+
+Groups whose members have sources of their own (the fold cascodes M6 and M7, the cascodes M8 and M9, whose sources are the drains of M10 and M11, and the bias cascodes M13 and M15) are drawn as a row of islands. Each unit is one finger on an Activ of its own, Act.b (0.21 um) from the next, with its source on one side and its drain on the other. The order of the units is symmetric about the row's centre (``matched::symmetric_sequence``), and the units of the right half have their diffusion reversed, so the row reads the same from either end and the centroids of the members coincide exactly. The dummies of a row of islands are single fingers on islands of their own, with their gates contacted below the row and their diffusion and gate tied to a Metal2 strap on the rail, which runs out to the ring at both ends. A row of islands with dummies carries one gate net, above the row.
+
+The tail M3, the IBIAS diode MB1 and the bias sink MB2 share VSS as their source, but are also drawn as one row of islands (``Ratioed``), so that every unit of the ratio stands on an island of the same shape and the current ratio is set by the unit count alone. The type holds the reference count (4 for MB1) and each member's ratio to it (10:1 for M3, 5:4 for MB2). A ratio with a zero term, a reference count that makes a member a fraction of a unit, and counts of which more than one is odd (which no symmetric order can hold) are refused. The operating point of the cell at tt, with the drains of M3 and MB2 held at the diode's gate voltage, gives the ratios 10.000 and 1.250 (``tail_ratios_against_unit_counts``). In the OTA MB2's drain sits about 1.25 V above MB1's and it sinks 13.3 uA against 12.5 uA, which the OTA's schematic benches simulate with it.
 
 A device is split into the fewest fingers of at most 10 um whose count suits its group and whose width lies on the 5 nm grid. For M10 and M11 at W = 100 um this gives 16 fingers of 6.25 um, because 12 fingers would be 8.333 um wide.
 
@@ -14,7 +18,11 @@ A device is split into the fewest fingers of at most 10 um whose count suits its
 
 ``Interdigitated<N>`` uses units of two fingers. The first half of the row cycles the devices A B A B, and the second half repeats the first in reverse, so the centroids of the devices coincide. The finger count per device must also be a multiple of 4. The fold sources at W = 320 um and L = 2 um would be 32 fingers of 10 um per device, 64 fingers in one row, in a cell of 163.64 um by 15.37 um. As sized (W = 615.68 um) they are 64 fingers of 9.62 um per device, 128 in one row, and the cell is 315.96 um by 14.99 um.
 
-Only the one-row form of ``CommonCentroid<Abba>`` is built. ``CascodeMirror`` will be two groups of one row each, the mirror row and the cascode row.
+Only the one-row form of ``CommonCentroid<Abba>`` is built.
+
+``CascodeMirror`` is two groups, the mirror row on shared diffusion and the cascode row of islands above it, in one p+ ring. Both rows have one unit per cascode finger, in the same symmetric order, and each cascode unit is centred over its own mirror unit, so that a mirror drain and its cascode source are one Metal3 wire apart. As sized, a mirror unit is 4 fingers at L = 4 um (17.52 um of row) and a cascode unit one finger at L = 1 um (1.68 um of island), so the cascode islands stand 15 um apart. A row cut by gaps that wide ends at every unit, so every cascode unit has one dummy island on each side, and the intent check counts twelve row parts in the cascode row, each with its dummies. The mirror's finger count must be an even multiple of the cascode's, and the cascode's must be even.
+
+Several rows of one cell are stacked in one ring, 1 um apart outline to outline (``matched::ring_rows``). A cell whose parts have rings of their own (``ota_mirror`` and ``ota_bias``, with their resistor arrays) places the parts side by side. Two p+ rings of one net are joined in Metal1 across the 2 um between them. Nets that run between rows or parts (fold nodes, mirror drains, resistor ends) are wired in Metal3 along y and Metal4 along x, with stacked vias at their ends (``route``). The LEF abstract gives Metal3 and Metal4 under their pins or under OBS like Metal1 and Metal2.
 
 Dummies
 -------
@@ -33,10 +41,17 @@ Rings and implants
 
 The ring is 0.6 um of tap diffusion with one row of contacts and Metal1 over its full width, 1 um clear of everything in the group. ThickGateOx covers the whole group and its ring, 0.27 um beyond the ring (TGO.a). A p+ ring carries pSD 0.1 um past its diffusion. For a PMOS group, pSD covers every Activ of the row by 0.4 um (pSD.i1), and NWell reaches 0.62 um beyond the n+ ring (NW.e1).
 
+Resistor arrays
+---------------
+
+An ``Rppd`` unit is a straight strip of GatPoly with its body under SalBlock and a contacted head at each end, the head contacts exactly Rppd.c (0.2 um) from the SalBlock. PolyRes covers the body of each unit exactly, one rectangle a unit, so that Magic extracts the drawn width. The length is the SalBlock's extent along the strip, which is the model's ``l``. An ``RppdArray`` places its units side by side at a pitch of the width plus 1 um (SalBlock 0.6 um apart against Sal.b 0.42 um), with one dummy unit at each end whose heads are tied to the rail and run out to the ring in Metal1. In series the units form a serpentine joined in Metal1 at alternate heads. pSD and EXTBlock cover the whole row 0.2 um past every GatPoly, and a p+ ring surrounds it with its diffusion 0.6 um clear of them, which leaves 0.5 um between the ring's own pSD and the array's pSD and EXTBlock (pSD.b and EXTB.c ask 0.31 um). R1 is 17 units and R2 is 3 units of 1 um by 8.89 um.
+
+The plan places R1 and R2 in ``ota_bias``. R2 is drawn in ``ota_mirror`` instead, because both its ends are nodes of the mirror (NG and NM) and the mirror gate's pole is the OTA's third. The fold cascodes M6 and M7 are a second row of ``ota_fold``, which keeps the fold nodes inside one cell and both PMOS rows in one n-well, at a cost of about 3,500 um2 over a cell of their own.
+
 Ports
 -----
 
-Each port has a pin shape on the pin datatype of its metal (Metal1 8/2, Metal2 10/2), equal to the bar, strap or ring side that it names, and its text on both the pin datatype and the text datatype (8/25, 10/25). Magic reads ports from the pin datatype, and the kit's KLayout LVS deck reads net names from the text datatype. Gate nets are labelled on their bars, source and drain nets on their straps, and the rail on the bottom side of the ring. The LEF abstract gives each pin every Metal1 and Metal2 rectangle of its net. Metal of a net that is not a port goes under OBS.
+Each port has a pin shape on the pin datatype of its metal (Metal1 8/2, Metal2 10/2), equal to the bar, strap or ring side that it names, and its text on both the pin datatype and the text datatype (8/25, 10/25). Magic reads ports from the pin datatype, and the kit's KLayout LVS deck reads net names from the text datatype. Gate nets are labelled on their bars, source and drain nets on their straps, and the rail on the bottom side of the ring. The LEF abstract gives each pin every metal rectangle of its net. Metal of a net that is not a port goes under OBS. An inner net that the intent check must find by name (C1 and C2 in ``ota_mirror``, PXA and PXB in ``ota_bias``) is named by text on its metal's text datatype only, with no pin shape, so it is no port.
 
 Sizing of the OTA
 -----------------
