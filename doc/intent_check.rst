@@ -1,7 +1,7 @@
 Intent check
 ============
 
-``spar check CELL.gds CELL.toml`` proves that the matching intent of a cell survived into its GDS. LVS compares devices and connections, so it cannot see whether the two halves of a pair share a centroid, whether a row ends in dummies or whether a guard ring is closed. The check reads only the GDS and the intent manifest that ``spar build`` writes beside it, and never the generator's data structures.
+``spar check CELL.gds CELL.toml`` proves that the matching intent of a cell survived into its GDS. LVS compares devices and connections, so it cannot see whether the two halves of a pair share a centroid, whether a row ends in dummies, whether the units of a resistor array are drawn at the size the manifest gives or whether a guard ring is closed. The check reads only the GDS and the intent manifest that ``spar build`` writes beside it, and never the generator's data structures.
 
 ``make check`` runs it on every built cell that has a manifest, and ``make test`` runs ``make check`` before the sign-off. A cell passes only when every decision passes.
 
@@ -22,7 +22,7 @@ The GDS is read with ``gds21``. Its database unit must be 1 nm. The one cell tha
      - diffusion, split by the gates into source and drain pieces, and tap diffusion
    * - GatPoly
      - 5/0
-     - gates, and gate wiring
+     - gates, gate wiring, and rppd units
    * - Cont
      - 6/0
      - joins Metal1 to the Activ piece or the GatPoly under it
@@ -35,29 +35,39 @@ The GDS is read with ``gds21``. Its database unit must be 1 nm. The one cell tha
    * - pSD, NWell, ThickGateOx
      - 14/0, 31/0, 44/0
      - device and tap types
+   * - nSD
+     - 7/0
+     - refused over an rppd unit, which it would make an rhigh
+   * - SalBlock
+     - 28/0
+     - over GatPoly, the body of an rppd unit
    * - labels
      - pin (2) and text (25) datatypes of each metal
      - net names
    * - PolyRes
      - 128/0
-     - marks a resistor body, whose GatPoly joins nothing
-   * - nSD, SalBlock, EXTBlock, prBoundary, pin shapes, filler, nofill
-     - 7/0, 28/0, 111/0, 189/0, 189/4, metal/2, and 22 and 23 of Activ, GatPoly and the metals
+     - marks the rppd bodies, and must agree with them
+   * - EXTBlock, prBoundary, pin shapes, filler, nofill
+     - 111/0, 189/0, 189/4, metal/2, and 22 and 23 of Activ, GatPoly and the metals
      - read past
 
 Devices and nets
 ----------------
 
-A channel is GatPoly over Activ. The poly must cross the Activ rectangle under it in one direction, and the Activ left on either side is the source and the drain. Each gate finger must be drawn as one GatPoly rectangle across one Activ rectangle. The channel must lie inside ThickGateOx and outside PolyRes. It is an hv NMOS when it touches neither pSD nor NWell, and an hv PMOS when pSD and NWell both cover it. Any other channel is an error, so a 1.2 V device never passes unseen.
+A channel is GatPoly over Activ. The poly must cross the Activ rectangle under it in one direction, and the Activ left on either side is the source and the drain. Each gate finger must be drawn as one GatPoly rectangle across one Activ rectangle. The channel must lie inside ThickGateOx. It is an hv NMOS when it touches neither pSD nor NWell, and an hv PMOS when pSD and NWell both cover it. Any other channel is an error, so a 1.2 V device never passes unseen.
 
-Shapes of one layer are joined where they overlap or share an edge. A touch at a single corner does not join. GatPoly under PolyRes joins nothing, so the heads of an rppd are two nets. Nets are named by the labels of the top cell on the pin and text datatypes, each placed on metal of its own layer. Labels inside instantiated cells are read past. A label on no metal, two different labels on one net, and one label on two nets that are not connected are errors.
+Shapes of one layer are joined where they overlap or share an edge. A touch at a single corner does not join. The body of an rppd unit joins nothing, so its two heads are two nets. Nets are named by the labels of the top cell on the pin and text datatypes, each placed on metal of its own layer. Labels inside instantiated cells are read past. A label on no metal, two different labels on one net, and one label on two nets that are not connected are errors.
 
 Tap diffusion is Activ that touches no gate. It is a ptap when pSD covers it outside NWell, and an ntap in NWell without pSD.
+
+An rppd unit is recognised as SG13G2 Layout Rules, section 6.3 defines it (Rppd = SalBlock + GatPoly + pSD). Its body is the GatPoly under SalBlock, and it must be one rectangle that crosses one GatPoly rectangle from side to side. The GatPoly left at each end of the body is a head. The width of the unit is the extent of the body across the current, and its length is the extent along the current, which is the SalBlock extent between the heads. Both are measured in nanometres and compared exactly.
+
+The whole GatPoly rectangle of a unit must lie inside pSD, under no nSD and over no Activ. Each head must hold at least one Cont, and no Cont may lie on the body. PolyRes is kept as a marker that must agree with the bodies: it must cover every body, and PolyRes over GatPoly outside a body is an error. A unit that breaks any of these rules, or a body drawn from more than one GatPoly rectangle, is an error that gives the position of the body. The unit is never passed or skipped. SalBlock over the GatPoly of a transistor is read as an rppd unit over Activ, and is refused.
 
 Manifest
 --------
 
-The manifest is TOML, read and written with ``serde``. A missing field, an unknown field, a file that does not parse, a group whose members have no channel in the GDS, ``end_dummies = 0``, a ``sequence`` that does not hold one letter for each finger of each member, and a group that no ring encloses are errors that name the file and the field or group.
+The manifest is TOML, read and written with ``serde``. A missing field, an unknown field, a file that does not parse, a group whose members have no channel in the GDS, ``end_dummies = 0``, a ``sequence`` that does not hold one letter for each finger of each member, ``source`` and ``sources`` both given, a ``units`` that does not give a non-zero count for each member, an array with ``units = 0``, with ``ends`` that are not two different nets or with its ``rail`` among its ``ends``, an array with no rppd body between its ends in the GDS, a ring that encloses a name that is no group or array, and a group or array that no ring encloses are errors that name the file and the field, group or array.
 
 .. list-table::
    :header-rows: 1
@@ -67,20 +77,34 @@ The manifest is TOML, read and written with ``serde``. A missing field, an unkno
      - Meaning
    * - ``cell``, ``kit``
      - cell name, and ``ihp-sg13g2``
-   * - ``group.devices``, ``gates``, ``drains``, ``source``
+   * - ``group.devices``, ``gates``, ``drains``
      - members and their nets
+   * - ``group.source``, ``sources``
+     - the source of every member, or one source for each member
    * - ``group.member_net``
-     - ``gate`` or ``drain``: the terminal whose net tells the members apart
+     - ``gate``, ``drain`` or ``source``: the terminal whose net tells the members apart
    * - ``group.sequence``
      - the members along each row, one letter a finger (A for the first device), rows apart by ``/``
    * - ``group.model``, ``w_finger_nm``, ``l_nm``, ``fingers``
-     - device type, and the size of each member
+     - device type, and the size of each member, or of one unit of a ratioed member
+   * - ``group.units``
+     - in a ratioed group, the units of each member, so that member i has ``fingers`` times ``units[i]`` fingers
    * - ``group.rail``, ``end_dummies``
      - net of the dummies, and the least number of dummy gates at each row end
+   * - ``array.name``, ``model``, ``device``
+     - name of the array, ``rppd``, and the device name of its units in the netlist
+   * - ``array.ends``, ``wiring``, ``units``
+     - the two nets between which the units are joined, ``series`` or ``parallel``, and the number of units
+   * - ``array.w_nm``, ``l_nm``
+     - width and length of the body of every unit
+   * - ``array.rail``, ``end_dummies``
+     - net of both heads of every dummy unit, and the least number of dummy units at each end of the row
    * - ``ring.tap``, ``net``, ``encloses``
-     - ``ptap`` or ``ntap``, the ring's net, and the groups inside it
+     - ``ptap`` or ``ntap``, the ring's net, and the groups and arrays inside it
 
-A member of a group told apart by gates is every channel of the group's type with that gate. A member told apart by drains is every channel with the member's gate on its gate and the member's drain on one side, so that a cascode whose source is the same node is not counted. Each member's finger count, finger width and length must equal the manifest's, every finger must have the member's drain on one side and the group's source on the other, and every gate of the group must run in one direction.
+A member of a group told apart by gates is every channel of the group's type with that gate. A member told apart by drains is every channel with the member's gate on its gate and the member's drain on one side, so that a cascode whose source is the same node is not counted. A member told apart by sources is every channel with the member's gate and the member's source on one side. Each member's finger count (``fingers``, times its ``units`` in a ratioed group), finger width and length must equal the manifest's, every finger must have the member's drain on one side and the member's source on the other, and every gate of the group must run in one direction.
+
+The units of an array are found from connectivity. Bodies are joined into chains through nets that carry no label, and a chain belongs to the array when every labelled head in it is on one of the array's ends. A chain that reaches another labelled net belongs to another device and is left out. The units are in series when they form one chain from the first end to the second in which every inner net is on exactly two heads, and in parallel when every unit has one head on each end. A single unit between the ends is drawn either way. Units in series are named after ``device`` and their place along the chain from the first end (``R1_1``, ``R1_2``), and other units by their place along the row.
 
 Decisions
 ---------
@@ -97,8 +121,16 @@ Decisions
      - The members along each row, read as letters, equal ``sequence``.
    * - dummies
      - Each end of each part of each row ends in at least ``end_dummies`` dummy gates. A row is the set of member channels with the same extent across the gate, and it is cut into parts wherever another gate lies between two members or two members are more than 2 um apart edge to edge. From the outermost member of a part the check walks outward through the gates whose extent across the row overlaps the members', each no more than 2 um edge to edge from the one before, and counts them while gate, source and drain are all on the rail.
+   * - sizes
+     - Every unit of an array has the body width ``w_nm`` and length ``l_nm`` exactly. A unit one grid step (5 nm) longer, shorter or wider misses.
+   * - wiring
+     - The units are joined as ``wiring`` says, and there are ``units`` of them.
+   * - row
+     - The units of an array stand in one row. Their strips run in one direction, no other body lies between them, and no two neighbouring units are more than 2 um apart edge to edge. The row is the set of bodies of the units' direction that overlap the units along the current, in order across it.
+   * - dummies (arrays)
+     - Each end of the row of units ends in at least ``end_dummies`` bodies with both heads on ``rail``, each no more than 2 um edge to edge from the body before it.
    * - rings
-     - A merged part of the ring's tap diffusion (its kind, on its net) has exactly one hole, and the hole holds every member channel and every counted dummy of the enclosed groups. When no part does, the report gives the part with the most devices inside a hole.
+     - A merged part of the ring's tap diffusion (its kind, on its net) has exactly one hole, and the hole holds every member channel and every counted dummy of the enclosed groups, and every unit body and every counted dummy body of the enclosed arrays. When no part does, the report gives the part with the most devices inside a hole.
 
 Closure is decided by flood fill on a grid compressed to the coordinates of the ring's own edges and of the devices. Empty cells join across corners, so a ring closed only by a corner touch is open, and a one-grid gap in any side opens it.
 
@@ -110,7 +142,7 @@ The check prints one line for what it read, one line for each member, one for ea
 .. code-block:: text
 
    check ota_pair: build/gds/ota_pair.gds against build/intent/ota_pair.toml
-   read: 26 transistors (26 hv NMOS, 0 hv PMOS), 6 nets, 6 labelled
+   read: 26 transistors (26 hv NMOS, 0 hv PMOS), 0 rppd bodies, 6 nets, 6 labelled
    member pair M1: 12 fingers of 6.815 x 1 um, 81.78 um2, centroid (20.4700, 5.8075) um, fingers from 4.100 to 36.840 um
    member pair M2: 12 fingers of 6.815 x 1 um, 81.78 um2, centroid (20.4700, 5.8075) um, fingers from 12.380 to 28.560 um
    centroid pair: offset x 0.0 nm, y 0.0 nm (limit 5 nm): pass
@@ -118,6 +150,42 @@ The check prints one line for what it read, one line for each member, one for ea
    dummies pair row 1 of 1: left 1, right 1 (need 1): pass
    ring pair_ring: ptap on VSS, 1 hole, 26 of 26 devices inside: pass
    check ota_pair: pass
+
+The lines of an array are printed after those of the groups, in this form. Sizes are exact micrometres, and a failing line gives its reasons in parentheses after the verdict.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Line
+     - Form
+   * - read
+     - ``read: T transistors (N hv NMOS, P hv PMOS), B rppd bodies, K nets, L labelled``
+   * - sizes
+     - ``sizes A: N units of W x L um, the manifest has W x L um: pass``, or ``sizes A: N units, the manifest has W x L um: FAIL (R1_2 at (X, Y) um is W x L um, ...)`` naming every unit off the manifest at the lower left corner of its body. The drawn size follows the count only when all units are equal.
+   * - wiring
+     - ``wiring A: N units between E0 and E1 HOW, the manifest has M HOW: pass`` or ``FAIL``, where HOW is ``in series``, ``in parallel``, ``with a chain that does not reach both ends`` or ``neither in series nor in parallel``
+   * - row
+     - ``row A: N units in one row, no other body between them: pass``, or ``row A: N units: FAIL (...)`` with one or more of ``the current of the units runs along x and along y``, ``a body at (X, Y) um stands between them`` (the first such body) and ``R1_1 and R1_2 are G um apart`` (the widest gap)
+   * - dummies
+     - ``dummies A: left N, right N (need D): pass`` or ``FAIL``, with ``bottom`` and ``top`` where the strips lie along x and the row runs up
+   * - ring
+     - as for groups, counting unit and dummy bodies as devices
+
+A series array of three units of 1 um by 4 um with one dummy at each end, from the generated test cases:
+
+.. code-block:: text
+
+   check rppd_series: build/cases/intent/rppd_series.gds against build/cases/intent/rppd_series.toml
+   read: 0 transistors (0 hv NMOS, 0 hv PMOS), 5 rppd bodies, 5 nets, 3 labelled
+   sizes r1: 3 units of 1 x 4 um, the manifest has 1 x 4 um: pass
+   wiring r1: 3 units between PB1 and PB2 in series, the manifest has 3 in series: pass
+   row r1: 3 units in one row, no other body between them: pass
+   dummies r1: left 1, right 1 (need 1): pass
+   ring r1_ring: ptap on VSS, 1 hole, 5 of 5 devices inside: pass
+   check rppd_series: pass
+
+The same array with its middle unit drawn 5 nm long prints ``sizes r1: 3 units, the manifest has 1 x 4 um: FAIL (R1_2 at (4, 0) um is 1 x 4.005 um)``.
 
 Figures of the OTA cells
 ------------------------
@@ -175,5 +243,10 @@ Limits
 - It does not check how the members' sources and drains are wired beyond the net that tells them apart. That is left to LVS.
 - A row must be a straight band of gates of one width. A group drawn in two rows has two rows, and each must end in its own dummies.
 - Recognition works on the drawn rectangles, not on merged layers. A gate drawn from two GatPoly rectangles, or over two Activ rectangles that meet under it, is refused as an error.
-- Resistors are recognised only as bodies that join nothing. Their values and the matching of ``RppdArray`` are not checked yet.
+- Only rppd resistors are read. A body under nSD (an rhigh) is refused, and so is a cell with the RES layer of an Rsil, which the check does not know.
+- The SalBlock space to Cont (Rppd.c) and the pSD and EXTBlock enclosures (Rppd.b, Rppd.d) are left to DRC, and EXTBlock is not read. The contacts of a head are not counted, so a head with fewer contacts than its neighbours passes.
+- ThickGateOx over an array is not looked at. The kit's KLayout LVS does not extract an rppd under ThickGateOx.
+- A dummy unit is counted by its nets and its place, not its size, and the pitch of the row is not compared beyond the 2 um reach.
+- A labelled net inside a series chain (a tap) makes the chain look like another device's, so its units are left out and the count misses.
+- The units of one array must stand together. Two arrays interleaved to match each other fail the row decision, and the ratio between arrays is not checked.
 - A ring must be a single loop. Two rings of the same kind and net that touch are one part with two holes, and are a miss.

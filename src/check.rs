@@ -1,4 +1,4 @@
-//! The intent check: reads a cell's GDS and its manifest, and proves centroids, dummies and rings.
+//! The intent check: reads a cell's GDS and its manifest, and proves centroids, dummies, rppd arrays and rings.
 
 use std::collections::{BTreeMap, HashMap};
 use std::path::Path;
@@ -6,14 +6,14 @@ use std::path::Path;
 use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStrans};
 
 use crate::geom::{um, Point, Rect};
-use crate::intent::{Group, Manifest, MemberNet, Ring};
+use crate::intent::{Array, Group, Manifest, MemberNet, Ring, Wiring};
 use crate::mos::{HvNmos, HvPmos, MosKind};
 use crate::tech as t;
 use crate::Error;
 
 /// Centroids of the members of a group must agree within one grid step.
 pub const CENTROID_LIMIT: i64 = 5;
-/// A dummy must lie within this edge-to-edge distance of the gate before it in its row.
+/// A dummy must lie within this edge-to-edge distance of the gate or rppd body before it in its row.
 pub const DUMMY_REACH: i64 = 2000;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -24,6 +24,8 @@ enum Layer {
     Metal(usize),
     Via(usize),
     PSd,
+    NSd,
+    SalBlock,
     NWell,
     ThickGateOx,
     PolyRes,
@@ -43,9 +45,9 @@ fn layer_of(layer: i16, datatype: i16) -> Option<Layer> {
         (t::NWELL, NWell),
         (t::THICKGATEOX, ThickGateOx),
         (t::POLYRES, PolyRes),
-        // read past: nSD, SalBlock, EXTBlock and prBoundary
-        (t::NSD, Ignored),
-        (t::SALBLOCK, Ignored),
+        (t::NSD, NSd),
+        (t::SALBLOCK, SalBlock),
+        // read past: EXTBlock and prBoundary
         (t::EXTBLOCK, Ignored),
         (t::PR_BOUNDARY, Ignored),
         (t::PR_BOUNDARY_DRAWING, Ignored),
@@ -481,9 +483,52 @@ struct TapPiece {
     net: String,
 }
 
+/// The body of one rppd unit, GatPoly under SalBlock, and the nets of its two heads.
+#[derive(Clone, Debug)]
+struct Body {
+    rect: Rect,
+    /// The strip runs along y, so the current does too and the row runs along x.
+    vertical: bool,
+    /// Heads below and above the body, or left and right of it.
+    heads: [String; 2],
+}
+
+impl Body {
+    fn width(&self) -> i64 {
+        if self.vertical { self.rect.width() } else { self.rect.height() }
+    }
+
+    fn length(&self) -> i64 {
+        if self.vertical { self.rect.height() } else { self.rect.width() }
+    }
+
+    /// Extent along the row and across it.
+    fn along(&self) -> (i64, i64) {
+        if self.vertical { (self.rect.x0, self.rect.x1) } else { (self.rect.y0, self.rect.y1) }
+    }
+
+    fn across(&self) -> (i64, i64) {
+        if self.vertical { (self.rect.y0, self.rect.y1) } else { (self.rect.x0, self.rect.x1) }
+    }
+
+    fn on(&self, net: &str) -> bool {
+        self.heads.iter().all(|h| h == net)
+    }
+
+    fn at(&self) -> String {
+        format!("({}, {}) um", um(self.rect.x0), um(self.rect.y0))
+    }
+}
+
+/// Nets without a label are named from their node, with a leading tilde.
+fn labelled(net: &str) -> bool {
+    !net.starts_with('~')
+}
+
 /// The extracted cell: devices, tap diffusion and net counts.
 struct Cell {
     channels: Vec<Channel>,
+    bodies: Vec<Body>,
     taps: Vec<TapPiece>,
     nets: usize,
     labelled: usize,
@@ -498,8 +543,76 @@ fn extract(flat: &Flat) -> Result<Cell, String> {
     let metals: Vec<Index> = (1..=5).map(|n| Index::new(of(Layer::Metal(n)))).collect();
     let vias: Vec<Index> = (1..=4).map(|n| Index::new(of(Layer::Via(n)))).collect();
     let psd = Index::new(of(Layer::PSd));
+    let nsd = Index::new(of(Layer::NSd));
+    let salblock = Index::new(of(Layer::SalBlock));
     let nwell = Index::new(of(Layer::NWell));
     let tgo = Index::new(of(Layer::ThickGateOx));
+
+    // rppd units, before the gates, so that a unit over Activ is named as one
+    let mut units: Vec<(Rect, bool, [Rect; 2])> = Vec::new();
+    for (p, strip) in poly.rects.iter().enumerate() {
+        let under: Vec<Rect> = salblock.overlapping(strip).into_iter().map(|s| intersect(strip, &salblock.rects[s])).collect();
+        let Some(body) = crate::geom::bounds(under.iter()) else { continue };
+        let at = format!("({}, {}) um", um(body.x0), um(body.y0));
+        if !covered(&body, &salblock) {
+            return Err(format!("has an rppd body at {at} whose SalBlock over the GatPoly is not one rectangle"));
+        }
+        let vertical = body.x0 == strip.x0 && body.x1 == strip.x1;
+        if !vertical && (body.y0 != strip.y0 || body.y1 != strip.y1) {
+            return Err(format!("has SalBlock at {at} that does not cross the GatPoly under it"));
+        }
+        // another GatPoly over the body, or beside it along the current, would widen it
+        let widened = poly.near(&body).into_iter().filter(|&q| q != p).any(|q| {
+            let other = &poly.rects[q];
+            let side = if vertical {
+                (other.x1 == body.x0 || other.x0 == body.x1) && other.y1.min(body.y1) > other.y0.max(body.y0)
+            } else {
+                (other.y1 == body.y0 || other.y0 == body.y1) && other.x1.min(body.x1) > other.x0.max(body.x0)
+            };
+            overlap_area(other, &body) > 0 || side
+        });
+        if widened {
+            return Err(format!("has an rppd body at {at} drawn from more than one GatPoly rectangle"));
+        }
+        if touches_any(strip, &activ) {
+            return Err(format!("has an rppd unit at {at} over Activ"));
+        }
+        if !covered(strip, &psd) {
+            return Err(format!("has an rppd unit at {at} that is not inside pSD"));
+        }
+        if touches_any(strip, &nsd) {
+            return Err(format!("has an rppd unit at {at} under nSD, which makes it an rhigh"));
+        }
+        if !covered(&body, &resistor) {
+            return Err(format!("has an rppd body at {at} that PolyRes does not cover"));
+        }
+        if touches_any(&body, &cont) {
+            return Err(format!("has a Cont on the rppd body at {at}"));
+        }
+        let heads = if vertical {
+            [Rect::new(strip.x0, strip.y0, strip.x1, body.y0), Rect::new(strip.x0, body.y1, strip.x1, strip.y1)]
+        } else {
+            [Rect::new(strip.x0, strip.y0, body.x0, strip.y1), Rect::new(body.x1, strip.y0, strip.x1, strip.y1)]
+        };
+        let sides = if vertical { ["below", "above"] } else { ["left of", "right of"] };
+        for (head, side) in heads.iter().zip(sides) {
+            if head.is_empty() {
+                return Err(format!("has an rppd unit at {at} with no head {side} its body"));
+            }
+            if !touches_any(head, &cont) {
+                return Err(format!("has an rppd unit at {at} with no Cont on the head {side} its body"));
+            }
+        }
+        units.push((body, vertical, heads));
+    }
+    let body_index = Index::new(units.iter().map(|(body, _, _)| *body).collect());
+    for r in &resistor.rects {
+        for p in poly.overlapping(r) {
+            if !covered(&intersect(r, &poly.rects[p]), &body_index) {
+                return Err(format!("has PolyRes at ({}, {}) um over GatPoly that is no rppd body", um(r.x0), um(r.y0)));
+            }
+        }
+    }
 
     // gates over diffusion
     let mut gates: Vec<(Rect, bool)> = Vec::new();
@@ -523,9 +636,6 @@ fn extract(flat: &Flat) -> Result<Cell, String> {
                 }
                 continue;
             }
-            if touches_any(&channel, &resistor) {
-                return Err(format!("has a gate at ({}, {}) um under PolyRes", um(channel.x0), um(channel.y0)));
-            }
             gates.push((channel, vertical));
         }
     }
@@ -534,8 +644,8 @@ fn extract(flat: &Flat) -> Result<Cell, String> {
     // diffusion pieces: Activ less every gate
     let pieces = Index::new(activ.rects.iter().flat_map(|a| less(a, &gate_index)).collect());
 
-    // GatPoly under PolyRes is a resistor body, which joins nothing
-    let poly_wires = Index::new(poly.rects.iter().flat_map(|p| less(p, &resistor)).collect());
+    // an rppd body joins nothing, so its heads are two nodes
+    let poly_wires = Index::new(poly.rects.iter().flat_map(|p| less(p, &body_index)).collect());
 
     // nodes: pieces, poly, cont, metals, vias
     let mut offsets = Vec::new();
@@ -677,6 +787,15 @@ fn extract(flat: &Flat) -> Result<Cell, String> {
         });
     }
 
+    let mut bodies = Vec::new();
+    for (body, vertical, heads) in &units {
+        let mut net = |head: &Rect| {
+            let piece = poly_wires.near(head).into_iter().find(|&i| poly_wires.rects[i] == *head).expect("a head is a piece of its strip");
+            name_of(poly_at + piece)
+        };
+        bodies.push(Body { rect: *body, vertical: *vertical, heads: [net(&heads[0]), net(&heads[1])] });
+    }
+
     // tap diffusion: pieces beside no gate
     let mut taps = Vec::new();
     for (i, r) in pieces.rects.iter().enumerate() {
@@ -691,7 +810,7 @@ fn extract(flat: &Flat) -> Result<Cell, String> {
         taps.push(TapPiece { rect: *r, p_plus, net: name_of(piece_at + i) });
     }
 
-    Ok(Cell { channels, taps, nets: roots.len(), labelled: names.len() })
+    Ok(Cell { channels, bodies, taps, nets: roots.len(), labelled: names.len() })
 }
 
 /// What the check found and decided, line by line.
@@ -721,6 +840,10 @@ fn verdict(ok: bool) -> &'static str {
     if ok { "pass" } else { "FAIL" }
 }
 
+fn count(n: usize, one: &str, many: &str) -> String {
+    format!("{n} {}", if n == 1 { one } else { many })
+}
+
 /// Read both files and make every decision. An input that cannot be checked is an error.
 pub fn check(gds: &Path, manifest: &Path) -> Result<Report, Error> {
     let fault = |file: &Path, reason: String| Error::new(format!("{}: {reason}", file.display()));
@@ -731,9 +854,10 @@ pub fn check(gds: &Path, manifest: &Path) -> Result<Report, Error> {
     report.lines.push(format!("check {}: {} against {}", intent.cell, gds.display(), manifest.display()));
     let nmos = cell.channels.iter().filter(|c| c.flavour == Flavour::Nmos).count();
     report.lines.push(format!(
-        "read: {} transistors ({nmos} hv NMOS, {} hv PMOS), {} nets, {} labelled",
+        "read: {} transistors ({nmos} hv NMOS, {} hv PMOS), {}, {} nets, {} labelled",
         cell.channels.len(),
         cell.channels.len() - nmos,
+        count(cell.bodies.len(), "rppd body", "rppd bodies"),
         cell.nets,
         cell.labelled
     ));
@@ -768,22 +892,35 @@ pub fn check(gds: &Path, manifest: &Path) -> Result<Report, Error> {
         members.push(found);
     }
 
-    let mut dummies_of: Vec<Vec<usize>> = Vec::new();
+    // bodies of every array
+    let mut resistors: Vec<Vec<Vec<usize>>> = Vec::new();
+    for a in &intent.arrays {
+        let components = array_bodies(a, &cell.bodies);
+        if components.is_empty() {
+            return Err(fault(
+                manifest,
+                format!("array {}: {} has no rppd body between {} and {} in {}", a.name, a.device, a.ends[0], a.ends[1], gds.display()),
+            ));
+        }
+        resistors.push(components);
+    }
+
+    // what each ring must hold, by the name of the group or array
+    let mut held: HashMap<&str, Vec<Rect>> = HashMap::new();
     for (g, found) in intent.groups.iter().zip(&members) {
         sizes(&mut report, g, found, &cell.channels);
         centroid(&mut report, g, found, &cell.channels);
         let rows = parts(found, &cell.channels);
         pattern(&mut report, g, found, &rows);
-        dummies_of.push(dummies(&mut report, g, &rows, &cell.channels));
+        let counted = dummies(&mut report, g, &rows, &cell.channels);
+        held.insert(&g.name, found.iter().flatten().chain(&counted).map(|&c| cell.channels[c].rect).collect());
+    }
+    for (a, components) in intent.arrays.iter().zip(&resistors) {
+        held.insert(&a.name, array(&mut report, a, components, &cell.bodies));
     }
     for r in &intent.rings {
-        let mut devices = Vec::new();
-        for name in &r.encloses {
-            let k = intent.groups.iter().position(|g| &g.name == name).expect("validated");
-            devices.extend(members[k].iter().flatten().copied());
-            devices.extend(dummies_of[k].iter().copied());
-        }
-        ring(&mut report, r, &devices, &cell);
+        let devices: Vec<Rect> = r.encloses.iter().flat_map(|name| held[name.as_str()].iter().copied()).collect();
+        ring(&mut report, r, &devices, &cell.taps);
     }
     report.lines.push(report.verdict());
     Ok(report)
@@ -1008,9 +1145,242 @@ fn pattern(report: &mut Report, g: &Group, found: &[Vec<usize>], parts: &[Part])
     }
 }
 
-fn ring(report: &mut Report, r: &Ring, devices: &[usize], cell: &Cell) {
+/// How the units of an array are joined between its ends, as drawn.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Joined {
+    Series,
+    Parallel,
+    /// Some units do not reach both ends.
+    Open,
+    Mixed,
+}
+
+impl Joined {
+    fn phrase(self) -> &'static str {
+        match self {
+            Joined::Series => "in series",
+            Joined::Parallel => "in parallel",
+            Joined::Open => "with a chain that does not reach both ends",
+            Joined::Mixed => "neither in series nor in parallel",
+        }
+    }
+}
+
+/// Bodies joined through unlabelled nets, kept where every labelled head is on an end of the
+/// array. A component that reaches another labelled net belongs to another device.
+fn array_bodies(a: &Array, bodies: &[Body]) -> Vec<Vec<usize>> {
+    let mut sets = Sets::new(bodies.len());
+    let mut first_on: HashMap<&str, usize> = HashMap::new();
+    for (i, b) in bodies.iter().enumerate() {
+        for head in b.heads.iter().filter(|h| !labelled(h)) {
+            match first_on.get(head.as_str()) {
+                Some(&j) => sets.join(i, j),
+                None => {
+                    first_on.insert(head, i);
+                }
+            }
+        }
+    }
+    let mut components: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+    for i in 0..bodies.len() {
+        components.entry(sets.find(i)).or_default().push(i);
+    }
+    components
+        .into_values()
+        .filter(|c| {
+            let named: Vec<&String> = c.iter().flat_map(|&i| bodies[i].heads.iter()).filter(|h| labelled(h)).collect();
+            !named.is_empty() && named.iter().all(|h| a.ends.contains(h))
+        })
+        .collect()
+}
+
+/// How the components are joined, and their bodies in order: along the chain from the first
+/// end when drawn in series, else along the row.
+fn joined_as(a: &Array, components: &[Vec<usize>], bodies: &[Body]) -> (Joined, Vec<usize>) {
+    let ends = [a.ends[0].as_str(), a.ends[1].as_str()];
+    let mut order: Vec<usize> = components.iter().flatten().copied().collect();
+    order.sort_by_key(|&i| (bodies[i].along(), bodies[i].across()));
+    let between = |i: usize| {
+        let [h0, h1] = &bodies[i].heads;
+        (h0 == ends[0] && h1 == ends[1]) || (h0 == ends[1] && h1 == ends[0])
+    };
+    if components.iter().all(|c| c.len() == 1 && between(c[0])) {
+        // a single unit between the ends is drawn either way
+        let joined = if order.len() == 1 && a.wiring == Wiring::Series { Joined::Series } else { Joined::Parallel };
+        return (joined, order);
+    }
+    if let [chain] = components {
+        if let Some(path) = chain_order(chain, ends, bodies) {
+            return (Joined::Series, path);
+        }
+    }
+    let reaches = |c: &Vec<usize>| ends.iter().all(|e| c.iter().any(|&i| bodies[i].heads.iter().any(|h| h == e)));
+    let joined = if components.iter().all(reaches) { Joined::Mixed } else { Joined::Open };
+    (joined, order)
+}
+
+/// The bodies of a chain from the first end to the second, where the chain is a simple path:
+/// each end on one head, and every other net on two.
+fn chain_order(chain: &[usize], ends: [&str; 2], bodies: &[Body]) -> Option<Vec<usize>> {
+    let mut degree: HashMap<&str, usize> = HashMap::new();
+    for &i in chain {
+        let [h0, h1] = &bodies[i].heads;
+        if h0 == h1 {
+            return None;
+        }
+        for head in [h0, h1] {
+            *degree.entry(head.as_str()).or_default() += 1;
+        }
+    }
+    let simple = degree.iter().all(|(net, n)| *n == if ends.contains(net) { 1 } else { 2 });
+    if !simple || ends.iter().any(|e| !degree.contains_key(e)) {
+        return None;
+    }
+    let mut order: Vec<usize> = Vec::new();
+    let mut net = ends[0];
+    while net != ends[1] {
+        let next = *chain.iter().find(|&&i| !order.contains(&i) && bodies[i].heads.iter().any(|h| h == net))?;
+        net = bodies[next].heads.iter().find(|h| *h != net).expect("heads differ");
+        order.push(next);
+    }
+    Some(order)
+}
+
+/// The decisions of one array. Returns the bodies that its ring must hold: units and counted dummies.
+fn array(report: &mut Report, a: &Array, components: &[Vec<usize>], bodies: &[Body]) -> Vec<Rect> {
+    let (joined, order) = joined_as(a, components, bodies);
+    unit_sizes(report, a, &order, bodies);
+    let wanted = match a.wiring {
+        Wiring::Series => Joined::Series,
+        Wiring::Parallel => Joined::Parallel,
+    };
+    let ok = joined == wanted && order.len() == a.units as usize;
+    report.lines.push(format!(
+        "wiring {}: {} between {} and {} {}, the manifest has {} {}: {}",
+        a.name,
+        count(order.len(), "unit", "units"),
+        a.ends[0],
+        a.ends[1],
+        joined.phrase(),
+        a.units,
+        wanted.phrase(),
+        verdict(ok)
+    ));
+    if !ok {
+        report.misses.push(format!("wiring {}", a.name));
+    }
+
+    let band = body_band(&order, bodies);
+    let (first, last) = unit_row(report, a, &order, &band, bodies);
+    let counted = array_dummies(report, a, &band, first, last, bodies);
+    order.iter().chain(&counted).map(|&i| bodies[i].rect).collect()
+}
+
+fn unit_sizes(report: &mut Report, a: &Array, order: &[usize], bodies: &[Body]) {
+    let wrong: Vec<String> = order
+        .iter()
+        .enumerate()
+        .filter(|(_, &i)| bodies[i].width() != a.w_nm || bodies[i].length() != a.l_nm)
+        .map(|(k, &i)| format!("{}_{} at {} is {} x {} um", a.device, k + 1, bodies[i].at(), um(bodies[i].width()), um(bodies[i].length())))
+        .collect();
+    let first = &bodies[order[0]];
+    let equal = order.iter().all(|&i| bodies[i].width() == first.width() && bodies[i].length() == first.length());
+    let mut drawn = count(order.len(), "unit", "units");
+    if equal {
+        drawn.push_str(&format!(" of {} x {} um", um(first.width()), um(first.length())));
+    }
+    let mut line = format!("sizes {}: {drawn}, the manifest has {} x {} um: {}", a.name, um(a.w_nm), um(a.l_nm), verdict(wrong.is_empty()));
+    if !wrong.is_empty() {
+        line.push_str(&format!(" ({})", wrong.join(", ")));
+        report.misses.push(format!("sizes {}", a.name));
+    }
+    report.lines.push(line);
+}
+
+/// Bodies in the row of the units, in order along it: strips of the first unit's direction that
+/// overlap the units along the current.
+fn body_band(units: &[usize], bodies: &[Body]) -> Vec<usize> {
+    let vertical = bodies[units[0]].vertical;
+    let mine: Vec<&Body> = units.iter().map(|&i| &bodies[i]).filter(|b| b.vertical == vertical).collect();
+    let low = mine.iter().map(|b| b.across().0).min().expect("the first unit is its own");
+    let high = mine.iter().map(|b| b.across().1).max().expect("the first unit is its own");
+    let mut band: Vec<usize> = (0..bodies.len())
+        .filter(|&i| {
+            let (p, q) = bodies[i].across();
+            bodies[i].vertical == vertical && p < high && low < q
+        })
+        .collect();
+    band.sort_by_key(|&i| bodies[i].along());
+    band
+}
+
+/// The units must stand side by side, with no other body between them and none further apart
+/// than the dummy reach. Returns the places of the outermost units in the band.
+fn unit_row(report: &mut Report, a: &Array, order: &[usize], band: &[usize], bodies: &[Body]) -> (usize, usize) {
+    let name = |i: usize| format!("{}_{}", a.device, order.iter().position(|&u| u == i).expect("a unit") + 1);
+    let places: Vec<usize> = (0..band.len()).filter(|&k| order.contains(&band[k])).collect();
+    let (first, last) = (places[0], *places.last().expect("a row has units"));
+    let mut wrong = Vec::new();
+    if places.len() < order.len() {
+        wrong.push("the current of the units runs along x and along y".to_string());
+    }
+    if let Some(k) = (first..=last).find(|k| !places.contains(k)) {
+        wrong.push(format!("a body at {} stands between them", bodies[band[k]].at()));
+    }
+    let widest = places.windows(2).map(|pair| (bodies[band[pair[1]]].along().0 - bodies[band[pair[0]]].along().1, pair[0], pair[1])).max_by_key(|(gap, _, _)| *gap);
+    if let Some((gap, here, there)) = widest.filter(|(gap, _, _)| *gap > DUMMY_REACH) {
+        wrong.push(format!("{} and {} are {} um apart", name(band[here]), name(band[there]), um(gap)));
+    }
+    let units = count(order.len(), "unit", "units");
+    if wrong.is_empty() {
+        report.lines.push(format!("row {}: {units} in one row, no other body between them: pass", a.name));
+    } else {
+        report.lines.push(format!("row {}: {units}: FAIL ({})", a.name, wrong.join(", ")));
+        report.misses.push(format!("row {}", a.name));
+    }
+    (first, last)
+}
+
+/// Counts the dummies at both ends of the row of an array; returns the dummies counted.
+fn array_dummies(report: &mut Report, a: &Array, band: &[usize], first: usize, last: usize, bodies: &[Body]) -> Vec<usize> {
+    let mut counted = Vec::new();
+    let mut ends = [0u32; 2];
+    for (end, step) in [(0usize, -1i64), (1, 1)] {
+        let mut at = if end == 0 { first } else { last } as i64;
+        loop {
+            let next = at + step;
+            if next < 0 || next >= band.len() as i64 {
+                break;
+            }
+            let (here, there) = (&bodies[band[at as usize]], &bodies[band[next as usize]]);
+            let apart = if step < 0 { here.along().0 - there.along().1 } else { there.along().0 - here.along().1 };
+            if apart > DUMMY_REACH || !there.on(&a.rail) {
+                break;
+            }
+            ends[end] += 1;
+            counted.push(band[next as usize]);
+            at = next;
+        }
+    }
+    let ok = ends.iter().all(|&n| n >= a.end_dummies);
+    let (low, high) = if bodies[band[first]].vertical { ("left", "right") } else { ("bottom", "top") };
+    report.lines.push(format!(
+        "dummies {}: {low} {}, {high} {} (need {}): {}",
+        a.name,
+        ends[0],
+        ends[1],
+        a.end_dummies,
+        verdict(ok)
+    ));
+    if !ok {
+        report.misses.push(format!("dummies {}", a.name));
+    }
+    counted
+}
+
+fn ring(report: &mut Report, r: &Ring, rects: &[Rect], pieces: &[TapPiece]) {
     let p_plus = r.tap == "ptap";
-    let taps: Vec<Rect> = cell.taps.iter().filter(|t| t.p_plus == p_plus && t.net == r.net).map(|t| t.rect).collect();
+    let taps: Vec<Rect> = pieces.iter().filter(|t| t.p_plus == p_plus && t.net == r.net).map(|t| t.rect).collect();
     let mut sets = Sets::new(taps.len());
     for i in 0..taps.len() {
         for j in i + 1..taps.len() {
@@ -1023,7 +1393,6 @@ fn ring(report: &mut Report, r: &Ring, devices: &[usize], cell: &Cell) {
     for (i, t) in taps.iter().enumerate() {
         parts.entry(sets.find(i)).or_default().push(*t);
     }
-    let rects: Vec<Rect> = devices.iter().map(|&c| cell.channels[c].rect).collect();
 
     // a part that closes around every device passes; else the one with the most inside
     let mut best: Option<(bool, usize, usize, i128, usize)> = None;
@@ -1088,13 +1457,13 @@ fn holes_and_inside(part: &[Rect], devices: &[Rect]) -> (usize, usize) {
 
     // label empty regions; region 0 reaches the frame
     let mut region = vec![usize::MAX; nx * ny];
-    let mut count = 0;
+    let mut regions = 0;
     for start in 0..nx * ny {
         if filled[start] || region[start] != usize::MAX {
             continue;
         }
         let mut stack = vec![start];
-        region[start] = count;
+        region[start] = regions;
         while let Some(k) = stack.pop() {
             let (i, j) = ((k / ny) as i64, (k % ny) as i64);
             for di in -1..=1 {
@@ -1105,15 +1474,15 @@ fn holes_and_inside(part: &[Rect], devices: &[Rect]) -> (usize, usize) {
                     }
                     let n = a as usize * ny + b as usize;
                     if !filled[n] && region[n] == usize::MAX {
-                        region[n] = count;
+                        region[n] = regions;
                         stack.push(n);
                     }
                 }
             }
         }
-        count += 1;
+        regions += 1;
     }
-    let holes = count.saturating_sub(1);
+    let holes = regions.saturating_sub(1);
     let inside = devices
         .iter()
         .filter(|d| {
@@ -1282,10 +1651,10 @@ mod tests {
         ];
         let open = vec![tap(Rect::new(1500, 1500, 8500, 2000)), tap(Rect::new(1500, 2000, 2000, 8000)), tap(Rect::new(8000, 2000, 8500, 8000))];
         let ring_spec = Ring { name: "r".into(), tap: "ptap".into(), net: "VSS".into(), encloses: vec!["g".into()] };
+        let device = channel(4500, 4000, "G", ["S", "D"]).rect;
         for taps in [[closed.clone(), open.clone()].concat(), [open, closed].concat()] {
-            let cell = Cell { channels: vec![channel(4500, 4000, "G", ["S", "D"])], taps, nets: 0, labelled: 0 };
             let mut report = Report::default();
-            ring(&mut report, &ring_spec, &[0], &cell);
+            ring(&mut report, &ring_spec, &[device], &taps);
             assert_eq!(report.lines[0], "ring r: ptap on VSS, 1 hole, 1 of 1 devices inside: pass");
         }
     }
@@ -1307,11 +1676,136 @@ mod tests {
             let second = 20_000 - first;
             let mut taps = loop_at(first);
             taps.extend(loop_at(second));
-            let channels = vec![inner(0), inner(20_000), Channel { rect: Rect::new(21_000, 1000, 21_500, 1500), ..inner(0) }];
-            let cell = Cell { channels, taps, nets: 0, labelled: 0 };
+            let devices = [inner(0).rect, inner(20_000).rect, Rect::new(21_000, 1000, 21_500, 1500)];
             let mut report = Report::default();
-            ring(&mut report, &ring_spec, &[0, 1, 2], &cell);
+            ring(&mut report, &ring_spec, &devices, &taps);
             assert_eq!(report.lines[0], "ring r: ptap on VSS, 1 hole, 2 of 3 devices inside: FAIL", "first loop at {first}");
         }
+    }
+
+    fn unit(x: i64, heads: [&str; 2]) -> Body {
+        Body { rect: Rect::new(x, 0, x + 1000, 4000), vertical: true, heads: [heads[0].into(), heads[1].into()] }
+    }
+
+    fn resistors(wiring: Wiring, units: u32) -> Array {
+        Array {
+            name: "r1".into(),
+            model: "rppd".into(),
+            device: "R1".into(),
+            ends: vec!["PB1".into(), "PB2".into()],
+            wiring,
+            w_nm: 1000,
+            l_nm: 4000,
+            units,
+            rail: "VSS".into(),
+            end_dummies: 1,
+        }
+    }
+
+    fn joined_of(a: &Array, bodies: &[Body]) -> (Joined, Vec<usize>) {
+        joined_as(a, &array_bodies(a, bodies), bodies)
+    }
+
+    #[test]
+    fn a_serpentine_is_read_from_the_first_end_in_either_order() {
+        let chain = vec![unit(0, ["PB1", "~1"]), unit(2000, ["~2", "~1"]), unit(4000, ["~2", "PB2"])];
+        let series = resistors(Wiring::Series, 3);
+        assert_eq!(joined_of(&series, &chain), (Joined::Series, vec![0, 1, 2]));
+        let backwards: Vec<Body> = chain.iter().rev().cloned().collect();
+        assert_eq!(joined_of(&series, &backwards), (Joined::Series, vec![2, 1, 0]));
+        // the ends swapped in the manifest read the chain from the other side
+        let swapped = Array { ends: vec!["PB2".into(), "PB1".into()], ..series.clone() };
+        assert_eq!(joined_of(&swapped, &chain), (Joined::Series, vec![2, 1, 0]));
+
+        let parallel = vec![unit(0, ["PB1", "PB2"]), unit(2000, ["PB2", "PB1"]), unit(4000, ["PB1", "PB2"])];
+        assert_eq!(joined_of(&series, &parallel).0, Joined::Parallel);
+        let single = vec![unit(0, ["PB1", "PB2"])];
+        assert_eq!(joined_of(&series, &single).0, Joined::Series);
+        assert_eq!(joined_of(&resistors(Wiring::Parallel, 1), &single).0, Joined::Parallel);
+
+        let open = vec![unit(0, ["PB1", "~1"]), unit(2000, ["~2", "~1"]), unit(4000, ["~2", "~3"])];
+        assert_eq!(joined_of(&series, &open).0, Joined::Open);
+        let branched = vec![unit(0, ["PB1", "~1"]), unit(2000, ["~1", "PB2"]), unit(4000, ["~1", "PB2"])];
+        assert_eq!(joined_of(&series, &branched).0, Joined::Mixed);
+        let shorted = vec![unit(0, ["PB1", "PB1"]), unit(2000, ["PB1", "PB2"])];
+        assert_eq!(joined_of(&series, &shorted).0, Joined::Open);
+    }
+
+    #[test]
+    fn a_chain_that_reaches_another_label_is_left_out() {
+        let a = resistors(Wiring::Series, 2);
+        let bodies = vec![unit(0, ["PB1", "~1"]), unit(2000, ["~1", "PB2"]), unit(4000, ["PB1", "~5"]), unit(6000, ["~5", "OUT"])];
+        assert_eq!(array_bodies(&a, &bodies), vec![vec![0, 1]]);
+        let dummies = vec![unit(0, ["VSS", "VSS"]), unit(2000, ["PB1", "PB2"])];
+        assert_eq!(array_bodies(&a, &dummies), vec![vec![1]]);
+    }
+
+    #[test]
+    fn sizes_name_every_unit_off_the_manifest_in_either_order() {
+        let a = resistors(Wiring::Parallel, 3);
+        let long = Body { rect: Rect::new(2000, 0, 3000, 4005), ..unit(0, ["PB1", "PB2"]) };
+        let short = Body { rect: Rect::new(4000, 0, 5000, 3995), ..unit(0, ["PB1", "PB2"]) };
+        for (bodies, names) in [
+            (vec![unit(0, ["PB1", "PB2"]), long.clone(), short.clone()], ["R1_2 at (2, 0) um is 1 x 4.005 um", "R1_3 at (4, 0) um is 1 x 3.995 um"]),
+            (vec![unit(0, ["PB1", "PB2"]), short, long], ["R1_2 at (4, 0) um is 1 x 3.995 um", "R1_3 at (2, 0) um is 1 x 4.005 um"]),
+        ] {
+            let mut report = Report::default();
+            unit_sizes(&mut report, &a, &[0, 1, 2], &bodies);
+            assert_eq!(report.lines[0], format!("sizes r1: 3 units, the manifest has 1 x 4 um: FAIL ({})", names.join(", ")));
+            assert_eq!(report.misses, ["sizes r1"]);
+        }
+        let exact = vec![unit(0, ["PB1", "PB2"]), unit(2000, ["PB1", "PB2"])];
+        let mut report = Report::default();
+        unit_sizes(&mut report, &a, &[0, 1], &exact);
+        assert_eq!(report.lines[0], "sizes r1: 2 units of 1 x 4 um, the manifest has 1 x 4 um: pass");
+    }
+
+    #[test]
+    fn a_row_of_units_names_its_widest_gap_in_either_order() {
+        let a = resistors(Wiring::Parallel, 3);
+        // gaps of 2.5 um and 3 um between the units, either first
+        for (xs, named) in [([0, 3500, 7500], "R1_2 and R1_3 are 3 um apart"), ([0, 4000, 7500], "R1_1 and R1_2 are 3 um apart")] {
+            let bodies: Vec<Body> = xs.iter().map(|&x| unit(x, ["PB1", "PB2"])).collect();
+            let mut report = Report::default();
+            let band = body_band(&[0, 1, 2], &bodies);
+            unit_row(&mut report, &a, &[0, 1, 2], &band, &bodies);
+            assert_eq!(report.lines[0], format!("row r1: 3 units: FAIL ({named})"), "{xs:?}");
+        }
+        // 2 um apart is within reach, a foreign body between them is not
+        let bodies = vec![unit(0, ["PB1", "PB2"]), unit(3000, ["PB1", "PB2"])];
+        let mut report = Report::default();
+        unit_row(&mut report, &a, &[0, 1], &body_band(&[0, 1], &bodies), &bodies);
+        assert_eq!(report.lines[0], "row r1: 2 units in one row, no other body between them: pass");
+        let bodies = vec![unit(0, ["PB1", "PB2"]), Body { rect: Rect::new(1500, 1000, 2000, 3000), ..unit(0, ["X", "Y"]) }, unit(3000, ["PB1", "PB2"])];
+        let mut report = Report::default();
+        unit_row(&mut report, &a, &[0, 2], &body_band(&[0, 2], &bodies), &bodies);
+        assert_eq!(report.lines[0], "row r1: 2 units: FAIL (a body at (1.5, 1) um stands between them)");
+    }
+
+    #[test]
+    fn the_dummy_walk_of_an_array_stops_at_the_first_body_off_the_rail() {
+        let a = resistors(Wiring::Parallel, 2);
+        // D D X U U D, where X has one head on the rail
+        let bodies = vec![
+            unit(0, ["VSS", "VSS"]),
+            unit(2000, ["VSS", "VSS"]),
+            unit(4000, ["VSS", "OUT"]),
+            unit(6000, ["PB1", "PB2"]),
+            unit(8000, ["PB1", "PB2"]),
+            unit(10_000, ["VSS", "VSS"]),
+        ];
+        let band = body_band(&[3, 4], &bodies);
+        let mut report = Report::default();
+        let counted = array_dummies(&mut report, &a, &band, 3, 4, &bodies);
+        assert_eq!(report.lines[0], "dummies r1: left 0, right 1 (need 1): FAIL");
+        assert_eq!(counted, vec![5]);
+        // turned a quarter, the row runs up
+        let turned: Vec<Body> = bodies
+            .iter()
+            .map(|b| Body { rect: Rect::new(0, b.rect.x0, 4000, b.rect.x1), vertical: false, heads: b.heads.clone() })
+            .collect();
+        let mut report = Report::default();
+        array_dummies(&mut report, &Array { end_dummies: 0, ..a }, &body_band(&[3, 4], &turned), 3, 4, &turned);
+        assert_eq!(report.lines[0], "dummies r1: bottom 0, top 1 (need 0): pass");
     }
 }

@@ -132,7 +132,7 @@ impl Manifest {
         Self::parse(&text, file)
     }
 
-    /// Lists of one group agree in length, names are unique, and every ring names groups that exist.
+    /// Lists of one group agree in length, names are unique, and every ring names groups or arrays that exist.
     pub fn validate(&self) -> Result<(), Error> {
         crate::tech::check_kit(&self.kit)?;
         if self.groups.is_empty() && self.arrays.is_empty() {
@@ -179,7 +179,7 @@ impl Manifest {
                 return Err(Error::new(format!("group {}: field `model` names {}, not an hv device", g.name, g.model)));
             }
             if g.fingers == 0 || g.w_finger_nm <= 0 || g.l_nm <= 0 {
-                return Err(Error::new(format!("group {}: sizes must be positive", g.name)));
+                return Err(Error::new(format!("group {}: fields `fingers`, `w_finger_nm` and `l_nm` must be positive", g.name)));
             }
             if g.end_dummies == 0 {
                 return Err(Error::new(format!("group {}: field `end_dummies` is 0, and every matched row ends in dummies", g.name)));
@@ -215,8 +215,14 @@ impl Manifest {
             if a.ends.len() != 2 || a.ends[0] == a.ends[1] {
                 return Err(Error::new(format!("array {}: field `ends` needs two different nets", a.name)));
             }
-            if a.units == 0 || a.w_nm <= 0 || a.l_nm <= 0 {
-                return Err(Error::new(format!("array {}: units and sizes must be positive", a.name)));
+            if a.units == 0 {
+                return Err(Error::new(format!("array {}: field `units` is 0", a.name)));
+            }
+            if a.w_nm <= 0 || a.l_nm <= 0 {
+                return Err(Error::new(format!("array {}: fields `w_nm` and `l_nm` must be positive", a.name)));
+            }
+            if a.ends.contains(&a.rail) {
+                return Err(Error::new(format!("array {}: field `rail` names {}, which is also one of its `ends`", a.name, a.rail)));
             }
             if a.end_dummies == 0 {
                 return Err(Error::new(format!("array {}: field `end_dummies` is 0, and every array ends in dummy units", a.name)));
@@ -230,11 +236,11 @@ impl Manifest {
                 return Err(Error::new(format!("ring {}: field `tap` is {}, not ptap or ntap", r.name, r.tap)));
             }
             if r.encloses.is_empty() {
-                return Err(Error::new(format!("ring {}: field `encloses` names no group", r.name)));
+                return Err(Error::new(format!("ring {}: field `encloses` names no group or array", r.name)));
             }
             for g in &r.encloses {
                 if !self.groups.iter().any(|h| &h.name == g) && !self.arrays.iter().any(|a| &a.name == g) {
-                    return Err(Error::new(format!("ring {}: encloses {g}, which the manifest lacks", r.name)));
+                    return Err(Error::new(format!("ring {}: field `encloses` names {g}, which is no group or array of the manifest", r.name)));
                 }
             }
         }

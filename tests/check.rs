@@ -221,6 +221,80 @@ fn expectations() -> Vec<(String, Expect)> {
         ("labels_in_subcell".to_string(), Expect::Pass(clean_pair())),
     ]);
 
+    // ratioed members, and members told apart by their sources
+    let ratio = |centroid: Line| {
+        vec![
+            info("member ratio M1:", "8 fingers of 2 x 1 um"),
+            info("member ratio M2:", "2 fingers of 2 x 1 um"),
+            info("member ratio M3:", "4 fingers of 2 x 1 um"),
+            centroid,
+            pass("pattern ratio:", "AACCAABBAACCAA drawn as in the manifest"),
+            pass("dummies ratio row", "left 1, right 1 (need 1)"),
+            pass("ring ratio_ring:", "ptap on VSS, 1 hole, 16 of 16 devices inside"),
+        ]
+    };
+    table.extend([
+        ("ratio_symmetric".to_string(), Expect::Pass(ratio(pass("centroid ratio:", "offset x 0.0 nm, y 0.0 nm")))),
+        ("ratio_unit_moved_20nm".to_string(), Expect::Pass(ratio(pass("centroid ratio:", "offset x -5.0 nm, y 0.0 nm")))),
+        single("ratio_unit_moved_40nm", "centroid ratio", ratio(fail("centroid ratio:", "offset x -10.0 nm, y 0.0 nm"))),
+        (
+            "sources_per_member".to_string(),
+            Expect::Pass(vec![
+                info("member split M6:", "4 fingers of 2 x 1 um"),
+                info("member split M7:", "4 fingers of 2 x 1 um"),
+                pass("centroid split:", "offset x 0.0 nm, y 0.0 nm"),
+                pass("pattern split:", "AABBBBAA drawn as in the manifest"),
+                pass("dummies split row", "left 1, right 1 (need 1)"),
+                pass("ring split_ring:", "ptap on VSS, 1 hole, 10 of 10 devices inside"),
+            ]),
+        ),
+        (
+            "sources_member_wrong".to_string(),
+            Expect::Fail(
+                vec!["member split M6", "member split M7"],
+                vec![
+                    fail("member split M6:", "3 fingers, the manifest says 4"),
+                    fail("member split M7:", "has diffusion on S7 and D6, not D7 and S7"),
+                ],
+            ),
+        ),
+    ]);
+
+    // rppd arrays: three units of 1 x 4 um, R1_2 at (4, 0) um between one dummy each side
+    let sizes = || pass("sizes r1:", "3 units of 1 x 4 um, the manifest has 1 x 4 um");
+    let series = || pass("wiring r1:", "3 units between PB1 and PB2 in series, the manifest has 3 in series");
+    let row = || pass("row r1:", "3 units in one row, no other body between them");
+    let dummies = || pass("dummies r1:", "left 1, right 1 (need 1)");
+    let ring = |inside: &str| pass("ring r1_ring:", inside);
+    let clean = || vec![info("read:", "5 rppd bodies"), sizes(), series(), row(), dummies(), ring("ptap on VSS, 1 hole, 5 of 5 devices inside")];
+    table.extend([
+        ("rppd_series".to_string(), Expect::Pass(clean())),
+        (
+            "rppd_series_rotated".to_string(),
+            Expect::Pass(vec![sizes(), series(), row(), pass("dummies r1:", "bottom 1, top 1 (need 1)"), ring("5 of 5 devices inside")]),
+        ),
+        single("rppd_unit_5nm_long", "sizes r1", vec![fail("sizes r1:", "(R1_2 at (4, 0) um is 1 x 4.005 um)"), series(), row(), dummies()]),
+        single("rppd_unit_5nm_short", "sizes r1", vec![fail("sizes r1:", "(R1_2 at (4, 0) um is 1 x 3.995 um)"), series(), row(), dummies()]),
+        single("rppd_unit_5nm_wide", "sizes r1", vec![fail("sizes r1:", "(R1_2 at (4, 0) um is 1.005 x 4 um)"), series(), row(), dummies()]),
+        single("rppd_no_left_dummy", "dummies r1", vec![fail("dummies r1:", "left 0, right 1 (need 1)"), sizes(), series(), ring("4 of 4 devices inside")]),
+        single("rppd_no_right_dummy", "dummies r1", vec![fail("dummies r1:", "left 1, right 0 (need 1)"), sizes(), series(), ring("4 of 4 devices inside")]),
+        ("rppd_dummy_reach_2000nm".to_string(), Expect::Pass(clean())),
+        single("rppd_dummy_reach_2005nm", "dummies r1", vec![fail("dummies r1:", "left 1, right 0 (need 1)"), ring("4 of 4 devices inside")]),
+        (
+            "rppd_parallel".to_string(),
+            Expect::Pass(vec![sizes(), pass("wiring r1:", "3 units between PB1 and PB2 in parallel, the manifest has 3 in parallel"), row(), dummies(), ring("5 of 5")]),
+        ),
+        single("rppd_parallel_as_series", "wiring r1", vec![fail("wiring r1:", "3 units between PB1 and PB2 in parallel, the manifest has 3 in series"), sizes(), dummies()]),
+        single("rppd_series_as_parallel", "wiring r1", vec![fail("wiring r1:", "3 units between PB1 and PB2 in series, the manifest has 3 in parallel"), sizes(), dummies()]),
+        single("rppd_four_units_of_three", "wiring r1", vec![fail("wiring r1:", "4 units between PB1 and PB2 in series, the manifest has 3 in series"), dummies(), ring("6 of 6")]),
+        single("rppd_foreign_between", "row r1", vec![fail("row r1:", "a body at (4, 0.5) um stands between them"), sizes(), series(), dummies()]),
+        single("rppd_ring_open", "ring r1_ring", vec![fail("ring r1_ring:", "0 holes"), sizes(), series(), row(), dummies()]),
+        (
+            "pair_and_rppd".to_string(),
+            Expect::Pass([clean_pair(), vec![sizes(), series(), row(), dummies(), ring("5 of 5 devices inside")]].concat()),
+        ),
+    ]);
+
     let error = |name: &str, fault, words: &[&'static str]| (name.to_string(), Expect::Error(fault, words.to_vec()));
     table.extend([
         error("missing_gds", Fault::Gds, NOT_FOUND),
@@ -238,6 +312,19 @@ fn expectations() -> Vec<(String, Expect)> {
         error("instance_magnified", Fault::Gds, &["mag"]),
         error("polygon_not_rectangle", Fault::Gds, &["rectangle", "polygon"]),
         error("unknown_layer", Fault::Gds, &["99"]),
+        error("rppd_unit_without_psd", Fault::Gds, &["(4, 0) um that is not inside pSD"]),
+        error("rppd_unit_over_activ", Fault::Gds, &["(4, 0) um over Activ"]),
+        error("rppd_unit_under_nsd", Fault::Gds, &["(4, 0) um under nSD"]),
+        error("rppd_head_without_cont", Fault::Gds, &["(4, 0) um with no Cont on the head above"]),
+        error("rppd_salblock_split", Fault::Gds, &["(4, 0) um whose SalBlock over the GatPoly is not one rectangle"]),
+        error("rppd_polyres_short", Fault::Gds, &["(4, 0) um that PolyRes does not cover"]),
+        error("manifest_array_one_end", Fault::Manifest, &["`ends`"]),
+        error("manifest_array_no_units", Fault::Manifest, &["`units`"]),
+        error("manifest_array_end_on_rail", Fault::Manifest, &["`rail`"]),
+        error("manifest_ring_unknown", Fault::Manifest, &["`encloses` names r9"]),
+        error("unknown_array_end", Fault::Manifest, &["PBX"]),
+        error("manifest_source_and_sources", Fault::Manifest, &["`sources`"]),
+        error("manifest_units_length", Fault::Manifest, &["`units`"]),
     ]);
     table
 }
@@ -273,7 +360,7 @@ fn run(case: &str) -> Run {
 }
 
 fn decision(line: &str) -> bool {
-    ["centroid ", "pattern ", "dummies ", "ring "].iter().any(|word| line.starts_with(word))
+    ["centroid ", "pattern ", "dummies ", "ring ", "sizes ", "wiring ", "row "].iter().any(|word| line.starts_with(word))
 }
 
 /// Everything in `run` that departs from `expect`.
