@@ -277,3 +277,48 @@ A reviewer who had no part in the check was given only the plan and the section 
      - Metal1 nofill (8/23) over the group gave an error.
      - The filler (22) and nofill (23) datatypes of Activ, GatPoly and the metals are read past.
      - The case ``nofill_over_pair``.
+
+Review of the remaining matched cells
+-------------------------------------
+
+One reviewer was given the plan and the change (the rows of islands, ``CascodeMirror``, ``Ratioed``, the resistor arrays, the placement of M6, M7 and R2, the cells as built with their SPICE views, and the manifest and check changes) and nothing else. The reviewer rebuilt the OTA from the cells' SPICE views and ran it with the kit's hv MOS and rppd models at the three corners. Four findings were reported. Two were already written down elsewhere in the project and two came from the excerpt that the review was given. The reviewer's five questions led to the two clarifications in the last rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 26 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - MB2's extra current spreads to the fold and mirror currents
+     - medium
+     - MB2 sinks 13.28 uA at tt against the 12.5 uA of its 5:4 units, because its drain sits 1.25 V above MB1's. In the reviewer's run the fold sources then carry 132.5 uA, I6 is 82.3 uA, the drops are 0.58 V (R2) and 0.53 V (R1) at tt, and M8 has 55 mV above its saturation voltage at ss_hot.
+     - No change. The schematic carries these currents and the sign-off table is met with them at every corner. The page Folded-cascode OTA (Sizing) states the 13.28 uA, the fold factor of 1.33 and the 288.3 uA against the plan's 272.5 uA. M8 is a cascode and is not among the current sources that the operating-point check holds.
+     - The supply_current, dc_gain and slew_rate rows on the schematic (Folded-cascode OTA, Sign-off table). ``tail_ratios_against_unit_counts`` holds the cell's own ratios (10.000 and 1.250) with the drains held equal, which is what the layout sets.
+   * - The slewing check as the plan words it would refuse the mirror
+     - medium
+     - With the tail steered to M1 the mirror carries about 30 uA and M10, M11 sit at 0.12 V to 0.14 V of VDS against 0.13 V to 0.18 V of saturation voltage.
+     - No change. Changes to the plan (Sizing of the OTA) already states that the check holds M4 and M5 while steered and not the mirror, and that the plan's rule is not met there. The slew rows are met with the mirror in its knee.
+     - ``committed_design_holds_every_source`` (the 39 points that are held) and the slew_rate row at three corners.
+   * - R2 misses the plan's 6.7 kOhm by 5.4%
+     - low
+     - 3 units of 2354 Ohm give 7.06 kOhm against the plan's estimate of about 6.7 kOhm.
+     - No change. The plan's figure is an estimate. The procedure gives R2 = 7060 Ohm and R1 = 39805 Ohm, and the drawn arrays are 7062 Ohm (+0.03%) and 40018 Ohm (+0.5%), from ``spar size``.
+     - ``resistors_against_sheet_and_heads``: ngspice gives 40017.9 Ohm and 7062.0 Ohm from the cells' views at tt, equal to the hand figure from the kit's sheet and head resistance.
+   * - The ``ota_mirror`` view seemed to lack the cascode row's dummies
+     - low
+     - The excerpt of the view given to the review showed two of the 24 dummies of the cascode row.
+     - No change. The committed view lists all 24 (XD2U1 to XD2U24). The excerpt had left the others out.
+     - ``mirror_tail_and_bias_gds_match_their_spice_views``, which holds one channel in the GDS for every finger of the view, dummies included (86 in ``ota_mirror``).
+   * - The resistor ring's clearance and the extent of PolyRes were not stated
+     - low
+     - The change said the ring stands 0.6 um clear without saying of what, and did not give PolyRes, which sets the width that Magic extracts.
+     - Changes to the plan (Resistor arrays) now states that the ring's diffusion is 0.6 um clear of the array's pSD and EXTBlock, leaving 0.5 um to its own pSD, and that PolyRes covers each body exactly.
+     - The drc item of every cell with an array, and the check's PolyRes rule (the case ``rppd_polyres_short``).
+   * - The fold row's order and the pair's dummies were questioned
+     - low
+     - The change did not repeat that the fold row is mirrored and that the pair's end dummies stand on islands of their own.
+     - No change. Both are stated in Changes to the plan (Matched rows, Dummies), and the check prints a centroid offset of 0.0 nm for the fold row.
+     - ``make check`` (Intent check, Figures of the OTA cells).

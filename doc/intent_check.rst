@@ -190,32 +190,69 @@ The same array with its middle unit drawn 5 nm long prints ``sizes r1: 3 units, 
 Figures of the OTA cells
 ------------------------
 
-From ``make check`` on 2026-12-25, on the views of commit 509559f.
+From ``make check`` on 2026-12-25, on the views of commit 97c40ca. Every decision of every cell passes, and every centroid offset is 0.0 nm in x and in y.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 22 14 18 12 20
+   :widths: 12 12 30 28 18
 
    * - Cell
+     - Group or array
      - Members
-     - Centroid offset (x, y)
      - Pattern
-     - Dummies (left, right)
-     - Ring
+     - Dummies and ring
    * - ``ota_pair``
+     - pair
      - M1, M2: 12 fingers of 6.815 um by 1 um, 81.78 um2 each
-     - 0.0 nm, 0.0 nm
      - A B B A in units of 6 fingers
-     - 1, 1
-     - ptap on VSS, 1 hole, 26 of 26 devices inside
+     - 1 and 1; ptap on VSS, 1 hole, 26 of 26 devices inside
    * - ``ota_fold``
+     - fold
      - M4, M5: 64 fingers of 9.62 um by 2 um, 1231.36 um2 each
-     - 0.0 nm, 0.0 nm
      - A B A B in units of 2 fingers, mirrored at the middle
-     - 1, 1
-     - ntap on VDD, 1 hole, 130 of 130 devices inside
+     - 1 and 1; one ntap ring on VDD, 1 hole, 168 of 168 devices inside
+   * - 
+     - cascode
+     - M6, M7: 18 single-finger islands of 9.07 um by 1 um each
+     - symmetric order, 36 islands
+     - 1 and 1
+   * - ``ota_tail``
+     - tail
+     - MB1, M3, MB2: 4, 40 and 5 single-finger islands of 5.37 um by 2 um
+     - symmetric order, MB2's odd unit at the centre
+     - 1 and 1; ptap on VSS, 1 hole, 51 of 51 devices inside
+   * - ``ota_mirror``
+     - mirror
+     - M10, M11: 24 fingers of 9.5 um by 4 um, 912 um2 each
+     - A B A B A B mirrored, in units of 4 fingers
+     - 1 and 1; one ptap ring on VSS, 1 hole, 86 of 86 devices inside
+   * - 
+     - cascode
+     - M8, M9: 6 single-finger islands of 7.55 um by 1 um each, one over each mirror unit
+     - the mirror's unit order, 12 row parts of one unit
+     - 1 and 1 in each of the 12 parts
+   * - 
+     - r2
+     - R2: 3 rppd units of 1 um by 8.89 um in series from NG to NM
+     - one row of 3 units
+     - 1 and 1; ptap on VSS, 1 hole, 5 of 5 bodies inside
+   * - ``ota_bias``
+     - replica
+     - M12, M14: 4 fingers of 7.7 um by 2 um each
+     - A B B A in units of 2 fingers
+     - 1 and 1; one ntap ring on VDD, 1 hole, 16 of 16 devices inside
+   * - 
+     - replica_cascode
+     - M13, M15: 2 single-finger islands of 6.805 um by 1 um each, told apart by their sources PXA and PXB
+     - A B B A
+     - 1 and 1
+   * - 
+     - r1
+     - R1: 17 rppd units of 1 um by 8.89 um in series from PB1 to PB2
+     - one row of 17 units
+     - 1 and 1; ptap on VSS, 1 hole, 19 of 19 bodies inside
 
-On one core, ``make bench-check`` timed the check at 14 ms on ``ota_fold`` (130 transistors, mean of 20 runs) and the kit's KLayout LVS of the same cell at 4.3 s, of which KLayout's start-up takes about 2 s and its own LVS step 1.3 s. That KLayout run ends in a mismatch, because the netlist's shorted dummies (XDL1, XDR1) have no counterpart in its extraction. The sign-off LVS, with Magic and Netgen, passes on the same cell.
+On one core, ``make bench-check`` on the same views timed the check at 12 ms on ``ota_fold`` (168 transistors, mean of 20 runs) and the kit's KLayout LVS of the same cell at 3.5 s. That KLayout run ends in a mismatch, because the netlist's shorted dummies have no counterpart in its extraction. The sign-off LVS, with Magic and Netgen, passes on the same cell.
 
 Faults
 ------

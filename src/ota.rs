@@ -270,13 +270,15 @@ pub fn size(targets: &Targets, process: &Process) -> Result<Design, Error> {
     let fold = fit::<HvPmos>("M4", width(4, l.fold), l.fold, 4)?;
     let fold_cascode = fit::<HvPmos>("M6", width(6, l.fold_cascode), l.fold_cascode, 2)?;
     let mirror_cascode = fit::<HvNmos>("M8", width(8, l.mirror_cascode), l.mirror_cascode, 2)?;
-    let mirror = fit::<HvNmos>("M10", width(10, l.mirror), l.mirror, 2)?;
+    // an even count of mirror fingers under each cascode finger, as `CascodeMirror` draws them
+    let mirror = fit::<HvNmos>("M10", width(10, l.mirror), l.mirror, 2 * mirror_cascode.fingers())?;
 
-    // replicas of each fold half, at the densities of the drawn M4 and M6
+    // replicas of each fold half, at the densities of the drawn M4 and M6, in counts that
+    // `Interdigitated` and `Islands` can draw
     let half = sized.i12 / 2.0;
-    let replica = fit::<HvPmos>("M12", fold.w_total() as f64 * 1e-9 * half / sized.i4, l.fold, 1)?;
+    let replica = fit::<HvPmos>("M12", fold.w_total() as f64 * 1e-9 * half / sized.i4, l.fold, 4)?;
     let replica_cascode =
-        fit::<HvPmos>("M13", fold_cascode.w_total() as f64 * 1e-9 * half / sized.i6, l.fold_cascode, 1)?;
+        fit::<HvPmos>("M13", fold_cascode.w_total() as f64 * 1e-9 * half / sized.i6, l.fold_cascode, 2)?;
 
     // tail, IBIAS diode and bias sink as whole numbers of one unit
     let ratio_tail = sized.i3 / targets.ibias;

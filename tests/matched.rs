@@ -127,3 +127,31 @@ fn default_sizes_are_the_committed_design() {
         assert_eq!(a.spice(), b.spice(), "{}", a.name());
     }
 }
+
+/// Targets at which the cells cannot be drawn, with the reading of why. They are printed and do not fail the run.
+const MISSES: &[(&str, &str)] = &[
+    ("fold_factor=1.1", "the tail unit comes out 2.15 um wide, and a row of islands needs about 2.9 um for its four Metal2 straps"),
+    ("load_pf=5", "the tail unit comes out 2.685 um wide, too narrow for the four straps of the tail row"),
+    ("fold_factor=1.5", "the sizing refuses it: one tail unit would be 10.74 um, wider than one finger"),
+    ("slew_vus=8", "the sizing refuses it: one tail unit would be 21.48 um, wider than one finger"),
+];
+
+/// The sizing picks finger counts that every cell type can draw, at other targets too.
+#[test]
+fn other_targets_give_drawable_cells() {
+    let process = spar_weave::characterise::load_process(std::path::Path::new("views/kprime.toml")).unwrap();
+    let mut wrong = Vec::new();
+    for assignment in ["fold_factor=1.1", "fold_factor=1.5", "slew_vus=8", "slew_vus=14", "gbw_mhz=12", "gbw_mhz=7", "load_pf=5"] {
+        let mut targets = spar_weave::ota::Targets::default();
+        targets.set(assignment).unwrap();
+        let built = spar_weave::ota::size(&targets, &process).and_then(|design| cells::all(&OtaSizes::from_design(&design)));
+        let listed = MISSES.iter().find(|(a, _)| *a == assignment);
+        match (built, listed) {
+            (Ok(_), None) => println!("{assignment}: every cell drawn"),
+            (Err(e), Some((_, why))) => println!("{assignment}: listed miss, {e} ({why})"),
+            (Err(e), None) => wrong.push(format!("{assignment}: {e}")),
+            (Ok(_), Some(_)) => wrong.push(format!("{assignment}: listed as a miss, but every cell is drawn")),
+        }
+    }
+    assert!(wrong.is_empty(), "{}", wrong.join("\n"));
+}
