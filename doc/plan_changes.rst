@@ -61,6 +61,7 @@ The cells take their sizes from ``sizing::folded_cascode`` through ``ota::size``
 - Every K' that the procedure uses is the fit at ss_hot, for the current sources as well as for the input pair, so that each source keeps its overdrive where mobility is lowest. The fold sources come out at 615.68 um by 2 um and the mirror at 228 um by 4 um, against the 320 um and 100 um of the plan's offset budget.
 - The tail is a whole ratio of IBIAS. The 103 uA that the slew target asks for is rounded to the nearest multiple of 10 uA (a tie rounds up), so I3 is 100 uA, as the plan's current budget has it. MB1, M3 and MB2 are 4, 40 and 5 units of one finger, which makes the tail ratio 10 and the bias sink ratio 1.25.
 - The bias branch is a replica of both fold halves. M12 and M13 copy M4 and M6, and M14 and M15 copy M5 and M7, each source at the current density of M4 and each cascode at the quiescent density of M6, which gives 12.5 uA in all. The thesis sizes S13 equal to S6 at 125 uA. Here the densities match, because the drop across R1 sets the fold sources' voltage only if the bias cascodes have the gate-source voltage of M6 and M7.
+- Finger counts suit the cell types that draw them: M1 and M4 a multiple of 4, M6 and M8 of 2, M10 of twice M8's (so that ``CascodeMirror`` has an even number of mirror fingers under each cascode finger), M12 of 4 and M13 of 2. On the committed design these are the counts that the least number of fingers of at most 10 um gives anyway. With the fault ``fold_below_tail`` M8 comes out at 2 fingers and M10 at 12, where a multiple of 2 alone would have given 10 and a mirror that ``CascodeMirror`` refuses.
 - R1 and R2 are whole numbers of one rppd unit, 1 um wide. The unit is R2 divided by the count (1 to 4) that lets R1 be rounded up to a whole number of units with the least excess, so R2 is exact and R1 is rounded up. The unit's length comes from the kit's sheet resistance (260 Ohm per square at tt) over its electrical width, 12 nm wider than drawn, less its two heads of 35 Ohm um, and is rounded up to the 5 nm grid.
 - The operating-point check runs at tt, ss_hot and ff_cold, once as a follower at mid-supply, twice open loop with OUT held at mid-supply and the inputs 0.5 V apart each way about a common mode of mid-supply. At rest it holds M3, M4, M5, M10, M11, M12, M14 and MB2, and while steered it holds M4 and M5, each at VDS of at least its simulated saturation voltage plus 0.1 V. A fourth operating point puts both inputs at 1.2 V, with a servo holding OUT at mid-supply, and holds M3 to the same margin. While steered, the mirror M10, M11 carries only I4 - I3 on one edge and sits in its knee at every corner (0.13 V of VDS against 0.18 V of saturation voltage at ss_hot), because the drop across R2 falls with that current. The check does not hold the mirror there, so the plan's rule that every current source is held while slewing is not met. The slew rows are met at every corner with the mirror in its knee.
 - At the lowest input common mode of 1.2 V, step 8 leaves the tail 0.1 V above its overdrive, and it takes the input pair's simulated gate-source voltage at its worst corner (tt or ss_hot) in place of the thesis's square-law estimate.

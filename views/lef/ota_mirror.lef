@@ -2,22 +2,22 @@ VERSION 5.8 ;
 MACRO ota_mirror
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 238.060 BY 23.560 ;
+    SIZE 238.060 BY 23.565 ;
     PIN NG 
         DIRECTION INPUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal1 ;
-                RECT 15.170 21.410 208.890 21.670 ; 
+                RECT 15.170 21.415 208.890 21.675 ; 
                 RECT 229.560 1.500 230.560 1.800 ; 
             LAYER Metal2 ;
                 RECT 229.860 1.450 230.260 1.850 ; 
-                RECT 207.690 21.340 208.090 21.740 ; 
+                RECT 207.690 21.345 208.090 21.745 ; 
             LAYER Metal3 ;
-                RECT 229.910 1.500 230.210 21.690 ; 
-                RECT 207.690 21.340 208.090 21.740 ; 
+                RECT 229.910 1.500 230.210 21.695 ; 
+                RECT 207.690 21.345 208.090 21.745 ; 
             LAYER Metal4 ;
-                RECT 207.740 21.390 230.210 21.690 ; 
+                RECT 207.740 21.395 230.210 21.695 ; 
         END 
     END NG 
     PIN NM 
@@ -25,24 +25,24 @@ MACRO ota_mirror
         USE ANALOG ; 
         PORT 
             LAYER Metal1 ;
-                RECT 7.100 11.800 216.960 12.060 ; 
-                RECT 16.230 13.685 16.490 21.085 ; 
-                RECT 51.270 13.685 51.530 21.085 ; 
-                RECT 86.310 13.685 86.570 21.085 ; 
-                RECT 137.490 13.685 137.750 21.085 ; 
-                RECT 172.530 13.685 172.790 21.085 ; 
-                RECT 207.570 13.685 207.830 21.085 ; 
+                RECT 7.100 11.805 216.960 12.065 ; 
+                RECT 16.230 13.690 16.490 21.090 ; 
+                RECT 51.270 13.690 51.530 21.090 ; 
+                RECT 86.310 13.690 86.570 21.090 ; 
+                RECT 137.490 13.690 137.750 21.090 ; 
+                RECT 172.530 13.690 172.790 21.090 ; 
+                RECT 207.570 13.690 207.830 21.090 ; 
                 RECT 233.560 10.950 234.560 11.250 ; 
             LAYER Metal2 ;
-                RECT 12.960 18.545 211.100 19.245 ; 
-                RECT 111.830 11.730 112.230 12.130 ; 
+                RECT 12.960 18.550 211.100 19.250 ; 
+                RECT 111.830 11.735 112.230 12.135 ; 
                 RECT 233.860 10.900 234.260 11.300 ; 
             LAYER Metal3 ;
-                RECT 111.880 11.780 112.180 19.045 ; 
-                RECT 233.910 10.950 234.210 19.045 ; 
-                RECT 209.900 18.695 210.300 19.095 ; 
+                RECT 111.880 11.785 112.180 19.050 ; 
+                RECT 233.910 10.950 234.210 19.050 ; 
+                RECT 209.900 18.700 210.300 19.100 ; 
             LAYER Metal4 ;
-                RECT 209.950 18.745 234.210 19.045 ; 
+                RECT 209.950 18.750 234.210 19.050 ; 
         END 
     END NM 
     PIN OUT 
@@ -50,14 +50,14 @@ MACRO ota_mirror
         USE ANALOG ; 
         PORT 
             LAYER Metal1 ;
-                RECT 33.750 13.685 34.010 21.085 ; 
-                RECT 68.790 13.685 69.050 21.085 ; 
-                RECT 103.830 13.685 104.090 21.085 ; 
-                RECT 119.970 13.685 120.230 21.085 ; 
-                RECT 155.010 13.685 155.270 21.085 ; 
-                RECT 190.050 13.685 190.310 21.085 ; 
+                RECT 33.750 13.690 34.010 21.090 ; 
+                RECT 68.790 13.690 69.050 21.090 ; 
+                RECT 103.830 13.690 104.090 21.090 ; 
+                RECT 119.970 13.690 120.230 21.090 ; 
+                RECT 155.010 13.690 155.270 21.090 ; 
+                RECT 190.050 13.690 190.310 21.090 ; 
             LAYER Metal2 ;
-                RECT 12.960 20.055 211.100 20.755 ; 
+                RECT 12.960 20.060 211.100 20.760 ; 
         END 
     END OUT 
     PIN VSS 
@@ -92,140 +92,140 @@ MACRO ota_mirror
                 RECT 217.020 2.080 217.280 11.520 ; 
                 RECT 1.890 2.080 2.150 11.520 ; 
                 RECT 6.270 2.080 6.530 11.520 ; 
-                RECT 1.890 11.800 6.530 12.060 ; 
-                RECT 1.890 11.470 2.150 12.060 ; 
-                RECT 6.270 11.470 6.530 12.060 ; 
+                RECT 1.890 11.805 6.530 12.065 ; 
+                RECT 1.890 11.470 2.150 12.065 ; 
+                RECT 6.270 11.470 6.530 12.065 ; 
                 RECT 217.530 2.080 217.790 11.520 ; 
                 RECT 221.910 2.080 222.170 11.520 ; 
-                RECT 217.530 11.800 222.170 12.060 ; 
-                RECT 217.530 11.470 217.790 12.060 ; 
-                RECT 221.910 11.470 222.170 12.060 ; 
-                RECT 12.960 13.685 13.220 21.085 ; 
-                RECT 14.340 13.685 14.600 21.085 ; 
-                RECT 12.960 13.100 14.600 13.360 ; 
-                RECT 12.960 13.100 13.220 13.735 ; 
-                RECT 14.340 13.100 14.600 13.735 ; 
-                RECT 16.740 13.685 17.000 21.085 ; 
-                RECT 18.120 13.685 18.380 21.085 ; 
-                RECT 16.740 13.100 18.380 13.360 ; 
-                RECT 16.740 13.100 17.000 13.735 ; 
-                RECT 18.120 13.100 18.380 13.735 ; 
-                RECT 30.480 13.685 30.740 21.085 ; 
-                RECT 31.860 13.685 32.120 21.085 ; 
-                RECT 30.480 13.100 32.120 13.360 ; 
-                RECT 30.480 13.100 30.740 13.735 ; 
-                RECT 31.860 13.100 32.120 13.735 ; 
-                RECT 34.260 13.685 34.520 21.085 ; 
-                RECT 35.640 13.685 35.900 21.085 ; 
-                RECT 34.260 13.100 35.900 13.360 ; 
-                RECT 34.260 13.100 34.520 13.735 ; 
-                RECT 35.640 13.100 35.900 13.735 ; 
-                RECT 48.000 13.685 48.260 21.085 ; 
-                RECT 49.380 13.685 49.640 21.085 ; 
-                RECT 48.000 13.100 49.640 13.360 ; 
-                RECT 48.000 13.100 48.260 13.735 ; 
-                RECT 49.380 13.100 49.640 13.735 ; 
-                RECT 51.780 13.685 52.040 21.085 ; 
-                RECT 53.160 13.685 53.420 21.085 ; 
-                RECT 51.780 13.100 53.420 13.360 ; 
-                RECT 51.780 13.100 52.040 13.735 ; 
-                RECT 53.160 13.100 53.420 13.735 ; 
-                RECT 65.520 13.685 65.780 21.085 ; 
-                RECT 66.900 13.685 67.160 21.085 ; 
-                RECT 65.520 13.100 67.160 13.360 ; 
-                RECT 65.520 13.100 65.780 13.735 ; 
-                RECT 66.900 13.100 67.160 13.735 ; 
-                RECT 69.300 13.685 69.560 21.085 ; 
-                RECT 70.680 13.685 70.940 21.085 ; 
-                RECT 69.300 13.100 70.940 13.360 ; 
-                RECT 69.300 13.100 69.560 13.735 ; 
-                RECT 70.680 13.100 70.940 13.735 ; 
-                RECT 83.040 13.685 83.300 21.085 ; 
-                RECT 84.420 13.685 84.680 21.085 ; 
-                RECT 83.040 13.100 84.680 13.360 ; 
-                RECT 83.040 13.100 83.300 13.735 ; 
-                RECT 84.420 13.100 84.680 13.735 ; 
-                RECT 86.820 13.685 87.080 21.085 ; 
-                RECT 88.200 13.685 88.460 21.085 ; 
-                RECT 86.820 13.100 88.460 13.360 ; 
-                RECT 86.820 13.100 87.080 13.735 ; 
-                RECT 88.200 13.100 88.460 13.735 ; 
-                RECT 100.560 13.685 100.820 21.085 ; 
-                RECT 101.940 13.685 102.200 21.085 ; 
-                RECT 100.560 13.100 102.200 13.360 ; 
-                RECT 100.560 13.100 100.820 13.735 ; 
-                RECT 101.940 13.100 102.200 13.735 ; 
-                RECT 104.340 13.685 104.600 21.085 ; 
-                RECT 105.720 13.685 105.980 21.085 ; 
-                RECT 104.340 13.100 105.980 13.360 ; 
-                RECT 104.340 13.100 104.600 13.735 ; 
-                RECT 105.720 13.100 105.980 13.735 ; 
-                RECT 118.080 13.685 118.340 21.085 ; 
-                RECT 119.460 13.685 119.720 21.085 ; 
-                RECT 118.080 13.100 119.720 13.360 ; 
-                RECT 118.080 13.100 118.340 13.735 ; 
-                RECT 119.460 13.100 119.720 13.735 ; 
-                RECT 121.860 13.685 122.120 21.085 ; 
-                RECT 123.240 13.685 123.500 21.085 ; 
-                RECT 121.860 13.100 123.500 13.360 ; 
-                RECT 121.860 13.100 122.120 13.735 ; 
-                RECT 123.240 13.100 123.500 13.735 ; 
-                RECT 135.600 13.685 135.860 21.085 ; 
-                RECT 136.980 13.685 137.240 21.085 ; 
-                RECT 135.600 13.100 137.240 13.360 ; 
-                RECT 135.600 13.100 135.860 13.735 ; 
-                RECT 136.980 13.100 137.240 13.735 ; 
-                RECT 139.380 13.685 139.640 21.085 ; 
-                RECT 140.760 13.685 141.020 21.085 ; 
-                RECT 139.380 13.100 141.020 13.360 ; 
-                RECT 139.380 13.100 139.640 13.735 ; 
-                RECT 140.760 13.100 141.020 13.735 ; 
-                RECT 153.120 13.685 153.380 21.085 ; 
-                RECT 154.500 13.685 154.760 21.085 ; 
-                RECT 153.120 13.100 154.760 13.360 ; 
-                RECT 153.120 13.100 153.380 13.735 ; 
-                RECT 154.500 13.100 154.760 13.735 ; 
-                RECT 156.900 13.685 157.160 21.085 ; 
-                RECT 158.280 13.685 158.540 21.085 ; 
-                RECT 156.900 13.100 158.540 13.360 ; 
-                RECT 156.900 13.100 157.160 13.735 ; 
-                RECT 158.280 13.100 158.540 13.735 ; 
-                RECT 170.640 13.685 170.900 21.085 ; 
-                RECT 172.020 13.685 172.280 21.085 ; 
-                RECT 170.640 13.100 172.280 13.360 ; 
-                RECT 170.640 13.100 170.900 13.735 ; 
-                RECT 172.020 13.100 172.280 13.735 ; 
-                RECT 174.420 13.685 174.680 21.085 ; 
-                RECT 175.800 13.685 176.060 21.085 ; 
-                RECT 174.420 13.100 176.060 13.360 ; 
-                RECT 174.420 13.100 174.680 13.735 ; 
-                RECT 175.800 13.100 176.060 13.735 ; 
-                RECT 188.160 13.685 188.420 21.085 ; 
-                RECT 189.540 13.685 189.800 21.085 ; 
-                RECT 188.160 13.100 189.800 13.360 ; 
-                RECT 188.160 13.100 188.420 13.735 ; 
-                RECT 189.540 13.100 189.800 13.735 ; 
-                RECT 191.940 13.685 192.200 21.085 ; 
-                RECT 193.320 13.685 193.580 21.085 ; 
-                RECT 191.940 13.100 193.580 13.360 ; 
-                RECT 191.940 13.100 192.200 13.735 ; 
-                RECT 193.320 13.100 193.580 13.735 ; 
-                RECT 205.680 13.685 205.940 21.085 ; 
-                RECT 207.060 13.685 207.320 21.085 ; 
-                RECT 205.680 13.100 207.320 13.360 ; 
-                RECT 205.680 13.100 205.940 13.735 ; 
-                RECT 207.060 13.100 207.320 13.735 ; 
-                RECT 209.460 13.685 209.720 21.085 ; 
-                RECT 210.840 13.685 211.100 21.085 ; 
-                RECT 209.460 13.100 211.100 13.360 ; 
-                RECT 209.460 13.100 209.720 13.735 ; 
-                RECT 210.840 13.100 211.100 13.735 ; 
+                RECT 217.530 11.805 222.170 12.065 ; 
+                RECT 217.530 11.470 217.790 12.065 ; 
+                RECT 221.910 11.470 222.170 12.065 ; 
+                RECT 12.960 13.690 13.220 21.090 ; 
+                RECT 14.340 13.690 14.600 21.090 ; 
+                RECT 12.960 13.105 14.600 13.365 ; 
+                RECT 12.960 13.105 13.220 13.740 ; 
+                RECT 14.340 13.105 14.600 13.740 ; 
+                RECT 16.740 13.690 17.000 21.090 ; 
+                RECT 18.120 13.690 18.380 21.090 ; 
+                RECT 16.740 13.105 18.380 13.365 ; 
+                RECT 16.740 13.105 17.000 13.740 ; 
+                RECT 18.120 13.105 18.380 13.740 ; 
+                RECT 30.480 13.690 30.740 21.090 ; 
+                RECT 31.860 13.690 32.120 21.090 ; 
+                RECT 30.480 13.105 32.120 13.365 ; 
+                RECT 30.480 13.105 30.740 13.740 ; 
+                RECT 31.860 13.105 32.120 13.740 ; 
+                RECT 34.260 13.690 34.520 21.090 ; 
+                RECT 35.640 13.690 35.900 21.090 ; 
+                RECT 34.260 13.105 35.900 13.365 ; 
+                RECT 34.260 13.105 34.520 13.740 ; 
+                RECT 35.640 13.105 35.900 13.740 ; 
+                RECT 48.000 13.690 48.260 21.090 ; 
+                RECT 49.380 13.690 49.640 21.090 ; 
+                RECT 48.000 13.105 49.640 13.365 ; 
+                RECT 48.000 13.105 48.260 13.740 ; 
+                RECT 49.380 13.105 49.640 13.740 ; 
+                RECT 51.780 13.690 52.040 21.090 ; 
+                RECT 53.160 13.690 53.420 21.090 ; 
+                RECT 51.780 13.105 53.420 13.365 ; 
+                RECT 51.780 13.105 52.040 13.740 ; 
+                RECT 53.160 13.105 53.420 13.740 ; 
+                RECT 65.520 13.690 65.780 21.090 ; 
+                RECT 66.900 13.690 67.160 21.090 ; 
+                RECT 65.520 13.105 67.160 13.365 ; 
+                RECT 65.520 13.105 65.780 13.740 ; 
+                RECT 66.900 13.105 67.160 13.740 ; 
+                RECT 69.300 13.690 69.560 21.090 ; 
+                RECT 70.680 13.690 70.940 21.090 ; 
+                RECT 69.300 13.105 70.940 13.365 ; 
+                RECT 69.300 13.105 69.560 13.740 ; 
+                RECT 70.680 13.105 70.940 13.740 ; 
+                RECT 83.040 13.690 83.300 21.090 ; 
+                RECT 84.420 13.690 84.680 21.090 ; 
+                RECT 83.040 13.105 84.680 13.365 ; 
+                RECT 83.040 13.105 83.300 13.740 ; 
+                RECT 84.420 13.105 84.680 13.740 ; 
+                RECT 86.820 13.690 87.080 21.090 ; 
+                RECT 88.200 13.690 88.460 21.090 ; 
+                RECT 86.820 13.105 88.460 13.365 ; 
+                RECT 86.820 13.105 87.080 13.740 ; 
+                RECT 88.200 13.105 88.460 13.740 ; 
+                RECT 100.560 13.690 100.820 21.090 ; 
+                RECT 101.940 13.690 102.200 21.090 ; 
+                RECT 100.560 13.105 102.200 13.365 ; 
+                RECT 100.560 13.105 100.820 13.740 ; 
+                RECT 101.940 13.105 102.200 13.740 ; 
+                RECT 104.340 13.690 104.600 21.090 ; 
+                RECT 105.720 13.690 105.980 21.090 ; 
+                RECT 104.340 13.105 105.980 13.365 ; 
+                RECT 104.340 13.105 104.600 13.740 ; 
+                RECT 105.720 13.105 105.980 13.740 ; 
+                RECT 118.080 13.690 118.340 21.090 ; 
+                RECT 119.460 13.690 119.720 21.090 ; 
+                RECT 118.080 13.105 119.720 13.365 ; 
+                RECT 118.080 13.105 118.340 13.740 ; 
+                RECT 119.460 13.105 119.720 13.740 ; 
+                RECT 121.860 13.690 122.120 21.090 ; 
+                RECT 123.240 13.690 123.500 21.090 ; 
+                RECT 121.860 13.105 123.500 13.365 ; 
+                RECT 121.860 13.105 122.120 13.740 ; 
+                RECT 123.240 13.105 123.500 13.740 ; 
+                RECT 135.600 13.690 135.860 21.090 ; 
+                RECT 136.980 13.690 137.240 21.090 ; 
+                RECT 135.600 13.105 137.240 13.365 ; 
+                RECT 135.600 13.105 135.860 13.740 ; 
+                RECT 136.980 13.105 137.240 13.740 ; 
+                RECT 139.380 13.690 139.640 21.090 ; 
+                RECT 140.760 13.690 141.020 21.090 ; 
+                RECT 139.380 13.105 141.020 13.365 ; 
+                RECT 139.380 13.105 139.640 13.740 ; 
+                RECT 140.760 13.105 141.020 13.740 ; 
+                RECT 153.120 13.690 153.380 21.090 ; 
+                RECT 154.500 13.690 154.760 21.090 ; 
+                RECT 153.120 13.105 154.760 13.365 ; 
+                RECT 153.120 13.105 153.380 13.740 ; 
+                RECT 154.500 13.105 154.760 13.740 ; 
+                RECT 156.900 13.690 157.160 21.090 ; 
+                RECT 158.280 13.690 158.540 21.090 ; 
+                RECT 156.900 13.105 158.540 13.365 ; 
+                RECT 156.900 13.105 157.160 13.740 ; 
+                RECT 158.280 13.105 158.540 13.740 ; 
+                RECT 170.640 13.690 170.900 21.090 ; 
+                RECT 172.020 13.690 172.280 21.090 ; 
+                RECT 170.640 13.105 172.280 13.365 ; 
+                RECT 170.640 13.105 170.900 13.740 ; 
+                RECT 172.020 13.105 172.280 13.740 ; 
+                RECT 174.420 13.690 174.680 21.090 ; 
+                RECT 175.800 13.690 176.060 21.090 ; 
+                RECT 174.420 13.105 176.060 13.365 ; 
+                RECT 174.420 13.105 174.680 13.740 ; 
+                RECT 175.800 13.105 176.060 13.740 ; 
+                RECT 188.160 13.690 188.420 21.090 ; 
+                RECT 189.540 13.690 189.800 21.090 ; 
+                RECT 188.160 13.105 189.800 13.365 ; 
+                RECT 188.160 13.105 188.420 13.740 ; 
+                RECT 189.540 13.105 189.800 13.740 ; 
+                RECT 191.940 13.690 192.200 21.090 ; 
+                RECT 193.320 13.690 193.580 21.090 ; 
+                RECT 191.940 13.105 193.580 13.365 ; 
+                RECT 191.940 13.105 192.200 13.740 ; 
+                RECT 193.320 13.105 193.580 13.740 ; 
+                RECT 205.680 13.690 205.940 21.090 ; 
+                RECT 207.060 13.690 207.320 21.090 ; 
+                RECT 205.680 13.105 207.320 13.365 ; 
+                RECT 205.680 13.105 205.940 13.740 ; 
+                RECT 207.060 13.105 207.320 13.740 ; 
+                RECT 209.460 13.690 209.720 21.090 ; 
+                RECT 210.840 13.690 211.100 21.090 ; 
+                RECT 209.460 13.105 211.100 13.365 ; 
+                RECT 209.460 13.105 209.720 13.740 ; 
+                RECT 210.840 13.105 211.100 13.740 ; 
                 RECT 0.270 0.270 223.790 0.870 ; 
-                RECT 0.270 22.690 223.790 23.290 ; 
-                RECT 0.270 0.870 0.870 22.690 ; 
-                RECT 223.190 0.870 223.790 22.690 ; 
-                RECT 0.270 11.800 6.530 12.060 ; 
-                RECT 217.530 11.800 223.790 12.060 ; 
+                RECT 0.270 22.695 223.790 23.295 ; 
+                RECT 0.270 0.870 0.870 22.695 ; 
+                RECT 223.190 0.870 223.790 22.695 ; 
+                RECT 0.270 11.805 6.530 12.065 ; 
+                RECT 217.530 11.805 223.790 12.065 ; 
                 RECT 227.560 1.500 228.560 1.800 ; 
                 RECT 227.560 10.950 228.560 11.250 ; 
                 RECT 235.560 1.500 236.560 1.800 ; 
@@ -241,9 +241,9 @@ MACRO ota_mirror
                 RECT 223.790 0.870 226.160 2.870 ; 
             LAYER Metal2 ;
                 RECT 6.780 3.280 217.280 3.980 ; 
-                RECT 12.960 14.015 211.100 14.715 ; 
+                RECT 12.960 14.020 211.100 14.720 ; 
                 RECT 0.270 3.280 223.790 3.980 ; 
-                RECT 0.270 14.015 223.790 14.715 ; 
+                RECT 0.270 14.020 223.790 14.720 ; 
         END 
     END VSS 
     OBS 
@@ -272,18 +272,18 @@ MACRO ota_mirror
             RECT 195.120 2.080 195.380 11.520 ; 
             RECT 203.880 2.080 204.140 11.520 ; 
             RECT 212.640 2.080 212.900 11.520 ; 
-            RECT 14.850 13.685 15.110 21.085 ; 
-            RECT 32.370 13.685 32.630 21.085 ; 
-            RECT 49.890 13.685 50.150 21.085 ; 
-            RECT 67.410 13.685 67.670 21.085 ; 
-            RECT 84.930 13.685 85.190 21.085 ; 
-            RECT 102.450 13.685 102.710 21.085 ; 
-            RECT 121.350 13.685 121.610 21.085 ; 
-            RECT 138.870 13.685 139.130 21.085 ; 
-            RECT 156.390 13.685 156.650 21.085 ; 
-            RECT 173.910 13.685 174.170 21.085 ; 
-            RECT 191.430 13.685 191.690 21.085 ; 
-            RECT 208.950 13.685 209.210 21.085 ; 
+            RECT 14.850 13.690 15.110 21.090 ; 
+            RECT 32.370 13.690 32.630 21.090 ; 
+            RECT 49.890 13.690 50.150 21.090 ; 
+            RECT 67.410 13.690 67.670 21.090 ; 
+            RECT 84.930 13.690 85.190 21.090 ; 
+            RECT 102.450 13.690 102.710 21.090 ; 
+            RECT 121.350 13.690 121.610 21.090 ; 
+            RECT 138.870 13.690 139.130 21.090 ; 
+            RECT 156.390 13.690 156.650 21.090 ; 
+            RECT 173.910 13.690 174.170 21.090 ; 
+            RECT 191.430 13.690 191.690 21.090 ; 
+            RECT 208.950 13.690 209.210 21.090 ; 
             RECT 229.560 10.950 230.560 11.250 ; 
             RECT 231.560 1.500 232.560 1.800 ; 
             RECT 231.560 10.950 232.560 11.250 ; 
@@ -291,13 +291,13 @@ MACRO ota_mirror
             RECT 229.560 10.950 232.560 11.250 ; 
             RECT 231.560 1.500 234.560 1.800 ; 
         LAYER Metal2 ;
-            RECT 6.780 6.445 217.280 7.145 ; 
-            RECT 6.780 9.615 217.280 10.315 ; 
-            RECT 12.960 15.525 211.100 16.225 ; 
-            RECT 12.960 17.035 211.100 17.735 ; 
+            RECT 6.780 6.450 217.280 7.150 ; 
+            RECT 6.780 9.620 217.280 10.320 ; 
+            RECT 12.960 15.530 211.100 16.230 ; 
+            RECT 12.960 17.040 211.100 17.740 ; 
         LAYER Metal3 ;
-            RECT 108.880 6.645 109.180 16.025 ; 
-            RECT 114.880 9.815 115.180 17.535 ; 
+            RECT 108.880 6.650 109.180 16.030 ; 
+            RECT 114.880 9.820 115.180 17.540 ; 
     END 
 END ota_mirror 
 END LIBRARY 

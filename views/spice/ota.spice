@@ -11,8 +11,8 @@ XM6 NG PB2 F1 VDD sg13_hv_pmos w=163.26u l=1u ng=18
 XM7 OUT PB2 F2 VDD sg13_hv_pmos w=163.26u l=1u ng=18
 XM8 NM NG C1 VSS sg13_hv_nmos w=45.3u l=1u ng=6
 XM9 OUT NG C2 VSS sg13_hv_nmos w=45.3u l=1u ng=6
-XM10 C1 NM VSS VSS sg13_hv_nmos w=228u l=4u ng=24
-XM11 C2 NM VSS VSS sg13_hv_nmos w=228u l=4u ng=24
+XM10 C1 NM VSS VSS sg13_hv_nmos w=228.12u l=4u ng=24
+XM11 C2 NM VSS VSS sg13_hv_nmos w=228.12u l=4u ng=24
 XM12 PXA PB1 VDD VDD sg13_hv_pmos w=30.8u l=2u ng=4
 XM13 PB1 PB2 PXA VDD sg13_hv_pmos w=13.61u l=1u ng=2
 XM14 PXB PB1 VDD VDD sg13_hv_pmos w=30.8u l=2u ng=4

@@ -1,12 +1,12 @@
-* ota_mirror (mirror: sg13_hv_nmos of 24 x 9.5 um by 4 um; cascodes: sg13_hv_nmos of 6 x 7.55 um by 1 um; R2: 3 rppd units of 1 x 8.89 um in series)
+* ota_mirror (mirror: sg13_hv_nmos of 24 x 9.505 um by 4 um; cascodes: sg13_hv_nmos of 6 x 7.55 um by 1 um; R2: 3 rppd units of 1 x 8.89 um in series)
 * written by spar build from the typed description; dummies are shorted devices on the rail
 .subckt ota_mirror NG NM OUT VSS
-XM10 C1 NM VSS VSS sg13_hv_nmos w=228u l=4u ng=24
-XM11 C2 NM VSS VSS sg13_hv_nmos w=228u l=4u ng=24
+XM10 C1 NM VSS VSS sg13_hv_nmos w=228.12u l=4u ng=24
+XM11 C2 NM VSS VSS sg13_hv_nmos w=228.12u l=4u ng=24
 XM8 NM NG C1 VSS sg13_hv_nmos w=45.3u l=1u ng=6
 XM9 OUT NG C2 VSS sg13_hv_nmos w=45.3u l=1u ng=6
-XDL1 VSS VSS VSS VSS sg13_hv_nmos w=9.5u l=4u ng=1
-XDR1 VSS VSS VSS VSS sg13_hv_nmos w=9.5u l=4u ng=1
+XDL1 VSS VSS VSS VSS sg13_hv_nmos w=9.505u l=4u ng=1
+XDR1 VSS VSS VSS VSS sg13_hv_nmos w=9.505u l=4u ng=1
 XD2U1 VSS VSS VSS VSS sg13_hv_nmos w=7.55u l=1u ng=1
 XD2U2 VSS VSS VSS VSS sg13_hv_nmos w=7.55u l=1u ng=1
 XD2U3 VSS VSS VSS VSS sg13_hv_nmos w=7.55u l=1u ng=1
