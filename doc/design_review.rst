@@ -36,7 +36,7 @@ Three reviewers rebuilt the OTA schematic from the plan's sizes with the kit's h
      - high
      - With the pair steering I3 to one side, I5 falls from 125 uA to 116 uA at tt. The step bench gives 7.7 V/us at tt and 7.06 V/us at ss_hot.
      - The bias of the first finding, and a check of each fold source's VSD during slewing on both edges in the sizing code.
-     - The operating-point check holds M4 and M5 with the tail steered each way at three corners (``committed_design_holds_every_source``, 40 mV spare at the tightest point). The slew_rate row is met on the schematic, 9.35 V/us to 10.31 V/us, and ``fold_below_tail`` is caught on the schematic at 7.81 V/us (ss_hot, rising edge). Not built yet: both on the extracted OTA (``cell:ota``, ``fault:fold_below_tail``).
+     - The operating-point check holds M4 and M5 with the tail steered each way at three corners (``committed_design_holds_every_source``, 40 mV spare at the tightest point). The slew_rate row is met on the schematic, 9.35 V/us to 10.31 V/us, and ``fold_below_tail`` is caught on the schematic at 7.71 V/us (ss_hot, rising edge, sign-off run on commit be7f2e0). Not built yet: both on the extracted OTA (``cell:ota``, ``fault:fold_below_tail``).
    * - The step bench left the input range at 3.0 V
      - medium
      - A 1 V step around VDD/2 at ss_hot takes the input to 1.0 V, below the 1.2 V input range.

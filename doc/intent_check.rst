@@ -190,7 +190,7 @@ The same array with its middle unit drawn 5 nm long prints ``sizes r1: 3 units, 
 Figures of the OTA cells
 ------------------------
 
-From ``make check`` on 2026-12-25, on the views of commit 97c40ca. Every decision of every cell passes, and every centroid offset is 0.0 nm in x and in y.
+From ``make check`` on 2026-12-25, on the views of commit be7f2e0. Every decision of every cell passes, and every centroid offset is 0.0 nm in x and in y.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +223,7 @@ From ``make check`` on 2026-12-25, on the views of commit 97c40ca. Every decisio
      - 1 and 1; ptap on VSS, 1 hole, 51 of 51 devices inside
    * - ``ota_mirror``
      - mirror
-     - M10, M11: 24 fingers of 9.5 um by 4 um, 912 um2 each
+     - M10, M11: 24 fingers of 9.505 um by 4 um, 912.48 um2 each
      - A B A B A B mirrored, in units of 4 fingers
      - 1 and 1; one ptap ring on VSS, 1 hole, 86 of 86 devices inside
    * - 

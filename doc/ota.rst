@@ -30,7 +30,7 @@ M3       hv NMOS   214.8         2            40       tail, 40 units of 5.37 um
 M4, M5   hv PMOS   615.68        2            64       fold sources
 M6, M7   hv PMOS   163.26        1            18       fold cascodes
 M8, M9   hv NMOS   45.3          1            6        mirror cascodes
-M10, M11 hv NMOS   228           4            24       mirror
+M10, M11 hv NMOS   228.12        4            24       mirror
 M12, M14 hv PMOS   30.8          2            4        bias branch sources, one per fold half
 M13, M15 hv PMOS   13.61         1            2        bias branch cascodes, one per fold half
 MB1      hv NMOS   21.48         2            4        IBIAS diode, 4 units
@@ -100,7 +100,7 @@ tail            M3      2           60.52             39.48
 fold            M5      2           20.58             12.96
 fold cascode    M7      1           22.35             14.68
 mirror cascode  M9      1           80.03             52.94
-mirror          M11     4           63.42             42.00
+mirror          M11     4           63.41             41.99
 ==============  ======  ==========  ================  ================
 
 At the last pass the procedure predicts gm1 = 582.54 uS and M1 alone gives 582.59 uS at ss_hot. Each fit also records K' from the slope of the swept current (the drain current 2 mV either side of the operating point), which agrees with the model's gm to better than 0.03% in every role. The tests ``fitted_s1_reproduces_gm1`` and ``kprime_against_a_hand_calculation`` repeat both comparisons with fresh sweeps.
@@ -117,7 +117,7 @@ R1          0.199 V (M4)          0.195 V         0.1 V      0.494 V
 R2          0.223 V (M10)         0.206 V         0.1 V      0.529 V
 ==========  ====================  ==============  =========  ===========
 
-The design was sized with the drops of the pass before the last (0.498 V and 0.529 V), which lie within 5 mV of these.
+The design was sized with the drops of the pass before the last (0.497 V and 0.529 V), which lie within 5 mV of these.
 
 Operating-point check
 ---------------------
@@ -146,12 +146,12 @@ The offset servo has a gain of 100 because larger gains converge only through so
 Sign-off table
 --------------
 
-The table that ``signoff run signoff/ota.toml`` wrote (``build/signoff/ota/spec/table.md``) on the schematic, with the value at each corner from ``values.csv`` of the same run, made on 2026-12-25 with the views of commit 4d0429e. Offset is the mean less and plus three sigma of 40 fixed-seed mismatch samples at tt.
+The table that ``signoff run signoff/ota.toml`` wrote (``build/signoff/ota/spec/table.md``) on the schematic, with the value at each corner from ``values.csv`` of the same run, made on 2026-12-25 with the views of commit be7f2e0. Offset is the mean less and plus three sigma of 40 fixed-seed mismatch samples at tt.
 
 ================  =========  ==============  ==============  ==============  ======
 Row               Limit      tt              ss_hot          ff_cold         Unit
 ================  =========  ==============  ==============  ==============  ======
-dc_gain           >= 70      85.04           84.04           84.99           dB
+dc_gain           >= 70      85.04           84.04           84.98           dB
 ugf               >= 5       10.39           8.38            12.03           MHz
 phase_margin      >= 60      74.59           75.13           74.09           deg
 slew_rate rising  >= 8       10.14           9.93            10.31           V/us
@@ -183,6 +183,23 @@ offset         the hand sum below                                          sigma
 
 The open-loop run reads a unity-gain frequency about 1.6% above the loop bench, because in the follower the input capacitance of INN loads OUT and in the open-loop run the servo's inductor hides it. The rising edge slews about 1.5% above I3 / CL and the falling edge about 6% below, because the tail current follows its drain voltage with the input level and the edges couple into the bias nodes. The schematic has no wiring, so the load of the slew estimate is the bench's 10 pF alone.
 
+Cells
+-----
+
+Every device of the OTA is drawn in a cell of its own, and every cell passes DRC with the kit's deck, LVS with Magic and Netgen, extraction, the LEF check and ``spar check``. The whole OTA is not laid out yet. Area and wiring capacitance are those of ``signoff run signoff/ota.toml`` on the views of commit be7f2e0. The wiring capacitance is the figure ``wiring_fF`` that the sign-off's extraction prints for each cell.
+
+==============  ====================================================  ==========  ============
+Cell            Devices                                               Area (um2)  Wiring (fF)
+==============  ====================================================  ==========  ============
+``ota_pair``    M1, M2                                                475.52      49.9
+``ota_fold``    M4, M5, and the fold cascodes M6, M7 in a second row  8252.88     623.4
+``ota_tail``    M3, MB1, MB2                                          1534.86     190.7
+``ota_mirror``  M8 to M11, and R2                                     5609.88     463.8
+``ota_bias``    M12 to M15, and R1                                    1609.15     84.1
+==============  ====================================================  ==========  ============
+
+The current ratios of ``ota_tail`` at tt, with the drains of M3 and MB2 held at the diode's gate, are 10.000 and 1.250, the unit counts exactly (``tail_ratios_against_unit_counts``). The resistance of R1 and R2 from a DC run of the cells' views at tt is 40017.9 Ohm and 7062.0 Ohm, equal to the hand figure from the kit's sheet and head resistance (``resistors_against_sheet_and_heads``).
+
 Offset budget
 -------------
 
@@ -201,11 +218,11 @@ The six devices sum to a sigma of 1.298 mV, and the systematic offset from the f
 Fault
 -----
 
-``tests/faults/fold_below_tail.patch`` sizes the fold sources at 0.8 times the tail in ``sizing::folded_cascode``, whatever the fold factor of the targets. The patched design still passes the operating-point check (20 mV spare), and the sign-off's fault check rebuilds it and finds the slew_rate row failing on the schematic, 7.81 V/us on the rising edge at ss_hot, while the other five edge figures meet 8 V/us (the largest is 9.87 V/us). The fault is therefore caught at ss_hot alone, and by a small margin. At tt the patched M5 carries 85.0 uA at rest, but during the rising edge PB1 sits 15 mV below its rest level and M5 carries 98.2 uA, so the output slews faster than I4 / CL predicts.
+``tests/faults/fold_below_tail.patch`` sizes the fold sources at 0.8 times the tail in ``sizing::folded_cascode``, whatever the fold factor of the targets. In the sign-off run on commit be7f2e0 the fault check characterises and sizes the patched design afresh, which still passes the operating-point check (29 mV spare), and finds the slew_rate row failing on the schematic, 7.71 V/us on the rising edge at ss_hot, while the other five edge figures meet 8 V/us (the largest is 9.78 V/us). The fault is therefore caught at ss_hot alone, and by a small margin. In an earlier run (commit 380e349, 7.81 V/us at ss_hot) the patched M5 carried 85.0 uA at rest at tt, but 98.2 uA during the rising edge, when PB1 sat 15 mV below its rest level, so the output slews faster than I4 / CL predicts.
 
 Not done
 --------
 
-* The OTA is not laid out, so no row is measured after extraction, and ``fold_below_tail`` is caught on the schematic only.
+* The OTA is not laid out whole, so no row is measured after extraction, and ``fold_below_tail`` is caught on the schematic only.
 * The open-loop bench at the ends of the input common mode is not written, so the DC gain at 1.2 V and at VDD - 0.6 V is not measured. The operating-point check holds M3 at 1.2 V only.
 * The operating-point check steers the tail at mid-supply only.

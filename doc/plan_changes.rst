@@ -58,7 +58,7 @@ Sizing of the OTA
 
 The cells take their sizes from ``sizing::folded_cascode`` through ``ota::size``. Where the plan leaves a choice open, the sizing makes it as follows.
 
-- Every K' that the procedure uses is the fit at ss_hot, for the current sources as well as for the input pair, so that each source keeps its overdrive where mobility is lowest. The fold sources come out at 615.68 um by 2 um and the mirror at 228 um by 4 um, against the 320 um and 100 um of the plan's offset budget.
+- Every K' that the procedure uses is the fit at ss_hot, for the current sources as well as for the input pair, so that each source keeps its overdrive where mobility is lowest. The fold sources come out at 615.68 um by 2 um and the mirror at 228.12 um by 4 um, against the 320 um and 100 um of the plan's offset budget.
 - The tail is a whole ratio of IBIAS. The 103 uA that the slew target asks for is rounded to the nearest multiple of 10 uA (a tie rounds up), so I3 is 100 uA, as the plan's current budget has it. MB1, M3 and MB2 are 4, 40 and 5 units of one finger, which makes the tail ratio 10 and the bias sink ratio 1.25.
 - The bias branch is a replica of both fold halves. M12 and M13 copy M4 and M6, and M14 and M15 copy M5 and M7, each source at the current density of M4 and each cascode at the quiescent density of M6, which gives 12.5 uA in all. The thesis sizes S13 equal to S6 at 125 uA. Here the densities match, because the drop across R1 sets the fold sources' voltage only if the bias cascodes have the gate-source voltage of M6 and M7.
 - Finger counts suit the cell types that draw them: M1 and M4 a multiple of 4, M6 and M8 of 2, M10 of twice M8's (so that ``CascodeMirror`` has an even number of mirror fingers under each cascode finger), M12 of 4 and M13 of 2. On the committed design these are the counts that the least number of fingers of at most 10 um gives anyway. With the fault ``fold_below_tail`` M8 comes out at 2 fingers and M10 at 12, where a multiple of 2 alone would have given 10 and a mirror that ``CascodeMirror`` refuses.

@@ -40,7 +40,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `ota_pair` | input pair M1, M2 (hv NMOS, 81.78 um / 1 um each, 12 fingers of 6.815 um) as A B B A, one dummy at each end, p+ ring on VSS | INP INN D1 D2 TAIL VSS | 40.94 um x 11.615 um |
 | `ota_fold` | fold sources M4, M5 (hv PMOS, 615.68 um / 2 um each, 64 fingers of 9.62 um) interdigitated on shared diffusion, and above them the fold cascodes M6, M7 (163.26 um / 1 um each, 18 single-finger islands) in a symmetric order, one dummy at each end of both rows, one n-well ring on VDD | G GC D4 D5 D6 D7 VDD | 315.96 um x 26.12 um |
 | `ota_tail` | tail M3, IBIAS diode MB1 and bias sink MB2 (hv NMOS, units of 5.37 um / 2 um, 40, 4 and 5 units), ratioed 10:1 and 5:4 to MB1, one island a unit in a symmetric order, one dummy at each end, p+ ring on VSS | IBIAS T PB2 VSS | 150.92 um x 10.17 um |
-| `ota_mirror` | `CascodeMirror`: mirror M10, M11 (228 um / 4 um each) in units of 4 fingers on shared diffusion, the cascodes M8, M9 (45.3 um / 1 um each) one island over each mirror unit with a dummy on each side, p+ ring on VSS; beside it R2 (3 rppd units of 1 um x 8.89 um in series, 7.06 kOhm) with a dummy unit at each end in a p+ ring of its own | NG NM OUT VSS | 238.06 um x 23.56 um |
+| `ota_mirror` | `CascodeMirror`: mirror M10, M11 (228.12 um / 4 um each, 24 fingers of 9.505 um) in units of 4 fingers on shared diffusion, the cascodes M8, M9 (45.3 um / 1 um each) one island over each mirror unit with a dummy on each side, p+ ring on VSS; beside it R2 (3 rppd units of 1 um x 8.89 um in series, 7.06 kOhm) with a dummy unit at each end in a p+ ring of its own | NG NM OUT VSS | 238.06 um x 23.565 um |
 | `ota_bias` | replicas M12, M14 (30.8 um / 2 um each) as A B B A on shared diffusion and their cascodes M13, M15 (13.61 um / 1 um each) on islands above, n-well ring on VDD; beside it R1 (17 rppd units in series, 40.02 kOhm) with a dummy unit at each end in a p+ ring on VSS | PB1 PB2 VDD VSS | 73.36 um x 21.935 um |
 | `ota` | the whole OTA, schematic only (`views/spice/ota.spice`): M1 to M15, MB1, MB2, R1 and R2 | VDD VSS INP INN OUT IBIAS | not laid out |
 
