@@ -56,7 +56,7 @@ impl Default for OtaSizes {
             fold_l: 2_000,
             dummies: 1,
             fold_cascode: pmos(9_070, 1_000, 18),
-            mirror: nmos(9_500, 4_000, 24),
+            mirror: nmos(9_505, 4_000, 24),
             mirror_cascode: nmos(7_550, 1_000, 6),
             replica: pmos(7_700, 2_000, 4),
             replica_cascode: pmos(6_805, 1_000, 2),
@@ -359,8 +359,8 @@ pub fn ota_fold(sizes: &OtaSizes) -> Result<CellView, Error> {
         &[["D6", "GC", "D4"], ["D7", "GC", "D5"]],
         "VDD",
     )?);
-    for (prefix, device_of_row) in [("DL", fold.device()), ("DR", fold.device())] {
-        spice.extend(dummy_lines(device_of_row, prefix, fold.dummies() as usize, "VDD")?);
+    for prefix in ["DL", "DR"] {
+        spice.extend(dummy_lines(fold.device(), prefix, fold.dummies() as usize, "VDD")?);
     }
     for prefix in ["D2L", "D2R"] {
         spice.extend(dummy_lines(cascode.device(), prefix, cascode.dummies() as usize, "VDD")?);

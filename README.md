@@ -1,6 +1,6 @@
 # spar-weave
 
-spar-weave is a Rust library of typed layout primitives for the 3.3 V devices of IHP SG13G2 (`sg13_hv_nmos`, `sg13_hv_pmos`, `rppd`). One typed description of a cell writes its SPICE netlist, its GDS (through `gds21`) and its LEF abstract (through `lef21`). Matching intent (common centroid, interdigitation, end dummies, guard rings) is part of a primitive's type, and the intent of every cell is written to a manifest beside its views. `spar check` reads the GDS back and proves from it alone that centroids coincide, rows end in dummies on the rail and guard rings are closed, which LVS cannot see.
+spar-weave is a Rust library of typed layout primitives for the 3.3 V devices of IHP SG13G2 (`sg13_hv_nmos`, `sg13_hv_pmos`, `rppd`). One typed description of a cell writes its SPICE netlist, its GDS (through `gds21`) and its LEF abstract (through `lef21`). Matching intent (common centroid, interdigitation, end dummies, guard rings) is part of a primitive's type, and the intent of every cell is written to a manifest beside its views. `spar check` reads the GDS back and proves from it alone that centroids coincide, rows end in dummies on the rail, guard rings are closed and every rppd unit has the width and length of its manifest, which LVS cannot see.
 
 The blocks built on it are a folded-cascode OTA (3.3 V, 10 pF), a 4-bit trim-fuse read path and, later, a two-stage Miller OTA.
 
@@ -19,7 +19,7 @@ Both install what they need that is missing (`poppler-utils` from Debian, for th
 | `spar characterise` | fits K' of each hv device role from ngspice operating points and iterates with the sizing until gm1 agrees within 2% (`build/kprime.toml`) |
 | `spar size` | prints what the sizing procedure returns from `views/kprime.toml` |
 | `spar build` | sizes the OTA, runs its operating-point check at three corners, and writes the views |
-| `spar check CELL.gds CELL.toml` | the intent check: centroids, dummies and rings read from the GDS against the manifest (`doc/intent_check.rst`) |
+| `spar check CELL.gds CELL.toml` | the intent check: centroids, dummies, rings and rppd unit sizes read from the GDS against the manifest (`doc/intent_check.rst`) |
 
 ## Tools the project needs
 
@@ -62,6 +62,6 @@ The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a
 | `views/` | committed SPICE, LEF and intent views and `kprime.toml`, held equal to `build/` by `[[rebuilt]]` |
 | `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | Rust tests, the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, and the fault patches in `tests/faults/` |
+| `tests/` | Rust tests (among them the second methods for R1, R2 and the tail ratios in `second_cells.rs`), the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, and the fault patches in `tests/faults/` |
 | `studies/` | short simulations run outside CI |
 | `doc/` | the OTA, the intent check, the design review table and the changes to the plan |
