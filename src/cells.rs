@@ -3,16 +3,16 @@
 use crate::geom::um;
 use crate::intent::{Group, Manifest, MemberNet, Ring};
 use crate::geom::{Point, Rect};
-use crate::layout::Direction;
+use crate::layout::{Block, Direction};
 use crate::matched::{
-    draw_in_ring, dummy_lines, member_lines, ring_rows, Abba, CascodeMirror, CommonCentroid, Interdigitated, Islands, Members,
+    draw_in_ring, dummy_lines, member_lines, ring_rows, Abba, Ringed, CascodeMirror, CommonCentroid, Interdigitated, Islands, Members,
     Ratio, Ratioed,
 };
 use crate::intent::Wiring;
 use crate::route;
 use crate::rppd::{Rppd, RppdArray};
 use crate::row;
-use crate::tech::{METAL1, METAL2};
+use crate::tech::{Layer, METAL1, METAL2};
 use crate::mos::{HvNmos, HvPmos, Mos, MosKind};
 use crate::view::CellView;
 use crate::Error;
@@ -279,8 +279,7 @@ fn unit_centres(row: &row::Row, units: &[(usize, u32)]) -> Vec<i64> {
 }
 
 fn middle(r: &Rect) -> i64 {
-    let x = (r.x0 + r.x1) / 2;
-    x - x.rem_euclid(crate::tech::GRID)
+    on_grid((r.x0 + r.x1) / 2)
 }
 
 fn on_grid(v: i64) -> i64 {
@@ -294,6 +293,31 @@ fn at(r: Rect, x: i64) -> Point {
 
 fn need(found: Option<Rect>, cell: &str, what: &str) -> Result<Rect, Error> {
     found.ok_or_else(|| Error::new(format!("{cell}: no {what}")))
+}
+
+/// Ends of a wire: a point on one metal and a point on another, of one net.
+type Wire<'a> = (&'a str, (Layer, Point), (Layer, Point));
+
+/// A wire at x from a strap of the lower row to the strap of the same net in the upper row.
+fn strap_to_strap<'a>(low: &row::Row, high: &row::Row, cell: &str, net: &'a str, x: i64) -> Result<Wire<'a>, Error> {
+    let from = at(need(low.strap(net), cell, net)?, x);
+    let to = at(need(high.strap(net), cell, net)?, x);
+    Ok((net, (METAL2, from), (METAL2, to)))
+}
+
+/// A wire from a resistor block's end on `net` to a point `back` nm in from the right end of `onto`.
+fn from_end<'a>(block: &Block, cell: &str, net: &'a str, onto: (Layer, Rect), back: i64) -> Result<Wire<'a>, Error> {
+    let end = need(block.terminals_of(net, METAL1).first().copied(), cell, &format!("resistor end on {net}"))?;
+    Ok((net, (METAL1, at(end, middle(&end))), (onto.0, at(onto.1, onto.1.x1 - back))))
+}
+
+/// Move `block` to the right of the ringed rows, `space` from their outline with the bottoms level,
+/// and take in its shapes.
+fn place_beside(ringed: &mut Ringed, block: &mut Block, space: i64) {
+    let mos = ringed.layout.bbox();
+    let beside = block.layout.bbox();
+    block.shift(on_grid(mos.x1 + space - beside.x0), on_grid(mos.y0 - beside.y0));
+    ringed.layout.shapes.extend(block.layout.shapes.iter().cloned());
 }
 
 /// Fold sources M4 and M5 interdigitated on shared diffusion, and above them the fold cascodes M6
@@ -484,10 +508,7 @@ pub fn ota_mirror(sizes: &OtaSizes) -> Result<CellView, Error> {
 
     // R2 to the right, its ring joined to the mirror's
     let mut r2 = resistor.block("r2", "R2", ["NG", "NM"], "VSS")?;
-    let mos = ringed.layout.bbox();
-    let beside = r2.layout.bbox();
-    r2.shift(on_grid(mos.x1 + RING_SPACE - beside.x0), on_grid(mos.y0 - beside.y0));
-    ringed.layout.shapes.extend(r2.layout.shapes.iter().cloned());
+    place_beside(&mut ringed, &mut r2, RING_SPACE);
     join_rings(&mut ringed.layout, &ringed.sides, &r2, "VSS")?;
 
     let (low, high) = (&ringed.rows[0], &ringed.rows[1]);
@@ -497,17 +518,14 @@ pub fn ota_mirror(sizes: &OtaSizes) -> Result<CellView, Error> {
     let nm_strap = need(high.strap("NM"), cell, "NM strap")?;
     let mut wires = Vec::new();
     for (net, x) in [("C1", centre - 3_000), ("C2", centre + 3_000)] {
-        wires.push((net, (METAL2, at(need(low.strap(net), cell, net)?, x)), (METAL2, at(need(high.strap(net), cell, net)?, x))));
+        wires.push(strap_to_strap(low, high, cell, net, x)?);
     }
     // the mirror's gate from the drain of M8
     wires.push(("NM", (METAL2, at(nm_strap, centre)), (METAL1, at(nm_bar, centre))));
 
     // R2's ends to the cascode gate bar and to the NM strap
     for (net, onto) in [("NG", (METAL1, ng_bar)), ("NM", (METAL2, nm_strap))] {
-        let end = r2.terminals_of(net, METAL1);
-        let end = need(end.first().copied(), cell, &format!("R2 end on {net}"))?;
-        let target = Point::new(on_grid(onto.1.x1 - 1_000), on_grid((onto.1.y0 + onto.1.y1) / 2));
-        wires.push((net, (METAL1, Point::new(middle(&end), on_grid((end.y0 + end.y1) / 2))), (onto.0, target)));
+        wires.push(from_end(&r2, cell, net, onto, 1_000)?);
     }
     for (net, from, to) in wires {
         route::join(&mut ringed.layout, net, from, to)?;
@@ -589,10 +607,7 @@ pub fn ota_bias(sizes: &OtaSizes) -> Result<CellView, Error> {
 
     // R1 to the right in a p+ ring on VSS
     let mut r1 = resistor.block("r1", "R1", ["PB1", "PB2"], "VSS")?;
-    let mos = ringed.layout.bbox();
-    let beside = r1.layout.bbox();
-    r1.shift(on_grid(mos.x1 + WELL_SPACE - beside.x0), on_grid(mos.y0 - beside.y0));
-    ringed.layout.shapes.extend(r1.layout.shapes.iter().cloned());
+    place_beside(&mut ringed, &mut r1, WELL_SPACE);
 
     let (low, high) = (&ringed.rows[0], &ringed.rows[1]);
     let centre = middle(&high.diffusion);
@@ -601,14 +616,11 @@ pub fn ota_bias(sizes: &OtaSizes) -> Result<CellView, Error> {
     let pb1_strap = need(high.strap("PB1"), cell, "PB1 strap")?;
     let mut wires = Vec::new();
     for (net, x) in [("PXA", centre - 1_500), ("PXB", centre + 1_500)] {
-        wires.push((net, (METAL2, at(need(low.strap(net), cell, net)?, x)), (METAL2, at(need(high.strap(net), cell, net)?, x))));
+        wires.push(strap_to_strap(low, high, cell, net, x)?);
     }
     wires.push(("PB1", (METAL2, at(pb1_strap, centre)), (METAL1, at(pb1_bar, centre))));
     for (net, onto) in [("PB1", (METAL1, pb1_bar)), ("PB2", (METAL1, pb2_bar))] {
-        let end = r1.terminals_of(net, METAL1);
-        let end = need(end.first().copied(), cell, &format!("R1 end on {net}"))?;
-        let target = Point::new(on_grid(onto.1.x1 - 500), on_grid((onto.1.y0 + onto.1.y1) / 2));
-        wires.push((net, (METAL1, Point::new(middle(&end), on_grid((end.y0 + end.y1) / 2))), (onto.0, target)));
+        wires.push(from_end(&r1, cell, net, onto, 500)?);
     }
     for (net, from, to) in wires {
         route::join(&mut ringed.layout, net, from, to)?;
@@ -672,7 +684,7 @@ const RING_SPACE: i64 = 2_000;
 const WELL_SPACE: i64 = 3_000;
 
 /// Join two p+ rings of one net, side by side, in Metal1 across the space between them.
-fn join_rings(layout: &mut crate::layout::Layout, sides: &[Rect; 4], other: &crate::layout::Block, net: &str) -> Result<(), Error> {
+fn join_rings(layout: &mut crate::layout::Layout, sides: &[Rect; 4], other: &Block, net: &str) -> Result<(), Error> {
     let right = sides[3];
     let facing = other
         .terminals_of(net, METAL1)

@@ -125,48 +125,8 @@ pub fn draw_in_ring<K: MosKind>(
         rail: members.rail.clone(),
     };
     let drawn = row::draw(name, device, units, dummies, &nets)?;
-    let mut layout = drawn.layout.clone();
-    layout.name = name.to_string();
-
-    if K::P_TYPE {
-        layout.add(PSD, drawn.diffusion.grow(PSD_I1), None)?;
-    }
-
-    let hole = layout.bbox().grow(RING_CLEARANCE);
-    let hole = Rect::new(
-        hole.x0 - hole.x0.rem_euclid(GRID),
-        hole.y0 - hole.y0.rem_euclid(GRID),
-        hole.x1 + (GRID - hole.x1.rem_euclid(GRID)) % GRID,
-        hole.y1 + (GRID - hole.y1.rem_euclid(GRID)) % GRID,
-    );
-    let sides = if K::P_TYPE {
-        GuardRing::<NTap>::new(RING_WIDTH)?.draw(&mut layout, hole, &members.rail)?
-    } else {
-        GuardRing::<PTap>::new(RING_WIDTH)?.draw(&mut layout, hole, &members.rail)?
-    };
-    let [bottom, _top, left, right] = sides;
-    let outer = Rect::new(left.x0, bottom.y0, right.x1, sides[1].y1);
-    layout.add(THICKGATEOX, outer.grow(TGO_A), None)?;
-    if K::P_TYPE {
-        layout.add(NWELL, outer.grow(NW_E1), None)?;
-    }
-
-    // dummies to the ring
-    for (i, bar) in drawn.dummy_bars.iter().enumerate() {
-        let run = if i == 0 { Rect::new(left.x0, bar.y0, bar.x1, bar.y1) } else { Rect::new(bar.x0, bar.y0, right.x1, bar.y1) };
-        layout.add(METAL1, run, Some(&members.rail))?;
-    }
-
-    // a source on the rail is tied to the ring at both ends of its strap
-    for (net, strap) in &drawn.straps {
-        if *net == members.rail {
-            let run = Rect::new(left.x0, strap.y0, right.x1, strap.y1);
-            layout.add(METAL2, run, Some(net))?;
-            for side in [left, right] {
-                vias_across(&mut layout, side.center().x, strap, net)?;
-            }
-        }
-    }
+    let ringed = ring_rows::<K>(name, vec![(drawn, 0)], &members.rail)?;
+    let (mut layout, drawn, bottom, hole) = (ringed.layout, &ringed.rows[0], ringed.sides[0], ringed.hole);
 
     // ports
     for (net, bar) in &drawn.gate_bars {
@@ -183,21 +143,16 @@ pub fn draw_in_ring<K: MosKind>(
     layout.add_port(&members.rail, rail_direction, METAL1, bottom)?;
 
     // netlist
-    let mut spice = Vec::new();
-    for (i, member) in members.names.iter().enumerate() {
-        let fingers: u32 = units.iter().filter(|(d, _)| *d == i).map(|(_, f)| f).sum();
-        let whole = device.with_fingers(fingers)?;
-        spice.push(whole.spice(member, &members.drains[i], &members.gates[i], &members.source, &members.rail));
-    }
-    let single = device.with_fingers(1)?;
-    for side in ["L", "R"] {
-        for k in 1..=dummies {
-            let r = &members.rail;
-            spice.push(single.spice(&format!("D{side}{k}"), r, r, r, r));
-        }
+    let names: Vec<&str> = members.names.iter().map(String::as_str).collect();
+    let fingers: Vec<u32> = (0..names.len()).map(|i| units.iter().filter(|(d, _)| *d == i).map(|(_, f)| f).sum()).collect();
+    let terminals: Vec<[&str; 3]> =
+        (0..names.len()).map(|i| [members.drains[i].as_str(), members.gates[i].as_str(), members.source.as_str()]).collect();
+    let mut spice = member_lines(device, &names, &fingers, &terminals, &members.rail)?;
+    for prefix in ["DL", "DR"] {
+        spice.extend(dummy_lines(device, prefix, dummies as usize, &members.rail)?);
     }
 
-    Ok(DrawnGroup { layout, channels: drawn.channels, dummy_channels: drawn.dummy_channels, ring_hole: hole, spice })
+    Ok(DrawnGroup { layout, channels: drawn.channels.clone(), dummy_channels: drawn.dummy_channels.clone(), ring_hole: hole, spice })
 }
 
 /// Member of each unit along a row, the first half mirrored in the second, so that every member's

@@ -180,7 +180,15 @@ pub fn draw<K: MosKind>(name: &str, device: &Mos<K>, units: &[(usize, u32)], dum
             strap_nets.push(d.clone());
         }
     }
-    let tracks = strap_nets.len() as i64;
+    let straps = straps(&mut layout, name, w, &strap_nets, &columns)?;
+
+    Ok(Row { layout, gate_bars, straps, dummy_bars, channels, dummy_channels, diffusion })
+}
+
+/// Horizontal Metal2 straps over diffusion `w` tall, one a net from the bottom up, each in an equal
+/// band and joined by Via1 to every contact column of its net.
+fn straps(layout: &mut Layout, name: &str, w: i64, nets: &[String], columns: &[(String, Rect)]) -> Result<Vec<(String, Rect)>, Error> {
+    let tracks = nets.len() as i64;
     let slot = w / tracks;
     let height = (slot - 2 * MN_E).min(STRAP_MAX);
     let height = height - height.rem_euclid(2 * GRID);
@@ -190,23 +198,22 @@ pub fn draw<K: MosKind>(name: &str, device: &Mos<K>, units: &[(usize, u32)], dum
             crate::geom::um(w)
         )));
     }
-    let first = columns[0].1.x0;
-    let last = columns[columns.len() - 1].1.x1;
+    let first = columns.iter().map(|(_, c)| c.x0).min().expect("a row has columns");
+    let last = columns.iter().map(|(_, c)| c.x1).max().expect("a row has columns");
     let mut straps = Vec::new();
-    for (i, net) in strap_nets.iter().enumerate() {
+    for (i, net) in nets.iter().enumerate() {
         let centre = slot * i as i64 + slot / 2;
         let centre = centre - centre.rem_euclid(GRID);
         let strap = Rect::new(first, centre - height / 2, last, centre + height / 2);
         layout.add(METAL2, strap, Some(net))?;
-        for (n, col) in &columns {
+        for (n, col) in columns {
             if n == net {
-                vias_across(&mut layout, col.center().x, &strap, net)?;
+                vias_across(layout, col.center().x, &strap, net)?;
             }
         }
         straps.push((net.clone(), strap));
     }
-
-    Ok(Row { layout, gate_bars, straps, dummy_bars, channels, dummy_channels, diffusion })
+    Ok(straps)
 }
 
 /// As many Via1 as fit across a horizontal Metal2 strap, centred on x.
@@ -438,31 +445,7 @@ pub fn draw_islands<K: MosKind>(
             return Err(Error::new(format!("{name}: diffusion net {net} has no Metal2 track")));
         }
     }
-    let tracks = nets.tracks.len() as i64;
-    let slot = w / tracks;
-    let height = (slot - 2 * MN_E).min(STRAP_MAX);
-    let height = height - height.rem_euclid(2 * GRID);
-    if height < V1_A + 2 * MN_C1 {
-        return Err(Error::new(format!(
-            "{name}: fingers {} um wide leave no room for {tracks} Metal2 straps",
-            crate::geom::um(w)
-        )));
-    }
-    let first = columns.iter().map(|(_, c)| c.x0).min().expect("a row has columns");
-    let last = columns.iter().map(|(_, c)| c.x1).max().expect("a row has columns");
-    let mut straps = Vec::new();
-    for (i, net) in nets.tracks.iter().enumerate() {
-        let centre = slot * i as i64 + slot / 2;
-        let centre = centre - centre.rem_euclid(GRID);
-        let strap = Rect::new(first, centre - height / 2, last, centre + height / 2);
-        layout.add(METAL2, strap, Some(net))?;
-        for (n, col) in &columns {
-            if n == net {
-                vias_across(&mut layout, col.center().x, &strap, net)?;
-            }
-        }
-        straps.push((net.clone(), strap));
-    }
+    let straps = straps(&mut layout, name, w, &nets.tracks, &columns)?;
 
     let diffusion = crate::geom::bounds(layout.on(ACTIV).map(|s| &s.rect)).expect("a row has diffusion");
     Ok(Row { layout, gate_bars, straps, dummy_bars: Vec::new(), channels, dummy_channels, diffusion })

@@ -23,9 +23,9 @@ fn run(deck: &str) -> std::collections::BTreeMap<String, f64> {
     ngspice::figures(&out).unwrap()
 }
 
-/// Within `tolerance` of the hand figure, as a fraction.
-fn near(found: f64, hand: f64, tolerance: f64) -> bool {
-    (found / hand - 1.0).abs() <= tolerance
+/// Within `tolerance` of the expected figure, as a fraction.
+fn near(found: f64, expected: f64, tolerance: f64) -> bool {
+    (found / expected - 1.0).abs() <= tolerance
 }
 
 #[test]
@@ -43,9 +43,9 @@ fn resistors_against_sheet_and_heads() {
     let figures = run("resistors");
     for (name, units) in [("r1_ohm", sizes.resistor_units[0]), ("r2_ohm", sizes.resistor_units[1])] {
         let found = figures[name];
-        let hand = unit * units as f64;
-        println!("{name}: {found:.1} ohm in ngspice, {hand:.1} ohm by hand ({units} units of {unit:.2} ohm)");
-        assert!(near(found, hand, 0.05), "{name}: {found} ohm against {hand} ohm by hand");
+        let sheet = unit * units as f64;
+        println!("{name}: {found:.1} ohm in ngspice, {sheet:.1} ohm from sheet and heads ({units} units of {unit:.2} ohm)");
+        assert!(near(found, sheet, 0.05), "{name}: {found} ohm against {sheet} ohm from sheet and heads");
 
         // the same units in parallel, or one unit fewer or more, would be told apart
         assert!(!near(found, unit / units as f64, 0.05) && !near(found, unit * (units as f64 + 1.0), 0.05));
