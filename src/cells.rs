@@ -42,6 +42,18 @@ pub struct OtaSizes {
     pub resistor_w: i64,
     pub resistor_l: i64,
     pub resistor_units: [u32; 2],
+    /// Branch currents of the sizing, which set the widths of the wires between the cells.
+    pub currents: Currents,
+}
+
+/// Currents of the sized OTA, in A.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Currents {
+    pub tail: f64,
+    pub fold: f64,
+    pub cascode: f64,
+    pub replica: f64,
+    pub reference: f64,
 }
 
 impl Default for OtaSizes {
@@ -66,6 +78,7 @@ impl Default for OtaSizes {
             resistor_w: 1_000,
             resistor_l: 8_890,
             resistor_units: [17, 3],
+            currents: Currents { tail: 100e-6, fold: 125e-6, cascode: 75e-6, replica: 12.5e-6, reference: 10e-6 },
         }
     }
 }
@@ -113,6 +126,13 @@ impl OtaSizes {
             resistor_w: r_w,
             resistor_l: r_l,
             resistor_units: [r1, resistor("R2").2],
+            currents: Currents {
+                tail: design.sized.i3,
+                fold: design.sized.i4,
+                cascode: design.sized.i6,
+                replica: design.sized.i12,
+                reference: design.targets.ibias,
+            },
         }
     }
 
@@ -737,7 +757,7 @@ pub fn render(
 ) -> Result<(Vec<CellView>, Vec<ViewFile>), Error> {
     let wanted = |n: &str| names.is_empty() || names.iter().any(|m| m == n);
     let drawn: Vec<String> = names.iter().filter(|n| n.as_str() != "ota").cloned().collect();
-    let views = if names.is_empty() {
+    let mut views = if names.is_empty() {
         all(sizes)?
     } else {
         drawn.iter().map(|n| by_name(n, sizes)).collect::<Result<Vec<_>, _>>()?
@@ -748,7 +768,11 @@ pub fn render(
     }
     if wanted("ota") {
         if let Some(design) = design {
+            // the schematic is the sized design's, without the cells' dummies
+            let whole = crate::top::ota(sizes)?;
+            files.extend(whole.files()?.into_iter().filter(|(folder, _, _)| *folder != "spice"));
             files.push(("spice", "ota.spice".to_string(), design.netlist().into_bytes()));
+            views.push(whole);
         } else if !names.is_empty() {
             return Err(Error::new("ota: the schematic needs a sized design"));
         }
