@@ -180,3 +180,36 @@ fn mismatch_library_missing_or_garbled_fails() {
     assert!(offset::read_mismatch(good, "m").is_err());
     assert!(offset::read_mismatch(&both.replace("0.007", "seven"), "m").is_err());
 }
+
+#[test]
+fn tail_replica_against_m3_on_the_schematic() {
+    // the open-loop bench reads M3's saturation voltage from a one-unit replica, as the extracted
+    // netlist has no M3 to probe; on the schematic M3's own probe is there to compare with
+    let template = std::fs::read_to_string("benches/openloop.sp").unwrap();
+    let netlist = std::fs::canonicalize("views/spice/ota.spice").unwrap();
+    let mut text = at_corner(&template, &TT, netlist.to_str().unwrap()).unwrap();
+    for side in ["low", "high"] {
+        let anchor = format!("let vdsat_{side} = @n.xrep.nsg13_hv_nmos[vdss]\n");
+        assert!(text.contains(&anchor), "the bench no longer reads the replica as '{}'", anchor.trim());
+        let probes = format!(
+            "{anchor}let m3_vdss_{side} = @n.xdut.xm3.nsg13_hv_nmos[vdss]\necho \"m3_vdss_{side} = $&m3_vdss_{side}\"\n\
+             let m3_vds_{side} = @n.xdut.xm3.nsg13_hv_nmos[vds]\necho \"m3_vds_{side} = $&m3_vds_{side}\"\n\
+             let m3_ids_{side} = @n.xdut.xm3.nsg13_hv_nmos[ids]\necho \"m3_ids_{side} = $&m3_ids_{side}\"\n\
+             let rep_ids_{side} = @n.xrep.nsg13_hv_nmos[ids]\necho \"rep_ids_{side} = $&rep_ids_{side}\"\n"
+        );
+        text = text.replace(&anchor, &probes);
+    }
+    let found = ngspice::figures(&ngspice::run(&scratch("tail_replica"), &text).unwrap()).unwrap();
+    for side in ["low", "high"] {
+        let get = |name: &str| ngspice::figure(&found, name).unwrap();
+        let (replica, m3) = (get(&format!("tail_vdsat_cm_{side}_v")), get(&format!("m3_vdss_{side}")));
+        // 1% refuses a replica of the wrong length or bias, which moves vdsat by far more
+        assert!((replica / m3 - 1.0).abs() < 0.01, "cm {side}: replica vdsat {replica} V against M3's {m3} V");
+        let excess = get(&format!("tail_excess_cm_{side}_v"));
+        let own = get(&format!("m3_vds_{side}")) - m3;
+        assert!((excess - own).abs() < 1e-3, "cm {side}: excess {excess} V against M3's own {own} V");
+        // the replica is one of M3's 40 units, so it carries a fortieth of the tail current
+        let ratio = get(&format!("m3_ids_{side}")) / get(&format!("rep_ids_{side}"));
+        assert!((ratio / 40.0 - 1.0).abs() < 0.01, "cm {side}: M3 carries {ratio} times the replica's current");
+    }
+}

@@ -60,7 +60,7 @@ The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a
 |---|---|
 | `src/` | the library: `tech` (layers and rules), `geom`, `mos`, `tap`, `row` (rows on shared diffusion and rows of islands), `matched` (the matched groups, `CascodeMirror` and `Ratioed`), `rppd` (`Rppd` and `RppdArray`), `route` (wires between the parts of a cell), `view` (writers), `cells`, `sizing` (the procedure), `ota` (sized devices, netlist, operating-point check), `characterise`, `ngspice`, `offset` (hand sum), `crosscheck`, `intent` (the manifest), `check` (the intent check) |
 | `views/` | committed SPICE, LEF and intent views and `kprime.toml`, held equal to `build/` by `[[rebuilt]]` |
-| `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply` |
+| `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply`, and `openloop` (open-loop gain under a DC servo and the tail source's headroom over its saturation voltage, at input common modes of 1.2 V and VDD - 0.6 V) |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | Rust tests (among them the second methods for R1, R2 and the tail ratios in `second_cells.rs`), the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, and the fault patches in `tests/faults/` |
 | `studies/` | short simulations run outside CI |
