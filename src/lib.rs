@@ -18,6 +18,7 @@ pub mod rppd;
 pub mod sizing;
 pub mod tap;
 pub mod tech;
+pub mod ties;
 pub mod view;
 
 use std::fmt;
