@@ -8,7 +8,7 @@ CONFIGS := signoff/ota.toml
 APT_TOOLS := pdftotext:poppler-utils
 
 
-.PHONY: all deps views cells check committed test cargo-test signoff crosscheck pending studies bench-check clean
+.PHONY: all deps views cells check committed test cargo-test signoff crosscheck pending studies bench-check picture clean
 
 all: views
 
@@ -110,6 +110,11 @@ bench-check:
 	done; \
 	end=$$(date +%s.%N); \
 	awk -v start=$$start -v end=$$end 'BEGIN { printf "spar check ota_fold: %.3f s, mean of 20\n", (end - start) / 20 }'
+
+# picture of the whole OTA for the documents, outside make test
+picture:
+	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE must name the python that has the klayout module"; exit 1; }
+	$$PYTHON_EXE scripts/render_layout.py $(BUILD)/gds/ota.gds doc/ota_layout.png 1600
 
 clean:
 	rm -rf $(BUILD)
