@@ -68,8 +68,12 @@ signoff: views
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # second methods against the table that the sign-off just wrote
+# the run keeps its extracted netlists to itself, so the OTA's is written again where the tests read it
 crosscheck:
-	set -o pipefail; $(CARGO) test --release --locked --test crosscheck -- --ignored 2>&1 | tee -a $(BUILD)/cargo-test.out
+	@status=0; \
+	signoff extract signoff/ota.toml ota || status=1; \
+	set -o pipefail; $(CARGO) test --release --locked --test crosscheck -- --ignored 2>&1 | tee -a $(BUILD)/cargo-test.out || status=1; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending (open rows):"

@@ -179,9 +179,14 @@ step, edges    signed slope of each edge at its midpoint (1.7 V) in a        3% 
 supply         drain currents of M4, M5, M12, M14 and the IBIAS source     1% at every corner
 offset         the hand sum below                                          sigma within a factor of sqrt(2), mean
                                                                            within three standard errors
+loop, layout   gm1 from the follower's operating point on the schematic,   15% at tt
+               over 10 pF plus the wiring capacitance of OUT in the
+               extracted netlist
 =============  ===========================================================  ====================================
 
 The open-loop run reads a unity-gain frequency about 1.6% above the loop bench, because in the follower the input capacitance of INN loads OUT and in the open-loop run the servo's inductor hides it. The rising edge slews about 1.5% above I3 / CL and the falling edge about 6% below, because the tail current follows its drain voltage with the input level and the edges couple into the bias nodes. The schematic has no wiring, so the load of the slew estimate is the bench's 10 pF alone.
+
+The layout's unity-gain frequency is compared with gm1 / (2 pi (CL + Cout)), where Cout is the sum of the extracted capacitors that have OUT at one end. ``make crosscheck`` writes ``build/extracted/ota.spice`` with ``signoff extract signoff/ota.toml ota`` before the comparison, because the sign-off run keeps its extracted netlists in its own folder. On the schematic at tt the loop bench reads 10.39 MHz against 11.55 MHz from gm1 of 725.6 uS over 10 pF, about 10% below. The loop bench run with loads of 20 pF and 40 pF puts about 0.85 pF of device capacitance on OUT (the drains of M7 and M9, and the gate of M2 through INN), which accounts for 7.5%, and the pole at the folding nodes takes about 2.5% more at 10 pF. The comparison cannot run until the OTA is laid out whole.
 
 Cells
 -----

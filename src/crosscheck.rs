@@ -103,3 +103,61 @@ pub fn at_corner(template: &str, corner: &Corner, netlist: &str) -> Result<Strin
     }
     Ok(out)
 }
+
+fn spice_number(text: &str) -> Option<f64> {
+    if let Ok(value) = text.parse::<f64>() {
+        return Some(value);
+    }
+    let lower = text.to_ascii_lowercase();
+    let scales = [("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("k", 1e3)];
+    scales
+        .iter()
+        .find_map(|(suffix, scale)| lower.strip_suffix(suffix).and_then(|m| m.parse::<f64>().ok()).map(|m| m * scale))
+}
+
+/// Total capacitance in farads of the capacitors that have `net` at one end, in an extracted netlist.
+/// Every capacitor line is read, so a garbled one anywhere is an error, and so is a net with none.
+pub fn net_capacitance(netlist: &str, net: &str) -> Result<f64, Error> {
+    // an extraction with resistance splits a net into NET, NET__1, NET__2 and so on
+    let on_net = |node: &str| {
+        let node = node.to_ascii_lowercase();
+        let net = net.to_ascii_lowercase();
+        node == net || node.strip_prefix(&net).and_then(|rest| rest.strip_prefix("__")).is_some_and(|n| !n.is_empty())
+    };
+
+    // continuation lines
+    let mut statements: Vec<(usize, String)> = Vec::new();
+    for (n, line) in netlist.lines().enumerate() {
+        match (line.strip_prefix('+'), statements.last_mut()) {
+            (Some(rest), Some((_, last))) => {
+                last.push(' ');
+                last.push_str(rest);
+            }
+            (Some(_), None) => return Err(Error::new(format!("netlist:{}: continuation with nothing before it", n + 1))),
+            (None, _) => statements.push((n + 1, line.to_string())),
+        }
+    }
+
+    let mut total = 0.0;
+    let mut found = 0;
+    for (n, line) in &statements {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if !words.first().is_some_and(|w| w.starts_with(['c', 'C'])) {
+            continue;
+        }
+        if words.len() != 4 {
+            return Err(Error::new(format!("netlist:{n}: capacitor line '{line}' is not NAME NODE NODE VALUE")));
+        }
+        let value = spice_number(words[3])
+            .filter(|v| v.is_finite() && *v >= 0.0)
+            .ok_or_else(|| Error::new(format!("netlist:{n}: '{}' is not a capacitance", words[3])))?;
+        if on_net(words[1]) != on_net(words[2]) {
+            total += value;
+            found += 1;
+        }
+    }
+    if found == 0 {
+        return Err(Error::new(format!("the netlist has no capacitor on net {net}")));
+    }
+    Ok(total)
+}

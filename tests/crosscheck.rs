@@ -4,12 +4,13 @@
 use std::path::{Path, PathBuf};
 
 use spar_weave::characterise;
-use spar_weave::crosscheck::{self, at_corner, pick, read_values};
+use spar_weave::crosscheck::{self, at_corner, net_capacitance, pick, read_values};
 use spar_weave::ngspice::{self, Corner, CORNERS, TT};
 use spar_weave::offset;
 use spar_weave::ota::{self, Bias, Targets};
 
 const VALUES: &str = "build/signoff/ota/spec/values.csv";
+const EXTRACTED: &str = "build/extracted/ota.spice";
 
 fn scratch(name: &str) -> PathBuf {
     let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("crosscheck").join(name);
@@ -110,6 +111,77 @@ fn offset_hand_sum_against_forty_samples() {
     // a 40-sample mean carries sigma / sqrt(40) of error
     let allowed = 3.0 * sampled_sigma / 40f64.sqrt();
     assert!((sampled_mean - budget.systematic).abs() < allowed, "mean {sampled_mean} against {}", budget.systematic);
+}
+
+/// M1's transconductance in the follower at VDD/2 of the supply bench, on the schematic.
+fn input_gm(corner: &Corner) -> f64 {
+    let netlist = std::fs::canonicalize("views/spice/ota.spice").unwrap();
+    let probes = ngspice::op_probes(&[("M1".to_string(), "xdut.xm1".to_string(), false)]);
+    let deck = format!(
+        "OTA input device at the follower's operating point\n{}.include {}\n\n\
+         vsup vdd 0 {{vdd}}\nibias vdd ibias dc 10u\nemid mid 0 vdd 0 0.5\nvinp inp mid dc 0\n\
+         xdut vdd 0 inp out out ibias ota\n\n.control\nset num_threads=1\nop\n{probes}.endc\n\n.end\n",
+        corner.header(),
+        netlist.display()
+    );
+    let out = ngspice::run(&scratch(&format!("input_gm_{}", corner.name)), &deck).unwrap();
+    ngspice::DeviceOp::read(&ngspice::figures(&out).unwrap(), "M1").unwrap().gm
+}
+
+#[test]
+#[ignore]
+fn ugf_on_the_layout_against_input_gm_over_load() {
+    let values = values();
+    let ugf = pick(&values, "ugf", "tt", "layout").unwrap();
+    assert_eq!(ugf.len(), 1, "one ugf at tt on the layout");
+    let extracted =
+        std::fs::read_to_string(EXTRACTED).unwrap_or_else(|e| panic!("{EXTRACTED}: {e}; run signoff extract signoff/ota.toml ota"));
+    let wiring = net_capacitance(&extracted, "OUT").unwrap();
+    let gm1 = input_gm(&TT);
+    let predicted = gm1 / (2.0 * std::f64::consts::PI * (10e-12 + wiring)) / 1e6;
+
+    // the bench reads about 10% under the estimate on the schematic already, from the device capacitance
+    // on OUT and the pole at the folding nodes, which it leaves out; 15% still refuses a factor of 2 or a lost load
+    assert!(
+        (ugf[0] / predicted - 1.0).abs() < 0.15,
+        "{} MHz against {predicted:.3} MHz from gm1 of {:.1} uS over 10 pF and {:.1} fF of wiring",
+        ugf[0],
+        gm1 * 1e6,
+        wiring * 1e15
+    );
+}
+
+#[test]
+fn net_capacitance_sums_both_ends() {
+    let netlist = "* ota, extracted by Magic\n.subckt ota VDD VSS OUT\nX0 OUT G VSS VSS sg13_hv_nmos w=1u l=1u\n\
+                   Cw0 OUT VSS 1.5e-13\nCw1 F2 OUT 2.5e-14\nCw2 F2 VSS 1e-12\nCw3 OUTP VSS 3e-13\n.ends\n";
+    assert!((net_capacitance(netlist, "OUT").unwrap() - 1.75e-13).abs() < 1e-20);
+    assert!((net_capacitance(netlist, "out").unwrap() - 1.75e-13).abs() < 1e-20);
+    assert!((net_capacitance(netlist, "F2").unwrap() - 1.025e-12).abs() < 1e-20);
+
+    let swapped = "Cw0 VSS OUT 1.5e-13\nCw1 OUT F2 2.5e-14\n";
+    assert!((net_capacitance(swapped, "OUT").unwrap() - 1.75e-13).abs() < 1e-20);
+}
+
+#[test]
+fn net_capacitance_takes_pieces_suffixes_and_continuations() {
+    let netlist = "Cw0 OUT VSS 150f\nCw1 OUT__1 F2 25f\nCw2 OUT OUT__1 1p\nCw3 OUT__ VSS 1p\nCw4 F2 VSS\n+ 1e-15\n";
+    assert!((net_capacitance(netlist, "OUT").unwrap() - 1.75e-13).abs() < 1e-20);
+    assert!((net_capacitance(netlist, "F2").unwrap() - 2.6e-14).abs() < 1e-20);
+}
+
+#[test]
+fn net_capacitance_missing_or_garbled_fails() {
+    let netlist = "Cw0 OUT VSS 1.5e-13\nCw1 F2 VSS 2.5e-14\n";
+    assert!(net_capacitance(netlist, "F1").is_err());
+    assert!(net_capacitance("", "OUT").is_err());
+    assert!(net_capacitance("X0 OUT G VSS VSS sg13_hv_nmos w=1u l=1u\n", "OUT").is_err());
+    for value in ["1.5e-1x3", "1.5ff", "nan", "-1e-15", "inf", ""] {
+        let garbled = format!("{netlist}Cw2 F2 VSS {value}\n");
+        assert!(net_capacitance(&garbled, "OUT").is_err(), "'{value}' was read");
+    }
+    assert!(net_capacitance(&format!("{netlist}Cw2 F2 VSS 1e-15 2e-15\n"), "OUT").is_err());
+    assert!(net_capacitance(&format!("+ 1e-15\n{netlist}"), "OUT").is_err());
 }
 
 #[test]
