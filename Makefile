@@ -8,7 +8,7 @@ CONFIGS := signoff/ota.toml
 APT_TOOLS := pdftotext:poppler-utils
 
 
-.PHONY: all deps views cells check committed test cargo-test signoff crosscheck pending studies bench-check clean
+.PHONY: all deps views cells check committed test cargo-test signoff crosscheck pending studies bench-check picture clean
 
 all: views
 
@@ -68,8 +68,12 @@ signoff: views
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # second methods against the table that the sign-off just wrote
+# the run keeps its extracted netlists to itself, so the OTA's is written again where the tests read it
 crosscheck:
-	set -o pipefail; $(CARGO) test --release --locked --test crosscheck -- --ignored 2>&1 | tee -a $(BUILD)/cargo-test.out
+	@status=0; \
+	signoff extract signoff/ota.toml ota || status=1; \
+	set -o pipefail; $(CARGO) test --release --locked --test crosscheck -- --ignored 2>&1 | tee -a $(BUILD)/cargo-test.out || status=1; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending (open rows):"
@@ -110,6 +114,11 @@ bench-check:
 	done; \
 	end=$$(date +%s.%N); \
 	awk -v start=$$start -v end=$$end 'BEGIN { printf "spar check ota_fold: %.3f s, mean of 20\n", (end - start) / 20 }'
+
+# picture of the whole OTA for the documents, outside make test
+picture:
+	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE must name the python that has the klayout module"; exit 1; }
+	$$PYTHON_EXE scripts/render_layout.py $(BUILD)/gds/ota.gds doc/ota_layout.png 1600
 
 clean:
 	rm -rf $(BUILD)
