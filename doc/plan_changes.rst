@@ -48,6 +48,17 @@ An ``Rppd`` unit is a straight strip of GatPoly with its body under SalBlock and
 
 The plan places R1 and R2 in ``ota_bias``. R2 is drawn in ``ota_mirror`` instead, because both its ends are nodes of the mirror (NG and NM) and the mirror gate's pole is the OTA's third. The fold cascodes M6 and M7 are a second row of ``ota_fold``, which keeps the fold nodes inside one cell and both PMOS rows in one n-well, at a cost of about 3,500 um2 over a cell of their own.
 
+The whole OTA
+-------------
+
+The plan lays the OTA out whole from its signed-off cells. ``top::ota`` copies the shapes of each cell into one flat cell ``ota``, with the nets renamed to the OTA's (D1 and D4 become F1, D2 and D5 become F2, D6 becomes NG, D7 becomes OUT, TAIL becomes T, G becomes PB1 and GC becomes PB2). The GDS of ``ota`` is one structure and instantiates no cell. The cells are placed from the bottom up: ``ota_tail``, then ``ota_pair`` with ``ota_bias`` to its left (their p+ rings 2 um apart), then ``ota_fold``, and on top ``ota_mirror`` turned over about a horizontal line, so that its cascode row faces the fold cascodes. Cells stand 3 um apart, outline to outline, where an outline takes in the cell's NWell. The rows of ``ota_tail``, ``ota_pair``, ``ota_fold`` and ``ota_mirror`` are centred on one vertical axis, the centre of the fold sources' gate bar. A cell whose centre would fall off the 5 nm grid there is refused.
+
+Wires between the cells run in Metal3 along y, with stacked vias onto the cells' straps and bars. The two wires of each differential path are mirror images about the axis: F1 and F2 lie 14 um either side of it, NG and OUT 8.07 um either side, which puts OUT over the mirror's OUT drain nearest the axis. Both wires of a pair span the same heights, from the lower of their lower landings to the higher of their upper landings, so they differ only in where their vias stand. NG lands on the cascode gate bar through Via1 and Via2, and OUT on its strap through Via2, above the strap's own Via1 to the drain. The tail node T is wired 10 um either side of the axis.
+
+A wire is as wide as its largest current at 1 mA/um, and a junction has one via for each 0.2 mA, half the maximum current density of the process specification for Metal2 to Metal5 (2 mA/um) and for a via (0.4 mA). The largest current is the tail current for T, F1 and F2, because the pair can steer all of it to one side, the fold source current for NG and OUT, which a cascode carries alone while its side of the pair is off, the bias branch current for PB1 and PB2, and the reference current for IBIAS. VDD and VSS are sized for the specification's limit of 400 uA. Every signal wire is therefore 0.3 um wide with one via. The supply would need 0.4 um and two vias, and is drawn 2 um wide, with as many vias as fit where it meets a ring, to keep its drop near 1 mV.
+
+The p+ rings of the pair and of R1 are joined to the tail's ring in Metal1 across the 3 um between them, and the bias's n-well ring to the fold's in the same way. A Metal3 trunk on VSS, 2 um wide, runs from the side of the mirror's ring that faces the fold, past the tail's ring, to the bottom edge. The ports are Metal3 at the cell's edges: VDD at the left over the side of the fold's ring, VSS, INP, INN and IBIAS at the bottom, and OUT at the top. Inner nets are named once each by text (F1, F2, T, NG, NM, PB1 and PB2, with C1, C2, PXA and PXB from the cells). The schematic of ``ota`` is the sized design's netlist, without the cells' dummies, which LVS drops as shorted devices. The manifest of ``ota`` holds the groups, arrays and rings of every cell with their nets renamed, each name prefixed by its cell where it does not begin with it (``mirror_cascode``, ``bias_r1``).
+
 Ports
 -----
 

@@ -186,20 +186,21 @@ impl Placed {
             .ok_or_else(|| Error::new(format!("ota: {} has no port on {net}", self.cell)))
     }
 
-    /// Horizontal sides of a ring on `net` drawn in Metal1 as wide as the side its port is on,
-    /// lowest first.
+    /// Horizontal sides of a ring on `net` drawn in Metal1 as high as the side its port is on
+    /// and within its span, lowest first. A side drawn in pieces is given as their hull.
     fn ring_sides(&self, net: &str, port: &Rect) -> Vec<Rect> {
-        let mut sides: Vec<Rect> = self
+        let mut levels: BTreeMap<(i64, i64), Rect> = BTreeMap::new();
+        let pieces = self
             .layout
             .shapes
             .iter()
             .filter(|s| s.layer == METAL1 && s.net.as_deref() == Some(net))
             .map(|s| s.rect)
-            .filter(|r| r.x0 == port.x0 && r.x1 == port.x1 && r.height() == port.height())
-            .collect();
-        sides.sort_by_key(|r| r.y0);
-        sides.dedup();
-        sides
+            .filter(|r| r.height() == port.height() && r.x0 >= port.x0 && r.x1 <= port.x1 && 10 * r.width() >= port.width());
+        for r in pieces {
+            levels.entry((r.y0, r.y1)).and_modify(|hull| *hull = hull.union(&r)).or_insert(r);
+        }
+        levels.into_values().collect()
     }
 
     /// Vertical sides of the ring whose bottom side is `bottom`, left first.
@@ -286,8 +287,17 @@ fn riser(layout: &mut Layout, net: &str, x: i64, y0: i64, y1: i64, width: i64) -
 fn drop_to(layout: &mut Layout, net: &str, at: Point, from: usize, count: usize) -> Result<(), Error> {
     let pitch = VN_A + VN_B;
     let first = at.x - on_grid((count as i64 - 1) * pitch / 2);
+    let metal = route::metal(from)?;
     for k in 0..count as i64 {
-        route::stack(layout, Point::new(first + k * pitch, at.y), from, 3, net)?;
+        let spot = Point::new(first + k * pitch, at.y);
+        let via = Rect::new(spot.x - VN_A / 2, spot.y - VN_A / 2, spot.x + VN_A / 2, spot.y + VN_A / 2);
+        if !layout.on(metal).any(|s| s.net.as_deref() == Some(net) && s.rect.contains(&via)) {
+            return Err(Error::new(format!(
+                "ota: a via of {net} at ({}, {}) nm lands on no {} of its net",
+                spot.x, spot.y, metal.name
+            )));
+        }
+        route::stack(layout, spot, from, 3, net)?;
     }
     Ok(())
 }
@@ -344,7 +354,12 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
     let d2 = pair.port("F2")?.1;
     let d4 = fold.port("F1")?.1;
     let d5 = fold.port("F2")?.1;
-    let fold_offset = 14_000;
+    // as far out as both straps of the pair allow, up to 14 um
+    let reach = |r: &Rect| (x_axis - r.x0).min(r.x1 - x_axis);
+    let fold_offset = on_grid((reach(&d1).min(reach(&d2)) - 1_000).min(14_000));
+    if fold_offset < 11_000 {
+        return Err(Error::new(format!("ota: the pair's drain straps reach only {} nm from the axis", fold_offset + 1_000)));
+    }
     let (low, high) = (centre_y(&d1).min(centre_y(&d2)), centre_y(&d4).max(centre_y(&d5)));
     for (net, x, from, to) in [("F1", x_axis - fold_offset, d1, d4), ("F2", x_axis + fold_offset, d2, d5)] {
         riser(&mut layout, net, x, low, high, width(net)?)?;
@@ -539,7 +554,7 @@ fn bias_ring_bottom(bias: &Placed, net: &str) -> Result<Rect, Error> {
 
 /// Shapes of different nets on one metal must keep the metal's spacing. This catches a wire
 /// drawn across another before the kit's deck is run.
-fn check_spacing(layout: &Layout) -> Result<(), Error> {
+pub fn check_spacing(layout: &Layout) -> Result<(), Error> {
     for metal in [METAL1, METAL2, METAL3, crate::tech::METAL4] {
         let space = if metal == METAL1 { crate::tech::M1_B } else { crate::tech::MN_B };
         let mut shapes: Vec<&Shape> = layout.on(metal).filter(|s| s.net.is_some()).collect();

@@ -1,0 +1,147 @@
+use spar_weave::cells::OtaSizes;
+use spar_weave::geom::Rect;
+use spar_weave::layout::Layout;
+use spar_weave::tech::*;
+use spar_weave::ties::tie_reach;
+use spar_weave::top::{self, check_spacing, vias_for, width_for};
+use spar_weave::view::CellView;
+
+fn whole() -> CellView {
+    top::ota(&OtaSizes::default()).expect("the OTA draws")
+}
+
+/// x of the fold's axis: the middle of the fold sources' gate bar (PB1, the widest Metal1 of the net).
+fn axis(layout: &Layout) -> i64 {
+    let bar = layout.on(METAL1).filter(|s| s.net.as_deref() == Some("PB1")).max_by_key(|s| s.rect.width()).unwrap();
+    (bar.rect.x0 + bar.rect.x1) / 2
+}
+
+fn mirrored(r: &Rect, axis: i64) -> Rect {
+    Rect::new(2 * axis - r.x1, r.y0, 2 * axis - r.x0, r.y1)
+}
+
+fn on_net<'a>(layout: &'a Layout, layer: Layer, net: &'a str) -> impl Iterator<Item = Rect> + 'a {
+    layout.on(layer).filter(move |s| s.net.as_deref() == Some(net)).map(|s| s.rect)
+}
+
+fn inside(layout: &Layout, layer: Layer, net: &str, wire: &Rect) -> usize {
+    on_net(layout, layer, net).filter(|r| wire.contains(r)).count()
+}
+
+#[test]
+fn wire_width_follows_the_current() {
+    assert_eq!(width_for(0.0).unwrap(), 300);
+    assert_eq!(width_for(300e-6).unwrap(), 300);
+    assert_eq!(width_for(301e-6).unwrap(), 305);
+    assert_eq!(width_for(400e-6).unwrap(), 400);
+    assert_eq!(width_for(2e-3).unwrap(), 2_000);
+    for bad in [-1e-6, f64::NAN, f64::INFINITY] {
+        assert!(width_for(bad).is_err(), "{bad}");
+    }
+}
+
+#[test]
+fn vias_follow_the_current() {
+    assert_eq!(vias_for(0.0).unwrap(), 1);
+    assert_eq!(vias_for(200e-6).unwrap(), 1);
+    assert_eq!(vias_for(201e-6).unwrap(), 2);
+    assert_eq!(vias_for(400e-6).unwrap(), 2);
+    assert!(vias_for(-1e-6).is_err());
+    assert!(vias_for(f64::NAN).is_err());
+}
+
+#[test]
+fn spacing_guard_refuses_two_nets_too_close() {
+    let mut layout = Layout::new("t");
+    layout.add(METAL3, Rect::new(0, 0, 300, 5_000), Some("A")).unwrap();
+    layout.add(METAL3, Rect::new(510, 0, 810, 5_000), Some("B")).unwrap();
+    assert!(check_spacing(&layout).is_ok());
+
+    // one grid step nearer than Mn.b, in both orders of drawing
+    for (first, second) in [("A", "B"), ("B", "A")] {
+        let mut layout = Layout::new("t");
+        layout.add(METAL3, Rect::new(0, 0, 300, 5_000), Some(first)).unwrap();
+        layout.add(METAL3, Rect::new(505, 0, 805, 5_000), Some(second)).unwrap();
+        assert!(check_spacing(&layout).is_err());
+    }
+
+    // one net may touch itself, and the same spacing on Metal1 is M1.b
+    let mut layout = Layout::new("t");
+    layout.add(METAL3, Rect::new(0, 0, 300, 5_000), Some("A")).unwrap();
+    layout.add(METAL3, Rect::new(300, 0, 600, 5_000), Some("A")).unwrap();
+    layout.add(METAL1, Rect::new(0, 10_000, 300, 15_000), Some("A")).unwrap();
+    layout.add(METAL1, Rect::new(475, 10_000, 775, 15_000), Some("B")).unwrap();
+    assert!(check_spacing(&layout).is_err());
+}
+
+#[test]
+fn ota_devices_are_the_schematic() {
+    let view = whole();
+    let committed = std::fs::read_to_string("views/spice/ota.spice").unwrap();
+    let mut schematic: Vec<&str> = committed.lines().filter(|l| l.starts_with('X')).collect();
+    let mut drawn: Vec<&str> = view
+        .devices
+        .iter()
+        .map(String::as_str)
+        .filter(|l| {
+            let nets: Vec<&str> = l.split_whitespace().skip(1).take_while(|t| !t.starts_with("sg13") && *t != "rppd").collect();
+            nets.iter().any(|n| *n != nets[0])
+        })
+        .collect();
+    schematic.sort();
+    drawn.sort();
+    assert_eq!(drawn, schematic);
+    assert!(view.devices.iter().any(|l| l.starts_with("XPAIR_DL1 VSS VSS VSS VSS")));
+}
+
+#[test]
+fn ota_ports_lie_on_the_cell_edges() {
+    let view = whole();
+    let b = view.layout.bbox();
+    assert_eq!(view.ports, ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]);
+    for port in &view.layout.ports {
+        let r = port.rect;
+        assert!(r.x0 == b.x0 || r.x1 == b.x1 || r.y0 == b.y0 || r.y1 == b.y1, "{} at {r:?} is inside {b:?}", port.name);
+    }
+    assert!(view.area_um2() <= 40_000.0, "{}", view.area_um2());
+}
+
+#[test]
+fn ota_fold_node_wires_are_mirror_images() {
+    let view = whole();
+    let layout = &view.layout;
+    let x = axis(layout);
+    let longest = |net| on_net(layout, METAL3, net).max_by_key(|r| r.height()).unwrap();
+    let (f1, f2) = (longest("F1"), longest("F2"));
+    assert_eq!(mirrored(&f1, x), f2);
+    assert!(f1.x1 < x && f2.x0 > x);
+    for via in [VIA1, VIA2] {
+        assert_eq!(inside(layout, via, "F1", &f1), inside(layout, via, "F2", &f2), "{}", via.name);
+    }
+    assert_eq!(inside(layout, VIA2, "F1", &f1), 2);
+}
+
+#[test]
+fn ota_cascode_wires_are_mirror_images() {
+    let view = whole();
+    let layout = &view.layout;
+    let x = axis(layout);
+    let ng = on_net(layout, METAL3, "NG").filter(|r| r.x1 < x).max_by_key(|r| r.height()).unwrap();
+    let out = on_net(layout, METAL3, "OUT").find(|r| *r == mirrored(&ng, x));
+    let out = out.expect("an OUT wire mirrors the NG wire");
+    for via in [VIA1, VIA2] {
+        assert_eq!(inside(layout, via, "NG", &ng), inside(layout, via, "OUT", &out), "{}", via.name);
+    }
+    assert_eq!(inside(layout, VIA2, "NG", &ng), 2);
+}
+
+#[test]
+fn ota_diffusion_lies_within_20_um_of_a_tie() {
+    let view = whole();
+    let reach = tie_reach(&view.layout).unwrap();
+    println!("{reach}");
+    reach.check().unwrap();
+    let substrate = reach.substrate.as_ref().unwrap();
+    let well = reach.well.as_ref().unwrap();
+    assert!(substrate.distance <= LU_B as f64 && well.distance <= LU_A as f64);
+}
