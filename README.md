@@ -42,13 +42,15 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `ota_tail` | tail M3, IBIAS diode MB1 and bias sink MB2 (hv NMOS, units of 5.37 um / 2 um, 40, 4 and 5 units), ratioed 10:1 and 5:4 to MB1, one island a unit in a symmetric order, one dummy at each end, p+ ring on VSS | IBIAS T PB2 VSS | 150.92 um x 10.17 um |
 | `ota_mirror` | `CascodeMirror`: mirror M10, M11 (228.12 um / 4 um each, 24 fingers of 9.505 um) in units of 4 fingers on shared diffusion, the cascodes M8, M9 (45.3 um / 1 um each) one island over each mirror unit with a dummy on each side, p+ ring on VSS; beside it R2 (3 rppd units of 1 um x 8.89 um in series, 7.06 kOhm) with a dummy unit at each end in a p+ ring of its own | NG NM OUT VSS | 238.06 um x 23.565 um |
 | `ota_bias` | replicas M12, M14 (30.8 um / 2 um each) as A B B A on shared diffusion and their cascodes M13, M15 (13.61 um / 1 um each) on islands above, n-well ring on VDD; beside it R1 (17 rppd units in series, 40.02 kOhm) with a dummy unit at each end in a p+ ring on VSS | PB1 PB2 VDD VSS | 73.36 um x 21.935 um |
-| `ota` | the whole OTA, schematic only (`views/spice/ota.spice`): M1 to M15, MB1, MB2, R1 and R2 | VDD VSS INP INN OUT IBIAS | not laid out |
+| `ota` | the whole OTA, flat: `ota_tail` at the bottom, `ota_pair` with `ota_bias` to its left, `ota_fold`, and `ota_mirror` turned over on top, wired in Metal3 with the two branches of each differential path as mirror images; its schematic is the sized design's netlist (M1 to M15, MB1, MB2, R1 and R2) | VDD VSS INP INN OUT IBIAS | 315.96 um x 90.79 um |
 
 Members whose sources differ (M6 and M7 on the fold nodes, M8 and M9 on the mirror drains, M13 and M15) cannot share diffusion, so they are drawn as a row of islands: each unit on Activ of its own, the second half of the row in the reverse order and with its diffusion reversed, so that every member's centroid falls on the row's centre. The tail devices share their source but are drawn the same way, so that every unit of the ratio stands on an island of the same shape and the ratio is set by the unit count alone.
 
 The fold cascodes M6 and M7 are a second row of `ota_fold` rather than a cell of their own. Their sources are the fold nodes F1 and F2, whose capacitance sets the OTA's second pole, and in one cell these nodes reach the cascodes over 10 um of Metal3, with their capacitance extracted and signed off with the cell. Both rows are PMOS on VDD, so they share one n-well and one ring. The cost is area: the cascode row is 68 um long under a ring that spans the fold row's 316 um, which adds about 3,500 um2 against a cell of their own.
 
 R2 lies in `ota_mirror` rather than in `ota_bias`, because both its ends (the cascode gate NG and the mirror gate NM) are nodes of the mirror, and the mirror gate's pole is the OTA's third. In the cell NG reaches R2 over 43 um of Metal3 and Metal4 and NM over 32 um, where in `ota_bias` they would cross the OTA. R1 and R2 use one unit size, 1 um by 8.89 um, chosen so that both are whole numbers of units.
+
+`ota` copies the shapes of its cells into one structure rather than instantiating them, with each cell's nets renamed to the OTA's, so the signed-off cells appear in it exactly as drawn and `spar check` finds every group of every cell in it. The pair, the fold and the mirror share one vertical axis. The pair's drains reach the fold nodes over two Metal3 wires 14 um either side of it, and the fold cascodes reach the mirror over two wires 8.07 um either side, each pair of wires mirror images of one another with the same vias. Wires are as wide as their largest current needs at half the process specification's current density, which leaves every signal wire at the routing width of 0.3 um, and the supply trunks are 2 um wide to keep their drop near 1 mV. The layout and its figures are described in `doc/ota.rst`.
 
 Inner nets that the intent check needs (C1 and C2 in `ota_mirror`, PXA and PXB in `ota_bias`) are named by text on the metal's text layer only, and are not ports.
 
@@ -58,7 +60,7 @@ The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a
 
 | path | contents |
 |---|---|
-| `src/` | the library: `tech` (layers and rules), `geom`, `mos`, `tap`, `row` (rows on shared diffusion and rows of islands), `matched` (the matched groups, `CascodeMirror` and `Ratioed`), `rppd` (`Rppd` and `RppdArray`), `route` (wires between the parts of a cell), `view` (writers), `cells`, `sizing` (the procedure), `ota` (sized devices, netlist, operating-point check), `characterise`, `ngspice`, `offset` (hand sum), `crosscheck`, `intent` (the manifest), `check` (the intent check) |
+| `src/` | the library: `tech` (layers and rules), `geom`, `mos`, `tap`, `row` (rows on shared diffusion and rows of islands), `matched` (the matched groups, `CascodeMirror` and `Ratioed`), `rppd` (`Rppd` and `RppdArray`), `route` (wires between the parts of a cell), `view` (writers), `cells`, `top` (the whole OTA from its cells), `ties` (the distance of every diffusion from a tie of its well, LU.a and LU.b), `sizing` (the procedure), `ota` (sized devices, netlist, operating-point check), `characterise`, `ngspice`, `offset` (hand sum), `crosscheck`, `intent` (the manifest), `check` (the intent check) |
 | `views/` | committed SPICE, LEF and intent views and `kprime.toml`, held equal to `build/` by `[[rebuilt]]` |
 | `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply`, and `openloop` (open-loop gain under a DC servo and the tail source's headroom over its saturation voltage, at input common modes of 1.2 V and VDD - 0.6 V) |
 | `signoff/` | configurations, the locked limits and the pending list |
