@@ -13,7 +13,7 @@ use crate::geom::{Point, Rect};
 use crate::intent::Manifest;
 use crate::layout::{Direction, Layout, Shape};
 use crate::route;
-use crate::tech::{Layer, GRID, METAL1, METAL2, METAL3, VIAS, VN_A, VN_B};
+use crate::tech::{Layer, GRID, METAL1, METAL2, METAL3, METAL4, VIAS, VN_A, VN_B};
 use crate::view::CellView;
 use crate::Error;
 
@@ -249,15 +249,20 @@ fn centre_y(r: &Rect) -> i64 {
 /// each metal between. The metals at both ends must cover the region.
 fn via_array(layout: &mut Layout, region: Rect, from: usize, to: usize, net: &str) -> Result<usize, Error> {
     let margin = 60;
+    let below = route::metal(from.min(to))?;
+    if !layout.on(below).any(|s| s.net.as_deref() == Some(net) && s.rect.contains(&region)) {
+        return Err(Error::new(format!("ota: vias of {net} in {region:?} stand on no {} of their net", below.name)));
+    }
     let fit = |lo: i64, hi: i64| -> Vec<i64> { crate::layout::spread(lo, hi, VN_A, VN_B, margin) };
     let xs = fit(region.x0, region.x1);
     let ys = fit(region.y0, region.y1);
     if xs.is_empty() || ys.is_empty() {
         return Err(Error::new(format!("ota: no room for a via of {net} in {region:?}")));
     }
-    // a place already holding a via of the cell, or too near one, is left out on every level
+    // a place already holding a via of a level to be drawn, or too near one, is left out on every level
+    let levels = &VIAS[from.min(to) - 1..from.max(to) - 1];
     let clear = |at: &Rect| {
-        VIAS.iter().all(|via| layout.on(*via).all(|s| s.rect.x0 >= at.x1 + VN_B || at.x0 >= s.rect.x1 + VN_B || s.rect.y0 >= at.y1 + VN_B || at.y0 >= s.rect.y1 + VN_B))
+        levels.iter().all(|via| layout.on(*via).all(|s| s.rect.x0 >= at.x1 + VN_B || at.x0 >= s.rect.x1 + VN_B || s.rect.y0 >= at.y1 + VN_B || at.y0 >= s.rect.y1 + VN_B))
     };
     let places: Vec<Rect> =
         xs.iter().flat_map(|&x| ys.iter().map(move |&y| Rect::new(x, y, x + VN_A, y + VN_A))).filter(|r| clear(r)).collect();
@@ -428,9 +433,22 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
     let pb2_x = r1_end.0;
     let sink = tail.port("PB2")?.1;
     let gc_bar = fold.port("PB2")?.1;
-    riser(&mut layout, "PB2", pb2_x, centre_y(&sink), centre_y(&gc_bar), width("PB2")?)?;
     drop_to(&mut layout, "PB2", Point::new(pb2_x, centre_y(&sink)), 2, vias("PB2")?)?;
-    drop_to(&mut layout, "PB2", Point::new(pb2_x, centre_y(&gc_bar)), 1, vias("PB2")?)?;
+    let gc_x = on_grid(pb2_x.clamp(gc_bar.x0 + 1_000, gc_bar.x1 - 1_000));
+    if gc_x == pb2_x {
+        riser(&mut layout, "PB2", pb2_x, centre_y(&sink), centre_y(&gc_bar), width("PB2")?)?;
+    } else {
+        // a fold narrower than the bias's reach: across in Metal4 over the fold sources' gate bar
+        let across = centre_y(&g_bar);
+        let half = width("PB2")? / 2;
+        riser(&mut layout, "PB2", pb2_x, centre_y(&sink), across, width("PB2")?)?;
+        layout.add(METAL4, Rect::new(pb2_x.min(gc_x) - half, across - half, pb2_x.max(gc_x) + half, across + half), Some("PB2"))?;
+        for x in [pb2_x, gc_x] {
+            route::stack(&mut layout, Point::new(x, across), 3, 4, "PB2")?;
+        }
+        riser(&mut layout, "PB2", gc_x, across, centre_y(&gc_bar), width("PB2")?)?;
+    }
+    drop_to(&mut layout, "PB2", Point::new(gc_x, centre_y(&gc_bar)), 1, vias("PB2")?)?;
 
     // VSS: the pair's and R1's rings to the tail's, and a trunk from the mirror's ring to the
     // bottom edge past the tail's
@@ -449,7 +467,7 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
     let mirror_vss = mirror.port("VSS")?.1;
     let mirror_sides = mirror.ring_sides("VSS", &mirror_vss);
     let mirror_facing = mirror_sides[0];
-    let trunk_x = on_grid(tail_top.x1 - 8_500);
+    let trunk_x = on_grid(tail_top.x1.min(mirror_facing.x1) - 8_500);
     let half = TRUNK / 2;
     layout.add(METAL3, Rect::new(trunk_x - half, bottom, trunk_x + half, mirror_facing.y1), Some("VSS"))?;
     for side in [mirror_facing, tail_top, tail_bottom] {
@@ -465,12 +483,24 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
     for x in [bias_top.x0 + 1_000, bias_top.x1 - 1_000] {
         layout.add(METAL1, Rect::new(x - 500, bias_top.y0, x + 500, fold_bottom.y1), Some("VDD"))?;
     }
-    let fold_left = fold.ring_columns("VDD", &fold_bottom)[0];
+    // both sides of the fold's ring fed alike, joined by a Metal4 rail over its top side, so
+    // that each side's Metal1 carries half the fold sources' current
+    let columns = fold.ring_columns("VDD", &fold_bottom);
+    let (fold_left, fold_right) = (columns[0], *columns.last().expect("ring"));
+    if fold_left == fold_right || fold_left.x0 + fold_right.x1 != fold_axis2 {
+        return Err(Error::new("ota: the sides of the fold's ring are not mirror images about the axis"));
+    }
     let left = fold.bbox().x0;
-    let reach = Rect::new(fold_left.x0, mid(fold_left.y0, fold_left.y1) - 5_000, fold_left.x1, mid(fold_left.y0, fold_left.y1) + 5_000);
-    via_array(&mut layout, reach, 1, 3, "VDD")?;
-    layout.add(METAL3, Rect::new(left, reach.y0, reach.x1, reach.y1), Some("VDD"))?;
-    edge_ports.push(("VDD", Direction::Power, Rect::new(left, reach.y0, left + 1_000, reach.y1)));
+    let rail = Rect::new(fold_left.x0, fold_left.y1 - TRUNK, fold_right.x1, fold_left.y1);
+    layout.add(METAL4, rail, Some("VDD"))?;
+    for side in [fold_left, fold_right] {
+        via_array(&mut layout, side, 1, 3, "VDD")?;
+        layout.add(METAL3, side, Some("VDD"))?;
+        via_array(&mut layout, Rect::new(side.x0, rail.y0, side.x1, rail.y1), 3, 4, "VDD")?;
+    }
+    let pad = Rect::new(left, mid(fold_left.y0, fold_left.y1) - 5_000, fold_left.x1, mid(fold_left.y0, fold_left.y1) + 5_000);
+    layout.add(METAL3, pad, Some("VDD"))?;
+    edge_ports.push(("VDD", Direction::Power, Rect::new(left, pad.y0, left + 1_000, pad.y1)));
 
     for (net, direction, rect) in edge_ports {
         layout.add_port(net, direction, METAL3, rect)?;

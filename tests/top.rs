@@ -145,3 +145,30 @@ fn ota_diffusion_lies_within_20_um_of_a_tie() {
     let well = reach.well.as_ref().unwrap();
     assert!(substrate.distance <= LU_B as f64 && well.distance <= LU_A as f64);
 }
+
+#[test]
+fn ota_names_each_net_once() {
+    let view = whole();
+    let mut names: Vec<&str> = view.layout.labels.iter().map(|(n, _, _)| n.as_str()).collect();
+    names.extend(view.layout.ports.iter().map(|p| p.name.as_str()));
+    let count = names.len();
+    names.sort();
+    names.dedup();
+    assert_eq!(names.len(), count, "a net is named twice: {names:?}");
+    for inner in ["F1", "F2", "T", "NG", "NM", "PB1", "PB2", "C1", "C2", "PXA", "PXB"] {
+        assert!(names.contains(&inner), "{inner} is not named");
+    }
+}
+
+#[test]
+fn ota_vdd_reaches_both_sides_of_the_fold_ring() {
+    let view = whole();
+    let layout = &view.layout;
+    let x = axis(layout);
+    let rail = on_net(layout, METAL4, "VDD").max_by_key(|r| r.width()).unwrap();
+    assert_eq!(rail.x0 + rail.x1, 2 * x);
+    let left = on_net(layout, VIA3, "VDD").filter(|r| r.x1 < x).count();
+    let right = on_net(layout, VIA3, "VDD").filter(|r| r.x0 > x).count();
+    assert_eq!(left, right);
+    assert!(left >= 2, "{left} vias into the rail on each side");
+}
