@@ -141,9 +141,14 @@ MACRO ota
                 RECT 122.195 52.960 193.765 53.660 ; 
                 RECT 0.620 41.975 315.340 42.675 ; 
                 RECT 0.620 52.960 315.340 53.660 ; 
-                RECT 0.620 46.165 1.220 56.165 ; 
+                RECT 0.620 39.325 1.220 63.005 ; 
+                RECT 314.740 39.325 315.340 63.005 ; 
             LAYER Metal3 ;
+                RECT 0.620 39.325 1.220 63.005 ; 
+                RECT 314.740 39.325 315.340 63.005 ; 
                 RECT 0.000 46.165 1.220 56.165 ; 
+            LAYER Metal4 ;
+                RECT 0.620 61.005 315.340 63.005 ; 
         END 
     END VDD 
     PIN VSS 
