@@ -325,6 +325,23 @@ fn strap_to_strap<'a>(low: &row::Row, high: &row::Row, cell: &str, net: &'a str,
     Ok((net, (METAL2, from), (METAL2, to)))
 }
 
+/// Two vertical wires of a matched pair, each drawn in Metal3 over the same span (the lowest to
+/// the highest of their four ends), so that they differ only where their vias stand.
+fn join_matched(layout: &mut crate::layout::Layout, wires: [Wire; 2]) -> Result<(), Error> {
+    let ends: Vec<Point> = wires.iter().flat_map(|(_, a, b)| [a.1, b.1]).collect();
+    if wires.iter().any(|(_, a, b)| a.1.x != b.1.x) {
+        return Err(Error::new(format!("{}: a matched wire must run straight along y", layout.name)));
+    }
+    let low = ends.iter().map(|p| p.y).min().expect("four ends");
+    let high = ends.iter().map(|p| p.y).max().expect("four ends");
+    let half = route::WIRE / 2;
+    for (net, from, to) in wires {
+        route::join(layout, net, from, to)?;
+        layout.add(crate::tech::METAL3, Rect::new(from.1.x - half, low - half, from.1.x + half, high + half), Some(net))?;
+    }
+    Ok(())
+}
+
 /// A wire from a resistor block's end on `net` to a point `back` nm in from the right end of `onto`.
 fn from_end<'a>(block: &Block, cell: &str, net: &'a str, onto: (Layer, Rect), back: i64) -> Result<Wire<'a>, Error> {
     let end = need(block.terminals_of(net, METAL1).first().copied(), cell, &format!("resistor end on {net}"))?;
@@ -375,13 +392,9 @@ pub fn ota_fold(sizes: &OtaSizes) -> Result<CellView, Error> {
     let centre = middle(&high.diffusion);
     let mut wires = Vec::new();
     for (net, x) in [("D4", centre - 2_000), ("D5", centre + 2_000)] {
-        let from = at(need(low.strap(net), cell, net)?, x);
-        let to = at(need(high.strap(net), cell, net)?, x);
-        wires.push((net, from, to));
+        wires.push(strap_to_strap(low, high, cell, net, x)?);
     }
-    for (net, from, to) in wires {
-        route::join(&mut ringed.layout, net, (METAL2, from), (METAL2, to))?;
-    }
+    join_matched(&mut ringed.layout, [wires[0], wires[1]])?;
 
     let (low, high) = (&ringed.rows[0], &ringed.rows[1]);
     let mut layout = ringed.layout.clone();
@@ -537,9 +550,8 @@ pub fn ota_mirror(sizes: &OtaSizes) -> Result<CellView, Error> {
     let ng_bar = need(high.gate_bar("NG"), cell, "NG bar")?;
     let nm_strap = need(high.strap("NM"), cell, "NM strap")?;
     let mut wires = Vec::new();
-    for (net, x) in [("C1", centre - 3_000), ("C2", centre + 3_000)] {
-        wires.push(strap_to_strap(low, high, cell, net, x)?);
-    }
+    let c1 = strap_to_strap(low, high, cell, "C1", centre - 3_000)?;
+    let c2 = strap_to_strap(low, high, cell, "C2", centre + 3_000)?;
     // the mirror's gate from the drain of M8
     wires.push(("NM", (METAL2, at(nm_strap, centre)), (METAL1, at(nm_bar, centre))));
 
@@ -547,6 +559,7 @@ pub fn ota_mirror(sizes: &OtaSizes) -> Result<CellView, Error> {
     for (net, onto) in [("NG", (METAL1, ng_bar)), ("NM", (METAL2, nm_strap))] {
         wires.push(from_end(&r2, cell, net, onto, 1_000)?);
     }
+    join_matched(&mut ringed.layout, [c1, c2])?;
     for (net, from, to) in wires {
         route::join(&mut ringed.layout, net, from, to)?;
     }
@@ -635,13 +648,13 @@ pub fn ota_bias(sizes: &OtaSizes) -> Result<CellView, Error> {
     let pb2_bar = need(high.gate_bar("PB2"), cell, "PB2 bar")?;
     let pb1_strap = need(high.strap("PB1"), cell, "PB1 strap")?;
     let mut wires = Vec::new();
-    for (net, x) in [("PXA", centre - 1_500), ("PXB", centre + 1_500)] {
-        wires.push(strap_to_strap(low, high, cell, net, x)?);
-    }
+    let pxa = strap_to_strap(low, high, cell, "PXA", centre - 1_500)?;
+    let pxb = strap_to_strap(low, high, cell, "PXB", centre + 1_500)?;
     wires.push(("PB1", (METAL2, at(pb1_strap, centre)), (METAL1, at(pb1_bar, centre))));
     for (net, onto) in [("PB1", (METAL1, pb1_bar)), ("PB2", (METAL1, pb2_bar))] {
         wires.push(from_end(&r1, cell, net, onto, 500)?);
     }
+    join_matched(&mut ringed.layout, [pxa, pxb])?;
     for (net, from, to) in wires {
         route::join(&mut ringed.layout, net, from, to)?;
     }

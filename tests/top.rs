@@ -172,3 +172,20 @@ fn ota_vdd_reaches_both_sides_of_the_fold_ring() {
     assert_eq!(left, right);
     assert!(left >= 2, "{left} vias into the rail on each side");
 }
+
+#[test]
+fn matched_wires_inside_the_cells_are_mirror_images() {
+    use spar_weave::cells;
+    for (cell, bar, nets) in [("ota_fold", "G", ["D4", "D5"]), ("ota_mirror", "NM", ["C1", "C2"]), ("ota_bias", "PB1", ["PXA", "PXB"])] {
+        let view = cells::by_name(cell, &OtaSizes::default()).unwrap();
+        let layout = &view.layout;
+        let bar = view.layout.ports.iter().find(|p| p.name == bar).unwrap().rect;
+        let x = (bar.x0 + bar.x1) / 2;
+        let longest = |net| on_net(layout, METAL3, net).max_by_key(|r| r.height()).unwrap();
+        let (a, b) = (longest(nets[0]), longest(nets[1]));
+        assert_eq!(mirrored(&a, x), b, "{cell}");
+        for via in [VIA1, VIA2] {
+            assert_eq!(inside(layout, via, nets[0], &a), inside(layout, via, nets[1], &b), "{cell} {}", via.name);
+        }
+    }
+}

@@ -79,6 +79,7 @@ MACRO ota_fold
                 RECT 122.195 16.670 193.765 17.370 ; 
             LAYER Metal3 ;
                 RECT 155.830 7.275 156.130 17.170 ; 
+                RECT 155.830 7.275 156.130 18.985 ; 
         END 
     END D4 
     PIN D5 
@@ -141,6 +142,7 @@ MACRO ota_fold
                 RECT 122.195 18.485 193.765 19.185 ; 
             LAYER Metal3 ;
                 RECT 159.830 10.485 160.130 18.985 ; 
+                RECT 159.830 7.275 160.130 18.985 ; 
         END 
     END D5 
     PIN D6 
