@@ -21,22 +21,22 @@ Three reviewers rebuilt the OTA schematic from the plan's sizes with the kit's h
      - high
      - The cascodes' larger VGS takes 45 mV to 70 mV more, so M4, M5 sit at 0.156 V and M10, M11 at 0.159 V against saturation voltages of 0.19 V to 0.31 V. Open-loop gain is 53.7 dB at tt, 49.9 dB at ss_hot and 56.5 dB at ff_cold.
      - Each drop is the simulated saturation voltage at ss_hot plus the cascode shift plus 0.1 V (about 0.5 V). The sizing code refuses a design in which any current source has VDS below its saturation voltage plus 0.1 V at any corner.
-     - ``drops_of_0_2_v_are_refused`` (M4, M5, M10 and M11 refused at ss_hot) and ``refused_operating_point_writes_no_view``. The dc_gain row is met on the schematic, 84.04 dB to 85.04 dB over the three corners (Folded-cascode OTA, Sign-off table). Not built yet: the row on the extracted OTA (``cell:ota``).
+     - ``drops_of_0_2_v_are_refused`` (M4, M5, M10 and M11 refused at ss_hot) and ``refused_operating_point_writes_no_view``. The dc_gain row is met on the extracted OTA, 84.04 dB to 85.04 dB over the three corners, in the sign-off run on commit df6955c (Folded-cascode OTA, Sign-off table).
    * - A square-law K' fit makes the input pair five times too small
      - high
      - Vt from the linear region and K' = 2 Id L / (W Vov^2) give Kn of 209 to 254 uA/V^2. S1 then gives W1 = 15.5 um, 4.6 MHz of unity-gain frequency and 7.2 mV of 3 sigma offset.
      - K' is fitted as gm^2 L / (2 Id W) at each device's operating point and iterated until S1 reproduces gm1 within 2%. The input devices keep W L of at least 80 um^2.
-     - ``fitted_s1_reproduces_gm1`` sweeps M1 afresh at ss_hot and holds the procedure's gm1 within 2% of it and W1 L1 at 80 um^2 or more (81.78 um^2 as sized). ``kprime_against_a_hand_calculation`` holds K' against the slope of the swept current. The ugf row is met on the schematic, 8.38 MHz to 12.03 MHz. Not built yet: the rows on the extracted OTA (``cell:ota``).
+     - ``fitted_s1_reproduces_gm1`` sweeps M1 afresh at ss_hot and holds the procedure's gm1 within 2% of it and W1 L1 at 80 um^2 or more (81.78 um^2 as sized). ``kprime_against_a_hand_calculation`` holds K' against the slope of the swept current. The ugf row is met on the extracted OTA, 8.17 MHz to 11.74 MHz, in the sign-off run on commit df6955c.
    * - The offset budget left out length mismatch and systematic offset
      - high
      - The kit varies L by an absolute 3 nm per instance, adding 0.31 mV, 0.39 mV and 0.12 mV. With the knee bias the mean offset was -2.1 mV at ss_hot and mean minus 3 sigma was -7.7 mV over 40 samples.
      - The budget carries the L terms and the systematic offset from the operating point, and this hand sum is compared with the 40-sample result.
-     - ``offset_hand_sum_against_forty_samples``: the hand sum gives a sigma of 1.298 mV against 0.974 mV from the 40 samples of the sign-off, inside the factor of sqrt(2) that the test allows, and a 300-sample study gives 1.285 mV (Folded-cascode OTA, Offset budget). The offset row is met on the schematic at -3.01 mV and 2.83 mV. Not built yet: the row on the extracted OTA (``cell:ota``).
+     - ``offset_hand_sum_against_forty_samples``: the hand sum gives a sigma of 1.298 mV against 0.974 mV from the 40 samples of the sign-off, inside the factor of sqrt(2) that the test allows, and a 300-sample study gives 1.285 mV (Folded-cascode OTA, Offset budget). The offset row is met on the extracted OTA at -3.16 mV and 3.55 mV in the sign-off run on commit df6955c, where the hand sum is 1.16 times the sampled sigma of 1.120 mV.
    * - Slew falls below 8 V/us with the fold sources in the knee, so fold_below_tail has no passing baseline
      - high
      - With the pair steering I3 to one side, I5 falls from 125 uA to 116 uA at tt. The step bench gives 7.7 V/us at tt and 7.06 V/us at ss_hot.
      - The bias of the first finding, and a check of each fold source's VSD during slewing on both edges in the sizing code.
-     - The operating-point check holds M4 and M5 with the tail steered each way at three corners (``committed_design_holds_every_source``, 40 mV spare at the tightest point). The slew_rate row is met on the schematic, 9.35 V/us to 10.31 V/us, and ``fold_below_tail`` is caught on the schematic at 7.71 V/us (ss_hot, rising edge, sign-off run on commit be7f2e0). Not built yet: both on the extracted OTA (``cell:ota``, ``fault:fold_below_tail``).
+     - The operating-point check holds M4 and M5 with the tail steered each way at three corners (``committed_design_holds_every_source``, 40 mV spare at the tightest point). The slew_rate row is met on the extracted OTA, 9.13 V/us to 10.20 V/us, and ``fold_below_tail`` is caught on the extracted OTA at 6.93 V/us on the rising edge at ss_hot and 7.78 V/us at tt, both in the sign-off run on commit df6955c.
    * - The step bench left the input range at 3.0 V
      - medium
      - A 1 V step around VDD/2 at ss_hot takes the input to 1.0 V, below the 1.2 V input range.
@@ -141,7 +141,7 @@ A reviewer who had no part in the changes was given only the plan and the change
      - low
      - ``loop`` is a follower, so OUT equals the input common mode and cannot sit at VDD/2 with the input at 1.2 V. The reviewer's operating points put the tail node of the pair at 0.40 V to 0.41 V at the three corners and 0.33 V at ss and -40 C, with the gates at 1.2 V.
      - An open-loop bench with a DC servo. DC gain must meet the dc_gain limit, and M3 must keep VDS at least its saturation voltage plus 0.1 V.
-     - M3 at 1.2 V, OUT held at mid-supply by a servo, is part of the sizing's operating-point check (0.40 V to 0.42 V of VDS against 0.14 V to 0.20 V of saturation voltage). Not built yet: the bench with the dc_gain criterion, carried by the row ``bench:loop``.
+     - M3 at 1.2 V, OUT held at mid-supply by a servo, is part of the sizing's operating-point check. The bench ``openloop`` holds OUT at mid-supply with the input common mode at 1.2 V and at VDD - 0.6 V, and its rows of the project's own are met on the extracted OTA at the three corners in the sign-off run on commit df6955c: the gain is at least 83.95 dB, and M3 keeps at least 0.216 V above its saturation voltage (ss_hot, 1.2 V), against 0.1 V (Folded-cascode OTA, Sign-off table).
    * - The MIM top plate lies outside the intent check's layers
      - low
      - The top plate is reached through Vmim or TopVia1 to TopMetal1, which the check did not trace.
@@ -322,3 +322,43 @@ One reviewer was given the plan and the change (the rows of islands, ``CascodeMi
      - The change did not repeat that the fold row is mirrored and that the pair's end dummies stand on islands of their own.
      - No change. Both are stated in Changes to the plan (Matched rows, Dummies), and the check prints a centroid offset of 0.0 nm for the fold row.
      - ``make check`` (Intent check, Figures of the OTA cells).
+
+Review of the whole OTA
+-----------------------
+
+A reviewer who had no part in the layout was given only the plan and the section of the changes to the plan on the whole OTA. The reviewer read the process specification, the layout rules and the kit's Magic and Netgen setup, and extracted one small test layout of their own with Magic's LVS style. No ngspice, kit DRC or Netgen compare was run in the review. The cases that held were the current density of every signal wire (125 uA at most on 0.3 um of Metal3) and of its single via, the drop of the VSS trunk (1 mV or less up to about 97 um at 125 C), the via enclosure at the ends of a 0.3 um wire, the grid of every offset from the axis, the spacing between the n-wells of the fold and the bias, and latch-up, which flattening does not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 26 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LVS cannot see a missing VSS join between two p+ rings
+     - high
+     - Magic's LVS style ties every p+ tap to one substrate node. In the reviewer's test an NMOS source tied by metal to one tap came out on VSS, labelled on another tap 28 um away with no metal between them. A missing join from the pair's or R1's ring to the tail's would pass LVS.
+     - The joins are drawn and every via array of the supply is refused unless it stands on its ring's Metal1. VSS is named only at its port, and ``spar check`` follows metal alone, so a ring left unjoined is found off VSS.
+     - The fault ``pair_ring_unjoined`` leaves out the joins of the pair's ring. With it, the lvs item of ``ota`` passed (a run in a copy of commit b4513f5), and ``make check`` printed ``ring pair_ring: ptap on VSS, 0 holes, 0 of 24 devices inside: FAIL``.
+   * - Labels copied with the cells would join two pieces of a net by name
+     - high
+     - Two disjoint drains labelled F1 came out of Magic as one net. Copied port labels of the cells (D1 and D4 both renamed F1) would hide a missing F1 wire from LVS.
+     - No change to the drawing. The cells' port labels are not copied, each inner net is named once by text, and the renaming is by cell.
+     - ``ota_names_each_net_once``, and the fault ``fold_node_open``, which leaves out the F1 wire and fails the lvs item of ``ota`` (18 nets in the layout against 17 in the schematic, in a copy of commit b4513f5).
+   * - VDD entered the fold's ring on one side, and Metal1 was left out of the current rule
+     - medium
+     - Fed from the left alone, one side of the fold's Metal1 ring would carry the fold sources' 250 uA, 0.42 mA/um on 0.6 um, above the half of the maximum that the change keeps for the other metals, and the feed was not symmetric about the axis.
+     - VDD enters both vertical sides of the ring through arrays of vias and a Metal4 rail 2 um wide over its top, symmetric about the axis, so each side carries half. The Metal1 joins between rings carry 25 uA at most. The process specification gives its maximum current densities for 11 years at 105 C, and no figure is given for 125 C.
+     - ``ota_vdd_reaches_both_sides_of_the_fold_ring``, and the drc and lvs items of ``ota``.
+   * - The layout leaves no route for the trim DAC
+     - medium
+     - F1 and F2 run only in the 3 um between the pair and the fold, 14 um either side of the axis. A DAC placed off the axis would reach one fold node past the other's wire and the tail node's, and its two wires could not be mirror images.
+     - The DAC is to stand on the axis, with its wires to F1 and F2 as mirror images and crossings in Metal4.
+     - Not built yet: the row ``cell:ota_trim_dac`` carries the rule.
+   * - The OUT port wire and the bias's spacing were not defined
+     - low
+     - The rule that both wires of a pair span the same heights did not say whether NG is extended past the mirror's cascode row to match the wire that takes OUT to the top edge. The spacing of the bias to the pair was given as 2 um between p+ rings, the spacing between cells as 3 um.
+     - The change now states both. OUT reaches the top edge on a wire of its own, 22 um right of the axis, and the mirror-image pair ends at the mirror's cascode row. R1's ring faces the pair's ring at 2 um, and the bias's n-well stands 3 um or more from every other cell.
+     - The drc item of ``ota``, and ``ota_cascode_wires_are_mirror_images``.

@@ -252,12 +252,14 @@ From ``make check`` on 2026-12-25, on the views of commit be7f2e0. Every decisio
      - one row of 17 units
      - 1 and 1; ptap on VSS, 1 hole, 19 of 19 bodies inside
 
+``make check`` on the views of commit df6955c also checks the whole OTA. It reads 347 transistors (163 hv NMOS and 184 hv PMOS), 24 rppd bodies and 35 nets, 17 of them labelled, from the flat GDS of ``ota``, and finds the eight groups, the two arrays and the seven rings of the table above under the names of the OTA's manifest (``mirror_cascode``, ``bias_r1``), with the nets renamed to the OTA's (F1 and F2 for D1 and D2). Every decision passes, and every centroid offset is 0.0 nm. VSS and VDD are named only at the OTA's ports, so a ring passes only if metal joins it to its port.
+
 On one core, ``make bench-check`` on the same views timed the check at 12 ms on ``ota_fold`` (168 transistors, mean of 20 runs) and the kit's KLayout LVS of the same cell at 3.5 s. That KLayout run ends in a mismatch, because the netlist's shorted dummies have no counterpart in its extraction. The sign-off LVS, with Magic and Netgen, passes on the same cell.
 
 Faults
 ------
 
-Two faults of ``signoff/ota.toml`` are caught by ``make check``.
+Three faults of ``signoff/ota.toml`` are caught by ``make check``.
 
 .. list-table::
    :header-rows: 1
@@ -272,6 +274,9 @@ Two faults of ``signoff/ota.toml`` are caught by ``make check``.
    * - ``ring_gap``
      - every p+ ring is drawn with a 5 nm gap in its top side
      - ``ring pair_ring: ptap on VSS, 0 holes, 0 of 26 devices inside: FAIL``
+   * - ``pair_ring_unjoined``
+     - the Metal1 joins of the pair's ring to the tail's ring are left out of ``ota``
+     - ``ring pair_ring: ptap on VSS, 0 holes, 0 of 24 devices inside: FAIL``
 
 Limits
 ------

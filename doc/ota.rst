@@ -22,22 +22,22 @@ Devices
 
 Device names follow Design & Analysis of Folded Cascode OTA, section 3.2. Widths are totals over the fingers.
 
-=======  ========  ============  ===========  =======  ======================================
-Device   Type      W (um)        L (um)       Fingers  Role
-=======  ========  ============  ===========  =======  ======================================
-M1, M2   hv NMOS   81.78         1            12       input pair
-M3       hv NMOS   214.8         2            40       tail, 40 units of 5.37 um
-M4, M5   hv PMOS   615.68        2            64       fold sources
-M6, M7   hv PMOS   163.26        1            18       fold cascodes
-M8, M9   hv NMOS   45.3          1            6        mirror cascodes
-M10, M11 hv NMOS   228.12        4            24       mirror
-M12, M14 hv PMOS   30.8          2            4        bias branch sources, one per fold half
-M13, M15 hv PMOS   13.61         1            2        bias branch cascodes, one per fold half
-MB1      hv NMOS   21.48         2            4        IBIAS diode, 4 units
-MB2      hv NMOS   26.85         2            5        bias sink, 5 units
-R1       rppd      1             8.89 each    17       bias branch resistor, 40.02 kOhm
-R2       rppd      1             8.89 each    3        mirror self-bias resistor, 7.06 kOhm
-=======  ========  ============  ===========  =======  ======================================
+========  =======  ======  =========  =======  =======================================
+Device    Type     W (um)  L (um)     Fingers  Role
+========  =======  ======  =========  =======  =======================================
+M1, M2    hv NMOS  81.78   1          12       input pair
+M3        hv NMOS  214.8   2          40       tail, 40 units of 5.37 um
+M4, M5    hv PMOS  615.68  2          64       fold sources
+M6, M7    hv PMOS  163.26  1          18       fold cascodes
+M8, M9    hv NMOS  45.3    1          6        mirror cascodes
+M10, M11  hv NMOS  228.12  4          24       mirror
+M12, M14  hv PMOS  30.8    2          4        bias branch sources, one per fold half
+M13, M15  hv PMOS  13.61   1          2        bias branch cascodes, one per fold half
+MB1       hv NMOS  21.48   2          4        IBIAS diode, 4 units
+MB2       hv NMOS  26.85   2          5        bias sink, 5 units
+R1        rppd     1       8.89 each  17       bias branch resistor, 40.02 kOhm
+R2        rppd     1       8.89 each  3        mirror self-bias resistor, 7.06 kOhm
+========  =======  ======  =========  =======  =======================================
 
 The bias branch is a replica of both fold halves. M12 and M13 copy M4 and M6, and M14 and M15 copy M5 and M7, each at the current density of the device it copies, so that the two halves together draw 12.5 uA, one tenth of a fold source, by their sizes. MB2 sinks that current from the node PB2, and R1 between PB1 (the gates of M4, M5, M12 and M14) and PB2 (the gates of the cascodes) sets the drain-source voltage of the fold sources. R2 lies between the gates of the mirror cascodes (NG) and the mirror (NM) in the left branch and sets the drain-source voltage of M10 and M11 in the same way. The tail, the diode and the sink are whole numbers of one unit (40, 4 and 5), so their ratios (10 and 1.25) are exact. R1 and R2 are whole numbers of one rppd unit of 2.35 kOhm, whose length comes from the kit's sheet resistance over its electrical width (12 nm wider than drawn) and is rounded up to the grid. Every rppd body terminal is on VSS.
 
@@ -71,17 +71,17 @@ Where the thesis departs from its own equations
 
 The acceptance test ``worked_example_of_section_3_4`` holds I3, I4, I5, S4, S5, S6, S8, S10, R1, S1 and the power of section 3.4 to four significant figures. Where the arithmetic of section 3.4 does not follow from the equations of section 3.2, the test ``worked_example_where_the_thesis_arithmetic_departs`` follows the equations.
 
-=========================  ==============  ===============  ==================================================
-Quantity                   Section 3.4     Equations        Cause
-=========================  ==============  ===============  ==================================================
-S3                         140.092         140.31           rounding in the bracket of step 8
-R2                         2000 Ohm        3333 Ohm         divides by 125 uA, but I6 is 75 uA
-S4, S5 from step 9         10.2            24.48            arithmetic; S4 stays 151.78 from step 4 either way
-S12                        175.115         175.39           follows S3
-gm1 in the gain            628 uS (S1 62.44)  439.8 uS      S1 taken twice its value of step 6
-R11                        290.71 MOhm     320 MOhm         gds2 taken as 0.75 uS, but I2 is 50 uA
-gain                       118668          91483            follows gm1 and R11
-=========================  ==============  ===============  ==================================================
+==================  =================  =========  ==================================================
+Quantity            Section 3.4        Equations  Cause
+==================  =================  =========  ==================================================
+S3                  140.092            140.31     rounding in the bracket of step 8
+R2                  2000 Ohm           3333 Ohm   divides by 125 uA, but I6 is 75 uA
+S4, S5 from step 9  10.2               24.48      arithmetic; S4 stays 151.78 from step 4 either way
+S12                 175.115            175.39     follows S3
+gm1 in the gain     628 uS (S1 62.44)  439.8 uS   S1 taken twice its value of step 6
+R11                 290.71 MOhm        320 MOhm   gds2 taken as 0.75 uS, but I2 is 50 uA
+gain                118668             91483      follows gm1 and R11
+==================  =================  =========  ==================================================
 
 The thesis also sets S13 = S6 at 125 uA. Here the bias cascodes are sized at the current density of M6 and M7 instead, because the drop across R1 only sets the fold sources' voltage if the bias cascodes have the same gate-source voltage as M6 and M7.
 
@@ -92,16 +92,16 @@ K' of the hv devices
 
 Figures from ``views/kprime.toml`` (five passes):
 
-==============  ======  ==========  ================  ================
-Role            Device  L (um)      K' at tt (uA/V^2)  K' at ss_hot
-==============  ======  ==========  ================  ================
-input           M1      1           64.05             41.50
-tail            M3      2           60.52             39.48
-fold            M5      2           20.58             12.96
-fold cascode    M7      1           22.35             14.68
-mirror cascode  M9      1           80.03             52.94
-mirror          M11     4           63.41             41.99
-==============  ======  ==========  ================  ================
+==============  ======  ======  =================  ============
+Role            Device  L (um)  K' at tt (uA/V^2)  K' at ss_hot
+==============  ======  ======  =================  ============
+input           M1      1       64.05              41.50
+tail            M3      2       60.52              39.48
+fold            M5      2       20.58              12.96
+fold cascode    M7      1       22.35              14.68
+mirror cascode  M9      1       80.03              52.94
+mirror          M11     4       63.41              41.99
+==============  ======  ======  =================  ============
 
 At the last pass the procedure predicts gm1 = 582.54 uS and M1 alone gives 582.59 uS at ss_hot. Each fit also records K' from the slope of the swept current (the drain current 2 mV either side of the operating point), which agrees with the model's gm to better than 0.03% in every role. The tests ``fitted_s1_reproduces_gm1`` and ``kprime_against_a_hand_calculation`` repeat both comparisons with fresh sweeps.
 
@@ -139,95 +139,311 @@ step         follower into 10 pF, input from 1.2 V to 2.2 V and back, slope from
 offset       input common mode at mid-supply, a servo of gain 100 drives INP - INN        vos_mv
              until OUT is at mid-supply
 supply       follower at mid-supply, current of the VDD source                            idd_ua
+openloop     10 pF load, OUT held at mid-supply by a servo of gain 10 on INN through a    gain_cm_low_db,
+             1 GH and 1 F low-pass, AC into INP, input common mode at 1.2 V and then at   gain_cm_high_db,
+             VDD - 0.6 V; VDS of M3 less the saturation voltage of a one-unit replica     tail_excess_cm_low_v,
+                                                                                          tail_excess_cm_high_v
 ===========  ==========================================================================  ==================
 
-The offset servo has a gain of 100 because larger gains converge only through source stepping. Behind the OTA's own gain it leaves less than 10 nV of error in ``vos_mv``.
+The offset servo has a gain of 100 because larger gains converge only through source stepping. Behind the OTA's own gain it leaves less than 10 nV of error in ``vos_mv``. The open-loop servo has a gain of 10, because at 100 the second operating point at ff_cold converges only through source stepping, and it holds OUT within 10 uV of mid-supply.
+
+The extracted netlist renumbers its devices, so M3's own saturation voltage cannot be probed there. ``openloop`` drives a replica of one unit of M3 (5.37 um by 2 um) from IBIAS on its gate and the tail node on its drain, and prints VDS of M3 less the replica's ``vdss``. On the schematic at tt the replica's saturation voltage equals M3's own within 1%, and M3 carries 40.0 times its current (``tail_replica_against_m3_on_the_schematic``). Its rows are the project's own, in ``signoff/ota.toml``: the gain at each common mode must meet the dc_gain limit of 70 dB, and the headroom of M3 must be at least 0.1 V.
 
 Sign-off table
 --------------
 
-The table that ``signoff run signoff/ota.toml`` wrote (``build/signoff/ota/spec/table.md``) on the schematic, with the value at each corner from ``values.csv`` of the same run, made on 2026-12-25 with the views of commit be7f2e0. Offset is the mean less and plus three sigma of 40 fixed-seed mismatch samples at tt.
+Each figure below is the value at each corner from ``values.csv``. The extracted figures (ext) are those of ``signoff run signoff/ota.toml`` on commit df6955c, on the netlist that signoff extracted from the layout with its wiring capacitance. The schematic figures (sch) are those of the same configuration run on the same views with the layout of ``ota`` taken out of it, in a copy of commit 58717f2, whose schematic and benches are those of df6955c. Offset is the mean less and plus three sigma of 40 fixed-seed mismatch samples at tt.
 
-================  =========  ==============  ==============  ==============  ======
-Row               Limit      tt              ss_hot          ff_cold         Unit
-================  =========  ==============  ==============  ==============  ======
-dc_gain           >= 70      85.04           84.04           84.98           dB
-ugf               >= 5       10.39           8.38            12.03           MHz
-phase_margin      >= 60      74.59           75.13           74.09           deg
-slew_rate rising  >= 8       10.14           9.93            10.31           V/us
-slew_rate falling >= 8       9.36            9.35            9.38            V/us
-offset            -6 to 6    -3.01 / 2.83                                    mV
-supply_current    <= 400     288.3           282.9           295.7           uA
-ugf_7mhz          >= 7       10.39           8.38            12.03           MHz
-================  =========  ==============  ==============  ==============  ======
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 8 8 8 8 8 8 6
 
-Every binding row is met on the schematic at the three corners. The rows stay on ``signoff/pending`` because the OTA has no layout, so there is no extracted netlist to measure. The stretch rows psrr_pos, psrr_neg, cmrr, swing_low, swing_high and area have no bench or layout yet and were not measured.
+   * - Row
+     - Limit
+     - tt sch
+     - tt ext
+     - ss_hot sch
+     - ss_hot ext
+     - ff_cold sch
+     - ff_cold ext
+     - Unit
+   * - dc_gain
+     - >= 70
+     - 85.04
+     - 85.04
+     - 84.04
+     - 84.04
+     - 84.98
+     - 84.99
+     - dB
+   * - ugf
+     - >= 5
+     - 10.39
+     - 10.14
+     - 8.38
+     - 8.17
+     - 12.03
+     - 11.74
+     - MHz
+   * - phase_margin
+     - >= 60
+     - 74.59
+     - 73.22
+     - 75.13
+     - 73.75
+     - 74.09
+     - 72.77
+     - deg
+   * - slew_rate rising
+     - >= 8
+     - 10.14
+     - 10.02
+     - 9.93
+     - 9.80
+     - 10.31
+     - 10.20
+     - V/us
+   * - slew_rate falling
+     - >= 8
+     - 9.36
+     - 9.16
+     - 9.35
+     - 9.13
+     - 9.38
+     - 9.18
+     - V/us
+   * - offset, mean - 3 sigma
+     - >= -6
+     - -3.01
+     - -3.16
+     -
+     -
+     -
+     -
+     - mV
+   * - offset, mean + 3 sigma
+     - <= 6
+     - 2.83
+     - 3.55
+     -
+     -
+     -
+     -
+     - mV
+   * - supply_current
+     - <= 400
+     - 288.3
+     - 288.3
+     - 282.9
+     - 282.9
+     - 295.7
+     - 295.7
+     - uA
+   * - openloop_gain_cm_low
+     - >= 70
+     - 84.90
+     - 84.90
+     - 83.98
+     - 83.98
+     - 84.78
+     - 84.78
+     - dB
+   * - openloop_gain_cm_high
+     - >= 70
+     - 84.97
+     - 84.97
+     - 83.95
+     - 83.95
+     - 84.95
+     - 84.95
+     - dB
+   * - tail_headroom_cm_low
+     - >= 0.1
+     - 0.243
+     - 0.243
+     - 0.216
+     - 0.216
+     - 0.282
+     - 0.282
+     - V
+   * - tail_headroom_cm_high
+     - >= 0.1
+     - 1.472
+     - 1.472
+     - 1.178
+     - 1.178
+     - 1.780
+     - 1.780
+     - V
+   * - ugf_7mhz (stretch)
+     - >= 7
+     - 10.39
+     - 10.14
+     - 8.38
+     - 8.17
+     - 12.03
+     - 11.74
+     - MHz
+   * - area (stretch)
+     - <= 40000
+     -
+     - 28686
+     -
+     -
+     -
+     -
+     - um2
+
+Every binding row and both rows of the project's own open-loop bench are met after extraction at the three corners, and ugf_7mhz and area are met. The stretch rows psrr_pos, psrr_neg, cmrr, swing_low and swing_high have no bench yet and were not measured.
+
+The extraction holds capacitance only, so the DC figures (dc_gain, supply_current and the open-loop rows) agree with the schematic to four or five digits. The wiring on OUT and on the fold nodes lowers the unity-gain frequency by 2.4% to 2.5% and the phase margin by 1.3 to 1.4 degrees at every corner, and slows the rising edge by 1.1% to 1.3% and the falling edge by 2.1% to 2.3%.
+
+The one change larger than 10% is the upper offset figure, 2.83 mV on the schematic and 3.55 mV after extraction (+25%). The extracted netlist holds every finger as a device of its own (M1 as 12 devices of 6.815 um), and the kit's mismatch model draws each instance apart, so the 40 fixed seeds fall on other random values. The sample mean moved from -0.091 mV to +0.195 mV and the sample sigma from 0.974 mV to 1.120 mV. A 40-sample mean carries a standard error of about 0.17 mV and a 40-sample sigma about 11%, so both moves lie within two standard errors, and the operating point, which the DC rows show unchanged, adds nothing systematic. Both sigmas lie below the hand sum of 1.298 mV (Offset budget).
 
 Second methods
 --------------
 
-Each bench figure is compared once with a second method in ``tests/crosscheck.rs``, which ``make test`` runs after the sign-off against its ``values.csv``. The decks are in ``tests/cases/second/``.
+Each bench figure is compared once with a second method in ``tests/crosscheck.rs``, which ``make test`` runs after the sign-off against its ``values.csv``, whose figures are those of the extracted OTA. The decks are in ``tests/cases/second/``. A deck that probes only nets runs on the netlist that ``signoff extract signoff/ota.toml ota`` writes, the one the sign-off simulates. A deck that probes devices runs on the schematic, because the extraction renumbers the devices, and its operating point is that of the extracted netlist, which holds capacitance only (the DC rows agree to four or five digits).
 
-=============  ===========================================================  ====================================
-Figure         Second method                                                Held to
-=============  ===========================================================  ====================================
-loop           open-loop AC from INP to OUT, INN held at the DC level of   1 dB, 5% and 3 degrees at every corner
-               OUT by a 1 GH and 1 F servo
-step           I3 from the follower's operating point over the 10 pF load  10% for each edge at every corner
-step, edges    signed slope of each edge at its midpoint (1.7 V) in a        3% for each edge in the order printed
-               second transient of the same step
-supply         drain currents of M4, M5, M12, M14 and the IBIAS source     1% at every corner
-offset         the hand sum below                                          sigma within a factor of sqrt(2), mean
-                                                                           within three standard errors
-loop, layout   gm1 from the follower's operating point on the schematic,   15% at tt
-               over 10 pF plus the wiring capacitance of OUT in the
-               extracted netlist
-=============  ===========================================================  ====================================
+.. list-table::
+   :header-rows: 1
+   :widths: 16 50 34
+
+   * - Figure
+     - Second method
+     - Held to
+   * - loop
+     - open-loop AC from INP to OUT on the extracted netlist, INN held at the DC level of OUT by a 1 GH and 1 F servo
+     - 1 dB, 5% and 3 degrees at every corner
+   * - step
+     - I3 from the follower's operating point on the schematic over the 10 pF load and the extracted wiring of OUT
+     - 10% for each edge at every corner
+   * - step, edges
+     - signed slope of each edge at its midpoint (1.7 V) in a second transient of the same step on the extracted netlist
+     - 3% for each edge in the order printed
+   * - supply
+     - drain currents of M4, M5, M12, M14 and the IBIAS source on the schematic
+     - 1% at every corner
+   * - offset
+     - the hand sum below
+     - sigma within a factor of sqrt(2), mean within three standard errors
+   * - loop, layout
+     - gm1 from the follower's operating point on the schematic, over 10 pF plus the wiring capacitance of OUT in the extracted netlist
+     - 15% at tt
+   * - openloop, headroom
+     - M3's own vdss and current on the schematic at tt, against the replica's
+     - 1% for vdss and for the current ratio of 40, 1 mV for the headroom
 
 The open-loop run reads a unity-gain frequency about 1.6% above the loop bench, because in the follower the input capacitance of INN loads OUT and in the open-loop run the servo's inductor hides it. The rising edge slews about 1.5% above I3 / CL and the falling edge about 6% below, because the tail current follows its drain voltage with the input level and the edges couple into the bias nodes. The schematic has no wiring, so the load of the slew estimate is the bench's 10 pF alone.
 
-The layout's unity-gain frequency is compared with gm1 / (2 pi (CL + Cout)), where Cout is the sum of the extracted capacitors that have OUT at one end. ``make crosscheck`` writes ``build/extracted/ota.spice`` with ``signoff extract signoff/ota.toml ota`` before the comparison, because the sign-off run keeps its extracted netlists in its own folder. On the schematic at tt the loop bench reads 10.39 MHz against 11.55 MHz from gm1 of 725.6 uS over 10 pF, about 10% below. The loop bench run with loads of 20 pF and 40 pF puts about 0.85 pF of device capacitance on OUT (the drains of M7 and M9, and the gate of M2 through INN), which accounts for 7.5%, and the pole at the folding nodes takes about 2.5% more at 10 pF. The comparison cannot run until the OTA is laid out whole.
+The layout's unity-gain frequency is compared with gm1 / (2 pi (CL + Cout)), where Cout is the sum of the extracted capacitors that have OUT at one end. ``make crosscheck`` writes ``build/extracted/ota.spice`` with ``signoff extract signoff/ota.toml ota`` before the comparison, because the sign-off run keeps its extracted netlists in its own folder. On the schematic at tt the loop bench reads 10.39 MHz against 11.55 MHz from gm1 of 725.6 uS over 10 pF, about 10% below. The loop bench run with loads of 20 pF and 40 pF puts about 0.85 pF of device capacitance on OUT (the drains of M7 and M9, and the gate of M2 through INN), which accounts for 7.5%, and the pole at the folding nodes takes about 2.5% more at 10 pF. After extraction ``make crosscheck`` reads 10.14 MHz from the sign-off at tt against 11.45 MHz from gm1 of 725.6 uS over 10 pF and 85.1 fF of extracted wiring on OUT, 11.5% below, the same shortfall as on the schematic with 2.4% more from the wiring at the fold nodes.
 
 Cells
 -----
 
-Every device of the OTA is drawn in a cell of its own, and every cell passes DRC with the kit's deck, LVS with Magic and Netgen, extraction, the LEF check and ``spar check``. The whole OTA is not laid out yet. Area and wiring capacitance are those of ``signoff run signoff/ota.toml`` on the views of commit be7f2e0. The wiring capacitance is the figure ``wiring_fF`` that the sign-off's extraction prints for each cell.
+Every device of the OTA is drawn in a cell of its own, and every cell passes DRC with the kit's deck, LVS with Magic and Netgen, extraction, the LEF check and ``spar check``. Area and wiring capacitance are those of ``signoff run signoff/ota.toml`` on commit df6955c. The wiring capacitance is the figure ``wiring_fF`` that the sign-off's extraction prints for each cell.
 
 ==============  ====================================================  ==========  ============
 Cell            Devices                                               Area (um2)  Wiring (fF)
 ==============  ====================================================  ==========  ============
 ``ota_pair``    M1, M2                                                475.52      49.9
-``ota_fold``    M4, M5, and the fold cascodes M6, M7 in a second row  8252.88     623.4
+``ota_fold``    M4, M5, and the fold cascodes M6, M7 in a second row  8252.88     623.7
 ``ota_tail``    M3, MB1, MB2                                          1534.86     190.7
-``ota_mirror``  M8 to M11, and R2                                     5609.88     463.8
-``ota_bias``    M12 to M15, and R1                                    1609.15     84.1
+``ota_mirror``  M8 to M11, and R2                                     5609.88     464.1
+``ota_bias``    M12 to M15, and R1                                    1609.15     84.4
+``ota``         the five cells and the wires between them             28686.01    1437.0
 ==============  ====================================================  ==========  ============
 
 The current ratios of ``ota_tail`` at tt, with the drains of M3 and MB2 held at the diode's gate, are 10.000 and 1.250, the unit counts exactly (``tail_ratios_against_unit_counts``). The resistance of R1 and R2 from a DC run of the cells' views at tt is 40017.9 Ohm and 7062.0 Ohm, equal to the hand figure from the kit's sheet and head resistance (``resistors_against_sheet_and_heads``).
+
+Layout
+------
+
+The whole OTA is one flat cell, ``ota``, 315.96 um by 90.79 um, 28686 um2 against the stretch limit of 40000 um2. It holds the five cells exactly as each is signed off alone, with their nets renamed to the OTA's, and the wires between them. The picture is drawn from the built GDS by ``make picture`` (``scripts/render_layout.py``).
+
+.. image:: ota_layout.png
+   :width: 100%
+
+==============  =====================================================================================
+Cell            Place
+==============  =====================================================================================
+``ota_mirror``  top, turned over so that its cascode row faces the fold cascodes, centred on the axis
+``ota_fold``    middle, the full width of the OTA
+``ota_bias``    below the fold at the left, R1's p+ ring 2 um from the pair's ring
+``ota_pair``    below the fold, centred on the axis
+``ota_tail``    bottom, centred on the axis
+==============  =====================================================================================
+
+The rows of the pair, the tail, the fold and the mirror share one vertical axis, the centre of the fold sources' gate bar. The order follows the signal: the fold cascodes' drains go up into the mirror, the fold nodes down into the pair, and the pair's tail down into the tail source, so each of these wires crosses only the 3 um between two cells and the part of each cell that it lands in. Cells stand 3 um apart, outline to outline, where an outline takes in a cell's NWell.
+
+Every wire between the cells is Metal3 along y, with stacked vias onto the cells' straps and bars. Each pair of differential wires is one shape and its mirror image about the axis, with the same vias.
+
+==========  ===============  ============  ===========  ======================================================
+Wires       From the axis    Length (um)   Vias         Lands on
+==========  ===============  ============  ===========  ======================================================
+F1, F2      14 um each side  30.065        Via2, Via2   the pair's drain strap and the fold source's drain strap
+NG, OUT     8.07 um          11.93         Via2, Via2   the fold cascode's drain strap, and the cascode gate bar (NG, through Via1) or the OUT strap above an OUT drain and its Via1
+T           10 um            12.595        Via2, Via2   the pair's source strap and M3's drain strap
+==========  ===============  ============  ===========  ======================================================
+
+Inside the cells the same holds for the fold nodes between the fold sources and the fold cascodes (2 um either side of the axis), the mirror's drains C1 and C2 between the mirror and its cascodes (3 um), and the bias branch's PXA and PXB (1.5 um). Each such pair is drawn over one span of Metal3 (``join_matched``).
+
+A wire is as wide as its largest current at 1 mA/um, with one via for each 0.2 mA, half the maximum current density of the process specification for Metal2 to Metal5 and for a via. The largest currents are those of the sizing: the tail's 100 uA on T, F1 and F2, because the pair can steer all of it to one side, the fold source's 125 uA on NG and OUT, which a cascode carries alone while its side of the pair is off, 12.5 uA on PB1 and PB2, and 10 uA on IBIAS. Every one of these wires is therefore 0.3 um wide with one via. VDD and VSS are sized for the specification's 400 uA, which needs 0.4 um and two vias, and are drawn 2 um wide to keep their drop near 1 mV.
+
+Every NMOS stands in a p+ ring on VSS and every PMOS in an n-well ring on VDD, each from its own cell. The rings of the pair and of R1 are joined to the tail's ring in Metal1, the mirror's ring reaches the bottom edge over a Metal3 trunk 2 um wide, which lands on the tail's ring on its way, and VDD enters both vertical sides of the fold's ring through a Metal4 rail over its top, so that each side of the ring carries half of the fold sources' current. VSS is named only at its port, so ``spar check``, which follows metal alone, finds each ring on VSS or VDD only if it is joined in metal (the fault ``pair_ring_unjoined`` below). The farthest N+ diffusion lies 10.684 um from a substrate tie (in the mirror's row) and the farthest P+ diffusion 11.019 um from an n-well tie (in the fold's row), against the 20 um of LU.b and LU.a (``ota_diffusion_lies_within_20_um_of_a_tie``).
+
+=====  ======  ======  ======================================================
+Port   Edge    Metal   Wire
+=====  ======  ======  ======================================================
+VDD    left    Metal3  the pad over the left side of the fold's ring
+VSS    bottom  Metal3  the trunk from the mirror's ring
+INP    bottom  Metal3  from the pair's upper gate bar, 6 um left of the axis
+INN    bottom  Metal3  from the pair's lower gate bar, 6 um right of the axis
+IBIAS  bottom  Metal3  from the diode's gate bar, 20 um left of the axis
+OUT    top     Metal3  from the OUT strap, 22 um right of the axis
+=====  ======  ======  ======================================================
+
+In the sign-off run on commit df6955c the cell passes DRC with the kit's deck, LVS against the schematic ``views/spice/ota.spice`` (the cells' dummies are dropped as shorted devices), extraction and the LEF check, and ``spar check`` finds every group, array and ring of the five cells in it, centroids within 0.0 nm. Its extracted wiring capacitance is 1437.0 fF.
 
 Offset budget
 -------------
 
 ``offset::budget`` refers each contributor to the input through the operating point at tt. The kit's hv mismatch library gives, per instance, a threshold term of 7 mV um (NMOS) and 4.5 mV um (PMOS) and a mobility term of 0.5% um and 0.4% um, each divided by the square root of W L, and absolute width and length terms of 3 nm. A threshold term is multiplied by gm of the device over gm1, and the current terms by Id over gm1. The cascodes are left out because their source degeneration shields the signal current.
 
-=======  ==============  ===========  ============
-Device   Threshold (mV)  Length (mV)  Mobility (mV)
-=======  ==============  ===========  ============
-M1, M2   0.774           0.208        0.038
-M4, M5   0.231           0.274        0.021
-M10, M11 0.250           0.085        0.019
-=======  ==============  ===========  ============
+========  ==============  ===========  =============
+Device    Threshold (mV)  Length (mV)  Mobility (mV)
+========  ==============  ===========  =============
+M1, M2    0.774           0.208        0.038
+M4, M5    0.231           0.274        0.021
+M10, M11  0.250           0.085        0.019
+========  ==============  ===========  =============
 
-The six devices sum to a sigma of 1.298 mV, and the systematic offset from the follower's operating point is 0.060 mV. The 40 samples of the sign-off give a mean of -0.091 mV and a sigma of 0.974 mV, so the hand sum is 1.33 times the sampled sigma. The 300-sample study in ``studies/offset_mc`` (``make studies``) gives a sigma of 1.285 mV, so the 40 fixed seeds happen to fall about 24% low. Mean plus and minus three sigma from the hand sum is -3.83 mV to 3.95 mV, inside the 6 mV limit.
+The six devices sum to a sigma of 1.298 mV, and the systematic offset from the follower's operating point is 0.060 mV. The 40 samples of the sign-off give a mean of -0.091 mV and a sigma of 0.974 mV, so the hand sum is 1.33 times the sampled sigma. The 300-sample study in ``studies/offset_mc`` (``make studies``) gives a sigma of 1.285 mV, so the 40 fixed seeds happen to fall about 24% low. Mean plus and minus three sigma from the hand sum is -3.83 mV to 3.95 mV, inside the 6 mV limit. After extraction the 40 samples give a mean of 0.195 mV and a sigma of 1.120 mV, because each finger then draws its own mismatch (Sign-off table), and the hand sum is 1.16 times the sampled sigma.
 
-Fault
------
+Faults
+------
 
-``tests/faults/fold_below_tail.patch`` sizes the fold sources at 0.8 times the tail in ``sizing::folded_cascode``, whatever the fold factor of the targets. In the sign-off run on commit be7f2e0 the fault check characterises and sizes the patched design afresh, which still passes the operating-point check (29 mV spare), and finds the slew_rate row failing on the schematic, 7.71 V/us on the rising edge at ss_hot, while the other five edge figures meet 8 V/us (the largest is 9.78 V/us). The fault is therefore caught at ss_hot alone, and by a small margin. In an earlier run (commit 380e349, 7.81 V/us at ss_hot) the patched M5 carried 85.0 uA at rest at tt, but 98.2 uA during the rising edge, when PB1 sat 15 mV below its rest level, so the output slews faster than I4 / CL predicts.
+Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, which it then builds and checks. In the sign-off run on commit df6955c every fault was caught by the item named, and every item passes without its patch.
+
+======================  ========================================================================  ====================  ============================================================
+Fault                   Patch                                                                     Caught by             Figure
+======================  ========================================================================  ====================  ============================================================
+``half_width_lvs``      the pair's layout draws M1 with 6 of its 12 fingers, the schematic        lvs of ``ota``        XM1 is W = 81.78 um in the schematic and 40.89 um in the layout
+                        keeps all 12
+``half_width_offset``   M1 has 6 of its 12 fingers in the sizing's netlist and in the layout      spec:offset           every sample between 51.9 mV and 58.2 mV, mean plus three sigma 58.99 mV
+``fold_below_tail``     the fold sources are sized at 0.8 times the tail                          spec:slew_rate        rising edge 7.78 V/us at tt and 6.93 V/us at ss_hot
+``fold_node_open``      the Metal3 wire of F1 between the pair and the fold is left out           lvs of ``ota``        18 nets in the layout against 17 in the schematic, F1 split
+``pair_ring_unjoined``  the Metal1 joins of the pair's ring to the tail's ring are left out       ``make check``        ``ring pair_ring: ptap on VSS, 0 holes, 0 of 24 devices inside: FAIL``
+``ring_gap``            every p+ ring has a gap of 5 nm in its top side                           ``make check``        ``ring pair_ring: ptap on VSS, 0 holes, 0 of 26 devices inside: FAIL``
+``missing_dummy``       the pair's row is drawn without its right dummy island                    ``make check``        ``dummies pair row 1 of 1: left 1, right 0 (need 1): FAIL``
+======================  ========================================================================  ====================  ============================================================
+
+The patched pair of ``half_width_offset`` is unbalanced by a factor of 2 in W/L while the fold and the mirror force equal currents into its halves, so the offset is systematic, 54.5 mV on average over the 40 samples, nine times the limit. ``fold_below_tail`` is caught on the extracted netlist on the rising edge at tt and at ss_hot, while both edges at ff_cold and every falling edge meet 8 V/us (the largest is 9.06 V/us). The joins that ``pair_ring_unjoined`` leaves out are invisible to LVS, because the substrate joins every p+ ring in Magic's extraction (its lvs item of ``ota`` passed in a copy of commit b4513f5), which is why the fault is caught by ``spar check``.
 
 Not done
 --------
 
-* The OTA is not laid out whole, so no row is measured after extraction, and ``fold_below_tail`` is caught on the schematic only.
-* The open-loop bench at the ends of the input common mode is not written, so the DC gain at 1.2 V and at VDD - 0.6 V is not measured. The operating-point check holds M3 at 1.2 V only.
+* The benches psrr, cmrr and swing are not written, so those stretch rows are not measured.
+* The extraction holds capacitance only. Wire resistance (``parasitics = "rc"``) has not been tried on the OTA.
 * The operating-point check steers the tail at mid-supply only.
+* The trim DAC is not built, and ``ota`` has no TRIM port yet.

@@ -57,7 +57,7 @@ Wires between the cells run in Metal3 along y, with stacked vias onto the cells'
 
 A wire is as wide as its largest current at 1 mA/um, and a junction has one via for each 0.2 mA, half the maximum current density of the process specification for Metal2 to Metal5 (2 mA/um) and for a via (0.4 mA). The largest current is the tail current for T, F1 and F2, because the pair can steer all of it to one side, the fold source current for NG and OUT, which a cascode carries alone while its side of the pair is off, the bias branch current for PB1 and PB2, and the reference current for IBIAS. VDD and VSS are sized for the specification's limit of 400 uA. Every signal wire is therefore 0.3 um wide with one via. The supply would need 0.4 um and two vias, and is drawn 2 um wide, with as many vias as fit where it meets a ring, to keep its drop near 1 mV.
 
-The p+ rings of the pair and of R1 are joined to the tail's ring in Metal1 across the 3 um between them, and the bias's n-well ring to the fold's in the same way. A Metal3 trunk on VSS, 2 um wide, runs from the side of the mirror's ring that faces the fold, past the tail's ring, to the bottom edge. The ports are Metal3 at the cell's edges: VDD at the left over the side of the fold's ring, VSS, INP, INN and IBIAS at the bottom, and OUT at the top. Inner nets are named once each by text (F1, F2, T, NG, NM, PB1 and PB2, with C1, C2, PXA and PXB from the cells). The schematic of ``ota`` is the sized design's netlist, without the cells' dummies, which LVS drops as shorted devices. The manifest of ``ota`` holds the groups, arrays and rings of every cell with their nets renamed, each name prefixed by its cell where it does not begin with it (``mirror_cascode``, ``bias_r1``).
+The p+ rings of the pair and of R1 are joined to the top side of the tail's ring by Metal1 1 um wide across the 3 um between them, and the bias's n-well ring to the fold's in the same way. These joins carry a ring's share of current at most, the bias branch's 25 uA. The substrate joins every p+ ring in LVS, so a missing join would pass LVS. ``spar check`` follows metal alone, and VSS is named only at its port, so it finds such a ring off VSS. A Metal3 trunk on VSS, 2 um wide, runs from the side of the mirror's ring that faces the fold down to the bottom edge, and lands through arrays of vias on that side and on both horizontal sides of the tail's ring. VDD enters both vertical sides of the fold's ring alike, through arrays of vias up to Metal3 and a Metal4 rail 2 um wide over the ring's top, so that the Metal1 of each side carries half of the fold sources' current (about 0.25 mA/um). Every via of these arrays must stand on the Metal1 of its own net, and one that would not is refused. The bias's R1 ring faces the pair's ring (both p+ on VSS, 2 um apart), and the bias's n-well ring lies 3 um or more from every other cell. The ports are Metal3 at the cell's edges: VDD at the left, VSS, INP, INN and IBIAS at the bottom, and OUT at the top, on a wire of its own 22 um right of the axis from the OUT strap, so that the NG wire needs no extension past the mirror's cascode row. Inner nets are named once each by text (F1, F2, T, NG, NM, PB1 and PB2, with C1, C2, PXA and PXB from the cells). The schematic of ``ota`` is the sized design's netlist, without the cells' dummies, which LVS drops as shorted devices. The manifest of ``ota`` holds the groups, arrays and rings of every cell with their nets renamed, each name prefixed by its cell where it does not begin with it (``mirror_cascode``, ``bias_r1``).
 
 Ports
 -----

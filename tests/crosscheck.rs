@@ -1,4 +1,5 @@
-//! The comparisons marked ignored read the table of a finished `signoff run signoff/ota.toml`;
+//! The comparisons marked ignored read the table of a finished `signoff run signoff/ota.toml`,
+//! whose figures are those of the extracted OTA, and the netlist of `signoff extract`;
 //! `make test` runs them after the sign-off with `--ignored`.
 
 use std::path::{Path, PathBuf};
@@ -23,9 +24,20 @@ fn values() -> Vec<crosscheck::Value> {
     read_values(&text).unwrap()
 }
 
+/// A second-method deck at a corner, on the schematic or on the netlist that signoff extracts
+/// (the OTA's devices are renumbered there, so only decks that probe nets can use it).
 fn second(deck: &str, corner: &Corner) -> std::collections::BTreeMap<String, f64> {
+    second_on(deck, corner, "views/spice/ota.spice")
+}
+
+fn second_extracted(deck: &str, corner: &Corner) -> std::collections::BTreeMap<String, f64> {
+    second_on(deck, corner, EXTRACTED)
+}
+
+fn second_on(deck: &str, corner: &Corner, netlist: &str) -> std::collections::BTreeMap<String, f64> {
     let template = std::fs::read_to_string(format!("tests/cases/second/{deck}.sp")).unwrap();
-    let netlist = std::fs::canonicalize("views/spice/ota.spice").unwrap();
+    let netlist =
+        std::fs::canonicalize(netlist).unwrap_or_else(|e| panic!("{netlist}: {e}; run signoff extract signoff/ota.toml ota"));
     let text = at_corner(&template, corner, netlist.to_str().unwrap()).unwrap();
     let out = ngspice::run(&scratch(&format!("{deck}_{}", corner.name)), &text).unwrap();
     ngspice::figures(&out).unwrap()
@@ -36,10 +48,11 @@ fn second(deck: &str, corner: &Corner) -> std::collections::BTreeMap<String, f64
 fn loop_gain_against_open_loop_with_a_dc_servo() {
     let values = values();
     for corner in CORNERS {
-        let open = second("openloop", &corner);
-        let gain = pick(&values, "dc_gain", corner.name, "schematic").unwrap()[0];
-        let ugf = pick(&values, "ugf", corner.name, "schematic").unwrap()[0];
-        let pm = pick(&values, "phase_margin", corner.name, "schematic").unwrap()[0];
+        let open = second_extracted("openloop", &corner);
+        let gain = pick(&values, "dc_gain", corner.name, "layout").unwrap()[0];
+        let ugf = pick(&values, "ugf", corner.name, "layout").unwrap()[0];
+        let pm = pick(&values, "phase_margin", corner.name, "layout").unwrap()[0];
+        println!("{}: loop {gain:.2} dB, {ugf:.3} MHz, {pm:.2} deg; open loop {:.2} dB, {:.3} MHz, {:.2} deg", corner.name, open["gain_db"], open["ugf_mhz"], open["pm_deg"]);
         assert!((gain - open["gain_db"]).abs() < 1.0, "{}: {gain} dB against {}", corner.name, open["gain_db"]);
         assert!((ugf / open["ugf_mhz"] - 1.0).abs() < 0.05, "{}: {ugf} MHz against {}", corner.name, open["ugf_mhz"]);
         assert!((pm - open["pm_deg"]).abs() < 3.0, "{}: {pm} deg against {}", corner.name, open["pm_deg"]);
@@ -49,13 +62,17 @@ fn loop_gain_against_open_loop_with_a_dc_servo() {
 #[test]
 #[ignore]
 fn slew_against_tail_current_over_load() {
-    // the schematic has no wiring, so the load is the bench's 10 pF alone
+    // I3 from the schematic, whose operating point the capacitance-only extraction keeps; the load
+    // is the bench's 10 pF and the wiring of OUT
     let values = values();
+    let extracted = std::fs::read_to_string(EXTRACTED).unwrap_or_else(|e| panic!("{EXTRACTED}: {e}"));
+    let load = 10e-12 + net_capacitance(&extracted, "OUT").unwrap();
     for corner in CORNERS {
         let i3 = second("slew_op", &corner)["i3_ua"] * 1e-6;
-        let predicted = i3 / 10e-12 / 1e6;
-        let edges = pick(&values, "slew_rate", corner.name, "schematic").unwrap();
+        let predicted = i3 / load / 1e6;
+        let edges = pick(&values, "slew_rate", corner.name, "layout").unwrap();
         assert_eq!(edges.len(), 2, "{}: one figure for each edge", corner.name);
+        println!("{}: {edges:?} V/us against I3 / CL = {predicted:.3} V/us, CL {:.1} fF", corner.name, load * 1e15);
         for (edge, sr) in ["rising", "falling"].iter().zip(&edges) {
             assert!((sr / predicted - 1.0).abs() < 0.10, "{} {edge}: {sr} V/us against {predicted}", corner.name);
         }
@@ -68,10 +85,11 @@ fn slew_edges_in_the_order_printed() {
     // the signed slope at each edge's midpoint tells the edges apart; they differ by about 8%
     let values = values();
     for corner in CORNERS {
-        let slopes = second("slew_edges", &corner);
+        let slopes = second_extracted("slew_edges", &corner);
         let (rise, fall) = (slopes["rise_vus"], slopes["fall_vus"]);
+        println!("{}: midpoint slopes {rise:.3} and {fall:.3} V/us", corner.name);
         assert!(rise > 0.0 && fall < 0.0, "{}: rising {rise}, falling {fall}", corner.name);
-        let edges = pick(&values, "slew_rate", corner.name, "schematic").unwrap();
+        let edges = pick(&values, "slew_rate", corner.name, "layout").unwrap();
         assert!((edges[0] / rise - 1.0).abs() < 0.03, "{}: first figure {} against rising {rise}", corner.name, edges[0]);
         assert!((edges[1] / -fall - 1.0).abs() < 0.03, "{}: second figure {} against falling {fall}", corner.name, edges[1]);
     }
@@ -83,7 +101,8 @@ fn supply_current_against_the_branches() {
     let values = values();
     for corner in CORNERS {
         let sum = second("branches", &corner)["branch_sum_ua"];
-        let idd = pick(&values, "supply_current", corner.name, "schematic").unwrap()[0];
+        let idd = pick(&values, "supply_current", corner.name, "layout").unwrap()[0];
+        println!("{}: {idd} uA against the branches' {sum:.3} uA", corner.name);
         assert!((idd / sum - 1.0).abs() < 0.01, "{}: {idd} uA against {sum}", corner.name);
     }
 }
@@ -92,7 +111,7 @@ fn supply_current_against_the_branches() {
 #[ignore]
 fn offset_hand_sum_against_forty_samples() {
     let values = values();
-    let ends = pick(&values, "offset", "tt, 3sigma of 40 samples", "schematic").unwrap();
+    let ends = pick(&values, "offset", "tt, 3sigma of 40 samples", "layout").unwrap();
     assert_eq!(ends.len(), 2);
     let (low, high) = (ends[0].min(ends[1]), ends[0].max(ends[1]));
     let sampled_sigma = (high - low) / 6.0 * 1e-3;
@@ -107,6 +126,7 @@ fn offset_hand_sum_against_forty_samples() {
     // forty samples estimate sigma to about 11%, so the band is a factor of sqrt(2) each way,
     // which still refuses a factor of 2
     let ratio = budget.sigma() / sampled_sigma;
+    println!("hand sigma {:.4} mV, sampled {:.4} mV; systematic {:.4} mV, sampled mean {:.4} mV", budget.sigma() * 1e3, sampled_sigma * 1e3, budget.systematic * 1e3, sampled_mean * 1e3);
     assert!((0.5f64.sqrt()..=2f64.sqrt()).contains(&ratio), "hand sigma {} against {sampled_sigma}", budget.sigma());
     // a 40-sample mean carries sigma / sqrt(40) of error
     let allowed = 3.0 * sampled_sigma / 40f64.sqrt();
@@ -142,6 +162,7 @@ fn ugf_on_the_layout_against_input_gm_over_load() {
 
     // the bench reads about 10% under the estimate on the schematic already, from the device capacitance
     // on OUT and the pole at the folding nodes, which it leaves out; 15% still refuses a factor of 2 or a lost load
+    println!("{} MHz against {predicted:.3} MHz from gm1 of {:.1} uS over 10 pF and {:.1} fF of wiring", ugf[0], gm1 * 1e6, wiring * 1e15);
     assert!(
         (ugf[0] / predicted - 1.0).abs() < 0.15,
         "{} MHz against {predicted:.3} MHz from gm1 of {:.1} uS over 10 pF and {:.1} fF of wiring",
