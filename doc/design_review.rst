@@ -86,7 +86,7 @@ These cases were found by reading the plan and the specification. Each held for 
      - medium
      - ``loop`` runs at VDD/2, never below 1.5 V, and the slope of ``step`` is taken between 1.4 V and 2.0 V while one input is still high. A tail source that leaves saturation below 1.35 V passes every row.
      - With OUT held at VDD/2, the input common mode is set to 1.2 V and to VDD - 0.6 V, and DC gain and tail current are checked at both, at every corner.
-     - M3 at 1.2 V is held by the sizing's operating-point check at every corner (``committed_design_holds_every_source``). Not built yet: the DC gain at both ends and M3 at VDD - 0.6 V, carried by the row ``bench:loop``.
+     - M3 at 1.2 V is held by the sizing's operating-point check at every corner (``committed_design_holds_every_source``). The bench ``openloop`` holds DC gain and M3's headroom at both ends on the extracted OTA at the three corners, at least 83.95 dB and 0.216 V in the sign-off run on commit df6955c.
    * - The Miller OTA has no capacitor to be built from
      - high
      - The library has no capacitor, and a MOS gate collapses where its bias passes through zero. The MOS capacitance study shows an hv NMOS gate of 10 um by 10 um falling from 443 fF at -3 V to 127 fF at 0.25 V, and an hv PMOS gate to 164 fF at -0.5 V.
@@ -111,7 +111,7 @@ A reviewer who had no part in the changes was given only the plan and the change
      - high
      - The fold cascodes M6 and M7 have the fold nodes as sources. Drawn as A B B A units with shared source columns, the column between A and B joins the two fold nodes, and the output loses the differential signal. The cascode row of ``CascodeMirror`` has the same form.
      - A matched group carries one source net in its type, so such a row cannot be described. Groups with a source per device will put each unit on its own Activ with symmetric breaks.
-     - The type ``Members`` has a single ``source``. Not built yet: the rows with a source per device (``cell:ota_mirror``, ``cell:ota``).
+     - The type ``Members`` has a single ``source``. Groups with a source per device are drawn on islands (``Islands``, ``CascodeMirror``), and ``make check`` passes on ``ota_fold``, ``ota_mirror``, ``ota_bias`` and ``ota``.
    * - Strap bands would fall off the 5 nm grid
      - medium
      - Three straps on a 10 um finger make bands of 3333.33 nm with centres at 1666.67 nm and 8333.33 nm.
@@ -171,7 +171,7 @@ A reviewer who had no part in the sizing was given only the plan, the section of
      - high
      - Steered with INP - INN = +0.5 V at ss_hot, M10 and M11 carry about 30 uA and sit at 0.125 V and 0.131 V of VDS against 0.181 V of saturation voltage, and similarly at tt and ff_cold. The plan asks every current source to be held while slewing.
      - No fix. A larger R2 would hold the mirror on this edge but would put M6 in triode on the other (about 13 kOhm, 1.7 V at 130 uA, by the reviewer's estimate). The check holds the fold sources while steered, as the work item asks, and the changes to the plan say plainly that the mirror sits in its knee there.
-     - The slew_rate row on the schematic, 9.35 V/us to 10.31 V/us with the mirror in its knee. The plan's rule stays unmet for the mirror.
+     - The slew_rate row on the extracted OTA, 9.13 V/us to 10.20 V/us with the mirror in its knee (sign-off run on commit df6955c). The plan's rule stays unmet for the mirror.
    * - Step 8 holds the tail by its overdrive, not its saturation voltage, and nothing checked 1.2 V
      - medium
      - At ss_hot M3 has 0.135 V of overdrive but 0.198 V of saturation voltage, so a tail that meets step 8 exactly would sit 37 mV above its knee instead of 100 mV. The rest check ran only at mid-supply.
@@ -181,7 +181,7 @@ A reviewer who had no part in the sizing was given only the plan, the section of
      - low
      - MB2 sinks 13.29 uA at tt (ratio 1.33 against 1.25) because its drain sits at 1.97 V and that of MB1 at 0.72 V. The fold sources then carry 132.6 uA and the supply is 288.5 uA against the 272.5 uA of the plan's budget.
      - No fix in the schematic yet. The figures of the OTA page give the simulated currents, and the rule that the tail cell holds its ratios within 3% stands in the row of ``cell:ota_tail``.
-     - Not built yet: ``cell:ota_tail`` and its ratio test. The supply_current row is met on the schematic (282.9 uA to 295.7 uA).
+     - ``tail_ratios_against_unit_counts`` holds the cell's ratios at 10.000 and 1.250. The supply_current row is met on the extracted OTA (282.9 uA to 295.7 uA, sign-off run on commit df6955c).
    * - The rppd unit was sized 1.15% low
      - low
      - The unit of 8.745 um was reckoned at 2343.7 Ohm, and the kit's model gives 2316.8 Ohm, because the model's electrical width is 12 nm wider than drawn.
@@ -296,7 +296,7 @@ One reviewer was given the plan and the change (the rows of islands, ``CascodeMi
      - medium
      - MB2 sinks 13.28 uA at tt against the 12.5 uA of its 5:4 units, because its drain sits 1.25 V above MB1's. In the reviewer's run the fold sources then carry 132.5 uA, I6 is 82.3 uA, the drops are 0.58 V (R2) and 0.53 V (R1) at tt, and M8 has 55 mV above its saturation voltage at ss_hot.
      - No change. The schematic carries these currents and the sign-off table is met with them at every corner. The page Folded-cascode OTA (Sizing) states the 13.28 uA, the fold factor of 1.33 and the 288.3 uA against the plan's 272.5 uA. M8 is a cascode and is not among the current sources that the operating-point check holds.
-     - The supply_current, dc_gain and slew_rate rows on the schematic (Folded-cascode OTA, Sign-off table). ``tail_ratios_against_unit_counts`` holds the cell's own ratios (10.000 and 1.250) with the drains held equal, which is what the layout sets.
+     - The supply_current, dc_gain and slew_rate rows on the extracted OTA (Folded-cascode OTA, Sign-off table). ``tail_ratios_against_unit_counts`` holds the cell's own ratios (10.000 and 1.250) with the drains held equal, which is what the layout sets.
    * - The slewing check as the plan words it would refuse the mirror
      - medium
      - With the tail steered to M1 the mirror carries about 30 uA and M10, M11 sit at 0.12 V to 0.14 V of VDS against 0.13 V to 0.18 V of saturation voltage.
