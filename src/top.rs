@@ -615,3 +615,43 @@ pub fn check_spacing(layout: &Layout) -> Result<(), Error> {
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::tech::{VIA1, VIA2};
+
+    fn strap(net: &str) -> Layout {
+        let mut layout = Layout::new("t");
+        layout.add(METAL2, Rect::new(0, 0, 10_000, 700), Some(net)).unwrap();
+        layout
+    }
+
+    #[test]
+    fn a_via_lands_only_on_its_own_net() {
+        let mut layout = strap("F1");
+        assert!(drop_to(&mut layout, "F1", Point::new(5_000, 350), 2, 1).is_ok());
+        assert_eq!(layout.on(VIA2).count(), 1);
+        assert!(drop_to(&mut layout, "F2", Point::new(7_000, 350), 2, 1).is_err());
+        // one grid step past the end of the strap
+        assert!(drop_to(&mut layout, "F1", Point::new(9_910, 350), 2, 1).is_err());
+        assert!(drop_to(&mut layout, "F1", Point::new(9_905, 350), 2, 1).is_ok());
+    }
+
+    #[test]
+    fn a_via_array_keeps_clear_of_vias_already_there() {
+        let mut layout = Layout::new("t");
+        let side = Rect::new(0, 0, 600, 10_000);
+        layout.add(METAL1, side, Some("VDD")).unwrap();
+        let all = via_array(&mut layout.clone(), side, 1, 3, "VDD").unwrap();
+        layout.add(VIA1, Rect::new(205, 4_905, 395, 5_095), Some("VDD")).unwrap();
+        let some = via_array(&mut layout, side, 1, 3, "VDD").unwrap();
+        assert!(some < all && some > 0, "{some} of {all}");
+        assert_eq!(layout.on(VIA2).count(), some);
+
+        // no Metal1 of the net under the region
+        let mut bare = Layout::new("t");
+        bare.add(METAL1, side, Some("VSS")).unwrap();
+        assert!(via_array(&mut bare, side, 1, 3, "VDD").is_err());
+    }
+}
