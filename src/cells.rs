@@ -1,6 +1,6 @@
 //! Cells of the folded-cascode OTA.
 
-use crate::geom::um;
+use crate::geom::{grid_floor, um};
 use crate::intent::{Group, Manifest, MemberNet, Ring};
 use crate::geom::{Point, Rect};
 use crate::layout::{Block, Direction};
@@ -299,16 +299,12 @@ fn unit_centres(row: &row::Row, units: &[(usize, u32)]) -> Vec<i64> {
 }
 
 fn middle(r: &Rect) -> i64 {
-    on_grid((r.x0 + r.x1) / 2)
-}
-
-fn on_grid(v: i64) -> i64 {
-    v - v.rem_euclid(crate::tech::GRID)
+    grid_floor((r.x0 + r.x1) / 2)
 }
 
 /// A point on a strap or bar at x, halfway across it.
 fn at(r: Rect, x: i64) -> Point {
-    Point::new(on_grid(x), on_grid((r.y0 + r.y1) / 2))
+    Point::new(grid_floor(x), grid_floor((r.y0 + r.y1) / 2))
 }
 
 fn need(found: Option<Rect>, cell: &str, what: &str) -> Result<Rect, Error> {
@@ -325,23 +321,6 @@ fn strap_to_strap<'a>(low: &row::Row, high: &row::Row, cell: &str, net: &'a str,
     Ok((net, (METAL2, from), (METAL2, to)))
 }
 
-/// Two vertical wires of a matched pair, each drawn in Metal3 over the same span (the lowest to
-/// the highest of their four ends), so that they differ only where their vias stand.
-fn join_matched(layout: &mut crate::layout::Layout, wires: [Wire; 2]) -> Result<(), Error> {
-    let ends: Vec<Point> = wires.iter().flat_map(|(_, a, b)| [a.1, b.1]).collect();
-    if wires.iter().any(|(_, a, b)| a.1.x != b.1.x) {
-        return Err(Error::new(format!("{}: a matched wire must run straight along y", layout.name)));
-    }
-    let low = ends.iter().map(|p| p.y).min().expect("four ends");
-    let high = ends.iter().map(|p| p.y).max().expect("four ends");
-    let half = route::WIRE / 2;
-    for (net, from, to) in wires {
-        route::join(layout, net, from, to)?;
-        layout.add(crate::tech::METAL3, Rect::new(from.1.x - half, low - half, from.1.x + half, high + half), Some(net))?;
-    }
-    Ok(())
-}
-
 /// A wire from a resistor block's end on `net` to a point `back` nm in from the right end of `onto`.
 fn from_end<'a>(block: &Block, cell: &str, net: &'a str, onto: (Layer, Rect), back: i64) -> Result<Wire<'a>, Error> {
     let end = need(block.terminals_of(net, METAL1).first().copied(), cell, &format!("resistor end on {net}"))?;
@@ -353,7 +332,7 @@ fn from_end<'a>(block: &Block, cell: &str, net: &'a str, onto: (Layer, Rect), ba
 fn place_beside(ringed: &mut Ringed, block: &mut Block, space: i64) {
     let mos = ringed.layout.bbox();
     let beside = block.layout.bbox();
-    block.shift(on_grid(mos.x1 + space - beside.x0), on_grid(mos.y0 - beside.y0));
+    block.shift(grid_floor(mos.x1 + space - beside.x0), grid_floor(mos.y0 - beside.y0));
     ringed.layout.shapes.extend(block.layout.shapes.iter().cloned());
 }
 
@@ -394,7 +373,7 @@ pub fn ota_fold(sizes: &OtaSizes) -> Result<CellView, Error> {
     for (net, x) in [("D4", centre - 2_000), ("D5", centre + 2_000)] {
         wires.push(strap_to_strap(low, high, cell, net, x)?);
     }
-    join_matched(&mut ringed.layout, [wires[0], wires[1]])?;
+    route::matched_pair(&mut ringed.layout, [wires[0], wires[1]], route::WIRE, 1)?;
 
     let (low, high) = (&ringed.rows[0], &ringed.rows[1]);
     let mut layout = ringed.layout.clone();
@@ -559,7 +538,7 @@ pub fn ota_mirror(sizes: &OtaSizes) -> Result<CellView, Error> {
     for (net, onto) in [("NG", (METAL1, ng_bar)), ("NM", (METAL2, nm_strap))] {
         wires.push(from_end(&r2, cell, net, onto, 1_000)?);
     }
-    join_matched(&mut ringed.layout, [c1, c2])?;
+    route::matched_pair(&mut ringed.layout, [c1, c2], route::WIRE, 1)?;
     for (net, from, to) in wires {
         route::join(&mut ringed.layout, net, from, to)?;
     }
@@ -654,7 +633,7 @@ pub fn ota_bias(sizes: &OtaSizes) -> Result<CellView, Error> {
     for (net, onto) in [("PB1", (METAL1, pb1_bar)), ("PB2", (METAL1, pb2_bar))] {
         wires.push(from_end(&r1, cell, net, onto, 500)?);
     }
-    join_matched(&mut ringed.layout, [pxa, pxb])?;
+    route::matched_pair(&mut ringed.layout, [pxa, pxb], route::WIRE, 1)?;
     for (net, from, to) in wires {
         route::join(&mut ringed.layout, net, from, to)?;
     }

@@ -75,6 +75,11 @@ pub fn bounds<'a>(rects: impl IntoIterator<Item = &'a Rect>) -> Option<Rect> {
     rects.into_iter().fold(None, |acc: Option<Rect>, r| Some(acc.map_or(*r, |a| a.union(r))))
 }
 
+/// The grid point at or below `value`.
+pub fn grid_floor(value: i64) -> i64 {
+    value - value.rem_euclid(GRID)
+}
+
 pub fn require_grid(value: i64, what: &str) -> Result<i64, Error> {
     if value % GRID == 0 {
         Ok(value)

@@ -96,10 +96,8 @@ impl Layout {
         self.shapes.iter().filter(move |s| s.layer == layer)
     }
 
-    /// Move every shape so that the bounding box starts at the origin.
-    pub fn normalise(&mut self) {
-        let b = self.bbox();
-        let (dx, dy) = (-b.x0, -b.y0);
+    /// Move every shape, port and label.
+    pub fn shift(&mut self, dx: i64, dy: i64) {
         for s in &mut self.shapes {
             s.rect = s.rect.shift(dx, dy);
         }
@@ -109,6 +107,12 @@ impl Layout {
         for (_, _, r) in &mut self.labels {
             *r = r.shift(dx, dy);
         }
+    }
+
+    /// Move every shape so that the bounding box starts at the origin.
+    pub fn normalise(&mut self) {
+        let b = self.bbox();
+        self.shift(-b.x0, -b.y0);
     }
 }
 
@@ -141,12 +145,7 @@ pub struct Block {
 impl Block {
     /// Move every shape and terminal.
     pub fn shift(&mut self, dx: i64, dy: i64) {
-        for s in &mut self.layout.shapes {
-            s.rect = s.rect.shift(dx, dy);
-        }
-        for p in &mut self.layout.ports {
-            p.rect = p.rect.shift(dx, dy);
-        }
+        self.layout.shift(dx, dy);
         for (_, _, r) in &mut self.terminals {
             *r = r.shift(dx, dy);
         }

@@ -9,10 +9,10 @@
 use std::collections::BTreeMap;
 
 use crate::cells::{self, OtaSizes};
-use crate::geom::{Point, Rect};
+use crate::geom::{grid_floor, Point, Rect};
 use crate::intent::Manifest;
 use crate::layout::{Direction, Layout, Shape};
-use crate::route;
+use crate::route::{self, land, riser};
 use crate::tech::{Layer, GRID, METAL1, METAL2, METAL3, METAL4, VIAS, VN_A, VN_B};
 use crate::view::CellView;
 use crate::Error;
@@ -118,15 +118,6 @@ impl Placed {
         let named = |n: &str| if n.starts_with(&short) { n.to_string() } else { format!("{short}_{n}") };
         for g in &mut manifest.groups {
             g.name = named(&g.name);
-        }
-        for a in &mut manifest.arrays {
-            a.name = named(&a.name);
-        }
-        for r in &mut manifest.rings {
-            r.name = named(&r.name);
-            r.encloses.iter_mut().for_each(|n| *n = named(n));
-        }
-        for g in &mut manifest.groups {
             for list in [&mut g.gates, &mut g.drains, &mut g.sources] {
                 list.iter_mut().for_each(|n| *n = rename(n));
             }
@@ -136,10 +127,13 @@ impl Placed {
             g.rail = rename(&g.rail);
         }
         for a in &mut manifest.arrays {
+            a.name = named(&a.name);
             a.ends.iter_mut().for_each(|n| *n = rename(n));
             a.rail = rename(&a.rail);
         }
         for r in &mut manifest.rings {
+            r.name = named(&r.name);
+            r.encloses.iter_mut().for_each(|n| *n = named(n));
             r.net = rename(&r.net);
         }
         let cell = view.name().to_string();
@@ -152,12 +146,7 @@ impl Placed {
     }
 
     fn shift(&mut self, dx: i64, dy: i64) {
-        for s in &mut self.layout.shapes {
-            s.rect = s.rect.shift(dx, dy);
-        }
-        for (_, _, r) in &mut self.layout.labels {
-            *r = r.shift(dx, dy);
-        }
+        self.layout.shift(dx, dy);
         for (_, _, r) in &mut self.ports {
             *r = r.shift(dx, dy);
         }
@@ -233,12 +222,8 @@ fn device_line(line: &str, cell: &str, rename: &dyn Fn(&str) -> String) -> Strin
     out.join(" ")
 }
 
-fn on_grid(v: i64) -> i64 {
-    v - v.rem_euclid(GRID)
-}
-
 fn mid(lo: i64, hi: i64) -> i64 {
-    on_grid((lo + hi) / 2)
+    grid_floor((lo + hi) / 2)
 }
 
 fn centre_y(r: &Rect) -> i64 {
@@ -278,33 +263,6 @@ fn via_array(layout: &mut Layout, region: Rect, from: usize, to: usize, net: &st
         }
     }
     Ok(places.len())
-}
-
-/// A Metal3 wire along y at x, `width` wide, from y0 to y1 with half its width beyond each end.
-fn riser(layout: &mut Layout, net: &str, x: i64, y0: i64, y1: i64, width: i64) -> Result<Rect, Error> {
-    let half = width / 2;
-    let r = Rect::new(x - half, y0.min(y1) - half, x - half + width, y0.max(y1) + half);
-    layout.add(METAL3, r, Some(net))?;
-    Ok(r)
-}
-
-/// A via stack of `count` vias side by side along x at `at`, from metal `from` up to Metal3.
-fn drop_to(layout: &mut Layout, net: &str, at: Point, from: usize, count: usize) -> Result<(), Error> {
-    let pitch = VN_A + VN_B;
-    let first = at.x - on_grid((count as i64 - 1) * pitch / 2);
-    let metal = route::metal(from)?;
-    for k in 0..count as i64 {
-        let spot = Point::new(first + k * pitch, at.y);
-        let via = Rect::new(spot.x - VN_A / 2, spot.y - VN_A / 2, spot.x + VN_A / 2, spot.y + VN_A / 2);
-        if !layout.on(metal).any(|s| s.net.as_deref() == Some(net) && s.rect.contains(&via)) {
-            return Err(Error::new(format!(
-                "ota: a via of {net} at ({}, {}) nm lands on no {} of its net",
-                spot.x, spot.y, metal.name
-            )));
-        }
-        route::stack(layout, spot, from, 3, net)?;
-    }
-    Ok(())
 }
 
 /// The OTA laid out whole. `devices` of the view are the cells' lines, renamed.
@@ -361,16 +319,18 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
     let d5 = fold.port("F2")?.1;
     // as far out as both straps of the pair allow, up to 14 um
     let reach = |r: &Rect| (x_axis - r.x0).min(r.x1 - x_axis);
-    let fold_offset = on_grid((reach(&d1).min(reach(&d2)) - 1_000).min(14_000));
+    let fold_offset = grid_floor((reach(&d1).min(reach(&d2)) - 1_000).min(14_000));
     if fold_offset < 11_000 {
         return Err(Error::new(format!("ota: the pair's drain straps reach only {} nm from the axis", fold_offset + 1_000)));
     }
-    let (low, high) = (centre_y(&d1).min(centre_y(&d2)), centre_y(&d4).max(centre_y(&d5)));
-    for (net, x, from, to) in [("F1", x_axis - fold_offset, d1, d4), ("F2", x_axis + fold_offset, d2, d5)] {
-        riser(&mut layout, net, x, low, high, width(net)?)?;
-        drop_to(&mut layout, net, Point::new(x, centre_y(&from)), 2, vias(net)?)?;
-        drop_to(&mut layout, net, Point::new(x, centre_y(&to)), 2, vias(net)?)?;
-    }
+    let on = |layer: Layer, r: &Rect, x: i64| (layer, Point::new(x, centre_y(r)));
+    let (left, right) = (x_axis - fold_offset, x_axis + fold_offset);
+    route::matched_pair(
+        &mut layout,
+        [("F1", on(METAL2, &d1, left), on(METAL2, &d4, left)), ("F2", on(METAL2, &d2, right), on(METAL2, &d5, right))],
+        width("F1")?.max(width("F2")?),
+        vias("F1")?.max(vias("F2")?),
+    )?;
 
     // fold cascodes to the mirror: NG onto the cascode gate bar, OUT onto its strap above an
     // OUT drain, so that each lands through one Via1 and one Via2
@@ -379,24 +339,24 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
     let ng_bar = mirror.port("NG")?.1;
     let out_strap = mirror.port("OUT")?.1;
     let cascode_offset = out_drain_offset(&mirror, x_axis, &out_strap)?;
-    let (low, high) = (centre_y(&d6).min(centre_y(&d7)), centre_y(&ng_bar).max(centre_y(&out_strap)));
-    for (net, x, from, to, level) in
-        [("NG", x_axis - cascode_offset, d6, ng_bar, 1), ("OUT", x_axis + cascode_offset, d7, out_strap, 2)]
-    {
-        riser(&mut layout, net, x, low, high, width(net)?)?;
-        drop_to(&mut layout, net, Point::new(x, centre_y(&from)), 2, vias(net)?)?;
-        drop_to(&mut layout, net, Point::new(x, centre_y(&to)), level, vias(net)?)?;
-    }
+    let (left, right) = (x_axis - cascode_offset, x_axis + cascode_offset);
+    route::matched_pair(
+        &mut layout,
+        [("NG", on(METAL2, &d6, left), on(METAL1, &ng_bar, left)), ("OUT", on(METAL2, &d7, right), on(METAL2, &out_strap, right))],
+        width("NG")?.max(width("OUT")?),
+        vias("NG")?.max(vias("OUT")?),
+    )?;
 
     // tail node, one wire each side of the axis
     let tail_strap = pair.port("T")?.1;
     let t_strap = tail.port("T")?.1;
-    for side in [-1, 1] {
-        let x = x_axis + side * 10_000;
-        riser(&mut layout, "T", x, centre_y(&t_strap), centre_y(&tail_strap), width("T")?)?;
-        drop_to(&mut layout, "T", Point::new(x, centre_y(&t_strap)), 2, vias("T")?)?;
-        drop_to(&mut layout, "T", Point::new(x, centre_y(&tail_strap)), 2, vias("T")?)?;
-    }
+    let (left, right) = (x_axis - 10_000, x_axis + 10_000);
+    route::matched_pair(
+        &mut layout,
+        [("T", on(METAL2, &t_strap, left), on(METAL2, &tail_strap, left)), ("T", on(METAL2, &t_strap, right), on(METAL2, &tail_strap, right))],
+        width("T")?,
+        vias("T")?,
+    )?;
 
     // inputs and IBIAS to the bottom edge
     let bottom = 0;
@@ -406,19 +366,16 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
         ("INN", x_axis + 6_000, pair.port("INN")?),
         ("IBIAS", x_axis - 20_000, tail.port("IBIAS")?),
     ] {
-        let from = if net == "IBIAS" { tail.port("IBIAS")?.1 } else { bar };
-        let level = if net == "IBIAS" { 1 } else { route::level(layer)? };
-        let wire = riser(&mut layout, net, x, bottom + width(net)? / 2, centre_y(&from), width(net)?)?;
-        drop_to(&mut layout, net, Point::new(x, centre_y(&from)), level, vias(net)?)?;
-        let direction = Direction::Input;
-        edge_ports.push((net, direction, Rect::new(wire.x0, bottom, wire.x1, bottom + 1_000)));
+        let wire = riser(&mut layout, net, x, bottom + width(net)? / 2, centre_y(&bar), width(net)?)?;
+        land(&mut layout, net, on(layer, &bar, x), vias(net)?)?;
+        edge_ports.push((net, Direction::Input, Rect::new(wire.x0, bottom, wire.x1, bottom + 1_000)));
     }
 
     // output from its strap to the top edge, clear of the cascode wires
     let top = mirror.bbox().y1;
     let out_x = x_axis + 22_000;
     let wire = riser(&mut layout, "OUT", out_x, centre_y(&out_strap), top - width("OUT")? / 2, width("OUT")?)?;
-    drop_to(&mut layout, "OUT", Point::new(out_x, centre_y(&out_strap)), 2, vias("OUT")?)?;
+    land(&mut layout, "OUT", on(METAL2, &out_strap, out_x), vias("OUT")?)?;
     edge_ports.push(("OUT", Direction::Output, Rect::new(wire.x0, top - 1_000, wire.x1, top)));
 
     // bias lines: PB1 up the bias's own riser to the fold sources' gates; PB2 from the bias
@@ -427,14 +384,13 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
     let pb1_x = riser_x(&bias, "PB1", &pb1_bar)?;
     let g_bar = fold.port("PB1")?.1;
     riser(&mut layout, "PB1", pb1_x, centre_y(&pb1_bar), centre_y(&g_bar), width("PB1")?)?;
-    drop_to(&mut layout, "PB1", Point::new(pb1_x, centre_y(&g_bar)), 1, vias("PB1")?)?;
+    land(&mut layout, "PB1", on(METAL1, &g_bar, pb1_x), vias("PB1")?)?;
 
-    let r1_end = bias_resistor_end(&bias, "PB2")?;
-    let pb2_x = r1_end.0;
+    let pb2_x = bias_resistor_end(&bias, "PB2")?;
     let sink = tail.port("PB2")?.1;
     let gc_bar = fold.port("PB2")?.1;
-    drop_to(&mut layout, "PB2", Point::new(pb2_x, centre_y(&sink)), 2, vias("PB2")?)?;
-    let gc_x = on_grid(pb2_x.clamp(gc_bar.x0 + 1_000, gc_bar.x1 - 1_000));
+    land(&mut layout, "PB2", on(METAL2, &sink, pb2_x), vias("PB2")?)?;
+    let gc_x = grid_floor(pb2_x.clamp(gc_bar.x0 + 1_000, gc_bar.x1 - 1_000));
     if gc_x == pb2_x {
         riser(&mut layout, "PB2", pb2_x, centre_y(&sink), centre_y(&gc_bar), width("PB2")?)?;
     } else {
@@ -448,7 +404,7 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
         }
         riser(&mut layout, "PB2", gc_x, across, centre_y(&gc_bar), width("PB2")?)?;
     }
-    drop_to(&mut layout, "PB2", Point::new(gc_x, centre_y(&gc_bar)), 1, vias("PB2")?)?;
+    land(&mut layout, "PB2", on(METAL1, &gc_bar, gc_x), vias("PB2")?)?;
 
     // VSS: the pair's and R1's rings to the tail's, and a trunk from the mirror's ring to the
     // bottom edge past the tail's
@@ -467,7 +423,7 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
     let mirror_vss = mirror.port("VSS")?.1;
     let mirror_sides = mirror.ring_sides("VSS", &mirror_vss);
     let mirror_facing = mirror_sides[0];
-    let trunk_x = on_grid(tail_top.x1.min(mirror_facing.x1) - 8_500);
+    let trunk_x = grid_floor(tail_top.x1.min(mirror_facing.x1) - 8_500);
     let half = TRUNK / 2;
     layout.add(METAL3, Rect::new(trunk_x - half, bottom, trunk_x + half, mirror_facing.y1), Some("VSS"))?;
     for side in [mirror_facing, tail_top, tail_bottom] {
@@ -557,14 +513,14 @@ fn riser_x(bias: &Placed, net: &str, bar: &Rect) -> Result<i64, Error> {
         .ok_or_else(|| Error::new(format!("ota: no Metal3 riser meets the {net} bar of ota_bias")))
 }
 
-/// Centre of the Metal3 riser on R1's end of `net`, the rightmost one.
-fn bias_resistor_end(bias: &Placed, net: &str) -> Result<(i64, i64), Error> {
+/// x of the Metal3 riser on R1's end of `net`, the rightmost one.
+fn bias_resistor_end(bias: &Placed, net: &str) -> Result<i64, Error> {
     bias.layout
         .shapes
         .iter()
         .filter(|s| s.layer == METAL3 && s.net.as_deref() == Some(net) && s.rect.height() > s.rect.width())
-        .map(|s| (mid(s.rect.x0, s.rect.x1), mid(s.rect.y0, s.rect.y1)))
-        .max_by_key(|(x, _)| *x)
+        .map(|s| mid(s.rect.x0, s.rect.x1))
+        .max()
         .ok_or_else(|| Error::new(format!("ota: no Metal3 riser of R1 on {net}")))
 }
 
@@ -620,23 +576,6 @@ pub fn check_spacing(layout: &Layout) -> Result<(), Error> {
 mod tests {
     use super::*;
     use crate::tech::{VIA1, VIA2};
-
-    fn strap(net: &str) -> Layout {
-        let mut layout = Layout::new("t");
-        layout.add(METAL2, Rect::new(0, 0, 10_000, 700), Some(net)).unwrap();
-        layout
-    }
-
-    #[test]
-    fn a_via_lands_only_on_its_own_net() {
-        let mut layout = strap("F1");
-        assert!(drop_to(&mut layout, "F1", Point::new(5_000, 350), 2, 1).is_ok());
-        assert_eq!(layout.on(VIA2).count(), 1);
-        assert!(drop_to(&mut layout, "F2", Point::new(7_000, 350), 2, 1).is_err());
-        // one grid step past the end of the strap
-        assert!(drop_to(&mut layout, "F1", Point::new(9_910, 350), 2, 1).is_err());
-        assert!(drop_to(&mut layout, "F1", Point::new(9_905, 350), 2, 1).is_ok());
-    }
 
     #[test]
     fn a_via_array_keeps_clear_of_vias_already_there() {

@@ -860,22 +860,16 @@ MACRO ota
             RECT 77.130 50.525 77.530 50.925 ; 
             RECT 131.310 61.655 131.710 62.055 ; 
         LAYER Metal3 ;
-            RECT 75.680 19.485 75.980 28.250 ; 
             RECT 75.680 19.485 75.980 29.950 ; 
-            RECT 78.680 22.055 78.980 29.950 ; 
             RECT 78.680 19.485 78.980 29.950 ; 
             RECT 77.180 23.720 77.480 31.650 ; 
             RECT 99.360 14.670 99.660 24.020 ; 
             RECT 85.960 23.670 86.360 24.070 ; 
             RECT 131.360 24.120 131.660 32.885 ; 
             RECT 79.965 32.535 80.365 32.935 ; 
-            RECT 155.830 45.380 156.130 55.275 ; 
             RECT 155.830 45.380 156.130 57.090 ; 
-            RECT 159.830 48.590 160.130 57.090 ; 
             RECT 159.830 45.380 160.130 57.090 ; 
-            RECT 154.830 74.760 155.130 84.140 ; 
             RECT 154.830 73.250 155.130 84.140 ; 
-            RECT 160.830 73.250 161.130 80.970 ; 
             RECT 160.830 73.250 161.130 84.140 ; 
             RECT 157.830 71.740 158.130 79.005 ; 
             RECT 275.860 69.095 276.160 89.290 ; 

@@ -170,9 +170,7 @@ MACRO ota_bias
             RECT 9.635 14.580 20.725 15.280 ; 
             RECT 9.635 16.280 20.725 16.980 ; 
         LAYER Metal3 ;
-            RECT 13.530 6.315 13.830 15.080 ; 
             RECT 13.530 6.315 13.830 16.780 ; 
-            RECT 16.530 8.885 16.830 16.780 ; 
             RECT 16.530 6.315 16.830 16.780 ; 
     END 
 END ota_bias 

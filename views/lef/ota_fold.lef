@@ -78,7 +78,6 @@ MACRO ota_fold
                 RECT 5.530 7.075 310.430 7.775 ; 
                 RECT 122.195 16.670 193.765 17.370 ; 
             LAYER Metal3 ;
-                RECT 155.830 7.275 156.130 17.170 ; 
                 RECT 155.830 7.275 156.130 18.985 ; 
         END 
     END D4 
@@ -141,7 +140,6 @@ MACRO ota_fold
                 RECT 5.530 10.285 310.430 10.985 ; 
                 RECT 122.195 18.485 193.765 19.185 ; 
             LAYER Metal3 ;
-                RECT 159.830 10.485 160.130 18.985 ; 
                 RECT 159.830 7.275 160.130 18.985 ; 
         END 
     END D5 

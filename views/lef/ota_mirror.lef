@@ -296,9 +296,7 @@ MACRO ota_mirror
             RECT 12.960 15.530 211.100 16.230 ; 
             RECT 12.960 17.040 211.100 17.740 ; 
         LAYER Metal3 ;
-            RECT 108.880 6.650 109.180 16.030 ; 
             RECT 108.880 6.650 109.180 17.540 ; 
-            RECT 114.880 9.820 115.180 17.540 ; 
             RECT 114.880 6.650 115.180 17.540 ; 
     END 
 END ota_mirror 
