@@ -26,7 +26,7 @@ deps:
 	@command -v signoff >/dev/null || { echo "signoff is missing: it is the project's sign-off command"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "ngspice is missing: the sizing and characterisation run it"; exit 1; }
 
-$(SPAR): deps Cargo.toml Cargo.lock $(wildcard src/*.rs src/bin/*.rs)
+$(SPAR): deps Cargo.toml Cargo.lock $(shell find src -name "*.rs")
 	$(CARGO) build --release --locked
 
 # characterisation is rebuilt beside the committed record, which the sizing reads

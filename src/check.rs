@@ -5,10 +5,10 @@ use std::path::Path;
 
 use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStrans};
 
-use crate::geom::{um, Point, Rect};
-use crate::intent::{Array, Group, Manifest, MemberNet, Ring, Wiring};
-use crate::mos::{HvNmos, HvPmos, MosKind};
-use crate::tech as t;
+use crate::layout::geom::{um, Point, Rect};
+use crate::views::intent::{Array, Group, Manifest, MemberNet, Ring, Wiring};
+use crate::layout::mos::{HvNmos, HvPmos, MosKind};
+use crate::layout::tech as t;
 use crate::Error;
 
 /// Centroids of the members of a group must agree within one grid step.
@@ -552,7 +552,7 @@ fn extract(flat: &Flat) -> Result<Cell, String> {
     let mut units: Vec<(Rect, bool, [Rect; 2])> = Vec::new();
     for (p, strip) in poly.rects.iter().enumerate() {
         let under: Vec<Rect> = salblock.overlapping(strip).into_iter().map(|s| intersect(strip, &salblock.rects[s])).collect();
-        let Some(body) = crate::geom::bounds(under.iter()) else { continue };
+        let Some(body) = crate::layout::geom::bounds(under.iter()) else { continue };
         let at = format!("({}, {}) um", um(body.x0), um(body.y0));
         if !covered(&body, &salblock) {
             return Err(format!("has an rppd body at {at} whose SalBlock over the GatPoly is not one rectangle"));
@@ -1397,7 +1397,7 @@ fn ring(report: &mut Report, r: &Ring, rects: &[Rect], pieces: &[TapPiece]) {
     // a part that closes around every device passes; else the one with the most inside
     let mut best: Option<(bool, usize, usize, i128, usize)> = None;
     for part in parts.into_values() {
-        let outline = crate::geom::bounds(part.iter()).expect("a part has a piece");
+        let outline = crate::layout::geom::bounds(part.iter()).expect("a part has a piece");
         let held = rects.iter().filter(|d| outline.contains(d)).count();
         if held == 0 {
             continue;
@@ -1434,7 +1434,7 @@ fn ring(report: &mut Report, r: &Ring, rects: &[Rect], pieces: &[TapPiece]) {
 /// and how many devices lie inside a hole. Empty cells join across corners, so diffusion
 /// that touches only at a corner does not close a loop.
 fn holes_and_inside(part: &[Rect], devices: &[Rect]) -> (usize, usize) {
-    let outline = crate::geom::bounds(part.iter()).expect("a part has a piece");
+    let outline = crate::layout::geom::bounds(part.iter()).expect("a part has a piece");
     let mut xs = vec![outline.x0 - 1, outline.x1 + 1];
     let mut ys = vec![outline.y0 - 1, outline.y1 + 1];
     for r in part.iter().chain(devices.iter().filter(|d| outline.contains(d))) {

@@ -1,26 +1,11 @@
 //! Typed layout primitives for the IHP SG13G2 3.3 V devices.
 
 pub mod cells;
-pub mod characterise;
 pub mod check;
-pub mod crosscheck;
-pub mod geom;
-pub mod intent;
+pub mod design;
 pub mod layout;
-pub mod matched;
-pub mod mos;
-pub mod ngspice;
-pub mod offset;
-pub mod ota;
-pub mod route;
-pub mod row;
-pub mod rppd;
-pub mod sizing;
-pub mod tap;
-pub mod tech;
-pub mod ties;
-pub mod top;
-pub mod view;
+pub mod sim;
+pub mod views;
 
 use std::fmt;
 

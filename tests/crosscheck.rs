@@ -4,11 +4,11 @@
 
 use std::path::{Path, PathBuf};
 
-use spar_weave::characterise;
-use spar_weave::crosscheck::{self, at_corner, net_capacitance, pick, read_values};
-use spar_weave::ngspice::{self, Corner, CORNERS, TT};
-use spar_weave::offset;
-use spar_weave::ota::{self, Bias, Targets};
+use spar_weave::design::characterise;
+use spar_weave::sim::crosscheck::{self, at_corner, net_capacitance, pick, read_values};
+use spar_weave::sim::ngspice::{self, Corner, CORNERS, TT};
+use spar_weave::design::offset;
+use spar_weave::design::ota::{self, Bias, Targets};
 
 const VALUES: &str = "build/signoff/ota/spec/values.csv";
 const EXTRACTED: &str = "build/extracted/ota.spice";

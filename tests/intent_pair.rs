@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use spar_weave::cells::{self, OtaSizes};
-use spar_weave::intent::Manifest;
+use spar_weave::views::intent::Manifest;
 
 // layout rules (SG13G2 Layout Rules) and the ring of the matched groups, in nm
 const CONT_SIZE: i64 = 160; // Cnt.a

@@ -2,8 +2,8 @@ use std::fs;
 use std::path::PathBuf;
 
 use spar_weave::cells::{self, OtaSizes};
-use spar_weave::matched::{symmetric_sequence, CascodeMirror, Islands, Ratio, Ratioed};
-use spar_weave::mos::{HvNmos, HvPmos, Mos};
+use spar_weave::layout::matched::{symmetric_sequence, CascodeMirror, Islands, Ratio, Ratioed};
+use spar_weave::layout::mos::{HvNmos, HvPmos, Mos};
 
 fn nmos(w: i64, l: i64, fingers: u32) -> Mos<HvNmos> {
     Mos::new(w, l, fingers).unwrap()
@@ -120,8 +120,8 @@ fn committed_sizes_build_every_cell() {
 
 #[test]
 fn default_sizes_are_the_committed_design() {
-    let process = spar_weave::characterise::load_process(std::path::Path::new("views/kprime.toml")).unwrap();
-    let design = spar_weave::ota::size(&spar_weave::ota::Targets::default(), &process).unwrap();
+    let process = spar_weave::design::characterise::load_process(std::path::Path::new("views/kprime.toml")).unwrap();
+    let design = spar_weave::design::ota::size(&spar_weave::design::ota::Targets::default(), &process).unwrap();
     let sized = OtaSizes::from_design(&design);
     for (a, b) in cells::all(&OtaSizes::default()).unwrap().iter().zip(cells::all(&sized).unwrap().iter()) {
         assert_eq!(a.spice(), b.spice(), "{}", a.name());
@@ -139,12 +139,12 @@ const MISSES: &[(&str, &str)] = &[
 /// The sizing picks finger counts that every cell type can draw, at other targets too.
 #[test]
 fn other_targets_give_drawable_cells() {
-    let process = spar_weave::characterise::load_process(std::path::Path::new("views/kprime.toml")).unwrap();
+    let process = spar_weave::design::characterise::load_process(std::path::Path::new("views/kprime.toml")).unwrap();
     let mut wrong = Vec::new();
     for assignment in ["fold_factor=1.1", "fold_factor=1.5", "slew_vus=8", "slew_vus=14", "gbw_mhz=12", "gbw_mhz=7", "load_pf=5"] {
-        let mut targets = spar_weave::ota::Targets::default();
+        let mut targets = spar_weave::design::ota::Targets::default();
         targets.set(assignment).unwrap();
-        let built = spar_weave::ota::size(&targets, &process).and_then(|design| cells::all(&OtaSizes::from_design(&design)));
+        let built = spar_weave::design::ota::size(&targets, &process).and_then(|design| cells::all(&OtaSizes::from_design(&design)));
         let listed = MISSES.iter().find(|(a, _)| *a == assignment);
         match (built, listed) {
             (Ok(_), None) => println!("{assignment}: every cell drawn"),

@@ -1,9 +1,9 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use spar_weave::characterise::{self, Bench};
-use spar_weave::ngspice::{self, SS_HOT, TT};
-use spar_weave::ota::{self, Bias, Headroom, Process, Targets, SOURCE_MARGIN};
+use spar_weave::design::characterise::{self, Bench};
+use spar_weave::sim::ngspice::{self, SS_HOT, TT};
+use spar_weave::design::ota::{self, Bias, Headroom, Process, Targets, SOURCE_MARGIN};
 
 fn scratch(name: &str) -> PathBuf {
     let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);

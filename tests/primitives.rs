@@ -3,12 +3,12 @@ use std::path::PathBuf;
 use std::process::Command;
 
 use spar_weave::cells::{self, OtaSizes};
-use spar_weave::geom::{parse_um, Rect};
+use spar_weave::layout::geom::{parse_um, Rect};
 use spar_weave::layout::Layout;
-use spar_weave::matched::{Abba, CommonCentroid, Interdigitated};
-use spar_weave::mos::{HvNmos, HvPmos, Mos};
-use spar_weave::tap::{GuardRing, NTap, PTap, Tap};
-use spar_weave::tech;
+use spar_weave::layout::matched::{Abba, CommonCentroid, Interdigitated};
+use spar_weave::layout::mos::{HvNmos, HvPmos, Mos};
+use spar_weave::layout::tap::{GuardRing, NTap, PTap, Tap};
+use spar_weave::layout::tech;
 
 fn scratch(name: &str) -> PathBuf {
     let dir = std::env::temp_dir().join(format!("spar-test-{}-{name}", std::process::id()));
@@ -189,7 +189,7 @@ fn ports_must_sit_on_their_own_metal() {
 
 #[test]
 fn rows_refuse_what_they_cannot_wire() {
-    use spar_weave::row::{draw, RowNets};
+    use spar_weave::layout::row::{draw, RowNets};
     let nets = |gates: &[&str]| RowNets {
         source: "S".into(),
         gates: gates.iter().map(|g| g.to_string()).collect(),
@@ -213,9 +213,9 @@ fn rows_refuse_what_they_cannot_wire() {
 
 #[test]
 fn netlist_ports_and_labels_must_agree() {
-    use spar_weave::intent::Manifest;
-    use spar_weave::matched::{draw_in_ring, Members};
-    use spar_weave::view::CellView;
+    use spar_weave::views::intent::Manifest;
+    use spar_weave::layout::matched::{draw_in_ring, Members};
+    use spar_weave::views::CellView;
     let device = Mos::<HvNmos>::new(10_000, 1000, 4).unwrap();
     let pair = CommonCentroid::<Abba, HvNmos>::new(device, 1).unwrap();
     let members = Members {

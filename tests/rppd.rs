@@ -1,9 +1,9 @@
-use spar_weave::geom::Rect;
-use spar_weave::intent::Wiring;
+use spar_weave::layout::geom::Rect;
+use spar_weave::views::intent::Wiring;
 use spar_weave::layout::Block;
-use spar_weave::rppd::{Rppd, RppdArray, HEAD};
-use spar_weave::tech::{RPPD_C, SAL_B};
-use spar_weave::tech::*;
+use spar_weave::layout::rppd::{Rppd, RppdArray, HEAD};
+use spar_weave::layout::tech::{RPPD_C, SAL_B};
+use spar_weave::layout::tech::*;
 
 fn block(w: i64, l: i64, units: u32, wiring: Wiring, dummies: u32) -> Block {
     let unit = Rppd::new(w, l).unwrap();

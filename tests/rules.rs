@@ -1,7 +1,7 @@
 use std::path::PathBuf;
 use std::process::Command;
 
-use spar_weave::tech::*;
+use spar_weave::layout::tech::*;
 
 /// Rule, value printed in SG13G2 Layout Rules (Rev. 0.4) in um, and the constant the library uses.
 const PRINTED: &[(&str, &str, i64)] = &[
@@ -63,7 +63,7 @@ const PRINTED: &[(&str, &str, i64)] = &[
 ];
 
 fn nm(printed: &str) -> i64 {
-    spar_weave::geom::parse_um(printed).unwrap()
+    spar_weave::layout::geom::parse_um(printed).unwrap()
 }
 
 #[test]

@@ -4,8 +4,8 @@
 use std::path::{Path, PathBuf};
 
 use spar_weave::cells::{self, OtaSizes};
-use spar_weave::ngspice;
-use spar_weave::ota::rppd_ohms;
+use spar_weave::sim::ngspice;
+use spar_weave::design::ota::rppd_ohms;
 
 fn scratch(name: &str) -> PathBuf {
     let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("second_cells").join(name);

@@ -1,4 +1,4 @@
-use spar_weave::sizing::{folded_cascode, InputVgs, Kprime, Lambda, Spec};
+use spar_weave::design::sizing::{folded_cascode, InputVgs, Kprime, Lambda, Spec};
 
 /// The example of Design & Analysis of Folded Cascode OTA, section 3.3, as section 3.4 works it.
 fn worked_example() -> Spec {

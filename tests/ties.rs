@@ -1,9 +1,9 @@
 use spar_weave::cells::{self, OtaSizes};
-use spar_weave::geom::Rect;
+use spar_weave::layout::geom::Rect;
 use spar_weave::layout::{Layout, Shape};
-use spar_weave::tap::{GuardRing, NTap, PTap, Tap};
-use spar_weave::tech::*;
-use spar_weave::ties::{tie_reach, Reach, Rule};
+use spar_weave::layout::tap::{GuardRing, NTap, PTap, Tap};
+use spar_weave::layout::tech::*;
+use spar_weave::layout::ties::{tie_reach, Reach, Rule};
 
 const RING: i64 = 500;
 

@@ -1,13 +1,13 @@
 use spar_weave::cells::OtaSizes;
-use spar_weave::geom::Rect;
+use spar_weave::layout::geom::Rect;
 use spar_weave::layout::Layout;
-use spar_weave::tech::*;
-use spar_weave::ties::tie_reach;
-use spar_weave::top::{self, check_spacing, vias_for, width_for};
-use spar_weave::view::CellView;
+use spar_weave::layout::tech::*;
+use spar_weave::layout::ties::tie_reach;
+use spar_weave::cells::ota::{self, check_spacing, vias_for, width_for};
+use spar_weave::views::CellView;
 
 fn whole() -> CellView {
-    top::ota(&OtaSizes::default()).expect("the OTA draws")
+    ota::ota(&OtaSizes::default()).expect("the OTA draws")
 }
 
 /// x of the fold's axis: the middle of the fold sources' gate bar (PB1, the widest Metal1 of the net).

@@ -5,8 +5,8 @@ use std::path::PathBuf;
 use gds21::{GdsElement, GdsLibrary};
 use lef21::LefLibrary;
 use spar_weave::cells::{self, OtaSizes};
-use spar_weave::geom::Rect;
-use spar_weave::tech;
+use spar_weave::layout::geom::Rect;
+use spar_weave::layout::tech;
 
 fn built(name: &str, test: &str) -> PathBuf {
     let out = std::env::temp_dir().join(format!("spar-views-{}-{test}-{name}", std::process::id()));

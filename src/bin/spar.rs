@@ -2,10 +2,10 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 use spar_weave::cells::{self, OtaSizes};
-use spar_weave::characterise;
-use spar_weave::ngspice;
-use spar_weave::ota::{self, Targets};
-use spar_weave::tech;
+use spar_weave::design::characterise;
+use spar_weave::sim::ngspice;
+use spar_weave::design::ota::{self, Targets};
+use spar_weave::layout::tech;
 use spar_weave::Error;
 
 const USAGE: &str = "usage: spar build [--kit NAME] [--out DIR] [--kprime FILE] [--target KEY=VALUE ...] [--size KEY=UM ...] [CELL ...]

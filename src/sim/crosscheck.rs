@@ -1,6 +1,6 @@
 //! Second methods beside the sign-off figures: the table signoff wrote, and decks at a corner.
 
-use crate::ngspice::Corner;
+use crate::sim::ngspice::Corner;
 use crate::Error;
 
 /// One line of the sign-off's values.csv.

@@ -4,7 +4,7 @@ use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
-use crate::mos::{HvNmos, HvPmos, MosKind};
+use crate::layout::mos::{HvNmos, HvPmos, MosKind};
 use crate::Error;
 
 /// Terminal whose net tells the members of a group apart.
@@ -134,7 +134,7 @@ impl Manifest {
 
     /// Lists of one group agree in length, names are unique, and every ring names groups or arrays that exist.
     pub fn validate(&self) -> Result<(), Error> {
-        crate::tech::check_kit(&self.kit)?;
+        crate::layout::tech::check_kit(&self.kit)?;
         if self.groups.is_empty() && self.arrays.is_empty() {
             return Err(Error::new("fields `group` and `array` list nothing to check"));
         }

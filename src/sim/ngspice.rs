@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use crate::mos::{HvNmos, HvPmos, MosKind};
+use crate::layout::mos::{HvNmos, HvPmos, MosKind};
 use crate::Error;
 
 /// One process, voltage and temperature point of the specification table.

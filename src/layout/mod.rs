@@ -1,7 +1,17 @@
 //! A flat drawn cell: shapes that know their net, and the ports labelled on metal.
 
-use crate::geom::{bounds, Rect};
-use crate::tech::{self, Layer};
+pub mod geom;
+pub mod matched;
+pub mod mos;
+pub mod route;
+pub mod row;
+pub mod rppd;
+pub mod tap;
+pub mod tech;
+pub mod ties;
+
+use crate::layout::geom::{bounds, Rect};
+use crate::layout::tech::Layer;
 use crate::Error;
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -137,9 +147,9 @@ pub struct Block {
     /// Metal shapes by net, where the cell may label a port or attach a wire.
     pub terminals: Vec<(String, Layer, Rect)>,
     pub spice: Vec<String>,
-    pub groups: Vec<crate::intent::Group>,
-    pub arrays: Vec<crate::intent::Array>,
-    pub rings: Vec<crate::intent::Ring>,
+    pub groups: Vec<crate::views::intent::Group>,
+    pub arrays: Vec<crate::views::intent::Array>,
+    pub rings: Vec<crate::views::intent::Ring>,
 }
 
 impl Block {

@@ -1,6 +1,6 @@
 //! Integer geometry in nanometres.
 
-use crate::tech::GRID;
+use crate::layout::tech::GRID;
 use crate::Error;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]

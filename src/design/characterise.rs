@@ -4,11 +4,11 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::Path;
 
-use crate::geom::um;
-use crate::mos::{HvNmos, HvPmos, MosKind};
-use crate::ngspice::{self, Corner, SS_HOT, TT};
-use crate::ota::{self, Bias, Design, Process, Targets, ROLES, SOURCE_MARGIN};
-use crate::sizing::{Kprime, Lambda};
+use crate::layout::geom::um;
+use crate::layout::mos::{HvNmos, HvPmos, MosKind};
+use crate::sim::ngspice::{self, Corner, SS_HOT, TT};
+use crate::design::ota::{self, Bias, Design, Process, Targets, ROLES, SOURCE_MARGIN};
+use crate::design::sizing::{Kprime, Lambda};
 use crate::Error;
 
 /// Gate step either side of the operating point for the finite-difference gm.

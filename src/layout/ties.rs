@@ -10,9 +10,9 @@ use std::cmp::Ordering;
 use std::collections::BinaryHeap;
 use std::fmt;
 
-use crate::geom::{um, Point, Rect};
+use crate::layout::geom::{um, Point, Rect};
 use crate::layout::Layout;
-use crate::tech::{Layer, ACTIV, CONT, GATPOLY, LU_A, LU_B, NSD, NWELL, PSD};
+use crate::layout::tech::{Layer, ACTIV, CONT, GATPOLY, LU_A, LU_B, NSD, NWELL, PSD};
 use crate::Error;
 
 /// The search stops once no unexplored part of the diffusion can lie more than this (nm) beyond the

@@ -1,9 +1,9 @@
 //! Wires between the parts of a cell: vias stacked from one metal to another, Metal3 running
 //! along y and Metal4 along x, each of one net.
 
-use crate::geom::{Point, Rect};
+use crate::layout::geom::{Point, Rect};
 use crate::layout::Layout;
-use crate::tech::*;
+use crate::layout::tech::*;
 use crate::Error;
 
 /// Width of a Metal3 or Metal4 wire.
@@ -106,7 +106,7 @@ pub fn riser(layout: &mut Layout, net: &str, x: i64, y0: i64, y1: i64, width: i6
 pub fn land(layout: &mut Layout, net: &str, end: End, count: usize) -> Result<(), Error> {
     let (metal, at) = end;
     let pitch = VN_A + VN_B;
-    let first = at.x - crate::geom::grid_floor((count as i64 - 1) * pitch / 2);
+    let first = at.x - crate::layout::geom::grid_floor((count as i64 - 1) * pitch / 2);
     for k in 0..count as i64 {
         let spot = Point::new(first + k * pitch, at.y);
         let via = Rect::new(spot.x - VN_A / 2, spot.y - VN_A / 2, spot.x + VN_A / 2, spot.y + VN_A / 2);

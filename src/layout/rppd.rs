@@ -4,11 +4,11 @@
 //! -HEAD to l + HEAD. The body (y from 0 to l) lies under SalBlock and PolyRes, and each head
 //! holds one row of Cont under a Metal1 pad. The first head is the one below the body.
 
-use crate::geom::{um, Rect};
-use crate::intent::{self, Wiring};
+use crate::layout::geom::{um, Rect};
+use crate::views::intent::{self, Wiring};
 use crate::layout::{spread, Block, Layout};
-use crate::tap::{GuardRing, PTap, TapKind};
-use crate::tech::*;
+use crate::layout::tap::{GuardRing, PTap, TapKind};
+use crate::layout::tech::*;
 use crate::Error;
 
 pub const MODEL: &str = "rppd";
@@ -239,7 +239,7 @@ impl RppdArray {
         }
 
         // implants over the whole row
-        let poly = crate::geom::bounds(layout.on(GATPOLY).map(|s| &s.rect))
+        let poly = crate::layout::geom::bounds(layout.on(GATPOLY).map(|s| &s.rect))
             .ok_or_else(|| Error::new(format!("{name}: no unit drawn")))?;
         let implant = poly.grow(IMPLANT_OVER_POLY);
         layout.add(PSD, implant, None)?;

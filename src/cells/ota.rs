@@ -9,12 +9,12 @@
 use std::collections::BTreeMap;
 
 use crate::cells::{self, OtaSizes};
-use crate::geom::{grid_floor, Point, Rect};
-use crate::intent::Manifest;
+use crate::layout::geom::{grid_floor, Point, Rect};
+use crate::views::intent::Manifest;
 use crate::layout::{Direction, Layout, Shape};
-use crate::route::{self, land, riser};
-use crate::tech::{Layer, GRID, METAL1, METAL2, METAL3, METAL4, VIAS, VN_A, VN_B};
-use crate::view::CellView;
+use crate::layout::route::{self, land, riser};
+use crate::layout::tech::{Layer, GRID, METAL1, METAL2, METAL3, METAL4, VIAS, VN_A, VN_B};
+use crate::views::CellView;
 use crate::Error;
 
 /// Space between cells, outline to outline; an outline takes in the cell's n-well.
@@ -476,7 +476,7 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
     }
     check_spacing(&layout)?;
 
-    let mut manifest = Manifest { cell: "ota".into(), kit: crate::tech::KIT.into(), groups: Vec::new(), arrays: Vec::new(), rings: Vec::new() };
+    let mut manifest = Manifest { cell: "ota".into(), kit: crate::layout::tech::KIT.into(), groups: Vec::new(), arrays: Vec::new(), rings: Vec::new() };
     let mut devices = Vec::new();
     for p in [&pair, &fold, &tail, &mirror, &bias] {
         manifest.groups.extend(p.manifest.groups.iter().cloned());
@@ -485,7 +485,7 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
         devices.extend(p.devices.iter().cloned());
     }
     manifest.validate()?;
-    CellView::assemble(layout, devices, &crate::ota::PORTS, manifest, "folded-cascode OTA, drawn from ota_pair, ota_fold, ota_tail, ota_mirror and ota_bias")
+    CellView::assemble(layout, devices, &crate::design::ota::PORTS, manifest, "folded-cascode OTA, drawn from ota_pair, ota_fold, ota_tail, ota_mirror and ota_bias")
 }
 
 /// Offset from the axis of an OUT drain under the mirror's OUT strap, the nearest to the axis.
@@ -541,8 +541,8 @@ fn bias_ring_bottom(bias: &Placed, net: &str) -> Result<Rect, Error> {
 /// Shapes of different nets on one metal must keep the metal's spacing. This catches a wire
 /// drawn across another before the kit's deck is run.
 pub fn check_spacing(layout: &Layout) -> Result<(), Error> {
-    for metal in [METAL1, METAL2, METAL3, crate::tech::METAL4] {
-        let space = if metal == METAL1 { crate::tech::M1_B } else { crate::tech::MN_B };
+    for metal in [METAL1, METAL2, METAL3, crate::layout::tech::METAL4] {
+        let space = if metal == METAL1 { crate::layout::tech::M1_B } else { crate::layout::tech::MN_B };
         let mut shapes: Vec<&Shape> = layout.on(metal).filter(|s| s.net.is_some()).collect();
         shapes.sort_by_key(|s| s.rect.x0);
         for (i, a) in shapes.iter().enumerate() {
@@ -575,7 +575,7 @@ pub fn check_spacing(layout: &Layout) -> Result<(), Error> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::tech::{VIA1, VIA2};
+    use crate::layout::tech::{VIA1, VIA2};
 
     #[test]
     fn a_via_array_keeps_clear_of_vias_already_there() {

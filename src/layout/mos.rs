@@ -3,8 +3,8 @@
 use std::fmt;
 use std::marker::PhantomData;
 
-use crate::geom::{require_grid, um};
-use crate::tech;
+use crate::layout::geom::{require_grid, um};
+use crate::layout::tech;
 use crate::Error;
 
 /// What a device flavour brings to the drawing and the netlist.

@@ -2,9 +2,9 @@
 
 use std::marker::PhantomData;
 
-use crate::geom::Rect;
+use crate::layout::geom::Rect;
 use crate::layout::{spread, Layout};
-use crate::tech::*;
+use crate::layout::tech::*;
 use crate::Error;
 
 pub trait TapKind: Copy + std::fmt::Debug {
@@ -92,7 +92,7 @@ impl<T: TapKind> GuardRing<T> {
         if width < least {
             return Err(Error::new(format!("a {} ring must be at least {least} nm wide", T::NAME)));
         }
-        crate::geom::require_grid(width, "ring width")?;
+        crate::layout::geom::require_grid(width, "ring width")?;
         Ok(GuardRing { width, kind: PhantomData })
     }
 

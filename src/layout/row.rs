@@ -6,10 +6,10 @@
 //! on Metal2 straps over the diffusion; gates are gathered on Metal1 bars above
 //! and below the row.
 
-use crate::geom::Rect;
+use crate::layout::geom::Rect;
 use crate::layout::{spread, Layout};
-use crate::mos::{Mos, MosKind};
-use crate::tech::*;
+use crate::layout::mos::{Mos, MosKind};
+use crate::layout::tech::*;
 use crate::Error;
 
 /// Diffusion from the gate to the far side of a contact column (Cnt.f, Cnt.a, Cnt.c).
@@ -195,7 +195,7 @@ fn straps(layout: &mut Layout, name: &str, w: i64, nets: &[String], columns: &[(
     if height < V1_A + 2 * MN_C1 {
         return Err(Error::new(format!(
             "{name}: fingers {} um wide leave no room for {tracks} Metal2 straps",
-            crate::geom::um(w)
+            crate::layout::geom::um(w)
         )));
     }
     let first = columns.iter().map(|(_, c)| c.x0).min().expect("a row has columns");
@@ -447,7 +447,7 @@ pub fn draw_islands<K: MosKind>(
     }
     let straps = straps(&mut layout, name, w, &nets.tracks, &columns)?;
 
-    let diffusion = crate::geom::bounds(layout.on(ACTIV).map(|s| &s.rect)).expect("a row has diffusion");
+    let diffusion = crate::layout::geom::bounds(layout.on(ACTIV).map(|s| &s.rect)).expect("a row has diffusion");
     Ok(Row { layout, gate_bars, straps, dummy_bars: Vec::new(), channels, dummy_channels, diffusion })
 }
 

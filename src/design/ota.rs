@@ -4,11 +4,11 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::Path;
 
-use crate::geom::um;
-use crate::mos::{HvNmos, HvPmos, Mos, MosKind};
-use crate::ngspice::{self, Corner, DeviceOp, CORNERS};
-use crate::sizing::{self, InputVgs, Kprime, Lambda, Sized, Spec};
-use crate::tech::GRID;
+use crate::layout::geom::um;
+use crate::layout::mos::{HvNmos, HvPmos, Mos, MosKind};
+use crate::sim::ngspice::{self, Corner, DeviceOp, CORNERS};
+use crate::design::sizing::{self, InputVgs, Kprime, Lambda, Sized, Spec};
+use crate::layout::tech::GRID;
 use crate::Error;
 
 pub const PORTS: [&str; 6] = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"];
@@ -127,7 +127,7 @@ impl Targets {
 
     /// The procedure's inputs at the slow corner's supply.
     pub fn spec(&self, process: &Process) -> Spec {
-        let vdd = crate::ngspice::SS_HOT.vdd;
+        let vdd = crate::sim::ngspice::SS_HOT.vdd;
         Spec {
             slew_rate: self.slew_rate,
             load: self.load,

@@ -3,12 +3,12 @@
 
 use std::marker::PhantomData;
 
-use crate::geom::Rect;
+use crate::layout::geom::Rect;
 use crate::layout::{Direction, Layout};
-use crate::mos::{Mos, MosKind};
-use crate::row::{self, vias_across, RowNets};
-use crate::tap::{GuardRing, NTap, PTap};
-use crate::tech::*;
+use crate::layout::mos::{Mos, MosKind};
+use crate::layout::row::{self, vias_across, RowNets};
+use crate::layout::tap::{GuardRing, NTap, PTap};
+use crate::layout::tech::*;
 use crate::Error;
 
 /// Clearance between the row and the inside of its ring.

@@ -3,7 +3,7 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use crate::ota::{Design, Operating};
+use crate::design::ota::{Design, Operating};
 use crate::Error;
 
 /// Mismatch figures of one device type, per instance, as the kit's mismatch library gives them.

@@ -1,0 +1,4 @@
+//! ngspice runs and the second methods.
+
+pub mod crosscheck;
+pub mod ngspice;
