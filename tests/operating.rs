@@ -193,3 +193,28 @@ fn drawn_resistors_against_a_dc_run() {
         assert!((simulated / drawn - 1.0).abs() < 0.01, "{name}: {simulated} ohm against {drawn}");
     }
 }
+
+#[test]
+fn a_folder_that_cannot_be_written_is_named_and_nothing_is_written() {
+    // a folder under a plain file
+    let plain = scratch("plain_file");
+    std::fs::create_dir_all(&plain).unwrap();
+    let file = plain.join("file");
+    std::fs::write(&file, b"").unwrap();
+    let out = file.join("views");
+    let run = spar(&["build"], &out);
+    assert!(!run.status.success());
+    let message = String::from_utf8_lossy(&run.stderr);
+    assert!(message.contains(&out.display().to_string()), "{message}");
+
+    // a view folder taken by a file of its name
+    let out = scratch("gds_taken");
+    std::fs::create_dir_all(&out).unwrap();
+    std::fs::write(out.join("gds"), b"").unwrap();
+    let run = spar(&["build"], &out);
+    assert!(!run.status.success());
+    let message = String::from_utf8_lossy(&run.stderr);
+    assert!(message.contains(&out.join("gds").display().to_string()), "{message}");
+    let left: Vec<_> = std::fs::read_dir(&out).unwrap().map(|e| e.unwrap().file_name()).collect();
+    assert_eq!(left, vec![std::ffi::OsString::from("gds")], "something was written");
+}

@@ -45,6 +45,9 @@ fn build(args: &[String]) -> Result<(), Error> {
         sizes.set(assignment)?;
     }
     let (views, files) = cells::render(&names, &sizes, Some(&design))?;
+    let mut folders: Vec<&str> = files.iter().map(|(folder, _, _)| *folder).collect();
+    folders.push("sizing");
+    cells::writable(&out, &folders)?;
 
     let rows = ota::check_operating_point(&design, &out.join("sizing"))?;
     let tightest = rows.iter().min_by(|a, b| a.spare().total_cmp(&b.spare())).expect("rows exist");

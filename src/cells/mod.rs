@@ -15,6 +15,9 @@ pub use ota_mirror::ota_mirror;
 pub use ota_pair::ota_pair;
 pub use ota_tail::ota_tail;
 
+use std::fs;
+use std::path::{Path, PathBuf};
+
 use crate::layout::matched::Ratio;
 use crate::layout::mos::{HvNmos, HvPmos, Mos};
 use crate::views::CellView;
@@ -172,7 +175,7 @@ pub fn all(sizes: &OtaSizes) -> Result<Vec<CellView>, Error> {
 
 /// Make the named cells (every cell when none is named) and write their views under `out`.
 /// Every view of every cell is made before the first file is written.
-pub fn build(names: &[String], sizes: &OtaSizes, out: &std::path::Path) -> Result<Vec<CellView>, Error> {
+pub fn build(names: &[String], sizes: &OtaSizes, out: &Path) -> Result<Vec<CellView>, Error> {
     let (views, files) = render(names, sizes, None)?;
     write(&files, out)?;
     Ok(views)
@@ -211,11 +214,53 @@ pub fn render(
     Ok((views, files))
 }
 
-pub fn write(files: &[ViewFile], out: &std::path::Path) -> Result<(), Error> {
+/// Refuse an output folder, or a folder of it that the views go in, that cannot be written,
+/// before anything is written into it. Only `out` itself is made here.
+pub fn writable(out: &Path, folders: &[&str]) -> Result<(), Error> {
+    let probe = |dir: &Path| -> Result<(), Error> {
+        let refused = |e: std::io::Error| Error::new(format!("cannot write into {}: {e}", dir.display()));
+        let file = dir.join(".spar-write-probe");
+        fs::write(&file, b"").map_err(refused)?;
+        fs::remove_file(&file).map_err(refused)
+    };
+    fs::create_dir_all(out).map_err(|e| Error::new(format!("cannot write into {}: {e}", out.display())))?;
+    probe(out)?;
+    for folder in folders {
+        let dir = out.join(folder);
+        if dir.exists() && !dir.is_dir() {
+            return Err(Error::new(format!("cannot write into {}: a file of that name is in the way", dir.display())));
+        }
+        if dir.is_dir() {
+            probe(&dir)?;
+        }
+    }
+    Ok(())
+}
+
+/// Every folder is made before the first file is written, and every file goes in under a temporary
+/// name that is renamed once all are written, so that a refused folder leaves no view behind.
+pub fn write(files: &[ViewFile], out: &Path) -> Result<(), Error> {
+    let refused = |dir: &Path, e: std::io::Error| Error::new(format!("cannot write into {}: {e}", dir.display()));
+    for (folder, _, _) in files {
+        let dir = out.join(folder);
+        fs::create_dir_all(&dir).map_err(|e| refused(&dir, e))?;
+    }
+
+    let mut written: Vec<(PathBuf, PathBuf)> = Vec::new();
     for (folder, name, data) in files {
         let dir = out.join(folder);
-        std::fs::create_dir_all(&dir)?;
-        std::fs::write(dir.join(name), data)?;
+        let temporary = dir.join(format!(".{name}.part"));
+        if let Err(e) = fs::write(&temporary, data) {
+            let _ = fs::remove_file(&temporary);
+            for (part, _) in &written {
+                let _ = fs::remove_file(part);
+            }
+            return Err(refused(&dir, e));
+        }
+        written.push((temporary, dir.join(name)));
+    }
+    for (temporary, file) in &written {
+        fs::rename(temporary, file).map_err(|e| Error::new(format!("cannot write {}: {e}", file.display())))?;
     }
     Ok(())
 }
