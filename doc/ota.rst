@@ -44,7 +44,7 @@ The bias branch is a replica of both fold halves. M12 and M13 copy M4 and M6, an
 Sizing
 ------
 
-``sizing::folded_cascode`` is the procedure of Design & Analysis of Folded Cascode OTA, sections 3.2 and 3.4, with the project's figures in place of the thesis's square-law constants. ``ota::size`` gives it the targets below and the characterised process, then turns each W/L into a drawn device with fingers of at most 10 um (a multiple of 4 fingers for the pair and the fold sources, and an even count for the other matched pairs). ``spar size`` prints what the procedure returns.
+``design::sizing::folded_cascode`` is the procedure of Design & Analysis of Folded Cascode OTA, sections 3.2 and 3.4, with the project's figures in place of the thesis's square-law constants. ``design::ota::size`` gives it the targets below and the characterised process, then turns each W/L into a drawn device with fingers of at most 10 um (a multiple of 4 fingers for the pair and the fold sources, and an even count for the other matched pairs). ``spar size`` prints what the procedure returns.
 
 =========================  ==============================  =============================================
 Target                     Value                           Row it protects
@@ -386,7 +386,7 @@ NG, OUT     8.07 um          11.93         Via2, Via2   the fold cascode's drain
 T           10 um            12.595        Via2, Via2   the pair's source strap and M3's drain strap
 ==========  ===============  ============  ===========  ======================================================
 
-Inside the cells the same holds for the fold nodes between the fold sources and the fold cascodes (2 um either side of the axis), the mirror's drains C1 and C2 between the mirror and its cascodes (3 um), and the bias branch's PXA and PXB (1.5 um). Each such pair is drawn over one span of Metal3 by ``route::matched_pair``, the routine that draws the pairs between the cells.
+Inside the cells the same holds for the fold nodes between the fold sources and the fold cascodes (2 um either side of the axis), the mirror's drains C1 and C2 between the mirror and its cascodes (3 um), and the bias branch's PXA and PXB (1.5 um). Each such pair is drawn over one span of Metal3 by ``layout::route::matched_pair``, the routine that draws the pairs between the cells.
 
 A wire is as wide as its largest current at 1 mA/um, with one via for each 0.2 mA, half the maximum current density of the process specification for Metal2 to Metal5 and for a via. The largest currents are those of the sizing: the tail's 100 uA on T, F1 and F2, because the pair can steer all of it to one side, the fold source's 125 uA on NG and OUT, which a cascode carries alone while its side of the pair is off, 12.5 uA on PB1 and PB2, and 10 uA on IBIAS. Every one of these wires is therefore 0.3 um wide with one via. VDD and VSS are sized for the specification's 400 uA, which needs 0.4 um and two vias, and are drawn 2 um wide to keep their drop near 1 mV.
 

@@ -8,7 +8,7 @@ Matched rows
 
 A matched group whose members share a source is drawn as one row of fingers on one Activ. The row is a sequence of units. Each unit is an even number of fingers of one device, with source diffusion at both of its ends, so neighbouring units share a source contact column.
 
-Groups whose members have sources of their own (the fold cascodes M6 and M7, the cascodes M8 and M9, whose sources are the drains of M10 and M11, and the bias cascodes M13 and M15) are drawn as a row of islands. Each unit is one finger on an Activ of its own, Act.b (0.21 um) from the next, with its source on one side and its drain on the other. The order of the units is symmetric about the row's centre (``matched::symmetric_sequence``), and the units of the right half have their diffusion reversed, so the row reads the same from either end and the centroids of the members coincide exactly. The dummies of a row of islands are single fingers on islands of their own, with their gates contacted below the row and their diffusion and gate tied to a Metal2 strap on the rail, which runs out to the ring at both ends. A row of islands with dummies carries one gate net, above the row.
+Groups whose members have sources of their own (the fold cascodes M6 and M7, the cascodes M8 and M9, whose sources are the drains of M10 and M11, and the bias cascodes M13 and M15) are drawn as a row of islands. Each unit is one finger on an Activ of its own, Act.b (0.21 um) from the next, with its source on one side and its drain on the other. The order of the units is symmetric about the row's centre (``layout::matched::symmetric_sequence``), and the units of the right half have their diffusion reversed, so the row reads the same from either end and the centroids of the members coincide exactly. The dummies of a row of islands are single fingers on islands of their own, with their gates contacted below the row and their diffusion and gate tied to a Metal2 strap on the rail, which runs out to the ring at both ends. A row of islands with dummies carries one gate net, above the row.
 
 The tail M3, the IBIAS diode MB1 and the bias sink MB2 share VSS as their source, but are also drawn as one row of islands (``Ratioed``), so that every unit of the ratio stands on an island of the same shape and the current ratio is set by the unit count alone. The type holds the reference count (4 for MB1) and each member's ratio to it (10:1 for M3, 5:4 for MB2). A ratio with a zero term, a reference count that makes a member a fraction of a unit, and counts of which more than one is odd (which no symmetric order can hold) are refused. The operating point of the cell at tt, with the drains of M3 and MB2 held at the diode's gate voltage, gives the ratios 10.000 and 1.250 (``tail_ratios_against_unit_counts``). In the OTA MB2's drain sits about 1.25 V above MB1's and it sinks 13.3 uA against 12.5 uA, which the OTA's schematic benches simulate with it.
 
@@ -22,7 +22,7 @@ Only the one-row form of ``CommonCentroid<Abba>`` is built.
 
 ``CascodeMirror`` is two groups, the mirror row on shared diffusion and the cascode row of islands above it, in one p+ ring. Both rows have one unit per cascode finger, in the same symmetric order, and each cascode unit is centred over its own mirror unit, so that a mirror drain and its cascode source are one Metal3 wire apart. As sized, a mirror unit is 4 fingers at L = 4 um (17.52 um of row) and a cascode unit one finger at L = 1 um (1.68 um of island), so the cascode islands stand 15 um apart. A row cut by gaps that wide ends at every unit, so every cascode unit has one dummy island on each side, and the intent check counts twelve row parts in the cascode row, each with its dummies. The mirror's finger count must be an even multiple of the cascode's, and the cascode's must be even.
 
-Several rows of one cell are stacked in one ring, 1 um apart outline to outline (``matched::ring_rows``). A cell whose parts have rings of their own (``ota_mirror`` and ``ota_bias``, with their resistor arrays) places the parts side by side. Two p+ rings of one net are joined in Metal1 across the 2 um between them. Nets that run between rows or parts (fold nodes, mirror drains, resistor ends) are wired in Metal3 along y and Metal4 along x, with stacked vias at their ends (``route``). The LEF abstract gives Metal3 and Metal4 under their pins or under OBS like Metal1 and Metal2.
+Several rows of one cell are stacked in one ring, 1 um apart outline to outline (``layout::matched::ring_rows``). A cell whose parts have rings of their own (``ota_mirror`` and ``ota_bias``, with their resistor arrays) places the parts side by side. Two p+ rings of one net are joined in Metal1 across the 2 um between them. Nets that run between rows or parts (fold nodes, mirror drains, resistor ends) are wired in Metal3 along y and Metal4 along x, with stacked vias at their ends (``route``). The LEF abstract gives Metal3 and Metal4 under their pins or under OBS like Metal1 and Metal2.
 
 Dummies
 -------
@@ -51,7 +51,7 @@ The plan places R1 and R2 in ``ota_bias``. R2 is drawn in ``ota_mirror`` instead
 The whole OTA
 -------------
 
-The plan lays the OTA out whole from its signed-off cells. ``top::ota`` copies the shapes of each cell into one flat cell ``ota``, with the nets renamed to the OTA's (D1 and D4 become F1, D2 and D5 become F2, D6 becomes NG, D7 becomes OUT, TAIL becomes T, G becomes PB1 and GC becomes PB2). The GDS of ``ota`` is one structure and instantiates no cell. The cells are placed from the bottom up: ``ota_tail``, then ``ota_pair`` with ``ota_bias`` to its left (their p+ rings 2 um apart), then ``ota_fold``, and on top ``ota_mirror`` turned over about a horizontal line, so that its cascode row faces the fold cascodes. Cells stand 3 um apart, outline to outline, where an outline takes in the cell's NWell. The rows of ``ota_tail``, ``ota_pair``, ``ota_fold`` and ``ota_mirror`` are centred on one vertical axis, the centre of the fold sources' gate bar. A cell whose centre would fall off the 5 nm grid there is refused.
+The plan lays the OTA out whole from its signed-off cells. ``cells::ota::ota`` copies the shapes of each cell into one flat cell ``ota``, with the nets renamed to the OTA's (D1 and D4 become F1, D2 and D5 become F2, D6 becomes NG, D7 becomes OUT, TAIL becomes T, G becomes PB1 and GC becomes PB2). The GDS of ``ota`` is one structure and instantiates no cell. The cells are placed from the bottom up: ``ota_tail``, then ``ota_pair`` with ``ota_bias`` to its left (their p+ rings 2 um apart), then ``ota_fold``, and on top ``ota_mirror`` turned over about a horizontal line, so that its cascode row faces the fold cascodes. Cells stand 3 um apart, outline to outline, where an outline takes in the cell's NWell. The rows of ``ota_tail``, ``ota_pair``, ``ota_fold`` and ``ota_mirror`` are centred on one vertical axis, the centre of the fold sources' gate bar. A cell whose centre would fall off the 5 nm grid there is refused.
 
 Wires between the cells run in Metal3 along y, with stacked vias onto the cells' straps and bars. The two wires of each differential path are mirror images about the axis: F1 and F2 lie 14 um either side of it, NG and OUT 8.07 um either side, which puts OUT over the mirror's OUT drain nearest the axis. Both wires of a pair span the same heights, from the lower of their lower landings to the higher of their upper landings, so they differ only in where their vias stand. NG lands on the cascode gate bar through Via1 and Via2, and OUT on its strap through Via2, above the strap's own Via1 to the drain. The tail node T is wired 10 um either side of the axis.
 
@@ -67,7 +67,7 @@ Each port has a pin shape on the pin datatype of its metal (Metal1 8/2, Metal2 1
 Sizing of the OTA
 -----------------
 
-The cells take their sizes from ``sizing::folded_cascode`` through ``ota::size``. Where the plan leaves a choice open, the sizing makes it as follows.
+The cells take their sizes from ``design::sizing::folded_cascode`` through ``design::ota::size``. Where the plan leaves a choice open, the sizing makes it as follows.
 
 - Every K' that the procedure uses is the fit at ss_hot, for the current sources as well as for the input pair, so that each source keeps its overdrive where mobility is lowest. The fold sources come out at 615.68 um by 2 um and the mirror at 228.12 um by 4 um, against the 320 um and 100 um of the plan's offset budget.
 - The tail is a whole ratio of IBIAS. The 103 uA that the slew target asks for is rounded to the nearest multiple of 10 uA (a tie rounds up), so I3 is 100 uA, as the plan's current budget has it. MB1, M3 and MB2 are 4, 40 and 5 units of one finger, which makes the tail ratio 10 and the bias sink ratio 1.25.

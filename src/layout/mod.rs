@@ -1,4 +1,5 @@
-//! A flat drawn cell: shapes that know their net, and the ports labelled on metal.
+//! Drawing: the kit's rules, devices, taps and rings, rows, matched groups, rppd arrays and routing,
+//! and the flat drawn cell that holds their shapes with their nets and its ports labelled on metal.
 
 pub mod geom;
 pub mod matched;

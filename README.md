@@ -60,7 +60,13 @@ The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a
 
 | path | contents |
 |---|---|
-| `src/` | the library: `tech` (layers and rules), `geom`, `mos`, `tap`, `row` (rows on shared diffusion and rows of islands), `matched` (the matched groups, `CascodeMirror` and `Ratioed`), `rppd` (`Rppd` and `RppdArray`), `route` (wires between the parts of a cell), `view` (writers), `cells`, `top` (the whole OTA from its cells), `ties` (the distance of every diffusion from a tie of its well, LU.a and LU.b), `sizing` (the procedure), `ota` (sized devices, netlist, operating-point check), `characterise`, `ngspice`, `offset` (hand sum), `crosscheck`, `intent` (the manifest), `check` (the intent check) |
+| `src/layout/` | drawing: `tech` (layers and rules), `geom`, `mos`, `tap` (taps and guard rings), `row` (rows on shared diffusion and rows of islands), `matched` (the matched groups, `CascodeMirror` and `Ratioed`), `rppd` (`Rppd` and `RppdArray`), `route` (wires between the parts of a cell) and `ties` (the distance of every diffusion from a tie of its well, LU.a and LU.b); the drawn cell itself is in `layout/mod.rs` |
+| `src/views/` | the SPICE, GDS and LEF writers and `intent` (the manifest) |
+| `src/check/` | the intent check: reading and flattening the GDS, devices and nets, then a file for each decision |
+| `src/design/` | `sizing` (the procedure), `ota` (sized devices, netlist, operating-point check), `offset` (hand sum) and `characterise` |
+| `src/sim/` | `ngspice` (runs and their figures) and `crosscheck` (the second methods) |
+| `src/cells/` | a file for each cell of the OTA (`ota_pair`, `ota_fold`, `ota_tail`, `ota_mirror`, `ota_bias`), `ota` (the whole OTA from its cells), and the drawn sizes and the writing of views in `cells/mod.rs` |
+| `src/bin/spar.rs` | the `spar` command |
 | `views/` | committed SPICE, LEF and intent views and `kprime.toml`, held equal to `build/` by `[[rebuilt]]` |
 | `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply`, and `openloop` (open-loop gain under a DC servo and the tail source's headroom over its saturation voltage, at input common modes of 1.2 V and VDD - 0.6 V) |
 | `signoff/` | configurations, the locked limits and the pending list |
