@@ -913,7 +913,12 @@ pub fn check(gds: &Path, manifest: &Path) -> Result<Report, Error> {
         let rows = parts(found, &cell.channels);
         pattern(&mut report, g, found, &rows);
         let counted = dummies(&mut report, g, &rows, &cell.channels);
-        held.insert(&g.name, found.iter().flatten().chain(&counted).map(|&c| cell.channels[c].rect).collect());
+        let gate_rows = row_gates(&rows, &counted);
+        for (k, gates) in gate_rows.iter().enumerate() {
+            let gates: Vec<&Channel> = gates.iter().map(|&c| &cell.channels[c]).collect();
+            placement(&mut report, g, (k, gate_rows.len()), &gates);
+        }
+        held.insert(&g.name, found.iter().flatten().chain(counted.iter().flatten().flatten()).map(|&c| cell.channels[c].rect).collect());
     }
     for (a, components) in intent.arrays.iter().zip(&resistors) {
         held.insert(&a.name, array(&mut report, a, components, &cell.bodies));
@@ -1085,11 +1090,15 @@ fn parts(found: &[Vec<usize>], channels: &[Channel]) -> Vec<Part> {
     out
 }
 
-/// Counts the dummies at both ends of every part of every row; returns the dummies counted.
-fn dummies(report: &mut Report, g: &Group, parts: &[Part], channels: &[Channel]) -> Vec<usize> {
+/// Dummies counted at the low and the high end of a part or an array, each list from the inside out.
+type Ends = [Vec<usize>; 2];
+
+/// Counts the dummies at both ends of every part of every row and checks their sizes; returns
+/// the dummies counted, part by part.
+fn dummies(report: &mut Report, g: &Group, parts: &[Part], channels: &[Channel]) -> Vec<Ends> {
     let mut counted = Vec::new();
     for (k, part) in parts.iter().enumerate() {
-        let mut ends = [0u32; 2];
+        let mut ends: Ends = [Vec::new(), Vec::new()];
         for (end, step) in [(0usize, -1i64), (1, 1)] {
             let mut at = if end == 0 { part.first } else { part.last } as i64;
             loop {
@@ -1102,28 +1111,129 @@ fn dummies(report: &mut Report, g: &Group, parts: &[Part], channels: &[Channel])
                 if apart > DUMMY_REACH || !channels[there].on(&g.rail) {
                     break;
                 }
-                ends[end] += 1;
-                counted.push(there);
+                ends[end].push(there);
                 at = next;
             }
         }
-        let ok = ends.iter().all(|&n| n >= g.end_dummies);
+        let ok = ends.iter().all(|list| list.len() >= g.end_dummies as usize);
         let (low, high) = if part.up { ("bottom", "top") } else { ("left", "right") };
         report.lines.push(format!(
             "dummies {} row {} of {}: {low} {}, {high} {} (need {}): {}",
             g.name,
             k + 1,
             parts.len(),
-            ends[0],
-            ends[1],
+            ends[0].len(),
+            ends[1].len(),
             g.end_dummies,
             verdict(ok)
         ));
         if !ok && !report.misses.contains(&format!("dummies {}", g.name)) {
             report.misses.push(format!("dummies {}", g.name));
         }
+        dummy_sizes(report, g, (k, parts.len()), part.up, &ends, channels);
+        counted.push(ends);
     }
     counted
+}
+
+/// Sizes at one end with their counts, in the order the walk met them.
+fn tally(sizes: &[(i64, i64)]) -> String {
+    let mut seen: Vec<((i64, i64), usize)> = Vec::new();
+    for size in sizes {
+        match seen.iter_mut().find(|(s, _)| s == size) {
+            Some((_, n)) => *n += 1,
+            None => seen.push((*size, 1)),
+        }
+    }
+    if seen.is_empty() {
+        return "none".into();
+    }
+    let each: Vec<String> = seen.iter().map(|((w, l), n)| format!("{n} of {} x {} um", um(*w), um(*l))).collect();
+    each.join(" and ")
+}
+
+/// Every counted dummy of a part must have exactly the channel of the group's fingers.
+fn dummy_sizes(report: &mut Report, g: &Group, row: (usize, usize), up: bool, ends: &Ends, channels: &[Channel]) {
+    let sizes: Vec<Vec<(i64, i64)>> =
+        ends.iter().map(|list| list.iter().map(|&c| (channels[c].width(), channels[c].length())).collect()).collect();
+    let ok = sizes.iter().flatten().all(|&size| size == (g.w_finger_nm, g.l_nm));
+    let (low, high) = if up { ("bottom", "top") } else { ("left", "right") };
+    report.lines.push(format!(
+        "dummy sizes {} row {} of {}: {low} {}, {high} {}, fingers {} x {} um: {}",
+        g.name,
+        row.0 + 1,
+        row.1,
+        tally(&sizes[0]),
+        tally(&sizes[1]),
+        um(g.w_finger_nm),
+        um(g.l_nm),
+        verdict(ok)
+    ));
+    let miss = format!("dummy sizes {}", g.name);
+    if !ok && !report.misses.contains(&miss) {
+        report.misses.push(miss);
+    }
+}
+
+/// The gates of each row, from the outermost dummy counted at its low end to the outermost at
+/// its high end, with every gate of the band between them. Rows come in the order of `parts`.
+fn row_gates(parts: &[Part], counted: &[Ends]) -> Vec<Vec<usize>> {
+    let mut rows: Vec<(&[usize], usize, usize)> = Vec::new();
+    for (part, ends) in parts.iter().zip(counted) {
+        let (from, to) = (part.first - ends[0].len(), part.last + ends[1].len());
+        match rows.iter_mut().find(|(band, _, _)| *band == part.band.as_slice()) {
+            Some((_, low, high)) => {
+                *low = (*low).min(from);
+                *high = (*high).max(to);
+            }
+            None => rows.push((&part.band, from, to)),
+        }
+    }
+    rows.into_iter().map(|(band, from, to)| band[from..=to].to_vec()).collect()
+}
+
+/// Largest distance in nm between an edge of a gate and the mirror image of its partner about
+/// the middle of the row, the k-th gate from one end paired with the k-th from the other.
+fn asymmetry(spans: &[(i64, i64)]) -> i64 {
+    let mut sorted = spans.to_vec();
+    sorted.sort_unstable();
+    let Some((&(first, _), &(_, last))) = sorted.first().zip(sorted.last()) else { return 0 };
+    let twice = first + last;
+    let n = sorted.len();
+    (0..n)
+        .map(|k| {
+            let ((lo, hi), (mirror_lo, mirror_hi)) = (sorted[k], sorted[n - 1 - k]);
+            (mirror_lo - (twice - hi)).abs().max((mirror_hi - (twice - lo)).abs())
+        })
+        .max()
+        .unwrap_or(0)
+}
+
+/// The gates of one row must mirror about its middle and lie on the grid. A row without gates
+/// cannot be judged, so it fails.
+fn placement(report: &mut Report, g: &Group, row: (usize, usize), gates: &[&Channel]) {
+    let spans: Vec<(i64, i64)> = gates.iter().map(|c| c.along()).collect();
+    let extent = spans.iter().map(|s| s.0).min().zip(spans.iter().map(|s| s.1).max());
+    let (figures, ok) = match extent {
+        Some((low, high)) => {
+            let worst = asymmetry(&spans);
+            let off = gates.iter().filter(|c| !c.rect.on_grid()).count();
+            let figures = format!(
+                "{} from {} to {} um, largest asymmetry {worst} nm, {off} off the {} nm grid",
+                count(gates.len(), "gate", "gates"),
+                um(low),
+                um(high),
+                t::GRID
+            );
+            (figures, worst == 0 && off == 0)
+        }
+        None => ("no gates".to_string(), false),
+    };
+    report.lines.push(format!("placement {} row {} of {}: {figures}: {}", g.name, row.0 + 1, row.1, verdict(ok)));
+    let miss = format!("placement {}", g.name);
+    if !ok && !report.misses.contains(&miss) {
+        report.misses.push(miss);
+    }
 }
 
 /// The members along each part, one letter a finger, against the manifest's sequence.
@@ -1273,7 +1383,8 @@ fn array(report: &mut Report, a: &Array, components: &[Vec<usize>], bodies: &[Bo
     let band = body_band(&order, bodies);
     let (first, last) = unit_row(report, a, &order, &band, bodies);
     let counted = array_dummies(report, a, &band, first, last, bodies);
-    order.iter().chain(&counted).map(|&i| bodies[i].rect).collect()
+    array_dummy_sizes(report, a, bodies[band[first]].vertical, &counted, bodies);
+    order.iter().chain(counted.iter().flatten()).map(|&i| bodies[i].rect).collect()
 }
 
 fn unit_sizes(report: &mut Report, a: &Array, order: &[usize], bodies: &[Body]) {
@@ -1342,9 +1453,8 @@ fn unit_row(report: &mut Report, a: &Array, order: &[usize], band: &[usize], bod
 }
 
 /// Counts the dummies at both ends of the row of an array; returns the dummies counted.
-fn array_dummies(report: &mut Report, a: &Array, band: &[usize], first: usize, last: usize, bodies: &[Body]) -> Vec<usize> {
-    let mut counted = Vec::new();
-    let mut ends = [0u32; 2];
+fn array_dummies(report: &mut Report, a: &Array, band: &[usize], first: usize, last: usize, bodies: &[Body]) -> Ends {
+    let mut ends: Ends = [Vec::new(), Vec::new()];
     for (end, step) in [(0usize, -1i64), (1, 1)] {
         let mut at = if end == 0 { first } else { last } as i64;
         loop {
@@ -1357,25 +1467,44 @@ fn array_dummies(report: &mut Report, a: &Array, band: &[usize], first: usize, l
             if apart > DUMMY_REACH || !there.on(&a.rail) {
                 break;
             }
-            ends[end] += 1;
-            counted.push(band[next as usize]);
+            ends[end].push(band[next as usize]);
             at = next;
         }
     }
-    let ok = ends.iter().all(|&n| n >= a.end_dummies);
+    let ok = ends.iter().all(|list| list.len() >= a.end_dummies as usize);
     let (low, high) = if bodies[band[first]].vertical { ("left", "right") } else { ("bottom", "top") };
     report.lines.push(format!(
         "dummies {}: {low} {}, {high} {} (need {}): {}",
         a.name,
-        ends[0],
-        ends[1],
+        ends[0].len(),
+        ends[1].len(),
         a.end_dummies,
         verdict(ok)
     ));
     if !ok {
         report.misses.push(format!("dummies {}", a.name));
     }
-    counted
+    ends
+}
+
+/// Every counted dummy body of an array must have exactly the size of its units.
+fn array_dummy_sizes(report: &mut Report, a: &Array, vertical: bool, ends: &Ends, bodies: &[Body]) {
+    let sizes: Vec<Vec<(i64, i64)>> =
+        ends.iter().map(|list| list.iter().map(|&i| (bodies[i].width(), bodies[i].length())).collect()).collect();
+    let ok = sizes.iter().flatten().all(|&size| size == (a.w_nm, a.l_nm));
+    let (low, high) = if vertical { ("left", "right") } else { ("bottom", "top") };
+    report.lines.push(format!(
+        "dummy sizes {}: {low} {}, {high} {}, units {} x {} um: {}",
+        a.name,
+        tally(&sizes[0]),
+        tally(&sizes[1]),
+        um(a.w_nm),
+        um(a.l_nm),
+        verdict(ok)
+    ));
+    if !ok {
+        report.misses.push(format!("dummy sizes {}", a.name));
+    }
 }
 
 fn ring(report: &mut Report, r: &Ring, rects: &[Rect], pieces: &[TapPiece]) {
@@ -1563,7 +1692,7 @@ mod tests {
         let mut report = Report::default();
         let counted = dummies(&mut report, &group(2), &parts(&[vec![3], vec![4]], &channels), &channels);
         assert_eq!(report.lines[0], "dummies trio row 1 of 1: left 0, right 1 (need 1): FAIL");
-        assert_eq!(counted, vec![5]);
+        assert_eq!(counted, [[vec![], vec![5]]]);
     }
 
     #[test]
@@ -1579,17 +1708,20 @@ mod tests {
         dummies(&mut report, &group(2), &parts(&found, &split), &split);
         assert_eq!(report.lines, [
             "dummies trio row 1 of 2: left 1, right 0 (need 1): FAIL",
-            "dummies trio row 2 of 2: left 0, right 1 (need 1): FAIL"
+            "dummy sizes trio row 1 of 2: left 1 of 2 x 1 um, right none, fingers 2 x 1 um: pass",
+            "dummies trio row 2 of 2: left 0, right 1 (need 1): FAIL",
+            "dummy sizes trio row 2 of 2: left none, right 1 of 2 x 1 um, fingers 2 x 1 um: pass"
         ]);
         pattern(&mut report, &Group { sequence: "AB/BA".into(), ..group(2) }, &found, &parts(&found, &split));
-        assert_eq!(report.lines[2], "pattern trio: AB/BA drawn as in the manifest: pass");
+        assert_eq!(report.lines[4], "pattern trio: AB/BA drawn as in the manifest: pass");
 
         // the same halves 2 um apart with a gate of another net between them
         let foreign = vec![at(0, rail()), at(1500, a()), at(3000, b()), at(4500, channel(0, 0, "BIAS", ["S", "X"])), at(6000, b()), at(7500, a()), at(9000, rail())];
         let mut report = Report::default();
         dummies(&mut report, &group(2), &parts(&[vec![1, 5], vec![2, 4]], &foreign), &foreign);
-        assert_eq!(report.lines.len(), 2);
-        assert!(report.lines.iter().all(|l| l.ends_with("FAIL")), "{:?}", report.lines);
+        let counts: Vec<&String> = report.lines.iter().filter(|l| l.starts_with("dummies ")).collect();
+        assert_eq!(counts.len(), 2);
+        assert!(counts.iter().all(|l| l.ends_with("FAIL")), "{:?}", report.lines);
 
         // a narrower dummy inside the band and within reach counts
         let narrow = Channel { rect: Rect::new(4500, 500, 5500, 1500), ..rail() };
@@ -1597,8 +1729,110 @@ mod tests {
         let mut report = Report::default();
         dummies(&mut report, &group(2), &parts(&[vec![1], vec![2]], &row), &row);
         assert_eq!(report.lines[0], "dummies trio row 1 of 1: left 1, right 1 (need 1): pass");
+        assert_eq!(report.lines[1], "dummy sizes trio row 1 of 1: left 1 of 2 x 1 um, right 1 of 1 x 1 um, fingers 2 x 1 um: FAIL");
         pattern(&mut report, &Group { sequence: "BA".into(), ..group(2) }, &[vec![1], vec![2]], &parts(&[vec![1], vec![2]], &row));
-        assert_eq!(report.lines[1], "pattern trio: drawn AB, the manifest has BA: FAIL");
+        assert_eq!(report.lines[2], "pattern trio: drawn AB, the manifest has BA: FAIL");
+    }
+
+    #[test]
+    fn a_dummy_one_nm_narrower_than_the_fingers_fails() {
+        let dummy = |x: i64, w: i64| Channel { rect: Rect::new(x, 0, x + 1000, w), ..channel(0, 0, "VSS", ["VSS", "VSS"]) };
+        let channels = vec![
+            dummy(0, 2000),
+            dummy(1500, 1999),
+            channel(3000, 0, "GM0", ["S", "DM0"]),
+            channel(4500, 0, "GM1", ["S", "DM1"]),
+            dummy(6000, 1999),
+        ];
+        let mut report = Report::default();
+        let counted = dummies(&mut report, &Group { end_dummies: 2, ..group(2) }, &parts(&[vec![2], vec![3]], &channels), &channels);
+        assert_eq!(counted, [[vec![1, 0], vec![4]]]);
+        assert_eq!(
+            report.lines[1],
+            "dummy sizes trio row 1 of 1: left 1 of 1.999 x 1 um and 1 of 2 x 1 um, right 1 of 1.999 x 1 um, fingers 2 x 1 um: FAIL"
+        );
+        assert_eq!(report.misses, ["dummies trio", "dummy sizes trio"]);
+
+        // rows that run up, and a part with no dummy at one end
+        let mut report = Report::default();
+        dummy_sizes(&mut report, &group(2), (1, 3), true, &[vec![0], vec![]], &channels);
+        assert_eq!(report.lines[0], "dummy sizes trio row 2 of 3: bottom 1 of 2 x 1 um, top none, fingers 2 x 1 um: pass");
+        assert!(report.misses.is_empty());
+
+        let a = resistors(Wiring::Parallel, 1);
+        let bodies = vec![unit(0, ["VSS", "VSS"]), Body { rect: Rect::new(2000, 0, 3000, 3999), ..unit(0, ["VSS", "VSS"]) }];
+        let mut report = Report::default();
+        array_dummy_sizes(&mut report, &a, true, &[vec![0], vec![1]], &bodies);
+        assert_eq!(report.lines[0], "dummy sizes r1: left 1 of 1 x 4 um, right 1 of 1 x 3.999 um, units 1 x 4 um: FAIL");
+        assert_eq!(report.misses, ["dummy sizes r1"]);
+    }
+
+    fn placed(xs: &[i64]) -> Vec<Channel> {
+        xs.iter().map(|&x| channel(x, 0, "G", ["S", "D"])).collect()
+    }
+
+    fn placement_line(channels: &[Channel]) -> (String, Vec<String>) {
+        let mut report = Report::default();
+        placement(&mut report, &group(2), (0, 1), &channels.iter().collect::<Vec<_>>());
+        (report.lines[0].clone(), report.misses)
+    }
+
+    #[test]
+    fn placement_fails_one_nm_off_the_mirror_or_the_grid() {
+        let (line, misses) = placement_line(&placed(&[0, 1500, 3000, 4500]));
+        assert_eq!(line, "placement trio row 1 of 1: 4 gates from 0 to 5.5 um, largest asymmetry 0 nm, 0 off the 5 nm grid: pass");
+        assert!(misses.is_empty());
+
+        let (line, misses) = placement_line(&placed(&[0, 1501, 3000, 4500]));
+        assert_eq!(line, "placement trio row 1 of 1: 4 gates from 0 to 5.5 um, largest asymmetry 1 nm, 1 off the 5 nm grid: FAIL");
+        assert_eq!(misses, ["placement trio"]);
+
+        // mirrored along the row, but one channel 1 nm off the grid across it
+        let mut channels = placed(&[0, 1500, 3000, 4500]);
+        channels[2].rect.y1 += 1;
+        let (line, _) = placement_line(&channels);
+        assert_eq!(line, "placement trio row 1 of 1: 4 gates from 0 to 5.5 um, largest asymmetry 0 nm, 1 off the 5 nm grid: FAIL");
+    }
+
+    #[test]
+    fn placement_reports_the_worst_pair_in_either_order() {
+        // the second gate 5 nm and the third 10 nm to the right, then the other way round
+        for xs in [[0, 1505, 3010, 4500, 6000, 7500], [0, 1510, 3005, 4500, 6000, 7500]] {
+            let (line, _) = placement_line(&placed(&xs));
+            assert!(line.ends_with("6 gates from 0 to 8.5 um, largest asymmetry 10 nm, 0 off the 5 nm grid: FAIL"), "{xs:?}: {line}");
+            let mut backwards: Vec<(i64, i64)> = xs.iter().map(|&x| (x, x + 1000)).collect();
+            backwards.reverse();
+            assert_eq!(asymmetry(&backwards), 10, "{xs:?}");
+        }
+    }
+
+    #[test]
+    fn placement_of_one_gate_passes_and_of_none_fails() {
+        let (line, _) = placement_line(&placed(&[500]));
+        assert_eq!(line, "placement trio row 1 of 1: 1 gate from 0.5 to 1.5 um, largest asymmetry 0 nm, 0 off the 5 nm grid: pass");
+        let (line, misses) = placement_line(&[]);
+        assert_eq!(line, "placement trio row 1 of 1: no gates: FAIL");
+        assert_eq!(misses, ["placement trio"]);
+        assert_eq!(asymmetry(&[]), 0);
+    }
+
+    #[test]
+    fn a_row_in_two_parts_is_placed_from_its_outer_dummies() {
+        let rail = |x: i64| channel(x, 0, "VSS", ["VSS", "VSS"]);
+        // D D A B X B A D, where X is a foreign gate that parts the row
+        let channels = vec![
+            rail(0),
+            rail(1500),
+            channel(3000, 0, "GM0", ["S", "DM0"]),
+            channel(4500, 0, "GM1", ["S", "DM1"]),
+            channel(6000, 0, "BIAS", ["S", "X"]),
+            channel(7500, 0, "GM1", ["S", "DM1"]),
+            channel(9000, 0, "GM0", ["S", "DM0"]),
+            rail(10_500),
+        ];
+        let rows = parts(&[vec![2, 6], vec![3, 5]], &channels);
+        let counted = dummies(&mut Report::default(), &group(2), &rows, &channels);
+        assert_eq!(row_gates(&rows, &counted), [vec![0, 1, 2, 3, 4, 5, 6, 7]]);
     }
 
     #[test]
@@ -1798,7 +2032,7 @@ mod tests {
         let mut report = Report::default();
         let counted = array_dummies(&mut report, &a, &band, 3, 4, &bodies);
         assert_eq!(report.lines[0], "dummies r1: left 0, right 1 (need 1): FAIL");
-        assert_eq!(counted, vec![5]);
+        assert_eq!(counted, [vec![], vec![5]]);
         // turned a quarter, the row runs up
         let turned: Vec<Body> = bodies
             .iter()

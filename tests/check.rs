@@ -79,6 +79,9 @@ const NOT_FOUND: &[&str] = &["no such file", "not found", "missing", "does not e
 fn expectations() -> Vec<(String, Expect)> {
     let pair_centroid = || pass("centroid pair:", "offset x 0.0 nm, y 0.0 nm");
     let pair_dummies = || pass("dummies pair row", "left 1, right 1 (need 1)");
+    let pair_sizes = || pass("dummy sizes pair row", "1 of 1: left 1 of 2 x 1 um, right 1 of 2 x 1 um, fingers 2 x 1 um");
+    let pair_placement = || pass("placement pair row", "1 of 1: 10 gates from -2 to 15.4 um, largest asymmetry 0 nm, 0 off the 5 nm grid");
+    let fold_sizes = || pass("dummy sizes fold row", "1 of 1: left 1 of 2 x 1 um, right 1 of 2 x 1 um, fingers 2 x 1 um");
     let pair_pattern = || pass("pattern pair:", "AABBBBAA drawn as in the manifest");
     let fold_pattern = || pass("pattern fold:", "AABBAABBBBAABBAA drawn as in the manifest");
     let pair_ring = || pass("ring pair_ring:", "ptap on VSS, 1 hole, 10 of 10 devices inside");
@@ -95,6 +98,8 @@ fn expectations() -> Vec<(String, Expect)> {
                 pair_centroid(),
                 pair_pattern(),
                 pair_dummies(),
+                pair_sizes(),
+                pair_placement(),
                 pair_ring(),
             ]),
         ),
@@ -107,6 +112,8 @@ fn expectations() -> Vec<(String, Expect)> {
                 pass("centroid fold:", "offset x 0.0 nm, y 0.0 nm"),
                 fold_pattern(),
                 pass("dummies fold row", "left 1, right 1 (need 1)"),
+                fold_sizes(),
+                pass("placement fold row", "1 of 1: 18 gates from -2 to 28.2 um, largest asymmetry 0 nm, 0 off the 5 nm grid"),
                 fold_ring(),
             ]),
         ),
@@ -117,24 +124,29 @@ fn expectations() -> Vec<(String, Expect)> {
                 pair_centroid(),
                 pair_pattern(),
                 pass("dummies pair row", "bottom 1, top 1 (need 1)"),
+                pass("dummy sizes pair row", "1 of 1: bottom 1 of 2 x 1 um, top 1 of 2 x 1 um, fingers 2 x 1 um"),
+                pair_placement(),
                 pair_ring(),
             ]),
         ),
     ];
 
-    // member 2 minus member 1, so a first member left of or below the second gives a positive offset
+    // member 2 minus member 1, so a first member left of or below the second gives a positive offset.
+    // The moved finger is off its mirror by four times the centroid offset, so placement fails even
+    // where the centroid passes.
     for (axis, first, ends) in [("x", "left", "left 1, right 1 (need 1)"), ("y", "below", "bottom 1, top 1 (need 1)")] {
         for steps in [1, 2] {
             for (member, sign) in [("a", 1), ("b", -1)] {
                 let offset = (sign * steps * 5) as f64;
                 let figure =
                     if axis == "x" { format!("offset x {offset:.1} nm, y 0.0 nm") } else { format!("offset x 0.0 nm, y {offset:.1} nm") };
-                let rest = vec![pass("dummies pair row", ends), pair_ring()];
+                let placed = format!("1 of 1: 10 gates from -2 to 15.4 um, largest asymmetry {} nm, 0 off the 5 nm grid", 20 * steps);
+                let rest = vec![pass("dummies pair row", ends), fail("placement pair row", &placed), pair_ring()];
                 let name = format!("centroid_{axis}_{}nm_{member}_{first}", steps * 5);
                 let expect = if steps == 1 {
-                    Expect::Pass([vec![pass("centroid pair:", &figure)], rest].concat())
+                    Expect::Fail(vec!["placement pair"], [vec![pass("centroid pair:", &figure)], rest].concat())
                 } else {
-                    Expect::Fail(vec!["centroid pair"], [vec![fail("centroid pair:", &figure)], rest].concat())
+                    Expect::Fail(vec!["centroid pair", "placement pair"], [vec![fail("centroid pair:", &figure)], rest].concat())
                 };
                 table.push((name, expect));
             }
@@ -142,27 +154,51 @@ fn expectations() -> Vec<(String, Expect)> {
     }
 
     let single = |name: &str, failed: &'static str, lines: Vec<Line>| (name.to_string(), Expect::Fail(vec![failed], lines));
+    let both = |name: &str, failed: [&'static str; 2], lines: Vec<Line>| (name.to_string(), Expect::Fail(failed.to_vec(), lines));
+    let misplaced = |figure: &str| fail("placement pair row", figure);
+    // a row one dummy longer at one end, or with one end's dummy out of place, is not its own mirror
     table.extend([
-        single(
+        both(
             "dummies_short_left",
-            "dummies pair",
+            ["dummies pair", "placement pair"],
             vec![
                 fail("dummies pair row", "left 1, right 2 (need 2)"),
+                pass("dummy sizes pair row", "1 of 1: left 1 of 2 x 1 um, right 2 of 2 x 1 um, fingers 2 x 1 um"),
+                misplaced("1 of 1: 11 gates from -2 to 17 um, largest asymmetry 1000 nm, 0 off the 5 nm grid"),
+                pair_centroid(),
+                pass("ring pair_ring:", "1 hole, 11 of 11 devices inside"),
+            ],
+        ),
+        both(
+            "dummies_short_right",
+            ["dummies pair", "placement pair"],
+            vec![
+                fail("dummies pair row", "left 2, right 1 (need 2)"),
+                pass("dummy sizes pair row", "1 of 1: left 2 of 2 x 1 um, right 1 of 2 x 1 um, fingers 2 x 1 um"),
+                misplaced("1 of 1: 11 gates from -3.6 to 15.4 um, largest asymmetry 1000 nm, 0 off the 5 nm grid"),
                 pair_centroid(),
                 pass("ring pair_ring:", "1 hole, 11 of 11 devices inside"),
             ],
         ),
         single(
-            "dummies_short_right",
-            "dummies pair",
+            "dummy_reach_2000nm",
+            "placement pair",
             vec![
-                fail("dummies pair row", "left 2, right 1 (need 2)"),
+                pair_dummies(),
+                pair_sizes(),
+                misplaced("1 of 1: 10 gates from -2 to 15.8 um, largest asymmetry 400 nm, 0 off the 5 nm grid"),
                 pair_centroid(),
-                pass("ring pair_ring:", "1 hole, 11 of 11 devices inside"),
+                pair_ring(),
             ],
         ),
-        ("dummy_reach_2000nm".to_string(), Expect::Pass(vec![pair_dummies(), pair_centroid(), pair_ring()])),
-        single("dummy_reach_2005nm", "dummies pair", vec![fail("dummies pair row", "left 1, right 0 (need 1)")]),
+        both(
+            "dummy_reach_2005nm",
+            ["dummies pair", "placement pair"],
+            vec![
+                fail("dummies pair row", "left 1, right 0 (need 1)"),
+                misplaced("1 of 1: 9 gates from -2 to 12.8 um, largest asymmetry 1000 nm, 0 off the 5 nm grid"),
+            ],
+        ),
         single("dummy_gate_on_inp", "dummies pair", vec![fail("dummies pair row", "left 0, right 1 (need 1)")]),
         single("ring_gap_bottom", "ring pair_ring", vec![ring_open("ring pair_ring:"), pair_centroid(), pair_dummies()]),
         single("ring_gap_top", "ring pair_ring", vec![ring_open("ring pair_ring:"), pair_centroid(), pair_dummies()]),
@@ -172,6 +208,66 @@ fn expectations() -> Vec<(String, Expect)> {
         single("ring_device_outside", "ring pair_ring", vec![Line { outside: Some(1), ..fail("ring pair_ring:", "ptap on VSS, 1 hole,") }]),
         single("two_rings_first_open", "ring pair_ring", vec![ring_open("ring pair_ring:"), fold_ring(), pair_centroid(), pair_dummies()]),
         single("two_rings_second_open", "ring fold_ring", vec![pair_ring(), ring_open("ring fold_ring:"), pair_centroid(), pair_dummies()]),
+    ]);
+
+    // dummies and members one grid step off the fingers in size or place
+    table.extend([
+        single(
+            "dummy_narrow_left",
+            "dummy sizes pair",
+            vec![
+                fail("dummy sizes pair row", "1 of 1: left 1 of 1.995 x 1 um, right 1 of 2 x 1 um, fingers 2 x 1 um"),
+                pair_placement(),
+                pair_dummies(),
+                pair_centroid(),
+                pair_ring(),
+            ],
+        ),
+        single(
+            "dummy_narrow_right",
+            "dummy sizes pair",
+            vec![
+                fail("dummy sizes pair row", "1 of 1: left 1 of 2 x 1 um, right 1 of 1.995 x 1 um, fingers 2 x 1 um"),
+                pair_placement(),
+                pair_dummies(),
+                pair_centroid(),
+                pair_ring(),
+            ],
+        ),
+        both(
+            "dummy_short_l",
+            ["dummy sizes pair", "placement pair"],
+            vec![
+                fail("dummy sizes pair row", "1 of 1: left 1 of 2 x 0.995 um, right 1 of 2 x 1 um, fingers 2 x 1 um"),
+                misplaced("1 of 1: 10 gates from -2 to 15.4 um, largest asymmetry 5 nm, 0 off the 5 nm grid"),
+                pair_dummies(),
+                pair_centroid(),
+                pair_ring(),
+            ],
+        ),
+        single(
+            "member_moved_5nm",
+            "placement pair",
+            vec![
+                misplaced("1 of 1: 10 gates from -2 to 15.4 um, largest asymmetry 5 nm, 0 off the 5 nm grid"),
+                pass("centroid pair:", "offset x -1.2 nm, y 0.0 nm"),
+                pair_sizes(),
+                pair_dummies(),
+                pair_pattern(),
+                pair_ring(),
+            ],
+        ),
+        single(
+            "dummy_moved_5nm",
+            "placement pair",
+            vec![
+                misplaced("1 of 1: 10 gates from -2 to 15.405 um, largest asymmetry 5 nm, 0 off the 5 nm grid"),
+                pair_sizes(),
+                pair_dummies(),
+                pair_centroid(),
+                pair_ring(),
+            ],
+        ),
     ]);
 
     // a row in two parts, each short of its dummy at the inner end
@@ -184,8 +280,10 @@ fn expectations() -> Vec<(String, Expect)> {
             pair_ring(),
         ]
     };
-    let clean_pair =
-        || vec![info("read:", "10 transistors (10 hv NMOS, 0 hv PMOS)"), pair_centroid(), pair_pattern(), pair_dummies(), pair_ring()];
+    let clean_pair_at = |placed: Line| {
+        vec![info("read:", "10 transistors (10 hv NMOS, 0 hv PMOS)"), pair_centroid(), pair_pattern(), pair_dummies(), pair_sizes(), placed, pair_ring()]
+    };
+    let clean_pair = || clean_pair_at(pair_placement());
     table.extend([
         single("row_split_gap", "dummies pair", split()),
         single("row_split_foreign_gate", "dummies pair", split()),
@@ -196,6 +294,7 @@ fn expectations() -> Vec<(String, Expect)> {
                 fail("pattern fold:", "drawn AAAABBBBBBBBAAAA, the manifest has AABBAABBBBAABBAA"),
                 pass("centroid fold:", "offset x 0.0 nm, y 0.0 nm"),
                 pass("dummies fold row", "left 1, right 1 (need 1)"),
+                fold_sizes(),
                 fold_ring(),
             ],
         ),
@@ -218,11 +317,16 @@ fn expectations() -> Vec<(String, Expect)> {
         ("ring_inner_c".to_string(), Expect::Pass(clean_pair())),
         ("rppd_beside_pair".to_string(), Expect::Pass(clean_pair())),
         ("nofill_over_pair".to_string(), Expect::Pass(clean_pair())),
-        ("labels_in_subcell".to_string(), Expect::Pass(clean_pair())),
+        // the instance places the row 7 um to the right
+        (
+            "labels_in_subcell".to_string(),
+            Expect::Pass(clean_pair_at(pass("placement pair row", "1 of 1: 10 gates from 5 to 22.4 um, largest asymmetry 0 nm, 0 off the 5 nm grid"))),
+        ),
     ]);
 
     // ratioed members, and members told apart by their sources
-    let ratio = |centroid: Line| {
+    let ratio = |centroid: Line, asymmetry: i64| {
+        let placed = format!("1 of 1: 16 gates from -2 to 25 um, largest asymmetry {asymmetry} nm, 0 off the 5 nm grid");
         vec![
             info("member ratio M1:", "8 fingers of 2 x 1 um"),
             info("member ratio M2:", "2 fingers of 2 x 1 um"),
@@ -230,13 +334,16 @@ fn expectations() -> Vec<(String, Expect)> {
             centroid,
             pass("pattern ratio:", "AACCAABBAACCAA drawn as in the manifest"),
             pass("dummies ratio row", "left 1, right 1 (need 1)"),
+            pass("dummy sizes ratio row", "1 of 1: left 1 of 2 x 1 um, right 1 of 2 x 1 um, fingers 2 x 1 um"),
+            if asymmetry == 0 { pass("placement ratio row", &placed) } else { fail("placement ratio row", &placed) },
             pass("ring ratio_ring:", "ptap on VSS, 1 hole, 16 of 16 devices inside"),
         ]
     };
+    // the moved unit is off its mirror by the whole shift, though the centroid moves by a quarter of it
     table.extend([
-        ("ratio_symmetric".to_string(), Expect::Pass(ratio(pass("centroid ratio:", "offset x 0.0 nm, y 0.0 nm")))),
-        ("ratio_unit_moved_20nm".to_string(), Expect::Pass(ratio(pass("centroid ratio:", "offset x -5.0 nm, y 0.0 nm")))),
-        single("ratio_unit_moved_40nm", "centroid ratio", ratio(fail("centroid ratio:", "offset x -10.0 nm, y 0.0 nm"))),
+        ("ratio_symmetric".to_string(), Expect::Pass(ratio(pass("centroid ratio:", "offset x 0.0 nm, y 0.0 nm"), 0))),
+        single("ratio_unit_moved_20nm", "placement ratio", ratio(pass("centroid ratio:", "offset x -5.0 nm, y 0.0 nm"), 20)),
+        both("ratio_unit_moved_40nm", ["centroid ratio", "placement ratio"], ratio(fail("centroid ratio:", "offset x -10.0 nm, y 0.0 nm"), 40)),
         (
             "sources_per_member".to_string(),
             Expect::Pass(vec![
@@ -245,6 +352,8 @@ fn expectations() -> Vec<(String, Expect)> {
                 pass("centroid split:", "offset x 0.0 nm, y 0.0 nm"),
                 pass("pattern split:", "AABBBBAA drawn as in the manifest"),
                 pass("dummies split row", "left 1, right 1 (need 1)"),
+                pass("dummy sizes split row", "1 of 1: left 1 of 2 x 1 um, right 1 of 2 x 1 um, fingers 2 x 1 um"),
+                pass("placement split row", "1 of 1: 10 gates from -2 to 17.4 um, largest asymmetry 0 nm, 0 off the 5 nm grid"),
                 pass("ring split_ring:", "ptap on VSS, 1 hole, 10 of 10 devices inside"),
             ]),
         ),
@@ -265,24 +374,45 @@ fn expectations() -> Vec<(String, Expect)> {
     let series = || pass("wiring r1:", "3 units between PB1 and PB2 in series, the manifest has 3 in series");
     let row = || pass("row r1:", "3 units in one row, no other body between them");
     let dummies = || pass("dummies r1:", "left 1, right 1 (need 1)");
+    let dummy_sizes = || pass("dummy sizes r1:", "left 1 of 1 x 4 um, right 1 of 1 x 4 um, units 1 x 4 um");
     let ring = |inside: &str| pass("ring r1_ring:", inside);
-    let clean = || vec![info("read:", "5 rppd bodies"), sizes(), series(), row(), dummies(), ring("ptap on VSS, 1 hole, 5 of 5 devices inside")];
+    let clean =
+        || vec![info("read:", "5 rppd bodies"), sizes(), series(), row(), dummies(), dummy_sizes(), ring("ptap on VSS, 1 hole, 5 of 5 devices inside")];
     table.extend([
         ("rppd_series".to_string(), Expect::Pass(clean())),
         (
             "rppd_series_rotated".to_string(),
-            Expect::Pass(vec![sizes(), series(), row(), pass("dummies r1:", "bottom 1, top 1 (need 1)"), ring("5 of 5 devices inside")]),
+            Expect::Pass(vec![
+                sizes(),
+                series(),
+                row(),
+                pass("dummies r1:", "bottom 1, top 1 (need 1)"),
+                pass("dummy sizes r1:", "bottom 1 of 1 x 4 um, top 1 of 1 x 4 um, units 1 x 4 um"),
+                ring("5 of 5 devices inside"),
+            ]),
         ),
         single("rppd_unit_5nm_long", "sizes r1", vec![fail("sizes r1:", "(R1_2 at (4, 0) um is 1 x 4.005 um)"), series(), row(), dummies()]),
         single("rppd_unit_5nm_short", "sizes r1", vec![fail("sizes r1:", "(R1_2 at (4, 0) um is 1 x 3.995 um)"), series(), row(), dummies()]),
         single("rppd_unit_5nm_wide", "sizes r1", vec![fail("sizes r1:", "(R1_2 at (4, 0) um is 1.005 x 4 um)"), series(), row(), dummies()]),
+        single(
+            "rppd_dummy_short",
+            "dummy sizes r1",
+            vec![fail("dummy sizes r1:", "left 1 of 1 x 3.995 um, right 1 of 1 x 4 um, units 1 x 4 um"), sizes(), series(), row(), dummies(), ring("5 of 5")],
+        ),
         single("rppd_no_left_dummy", "dummies r1", vec![fail("dummies r1:", "left 0, right 1 (need 1)"), sizes(), series(), ring("4 of 4 devices inside")]),
         single("rppd_no_right_dummy", "dummies r1", vec![fail("dummies r1:", "left 1, right 0 (need 1)"), sizes(), series(), ring("4 of 4 devices inside")]),
         ("rppd_dummy_reach_2000nm".to_string(), Expect::Pass(clean())),
         single("rppd_dummy_reach_2005nm", "dummies r1", vec![fail("dummies r1:", "left 1, right 0 (need 1)"), ring("4 of 4 devices inside")]),
         (
             "rppd_parallel".to_string(),
-            Expect::Pass(vec![sizes(), pass("wiring r1:", "3 units between PB1 and PB2 in parallel, the manifest has 3 in parallel"), row(), dummies(), ring("5 of 5")]),
+            Expect::Pass(vec![
+                sizes(),
+                pass("wiring r1:", "3 units between PB1 and PB2 in parallel, the manifest has 3 in parallel"),
+                row(),
+                dummies(),
+                dummy_sizes(),
+                ring("5 of 5"),
+            ]),
         ),
         single("rppd_parallel_as_series", "wiring r1", vec![fail("wiring r1:", "3 units between PB1 and PB2 in parallel, the manifest has 3 in series"), sizes(), dummies()]),
         single("rppd_series_as_parallel", "wiring r1", vec![fail("wiring r1:", "3 units between PB1 and PB2 in series, the manifest has 3 in parallel"), sizes(), dummies()]),
@@ -291,7 +421,7 @@ fn expectations() -> Vec<(String, Expect)> {
         single("rppd_ring_open", "ring r1_ring", vec![fail("ring r1_ring:", "0 holes"), sizes(), series(), row(), dummies()]),
         (
             "pair_and_rppd".to_string(),
-            Expect::Pass([clean_pair(), vec![sizes(), series(), row(), dummies(), ring("5 of 5 devices inside")]].concat()),
+            Expect::Pass([clean_pair(), vec![sizes(), series(), row(), dummies(), dummy_sizes(), ring("5 of 5 devices inside")]].concat()),
         ),
     ]);
 
@@ -360,7 +490,7 @@ fn run(case: &str) -> Run {
 }
 
 fn decision(line: &str) -> bool {
-    ["centroid ", "pattern ", "dummies ", "ring ", "sizes ", "wiring ", "row "].iter().any(|word| line.starts_with(word))
+    ["centroid ", "pattern ", "dummies ", "dummy sizes ", "placement ", "ring ", "sizes ", "wiring ", "row "].iter().any(|word| line.starts_with(word))
 }
 
 /// Everything in `run` that departs from `expect`.
@@ -444,7 +574,8 @@ fn judge(case: &str, expect: &Expect, run: &Run) -> Vec<String> {
                 }
             }
             for want in wanted.iter().filter(|w| w.verdict == Some(true) && decision(w.start)) {
-                let name: Vec<&str> = want.start.trim_end_matches(':').split_whitespace().take(2).collect();
+                let words = if want.start.starts_with("dummy sizes ") { 3 } else { 2 };
+                let name: Vec<&str> = want.start.trim_end_matches(':').split_whitespace().take(words).collect();
                 let name = name.join(" ");
                 if listed.iter().any(|l| l.starts_with(&name)) {
                     problems.push(format!("`{name}` is listed as failed"));

@@ -213,6 +213,10 @@ struct Block {
     breaks: Vec<(usize, Break)>,
     shifts: Vec<(usize, i64)>,
     dummies: (u32, u32),
+    /// Left and right dummy islands: Activ narrower, gates shorter and gates moved right, in nm.
+    dummy_narrower: (i64, i64),
+    dummy_shorter: (i64, i64),
+    dummy_shift: (i64, i64),
     right_gap: i64,
     dummy_on_signal: bool,
     floating_dummy: bool,
@@ -239,6 +243,9 @@ fn block(group: Group, ring: Ring, units: Vec<usize>) -> Block {
         breaks: Vec::new(),
         shifts: Vec::new(),
         dummies: (1, 1),
+        dummy_narrower: (0, 0),
+        dummy_shorter: (0, 0),
+        dummy_shift: (0, 0),
         right_gap: ISLAND_GAP,
         dummy_on_signal: false,
         floating_dummy: false,
@@ -451,8 +458,11 @@ fn draw(block: &Block) -> Drawing {
     let (left_count, right_count) = block.dummies;
     let signal = block.dummy_on_signal.then_some(group.gates[0].as_str());
     let left_length = left_count as i64 * (L + DIFFUSION) + DIFFUSION;
-    let left = dummy_island(left_count, &group.rail, signal, -ISLAND_GAP - left_length, false);
-    let right = dummy_island(right_count, &group.rail, None, members.last().unwrap().x1() + block.right_gap, true);
+    let mut left = dummy_island(left_count, &group.rail, signal, -ISLAND_GAP - left_length, false);
+    let mut right = dummy_island(right_count, &group.rail, None, members.last().unwrap().x1() + block.right_gap, true);
+    for (island, shift) in [(&mut left, block.dummy_shift.0), (&mut right, block.dummy_shift.1)] {
+        island.gates.iter_mut().for_each(|gate| gate.1 = shift);
+    }
 
     let foreign: Vec<String> =
         block.breaks.iter().filter_map(|(_, b)| if let Break::Gate(net) = b { Some(net.clone()) } else { None }).collect();
@@ -482,6 +492,12 @@ fn draw(block: &Block) -> Drawing {
     let mut islands = vec![left];
     islands.extend(members);
     islands.push(right);
+    let right_at = islands.len() - 1;
+    let trimmed = |k: usize| match k {
+        0 => (block.dummy_narrower.0, block.dummy_shorter.0),
+        k if k == right_at => (block.dummy_narrower.1, block.dummy_shorter.1),
+        _ => (0, 0),
+    };
     if let Some((pieces, gates)) = outside {
         islands.push(Island { x0: outer.x1 + 1000, pieces, gates, dummy: false });
     }
@@ -489,12 +505,13 @@ fn draw(block: &Block) -> Drawing {
     let mut d = Drawing::default();
     let mut columns: Vec<(i64, String)> = Vec::new();
     let mut contacts: Vec<(i64, String)> = Vec::new();
-    for island in &islands {
-        d.add(ACTIV, Rect::new(island.x0, 0, island.x1(), W));
+    for (k, island) in islands.iter().enumerate() {
+        let (narrower, shorter) = trimmed(k);
+        d.add(ACTIV, Rect::new(island.x0, 0, island.x1(), W - narrower));
         for (index, (net, _)) in island.gates.iter().enumerate() {
             let x = island.gate_x(index);
             let (y0, y1) = band(level(net));
-            d.add(GATPOLY, Rect::new(x, -ENDCAP, x + L, y1));
+            d.add(GATPOLY, Rect::new(x, -ENDCAP, x + L - shorter, y1));
             d.add(CONT, Rect::centred(x + L / 2, (y0 + y1) / 2, CONT_SIZE, CONT_SIZE));
             contacts.push((x + L / 2, net.clone()));
         }
@@ -815,6 +832,8 @@ struct Resistors {
     longer: Vec<(usize, i64)>,
     wider: Vec<(usize, i64)>,
     dummies: (u32, u32),
+    /// Bodies of the left and right dummies shorter than the units, by nm.
+    dummy_shorter: (i64, i64),
     /// Added to the unit gap before the right dummies.
     right_gap: i64,
     /// A shorter body of its own after this unit.
@@ -844,6 +863,7 @@ fn resistors(wiring: Wiring) -> Resistors {
         longer: Vec::new(),
         wider: Vec::new(),
         dummies: (1, 1),
+        dummy_shorter: (0, 0),
         right_gap: 0,
         foreign_after: None,
         broken: None,
@@ -885,7 +905,7 @@ fn rppd_array(r: &Resistors) -> Drawing {
     // left dummies, units, right dummies
     let mut left = Vec::new();
     for _ in 0..r.dummies.0 {
-        let (poly, pads) = rppd_unit(&mut d, x, 0, a.w_nm, a.l_nm);
+        let (poly, pads) = rppd_unit(&mut d, x, 0, a.w_nm, a.l_nm - r.dummy_shorter.0);
         strips.push((poly, None));
         left.push(pads);
         x += pitch;
@@ -907,7 +927,7 @@ fn rppd_array(r: &Resistors) -> Drawing {
     x += r.right_gap;
     let mut right = Vec::new();
     for _ in 0..r.dummies.1 {
-        let (poly, pads) = rppd_unit(&mut d, x, 0, a.w_nm, a.l_nm);
+        let (poly, pads) = rppd_unit(&mut d, x, 0, a.w_nm, a.l_nm - r.dummy_shorter.1);
         strips.push((poly, None));
         right.push(pads);
         x += pitch;
@@ -1180,6 +1200,22 @@ pub fn cases() -> Vec<Case> {
     block.floating_dummy = true;
     cases.push(flat("dummy_floating_rail", vec![block], false));
 
+    // dummies one grid step off the fingers in size or place, and a member gate moved
+    for (name, narrower) in [("dummy_narrow_left", (GRID, 0)), ("dummy_narrow_right", (0, GRID))] {
+        let mut block = pair();
+        block.dummy_narrower = narrower;
+        cases.push(flat(name, vec![block], false));
+    }
+    let mut block = pair();
+    block.dummy_shorter = (GRID, 0);
+    cases.push(flat("dummy_short_l", vec![block], false));
+    let mut block = pair();
+    block.dummy_shift = (0, GRID);
+    cases.push(flat("dummy_moved_5nm", vec![block], false));
+    let mut block = pair();
+    block.shifts = vec![(0, GRID)];
+    cases.push(flat("member_moved_5nm", vec![block], false));
+
     // rows split into parts, each of which must end in its own dummies
     let split = format!("{}/{}", letters(&[0, 1]), letters(&[1, 0]));
     for (name, gap) in [("row_split_gap", Break::Gap(5000)), ("row_split_foreign_gate", Break::Gate("BIAS".into()))] {
@@ -1229,6 +1265,9 @@ pub fn cases() -> Vec<Case> {
         r.wider = vec![(1, wider)];
         cases.push(resistor_case(name, r));
     }
+    let mut r = resistors(Wiring::Series);
+    r.dummy_shorter = (GRID, 0);
+    cases.push(resistor_case("rppd_dummy_short", r));
     for (name, dummies) in [("rppd_no_left_dummy", (0, 1)), ("rppd_no_right_dummy", (1, 0))] {
         let mut r = resistors(Wiring::Series);
         r.dummies = dummies;
