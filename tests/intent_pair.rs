@@ -2,6 +2,7 @@
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::OnceLock;
 
 use spar_weave::cells::{self, OtaSizes};
 use spar_weave::views::intent::Manifest;
@@ -21,8 +22,14 @@ fn committed(cell: &str) -> Manifest {
     Manifest::load(&root.join(format!("views/intent/{cell}.toml"))).expect("committed manifest")
 }
 
-/// Draw ota_pair and ota_fold at the committed sizes into a folder of this test's own.
+/// Draw ota_pair and ota_fold at the committed sizes into a folder of this test's own, once for
+/// every test of the file, because the tests run at the same time and would remove each other's views.
 fn drawn() -> PathBuf {
+    static DRAWN: OnceLock<PathBuf> = OnceLock::new();
+    DRAWN.get_or_init(draw).clone()
+}
+
+fn draw() -> PathBuf {
     let pair = &committed("ota_pair").groups[0];
     let fold = &committed("ota_fold").groups[0];
     let sizes = OtaSizes {

@@ -1,6 +1,6 @@
 # spar-weave
 
-spar-weave is a Rust library of typed layout primitives for the 3.3 V devices of IHP SG13G2 (`sg13_hv_nmos`, `sg13_hv_pmos`, `rppd`). One typed description of a cell writes its SPICE netlist, its GDS (through `gds21`) and its LEF abstract (through `lef21`). Matching intent (common centroid, interdigitation, end dummies, guard rings) is part of a primitive's type, and the intent of every cell is written to a manifest beside its views. `spar check` reads the GDS back and proves from it alone that centroids coincide, rows end in dummies on the rail, guard rings are closed and every rppd unit has the width and length of its manifest, which LVS cannot see.
+spar-weave is a Rust library of typed layout primitives for the 3.3 V devices of IHP SG13G2 (`sg13_hv_nmos`, `sg13_hv_pmos`, `rppd`). One typed description of a cell writes its SPICE netlist, its GDS (through `gds21`) and its LEF abstract (through `lef21`). Matching intent (common centroid, interdigitation, end dummies, guard rings) is part of a primitive's type, and the intent of every cell is written to a manifest beside its views. `spar check` reads the GDS back and proves from it alone that centroids coincide, rows end in dummies on the rail of exactly the fingers' size, the gates of every matched row stand mirror-symmetric on the 5 nm grid, guard rings are closed and every rppd unit has the width and length of its manifest, which LVS cannot see.
 
 The blocks built on it are a folded-cascode OTA (3.3 V, 10 pF), a 4-bit trim-fuse read path and, later, a two-stage Miller OTA.
 
@@ -19,7 +19,7 @@ Both install what they need that is missing (`poppler-utils` from Debian, for th
 | `spar characterise` | fits K' of each hv device role from ngspice operating points and iterates with the sizing until gm1 agrees within 2% (`build/kprime.toml`) |
 | `spar size` | prints what the sizing procedure returns from `views/kprime.toml` |
 | `spar build` | sizes the OTA, runs its operating-point check at three corners, and writes the views |
-| `spar check CELL.gds CELL.toml` | the intent check: centroids, dummies, rings and rppd unit sizes read from the GDS against the manifest (`doc/intent_check.rst`) |
+| `spar check CELL.gds CELL.toml` | the intent check: centroids, dummies and their sizes, the placement of the gates, rings and rppd unit sizes read from the GDS against the manifest (`doc/intent_check.rst`) |
 
 ## Tools the project needs
 
