@@ -121,6 +121,10 @@ Decisions
      - The members along each row, read as letters, equal ``sequence``.
    * - dummies
      - Each end of each part of each row ends in at least ``end_dummies`` dummy gates. A row is the set of member channels with the same extent across the gate, and it is cut into parts wherever another gate lies between two members or two members are more than 2 um apart edge to edge. From the outermost member of a part the check walks outward through the gates whose extent across the row overlaps the members', each no more than 2 um edge to edge from the one before, and counts them while gate, source and drain are all on the rail.
+   * - dummy sizes
+     - Every dummy counted at either end of a part has exactly the channel width and length of the group's fingers (``w_finger_nm`` and ``l_nm``). A dummy one grid step narrower or shorter misses, on shared diffusion and on an island alike.
+   * - placement
+     - The gates of each row stand mirror-symmetric about the middle of the row, exactly, and every edge of every gate lies on the 5 nm grid. The row runs from the outermost dummy counted at its low end to the outermost dummy counted at its high end, and takes in every gate of the band between them. The k-th gate from one end is paired with the k-th from the other, and the asymmetry of a pair is the larger distance between an edge of one gate and the mirror image of the matching edge of the other. Any asymmetry above 0 nm misses.
    * - sizes
      - Every unit of an array has the body width ``w_nm`` and length ``l_nm`` exactly. A unit one grid step (5 nm) longer, shorter or wider misses.
    * - wiring
@@ -129,10 +133,16 @@ Decisions
      - The units of an array stand in one row. Their strips run in one direction, no other body lies between them, and no two neighbouring units are more than 2 um apart edge to edge. The row is the set of bodies of the units' direction that overlap the units along the current, in order across it.
    * - dummies (arrays)
      - Each end of the row of units ends in at least ``end_dummies`` bodies with both heads on ``rail``, each no more than 2 um edge to edge from the body before it.
+   * - dummy sizes (arrays)
+     - Every dummy body counted at either end has exactly the width ``w_nm`` and length ``l_nm`` of the units.
    * - rings
      - A merged part of the ring's tap diffusion (its kind, on its net) has exactly one hole, and the hole holds every member channel and every counted dummy of the enclosed groups, and every unit body and every counted dummy body of the enclosed arrays. When no part does, the report gives the part with the most devices inside a hole.
 
 Closure is decided by flood fill on a grid compressed to the coordinates of the ring's own edges and of the devices. Empty cells join across corners, so a ring closed only by a corner touch is open, and a one-grid gap in any side opens it.
+
+The centroid alone cannot see a gate moved along its row, because the member's centroid moves by the shift divided by its finger count. One finger of the twelve of M1 moved by 5 nm moves the centroid by 0.4 nm, inside the 5 nm limit, while the row is no longer the one that the group's type draws. Placement catches the move at 5 nm. A group drawn as islands with a dummy on either side of every unit (the cascodes M8 and M9) has one part for each unit but a single band, so its placement row holds every part with all their dummies.
+
+Every row that the library draws today is symmetric in this sense: shared-diffusion rows have one pitch from end to end, and rows of islands are drawn as their own mirror image (``layout::matched::symmetric_sequence``). No row is held to a weaker rule.
 
 Output
 ------
@@ -148,8 +158,12 @@ The check prints one line for what it read, one line for each member, one for ea
    centroid pair: offset x 0.0 nm, y 0.0 nm (limit 5 nm): pass
    pattern pair: AAAAAABBBBBBBBBBBBAAAAAA drawn as in the manifest: pass
    dummies pair row 1 of 1: left 1, right 1 (need 1): pass
+   dummy sizes pair row 1 of 1: left 1 of 6.815 x 1 um, right 1 of 6.815 x 1 um, fingers 6.815 x 1 um: pass
+   placement pair row 1 of 1: 26 gates from 2.21 to 38.73 um, largest asymmetry 0 nm, 0 off the 5 nm grid: pass
    ring pair_ring: ptap on VSS, 1 hole, 26 of 26 devices inside: pass
    check ota_pair: pass
+
+The dummy-size line of a part follows its dummies line, and the placement lines of a group follow all its dummy lines. Where the dummies of one end differ, each size is given with its count (``right 1 of 6.815 x 1 um and 1 of 6.81 x 1 um``), and an end without dummies reads ``none``. In the generated cases, a dummy 5 nm narrower prints ``dummy sizes pair row 1 of 1: left 1 of 2 x 1 um, right 1 of 1.995 x 1 um, fingers 2 x 1 um: FAIL``, and a member gate moved 5 nm prints ``placement pair row 1 of 1: 10 gates from -2 to 15.4 um, largest asymmetry 5 nm, 0 off the 5 nm grid: FAIL``.
 
 The lines of an array are printed after those of the groups, in this form. Sizes are exact micrometres, and a failing line gives its reasons in parentheses after the verdict.
 
@@ -169,6 +183,8 @@ The lines of an array are printed after those of the groups, in this form. Sizes
      - ``row A: N units in one row, no other body between them: pass``, or ``row A: N units: FAIL (...)`` with one or more of ``the current of the units runs along x and along y``, ``a body at (X, Y) um stands between them`` (the first such body) and ``R1_1 and R1_2 are G um apart`` (the widest gap)
    * - dummies
      - ``dummies A: left N, right N (need D): pass`` or ``FAIL``, with ``bottom`` and ``top`` where the strips lie along x and the row runs up
+   * - dummy sizes
+     - ``dummy sizes A: left N of W x L um, right N of W x L um, units W x L um: pass`` or ``FAIL``
    * - ring
      - as for groups, counting unit and dummy bodies as devices
 
@@ -256,10 +272,40 @@ From ``make check`` on 2026-12-25, on the views of commit be7f2e0. Every decisio
 
 On one core, ``make bench-check`` on the same views timed the check at 12 ms on ``ota_fold`` (168 transistors, mean of 20 runs) and the kit's KLayout LVS of the same cell at 3.5 s. That KLayout run ends in a mismatch, because the netlist's shorted dummies have no counterpart in its extraction. The sign-off LVS, with Magic and Netgen, passes on the same cell.
 
+Cases of dummy size and placement
+---------------------------------
+
+The generator in ``tests/cases/intent/`` draws a pair of 4 + 4 fingers of 2 um by 1 um on shared diffusion with a dummy island at each end, and the test cases below change one thing in it. ``cargo test`` runs each and compares the verdict and the figures. The drawing unchanged (``nmos_pair``) passes, as do the exact fold, ratio and rppd cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Case
+     - Change
+     - Verdict
+   * - ``dummy_narrow_left``, ``dummy_narrow_right``
+     - the left or the right dummy's Activ 5 nm narrower
+     - FAIL on dummy sizes (``1 of 1.995 x 1 um`` at that end), placement passes
+   * - ``dummy_short_l``
+     - one dummy 5 nm shorter in L
+     - FAIL on dummy sizes (``1 of 2 x 0.995 um``) and on placement (5 nm)
+   * - ``member_moved_5nm``
+     - one member gate moved 5 nm along the row
+     - FAIL on placement (5 nm), the centroid passes at 1.2 nm
+   * - ``dummy_moved_5nm``
+     - one dummy gate moved 5 nm along the row
+     - FAIL on placement (5 nm)
+   * - ``rppd_dummy_short``
+     - one dummy unit of a series rppd array 5 nm shorter
+     - FAIL on the array's dummy sizes (``1 of 1 x 3.995 um``)
+
+Placement also fails the older cases whose drawings are not symmetric. A finger moved for the centroid cases is off its mirror by four times the centroid offset (20 nm and 40 nm), the ratio cases move a unit by 20 nm and 40 nm, the cases with two dummies at one end and one at the other are 1000 nm off, and the case with the right dummy 2 um from the last member (where the left dummy's gap is 1.6 um) is 400 nm off. Their expectations name the placement miss beside the decision that each case was drawn for.
+
 Faults
 ------
 
-Three faults of ``signoff/ota.toml`` are caught by ``make check``.
+Five faults of ``signoff/ota.toml`` are caught by ``make check``.
 
 .. list-table::
    :header-rows: 1
@@ -271,6 +317,12 @@ Three faults of ``signoff/ota.toml`` are caught by ``make check``.
    * - ``missing_dummy``
      - the row drawing leaves out the right-hand dummy island of ``ota_pair``
      - ``dummies pair row 1 of 1: left 1, right 0 (need 1): FAIL``
+   * - ``narrow_dummy``
+     - the right-hand dummy island of ``ota_pair`` is drawn with its Activ at half the finger width (3.405 um)
+     - ``dummy sizes pair row 1 of 1: left 1 of 6.815 x 1 um, right 1 of 3.405 x 1 um, fingers 6.815 x 1 um: FAIL``
+   * - ``pair_gate_moved``
+     - the fourth finger of ``ota_pair`` is drawn 5 nm right of its place, which moves the centroid of M1 by 0.4 nm
+     - ``placement pair row 1 of 1: 26 gates from 2.21 to 38.73 um, largest asymmetry 5 nm, 0 off the 5 nm grid: FAIL``
    * - ``ring_gap``
      - every p+ ring is drawn with a 5 nm gap in its top side
      - ``ring pair_ring: ptap on VSS, 0 holes, 0 of 26 devices inside: FAIL``
@@ -288,7 +340,8 @@ Limits
 - Only rppd resistors are read. A body under nSD (an rhigh) is refused, and so is a cell with the RES layer of an Rsil, which the check does not know.
 - The SalBlock space to Cont (Rppd.c) and the pSD and EXTBlock enclosures (Rppd.b, Rppd.d) are left to DRC, and EXTBlock is not read. The contacts of a head are not counted, so a head with fewer contacts than its neighbours passes.
 - ThickGateOx over an array is not looked at. The kit's KLayout LVS does not extract an rppd under ThickGateOx.
-- A dummy unit is counted by its nets and its place, not its size, and the pitch of the row is not compared beyond the 2 um reach.
+- The units of an rppd array are not checked for symmetric placement. Their pitch is compared only against the 2 um reach.
+- What LVS and DRC see is left to them. A contact removed from a strap, a strap cut in two or a via left out changes no gate, body or tap that the check reads, so it passes here and is found by LVS or DRC, or by the extracted benches where it adds resistance.
 - A labelled net inside a series chain (a tap) makes the chain look like another device's, so its units are left out and the count misses.
 - The units of one array must stand together. Two arrays interleaved to match each other fail the row decision, and the ratio between arrays is not checked.
 - A ring must be a single loop. Two rings of the same kind and net that touch are one part with two holes, and are a miss.

@@ -25,7 +25,7 @@ Both install what they need that is missing (`poppler-utils` from Debian, for th
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS with Magic and Netgen, extraction, the LEF check, the benches over corners and mismatch, the rebuilt views and the faults (`missing_dummy` and `ring_gap` through `make check`) |
+| `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS with Magic and Netgen, extraction, the LEF check, the benches over corners and mismatch, the rebuilt views and the faults (`missing_dummy`, `narrow_dummy`, `pair_gate_moved`, `ring_gap` and `pair_ring_unjoined` through `make check`) |
 | cargo and rustc | the library and the `spar` command |
 | ngspice | the characterisation, the sizing's operating-point check, the second methods and the studies, and called by `signoff` |
 | Magic, Netgen, KLayout | called by `signoff`; KLayout's Python module also draws the layout picture (`scripts/render_layout.py`) |
