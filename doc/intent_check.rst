@@ -270,6 +270,70 @@ From ``make check`` on 2026-12-25, on the views of commit be7f2e0. Every decisio
 
 ``make check`` on the views of commit df6955c also checks the whole OTA. It reads 347 transistors (163 hv NMOS and 184 hv PMOS), 24 rppd bodies and 35 nets, 17 of them labelled, from the flat GDS of ``ota``, and finds the eight groups, the two arrays and the seven rings of the table above under the names of the OTA's manifest (``mirror_cascode``, ``bias_r1``), with the nets renamed to the OTA's (F1 and F2 for D1 and D2). Every decision passes, and every centroid offset is 0.0 nm. VSS and VDD are named only at the OTA's ports, so a ring passes only if metal joins it to its port.
 
+``make check`` on the views of commit 4afafe4 gives the dummy sizes and the placement below. Every counted dummy has exactly the size of the fingers or units it ends, every row has a largest asymmetry of 0 nm, and no gate lies off the 5 nm grid. The extent runs from the outer edge of one end dummy's gate to that of the other, in the cell's own coordinates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 26 14 28
+
+   * - Cell
+     - Group or array
+     - Dummies at each end
+     - Gates
+     - Extent (um)
+   * - ``ota_pair``
+     - pair
+     - 1 of 6.815 x 1 um
+     - 26
+     - 2.21 to 38.73
+   * - ``ota_fold``
+     - fold
+     - 1 of 9.62 x 2 um
+     - 130
+     - 2.96 to 313
+   * - 
+     - cascode
+     - 1 of 9.07 x 1 um
+     - 38
+     - 122.515 to 193.445
+   * - ``ota_tail``
+     - tail
+     - 1 of 5.37 x 2 um
+     - 51
+     - 2.21 to 148.71
+   * - ``ota_mirror``
+     - mirror
+     - 1 of 9.505 x 4 um
+     - 50
+     - 2.21 to 221.85
+   * - 
+     - cascode
+     - 1 of 7.55 x 1 um in each of the 12 parts
+     - 36
+     - 13.28 to 210.78
+   * - 
+     - r2
+     - 1 of 1 x 8.89 um
+     - 
+     - 
+   * - ``ota_bias``
+     - replica
+     - 1 of 7.7 x 2 um
+     - 10
+     - 2.96 to 27.4
+   * - 
+     - replica_cascode
+     - 1 of 6.805 x 1 um
+     - 6
+     - 9.955 to 20.405
+   * - 
+     - r1
+     - 1 of 1 x 8.89 um
+     - 
+     - 
+
+In ``ota`` the same lines pass with the rows shifted to their places. The rows of the pair, the fold sources, the fold cascodes, the tail, the mirror and its cascodes all have their middle at x = 157.98 um, which is the axis that ``cells::ota::ota`` places them on.
+
 On one core, ``make bench-check`` on the same views timed the check at 12 ms on ``ota_fold`` (168 transistors, mean of 20 runs) and the kit's KLayout LVS of the same cell at 3.5 s. That KLayout run ends in a mismatch, because the netlist's shorted dummies have no counterpart in its extraction. The sign-off LVS, with Magic and Netgen, passes on the same cell.
 
 Cases of dummy size and placement

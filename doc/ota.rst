@@ -423,7 +423,7 @@ The six devices sum to a sigma of 1.298 mV, and the systematic offset from the f
 Faults
 ------
 
-Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, which it then builds and checks. In the sign-off run on commit df6955c every fault was caught by the item named, and every item passes without its patch.
+Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, which it then builds and checks. In the sign-off run on commit df6955c every fault was caught by the item named, and every item passes without its patch. The sign-off run on commit 4afafe4 caught all nine, among them ``narrow_dummy`` and ``pair_gate_moved``, which are new there, with the same lines and figures for the other seven.
 
 ======================  ========================================================================  ====================  ============================================================
 Fault                   Patch                                                                     Caught by             Figure
@@ -436,6 +436,8 @@ Fault                   Patch                                                   
 ``pair_ring_unjoined``  the Metal1 joins of the pair's ring to the tail's ring are left out       ``make check``        ``ring pair_ring: ptap on VSS, 0 holes, 0 of 24 devices inside: FAIL``
 ``ring_gap``            every p+ ring has a gap of 5 nm in its top side                           ``make check``        ``ring pair_ring: ptap on VSS, 0 holes, 0 of 26 devices inside: FAIL``
 ``missing_dummy``       the pair's row is drawn without its right dummy island                    ``make check``        ``dummies pair row 1 of 1: left 1, right 0 (need 1): FAIL``
+``narrow_dummy``        the pair's right dummy island has its Activ at half the finger width      ``make check``        ``dummy sizes pair row 1 of 1: left 1 of 6.815 x 1 um, right 1 of 3.405 x 1 um, fingers 6.815 x 1 um: FAIL``
+``pair_gate_moved``     the fourth finger of the pair is drawn 5 nm right of its place            ``make check``        ``placement pair row 1 of 1: 26 gates from 2.21 to 38.73 um, largest asymmetry 5 nm, 0 off the 5 nm grid: FAIL``
 ======================  ========================================================================  ====================  ============================================================
 
 The patched pair of ``half_width_offset`` is unbalanced by a factor of 2 in W/L while the fold and the mirror force equal currents into its halves, so the offset is systematic, 54.5 mV on average over the 40 samples, nine times the limit. ``fold_below_tail`` is caught on the extracted netlist on the rising edge at tt and at ss_hot, while both edges at ff_cold and every falling edge meet 8 V/us (the largest is 9.06 V/us). The joins that ``pair_ring_unjoined`` leaves out are invisible to LVS, because the substrate joins every p+ ring in Magic's extraction (its lvs item of ``ota`` passed in a copy of commit b4513f5), which is why the fault is caught by ``spar check``.
