@@ -214,21 +214,25 @@ pub fn render(
     Ok((views, files))
 }
 
+fn refused(dir: &Path, reason: impl std::fmt::Display) -> Error {
+    Error::new(format!("cannot write into {}: {reason}", dir.display()))
+}
+
+/// An empty file written and removed again: the folder takes files.
+fn probe(dir: &Path) -> Result<(), Error> {
+    let file = dir.join(".spar-write-probe");
+    fs::write(&file, b"").and_then(|_| fs::remove_file(&file)).map_err(|e| refused(dir, e))
+}
+
 /// Refuse an output folder, or a folder of it that the views go in, that cannot be written,
 /// before anything is written into it. Only `out` itself is made here.
 pub fn writable(out: &Path, folders: &[&str]) -> Result<(), Error> {
-    let probe = |dir: &Path| -> Result<(), Error> {
-        let refused = |e: std::io::Error| Error::new(format!("cannot write into {}: {e}", dir.display()));
-        let file = dir.join(".spar-write-probe");
-        fs::write(&file, b"").map_err(refused)?;
-        fs::remove_file(&file).map_err(refused)
-    };
-    fs::create_dir_all(out).map_err(|e| Error::new(format!("cannot write into {}: {e}", out.display())))?;
+    fs::create_dir_all(out).map_err(|e| refused(out, e))?;
     probe(out)?;
     for folder in folders {
         let dir = out.join(folder);
         if dir.exists() && !dir.is_dir() {
-            return Err(Error::new(format!("cannot write into {}: a file of that name is in the way", dir.display())));
+            return Err(refused(&dir, "a file of that name is in the way"));
         }
         if dir.is_dir() {
             probe(&dir)?;
@@ -240,7 +244,6 @@ pub fn writable(out: &Path, folders: &[&str]) -> Result<(), Error> {
 /// Every folder is made before the first file is written, and every file goes in under a temporary
 /// name that is renamed once all are written, so that a refused folder leaves no view behind.
 pub fn write(files: &[ViewFile], out: &Path) -> Result<(), Error> {
-    let refused = |dir: &Path, e: std::io::Error| Error::new(format!("cannot write into {}: {e}", dir.display()));
     for (folder, _, _) in files {
         let dir = out.join(folder);
         fs::create_dir_all(&dir).map_err(|e| refused(&dir, e))?;

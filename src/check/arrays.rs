@@ -1,7 +1,7 @@
 use std::collections::{BTreeMap, HashMap};
 
 use super::devices::{labelled, Body};
-use super::dummies::{Ends, tally};
+use super::dummies::{sizes_line, Ends};
 use super::geometry::Sets;
 use super::{count, verdict, Report, DUMMY_REACH};
 use crate::layout::geom::{um, Rect};
@@ -241,20 +241,7 @@ pub(super) fn array_dummies(report: &mut Report, a: &Array, band: &[usize], firs
 
 /// Every counted dummy body of an array must have exactly the size of its units.
 pub(super) fn array_dummy_sizes(report: &mut Report, a: &Array, vertical: bool, ends: &Ends, bodies: &[Body]) {
-    let sizes: Vec<Vec<(i64, i64)>> =
-        ends.iter().map(|list| list.iter().map(|&i| (bodies[i].width(), bodies[i].length())).collect()).collect();
-    let ok = sizes.iter().flatten().all(|&size| size == (a.w_nm, a.l_nm));
-    let (low, high) = if vertical { ("left", "right") } else { ("bottom", "top") };
-    report.lines.push(format!(
-        "dummy sizes {}: {low} {}, {high} {}, units {} x {} um: {}",
-        a.name,
-        tally(&sizes[0]),
-        tally(&sizes[1]),
-        um(a.w_nm),
-        um(a.l_nm),
-        verdict(ok)
-    ));
-    if !ok {
-        report.misses.push(format!("dummy sizes {}", a.name));
-    }
+    let sizes = ends.clone().map(|list| list.iter().map(|&i| (bodies[i].width(), bodies[i].length())).collect());
+    let sides = if vertical { ["left", "right"] } else { ["bottom", "top"] };
+    sizes_line(report, &a.name, sides, &sizes, ("units", a.w_nm, a.l_nm), &a.name);
 }

@@ -1,4 +1,3 @@
-
 use super::devices::Channel;
 use super::sizes::weighted;
 use super::{verdict, Report, CENTROID_LIMIT};

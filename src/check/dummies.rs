@@ -1,4 +1,3 @@
-
 use super::devices::Channel;
 use super::rows::{gap, Part};
 use super::{verdict, Report, DUMMY_REACH};
@@ -42,8 +41,8 @@ pub(super) fn dummies(report: &mut Report, g: &Group, parts: &[Part], channels: 
             g.end_dummies,
             verdict(ok)
         ));
-        if !ok && !report.misses.contains(&format!("dummies {}", g.name)) {
-            report.misses.push(format!("dummies {}", g.name));
+        if !ok {
+            report.miss(format!("dummies {}", g.name));
         }
         dummy_sizes(report, g, (k, parts.len()), part.up, &ends, channels);
         counted.push(ends);
@@ -69,23 +68,34 @@ pub(super) fn tally(sizes: &[(i64, i64)]) -> String {
 
 /// Every counted dummy of a part must have exactly the channel of the group's fingers.
 pub(super) fn dummy_sizes(report: &mut Report, g: &Group, row: (usize, usize), up: bool, ends: &Ends, channels: &[Channel]) {
-    let sizes: Vec<Vec<(i64, i64)>> =
-        ends.iter().map(|list| list.iter().map(|&c| (channels[c].width(), channels[c].length())).collect()).collect();
-    let ok = sizes.iter().flatten().all(|&size| size == (g.w_finger_nm, g.l_nm));
+    let sizes = ends.clone().map(|list| list.iter().map(|&c| (channels[c].width(), channels[c].length())).collect());
     let (low, high) = if up { ("bottom", "top") } else { ("left", "right") };
+    let subject = format!("{} row {} of {}", g.name, row.0 + 1, row.1);
+    sizes_line(report, &subject, [low, high], &sizes, ("fingers", g.w_finger_nm, g.l_nm), &g.name);
+}
+
+/// The dummy-size line of a part or an array: the sizes met at each end against the size of
+/// the fingers or units they end.
+pub(super) fn sizes_line(
+    report: &mut Report,
+    subject: &str,
+    sides: [&str; 2],
+    sizes: &[Vec<(i64, i64)>; 2],
+    (of, w, l): (&str, i64, i64),
+    name: &str,
+) {
+    let ok = sizes.iter().flatten().all(|&size| size == (w, l));
     report.lines.push(format!(
-        "dummy sizes {} row {} of {}: {low} {}, {high} {}, fingers {} x {} um: {}",
-        g.name,
-        row.0 + 1,
-        row.1,
+        "dummy sizes {subject}: {} {}, {} {}, {of} {} x {} um: {}",
+        sides[0],
         tally(&sizes[0]),
+        sides[1],
         tally(&sizes[1]),
-        um(g.w_finger_nm),
-        um(g.l_nm),
+        um(w),
+        um(l),
         verdict(ok)
     ));
-    let miss = format!("dummy sizes {}", g.name);
-    if !ok && !report.misses.contains(&miss) {
-        report.misses.push(miss);
+    if !ok {
+        report.miss(format!("dummy sizes {name}"));
     }
 }

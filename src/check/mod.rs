@@ -54,6 +54,13 @@ impl Report {
             format!("check {}: FAIL ({})", self.cell, self.misses.join(", "))
         }
     }
+
+    /// Name a failed decision once, however many of its lines fail.
+    fn miss(&mut self, decision: String) {
+        if !self.misses.contains(&decision) {
+            self.misses.push(decision);
+        }
+    }
 }
 
 fn verdict(ok: bool) -> &'static str {

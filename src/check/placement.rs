@@ -1,4 +1,3 @@
-
 use super::devices::Channel;
 use super::{count, verdict, Report};
 use crate::layout::geom::um;
@@ -43,8 +42,7 @@ pub(super) fn placement(report: &mut Report, g: &Group, row: (usize, usize), gat
         None => ("no gates".to_string(), false),
     };
     report.lines.push(format!("placement {} row {} of {}: {figures}: {}", g.name, row.0 + 1, row.1, verdict(ok)));
-    let miss = format!("placement {}", g.name);
-    if !ok && !report.misses.contains(&miss) {
-        report.misses.push(miss);
+    if !ok {
+        report.miss(format!("placement {}", g.name));
     }
 }

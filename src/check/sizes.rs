@@ -1,4 +1,3 @@
-
 use super::devices::Channel;
 use super::Report;
 use crate::layout::geom::um;
