@@ -7,6 +7,7 @@ use std::path::{Path, PathBuf};
 use spar_weave::design::characterise;
 use spar_weave::sim::crosscheck::{self, at_corner, net_capacitance, pick, read_values};
 use spar_weave::sim::ngspice::{self, Corner, CORNERS, TT};
+use spar_weave::sim::swing;
 use spar_weave::design::offset;
 use spar_weave::design::ota::{self, Bias, Targets};
 
@@ -35,7 +36,15 @@ fn second_extracted(deck: &str, corner: &Corner) -> std::collections::BTreeMap<S
 }
 
 fn second_on(deck: &str, corner: &Corner, netlist: &str) -> std::collections::BTreeMap<String, f64> {
-    let template = std::fs::read_to_string(format!("tests/cases/second/{deck}.sp")).unwrap();
+    second_filled(deck, corner, netlist, &[])
+}
+
+/// As `second_on`, with each `{key}` of the deck replaced by its value.
+fn second_filled(deck: &str, corner: &Corner, netlist: &str, fill: &[(&str, String)]) -> std::collections::BTreeMap<String, f64> {
+    let mut template = std::fs::read_to_string(format!("tests/cases/second/{deck}.sp")).unwrap();
+    for (key, value) in fill {
+        template = template.replace(&format!("{{{key}}}"), value);
+    }
     let netlist =
         std::fs::canonicalize(netlist).unwrap_or_else(|e| panic!("{netlist}: {e}; run signoff extract signoff/ota.toml ota"));
     let text = at_corner(&template, corner, netlist.to_str().unwrap()).unwrap();
@@ -304,5 +313,56 @@ fn tail_replica_against_m3_on_the_schematic() {
         // the replica is one of M3's 40 units, so it carries a fortieth of the tail current
         let ratio = get(&format!("m3_ids_{side}")) / get(&format!("rep_ids_{side}"));
         assert!((ratio / 40.0 - 1.0).abs() < 0.01, "cm {side}: M3 carries {ratio} times the replica's current");
+    }
+}
+
+#[test]
+#[ignore]
+fn psrr_pos_against_a_supply_step_on_the_follower() {
+    let values = values();
+    let ac = pick(&values, "psrr_pos", "tt", "layout").unwrap();
+    assert_eq!(ac.len(), 1, "one psrr_pos at tt on the layout");
+    let step = second_extracted("psrr_step", &TT);
+    println!("psrr_pos {} dB against {:.3} dB from a {:.1} nV shift", ac[0], step["psrr_pos_db"], step["shift_nv"]);
+    assert!((ac[0] - step["psrr_pos_db"]).abs() < 2.0, "{} dB against {}", ac[0], step["psrr_pos_db"]);
+}
+
+#[test]
+#[ignore]
+fn cmrr_against_the_slope_of_a_common_mode_sweep() {
+    let values = values();
+    let ac = pick(&values, "cmrr", "tt", "layout").unwrap();
+    assert_eq!(ac.len(), 1, "one cmrr at tt on the layout");
+    let sweep = second_extracted("cmrr_sweep", &TT);
+    println!("cmrr {} dB against {:.3} dB from a slope of {:.4e}", ac[0], sweep["cmrr_db"], sweep["slope"]);
+    assert!((ac[0] - sweep["cmrr_db"]).abs() < 2.0, "{} dB against {}", ac[0], sweep["cmrr_db"]);
+}
+
+#[test]
+#[ignore]
+fn swing_ends_against_two_operating_points_a_millivolt_apart() {
+    // the ends and their AC gains come from the bench's own points, which the table must agree with
+    let values = values();
+    for corner in CORNERS {
+        let log = format!("build/signoff/ota/spec/swing/{}/run.log", corner.name);
+        let text = std::fs::read_to_string(&log).unwrap_or_else(|e| panic!("{log}: {e}; run the sign-off first"));
+        let ends = swing::ends(&swing::read_points(&text).unwrap(), 70.0).unwrap();
+        let low = pick(&values, "swing_low", corner.name, "layout").unwrap()[0];
+        let high = pick(&values, "swing_high", corner.name, "layout").unwrap()[0];
+        assert!((low - ends.low.out).abs() < 1e-6 && (high - ends.high.out).abs() < 1e-6, "{}: table {low} and {high} V against the log", corner.name);
+
+        let fill = [
+            ("low", format!("{}", ends.low.target)),
+            ("low_up", format!("{}", ends.low.target + 1e-3)),
+            ("high", format!("{}", ends.high.target)),
+            ("high_up", format!("{}", ends.high.target + 1e-3)),
+        ];
+        let dc = second_filled("swing_points", &corner, EXTRACTED, &fill);
+        println!(
+            "{}: low end {low} V, {} dB against {:.3} dB; high end {high} V, {} dB against {:.3} dB",
+            corner.name, ends.low.gain_db, dc["gain_low_db"], ends.high.gain_db, dc["gain_high_db"]
+        );
+        assert!((ends.low.gain_db - dc["gain_low_db"]).abs() < 1.0, "{} low end", corner.name);
+        assert!((ends.high.gain_db - dc["gain_high_db"]).abs() < 1.0, "{} high end", corner.name);
     }
 }

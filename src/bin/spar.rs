@@ -3,7 +3,7 @@ use std::process::ExitCode;
 
 use spar_weave::cells::{self, OtaSizes};
 use spar_weave::design::characterise;
-use spar_weave::sim::ngspice;
+use spar_weave::sim::{ngspice, swing};
 use spar_weave::design::ota::{self, Targets};
 use spar_weave::layout::tech;
 use spar_weave::Error;
@@ -11,7 +11,8 @@ use spar_weave::Error;
 const USAGE: &str = "usage: spar build [--kit NAME] [--out DIR] [--kprime FILE] [--target KEY=VALUE ...] [--size KEY=UM ...] [CELL ...]
        spar check CELL.gds CELL.toml
        spar characterise [--out FILE] [--runs DIR]
-       spar size [--kprime FILE] [--target KEY=VALUE ...]";
+       spar size [--kprime FILE] [--target KEY=VALUE ...]
+       spar swing LOG --min-db GAIN";
 
 fn value<'a>(rest: &mut impl Iterator<Item = &'a String>, flag: &str) -> Result<&'a String, Error> {
     rest.next().ok_or_else(|| Error::new(format!("{flag} needs a value\n{USAGE}")))
@@ -136,6 +137,34 @@ fn check(args: &[String]) -> Result<(), Error> {
     }
 }
 
+/// The swing bench's figures from its log, for signoff's post step.
+fn swing(args: &[String]) -> Result<(), Error> {
+    let mut log = None;
+    let mut min_db = None;
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--min-db" => {
+                let text = value(&mut rest, arg)?;
+                min_db = Some(text.parse::<f64>().map_err(|_| Error::new(format!("--min-db: '{text}' is not a number")))?);
+            }
+            flag if flag.starts_with('-') => return Err(Error::new(format!("unknown option {flag}\n{USAGE}"))),
+            path if log.is_none() => log = Some(PathBuf::from(path)),
+            extra => return Err(Error::new(format!("one log only, not also {extra}\n{USAGE}"))),
+        }
+    }
+    let log = log.ok_or_else(|| Error::new(format!("swing needs the bench's log\n{USAGE}")))?;
+    let min_db = min_db.ok_or_else(|| Error::new(format!("swing needs --min-db\n{USAGE}")))?;
+    let text = std::fs::read_to_string(&log).map_err(|e| Error::new(format!("{}: {e}", log.display())))?;
+    let points = swing::read_points(&text).map_err(|e| Error::new(format!("{}: {e}", log.display())))?;
+    let ends = swing::ends(&points, min_db)?;
+    println!("out_low_v = {}", ends.low.out);
+    println!("gain_low_db = {}", ends.low.gain_db);
+    println!("out_high_v = {}", ends.high.out);
+    println!("gain_high_db = {}", ends.high.gain_db);
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
@@ -143,6 +172,7 @@ fn main() -> ExitCode {
         Some("characterise") => characterise(&args[1..]),
         Some("check") => check(&args[1..]),
         Some("size") => size(&args[1..]),
+        Some("swing") => swing(&args[1..]),
         _ => Err(Error::new(USAGE)),
     };
     match result {

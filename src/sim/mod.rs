@@ -2,3 +2,4 @@
 
 pub mod crosscheck;
 pub mod ngspice;
+pub mod swing;
