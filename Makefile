@@ -8,12 +8,12 @@ CONFIGS := signoff/ota.toml
 APT_TOOLS := pdftotext:poppler-utils
 
 
-.PHONY: all deps views cells check committed test cargo-test signoff crosscheck pending studies bench-check picture clean
+.PHONY: all deps python views cells check rules committed test cargo-test signoff crosscheck pending studies bench-check picture clean
 
 all: views
 
 # tools that the tests call; installed from Debian where missing
-deps:
+deps: python
 	@for pair in $(APT_TOOLS); do \
 	  tool=$${pair%%:*}; package=$${pair#*:}; \
 	  if ! command -v $$tool >/dev/null 2>&1; then \
@@ -25,6 +25,12 @@ deps:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT must name the folder that holds ihp-sg13g2"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing: it is the project's sign-off command"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "ngspice is missing: the sizing and characterisation run it"; exit 1; }
+
+# the python that scripts/rules.py, its tests and the picture run under
+python:
+	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE must name the python that has the klayout module"; exit 1; }
+	@test "$$("$$PYTHON_EXE" -c 'import klayout.db, numpy; print("found")' 2>/dev/null)" = found || \
+	  { echo "PYTHON_EXE ($$PYTHON_EXE) cannot import klayout.db and numpy"; exit 1; }
 
 $(SPAR): deps Cargo.toml Cargo.lock $(shell find src -name "*.rs")
 	$(CARGO) build --release --locked
@@ -47,6 +53,16 @@ check: $(SPAR)
 	  $(SPAR) check $(BUILD)/gds/$$cell.gds $$manifest || status=1; \
 	done; \
 	if [ $$found = 0 ]; then echo "check: no manifest under $(BUILD)/intent"; exit 1; fi; \
+	exit $$status
+
+# LU.b and the wide-line spacing rules on every built cell
+rules: python
+	@status=0; found=0; \
+	for gds in $(BUILD)/gds/*.gds; do \
+	  [ -e "$$gds" ] || continue; found=1; \
+	  "$$PYTHON_EXE" scripts/rules.py $$gds || status=1; \
+	done; \
+	if [ $$found = 0 ]; then echo "rules: no GDS under $(BUILD)/gds"; exit 1; fi; \
 	exit $$status
 
 # characterise, then size from the new record, and copy the built views over the committed ones
@@ -81,6 +97,7 @@ pending:
 
 test: cargo-test views
 	@$(MAKE) --no-print-directory check; status=$$?; \
+	$(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory crosscheck || status=1; \
 	$(MAKE) --no-print-directory pending; \
@@ -116,8 +133,7 @@ bench-check:
 	awk -v start=$$start -v end=$$end 'BEGIN { printf "spar check ota_fold: %.3f s, mean of 20\n", (end - start) / 20 }'
 
 # picture of the whole OTA for the documents, outside make test
-picture:
-	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE must name the python that has the klayout module"; exit 1; }
+picture: python
 	$$PYTHON_EXE scripts/render_layout.py $(BUILD)/gds/ota.gds doc/ota_layout.png 1600
 
 clean:

@@ -10,7 +10,8 @@ The blocks built on it are a folded-cascode OTA (3.3 V, 10 pF), a 4-bit trim-fus
 |---|---|
 | `make` | builds `spar`, characterises the hv devices, sizes the OTA and writes every view of every cell into `build/` |
 | `make check` | `spar check` on every built cell that has a manifest |
-| `make test` | `cargo test`, `make`, `make check`, `signoff run` on every configuration, the second methods against the sign-off's figures, then prints `signoff/pending` |
+| `make rules` | `scripts/rules.py` on every built GDS: the farthest N+ diffusion from a substrate tie (LU.b) and the least space beside wide lines (M1.e, Mn.e, M1.f, Mn.f, TM2.bR), each with its margin |
+| `make test` | `cargo test`, `make`, `make check`, `make rules`, `signoff run` on every configuration, the second methods against the sign-off's figures, then prints `signoff/pending` |
 
 Both install what they need that is missing (`poppler-utils` from Debian, for the rule-table test). `make committed` copies the built SPICE, LEF, intent views and `kprime.toml` over the committed ones in `views/` after a deliberate change, `make cells` redraws the cells and the schematic from the committed `kprime.toml` without characterising, `make studies` runs the studies in `studies/`, `make bench-check` times `spar check` against the kit's KLayout LVS on `ota_fold`, and `make picture` draws `build/gds/ota.gds` to `doc/ota_layout.png` with KLayout's Python (`$PYTHON_EXE`). The last three are kept out of CI.
 
@@ -28,7 +29,7 @@ Both install what they need that is missing (`poppler-utils` from Debian, for th
 | `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS with Magic and Netgen, extraction, the LEF check, the benches over corners and mismatch, the rebuilt views and the faults (`missing_dummy`, `narrow_dummy`, `pair_gate_moved`, `ring_gap` and `pair_ring_unjoined` through `make check`) |
 | cargo and rustc | the library and the `spar` command |
 | ngspice | the characterisation, the sizing's operating-point check, the second methods and the studies, and called by `signoff` |
-| Magic, Netgen, KLayout | called by `signoff`; KLayout's Python module also draws the layout picture (`scripts/render_layout.py`) |
+| Magic, Netgen, KLayout | called by `signoff`; KLayout's Python module (`$PYTHON_EXE`, with numpy) also runs `scripts/rules.py` and draws the layout picture (`scripts/render_layout.py`) |
 | the IHP SG13G2 kit under `$PDK_ROOT` | models, decks and the layout rules document |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, which lists every unmet row and every part not built yet. `make test` fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
@@ -70,7 +71,7 @@ The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a
 | `views/` | committed SPICE, LEF and intent views and `kprime.toml`, held equal to `build/` by `[[rebuilt]]` |
 | `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply`, and `openloop` (open-loop gain under a DC servo and the tail source's headroom over its saturation voltage, at input common modes of 1.2 V and VDD - 0.6 V) |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | Rust tests (among them the second methods for R1, R2 and the tail ratios in `second_cells.rs`), the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, and the fault patches in `tests/faults/` |
-| `scripts/` | `render_layout.py`, a PNG of a cell's GDS with the main layers in distinct colours |
+| `tests/` | Rust tests (among them the second methods for R1, R2 and the tail ratios in `second_cells.rs`), the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, the generator of the rule cases in `tests/cases/rules/`, and the fault patches in `tests/faults/` |
+| `scripts/` | `rules.py`, the project's own measure of LU.b and the wide-line spacing rules on a GDS (`doc/ota.rst`), and `render_layout.py`, a PNG of a cell's GDS with the main layers in distinct colours |
 | `studies/` | short simulations run outside CI |
 | `doc/` | the OTA, the intent check, the design review table and the changes to the plan |
