@@ -311,7 +311,7 @@ fn lu_b_of_the_built_cells_against_tie_reach() {
         assert_eq!(found.code, 0, "{name}");
         match (&reach.substrate, found.figure(name, "LU.b")) {
             (Some(reach), Some(figure)) => {
-                println!("{name}: LU.b {figure:.3} um from the script, {:.1} nm from tie_reach", reach.distance);
+                println!("{name}: LU.b {figure:.3} um from the script; tie_reach: {reach}");
                 assert!((figure * 1000.0 - reach.distance).abs() <= 2.0, "{name}: {figure} um against {reach}");
             }
             (None, None) => {
