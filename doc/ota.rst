@@ -405,6 +405,36 @@ OUT    top     Metal3  from the OUT strap, 22 um right of the axis
 
 In the sign-off run on commit df6955c the cell passes DRC with the kit's deck, LVS against the schematic ``views/spice/ota.spice`` (the cells' dummies are dropped as shorted devices), extraction and the LEF check, and ``spar check`` finds every group, array and ring of the five cells in it, centroids within 0.0 nm. Its extracted wiring capacitance is 1437.0 fF.
 
+Layout rules
+------------
+
+``scripts/rules.py`` measures LU.b and the spacing rules for wide lines on the flattened GDS of a cell, and prints each rule as a figure with its limit, its margin and the place of the worst case. ``make rules`` runs it on every GDS in ``build/gds``, and ``make test`` fails if a cell misses a rule or cannot be measured. A rule with nothing to measure in a cell (no N+ diffusion, no line wide enough, no neighbour within 2 um beyond the limit) is printed as such. Only the drawing datatype of each layer is read.
+
+N+ is Activ outside pSD and NWell, and a substrate tie is the part in pSD and outside NWell of an island of Activ that holds a whole Cont and that no GatPoly crosses, the derivation of ``layout::ties`` (SG13G2 Layout Rules, section 4.2, with neither nSD:block nor PWell drawn). A cell with nSD, nSD:block, PWell or PWell:block over Activ is refused. The figure of LU.b is the largest distance from any point of the N+ region to the nearest tie. It is found by branch and bound over trapezoids of the region, and the search stops when no part left can lie more than 0.5 nm beyond the figure. The verdict is taken on that bound. The kit's KLayout deck takes every pSD Activ in PWell as a tie and, as written, flags only N+ shapes that do not touch the ties grown by 20 um, so it would not flag an N+ strip that starts 1 um from a tie and runs 60 um. The script fails that strip at 61 um. The deck was not run on it.
+
+A line is wide where it remains after the metal is shrunk and grown again by half the width in the rule, so a line of exactly 0.3 um is not wider than 0.3 um. The figure is the least space between the facing edges of a wide line and any shape of the same layer (a notch of the line itself included) where the two edges overlap over more than the run in the rule. TopMetal2 over IND, where TM2.bR does not apply, is refused.
+
+The figures of ``ota`` are those of ``make rules`` on commit 4eb3a45.
+
+=======  =========  =====================================  ============  ===================  ==================
+Rule     Layer      Applies beside a line                  Limit (um)    ``ota`` (um)         Place (um)
+=======  =========  =====================================  ============  ===================  ==================
+LU.b     Activ      (farthest N+ from a substrate tie)     <= 20         10.685               (157.980, 79.235)
+M1.e     Metal1     wider than 0.3 um, run above 1 um      >= 0.22       0.800                (97.110, 14.270)
+Mn.e     Metal2     wider than 0.39 um, run above 1 um     >= 0.24       0.640                (157.980, 3.740)
+Mn.e     Metal3     wider than 0.39 um, run above 1 um     >= 0.24       no neighbour
+Mn.e     Metal4     wider than 0.39 um, run above 1 um     >= 0.24       no neighbour
+Mn.e     Metal5     wider than 0.39 um, run above 1 um     >= 0.24       no Metal5
+M1.f     Metal1     wider than 10 um, run above 10 um      >= 0.6        no line wide enough
+Mn.f     Metal2..4  wider than 10 um, run above 10 um      >= 0.6        no line wide enough
+Mn.f     Metal5     wider than 10 um, run above 10 um      >= 0.6        no Metal5
+TM2.bR   TopMetal2  wider than 5 um, run above 50 um       >= 5          no TopMetal2
+=======  =========  =====================================  ============  ===================  ==================
+
+Every rule passes on the five cells as well, and LU.b is 4.938 um in ``ota_pair``, 4.215 um in ``ota_tail`` and 10.685 um in ``ota_mirror``. ``ota_fold`` and ``ota_bias`` hold no N+ diffusion. On Metal3 and Metal4 of ``ota`` the wide lines (the VSS trunk, the VDD rail, the pads over the sides of the fold's ring and via landings of 0.4 um) have no neighbour within 2.24 um over a run above 1 um.
+
+The LU.b figure of every cell is compared with ``layout::ties::tie_reach`` in ``tests/rules_script.rs``, within 2 nm, and both find no N+ diffusion in the same cells. On ``ota`` the script reads 10.685 um on the edge of the mirror's row and ``tie_reach`` 10.684 um at a point 1 nm inside that edge, where its search settles. The cases of ``tests/cases/rules/make_cases.py`` put each rule 5 nm inside and 5 nm past its limit, with lines that are not wide enough or runs that are not long enough beside them, and a hand figure of 17 um from an N+ corner to a tie's corner (15 um across and 8 um up).
+
 Offset budget
 -------------
 
@@ -449,3 +479,5 @@ Not done
 * The extraction holds capacitance only. Wire resistance (``parasitics = "rc"``) has not been tried on the OTA.
 * The operating-point check steers the tail at mid-supply only.
 * The trim DAC is not built, and ``ota`` has no TRIM port yet.
+* ``scripts/rules.py`` takes the parallel run of each pair of facing edges alone, so a neighbour that steps 5 nm nearer halfway along is taken as two runs of 0.9 um and passes M1.e at 0.21 um (``jogged_neighbour_over_two_short_runs``, ignored in ``cargo test`` as a known miss).
+* TM2.bR is not measured on TopMetal2 over IND, which the script refuses.
