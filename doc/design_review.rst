@@ -51,7 +51,7 @@ Three reviewers rebuilt the OTA schematic from the plan's sizes with the kit's h
      - none
      - The 0.5 V drops put the low end of the output near 0.6 V, and 2.9 V cannot be reached from the 3.0 V supply of ss_hot.
      - No fix. The rows are stretch rows, their limits stay, and they will stand unmet with their best figures.
-     - Not built yet: the swing bench (``bench:swing``), which reports both figures at every corner.
+     - The swing bench in the sign-off run on commit d666f92 gives out_low_v of 0.65 V at tt and ff_cold and 0.75 V at ss_hot, and out_high_v of 2.65 V, 2.35 V and 2.75 V (Folded-cascode OTA, Sign-off table). Both rows stay on the pending list with these figures.
 
 Second review of the plan
 -------------------------
@@ -322,6 +322,26 @@ One reviewer was given the plan and the change (the rows of islands, ``CascodeMi
      - The change did not repeat that the fold row is mirrored and that the pair's end dummies stand on islands of their own.
      - No change. Both are stated in Changes to the plan (Matched rows, Dummies), and the check prints a centroid offset of 0.0 nm for the fold row.
      - ``make check`` (Intent check, Figures of the OTA cells).
+
+Review of the parts not built yet
+---------------------------------
+
+After the OTA's cells were built, the parts of the plan that were not (the trim DAC, the fuse read path, the benches psrr, cmrr, swing and read, and the rule measurements) were given to one reviewer with the requirements, the locked tables and the OTA's schematic figures. Three of its four findings (the CLK edge with READ low, the sign of the trim code and the LSB at ff_cold) are rows above. The fourth is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 26 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - The kit's LU.b check does not measure every part of an N+ area
+     - medium
+     - The kit's deck flags only N+ shapes that do not touch the substrate ties grown by 20 um. An N+ strip 0.5 um by 60 um that starts 1 um from a tie passes, although its far end is 61 um away.
+     - ``scripts/rules.py`` measures the distance from every point of the N+ region outside NWell to the nearest substrate tie, and ``make test`` fails on a miss.
+     - The case ``lu_b_strip`` fails at 61.000 um in ``tests/rules_script.rs``, beside cases 5 nm either side of 20 um and two strips at 15 um and 25 um in both orders. ``make rules`` measures every built cell, and on ``ota`` the farthest N+ lies 10.685 um from a tie (Folded-cascode OTA, Layout rules).
 
 Review of the whole OTA
 -----------------------

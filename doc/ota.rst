@@ -1,7 +1,7 @@
 Folded-cascode OTA
 ==================
 
-The OTA is single-ended, with an hv NMOS input pair, hv PMOS fold sources and cascodes, and a self-biased wide-swing NMOS cascode mirror as its load. It runs from 3.0 V to 3.6 V, sinks a 10 uA reference at IBIAS and drives 10 pF. This page describes the schematic as ``spar build`` writes it (``views/spice/ota.spice``). The OTA is not laid out yet, so every figure below is a schematic figure.
+The OTA is single-ended, with an hv NMOS input pair, hv PMOS fold sources and cascodes, and a self-biased wide-swing NMOS cascode mirror as its load. It runs from 3.0 V to 3.6 V, sinks a 10 uA reference at IBIAS and drives 10 pF. This page describes the schematic as ``spar build`` writes it (``views/spice/ota.spice``), its layout, and its figures on the schematic and after extraction.
 
 Ports
 -----
@@ -143,9 +143,20 @@ openloop     10 pF load, OUT held at mid-supply by a servo of gain 10 on INN thr
              1 GH and 1 F low-pass, AC into INP, input common mode at 1.2 V and then at   gain_cm_high_db,
              VDD - 0.6 V; VDS of M3 less the saturation voltage of a one-unit replica     tail_excess_cm_low_v,
                                                                                           tail_excess_cm_high_v
+psrr         the servo of ``openloop``, inputs at mid-supply; three AC runs with 1 V     psrr_pos_db,
+             on INP, on VDD and on VSS, each supply gain divided into the differential   psrr_neg_db at 2 Hz
+             gain; VSS of the OTA has a source of its own, so the inputs, MID, the       and at 1 MHz
+             servo and the load stay on the bench's ground
+cmrr         the same servo; AC on INP, then on the common-mode source under both        cmrr_db at 2 Hz
+             inputs; the common-mode gain divided into the differential gain             and at 1 MHz
+swing        the servo holds OUT at each point from 0.2 V to VDD - 0.2 V in steps of     out_low_v,
+             50 mV; the AC gain at 2 Hz at each point; ``spar swing`` reads the points   out_high_v
+             and walks out from mid-supply to the last points that hold 70 dB
 ===========  ==========================================================================  ==================
 
 The offset servo has a gain of 100 because larger gains converge only through source stepping. Behind the OTA's own gain it leaves less than 10 nV of error in ``vos_mv``. The open-loop servo has a gain of 10, because at 100 the second operating point at ff_cold converges only through source stepping, and it holds OUT within 10 uV of mid-supply.
+
+The swing servo limits INN to 0.5 V either side of the common mode (a gain of 10 through a tanh), so that an operating point still exists where OUT cannot reach its target, and a point counts only where OUT lies within 1 mV of its target. From the zero start Newton's method fails at every point and ngspice falls back on gmin stepping, so the swing deck starts with source stepping, which finds the same points in about a third of the time. ``spar swing`` refuses a log with a point missing, repeated or unreadable, and a sweep whose middle point misses 70 dB. The ends are the last points reached from the middle without passing a point that misses, so a passing point beyond a failing one does not count.
 
 The extracted netlist renumbers its devices, so M3's own saturation voltage cannot be probed there. ``openloop`` drives a replica of one unit of M3 (5.37 um by 2 um) from IBIAS on its gate and the tail node on its drain, and prints VDS of M3 less the replica's ``vdss``. On the schematic at tt the replica's saturation voltage equals M3's own within 1%, and M3 carries 40.0 times its current (``tail_replica_against_m3_on_the_schematic``). Its rows are the project's own, in ``signoff/ota.toml``: the gain at each common mode must meet the dc_gain limit of 70 dB, and the headroom of M3 must be at least 0.1 V.
 
@@ -284,6 +295,51 @@ Each figure below is the value at each corner from ``values.csv``. The extracted
      - 12.03
      - 11.74
      - MHz
+   * - psrr_pos (stretch)
+     - >= 60
+     - 131.98
+     - 131.80
+     - 117.43
+     - 117.44
+     - 125.90
+     - 125.69
+     - dB
+   * - psrr_neg (stretch)
+     - >= 60
+     - 85.52
+     - 85.52
+     - 84.50
+     - 84.50
+     - 85.50
+     - 85.50
+     - dB
+   * - cmrr (stretch)
+     - >= 70
+     - 111.13
+     - 111.15
+     - 106.88
+     - 106.88
+     - 111.36
+     - 111.40
+     - dB
+   * - swing_low (stretch)
+     - <= 0.4
+     - 0.65
+     - 0.65
+     - 0.75
+     - 0.75
+     - 0.65
+     - 0.65
+     - V
+   * - swing_high (stretch)
+     - >= 2.9
+     - 2.65
+     - 2.65
+     - 2.35
+     - 2.35
+     - 2.75
+     - 2.75
+     - V
    * - area (stretch)
      - <= 40000
      -
@@ -294,11 +350,55 @@ Each figure below is the value at each corner from ``values.csv``. The extracted
      -
      - um2
 
-Every binding row and both rows of the project's own open-loop bench are met after extraction at the three corners, and ugf_7mhz and area are met. The stretch rows psrr_pos, psrr_neg, cmrr, swing_low and swing_high have no bench yet and were not measured.
+Every binding row and both rows of the project's own open-loop bench are met after extraction at the three corners, and ugf_7mhz and area are met. The rows psrr_pos, psrr_neg, cmrr, swing_low and swing_high are those of the sign-off run in a copy of commit d666f92 (ext) and of ``signoff sim --schematic`` on the same benches (sch). The figures of the other rows in that run equal those of df6955c to the digits shown.
+
+Of the stretch rows, psrr_pos, psrr_neg and cmrr are met at every corner, and both swing rows are missed at every corner. The low end of the swing misses its 0.4 V by 0.25 V at tt and ff_cold and by 0.35 V at ss_hot. The high end misses its 2.9 V by 0.25 V at tt, 0.55 V at ss_hot and 0.15 V at ff_cold. This is the design review's finding on the swing rows. R2's drop holds the drains of the mirror M10, M11 about 0.5 V above VSS, below the cascodes M8, M9, and R1's drop holds the drains of the fold sources M4, M5 about 0.5 V below VDD, above the cascodes M6, M7. At ss_hot 2.9 V is 0.1 V from the 3.0 V supply. Both rows stay on the pending list with these figures.
+
+The supply rejection differs between the rails. At DC a change of VDD moves the currents of M4 and M5 together, because their gates follow VDD through the bias branch, and the mirror copies the change in one branch onto the other, so it cancels at OUT (131.8 dB at tt). A change of VSS with the inputs held moves OUT nearly as far as VSS itself, because OUT lies between two high-impedance branches and only the mirror's side is tied to VSS, so psrr_neg comes to the open-loop gain within 0.5 dB. At 1 MHz the extracted wiring capacitance from OUT to the substrate couples VSS into OUT, and psrr_neg falls from 67.4 dB on the schematic to 57.2 dB after extraction at tt.
+
+======================  ==========  ==========  ==========
+Figure at 1 MHz (ext)   tt          ss_hot      ff_cold
+======================  ==========  ==========  ==========
+psrr_pos_1mhz_db        63.99       61.22       65.69
+psrr_neg_1mhz_db        57.20       55.40       58.65
+cmrr_1mhz_db            81.32       82.50       81.35
+======================  ==========  ==========  ==========
+
+The figures at 1 MHz are printed by the benches for the datasheet and are not limits. They are those of the same sign-off run.
 
 The extraction holds capacitance only, so the DC figures (dc_gain, supply_current and the open-loop rows) agree with the schematic to four or five digits. The wiring on OUT and on the fold nodes lowers the unity-gain frequency by 2.4% to 2.5% and the phase margin by 1.3 to 1.4 degrees at every corner, and slows the rising edge by 1.1% to 1.3% and the falling edge by 2.1% to 2.3%.
 
 The one change larger than 10% is the upper offset figure, 2.83 mV on the schematic and 3.55 mV after extraction (+25%). The extracted netlist holds every finger as a device of its own (M1 as 12 devices of 6.815 um), and the kit's mismatch model draws each instance apart, so the 40 fixed seeds fall on other random values. The sample mean moved from -0.091 mV to +0.195 mV and the sample sigma from 0.974 mV to 1.120 mV. A 40-sample mean carries a standard error of about 0.17 mV and a 40-sample sigma about 11%, so both moves lie within two standard errors, and the operating point, which the DC rows show unchanged, adds nothing systematic. Both sigmas lie below the hand sum of 1.298 mV (Offset budget).
+
+Extraction with wire resistance
+-------------------------------
+
+``ota`` is signed off on Magic's extraction with capacitance only. The extraction with wire resistance (``parasitics = "rc"``) was run once on ``ota`` in a copy of commit c2d4272, with every bench at the three corners. It splits the nets into 3,406 resistors beside 552 capacitors, and takes 13 s. The table gives each row at tt with both extractions, the capacitance-only figures from the sign-off run on d666f92.
+
+==========================  ==========  ==========  ==========
+Row at tt                   c           rc          change
+==========================  ==========  ==========  ==========
+dc_gain (dB)                85.04       85.17       +0.2%
+ugf (MHz)                   10.14       10.09       -0.5%
+phase_margin (deg)          73.22       72.97       -0.3%
+slew_rate rising (V/us)     10.02       9.96        -0.6%
+slew_rate falling (V/us)    9.16        9.14        -0.2%
+offset (mV)                 -3.16/3.55  (none)
+supply_current (uA)         288.30      283.67      -1.6%
+psrr_pos (dB)               131.80      104.08      -21%
+psrr_neg (dB)               85.52       85.48       -0.05%
+cmrr (dB)                   111.15      107.31      -3.5%
+swing_low (V)               0.65        0.65        0
+swing_high (V)              2.65        2.65        0
+openloop_gain_cm_low (dB)   84.90       85.04       +0.2%
+openloop_gain_cm_high (dB)  84.97       85.10       +0.2%
+tail_headroom_cm_low (V)    0.243       0.243       0
+tail_headroom_cm_high (V)   1.472       1.472       0
+==========================  ==========  ==========  ==========
+
+The one change larger than 5% is psrr_pos, which falls by 28 dB and still meets its 60 dB by 44 dB. Its DC figure rests on the cancellation of a change in the fold currents through the mirror, and any difference between the two branches sets how far the cancellation goes. The wire resistance of the supply and of each branch adds such a difference. That mechanism was not isolated by a run of its own.
+
+The extraction with wire resistance is not used for sign-off, for three reasons seen in that run. In sample 4 of the 40 offset samples ngspice settled on a false operating point, with OUT 0.21 V below mid-supply and 21 V across the inputs, so the offset row has no figure (the other 39 samples give -2.90 mV and 3.36 mV as mean less and plus three sigma). Seeded with the expected node voltages the same sample converges through gmin stepping to -2.51 mV, in 11 s against 2 s. The swing bench's operating point failed at ff_cold under source stepping, and with gmin stepping a point takes about 12 s against 1.7 s. The 61 runs of the benches took 2,319 s of simulation in all, against 1,061 s for the same runs on the capacitance-only netlist in the sign-off run on d666f92, although the swing run at ff_cold stopped early. The row ``tool:ota:rc_extraction`` of the pending list holds this.
 
 Second methods
 --------------
@@ -333,8 +433,27 @@ Each bench figure is compared once with a second method in ``tests/crosscheck.rs
    * - openloop, headroom
      - M3's own vdss and current on the schematic at tt, against the replica's
      - 1% for vdss and for the current ratio of 40, 1 mV for the headroom
+   * - psrr, psrr_pos
+     - a 10 mV step on VDD in 1 us under the follower at mid-supply on the extracted netlist, and the shift of OUT 44 us later
+     - 2 dB at tt
+   * - cmrr
+     - the slope of INN less the common mode between two operating points 20 mV apart in common mode under the servo, on the extracted netlist
+     - 2 dB at tt
+   * - swing
+     - OUT held at each end that the bench found and 1 mV above it on the extracted netlist, and the change of the input difference that the servo needs
+     - 1 dB at each end at every corner
 
 The open-loop run reads a unity-gain frequency about 1.6% above the loop bench, because in the follower the input capacitance of INN loads OUT and in the open-loop run the servo's inductor hides it. The rising edge slews about 1.5% above I3 / CL and the falling edge about 6% below, because the tail current follows its drain voltage with the input level and the edges couple into the bias nodes. The schematic has no wiring, so the load of the slew estimate is the bench's 10 pF alone.
+
+The new figures move OUT or INN by nanovolts, so their decks run with reltol of 1e-6, vntol of 1e-12 V and abstol of 1e-16 A, and the transient reads its first and last points from the vectors, because ``meas`` keeps six digits. In the run of ``make test`` in a copy of commit d666f92, with the step deck as now committed (its step at 5 us and its end at 50 us, which moves the figure by 0.04 dB from a run to 200 us), psrr_pos is 131.80 dB against 132.23 dB from a shift of 2.4 nV, and cmrr 111.149 dB against 111.150 dB from a slope of 2.77e-6. The swing ends agree within 0.09 dB:
+
+=======  ===========================  ===========================
+Corner   Low end: bench / DC (dB)     High end: bench / DC (dB)
+=======  ===========================  ===========================
+tt       0.65 V: 71.08 / 71.13        2.65 V: 71.83 / 71.76
+ss_hot   0.75 V: 73.61 / 73.64        2.35 V: 71.20 / 71.11
+ff_cold  0.65 V: 73.65 / 73.68        2.75 V: 70.74 / 70.74
+=======  ===========================  ===========================
 
 The layout's unity-gain frequency is compared with gm1 / (2 pi (CL + Cout)), where Cout is the sum of the extracted capacitors that have OUT at one end. ``make crosscheck`` writes ``build/extracted/ota.spice`` with ``signoff extract signoff/ota.toml ota`` before the comparison, because the sign-off run keeps its extracted netlists in its own folder. On the schematic at tt the loop bench reads 10.39 MHz against 11.55 MHz from gm1 of 725.6 uS over 10 pF, about 10% below. The loop bench run with loads of 20 pF and 40 pF puts about 0.85 pF of device capacitance on OUT (the drains of M7 and M9, and the gate of M2 through INN), which accounts for 7.5%, and the pole at the folding nodes takes about 2.5% more at 10 pF. After extraction ``make crosscheck`` reads 10.14 MHz from the sign-off at tt against 11.45 MHz from gm1 of 725.6 uS over 10 pF and 85.1 fF of extracted wiring on OUT, 11.5% below, the same shortfall as on the schematic with 2.4% more from the wiring at the fold nodes.
 
@@ -475,8 +594,8 @@ The patched pair of ``half_width_offset`` is unbalanced by a factor of 2 in W/L 
 Not done
 --------
 
-* The benches psrr, cmrr and swing are not written, so those stretch rows are not measured.
-* The extraction holds capacitance only. Wire resistance (``parasitics = "rc"``) has not been tried on the OTA.
+* The swing rows are not met at any corner (Sign-off table).
+* ``ota`` is signed off on the extraction with capacitance only. The extraction with wire resistance was run once and is not used (Extraction with wire resistance).
 * The operating-point check steers the tail at mid-supply only.
 * The trim DAC is not built, and ``ota`` has no TRIM port yet.
 * ``scripts/rules.py`` takes the parallel run of each pair of facing edges alone, so a neighbour that steps 5 nm nearer halfway along is taken as two runs of 0.9 um and passes M1.e at 0.21 um (``jogged_neighbour_over_two_short_runs``, ignored in ``cargo test`` as a known miss).

@@ -7,7 +7,7 @@ OTA follower at VDD/2 with a 10 mV step on VDD, 10 pF load
 .param supply = {vdd}
 .options reltol=1e-6 vntol=1e-12 abstol=1e-16
 
-vsup vdd 0 pwl(0 {supply} 20u {supply} 21u {supply + 0.01})
+vsup vdd 0 pwl(0 {supply} 5u {supply} 6u {supply + 0.01})
 ibias vdd ibias dc 10u
 vinp inp 0 {supply / 2}
 
@@ -17,7 +17,7 @@ cload out 0 10p
 .control
 set num_threads=1
 set numdgt=12
-tran 0.1u 200u
+tran 0.1u 50u
 
 * first point against the last, read from the vectors because meas keeps six digits
 let last = length(time) - 1

@@ -19,6 +19,7 @@ Both install what they need that is missing (`poppler-utils` from Debian, for th
 |---|---|
 | `spar characterise` | fits K' of each hv device role from ngspice operating points and iterates with the sizing until gm1 agrees within 2% (`build/kprime.toml`) |
 | `spar size` | prints what the sizing procedure returns from `views/kprime.toml` |
+| `spar swing LOG --min-db GAIN` | reads the points of a run of the `swing` bench and prints the lowest and highest OUT reached from mid-supply at which the open-loop gain still meets GAIN; `signoff` runs it after each run of the bench |
 | `spar build` | sizes the OTA, runs its operating-point check at three corners, and writes the views |
 | `spar check CELL.gds CELL.toml` | the intent check: centroids, dummies and their sizes, the placement of the gates, rings and rppd unit sizes read from the GDS against the manifest (`doc/intent_check.rst`) |
 
@@ -69,7 +70,7 @@ The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a
 | `src/cells/` | a file for each cell of the OTA (`ota_pair`, `ota_fold`, `ota_tail`, `ota_mirror`, `ota_bias`), `ota` (the whole OTA from its cells), and the drawn sizes and the writing of views in `cells/mod.rs` |
 | `src/bin/spar.rs` | the `spar` command |
 | `views/` | committed SPICE, LEF and intent views and `kprime.toml`, held equal to `build/` by `[[rebuilt]]` |
-| `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply`, and `openloop` (open-loop gain under a DC servo and the tail source's headroom over its saturation voltage, at input common modes of 1.2 V and VDD - 0.6 V) |
+| `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply`, and `openloop` (open-loop gain under a DC servo and the tail source's headroom over its saturation voltage, at input common modes of 1.2 V and VDD - 0.6 V), `psrr` and `cmrr` (the gain from VDD, from VSS and from the input common mode to OUT against the open-loop gain, under the same servo) and `swing` (the open-loop gain with OUT held at each point from 0.2 V to VDD - 0.2 V) |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | Rust tests (among them the second methods for R1, R2 and the tail ratios in `second_cells.rs`), the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, the generator of the rule cases in `tests/cases/rules/`, and the fault patches in `tests/faults/` |
 | `scripts/` | `rules.py`, the project's own measure of LU.b and the wide-line spacing rules on a GDS (`doc/ota.rst`), and `render_layout.py`, a PNG of a cell's GDS with the main layers in distinct colours |
