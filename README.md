@@ -72,7 +72,7 @@ The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a
 | `views/` | committed SPICE, LEF and intent views and `kprime.toml`, held equal to `build/` by `[[rebuilt]]` |
 | `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply`, and `openloop` (open-loop gain under a DC servo and the tail source's headroom over its saturation voltage, at input common modes of 1.2 V and VDD - 0.6 V), `psrr` and `cmrr` (the gain from VDD, from VSS and from the input common mode to OUT against the open-loop gain, under the same servo) and `swing` (the open-loop gain with OUT held at each point from 0.2 V to VDD - 0.2 V) |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | Rust tests (among them the second methods for R1, R2 and the tail ratios in `second_cells.rs`), the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, the generator of the rule cases in `tests/cases/rules/`, and the fault patches in `tests/faults/` |
+| `tests/` | Rust tests (among them the second methods for R1, R2 and the tail ratios in `second_cells.rs`, and `swing_command.rs` for `spar swing`), the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, the generator of the rule cases in `tests/cases/rules/`, and the fault patches in `tests/faults/` |
 | `scripts/` | `rules.py`, the project's own measure of LU.b and the wide-line spacing rules on a GDS (`doc/ota.rst`), and `render_layout.py`, a PNG of a cell's GDS with the main layers in distinct colours |
 | `studies/` | short simulations run outside CI |
 | `doc/` | the OTA, the intent check, the design review table and the changes to the plan |
