@@ -351,18 +351,11 @@ fn swing_ends_against_two_operating_points_a_millivolt_apart() {
         let high = pick(&values, "swing_high", corner.name, "layout").unwrap()[0];
         assert!((low - ends.low.out).abs() < 1e-6 && (high - ends.high.out).abs() < 1e-6, "{}: table {low} and {high} V against the log", corner.name);
 
-        let fill = [
-            ("low", format!("{}", ends.low.target)),
-            ("low_up", format!("{}", ends.low.target + 1e-3)),
-            ("high", format!("{}", ends.high.target)),
-            ("high_up", format!("{}", ends.high.target + 1e-3)),
-        ];
-        let dc = second_filled("swing_points", &corner, EXTRACTED, &fill);
-        println!(
-            "{}: low end {low} V, {} dB against {:.3} dB; high end {high} V, {} dB against {:.3} dB",
-            corner.name, ends.low.gain_db, dc["gain_low_db"], ends.high.gain_db, dc["gain_high_db"]
-        );
-        assert!((ends.low.gain_db - dc["gain_low_db"]).abs() < 1.0, "{} low end", corner.name);
-        assert!((ends.high.gain_db - dc["gain_high_db"]).abs() < 1.0, "{} high end", corner.name);
+        for (end, point) in [("low", &ends.low), ("high", &ends.high)] {
+            let fill = [("point", format!("{}", point.target)), ("point_up", format!("{}", point.target + 1e-3))];
+            let dc = second_filled("swing_points", &corner, EXTRACTED, &fill)["gain_db"];
+            println!("{} {end} end: {} V, {} dB against {dc:.3} dB", corner.name, point.out, point.gain_db);
+            assert!((point.gain_db - dc).abs() < 1.0, "{} {end} end: {} dB against {dc}", corner.name, point.gain_db);
+        }
     }
 }

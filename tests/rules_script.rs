@@ -301,8 +301,11 @@ fn lu_b_of_the_built_cells_against_tie_reach() {
     let sizes = OtaSizes::default();
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("rules_script").join("cells");
     fs::create_dir_all(&folder).unwrap();
-    for name in ["ota_pair", "ota_fold", "ota_tail", "ota_mirror", "ota_bias", "ota"] {
-        let view = if name == "ota" { cells::ota::ota(&sizes) } else { cells::by_name(name, &sizes) }.unwrap();
+    let mut views = cells::all(&sizes).unwrap();
+    views.push(cells::ota::ota(&sizes).unwrap());
+    assert_eq!(views.len(), 6);
+    for view in &views {
+        let name = view.name();
         let gds = folder.join(format!("{name}.gds"));
         view.gds().save(&gds).unwrap();
 

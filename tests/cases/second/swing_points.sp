@@ -1,4 +1,4 @@
-OTA open-loop gain at the ends of the swing from two operating points 1 mV apart in OUT, DC servo on INN
+OTA open-loop gain at one end of the swing from two operating points 1 mV apart in OUT, DC servo on INN
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include views/spice/ota.spice
@@ -9,7 +9,7 @@ OTA open-loop gain at the ends of the swing from two operating points 1 mV apart
 
 vsup vdd 0 {vdd}
 ibias vdd ibias dc 10u
-vmid mid 0 {low}
+vmid mid 0 {point}
 vcm cm 0 {supply / 2}
 
 xdut vdd 0 cm inn out ibias ota
@@ -20,27 +20,16 @@ einn inn cm out mid 10
 set num_threads=1
 set numdgt=12
 
-* OUT held at each end and 1 mV above it; the input difference that the servo needs gives the gain
+* OUT held at the end and 1 mV above it; the input difference that the servo needs gives the gain
 op
 let first = v(inn) - v(cm)
 let out_first = v(out)
 set first = "$&first"
 set out_first = "$&out_first"
-alter vmid dc = {low_up}
+alter vmid dc = {point_up}
 op
-let gain_low_db = 20 * log10(abs((v(out) - $out_first) / (v(inn) - v(cm) - $first)))
-print gain_low_db
-
-alter vmid dc = {high}
-op
-let first = v(inn) - v(cm)
-let out_first = v(out)
-set first = "$&first"
-set out_first = "$&out_first"
-alter vmid dc = {high_up}
-op
-let gain_high_db = 20 * log10(abs((v(out) - $out_first) / (v(inn) - v(cm) - $first)))
-print gain_high_db
+let gain_db = 20 * log10(abs((v(out) - $out_first) / (v(inn) - v(cm) - $first)))
+print gain_db
 .endc
 
 .end
