@@ -9,7 +9,7 @@ vmid mid 0 {vdd / 2}
 vcm cm 0 {vdd / 2} ac 0
 vinp inp cm dc 0 ac 0
 
-xdut vdd 0 inp inn out ibias ota
+xdut vdd 0 inp inn out ibias 0 0 0 0 ota
 cload out 0 10p
 
 * DC servo as in the supply bench; INN follows CM, so a common-mode signal reaches both inputs

@@ -11,7 +11,7 @@ emid mid 0 vdd 0 0.5
 vcm cm 0 dc 1.2
 vinp inp cm dc 0 ac 1
 
-xdut vdd 0 inp inn out ibias ota
+xdut vdd 0 inp inn out ibias 0 0 0 0 ota
 cload out 0 10p
 
 * DC servo: INN = CM + 10 (OUT - MID) through an LC low-pass with its corner near 5 uHz,

@@ -11,7 +11,7 @@ vmid mid 0 {vdd / 2}
 vcm cm 0 {vdd / 2}
 vinp inp cm dc 0 ac 0
 
-xdut vdd vss inp inn out ibias ota
+xdut vdd vss inp inn out ibias vss vss vss vss ota
 cload out 0 10p
 
 * DC servo: INN = CM + 10 (OUT - MID) through an LC low-pass with its corner near 5 uHz,

@@ -13,7 +13,7 @@ vmid mid 0 0.2
 vcm cm 0 {vdd / 2}
 vinp inp cm dc 0 ac 1
 
-xdut vdd 0 inp inn out ibias ota
+xdut vdd 0 inp inn out ibias 0 0 0 0 ota
 cload out 0 10p
 
 * DC servo with a gain of 10 near its target and INN held within 0.5 V of CM, so that the operating

@@ -46,7 +46,7 @@ Three reviewers rebuilt the OTA schematic from the plan's sizes with the kit's h
      - medium
      - gm1 is largest at ff_cold, so a full-scale sink of 3.85 uA moves the offset by only 4.7 mV there, against an expected 3 sigma of about 4.1 mV.
      - The LSB current is sized for a full scale of at least 6 mV each way at ff_cold (about 0.7 uA a step).
-     - Not built yet: the trim DAC's rows for range and step (``cell:ota_trim_dac``).
+     - ``spar build`` sizes the LSB from the simulated slope at ff_cold (1.183 mV per uA, LSB 0.80 uA), and the rows ``trim_full_scale`` and ``trim_step`` are met on the extracted OTA at every corner, 8.47 mV each way at ff_cold at the least (Folded-cascode OTA, Offset trim).
    * - The stretch swing rows cannot be met as planned
      - none
      - The 0.5 V drops put the low end of the output near 0.6 V, and 2.9 V cannot be reached from the 3.0 V supply of ss_hot.
@@ -71,7 +71,7 @@ These cases were found by reading the plan and the specification. Each held for 
      - high
      - The plan says only that TRIM[3] chooses the fold node. A user and a DAC designer who read the sign differently turn +4 mV into about +8 mV, past the 6 mV limit, with fuses that cannot be restored. Every table bench ties TRIM to VSS.
      - TRIM[3] = 1 lowers ``vos_mv``. A bench measures ``vos_mv`` at all 16 codes and checks the sign, each step and the full scale at every corner.
-     - Not built yet: ``cell:ota_trim_dac`` and its bench.
+     - The ``trim`` bench and its rows ``trim_sign``, ``trim_zero``, ``trim_full_scale`` and ``trim_step``, met on the extracted OTA at every corner, and the fault ``trim_sign_swapped``, which swaps the fold nodes of the sign switches in the schematic and the layout alike (Folded-cascode OTA, Offset trim and Faults).
    * - A CLK edge while READ is low overwrites the stored trim code
      - high
      - With READ low no current flows in the fuses or references, so a latch fired by CLK decides from its own offset and Q can change. The ``read`` bench pulses READ and CLK together and never meets this state.
@@ -131,7 +131,7 @@ A reviewer who had no part in the changes was given only the plan and the change
      - low
      - In sign-magnitude, 1000 has magnitude 0, so it cannot lower ``vos_mv``.
      - The rule holds for magnitudes 1 to 7, and code 8 equals code 0.
-     - Not built yet: ``cell:ota_trim_dac`` and its bench.
+     - ``trim_sign`` counts magnitudes 1 to 7 only, and ``trim_zero`` holds code 8 within 0.05 mV of code 0 (0.19 uV at ss_hot at the most).
    * - Port text only on the pin datatype
      - low
      - The kit's KLayout LVS deck reads net names from 8/25 and 10/25, so text on 8/2 and 10/2 alone is not seen there.
@@ -376,9 +376,69 @@ A reviewer who had no part in the layout was given only the plan and the section
      - medium
      - F1 and F2 run only in the 3 um between the pair and the fold, 14 um either side of the axis. A DAC placed off the axis would reach one fold node past the other's wire and the tail node's, and its two wires could not be mirror images.
      - The DAC is to stand on the axis, with its wires to F1 and F2 as mirror images and crossings in Metal4.
-     - Not built yet: the row ``cell:ota_trim_dac`` carries the rule.
+     - The DAC stands on the axis between the tail and the pair, and its wires to F1 and F2 are one Metal3 shape and its mirror image, 14 um either side of the axis, below the pair's wires to the fold. Their Metal2 runs out from the sign switches pass under the Metal3 wires of INP, INN and T, so no crossing in Metal4 was needed. ``ota_fold_node_wires_are_mirror_images`` checks both pairs, and the drc and lvs items of ``ota`` pass.
    * - The OUT port wire and the bias's spacing were not defined
      - low
      - The rule that both wires of a pair span the same heights did not say whether NG is extended past the mirror's cascode row to match the wire that takes OUT to the top edge. The spacing of the bias to the pair was given as 2 um between p+ rings, the spacing between cells as 3 um.
      - The change now states both. OUT reaches the top edge on a wire of its own, 22 um right of the axis, and the mirror-image pair ends at the mirror's cascode row. R1's ring faces the pair's ring at 2 um, and the bias's n-well stands 3 um or more from every other cell.
      - The drc item of ``ota``, and ``ota_cascode_wires_are_mirror_images``.
+
+Review of the trim DAC
+----------------------
+
+A reviewer who had no part in the DAC was given only the plan and the section of the changes to the plan on the trim DAC, with the schematic's trim figures at tt. The reviewer built the DAC alone in ngspice from the sizes given, with PB1 set so that a replica of M12 carries 6.25 uA and the fold nodes held at VDD - 0.4 V, and ran its operating point at all 16 codes at the three corners and five crossings, the capacitance of F1 and F2 at 10 MHz, a sweep of TRIM3 at tt and 40 mismatch samples at ff_cold. The OTA itself was not simulated in the review. The cases that held were the sign, code 8 against code 0 (at most 0.79 nA into a fold node, at 125 C and 3.6 V on the ff models), the binary weights (1 : 1.998 : 3.989 at tt), the switches on and off at every corner, the decode at the rails, and the locked rows with TRIM on VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 26 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - The built LSB is 8% to 17% above 0.80 uA
+     - medium
+     - The sinks' drains sit near TN (1.9 V to 2.6 V) and the reference diode at 0.61 V to 0.66 V, so channel-length modulation makes a sink carry 0.896 uA at tt, 0.864 uA at ss_hot and 0.938 uA at ff_cold a unit. The full scale at ff_cold is 8.47 mV, not the 6.6 mV of the sizing.
+     - No change to the sizing. The excess lies on the safe side of the full-scale row, and with it the full scale keeps its 6 mV at three sigma of unit mismatch (the next row). The page of the OTA gives the measured step at each corner, and the second method compares the step with the sink's own current, not with the nominal LSB.
+     - ``trim_step_against_sink_current_over_gm1`` (``make crosscheck``) and the row ``trim_full_scale`` (Folded-cascode OTA, Offset trim).
+   * - The sizing's margin does not cover the DAC's mismatch
+     - medium
+     - Over 40 mismatch samples at ff_cold the code 7 current has a sigma of 4.3%, so three sigma takes 13% off the full scale, more than the 10% that the 6.6 mV target leaves above 6 mV. A DAC at exactly 0.80 uA would reach about 5.8 mV at three sigma.
+     - No change. With the excess of the row above, three sigma leaves about 7.4 mV at ff_cold. The trim rows are simulated at the nominal point only, because 40 samples of 16 codes at three corners would take about 20 minutes of CI.
+     - The reviewer's 40-sample run only. The full scale under mismatch is not in CI, and the page of the OTA says so under Not done.
+   * - The supply budget gave the DAC 0 uA at code 0
+     - low
+     - The reference branch draws 1.6 uA at every code and the decode one LSB more while TRIM3 is high.
+     - The changes to the plan give the reference's 1.6 uA. The supply row is measured with the DAC in place.
+     - The row ``supply_current``, 297.46 uA at ff_cold against 295.66 uA without the DAC (Folded-cascode OTA, Offset trim).
+   * - A trimmed OTA slews about 6% slower on one edge
+     - low
+     - While the pair steers the whole tail to one side, the DAC still sinks its code from one fold node, so the output current is I3 plus or minus up to 6.6 uA, and 9.3 V/us becomes about 8.7 V/us on one edge.
+     - No change. The locked rows tie TRIM to VSS, and 8.7 V/us still meets 8 V/us.
+     - Not run. The step bench at codes 7 and 15 is listed under Not done on the page of the OTA.
+   * - Equal capacitance on F1 and F2 at every code was claimed
+     - low
+     - The fold node whose sign switch is on also carries TN: 4.3 fF against 3.4 fF at codes 0 and 8, and up to 5.8 fF at codes 7 and 15, about 0.3% of a fold node.
+     - The changes to the plan now say that the node whose switch is on also carries TN.
+     - The reviewer's AC run. The trim rows and ``trim_zero`` show no offset from it at codes 0 and 8.
+   * - The sign decode switches at about 0.6 V of TRIM3
+     - low
+     - MTI turns on at about 0.6 V at tt, so a TRIM3 held between the rails would steer part of the code to each fold node (2.33 uA and 0.30 uA at 0.6 V).
+     - The TRIM inputs are logic levels, and the changes to the plan say that they must be driven to VSS or VDD. The fuse latches drive them so.
+     - The reviewer's sweep of TRIM3. The ``trimmed`` bench of the fuse bank will drive TRIM from the latches (``unbuilt:bench:trimmed``).
+   * - The order of the sink units was not given
+     - low
+     - The change named a ratioed group but no order, dummies or manifest entry.
+     - The changes to the plan give the order (MT2 MTR MT1 MT2 MT0 MT2 MT1 MTR MT2) and the dummies.
+     - ``make check`` on ``ota_trim_dac`` and ``ota``: centroid of the sinks 0.0 nm, pattern DACDBDCAD as in the manifest.
+   * - The feed's n-well stands on one side of the axis, below the pair
+     - low
+     - The n-well ring of MTF and MTL lies right of the axis, so its edge is nearer one half of the pair, and the PB1 wire to the feed rises on the same side.
+     - No change. The n-well's top edge lies about 8 um below the top of the DAC, so more than 10 um from the pair's devices and outside the pair's ring, the A B B A order of the pair cancels a linear gradient, and the PB1 wire stands 17 um beyond F2's, 31.4 um right of the axis.
+     - Reasoned only. The offset row on the extracted OTA, which draws each finger's mismatch, shows no systematic shift (Folded-cascode OTA, Offset trim).
+   * - The new devices change the fixed-seed mismatch draws
+     - low
+     - About 20 new instances, and the extraction's own order of devices, give every sample other random values, so the offset figures before and after the DAC differ by sampling alone.
+     - No change. The page of the OTA gives the figures before and after and their sampling error.
+     - Folded-cascode OTA, Offset trim.

@@ -15,6 +15,10 @@ INP      input      non-inverting input, common mode 1.2 V to VDD - 0.6 V
 INN      input      inverting input
 OUT      output     drives 10 pF
 IBIAS    input      10 uA sunk into the diode MB1
+TRIM0    input      trim magnitude, bit 0 (VSS or VDD)
+TRIM1    input      trim magnitude, bit 1
+TRIM2    input      trim magnitude, bit 2
+TRIM3    input      trim sign, 1 lowers the offset
 =======  =========  =====================================================
 
 Devices
@@ -37,6 +41,15 @@ MB1       hv NMOS  21.48   2          4        IBIAS diode, 4 units
 MB2       hv NMOS  26.85   2          5        bias sink, 5 units
 R1        rppd     1       8.89 each  17       bias branch resistor, 40.02 kOhm
 R2        rppd     1       8.89 each  3        mirror self-bias resistor, 7.06 kOhm
+MTF       hv PMOS  7.88    2          2        trim reference feed, 2 units of 3.94 um
+MTR       hv NMOS  8       2          2        trim reference diode, 2 units of 4 um
+MT0       hv NMOS  4       2          1        trim sink, 1 LSB
+MT1       hv NMOS  8       2          2        trim sink, 2 LSB
+MT2       hv NMOS  16      2          4        trim sink, 4 LSB
+ST0..ST2  hv NMOS  4       0.5        2        trim bit switches
+STP, STN  hv NMOS  10      0.5        4        trim sign switches to F1 and F2
+MTI       hv NMOS  4       0.5        2        sign decode, TRIM3B low while TRIM3 is high
+MTL       hv PMOS  3.94    2          1        sign decode load, one feed unit
 ========  =======  ======  =========  =======  =======================================
 
 The bias branch is a replica of both fold halves. M12 and M13 copy M4 and M6, and M14 and M15 copy M5 and M7, each at the current density of the device it copies, so that the two halves together draw 12.5 uA, one tenth of a fold source, by their sizes. MB2 sinks that current from the node PB2, and R1 between PB1 (the gates of M4, M5, M12 and M14) and PB2 (the gates of the cascodes) sets the drain-source voltage of the fold sources. R2 lies between the gates of the mirror cascodes (NG) and the mirror (NM) in the left branch and sets the drain-source voltage of M10 and M11 in the same way. The tail, the diode and the sink are whole numbers of one unit (40, 4 and 5), so their ratios (10 and 1.25) are exact. R1 and R2 are whole numbers of one rppd unit of 2.35 kOhm, whose length comes from the kit's sheet resistance over its electrical width (12 nm wider than drawn) and is rounded up to the grid. Every rppd body terminal is on VSS.

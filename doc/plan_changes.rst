@@ -59,6 +59,19 @@ A wire is as wide as its largest current at 1 mA/um, and a junction has one via 
 
 The p+ rings of the pair and of R1 are joined to the top side of the tail's ring by Metal1 1 um wide across the 3 um between them, and the bias's n-well ring to the fold's in the same way. These joins carry a ring's share of current at most, the bias branch's 25 uA. The substrate joins every p+ ring in LVS, so a missing join would pass LVS. ``spar check`` follows metal alone, and VSS is named only at its port, so it finds such a ring off VSS. A Metal3 trunk on VSS, 2 um wide, runs from the side of the mirror's ring that faces the fold down to the bottom edge, and lands through arrays of vias on that side and on both horizontal sides of the tail's ring. VDD enters both vertical sides of the fold's ring alike, through arrays of vias up to Metal3 and a Metal4 rail 2 um wide over the ring's top, so that the Metal1 of each side carries half of the fold sources' current (about 0.25 mA/um). Every via of these arrays must stand on the Metal1 of its own net, and one that would not is refused. The bias's R1 ring faces the pair's ring (both p+ on VSS, 2 um apart), and the bias's n-well ring lies 3 um or more from every other cell. The ports are Metal3 at the cell's edges: VDD at the left, VSS, INP, INN and IBIAS at the bottom, and OUT at the top, on a wire of its own 22 um right of the axis from the OUT strap, so that the NG wire needs no extension past the mirror's cascode row. Inner nets are named once each by text (F1, F2, T, NG, NM, PB1 and PB2, with C1, C2, PXA and PXB from the cells). The schematic of ``ota`` is the sized design's netlist, without the cells' dummies, which LVS drops as shorted devices. The manifest of ``ota`` holds the groups, arrays and rings of every cell with their nets renamed, each name prefixed by its cell where it does not begin with it (``mirror_cascode``, ``bias_r1``).
 
+The trim DAC
+------------
+
+The plan gives the DAC's function and its units. Where it leaves a choice open, ``ota_trim_dac`` makes it as follows.
+
+- The LSB is mirrored from PB1. A PMOS feed MTF, two units of a copy of the bias replica M12 scaled to one LSB (3.94 um by 2 um a unit), drives the reference diode MTR of two sink units, and the sinks MT0, MT1 and MT2 are 1, 2 and 4 units of the same NMOS (4 um by 2 um). The LSB therefore tracks IBIAS through the OTA's own bias, and no ideal source is left in the cell. The reference draws 1.6 uA from VDD at every code.
+- The sink units are one ``Ratioed`` group, each unit on an island of its own in the symmetric order MT2 MTR MT1 MT2 MT0 MT2 MT1 MTR MT2 with one dummy at each end, so the centroids of the three weights and the reference coincide and ``spar check`` proves it.
+- ``spar build`` sizes the LSB from the slope of the offset against an ideal 1 uA sink on F1 of the sized schematic at ff_cold, rounded up to 0.05 uA, for a full scale of 6.6 mV there. The ideal sink exists only in that sizing run.
+- Each sink drain reaches a common node TN through its bit switch ST0, ST1 or ST2, and TN reaches F1 through STP (gate TRIM3) or F2 through STN (gate TRIM3B). STP and STN are one ``CommonCentroid<Abba>`` group of 2.5 um by 0.5 um fingers, so each fold node carries the drain of one equal sign switch. The node whose switch is on also carries TN, a few fF more on a fold node of about 0.8 pF. With TRIM[2:0] = 0 no current flows in TN, so code 8 equals code 0 whichever sign switch is on.
+- TRIM3B comes from an hv NMOS MTI (gate TRIM3) loaded by one PMOS feed unit MTL, so the decode draws one LSB from VDD while TRIM3 is high and nothing otherwise. Its threshold is about 0.6 V, so every TRIM input must be driven to VSS or VDD, as the fuse latches do.
+- TRIM3 = 1 sinks from F1, which lowers the offset, because M1 must then carry less current to hold the mirror balanced.
+- In ``ota`` the DAC stands on the axis between the tail and the pair, in a p+ ring of its own with its feed in an n-well ring to the right. Its F1 and F2 straps run out in Metal2 to 14 um either side of the axis and rise in Metal3 to the pair's drain straps, under the wires of the pair to the fold, as one mirror-image pair. The trim bits leave the DAC's gate bars in Metal3 down to the bottom edge, past the tail, between the input wires (6 um either side of the axis). The DAC's ring is joined to the pair's ring above and the tail's below in Metal1, its n-well ring to the fold's ring in Metal1, and its feed's gate to the fold sources' PB1 bar by a Metal3 wire of its own.
+
 Ports
 -----
 

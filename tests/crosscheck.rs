@@ -1,4 +1,4 @@
-//! The comparisons marked ignored read the table of a finished `signoff run signoff/ota.toml`,
+//! Most comparisons marked ignored read the table of a finished `signoff run signoff/ota.toml`,
 //! whose figures are those of the extracted OTA, and the netlist of `signoff extract`;
 //! `make test` runs them after the sign-off with `--ignored`.
 
@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 use spar_weave::design::characterise;
 use spar_weave::sim::crosscheck::{self, at_corner, net_capacitance, pick, read_values};
 use spar_weave::sim::ngspice::{self, Corner, CORNERS, TT};
-use spar_weave::sim::swing;
+use spar_weave::sim::{swing, trim};
 use spar_weave::design::offset;
 use spar_weave::design::ota::{self, Bias, Targets};
 
@@ -149,7 +149,7 @@ fn input_gm(corner: &Corner) -> f64 {
     let deck = format!(
         "OTA input device at the follower's operating point\n{}.include {}\n\n\
          vsup vdd 0 {{vdd}}\nibias vdd ibias dc 10u\nemid mid 0 vdd 0 0.5\nvinp inp mid dc 0\n\
-         xdut vdd 0 inp out out ibias ota\n\n.control\nset num_threads=1\nop\n{probes}.endc\n\n.end\n",
+         xdut vdd 0 inp out out ibias 0 0 0 0 ota\n\n.control\nset num_threads=1\nop\n{probes}.endc\n\n.end\n",
         corner.header(),
         netlist.display()
     );
@@ -179,6 +179,30 @@ fn ugf_on_the_layout_against_input_gm_over_load() {
         gm1 * 1e6,
         wiring * 1e15
     );
+}
+
+#[test]
+#[ignore]
+fn trim_step_against_the_lsb_current_over_input_gm() {
+    // code 1 sinks one LSB from F2, so the servo must move that current from M2 to M1, which
+    // takes I(MT0) / gm1 of input offset
+    let found = second("trim_step", &TT);
+    let get = |name: &str| ngspice::figure(&found, name).unwrap();
+    assert!((get("trim0_v") - TT.vdd).abs() < 1e-6, "TRIM0 at {} V", get("trim0_v"));
+    let step = get("vos1_mv") - get("vos0_mv");
+    let predicted = get("mt0_ua") / get("m1_gm_us") * 1e3;
+    println!("code 1 raises vos by {step:.4} mV against {predicted:.4} mV from {:.4} uA over {:.1} uS", get("mt0_ua"), get("m1_gm_us"));
+    assert!(step > 0.0, "code 1 moved vos by {step} mV");
+    assert!((step / predicted - 1.0).abs() < 0.10, "{step} mV against {predicted} mV");
+
+    // the trim bench, read as spar trim reads it, must find the same first step
+    let template = std::fs::read_to_string("benches/trim.sp").unwrap();
+    let netlist = std::fs::canonicalize("views/spice/ota.spice").unwrap();
+    let deck = at_corner(&template, &TT, netlist.to_str().unwrap()).unwrap();
+    let log = ngspice::run(&scratch("trim_bench_tt"), &deck).unwrap();
+    let figures = trim::Figures::of(&trim::read_codes(&log).unwrap()).unwrap();
+    println!("the trim bench's first step {:.4} mV", figures.steps_mv[0]);
+    assert!((figures.steps_mv[0] / step - 1.0).abs() < 1e-3, "bench {} mV against {step} mV", figures.steps_mv[0]);
 }
 
 #[test]

@@ -98,7 +98,7 @@ fn ota_devices_are_the_schematic() {
 fn ota_ports_lie_on_the_cell_edges() {
     let view = whole();
     let b = view.layout.bbox();
-    assert_eq!(view.ports, ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]);
+    assert_eq!(view.ports, ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]);
     for port in &view.layout.ports {
         let r = port.rect;
         assert!(r.x0 == b.x0 || r.x1 == b.x1 || r.y0 == b.y0 || r.y1 == b.y1, "{} at {r:?} is inside {b:?}", port.name);
@@ -111,14 +111,24 @@ fn ota_fold_node_wires_are_mirror_images() {
     let view = whole();
     let layout = &view.layout;
     let x = axis(layout);
-    let longest = |net| on_net(layout, METAL3, net).max_by_key(|r| r.height()).unwrap();
-    let (f1, f2) = (longest("F1"), longest("F2"));
-    assert_eq!(mirrored(&f1, x), f2);
-    assert!(f1.x1 < x && f2.x0 > x);
-    for via in [VIA1, VIA2] {
-        assert_eq!(inside(layout, via, "F1", &f1), inside(layout, via, "F2", &f2), "{}", via.name);
+    // the pair's drains up to the fold, and the DAC's sign switches up to the pair's drains
+    let long = |net| {
+        let longest = on_net(layout, METAL3, net).max_by_key(|r| r.height()).unwrap();
+        let mut wires: Vec<Rect> = on_net(layout, METAL3, net).filter(|r| r.x0 == longest.x0 && r.height() > 5_000).collect();
+        wires.sort_by_key(|r| r.y0);
+        wires
+    };
+    let (f1, f2) = (long("F1"), long("F2"));
+    assert_eq!(f1.len(), 2);
+    assert_eq!(f2.len(), 2);
+    for (a, b) in f1.iter().zip(&f2) {
+        assert_eq!(mirrored(a, x), *b);
+        assert!(a.x1 < x && b.x0 > x);
+        for via in [VIA1, VIA2] {
+            assert_eq!(inside(layout, via, "F1", a), inside(layout, via, "F2", b), "{}", via.name);
+        }
     }
-    assert_eq!(inside(layout, VIA2, "F1", &f1), 2);
+    assert!(f1[0].y1 > f1[1].y0, "the DAC's wire meets the fold's at the pair's drain straps");
 }
 
 #[test]

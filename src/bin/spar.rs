@@ -2,7 +2,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 use spar_weave::cells::{self, OtaSizes};
-use spar_weave::design::characterise;
+use spar_weave::design::{characterise, trim};
 use spar_weave::sim::{ngspice, swing};
 use spar_weave::design::ota::{self, Targets};
 use spar_weave::layout::tech;
@@ -12,7 +12,8 @@ const USAGE: &str = "usage: spar build [--kit NAME] [--out DIR] [--kprime FILE] 
        spar check CELL.gds CELL.toml
        spar characterise [--out FILE] [--runs DIR]
        spar size [--kprime FILE] [--target KEY=VALUE ...]
-       spar swing LOG --min-db GAIN";
+       spar swing LOG --min-db GAIN
+       spar trim LOG";
 
 fn value<'a>(rest: &mut impl Iterator<Item = &'a String>, flag: &str) -> Result<&'a String, Error> {
     rest.next().ok_or_else(|| Error::new(format!("{flag} needs a value\n{USAGE}")))
@@ -39,16 +40,31 @@ fn build(args: &[String]) -> Result<(), Error> {
     }
     tech::check_kit(&kit)?;
 
-    // size and draw, then hold every current source out of its knee before any view is written
-    let design = ota::size(&targets, &characterise::load_process(&kprime)?)?;
+    // size, with the trim LSB from the offset slope of the sized schematic, and draw; then hold
+    // every current source out of its knee before any view is written
+    let process = characterise::load_process(&kprime)?;
+    let provisional = ota::size(&targets, &process)?;
+    let mut sizes = OtaSizes::from_design(&provisional);
+    for assignment in &overrides {
+        sizes.set(assignment)?;
+    }
+    // a refused size or name must leave no file behind, so draw once before the slope runs
+    cells::render(&names, &sizes, Some(&provisional))?;
+    cells::writable(&out, &cells::FOLDERS)?;
+    let slope = trim::slope(&provisional, &out.join("sizing"))?;
+    targets.trim_lsb = trim::lsb_for(slope)?;
+    let design = ota::size(&targets, &process)?;
+    println!(
+        "ota_trim_dac: offset slope {:.3} mV/uA at ff_cold, LSB {:.2} uA, full scale {:.2} mV there",
+        slope * 1e-3,
+        design.trim.lsb * 1e6,
+        7.0 * design.trim.lsb * slope * 1e3
+    );
     let mut sizes = OtaSizes::from_design(&design);
     for assignment in &overrides {
         sizes.set(assignment)?;
     }
     let (views, files) = cells::render(&names, &sizes, Some(&design))?;
-    let mut folders: Vec<&str> = files.iter().map(|(folder, _, _)| *folder).collect();
-    folders.push("sizing");
-    cells::writable(&out, &folders)?;
 
     let rows = ota::check_operating_point(&design, &out.join("sizing"))?;
     let tightest = rows.iter().min_by(|a, b| a.spare().total_cmp(&b.spare())).expect("rows exist");
@@ -165,6 +181,37 @@ fn swing(args: &[String]) -> Result<(), Error> {
     Ok(())
 }
 
+/// The trim bench's figures from its log, for signoff's post step.
+fn trim(args: &[String]) -> Result<(), Error> {
+    use spar_weave::sim::trim::{read_codes, Figures};
+
+    let log = match args {
+        [flag, ..] if flag.starts_with('-') => return Err(Error::new(format!("unknown option {flag}\n{USAGE}"))),
+        [log] => PathBuf::from(log),
+        [] => return Err(Error::new(format!("trim needs the bench's log\n{USAGE}"))),
+        [_, extra, ..] => return Err(Error::new(format!("one log only, not also {extra}\n{USAGE}"))),
+    };
+    let text = std::fs::read_to_string(&log).map_err(|e| Error::new(format!("{}: {e}", log.display())))?;
+    let vos = read_codes(&text).map_err(|e| Error::new(format!("{}: {e}", log.display())))?;
+    let figures = Figures::of(&vos).map_err(|e| Error::new(format!("{}: {e}", log.display())))?;
+
+    println!("code  vos (mV)  step (mV)");
+    for (code, v) in vos.iter().enumerate() {
+        match figures.step_to(code) {
+            Some(step) => println!("{code:>4}  {v:>8.4}  {step:>9.4}"),
+            None => println!("{code:>4}  {v:>8.4}"),
+        }
+    }
+    println!("sign_count = {}", figures.sign_count);
+    println!("zero_mv = {}", figures.zero_mv);
+    println!("full_scale_mv = {}", figures.full_scale_up_mv);
+    println!("full_scale_mv = {}", figures.full_scale_down_mv);
+    for ratio in figures.step_ratios {
+        println!("step_ratio = {ratio}");
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
@@ -173,6 +220,7 @@ fn main() -> ExitCode {
         Some("check") => check(&args[1..]),
         Some("size") => size(&args[1..]),
         Some("swing") => swing(&args[1..]),
+        Some("trim") => trim(&args[1..]),
         _ => Err(Error::new(USAGE)),
     };
     match result {

@@ -5,6 +5,7 @@ mod ota_fold;
 mod ota_mirror;
 mod ota_pair;
 mod ota_tail;
+mod ota_trim_dac;
 mod shared;
 
 pub mod ota;
@@ -14,10 +15,12 @@ pub use ota_fold::ota_fold;
 pub use ota_mirror::ota_mirror;
 pub use ota_pair::ota_pair;
 pub use ota_tail::ota_tail;
+pub use ota_trim_dac::{ota_trim_dac, RISER_OFFSET as TRIM_RISER_OFFSET};
 
 use std::fs;
 use std::path::{Path, PathBuf};
 
+use crate::design::trim::TrimDac;
 use crate::layout::matched::Ratio;
 use crate::layout::mos::{HvNmos, HvPmos, Mos};
 use crate::views::CellView;
@@ -50,6 +53,7 @@ pub struct OtaSizes {
     pub resistor_units: [u32; 2],
     /// Branch currents of the sizing, which set the widths of the wires between the cells.
     pub currents: Currents,
+    pub trim: TrimDac,
 }
 
 /// Currents of the sized OTA, in A.
@@ -85,11 +89,12 @@ impl Default for OtaSizes {
             resistor_l: 8_890,
             resistor_units: [17, 3],
             currents: Currents { tail: 100e-6, fold: 125e-6, cascode: 75e-6, replica: 12.5e-6, reference: 10e-6 },
+            trim: TrimDac::new(crate::design::trim::LSB_DEFAULT, &pmos(7_700, 2_000, 4), 6.25e-6).expect("default size"),
         }
     }
 }
 
-fn reduced(num: u32, den: u32) -> Ratio {
+pub(crate) fn reduced(num: u32, den: u32) -> Ratio {
     let gcd = (1..=num.min(den)).rev().find(|d| num % d == 0 && den % d == 0).unwrap_or(1);
     Ratio(num / gcd, den / gcd)
 }
@@ -139,6 +144,7 @@ impl OtaSizes {
                 replica: design.sized.i12,
                 reference: design.targets.ibias,
             },
+            trim: design.trim,
         }
     }
 
@@ -170,7 +176,7 @@ impl OtaSizes {
 
 /// Every cell that `make` builds, by name.
 pub fn all(sizes: &OtaSizes) -> Result<Vec<CellView>, Error> {
-    Ok(vec![ota_pair(sizes)?, ota_fold(sizes)?, ota_tail(sizes)?, ota_mirror(sizes)?, ota_bias(sizes)?])
+    Ok(vec![ota_pair(sizes)?, ota_fold(sizes)?, ota_tail(sizes)?, ota_mirror(sizes)?, ota_bias(sizes)?, ota_trim_dac(sizes)?])
 }
 
 /// Make the named cells (every cell when none is named) and write their views under `out`.
@@ -241,6 +247,9 @@ pub fn writable(out: &Path, folders: &[&str]) -> Result<(), Error> {
     Ok(())
 }
 
+/// Folders of the build that `spar build` writes into.
+pub const FOLDERS: [&str; 5] = ["spice", "lef", "intent", "gds", "sizing"];
+
 /// Every folder is made before the first file is written, and every file goes in under a temporary
 /// name that is renamed once all are written, so that a refused folder leaves no view behind.
 pub fn write(files: &[ViewFile], out: &Path) -> Result<(), Error> {
@@ -275,6 +284,7 @@ pub fn by_name(name: &str, sizes: &OtaSizes) -> Result<CellView, Error> {
         "ota_tail" => ota_tail(sizes),
         "ota_mirror" => ota_mirror(sizes),
         "ota_bias" => ota_bias(sizes),
+        "ota_trim_dac" => ota_trim_dac(sizes),
         _ => Err(Error::new(format!("no cell named {name}"))),
     }
 }

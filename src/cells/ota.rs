@@ -1,10 +1,10 @@
 //! The folded-cascode OTA drawn whole from its signed-off cells.
 //!
 //! The cells are copied in flat, each with its nets renamed to the OTA's. From the bottom up:
-//! `ota_tail`; `ota_pair` with `ota_bias` to its left; `ota_fold`; and `ota_mirror` turned over,
-//! so that its cascode row faces the fold cascodes. The pair, the fold and the mirror's rows
-//! share one vertical axis, about which the two branches of every differential path are wired
-//! as mirror images.
+//! `ota_tail`; `ota_trim_dac`; `ota_pair` with `ota_bias` to its left; `ota_fold`; and
+//! `ota_mirror` turned over, so that its cascode row faces the fold cascodes. The DAC, the pair,
+//! the fold and the mirror's rows share one vertical axis, about which the two branches of every
+//! differential path are wired as mirror images.
 
 use std::collections::BTreeMap;
 
@@ -72,6 +72,10 @@ impl WireCurrents {
             ("IBIAS", c.reference),
             ("INP", 0.0),
             ("INN", 0.0),
+            ("TRIM0", 0.0),
+            ("TRIM1", 0.0),
+            ("TRIM2", 0.0),
+            ("TRIM3", 0.0),
             ("VDD", supply),
             ("VSS", supply),
         ] {
@@ -276,6 +280,7 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
     let mut tail = Placed::new(cells::ota_tail(sizes)?, &[]);
     let mut mirror = Placed::new(cells::ota_mirror(sizes)?, &[]);
     let mut bias = Placed::new(cells::ota_bias(sizes)?, &[]);
+    let mut dac = Placed::new(cells::ota_trim_dac(sizes)?, &[]);
 
     // axis of each cell's rows, from a gate bar that spans the rows symmetrically
     let axis = |p: &Placed, bar: &str| -> Result<i64, Error> {
@@ -288,23 +293,24 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
     }
     let x_axis = fold_axis2 / 2;
 
-    // bottom up: tail, then pair and bias, then fold, then the mirror turned over
+    // bottom up: tail, the trim DAC, then pair and bias, then fold, then the mirror turned over
     tail.shift(x_axis - axis(&tail, "IBIAS")? / 2, -tail.bbox().y0);
-    let band = tail.bbox().y1 + CELL_SPACE;
+    dac.shift(x_axis - axis(&dac, "F1")? / 2, tail.bbox().y1 + CELL_SPACE - dac.bbox().y0);
+    let band = dac.bbox().y1 + CELL_SPACE;
     pair.shift(x_axis - axis(&pair, "INP")? / 2, band - pair.bbox().y0);
     bias.shift(pair.bbox().x0 - RING_SPACE - bias.bbox().x1, band - bias.bbox().y0);
     let fold_y = pair.bbox().y1.max(bias.bbox().y1) + CELL_SPACE;
     fold.shift(0, fold_y - fold.bbox().y0);
     mirror.flip();
     mirror.shift(x_axis - axis(&mirror, "NM")? / 2, fold.bbox().y1 + CELL_SPACE - mirror.bbox().y0);
-    for (p, bar) in [(&tail, "IBIAS"), (&pair, "INP"), (&mirror, "NM")] {
+    for (p, bar) in [(&tail, "IBIAS"), (&dac, "F1"), (&pair, "INP"), (&mirror, "NM")] {
         if axis(p, bar)? != fold_axis2 {
             return Err(Error::new(format!("ota: {} is off the fold's axis", p.cell)));
         }
     }
 
     let mut layout = Layout::new("ota");
-    for p in [&tail, &pair, &bias, &fold, &mirror] {
+    for p in [&tail, &dac, &pair, &bias, &fold, &mirror] {
         layout.shapes.extend(p.layout.shapes.iter().cloned());
         layout.labels.extend(p.layout.labels.iter().cloned());
     }
@@ -328,6 +334,24 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
     route::matched_pair(
         &mut layout,
         [("F1", on(METAL2, &d1, left), on(METAL2, &d4, left)), ("F2", on(METAL2, &d2, right), on(METAL2, &d5, right))],
+        width("F1")?.max(width("F2")?),
+        vias("F1")?.max(vias("F2")?),
+    )?;
+
+    // the DAC's sign switches to the fold nodes: their straps run out to the same offsets and
+    // up to the pair's drain straps, mirror images as above
+    let s1 = dac.port("F1")?.1;
+    let s2 = dac.port("F2")?.1;
+    let mut reach_out = |strap: &Rect, x: i64, net: &str| -> Result<Rect, Error> {
+        let out = Rect::new(strap.x0.min(x - 500), strap.y0, strap.x1.max(x + 500), strap.y1);
+        layout.add(METAL2, out, Some(net))?;
+        Ok(out)
+    };
+    let s1 = reach_out(&s1, left, "F1")?;
+    let s2 = reach_out(&s2, right, "F2")?;
+    route::matched_pair(
+        &mut layout,
+        [("F1", on(METAL2, &s1, left), on(METAL2, &d1, left)), ("F2", on(METAL2, &s2, right), on(METAL2, &d2, right))],
         width("F1")?.max(width("F2")?),
         vias("F1")?.max(vias("F2")?),
     )?;
@@ -371,6 +395,15 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
         edge_ports.push((net, Direction::Input, Rect::new(wire.x0, bottom, wire.x1, bottom + 1_000)));
     }
 
+    // trim bits down past the tail, each from the left end of its gate bar's middle
+    for net in ["TRIM0", "TRIM1", "TRIM2", "TRIM3"] {
+        let (layer, bar) = dac.port(net)?;
+        let x = mid(bar.x0, bar.x1) - crate::cells::TRIM_RISER_OFFSET;
+        let wire = riser(&mut layout, net, x, bottom + width(net)? / 2, centre_y(&bar), width(net)?)?;
+        land(&mut layout, net, on(layer, &bar, x), vias(net)?)?;
+        edge_ports.push((net, Direction::Input, Rect::new(wire.x0, bottom, wire.x1, bottom + 1_000)));
+    }
+
     // output from its strap to the top edge, clear of the cascode wires
     let top = mirror.bbox().y1;
     let out_x = x_axis + 22_000;
@@ -385,6 +418,13 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
     let g_bar = fold.port("PB1")?.1;
     riser(&mut layout, "PB1", pb1_x, centre_y(&pb1_bar), centre_y(&g_bar), width("PB1")?)?;
     land(&mut layout, "PB1", on(METAL1, &g_bar, pb1_x), vias("PB1")?)?;
+
+    // and from the fold sources' gates down to the DAC's feed
+    let feed_bar = dac.port("PB1")?.1;
+    let feed_x = mid(feed_bar.x0, feed_bar.x1) + 1_000;
+    riser(&mut layout, "PB1", feed_x, centre_y(&feed_bar), centre_y(&g_bar), width("PB1")?)?;
+    land(&mut layout, "PB1", on(METAL1, &feed_bar, feed_x), vias("PB1")?)?;
+    land(&mut layout, "PB1", on(METAL1, &g_bar, feed_x), vias("PB1")?)?;
 
     let pb2_x = bias_resistor_end(&bias, "PB2")?;
     let sink = tail.port("PB2")?.1;
@@ -406,15 +446,19 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
     }
     land(&mut layout, "PB2", on(METAL1, &gc_bar, gc_x), vias("PB2")?)?;
 
-    // VSS: the pair's and R1's rings to the tail's, and a trunk from the mirror's ring to the
-    // bottom edge past the tail's
+    // VSS: the pair's ring to the DAC's and the DAC's to the tail's, R1's ring to the tail's,
+    // and a trunk from the mirror's ring to the bottom edge past the tail's
     let tail_vss = tail.port("VSS")?.1;
     let tail_sides = tail.ring_sides("VSS", &tail_vss);
     let (tail_bottom, tail_top) = (tail_sides[0], *tail_sides.last().expect("ring"));
     let pair_vss = pair.port("VSS")?.1;
     let pair_bottom = pair.ring_sides("VSS", &pair_vss)[0];
-    for x in [pair_bottom.x0 + 1_000, pair_bottom.x1 - 1_000] {
-        layout.add(METAL1, Rect::new(x - 500, tail_top.y0, x + 500, pair_bottom.y1), Some("VSS"))?;
+    let dac_vss = dac.port("VSS")?.1;
+    let dac_sides = dac.ring_sides("VSS", &dac_vss);
+    let (dac_bottom, dac_top) = (dac_sides[0], *dac_sides.last().expect("ring"));
+    for x in [dac_bottom.x0 + 1_000, dac_bottom.x1 - 1_000] {
+        layout.add(METAL1, Rect::new(x - 500, tail_top.y0, x + 500, dac_bottom.y1), Some("VSS"))?;
+        layout.add(METAL1, Rect::new(x - 500, dac_top.y0, x + 500, pair_bottom.y1), Some("VSS"))?;
     }
     let r1_bottom = bias_ring_bottom(&bias, "VSS")?;
     let x = mid(r1_bottom.x0.max(tail_top.x0), r1_bottom.x1.min(tail_top.x1));
@@ -439,6 +483,10 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
     for x in [bias_top.x0 + 1_000, bias_top.x1 - 1_000] {
         layout.add(METAL1, Rect::new(x - 500, bias_top.y0, x + 500, fold_bottom.y1), Some("VDD"))?;
     }
+    let well_vdd = dac.port("VDD")?.1;
+    let well_top = *dac.ring_sides("VDD", &well_vdd).last().expect("ring");
+    let x = mid(well_top.x0, well_top.x1) - 2_000;
+    layout.add(METAL1, Rect::new(x - 500, well_top.y0, x + 500, fold_bottom.y1), Some("VDD"))?;
     // both sides of the fold's ring fed alike, joined by a Metal4 rail over its top side, so
     // that each side's Metal1 carries half the fold sources' current
     let columns = fold.ring_columns("VDD", &fold_bottom);
@@ -478,14 +526,14 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
 
     let mut manifest = Manifest { cell: "ota".into(), kit: crate::layout::tech::KIT.into(), groups: Vec::new(), arrays: Vec::new(), rings: Vec::new() };
     let mut devices = Vec::new();
-    for p in [&pair, &fold, &tail, &mirror, &bias] {
+    for p in [&pair, &fold, &tail, &mirror, &bias, &dac] {
         manifest.groups.extend(p.manifest.groups.iter().cloned());
         manifest.arrays.extend(p.manifest.arrays.iter().cloned());
         manifest.rings.extend(p.manifest.rings.iter().cloned());
         devices.extend(p.devices.iter().cloned());
     }
     manifest.validate()?;
-    CellView::assemble(layout, devices, &crate::design::ota::PORTS, manifest, "folded-cascode OTA, drawn from ota_pair, ota_fold, ota_tail, ota_mirror and ota_bias")
+    CellView::assemble(layout, devices, &crate::design::ota::PORTS, manifest, "folded-cascode OTA, drawn from ota_pair, ota_fold, ota_tail, ota_mirror, ota_bias and ota_trim_dac")
 }
 
 /// Offset from the axis of an OUT drain under the mirror's OUT strap, the nearest to the axis.

@@ -4,3 +4,4 @@ pub mod characterise;
 pub mod offset;
 pub mod ota;
 pub mod sizing;
+pub mod trim;

@@ -8,10 +8,11 @@ use crate::layout::geom::um;
 use crate::layout::mos::{HvNmos, HvPmos, Mos, MosKind};
 use crate::sim::ngspice::{self, Corner, DeviceOp, CORNERS};
 use crate::design::sizing::{self, InputVgs, Kprime, Lambda, Sized, Spec};
+use crate::design::trim::TrimDac;
 use crate::layout::tech::GRID;
 use crate::Error;
 
-pub const PORTS: [&str; 6] = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"];
+pub const PORTS: [&str; 10] = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "TRIM0", "TRIM1", "TRIM2", "TRIM3"];
 
 /// Widest finger of any OTA device, in nm.
 pub const MAX_FINGER: i64 = 10_000;
@@ -50,6 +51,8 @@ pub struct Targets {
     pub tail_margin: f64,
     pub lengths: Lengths,
     pub resistor_width: i64,
+    /// Current of one unit of the trim DAC, in A.
+    pub trim_lsb: f64,
 }
 
 impl Default for Targets {
@@ -75,6 +78,7 @@ impl Default for Targets {
                 mirror: 4_000,
             },
             resistor_width: 1_000,
+            trim_lsb: crate::design::trim::LSB_DEFAULT,
         }
     }
 }
@@ -203,6 +207,7 @@ pub struct Design {
     pub devices: Vec<Device>,
     /// Units of the IBIAS diode, the tail and the bias sink, all of one finger.
     pub units: (u32, u32, u32),
+    pub trim: TrimDac,
 }
 
 fn ceil_grid(nm: f64) -> i64 {
@@ -335,7 +340,10 @@ pub fn size(targets: &Targets, process: &Process) -> Result<Design, Error> {
         Device { name: "R1".into(), nets: nets(&["PB1", "PB2"]), part: Part::Rppd { w: r_w, l: r_l, units: r1_units } },
         Device { name: "R2".into(), nets: nets(&["NG", "NM"]), part: Part::Rppd { w: r_w, l: r_l, units: r2_units } },
     ];
-    Ok(Design { targets: *targets, sized, devices, units: (n_ref, n_tail, n_sink) })
+    let trim = TrimDac::new(targets.trim_lsb, &replica, half)?;
+    let mut devices = devices;
+    devices.extend(trim.devices()?);
+    Ok(Design { targets: *targets, sized, devices, units: (n_ref, n_tail, n_sink), trim })
 }
 
 impl Design {
@@ -379,6 +387,7 @@ impl Design {
             self.resistance("R1"),
             self.resistance("R2")
         );
+        let _ = writeln!(out, "* trim DAC LSB {:.2} uA, TRIM[3] = 1 sinks from F1", self.trim.lsb * 1e6);
         let _ = writeln!(out, ".subckt ota {}", PORTS.join(" "));
         for device in &self.devices {
             out.push_str(&device.spice());
@@ -430,19 +439,19 @@ pub fn op_deck(design: &Design, corner: &Corner, bias: Bias) -> String {
     match bias {
         Bias::Quiescent => {
             let _ = writeln!(deck, "vin inp 0 {mid}");
-            deck.push_str("xdut vdd 0 inp out out ibias ota\ncl out 0 10p\n");
+            deck.push_str("xdut vdd 0 inp out out ibias 0 0 0 0 ota\ncl out 0 10p\n");
         }
         Bias::Steered(side) => {
             let _ = writeln!(deck, "vin inp 0 {}", mid + side as f64 * STEER);
             let _ = writeln!(deck, "vn inn 0 {mid}");
             let _ = writeln!(deck, "vo out 0 {mid}");
-            deck.push_str("xdut vdd 0 inp inn out ibias ota\n");
+            deck.push_str("xdut vdd 0 inp inn out ibias 0 0 0 0 ota\n");
         }
         Bias::LowInput => {
             // the servo splits its output about the common mode, so OUT settles at mid-supply
             let _ = writeln!(deck, "vmid mid 0 {mid}\nvcm cm 0 {}", design.targets.vin_min);
             deck.push_str("eservo diff 0 mid out 100\neinp inp cm diff 0 0.5\neinn inn cm diff 0 -0.5\n");
-            deck.push_str("xdut vdd 0 inp inn out ibias ota\n");
+            deck.push_str("xdut vdd 0 inp inn out ibias 0 0 0 0 ota\n");
         }
     }
     deck.push_str(".control\nop\n");

@@ -8,7 +8,7 @@ emid mid 0 vdd 0 0.5
 eservo diff 0 mid out 100
 einp inp mid diff 0 0.5
 einn inn mid diff 0 -0.5
-xdut vdd 0 inp inn out ibias ota
+xdut vdd 0 inp inn out ibias 0 0 0 0 ota
 .control
 set num_threads=1
 setseed 11

@@ -1,7 +1,8 @@
 * ota (folded-cascode OTA, schematic)
 * written by spar build from sizing::folded_cascode and views/kprime.toml
 * I3 100.00 uA, I4 = I5 125.00 uA, I6 = I7 75.00 uA, I12 12.50 uA, R1 40018 ohm, R2 7062 ohm
-.subckt ota VDD VSS INP INN OUT IBIAS
+* trim DAC LSB 0.80 uA, TRIM[3] = 1 sinks from F1
+.subckt ota VDD VSS INP INN OUT IBIAS TRIM0 TRIM1 TRIM2 TRIM3
 XM1 F1 INP T VSS sg13_hv_nmos w=81.78u l=1u ng=12
 XM2 F2 INN T VSS sg13_hv_nmos w=81.78u l=1u ng=12
 XM3 T IBIAS VSS VSS sg13_hv_nmos w=214.8u l=2u ng=40
@@ -39,4 +40,16 @@ XR1_17 R1_16 PB2 VSS rppd w=1u l=8.89u
 XR2_1 NG R2_1 VSS rppd w=1u l=8.89u
 XR2_2 R2_1 R2_2 VSS rppd w=1u l=8.89u
 XR2_3 R2_2 NM VSS rppd w=1u l=8.89u
+XMTF TREF PB1 VDD VDD sg13_hv_pmos w=7.88u l=2u ng=2
+XMTL TRIM3B PB1 VDD VDD sg13_hv_pmos w=3.94u l=2u ng=1
+XMTR TREF TREF VSS VSS sg13_hv_nmos w=8u l=2u ng=2
+XMT0 TD0 TREF VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+XMT1 TD1 TREF VSS VSS sg13_hv_nmos w=8u l=2u ng=2
+XMT2 TD2 TREF VSS VSS sg13_hv_nmos w=16u l=2u ng=4
+XST0 TD0 TRIM0 TN VSS sg13_hv_nmos w=4u l=0.5u ng=2
+XST1 TD1 TRIM1 TN VSS sg13_hv_nmos w=4u l=0.5u ng=2
+XST2 TD2 TRIM2 TN VSS sg13_hv_nmos w=4u l=0.5u ng=2
+XSTP F1 TRIM3 TN VSS sg13_hv_nmos w=10u l=0.5u ng=4
+XSTN F2 TRIM3B TN VSS sg13_hv_nmos w=10u l=0.5u ng=4
+XMTI TRIM3B TRIM3 VSS VSS sg13_hv_nmos w=4u l=0.5u ng=2
 .ends

@@ -8,7 +8,7 @@ ibias vdd ibias dc 10u
 emid mid 0 vdd 0 0.5
 vinp inp mid dc 0
 
-xdut vdd 0 inp out out ibias ota
+xdut vdd 0 inp out out ibias 0 0 0 0 ota
 cload out 0 10p
 
 .control

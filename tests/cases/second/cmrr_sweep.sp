@@ -12,7 +12,7 @@ ibias vdd ibias dc 10u
 vmid mid 0 {supply / 2}
 vcm cm 0 {supply / 2 - 0.01}
 
-xdut vdd 0 cm inn out ibias ota
+xdut vdd 0 cm inn out ibias 0 0 0 0 ota
 cload out 0 10p
 einn inn cm out mid 10
 

@@ -8,7 +8,7 @@ ibias vdd ibias dc 10u
 emid mid 0 vdd 0 0.5
 vinp inp mid dc 0 ac 1
 
-xdut vdd 0 inp inn out ibias ota
+xdut vdd 0 inp inn out ibias 0 0 0 0 ota
 cload out 0 10p
 
 * the LC corner sits near 5 uHz, so INN is grounded for AC from 1 Hz up

@@ -11,7 +11,7 @@ vsup vdd 0 pwl(0 {supply} 5u {supply} 6u {supply + 0.01})
 ibias vdd ibias dc 10u
 vinp inp 0 {supply / 2}
 
-xdut vdd 0 inp out out ibias ota
+xdut vdd 0 inp out out ibias 0 0 0 0 ota
 cload out 0 10p
 
 .control

@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 ibias vdd ibias dc 10u
 vinp inp 0 pulse(1.2 2.2 0.5u 2n 2n 3u 7u)
 
-xdut vdd 0 inp out out ibias ota
+xdut vdd 0 inp out out ibias 0 0 0 0 ota
 cload out 0 10p
 
 .control
