@@ -397,16 +397,16 @@ A reviewer who had no part in the DAC was given only the plan and the section of
      - Failing case
      - Fix
      - Covered by
-   * - The built LSB is 8% to 17% above 0.80 uA
+   * - The built LSB is 8% to 19% above 0.80 uA
      - medium
-     - The sinks' drains sit near TN (1.9 V to 2.6 V) and the reference diode at 0.61 V to 0.66 V, so channel-length modulation makes a sink carry 0.896 uA at tt, 0.864 uA at ss_hot and 0.938 uA at ff_cold a unit. The full scale at ff_cold is 8.47 mV, not the 6.6 mV of the sizing.
+     - The sinks' drains sit near TN (1.9 V to 2.6 V) and the reference diode at 0.61 V to 0.66 V, so channel-length modulation makes a sink carry more than the feed. In the reviewer's DAC alone a unit carried 0.896 uA at tt, 0.864 uA at ss_hot and 0.938 uA at ff_cold, and in the OTA's schematic MT0 carries 0.953 uA at tt (``trim_step_against_the_lsb_current_over_input_gm``). The full scale at ff_cold is 8.47 mV, not the 6.6 mV of the sizing.
      - No change to the sizing. The excess lies on the safe side of the full-scale row, and with it the full scale keeps its 6 mV at three sigma of unit mismatch (the next row). The page of the OTA gives the measured step at each corner, and the second method compares the step with the sink's own current, not with the nominal LSB.
-     - ``trim_step_against_sink_current_over_gm1`` (``make crosscheck``) and the row ``trim_full_scale`` (Folded-cascode OTA, Offset trim).
+     - ``trim_step_against_the_lsb_current_over_input_gm`` (``make crosscheck``) and the row ``trim_full_scale`` (Folded-cascode OTA, Offset trim).
    * - The sizing's margin does not cover the DAC's mismatch
      - medium
      - Over 40 mismatch samples at ff_cold the code 7 current has a sigma of 4.3%, so three sigma takes 13% off the full scale, more than the 10% that the 6.6 mV target leaves above 6 mV. A DAC at exactly 0.80 uA would reach about 5.8 mV at three sigma.
      - No change. With the excess of the row above, three sigma leaves about 7.4 mV at ff_cold. The trim rows are simulated at the nominal point only, because 40 samples of 16 codes at three corners would take about 20 minutes of CI.
-     - The reviewer's 40-sample run only. The full scale under mismatch is not in CI, and the page of the OTA says so under Not done.
+     - ``signoff sim signoff/ota.toml trim --schematic --corner ff_cold --samples 300`` on the views of commit 263019a: the full scale is 7.527 mV at the least and 8.46 mV less three sigma of 0.322 mV is 7.50 mV, step ratios 0.634 to 1.275, sign count 14 in every sample (Folded-cascode OTA, Offset trim). It is not in CI.
    * - The supply budget gave the DAC 0 uA at code 0
      - low
      - The reference branch draws 1.6 uA at every code and the decode one LSB more while TRIM3 is high.

@@ -267,6 +267,21 @@ From ``make check`` on 2026-12-25, on the views of commit be7f2e0. Every decisio
      - R1: 17 rppd units of 1 um by 8.89 um in series from PB1 to PB2
      - one row of 17 units
      - 1 and 1; ptap on VSS, 1 hole, 19 of 19 bodies inside
+   * - ``ota_trim_dac``
+     - sinks
+     - MTR, MT0, MT1, MT2: 2, 1, 2 and 4 single-finger islands of 4 um by 2 um
+     - symmetric order D A C D B D C A D, MT0's odd unit at the centre
+     - 1 and 1; ptap on VSS, 1 hole, 21 of 21 devices inside
+   * - 
+     - sign
+     - STP, STN: 4 fingers of 2.5 um by 0.5 um each, told apart by their drains F1 and F2
+     - A B B A in units of 2 fingers
+     - 1 and 1
+   * - 
+     - feed
+     - MTF, MTL: 2 and 1 single-finger islands of 3.94 um by 2 um
+     - A B A
+     - 1 and 1; ntap on VDD, 1 hole, 5 of 5 devices inside
 
 ``make check`` on the views of commit df6955c also checks the whole OTA. It reads 347 transistors (163 hv NMOS and 184 hv PMOS), 24 rppd bodies and 35 nets, 17 of them labelled, from the flat GDS of ``ota``, and finds the eight groups, the two arrays and the seven rings of the table above under the names of the OTA's manifest (``mirror_cascode``, ``bias_r1``), with the nets renamed to the OTA's (F1 and F2 for D1 and D2). Every decision passes, and every centroid offset is 0.0 nm. VSS and VDD are named only at the OTA's ports, so a ring passes only if metal joins it to its port.
 
@@ -331,6 +346,23 @@ From ``make check`` on 2026-12-25, on the views of commit be7f2e0. Every decisio
      - 1 of 1 x 8.89 um
      - 
      - 
+   * - ``ota_trim_dac``
+     - sinks
+     - 1 of 4 x 2 um
+     - 11
+     - 2.21 to 33.11
+   * - 
+     - sign
+     - 1 of 2.5 x 0.5 um
+     - 10
+     - 12.94 to 22.38
+   * - 
+     - feed
+     - 1 of 3.94 x 2 um
+     - 5
+     - 41.28 to 54.84
+
+``make check`` on the views of commit 263019a gives the rows of ``ota_trim_dac`` above. The sign switches are told apart by their drains, because MTI shares STP's gate TRIM3. On the same views the flat GDS of ``ota`` reads 381 transistors (192 hv NMOS and 189 hv PMOS), 24 rppd bodies and 45 nets, 27 of them labelled, and every decision passes.
 
 In ``ota`` the same lines pass with the rows shifted to their places. The rows of the pair, the fold sources, the fold cascodes, the tail, the mirror and its cascodes all have their middle at x = 157.98 um, which is the axis that ``cells::ota::ota`` places them on.
 

@@ -149,8 +149,8 @@ loop         follower into 10 pF at mid-supply, Tian's probe between OUT and INN
              two AC runs from 1 Hz to 1 GHz at 200 points a decade                        pm_deg
 step         follower into 10 pF, input from 1.2 V to 2.2 V and back, slope from          sr_vus (rising,
              20% to 80%, time step at most 0.5 ns                                         then falling)
-offset       input common mode at mid-supply, a servo of gain 100 drives INP - INN        vos_mv
-             until OUT is at mid-supply
+offset       input common mode at mid-supply, a servo of gain 100 drives INP - INN        vos_mv,
+             until OUT is at mid-supply; then the trim search of Offset trim              trimmed_mv
 supply       follower at mid-supply, current of the VDD source                            idd_ua
 openloop     10 pF load, OUT held at mid-supply by a servo of gain 10 on INN through a    gain_cm_low_db,
              1 GH and 1 F low-pass, AC into INP, input common mode at 1.2 V and then at   gain_cm_high_db,
@@ -165,9 +165,12 @@ cmrr         the same servo; AC on INP, then on the common-mode source under bot
 swing        the servo holds OUT at each point from 0.2 V to VDD - 0.2 V in steps of     out_low_v,
              50 mV; the AC gain at 2 Hz at each point; ``spar swing`` reads the points   out_high_v
              and walks out from mid-supply to the last points that hold 70 dB
+trim         the offset servo at each of the 16 trim codes; ``spar trim`` reads the      sign_count, zero_mv,
+             offsets and gives the figures                                                full_scale_mv,
+                                                                                          step_ratio
 ===========  ==========================================================================  ==================
 
-The offset servo has a gain of 100 because larger gains converge only through source stepping. Behind the OTA's own gain it leaves less than 10 nV of error in ``vos_mv``. The open-loop servo has a gain of 10, because at 100 the second operating point at ff_cold converges only through source stepping, and it holds OUT within 10 uV of mid-supply.
+Every bench ties TRIM0 to TRIM3 to VSS, except ``trim`` and the trim search of ``offset``. The offset servo has a gain of 100 because larger gains converge only through source stepping. The offset bench puts a shunt of 1 TOhm on every node (``rshunt``), because 2 of the 120 mismatch samples on the extracted OTA with the DAC (ff_cold samples 19 and 33) otherwise fail to converge from the zero start. Sample 33 also converges with 1000 DC iterations in place of the shunt, and the two runs of its deck differ by 0.09 uV in ``vos_mv``. Behind the OTA's own gain it leaves less than 10 nV of error in ``vos_mv``. The open-loop servo has a gain of 10, because at 100 the second operating point at ff_cold converges only through source stepping, and it holds OUT within 10 uV of mid-supply.
 
 The swing servo limits INN to 0.5 V either side of the common mode (a gain of 10 through a tanh), so that an operating point still exists where OUT cannot reach its target, and a point counts only where OUT lies within 1 mV of its target. From the zero start Newton's method fails at every point and ngspice falls back on gmin stepping, so the swing deck starts with source stepping, which finds the same points in about a third of the time. ``spar swing`` refuses a log with a point missing, repeated or unreadable, and a sweep whose middle point misses 70 dB. The ends are the last points reached from the middle without passing a point that misses, so a passing point beyond a failing one does not count.
 
@@ -176,7 +179,7 @@ The extracted netlist renumbers its devices, so M3's own saturation voltage cann
 Sign-off table
 --------------
 
-Each figure below is the value at each corner from ``values.csv``. The extracted figures (ext) are those of ``signoff run signoff/ota.toml`` on commit df6955c, on the netlist that signoff extracted from the layout with its wiring capacitance. The schematic figures (sch) are those of the same configuration run on the same views with the layout of ``ota`` taken out of it, in a copy of commit 58717f2, whose schematic and benches are those of df6955c. Offset is the mean less and plus three sigma of 40 fixed-seed mismatch samples at tt.
+The figures with the trim DAC in place are given under Offset trim (Before and after the DAC). Each figure below is the value at each corner from ``values.csv``. The extracted figures (ext) are those of ``signoff run signoff/ota.toml`` on commit df6955c, on the netlist that signoff extracted from the layout with its wiring capacitance. The schematic figures (sch) are those of the same configuration run on the same views with the layout of ``ota`` taken out of it, in a copy of commit 58717f2, whose schematic and benches are those of df6955c. Offset is the mean less and plus three sigma of 40 fixed-seed mismatch samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -455,6 +458,9 @@ Each bench figure is compared once with a second method in ``tests/crosscheck.rs
    * - swing
      - OUT held at each end that the bench found and 1 mV above it on the extracted netlist, and the change of the input difference that the servo needs
      - 1 dB at each end at every corner
+   * - trim
+     - the sink current of MT0 over gm1 of M1 at code 1 on the schematic, against the step from code 0 (Offset trim)
+     - 10% at tt
 
 The open-loop run reads a unity-gain frequency about 1.6% above the loop bench, because in the follower the input capacitance of INN loads OUT and in the open-loop run the servo's inductor hides it. The rising edge slews about 1.5% above I3 / CL and the falling edge about 6% below, because the tail current follows its drain voltage with the input level and the edges couple into the bias nodes. The schematic has no wiring, so the load of the slew estimate is the bench's 10 pF alone.
 
@@ -470,43 +476,226 @@ ff_cold  0.65 V: 73.65 / 73.68        2.75 V: 70.74 / 70.74
 
 The layout's unity-gain frequency is compared with gm1 / (2 pi (CL + Cout)), where Cout is the sum of the extracted capacitors that have OUT at one end. ``make crosscheck`` writes ``build/extracted/ota.spice`` with ``signoff extract signoff/ota.toml ota`` before the comparison, because the sign-off run keeps its extracted netlists in its own folder. On the schematic at tt the loop bench reads 10.39 MHz against 11.55 MHz from gm1 of 725.6 uS over 10 pF, about 10% below. The loop bench run with loads of 20 pF and 40 pF puts about 0.85 pF of device capacitance on OUT (the drains of M7 and M9, and the gate of M2 through INN), which accounts for 7.5%, and the pole at the folding nodes takes about 2.5% more at 10 pF. After extraction ``make crosscheck`` reads 10.14 MHz from the sign-off at tt against 11.45 MHz from gm1 of 725.6 uS over 10 pF and 85.1 fF of extracted wiring on OUT, 11.5% below, the same shortfall as on the schematic with 2.4% more from the wiring at the fold nodes.
 
+Offset trim
+-----------
+
+``ota_trim_dac`` sinks a current of TRIM[2:0] times one LSB from the fold node that TRIM[3] chooses. TRIM[3:0] is a sign-magnitude code: TRIM[3] = 1 sinks from F1 and lowers ``vos_mv``, and TRIM[3] = 0 sinks from F2 and raises it, for every magnitude from 1 to 7. Code 0 and code 8 sink nothing and are equal. A sink on F1 lowers the offset because, with OUT held and the mirror balanced, M1 must then carry less current than M2 by the amount sunk, which takes an input difference of the sink current over gm1. Every TRIM input is a logic level, driven to VSS or VDD.
+
+The LSB is mirrored from PB1. The feed MTF is two units of a copy of the bias replica M12, scaled from M12's 6.25 uA to the LSB (3.94 um by 2 um a unit), and feeds the reference diode MTR of two sink units. The sinks MT0, MT1 and MT2 are 1, 2 and 4 units of the same hv NMOS, 4 um by 2 um. Each sink drain reaches the node TN through its bit switch ST0, ST1 or ST2, and TN reaches F1 through STP or F2 through STN, whose gates are TRIM3 and its complement TRIM3B. MTI pulls TRIM3B low while TRIM3 is high, against one feed unit MTL. The reference draws 1.6 uA from VDD at every code, and MTL one LSB more while TRIM3 is high.
+
+``spar build`` sizes the LSB from the offset slope of the sized schematic against an ideal sink on F1 at ff_cold, where gm1 is largest and the slope least, for a full scale of 6.6 mV there, rounded up to 0.05 uA. On the committed design the slope is 1.183 mV per uA, so the LSB is 0.80 uA. The ideal sink exists only in that sizing run. The sinks stand near TN, 1.9 V to 2.6 V, while the reference diode stands at about 0.63 V, so channel-length modulation makes each sink carry more than the feed: MT0 carries 0.953 uA at tt in the OTA's operating point at code 1 (``trim_step_against_the_lsb_current_over_input_gm``). The steps and full scales below are therefore larger than 0.80 uA would give, and the excess lies on the side of the full-scale row.
+
+The ``trim`` bench runs the offset servo of the ``offset`` bench at all 16 codes, setting each TRIM input to VSS or VDD with ``alter``, and prints the offset at each code. ``spar trim`` reads the 16 lines and prints the figures of four rows of the project's own configuration. Each must hold at every corner on the extracted OTA.
+
+================  ==========================================================  ============  =========================
+Row               Figure                                                      Limit         Worst of three corners
+================  ==========================================================  ============  =========================
+trim_sign         magnitudes 1 to 7 that raise (TRIM3 = 0) or lower            14 of 14      14 at every corner
+                  (TRIM3 = 1) the offset from code 0
+trim_zero         code 8 against code 0                                       <= 0.05 mV    0.19 uV at ss_hot
+trim_full_scale   code 7 less code 0, and code 0 less code 15                 >= 6 mV       8.468 mV at ff_cold
+trim_step         each of the 14 steps over the mean step                     0.5 to 1.5    0.9946 to 1.0021
+================  ==========================================================  ============  =========================
+
+The offset at each code, in mV, on the extracted OTA in the sign-off run of ``.ci/run`` on commit 263019a, from which the worst figures above are taken as well:
+
+====  ========  ========  ========
+Code  tt        ss_hot    ff_cold
+====  ========  ========  ========
+0     0.060     0.066     0.070
+1     1.374     1.615     1.282
+2     2.685     3.161     2.490
+3     3.999     4.709     3.701
+4     5.304     6.247     4.905
+5     6.618     7.795     6.116
+6     7.930     9.340     7.326
+7     9.244     10.889    8.538
+8     0.060     0.066     0.070
+9     -1.255    -1.483    -1.142
+10    -2.566    -3.029    -2.351
+11    -3.880    -4.577    -3.562
+12    -5.185    -6.116    -4.765
+13    -6.499    -7.664    -5.977
+14    -7.811    -9.210    -7.186
+15    -9.126    -10.759   -8.398
+====  ========  ========  ========
+
+The mean step is 1.312 mV at tt, 1.546 mV at ss_hot and 1.210 mV at ff_cold. The rows are simulated at the nominal point of each corner. Under mismatch, ``signoff sim signoff/ota.toml trim --schematic --corner ff_cold --samples 300`` on the views of commit 263019a gives a full scale of 7.527 mV to 9.418 mV each way (sigma 0.322 mV), step ratios of 0.634 to 1.275 and a sign count of 14 in every sample, so at ff_cold, where the full scale is least, its mean of 8.46 mV lies 7.6 sigma above 6 mV. With TRIM[2:0] = 0 no current flows through either sign switch, so code 8 differs from code 0 by leakage alone, and STP and STN, equal and drawn as A B B A, load F1 and F2 alike.
+
+The second method (``trim_step_against_the_lsb_current_over_input_gm`` in ``tests/crosscheck.rs``, deck ``tests/cases/second/trim_step.sp``) runs the offset servo on the schematic at tt at code 0 and code 1, and reads the current of MT0 and gm of M1 at code 1. The step must be positive and within 10% of I(MT0) / gm1. Run with ``cargo test --release --test crosscheck trim_step -- --ignored --nocapture`` on the views of commit 263019a, the step is 1.3144 mV against 1.3055 mV from 0.9530 uA over 730.0 uS, and the trim bench read by ``spar trim`` gives the same first step. A sink on the wrong fold node gives a negative step, and a step twice too large or too small for its current misses by far more than 10%.
+
+The ``offset`` bench also trims each sample after measuring it. It applies one LSB towards zero (code 9 for a positive offset, code 1 for a negative one), takes that step as the LSB, applies the nearest magnitude of at most 7, and prints ``trimmed_mv``. The stretch row ``trimmed_offset`` asks for mean plus and minus three sigma within 1 mV. In the sign-off run on commit 263019a every trimmed sample lies within 0.76 mV of zero, but the sample sigma is 0.389 mV at tt, 0.446 mV at ss_hot and 0.368 mV at ff_cold, so the row reads -1.289 mV to 1.390 mV at worst (ss_hot) and is missed. Rounding to the nearest step alone leaves a sigma of the step over the square root of 12, 0.38 mV at tt and 0.45 mV at ss_hot, and the step cannot be made smaller without losing the 6 mV of full scale at ff_cold, where the step is least. The row stands on the pending list with its figures.
+
+Before and after the DAC
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The binding rows and the project's own open-loop rows were measured on the extracted OTA before the DAC, in a sign-off run on commit 370dc38 with the present locked limits, and after it, in the sign-off run of ``.ci/run`` on commit 263019a, with TRIM on VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 10 10 10 10 10 8
+
+   * - Row
+     - tt before
+     - tt after
+     - ss_hot before
+     - ss_hot after
+     - ff_cold before
+     - ff_cold after
+     - Largest change
+     - Unit
+   * - dc_gain
+     - 85.04
+     - 85.04
+     - 84.04
+     - 84.04
+     - 84.99
+     - 84.99
+     - +0.00%
+     - dB
+   * - ugf
+     - 10.137
+     - 10.136
+     - 8.175
+     - 8.173
+     - 11.741
+     - 11.739
+     - -0.02%
+     - MHz
+   * - phase_margin
+     - 73.22
+     - 73.19
+     - 73.75
+     - 73.72
+     - 72.77
+     - 72.75
+     - -0.04%
+     - deg
+   * - slew_rate rising
+     - 10.019
+     - 10.016
+     - 9.801
+     - 9.799
+     - 10.203
+     - 10.200
+     - -0.03%
+     - V/us
+   * - slew_rate falling
+     - 9.155
+     - 9.152
+     - 9.135
+     - 9.132
+     - 9.184
+     - 9.182
+     - -0.03%
+     - V/us
+   * - offset, mean - 3 sigma
+     - -3.16
+     - -2.84
+     - -3.15
+     - -2.83
+     - -3.17
+     - -2.84
+     - +10.43%
+     - mV
+   * - offset, mean + 3 sigma
+     - 3.55
+     - 3.22
+     - 3.55
+     - 3.23
+     - 3.57
+     - 3.23
+     - -9.45%
+     - mV
+   * - supply_current
+     - 288.3
+     - 290.0
+     - 282.9
+     - 284.5
+     - 295.7
+     - 297.5
+     - +0.61%
+     - uA
+   * - openloop_gain_cm_low
+     - 84.90
+     - 84.90
+     - 83.98
+     - 83.98
+     - 84.78
+     - 84.78
+     - +0.00%
+     - dB
+   * - openloop_gain_cm_high
+     - 84.97
+     - 84.97
+     - 83.95
+     - 83.95
+     - 84.95
+     - 84.95
+     - +0.00%
+     - dB
+   * - tail_headroom_cm_low
+     - 0.2431
+     - 0.2431
+     - 0.2157
+     - 0.2157
+     - 0.2816
+     - 0.2816
+     - +0.00%
+     - V
+   * - tail_headroom_cm_high
+     - 1.4723
+     - 1.4723
+     - 1.1782
+     - 1.1782
+     - 1.7804
+     - 1.7804
+     - +0.00%
+     - V
+
+Every figure but the offset moves by less than 1%. The DC rows are equal to the digits shown, because with TRIM on VSS no current flows through the DAC's switches. The unity-gain frequency, the phase margin and the slew fall by 0.02% to 0.04% from the drain capacitance of one sign switch and the Metal2 and Metal3 of the DAC's wires on each fold node. The supply current rises by 1.7 uA to 1.8 uA, the DAC's reference branch.
+
+The offset figures narrow by about 10%. This is sampling, not the DAC. The new devices change the random values that every fixed seed gives, so each sample is another draw (sample 1 at tt is 0.921 mV before and 1.890 mV after). The sample mean is 0.195 mV before and 0.192 mV after at tt, and the sample sigma 1.120 mV and 1.010 mV. A 40-sample sigma carries a standard error of about 11%, so the change lies within one standard error, and the hand sum of 1.298 mV (Offset budget) stays above both.
+
 Cells
 -----
 
-Every device of the OTA is drawn in a cell of its own, and every cell passes DRC with the kit's deck, LVS with Magic and Netgen, extraction, the LEF check and ``spar check``. Area and wiring capacitance are those of ``signoff run signoff/ota.toml`` on commit df6955c. The wiring capacitance is the figure ``wiring_fF`` that the sign-off's extraction prints for each cell.
+Every device of the OTA is drawn in a cell of its own, and every cell passes DRC with the kit's deck, LVS with Magic and Netgen, extraction, the LEF check and ``spar check``. Area and wiring capacitance are those of ``signoff run signoff/ota.toml`` on commit df6955c, and for ``ota_trim_dac`` and ``ota`` those of the sign-off run of ``.ci/run`` on commit 263019a, where the other cells read the same. The wiring capacitance is the figure ``wiring_fF`` that the sign-off's extraction prints for each cell.
 
-==============  ====================================================  ==========  ============
-Cell            Devices                                               Area (um2)  Wiring (fF)
-==============  ====================================================  ==========  ============
-``ota_pair``    M1, M2                                                475.52      49.9
-``ota_fold``    M4, M5, and the fold cascodes M6, M7 in a second row  8252.88     623.7
-``ota_tail``    M3, MB1, MB2                                          1534.86     190.7
-``ota_mirror``  M8 to M11, and R2                                     5609.88     464.1
-``ota_bias``    M12 to M15, and R1                                    1609.15     84.4
-``ota``         the five cells and the wires between them             28686.01    1437.0
-==============  ====================================================  ==========  ============
+==================  ====================================================  ==========  ============
+Cell                Devices                                               Area (um2)  Wiring (fF)
+==================  ====================================================  ==========  ============
+``ota_pair``        M1, M2                                                475.52      49.9
+``ota_fold``        M4, M5, and the fold cascodes M6, M7 in a second row  8252.88     623.7
+``ota_tail``        M3, MB1, MB2                                          1534.86     190.7
+``ota_mirror``      M8 to M11, and R2                                     5609.88     464.1
+``ota_bias``        M12 to M15, and R1                                    1609.15     84.4
+``ota_trim_dac``    the trim DAC                                          986.65      64.2
+``ota``             the six cells and the wires between them              35027.33    1521.0
+==================  ====================================================  ==========  ============
 
 The current ratios of ``ota_tail`` at tt, with the drains of M3 and MB2 held at the diode's gate, are 10.000 and 1.250, the unit counts exactly (``tail_ratios_against_unit_counts``). The resistance of R1 and R2 from a DC run of the cells' views at tt is 40017.9 Ohm and 7062.0 Ohm, equal to the hand figure from the kit's sheet and head resistance (``resistors_against_sheet_and_heads``).
 
 Layout
 ------
 
-The whole OTA is one flat cell, ``ota``, 315.96 um by 90.79 um, 28686 um2 against the stretch limit of 40000 um2. It holds the five cells exactly as each is signed off alone, with their nets renamed to the OTA's, and the wires between them. The picture is drawn from the built GDS by ``make picture`` (``scripts/render_layout.py``).
+The whole OTA is one flat cell, ``ota``, 315.96 um by 110.86 um, 35027 um2 against the stretch limit of 40000 um2 (28686 um2 before the trim DAC). It holds the six cells exactly as each is signed off alone, with their nets renamed to the OTA's, and the wires between them. The picture is drawn from the built GDS by ``make picture`` (``scripts/render_layout.py``).
 
 .. image:: ota_layout.png
    :width: 100%
 
-==============  =====================================================================================
-Cell            Place
-==============  =====================================================================================
-``ota_mirror``  top, turned over so that its cascode row faces the fold cascodes, centred on the axis
-``ota_fold``    middle, the full width of the OTA
-``ota_bias``    below the fold at the left, R1's p+ ring 2 um from the pair's ring
-``ota_pair``    below the fold, centred on the axis
-``ota_tail``    bottom, centred on the axis
-==============  =====================================================================================
+==================  =====================================================================================
+Cell                Place
+==================  =====================================================================================
+``ota_mirror``      top, turned over so that its cascode row faces the fold cascodes, centred on the axis
+``ota_fold``        middle, the full width of the OTA
+``ota_bias``        below the fold at the left, R1's p+ ring 2 um from the pair's ring
+``ota_pair``        below the fold, centred on the axis
+``ota_trim_dac``    between the tail and the pair, its sinks and switches centred on the axis and its feed to the right
+``ota_tail``        bottom, centred on the axis
+==================  =====================================================================================
 
-The rows of the pair, the tail, the fold and the mirror share one vertical axis, the centre of the fold sources' gate bar. The order follows the signal: the fold cascodes' drains go up into the mirror, the fold nodes down into the pair, and the pair's tail down into the tail source, so each of these wires crosses only the 3 um between two cells and the part of each cell that it lands in. Cells stand 3 um apart, outline to outline, where an outline takes in a cell's NWell.
+The rows of the pair, the tail, the DAC, the fold and the mirror share one vertical axis, the centre of the fold sources' gate bar. The order follows the signal: the fold cascodes' drains go up into the mirror, the fold nodes down into the pair, and the pair's tail down into the tail source, so each of these wires crosses only the 3 um between two cells and the part of each cell that it lands in. Cells stand 3 um apart, outline to outline, where an outline takes in a cell's NWell. The trim DAC stands between the tail and the pair, so that its wires to the fold nodes rise to the pair's drain straps at the same offsets as the pair's wires to the fold, and its four TRIM wires reach the bottom edge past the tail between the input wires. The tail node's wires pass over the DAC, 10 um either side of the axis, clear of its Metal3, which lies within 5.3 um of the axis and beyond 14.5 um.
 
 Every wire between the cells is Metal3 along y, with stacked vias onto the cells' straps and bars. Each pair of differential wires is one shape and its mirror image about the axis, with the same vias.
 
@@ -515,7 +704,8 @@ Wires       From the axis    Length (um)   Vias         Lands on
 ==========  ===============  ============  ===========  ======================================================
 F1, F2      14 um each side  30.065        Via2, Via2   the pair's drain strap and the fold source's drain strap
 NG, OUT     8.07 um          11.93         Via2, Via2   the fold cascode's drain strap, and the cascode gate bar (NG, through Via1) or the OUT strap above an OUT drain and its Via1
-T           10 um            12.595        Via2, Via2   the pair's source strap and M3's drain strap
+T           10 um            32.665        Via2, Via2   the pair's source strap and M3's drain strap
+F1, F2      14 um each side  15.030        Via2, Via2   the DAC's sign switch drain strap, run out in Metal2, and the pair's drain strap
 ==========  ===============  ============  ===========  ======================================================
 
 Inside the cells the same holds for the fold nodes between the fold sources and the fold cascodes (2 um either side of the axis), the mirror's drains C1 and C2 between the mirror and its cascodes (3 um), and the bias branch's PXA and PXB (1.5 um). Each such pair is drawn over one span of Metal3 by ``layout::route::matched_pair``, the routine that draws the pairs between the cells.
@@ -532,10 +722,14 @@ VSS    bottom  Metal3  the trunk from the mirror's ring
 INP    bottom  Metal3  from the pair's upper gate bar, 6 um left of the axis
 INN    bottom  Metal3  from the pair's lower gate bar, 6 um right of the axis
 IBIAS  bottom  Metal3  from the diode's gate bar, 20 um left of the axis
+TRIM0  bottom  Metal3  from ST0's gate bar, 5.09 um left of the axis
+TRIM1  bottom  Metal3  from ST1's gate bar, 2.03 um left of the axis
+TRIM2  bottom  Metal3  from ST2's gate bar, 1.03 um right of the axis
+TRIM3  bottom  Metal3  from MTI's gate bar, 4.09 um right of the axis
 OUT    top     Metal3  from the OUT strap, 22 um right of the axis
 =====  ======  ======  ======================================================
 
-In the sign-off run on commit df6955c the cell passes DRC with the kit's deck, LVS against the schematic ``views/spice/ota.spice`` (the cells' dummies are dropped as shorted devices), extraction and the LEF check, and ``spar check`` finds every group, array and ring of the five cells in it, centroids within 0.0 nm. Its extracted wiring capacitance is 1437.0 fF.
+In the sign-off run of ``.ci/run`` on commit 263019a the cell passes DRC with the kit's deck, LVS against the schematic ``views/spice/ota.spice`` (the cells' dummies are dropped as shorted devices), extraction and the LEF check, and ``spar check`` finds every group, array and ring of the six cells in it, centroids within 0.0 nm. Its extracted wiring capacitance is 1521.0 fF, 1437.0 fF before the DAC (the sign-off run on commit df6955c).
 
 Layout rules
 ------------
@@ -546,14 +740,14 @@ N+ is Activ outside pSD and NWell, and a substrate tie is the part in pSD and ou
 
 A line is wide where it remains after the metal is shrunk and grown again by half the width in the rule, so a line of exactly 0.3 um is not wider than 0.3 um. The figure is the least space between the facing edges of a wide line and any shape of the same layer (a notch of the line itself included) where the two edges overlap over more than the run in the rule. TopMetal2 over IND, where TM2.bR does not apply, is refused.
 
-The figures of ``ota`` are those of ``make rules`` on commit 4eb3a45.
+The figures of ``ota`` are those of ``make rules`` in the run of ``.ci/run`` on commit 263019a, with the trim DAC in place.
 
 =======  =========  =====================================  ============  ===================  ==================
 Rule     Layer      Applies beside a line                  Limit (um)    ``ota`` (um)         Place (um)
 =======  =========  =====================================  ============  ===================  ==================
-LU.b     Activ      (farthest N+ from a substrate tie)     <= 20         10.685               (157.980, 79.235)
-M1.e     Metal1     wider than 0.3 um, run above 1 um      >= 0.22       0.800                (97.110, 14.270)
-Mn.e     Metal2     wider than 0.39 um, run above 1 um     >= 0.24       0.640                (157.980, 3.740)
+LU.b     Activ      (farthest N+ from a substrate tie)     <= 20         10.685               (157.980, 99.305)
+M1.e     Metal1     wider than 0.3 um, run above 1 um      >= 0.22       0.800                (97.110, 34.340)
+Mn.e     Metal2     wider than 0.39 um, run above 1 um     >= 0.24       0.480                (153.390, 22.280)
 Mn.e     Metal3     wider than 0.39 um, run above 1 um     >= 0.24       no neighbour
 Mn.e     Metal4     wider than 0.39 um, run above 1 um     >= 0.24       no neighbour
 Mn.e     Metal5     wider than 0.39 um, run above 1 um     >= 0.24       no Metal5
@@ -563,7 +757,7 @@ Mn.f     Metal5     wider than 10 um, run above 10 um      >= 0.6        no Meta
 TM2.bR   TopMetal2  wider than 5 um, run above 50 um       >= 5          no TopMetal2
 =======  =========  =====================================  ============  ===================  ==================
 
-Every rule passes on the five cells as well, and LU.b is 4.938 um in ``ota_pair``, 4.215 um in ``ota_tail`` and 10.685 um in ``ota_mirror``. ``ota_fold`` and ``ota_bias`` hold no N+ diffusion. On Metal3 and Metal4 of ``ota`` the wide lines (the VSS trunk, the VDD rail, the pads over the sides of the fold's ring and via landings of 0.4 um) have no neighbour within 2.24 um over a run above 1 um.
+Every rule passes on the six cells as well, and LU.b is 4.938 um in ``ota_pair``, 4.215 um in ``ota_tail``, 10.685 um in ``ota_mirror`` and 7.665 um in ``ota_trim_dac``. The least Metal2 space beside a wide line in ``ota`` (0.480 um) is now in the DAC, between the two straps of the bit switch ST0, where it was 0.640 um in the tail before. ``ota_fold`` and ``ota_bias`` hold no N+ diffusion. On Metal3 and Metal4 of ``ota`` the wide lines (the VSS trunk, the VDD rail, the pads over the sides of the fold's ring and via landings of 0.4 um) have no neighbour within 2.24 um over a run above 1 um.
 
 The LU.b figure of every cell is compared with ``layout::ties::tie_reach`` in ``tests/rules_script.rs``, within 2 nm, and both find no N+ diffusion in the same cells. On ``ota`` the script reads 10.685 um on the edge of the mirror's row and ``tie_reach`` 10.684 um at a point 1 nm inside that edge, where its search settles. The cases of ``tests/cases/rules/make_cases.py`` put each rule 5 nm inside and 5 nm past its limit, with lines that are not wide enough or runs that are not long enough beside them, and a hand figure of 17 um from an N+ corner to a tie's corner (15 um across and 8 um up).
 
@@ -585,24 +779,25 @@ The six devices sum to a sigma of 1.298 mV, and the systematic offset from the f
 Faults
 ------
 
-Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, which it then builds and checks. In the sign-off run on commit df6955c every fault was caught by the item named, and every item passes without its patch. The sign-off run on commit 4afafe4 caught all nine, among them ``narrow_dummy`` and ``pair_gate_moved``, which are new there, with the same lines and figures for the other seven.
+Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, which it then builds and checks. Every item passes without its patch. The figures are those of the sign-off run of ``.ci/run`` on commit 263019a, with the trim DAC in place, except for ``fold_below_tail`` and ``pair_ring_unjoined``. In that run the build of ``fold_below_tail`` failed, because the slope run of the trim sizing did not converge on the patched OTA, and the patch of ``pair_ring_unjoined`` no longer applied to the new joins between the rings. Both were mended (the slope run now shunts every node by 1 TOhm, and the patch leaves out the joins from the pair's ring to the DAC's), and their figures come from ``signoff run --only faults`` on the mended tree with those two entries alone.
 
 ======================  ========================================================================  ====================  ============================================================
 Fault                   Patch                                                                     Caught by             Figure
 ======================  ========================================================================  ====================  ============================================================
 ``half_width_lvs``      the pair's layout draws M1 with 6 of its 12 fingers, the schematic        lvs of ``ota``        XM1 is W = 81.78 um in the schematic and 40.89 um in the layout
                         keeps all 12
-``half_width_offset``   M1 has 6 of its 12 fingers in the sizing's netlist and in the layout      spec:offset           every sample between 51.9 mV and 58.2 mV, mean plus three sigma 58.99 mV
+``half_width_offset``   M1 has 6 of its 12 fingers in the sizing's netlist and in the layout      spec:offset           every sample between 45.8 mV and 70.8 mV, mean plus three sigma 71.35 mV at ss_hot
 ``fold_below_tail``     the fold sources are sized at 0.8 times the tail                          spec:slew_rate        rising edge 7.78 V/us at tt and 6.93 V/us at ss_hot
-``fold_node_open``      the Metal3 wire of F1 between the pair and the fold is left out           lvs of ``ota``        18 nets in the layout against 17 in the schematic, F1 split
-``pair_ring_unjoined``  the Metal1 joins of the pair's ring to the tail's ring are left out       ``make check``        ``ring pair_ring: ptap on VSS, 0 holes, 0 of 24 devices inside: FAIL``
+``fold_node_open``      the Metal3 wire of F1 between the pair and the fold is left out           lvs of ``ota``        28 nets in the layout against 27 in the schematic, F1 split
+``pair_ring_unjoined``  the Metal1 joins of the pair's ring to the DAC's ring are left out        ``make check``        ``ring pair_ring: ptap on VSS, 0 holes, 0 of 24 devices inside: FAIL``
 ``ring_gap``            every p+ ring has a gap of 5 nm in its top side                           ``make check``        ``ring pair_ring: ptap on VSS, 0 holes, 0 of 26 devices inside: FAIL``
 ``missing_dummy``       the pair's row is drawn without its right dummy island                    ``make check``        ``dummies pair row 1 of 1: left 1, right 0 (need 1): FAIL``
 ``narrow_dummy``        the pair's right dummy island has its Activ at half the finger width      ``make check``        ``dummy sizes pair row 1 of 1: left 1 of 6.815 x 1 um, right 1 of 3.405 x 1 um, fingers 6.815 x 1 um: FAIL``
 ``pair_gate_moved``     the fourth finger of the pair is drawn 5 nm right of its place            ``make check``        ``placement pair row 1 of 1: 26 gates from 2.21 to 38.73 um, largest asymmetry 5 nm, 0 off the 5 nm grid: FAIL``
+``trim_sign_swapped``   STP sinks from F2 and STN from F1, in the schematic and the layout alike  spec:trim_sign        0 of 14 at every corner, and ``signoff run --only lvs`` on a patched copy passes
 ======================  ========================================================================  ====================  ============================================================
 
-The patched pair of ``half_width_offset`` is unbalanced by a factor of 2 in W/L while the fold and the mirror force equal currents into its halves, so the offset is systematic, 54.5 mV on average over the 40 samples, nine times the limit. ``fold_below_tail`` is caught on the extracted netlist on the rising edge at tt and at ss_hot, while both edges at ff_cold and every falling edge meet 8 V/us (the largest is 9.06 V/us). The joins that ``pair_ring_unjoined`` leaves out are invisible to LVS, because the substrate joins every p+ ring in Magic's extraction (its lvs item of ``ota`` passed in a copy of commit b4513f5), which is why the fault is caught by ``spar check``.
+The patched pair of ``half_width_offset`` is unbalanced by a factor of 2 in W/L while the fold and the mirror force equal currents into its halves, so the offset is systematic, 54.9 mV on average over the 40 samples at tt, nine times the limit. ``trim_sign_swapped`` is the design review's case of a DAC whose sign is read the other way. Schematic and layout come from one description, so LVS passes, and only the trim bench sees that every magnitude moves the offset the wrong way. ``fold_below_tail`` is caught on the extracted netlist on the rising edge at tt and at ss_hot, while both edges at ff_cold and every falling edge meet 8 V/us (the largest is 9.02 V/us). The joins that ``pair_ring_unjoined`` leaves out are invisible to LVS, because the substrate joins every p+ ring in Magic's extraction (its lvs item of ``ota`` passed in a copy of commit b4513f5), which is why the fault is caught by ``spar check``.
 
 Not done
 --------
@@ -610,6 +805,8 @@ Not done
 * The swing rows are not met at any corner (Sign-off table).
 * ``ota`` is signed off on the extraction with capacitance only. The extraction with wire resistance was run once and is not used (Extraction with wire resistance).
 * The operating-point check steers the tail at mid-supply only.
-* The trim DAC is not built, and ``ota`` has no TRIM port yet.
+* The trim rows are simulated at the nominal point of each corner in the sign-off. Mismatch was simulated once, in 300 samples at ff_cold on the schematic (Offset trim), and not at tt or ss_hot, where the steps are larger.
+* No bench of the table runs with a code other than 0. The slew of a trimmed OTA, lower by up to 6.6 uA over the tail's 100 uA on one edge, is not simulated.
+* The trim rows are not run at the crossings of the ranges.
 * ``scripts/rules.py`` takes the parallel run of each pair of facing edges alone, so a neighbour that steps 5 nm nearer halfway along is taken as two runs of 0.9 um and passes M1.e at 0.21 um (``jogged_neighbour_over_two_short_runs``, ignored in ``cargo test`` as a known miss).
 * TM2.bR is not measured on TopMetal2 over IND, which the script refuses.

@@ -458,6 +458,8 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
     let (dac_bottom, dac_top) = (dac_sides[0], *dac_sides.last().expect("ring"));
     for x in [dac_bottom.x0 + 1_000, dac_bottom.x1 - 1_000] {
         layout.add(METAL1, Rect::new(x - 500, tail_top.y0, x + 500, dac_bottom.y1), Some("VSS"))?;
+    }
+    for x in [dac_top.x0 + 1_000, dac_top.x1 - 1_000] {
         layout.add(METAL1, Rect::new(x - 500, dac_top.y0, x + 500, pair_bottom.y1), Some("VSS"))?;
     }
     let r1_bottom = bias_ring_bottom(&bias, "VSS")?;

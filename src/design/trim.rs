@@ -104,6 +104,9 @@ pub fn slope_deck(design: &Design, corner: &Corner, sink: f64) -> String {
     let mid = corner.vdd / 2.0;
     let mut deck = format!("ota offset against a sink on F1, {} {sink}\n", corner.name);
     deck.push_str(&corner.header());
+    // a 1 TOhm shunt on every node, as in the offset bench, so that a sizing whose operating point
+    // is hard to find from the zero start still gives its slope
+    deck.push_str(".options rshunt=1e12\n");
     deck.push_str(&design.netlist().replace(".ends\n", &format!("isink F1 VSS dc {sink}\n.ends\n")));
     let _ = writeln!(deck, "vdd vdd 0 {}\nib vdd ibias {}\nvmid mid 0 {mid}", corner.vdd, design.targets.ibias);
     deck.push_str("eservo diff 0 mid out 100\neinp inp mid diff 0 0.5\neinn inn mid diff 0 -0.5\n");

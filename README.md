@@ -56,7 +56,7 @@ R2 lies in `ota_mirror` rather than in `ota_bias`, because both its ends (the ca
 
 `ota` copies the shapes of its cells into one structure rather than instantiating them, with each cell's nets renamed to the OTA's, so the signed-off cells appear in it exactly as drawn and `spar check` finds every group of every cell in it. The pair, the fold and the mirror share one vertical axis. The pair's drains reach the fold nodes over two Metal3 wires 14 um either side of it, and the fold cascodes reach the mirror over two wires 8.07 um either side, each pair of wires mirror images of one another with the same vias. Wires are as wide as their largest current needs at half the process specification's current density, which leaves every signal wire at the routing width of 0.3 um, and the supply trunks are 2 um wide to keep their drop near 1 mV. The layout and its figures are described in `doc/ota.rst`.
 
-TRIM[3:0] is a sign-magnitude code. TRIM[2:0] sinks that many LSB currents (0.8 uA) from one fold node, and TRIM[3] = 1 takes it from F1, which lowers the input offset. Code 0 and code 8 sink nothing. Every bench of the sign-off table ties TRIM to VSS, and `benches/trim.sp` runs all 16 codes. The DAC is described in `doc/ota.rst`.
+TRIM[3:0] is a sign-magnitude code. TRIM[2:0] sinks that many LSB currents from one fold node (sized at 0.8 uA, 0.95 uA at tt as built), and TRIM[3] = 1 takes it from F1, which lowers the input offset. Code 0 and code 8 sink nothing. Every bench of the sign-off table ties TRIM to VSS, and `benches/trim.sp` runs all 16 codes. The DAC is described in `doc/ota.rst`.
 
 Inner nets that the intent check needs (C1 and C2 in `ota_mirror`, PXA and PXB in `ota_bias`, and TREF, TD0 to TD2, TN and TRIM3B in `ota_trim_dac`) are named by text on the metal's text layer only, and are not ports.
 
