@@ -397,9 +397,9 @@ A reviewer who had no part in the DAC was given only the plan and the section of
      - Failing case
      - Fix
      - Covered by
-   * - The built LSB is 8% to 19% above 0.80 uA
+   * - The built LSB is 8% to 28% above 0.80 uA
      - medium
-     - The sinks' drains sit near TN (1.9 V to 2.6 V) and the reference diode at 0.61 V to 0.66 V, so channel-length modulation makes a sink carry more than the feed. In the reviewer's DAC alone a unit carried 0.896 uA at tt, 0.864 uA at ss_hot and 0.938 uA at ff_cold, and in the OTA's schematic MT0 carries 0.953 uA at tt (``trim_step_against_the_lsb_current_over_input_gm``). The full scale at ff_cold is 8.47 mV, not the 6.6 mV of the sizing.
+     - The sinks' drains sit near TN (1.9 V to 2.6 V) and the reference diode at 0.61 V to 0.66 V, so channel-length modulation makes a sink carry more than the feed. In the reviewer's DAC alone a unit carried 0.896 uA at tt, 0.864 uA at ss_hot and 0.938 uA at ff_cold, and in the OTA's schematic MT0 carries 0.953 uA at tt, 0.901 uA at ss_hot and 1.022 uA at ff_cold (``trim_step_against_the_lsb_current_over_input_gm``). The full scale at ff_cold is 8.47 mV, not the 6.6 mV of the sizing.
      - No change to the sizing. The excess lies on the safe side of the full-scale row, and with it the full scale keeps its 6 mV at three sigma of unit mismatch (the next row). The page of the OTA gives the measured step at each corner, and the second method compares the step with the sink's own current, not with the nominal LSB.
      - ``trim_step_against_the_lsb_current_over_input_gm`` (``make crosscheck``) and the row ``trim_full_scale`` (Folded-cascode OTA, Offset trim).
    * - The sizing's margin does not cover the DAC's mismatch

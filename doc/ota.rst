@@ -460,7 +460,7 @@ Each bench figure is compared once with a second method in ``tests/crosscheck.rs
      - 1 dB at each end at every corner
    * - trim
      - the sink current of MT0 over gm1 of M1 at code 1 on the schematic, against the step from code 0 (Offset trim)
-     - 10% at tt
+     - 10% at every corner
 
 The open-loop run reads a unity-gain frequency about 1.6% above the loop bench, because in the follower the input capacitance of INN loads OUT and in the open-loop run the servo's inductor hides it. The rising edge slews about 1.5% above I3 / CL and the falling edge about 6% below, because the tail current follows its drain voltage with the input level and the edges couple into the bias nodes. The schematic has no wiring, so the load of the slew estimate is the bench's 10 pF alone.
 
@@ -483,7 +483,7 @@ Offset trim
 
 The LSB is mirrored from PB1. The feed MTF is two units of a copy of the bias replica M12, scaled from M12's 6.25 uA to the LSB (3.94 um by 2 um a unit), and feeds the reference diode MTR of two sink units. The sinks MT0, MT1 and MT2 are 1, 2 and 4 units of the same hv NMOS, 4 um by 2 um. Each sink drain reaches the node TN through its bit switch ST0, ST1 or ST2, and TN reaches F1 through STP or F2 through STN, whose gates are TRIM3 and its complement TRIM3B. MTI pulls TRIM3B low while TRIM3 is high, against one feed unit MTL. The reference draws 1.6 uA from VDD at every code, and MTL one LSB more while TRIM3 is high.
 
-``spar build`` sizes the LSB from the offset slope of the sized schematic against an ideal sink on F1 at ff_cold, where gm1 is largest and the slope least, for a full scale of 6.6 mV there, rounded up to 0.05 uA. On the committed design the slope is 1.183 mV per uA, so the LSB is 0.80 uA. The ideal sink exists only in that sizing run. The sinks stand near TN, 1.9 V to 2.6 V, while the reference diode stands at about 0.63 V, so channel-length modulation makes each sink carry more than the feed: MT0 carries 0.953 uA at tt in the OTA's operating point at code 1 (``trim_step_against_the_lsb_current_over_input_gm``). The steps and full scales below are therefore larger than 0.80 uA would give, and the excess lies on the side of the full-scale row.
+``spar build`` sizes the LSB from the offset slope of the sized schematic against an ideal sink on F1 at ff_cold, where gm1 is largest and the slope least, for a full scale of 6.6 mV there, rounded up to 0.05 uA. On the committed design the slope is 1.183 mV per uA, so the LSB is 0.80 uA. The ideal sink exists only in that sizing run. The sinks stand near TN, 1.9 V to 2.6 V, while the reference diode stands at about 0.63 V, so channel-length modulation makes each sink carry more than the feed: MT0 carries 0.953 uA at tt, 0.901 uA at ss_hot and 1.022 uA at ff_cold in the OTA's operating point at code 1 (the second method below). The steps and full scales below are therefore larger than 0.80 uA would give, and the excess lies on the side of the full-scale row.
 
 The ``trim`` bench runs the offset servo of the ``offset`` bench at all 16 codes, setting each TRIM input to VSS or VDD with ``alter``, and prints the offset at each code. ``spar trim`` reads the 16 lines and prints the figures of four rows of the project's own configuration. Each must hold at every corner on the extracted OTA.
 
@@ -522,7 +522,17 @@ Code  tt        ss_hot    ff_cold
 
 The mean step is 1.312 mV at tt, 1.546 mV at ss_hot and 1.210 mV at ff_cold. The rows are simulated at the nominal point of each corner. Under mismatch, ``signoff sim signoff/ota.toml trim --schematic --corner ff_cold --samples 300`` on the views of commit 263019a gives a full scale of 7.527 mV to 9.418 mV each way (sigma 0.322 mV), step ratios of 0.634 to 1.275 and a sign count of 14 in every sample, so at ff_cold, where the full scale is least, its mean of 8.46 mV lies 7.6 sigma above 6 mV. With TRIM[2:0] = 0 no current flows through either sign switch, so code 8 differs from code 0 by leakage alone, and STP and STN, equal and drawn as A B B A, load F1 and F2 alike.
 
-The second method (``trim_step_against_the_lsb_current_over_input_gm`` in ``tests/crosscheck.rs``, deck ``tests/cases/second/trim_step.sp``) runs the offset servo on the schematic at tt at code 0 and code 1, and reads the current of MT0 and gm of M1 at code 1. The step must be positive and within 10% of I(MT0) / gm1. Run with ``cargo test --release --test crosscheck trim_step -- --ignored --nocapture`` on the views of commit 263019a, the step is 1.3144 mV against 1.3055 mV from 0.9530 uA over 730.0 uS, and the trim bench read by ``spar trim`` gives the same first step. A sink on the wrong fold node gives a negative step, and a step twice too large or too small for its current misses by far more than 10%.
+The second method (``trim_step_against_the_lsb_current_over_input_gm`` in ``tests/crosscheck.rs``, deck ``tests/cases/second/trim_step.sp``) runs the offset servo on the schematic at each corner at code 0 and code 1, and reads the current of MT0 and gm of M1 at code 1. The step must be positive and within 10% of I(MT0) / gm1. At tt the trim bench, read by ``spar trim``, must give the same first step within 0.1%. A sink on the wrong fold node gives a negative step, and a step twice too large or too small for its current misses by far more than 10%. Run with ``cargo test --release --test crosscheck trim_step -- --ignored --nocapture`` on the views of commit 263019a:
+
+=======  ==========  ==========  ===========  =============
+Corner   Step (mV)   I(MT0)/gm1  I(MT0) (uA)  gm1 (uS)
+=======  ==========  ==========  ===========  =============
+tt       1.3144      1.3055      0.9530       730.0
+ss_hot   1.5490      1.5396      0.9013       585.4
+ff_cold  1.2116      1.2013      1.0219       850.7
+=======  ==========  ==========  ===========  =============
+
+The step lies 0.6% to 0.9% above the estimate at every corner. The steps on the schematic equal the first steps of the extracted OTA in the table of codes to four digits.
 
 The ``offset`` bench also trims each sample after measuring it. It applies one LSB towards zero (code 9 for a positive offset, code 1 for a negative one), takes that step as the LSB, applies the nearest magnitude of at most 7, and prints ``trimmed_mv``. The stretch row ``trimmed_offset`` asks for mean plus and minus three sigma within 1 mV. In the sign-off run on commit 263019a every trimmed sample lies within 0.76 mV of zero, but the sample sigma is 0.389 mV at tt, 0.446 mV at ss_hot and 0.368 mV at ff_cold, so the row reads -1.289 mV to 1.390 mV at worst (ss_hot) and is missed. Rounding to the nearest step alone leaves a sigma of the step over the square root of 12, 0.38 mV at tt and 0.45 mV at ss_hot, and the step cannot be made smaller without losing the 6 mV of full scale at ff_cold, where the step is least. The row stands on the pending list with its figures.
 

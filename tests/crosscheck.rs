@@ -186,14 +186,25 @@ fn ugf_on_the_layout_against_input_gm_over_load() {
 fn trim_step_against_the_lsb_current_over_input_gm() {
     // code 1 sinks one LSB from F2, so the servo must move that current from M2 to M1, which
     // takes I(MT0) / gm1 of input offset
-    let found = second("trim_step", &TT);
-    let get = |name: &str| ngspice::figure(&found, name).unwrap();
-    assert!((get("trim0_v") - TT.vdd).abs() < 1e-6, "TRIM0 at {} V", get("trim0_v"));
-    let step = get("vos1_mv") - get("vos0_mv");
-    let predicted = get("mt0_ua") / get("m1_gm_us") * 1e3;
-    println!("code 1 raises vos by {step:.4} mV against {predicted:.4} mV from {:.4} uA over {:.1} uS", get("mt0_ua"), get("m1_gm_us"));
-    assert!(step > 0.0, "code 1 moved vos by {step} mV");
-    assert!((step / predicted - 1.0).abs() < 0.10, "{step} mV against {predicted} mV");
+    let mut step = 0.0;
+    for corner in CORNERS {
+        let found = second("trim_step", &corner);
+        let get = |name: &str| ngspice::figure(&found, name).unwrap();
+        assert!((get("trim0_v") - corner.vdd).abs() < 1e-6, "TRIM0 at {} V", get("trim0_v"));
+        let moved = get("vos1_mv") - get("vos0_mv");
+        let predicted = get("mt0_ua") / get("m1_gm_us") * 1e3;
+        println!(
+            "{}: code 1 raises vos by {moved:.4} mV against {predicted:.4} mV from {:.4} uA over {:.1} uS",
+            corner.name,
+            get("mt0_ua"),
+            get("m1_gm_us")
+        );
+        assert!(moved > 0.0, "{}: code 1 moved vos by {moved} mV", corner.name);
+        assert!((moved / predicted - 1.0).abs() < 0.10, "{}: {moved} mV against {predicted} mV", corner.name);
+        if corner.name == TT.name {
+            step = moved;
+        }
+    }
 
     // the trim bench, read as spar trim reads it, must find the same first step
     let template = std::fs::read_to_string("benches/trim.sp").unwrap();
