@@ -182,7 +182,7 @@ fn ugf_on_the_layout_against_input_gm_over_load() {
 }
 
 #[test]
-#[ignore]
+#[ignore = "an ngspice run at each corner, made with the other second methods by make crosscheck"]
 fn trim_step_against_the_lsb_current_over_input_gm() {
     // code 1 sinks one LSB from F2, so the servo must move that current from M2 to M1, which
     // takes I(MT0) / gm1 of input offset

@@ -1,10 +1,54 @@
 use std::collections::BTreeMap;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-fn case(name: &str) -> String {
-    let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/trim").join(name);
+/// Offsets of a right DAC in mV, codes 0 to 15.
+const GOOD: [f64; 16] = [0.05, 1.35, 2.7, 4.0, 5.25, 6.55, 7.85, 9.15, 0.06, -1.24, -2.64, -3.94, -5.14, -6.44, -7.74, -9.04];
+/// A full scale of 5.99 mV up and 6.01 mV down.
+const UNDER: [f64; 16] = [0.05, 0.9, 1.75, 2.6, 3.45, 4.3, 5.15, 6.04, 0.05, -0.8, -1.65, -2.5, -3.35, -4.2, -5.05, -5.96];
+
+fn folder() -> PathBuf {
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("trim_command");
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+/// A log as the trim bench writes it, with its code lines given whole.
+fn write(name: &str, lines: &[String]) -> String {
+    let mut text = String::from("Circuit: ota input offset at each of the 16 trim codes, dc servo to an output at vdd/2\n\n");
+    for line in lines {
+        text.push_str(line);
+        text.push('\n');
+    }
+    let path = folder().join(name);
+    std::fs::write(&path, text).unwrap();
     path.to_str().unwrap().to_string()
+}
+
+fn code_lines(vos: &[f64; 16]) -> Vec<String> {
+    vos.iter().enumerate().map(|(code, v)| format!("trim code {code}: vos {v} mV")).collect()
+}
+
+/// The log of `vos` with `edit` applied to its code lines.
+fn case_with(name: &str, vos: &[f64; 16], edit: impl FnOnce(&mut Vec<String>)) -> String {
+    let mut lines = code_lines(vos);
+    edit(&mut lines);
+    write(name, &lines)
+}
+
+fn case(name: &str) -> String {
+    match name {
+        "good.log" => case_with(name, &GOOD, |_| ()),
+        "full_scale_under.log" => case_with(name, &UNDER, |_| ()),
+        "reversed_step.log" => case_with(name, &GOOD, |l| l[1] = "trim code 1: vos -0.25 mV".into()),
+        "zero_0051.log" => case_with(name, &GOOD, |l| l[8] = "trim code 8: vos 0.101 mV".into()),
+        "missing_code.log" => case_with(name, &GOOD, |l| {
+            l.remove(11);
+        }),
+        "repeated_code.log" => case_with(name, &GOOD, |l| l[5] = "trim code 4: vos 6.55 mV".into()),
+        "garbled.log" => case_with(name, &GOOD, |l| l[6] = "trim code 6: vos 7.8x5 mV".into()),
+        _ => folder().join(name).to_str().unwrap().to_string(),
+    }
 }
 
 fn spar(args: &[&str]) -> Output {

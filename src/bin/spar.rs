@@ -43,13 +43,16 @@ fn build(args: &[String]) -> Result<(), Error> {
     // size, with the trim LSB from the offset slope of the sized schematic, and draw; then hold
     // every current source out of its knee before any view is written
     let process = characterise::load_process(&kprime)?;
-    let provisional = ota::size(&targets, &process)?;
-    let mut sizes = OtaSizes::from_design(&provisional);
-    for assignment in &overrides {
-        sizes.set(assignment)?;
-    }
+    let draw = |design: &ota::Design| {
+        let mut sizes = OtaSizes::from_design(design);
+        for assignment in &overrides {
+            sizes.set(assignment)?;
+        }
+        cells::render(&names, &sizes, Some(design))
+    };
     // a refused size or name must leave no file behind, so draw once before the slope runs
-    cells::render(&names, &sizes, Some(&provisional))?;
+    let provisional = ota::size(&targets, &process)?;
+    draw(&provisional)?;
     cells::writable(&out, &cells::FOLDERS)?;
     let slope = trim::slope(&provisional, &out.join("sizing"))?;
     targets.trim_lsb = trim::lsb_for(slope)?;
@@ -60,11 +63,7 @@ fn build(args: &[String]) -> Result<(), Error> {
         design.trim.lsb * 1e6,
         7.0 * design.trim.lsb * slope * 1e3
     );
-    let mut sizes = OtaSizes::from_design(&design);
-    for assignment in &overrides {
-        sizes.set(assignment)?;
-    }
-    let (views, files) = cells::render(&names, &sizes, Some(&design))?;
+    let (views, files) = draw(&design)?;
 
     let rows = ota::check_operating_point(&design, &out.join("sizing"))?;
     let tightest = rows.iter().min_by(|a, b| a.spare().total_cmp(&b.spare())).expect("rows exist");

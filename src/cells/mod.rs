@@ -71,6 +71,10 @@ impl Default for OtaSizes {
     fn default() -> Self {
         let nmos = |w, l, f| Mos::<HvNmos>::new(w, l, f).expect("default size");
         let pmos = |w, l, f| Mos::<HvPmos>::new(w, l, f).expect("default size");
+        let replica = pmos(7_700, 2_000, 4);
+        let currents = Currents { tail: 100e-6, fold: 125e-6, cascode: 75e-6, replica: 12.5e-6, reference: 10e-6 };
+        // the DAC's feed copies one half of the bias branch
+        let trim = TrimDac::new(crate::design::trim::LSB_DEFAULT, &replica, currents.replica / 2.0).expect("default size");
         OtaSizes {
             pair_w: 81_780,
             pair_l: 1_000,
@@ -80,7 +84,7 @@ impl Default for OtaSizes {
             fold_cascode: pmos(9_070, 1_000, 18),
             mirror: nmos(9_505, 4_000, 24),
             mirror_cascode: nmos(7_550, 1_000, 6),
-            replica: pmos(7_700, 2_000, 4),
+            replica,
             replica_cascode: pmos(6_805, 1_000, 2),
             tail_unit: nmos(5_370, 2_000, 1),
             tail_reference: 4,
@@ -88,8 +92,8 @@ impl Default for OtaSizes {
             resistor_w: 1_000,
             resistor_l: 8_890,
             resistor_units: [17, 3],
-            currents: Currents { tail: 100e-6, fold: 125e-6, cascode: 75e-6, replica: 12.5e-6, reference: 10e-6 },
-            trim: TrimDac::new(crate::design::trim::LSB_DEFAULT, &pmos(7_700, 2_000, 4), 6.25e-6).expect("default size"),
+            currents,
+            trim,
         }
     }
 }

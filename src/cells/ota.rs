@@ -395,7 +395,7 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
         edge_ports.push((net, Direction::Input, Rect::new(wire.x0, bottom, wire.x1, bottom + 1_000)));
     }
 
-    // trim bits down past the tail, each from the left end of its gate bar's middle
+    // trim bits down past the tail, each from its gate bar a little left of the bar's middle
     for net in ["TRIM0", "TRIM1", "TRIM2", "TRIM3"] {
         let (layer, bar) = dac.port(net)?;
         let x = mid(bar.x0, bar.x1) - crate::cells::TRIM_RISER_OFFSET;

@@ -1,8 +1,8 @@
 use crate::Error;
-use crate::design::trim::{REFERENCE_UNITS, WEIGHTS};
+use crate::design::trim::{FEED_UNITS, LOAD_UNITS, PORTS, REFERENCE_UNITS, WEIGHTS};
 use crate::layout::Direction;
 use crate::layout::geom::{bounds, grid_floor, Rect};
-use crate::layout::matched::{dummy_lines, member_lines, ring_rows, Abba, CommonCentroid, Members, Ratioed, Ringed};
+use crate::layout::matched::{dummy_lines, member_lines, ring_rows, Abba, CommonCentroid, Members, Ratioed};
 use crate::layout::mos::{HvNmos, HvPmos};
 use crate::layout::route;
 use crate::layout::row::{self, vias_across};
@@ -24,17 +24,6 @@ const SWITCHES: [(&str, &str, &str, &str); 4] =
 /// Centre of switch island `k`, the four standing symmetric about x = 0.
 pub fn switch_centre(k: usize) -> i64 {
     (2 * k as i64 - 3) * SWITCH_PITCH / 2
-}
-
-fn shifted(ringed: &mut Ringed, dx: i64, dy: i64) {
-    ringed.layout.shift(dx, dy);
-    for r in &mut ringed.rows {
-        r.shift(dx, dy);
-    }
-    for side in &mut ringed.sides {
-        *side = side.shift(dx, dy);
-    }
-    ringed.hole = ringed.hole.shift(dx, dy);
 }
 
 /// The switches side by side as one row: the bit switches' sources joined along their upper
@@ -140,7 +129,7 @@ pub fn ota_trim_dac(sizes: &OtaSizes) -> Result<CellView, Error> {
     let mti_source = mti_source.shift(after.x0 - before.x0, after.y0 - before.y0);
 
     // feed and load in an n-well ring to the right, bottoms level
-    let feed = Ratioed::<HvPmos>::new(dac.feed, 2, &[reduced(1, 2)], sizes.dummies)?;
+    let feed = Ratioed::<HvPmos>::new(dac.feed, FEED_UNITS, &[reduced(LOAD_UNITS, FEED_UNITS)], sizes.dummies)?;
     let feed_members = IslandMembers {
         names: &["MTF", "MTL"],
         gates: &["PB1", "PB1"],
@@ -159,7 +148,7 @@ pub fn ota_trim_dac(sizes: &OtaSizes) -> Result<CellView, Error> {
     )?;
     let mut well = ring_rows::<HvPmos>(cell, vec![(feed_row, 0)], "VDD")?;
     let (nmos, pmos) = (ringed.layout.bbox(), well.layout.bbox());
-    shifted(&mut well, grid_floor(nmos.x1 + WELL_SPACE - pmos.x0), grid_floor(nmos.y0 - pmos.y0));
+    well.shift(grid_floor(nmos.x1 + WELL_SPACE - pmos.x0), grid_floor(nmos.y0 - pmos.y0));
     ringed.layout.shapes.extend(well.layout.shapes.iter().cloned());
 
     let mut layout = ringed.layout.clone();
@@ -296,18 +285,13 @@ pub fn ota_trim_dac(sizes: &OtaSizes) -> Result<CellView, Error> {
         ],
     };
     let description = format!(
-        "sinks MTR:MT0:MT1:MT2 = {} units of {}; switches {}; sign pair {}; feed MTF:MTL = 2:1 units of {}",
+        "sinks MTR:MT0:MT1:MT2 = {} units of {}; switches {}; sign pair {}; feed MTF:MTL = {} units of {}",
         ratio(&sink_counts),
         describe_plain(sinks.unit()),
         describe_plain(&dac.switch),
         describe_plain(sign.device()),
+        ratio(feed.counts()),
         describe_plain(feed.unit())
     );
-    CellView::assemble(
-        layout,
-        spice,
-        &["VDD", "VSS", "PB1", "F1", "F2", "TRIM0", "TRIM1", "TRIM2", "TRIM3"],
-        manifest,
-        &description,
-    )
+    CellView::assemble(layout, spice, &PORTS, manifest, &description)
 }

@@ -358,6 +358,19 @@ pub struct Ringed {
     pub hole: Rect,
 }
 
+impl Ringed {
+    pub fn shift(&mut self, dx: i64, dy: i64) {
+        self.layout.shift(dx, dy);
+        for r in &mut self.rows {
+            r.shift(dx, dy);
+        }
+        for side in &mut self.sides {
+            *side = side.shift(dx, dy);
+        }
+        self.hole = self.hole.shift(dx, dy);
+    }
+}
+
 /// Space between the stacked rows' outlines.
 const ROW_GAP: i64 = 1000;
 
