@@ -20,6 +20,7 @@ pub use ota_trim_dac::{ota_trim_dac, RISER_OFFSET as TRIM_RISER_OFFSET};
 use std::fs;
 use std::path::{Path, PathBuf};
 
+use crate::design::fuse::FuseBit;
 use crate::design::trim::TrimDac;
 use crate::layout::matched::Ratio;
 use crate::layout::mos::{HvNmos, HvPmos, Mos};
@@ -54,6 +55,8 @@ pub struct OtaSizes {
     /// Branch currents of the sizing, which set the widths of the wires between the cells.
     pub currents: Currents,
     pub trim: TrimDac,
+    /// One bit of the fuse read path.
+    pub fuse: FuseBit,
 }
 
 /// Currents of the sized OTA, in A.
@@ -94,6 +97,7 @@ impl Default for OtaSizes {
             resistor_units: [17, 3],
             currents,
             trim,
+            fuse: FuseBit::new().expect("default size"),
         }
     }
 }
@@ -149,6 +153,7 @@ impl OtaSizes {
                 reference: design.targets.ibias,
             },
             trim: design.trim,
+            fuse: FuseBit::new().expect("the fuse bit's sizes are drawable"),
         }
     }
 

@@ -4,4 +4,5 @@ pub mod characterise;
 pub mod offset;
 pub mod ota;
 pub mod sizing;
+pub mod fuse;
 pub mod trim;

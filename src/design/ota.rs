@@ -181,7 +181,7 @@ impl Device {
         matches!(self.part, Part::Pmos(_))
     }
 
-    fn spice(&self) -> String {
+    pub fn spice(&self) -> String {
         let n = &self.nets;
         match &self.part {
             Part::Nmos(m) => m.spice(&self.name, &n[0], &n[1], &n[2], &n[3]),
