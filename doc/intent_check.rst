@@ -67,7 +67,7 @@ The whole GatPoly rectangle of a unit must lie inside pSD, under no nSD and over
 Manifest
 --------
 
-The manifest is TOML, read and written with ``serde``. A missing field, an unknown field, a file that does not parse, a group whose members have no channel in the GDS, ``end_dummies = 0``, a ``sequence`` that does not hold one letter for each finger of each member, ``source`` and ``sources`` both given, a ``units`` that does not give a non-zero count for each member, an array with ``units = 0``, with ``ends`` that are not two different nets or with its ``rail`` among its ``ends``, an array with no rppd body between its ends in the GDS, a ring that encloses a name that is no group or array, and a group or array that no ring encloses are errors that name the file and the field, group or array.
+The manifest is TOML, read and written with ``serde``. A missing field, an unknown field, a file that does not parse, a group whose members have no channel in the GDS, ``end_dummies = 0``, a ``sequence`` that does not hold one letter for each finger of each member, ``source`` and ``sources`` both given, a ``units`` that does not give a non-zero count for each member, an array with ``units = 0`` or with ``ends`` that are not two different nets, an array with no rppd body between its ends in the GDS, a ring that encloses a name that is no group or array, and a group or array that no ring encloses are errors that name the file and the field, group or array.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ The manifest is TOML, read and written with ``serde``. A missing field, an unkno
 
 A member of a group told apart by gates is every channel of the group's type with that gate. A member told apart by drains is every channel with the member's gate on its gate and the member's drain on one side, so that a cascode whose source is the same node is not counted. A member told apart by sources is every channel with the member's gate and the member's source on one side. Each member's finger count (``fingers``, times its ``units`` in a ratioed group), finger width and length must equal the manifest's, every finger must have the member's drain on one side and the member's source on the other, and every gate of the group must run in one direction.
 
-The units of an array are found from connectivity. Bodies are joined into chains through nets that carry no label, and a chain belongs to the array when every labelled head in it is on one of the array's ends. A chain that reaches another labelled net belongs to another device and is left out. The units are in series when they form one chain from the first end to the second in which every inner net is on exactly two heads, and in parallel when every unit has one head on each end. A single unit between the ends is drawn either way. Units in series are named after ``device`` and their place along the chain from the first end (``R1_1``, ``R1_2``), and other units by their place along the row.
+The units of an array are found from connectivity. Bodies are joined into chains through nets that carry no label, and a chain belongs to the array when every labelled head in it is on one of the array's ends. A chain that reaches another labelled net belongs to another device and is left out. One end may be the ``rail`` (a reference to ground), and then a chain whose heads are all on the rail is a dummy and is left out too, so a unit shorted to the rail at both heads is counted as a dummy and the wiring decision misses a unit. The units are in series when they form one chain from the first end to the second in which every inner net is on exactly two heads, and in parallel when every unit has one head on each end. A single unit between the ends is drawn either way. Units in series are named after ``device`` and their place along the chain from the first end (``R1_1``, ``R1_2``), and other units by their place along the row.
 
 Decisions
 ---------

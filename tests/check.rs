@@ -381,6 +381,17 @@ fn expectations() -> Vec<(String, Expect)> {
     table.extend([
         ("rppd_series".to_string(), Expect::Pass(clean())),
         (
+            "rppd_series_end_on_rail".to_string(),
+            Expect::Pass(vec![
+                sizes(),
+                pass("wiring r1:", "3 units between PB1 and VSS in series, the manifest has 3 in series"),
+                row(),
+                dummies(),
+                dummy_sizes(),
+                ring("ptap on VSS, 1 hole, 5 of 5 devices inside"),
+            ]),
+        ),
+        (
             "rppd_series_rotated".to_string(),
             Expect::Pass(vec![
                 sizes(),
@@ -450,7 +461,6 @@ fn expectations() -> Vec<(String, Expect)> {
         error("rppd_polyres_short", Fault::Gds, &["(4, 0) um that PolyRes does not cover"]),
         error("manifest_array_one_end", Fault::Manifest, &["`ends`"]),
         error("manifest_array_no_units", Fault::Manifest, &["`units`"]),
-        error("manifest_array_end_on_rail", Fault::Manifest, &["`rail`"]),
         error("manifest_ring_unknown", Fault::Manifest, &["`encloses` names r9"]),
         error("unknown_array_end", Fault::Manifest, &["PBX"]),
         error("manifest_source_and_sources", Fault::Manifest, &["`sources`"]),

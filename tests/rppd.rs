@@ -1,5 +1,5 @@
 use spar_weave::layout::geom::Rect;
-use spar_weave::views::intent::Wiring;
+use spar_weave::views::intent::{Manifest, Wiring};
 use spar_weave::layout::Block;
 use spar_weave::layout::rppd::{Rppd, RppdArray, HEAD};
 use spar_weave::layout::tech::{RPPD_C, SAL_B};
@@ -52,12 +52,51 @@ fn empty_arrays_are_refused() {
 }
 
 #[test]
-fn ends_must_differ_from_each_other_and_the_rail() {
+fn ends_must_differ() {
     let array = RppdArray::new(Rppd::new(1000, 2000).unwrap(), 2, Wiring::Series, 1).unwrap();
     let e = array.block("r1", "R1", ["PB1", "PB1"], "VSS").unwrap_err();
     assert!(e.0.starts_with("r1:"), "{e}");
-    let e = array.block("r1", "R1", ["PB1", "VSS"], "VSS").unwrap_err();
-    assert!(e.0.contains("rail VSS"), "{e}");
+    let e = array.block("r1", "R1", ["VSS", "VSS"], "VSS").unwrap_err();
+    assert!(e.0.starts_with("r1:"), "{e}");
+}
+
+#[test]
+fn an_end_on_the_rail_is_tied_to_the_ring_beside_it() {
+    let unit = Rppd::new(1000, 4000).unwrap();
+    for (units, wiring, ends, line) in [
+        (3, Wiring::Series, ["PB1", "VSS"], "XR1_3 R1_2 VSS VSS rppd w=1u l=4u"),
+        (4, Wiring::Series, ["PB1", "VSS"], "XR1_4 R1_3 VSS VSS rppd w=1u l=4u"),
+        (3, Wiring::Series, ["VSS", "PB2"], "XR1_1 VSS R1_1 VSS rppd w=1u l=4u"),
+        (1, Wiring::Series, ["PB1", "VSS"], "XR1_1 PB1 VSS VSS rppd w=1u l=4u"),
+        (2, Wiring::Parallel, ["PB1", "VSS"], "XR1_2 PB1 VSS VSS rppd w=1u l=4u"),
+    ] {
+        let b = RppdArray::new(unit, units, wiring, 1).unwrap().block("r1", "R1", ends, "VSS").unwrap();
+        let case = format!("{units} units {wiring:?} between {ends:?}");
+        assert!(b.spice.iter().any(|l| l == line), "{case}: {:?}", b.spice);
+
+        // the end's pad runs out to the ring side on its own side of the row
+        let on_rail = ends.iter().position(|e| *e == "VSS").unwrap();
+        let pad = b.terminals[on_rail].2;
+        let [_, _, left, right] = [2, 3, 4, 5].map(|k| b.terminals[k].2);
+        let reaches = |r: &Rect| if on_rail == 0 { r.x0 == left.x0 } else { r.x1 == right.x1 };
+        assert!(
+            b.layout.on(METAL1).any(|s| s.net.as_deref() == Some("VSS") && s.rect.contains(&pad) && reaches(&s.rect)),
+            "{case}"
+        );
+        let metal: Vec<_> = b.layout.on(METAL1).collect();
+        for (i, a) in metal.iter().enumerate() {
+            for c in &metal[i + 1..] {
+                if a.net != c.net {
+                    assert!(apart(&a.rect, &c.rect) >= M1_E, "{case}: {a:?} {c:?}");
+                }
+            }
+        }
+
+        // the array's intent holds the rail as an end
+        let manifest = Manifest { cell: "r".into(), kit: KIT.into(), groups: Vec::new(), arrays: b.arrays.clone(), rings: b.rings.clone() };
+        manifest.validate().unwrap();
+        assert_eq!(b.arrays[0].ends, ends);
+    }
 }
 
 // netlist

@@ -67,3 +67,22 @@ fn tail_ratios_against_unit_counts() {
         assert!(near(found, expected, 0.03), "{name}: ratio {found} against {expected}");
     }
 }
+
+#[test]
+fn read_path_against_units_and_sheet() {
+    let fuse = OtaSizes::default().fuse;
+    let figures = run("read_path");
+    let (current, reference) = (figures["read_ua"] * 1e-6, figures["ref_ohm"]);
+    println!(
+        "fuse_read: {:.3} uA against {:.1} uA from the unit counts, RREF {reference:.1} ohm against {:.1} ohm from sheet and heads",
+        current * 1e6,
+        fuse.read_current() * 1e6,
+        fuse.reference_typical()
+    );
+    assert!(near(current, fuse.read_current(), 0.03), "read current {current} A");
+    assert!(near(reference, fuse.reference_typical(), 0.05), "RREF {reference} ohm");
+
+    // a source unit fewer, or a reference unit fewer, would be told apart
+    assert!(!near(current, fuse.read_current() * 0.9, 0.03));
+    assert!(!near(reference, fuse.reference_typical() * 0.75, 0.05));
+}

@@ -1,5 +1,6 @@
-//! Cells of the folded-cascode OTA.
+//! Cells of the folded-cascode OTA and of the trim-fuse read path.
 
+mod fuse_read;
 mod ota_bias;
 mod ota_fold;
 mod ota_mirror;
@@ -10,6 +11,7 @@ mod shared;
 
 pub mod ota;
 
+pub use fuse_read::{fuse_read, PORTS as FUSE_READ_PORTS};
 pub use ota_bias::ota_bias;
 pub use ota_fold::ota_fold;
 pub use ota_mirror::ota_mirror;
@@ -185,7 +187,15 @@ impl OtaSizes {
 
 /// Every cell that `make` builds, by name.
 pub fn all(sizes: &OtaSizes) -> Result<Vec<CellView>, Error> {
-    Ok(vec![ota_pair(sizes)?, ota_fold(sizes)?, ota_tail(sizes)?, ota_mirror(sizes)?, ota_bias(sizes)?, ota_trim_dac(sizes)?])
+    Ok(vec![
+        ota_pair(sizes)?,
+        ota_fold(sizes)?,
+        ota_tail(sizes)?,
+        ota_mirror(sizes)?,
+        ota_bias(sizes)?,
+        ota_trim_dac(sizes)?,
+        fuse_read(sizes)?,
+    ])
 }
 
 /// Make the named cells (every cell when none is named) and write their views under `out`.
@@ -294,6 +304,7 @@ pub fn by_name(name: &str, sizes: &OtaSizes) -> Result<CellView, Error> {
         "ota_mirror" => ota_mirror(sizes),
         "ota_bias" => ota_bias(sizes),
         "ota_trim_dac" => ota_trim_dac(sizes),
+        "fuse_read" => fuse_read(sizes),
         _ => Err(Error::new(format!("no cell named {name}"))),
     }
 }

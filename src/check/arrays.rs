@@ -29,7 +29,8 @@ impl Joined {
 }
 
 /// Bodies joined through unlabelled nets, kept where every labelled head is on an end of the
-/// array. A component that reaches another labelled net belongs to another device.
+/// array. A component that reaches another labelled net belongs to another device. Where one end
+/// is the rail, a component with every head on the rail is a dummy, and is left out.
 pub(super) fn array_bodies(a: &Array, bodies: &[Body]) -> Vec<Vec<usize>> {
     let mut sets = Sets::new(bodies.len());
     let mut first_on: HashMap<&str, usize> = HashMap::new();
@@ -51,7 +52,7 @@ pub(super) fn array_bodies(a: &Array, bodies: &[Body]) -> Vec<Vec<usize>> {
         .into_values()
         .filter(|c| {
             let named: Vec<&String> = c.iter().flat_map(|&i| bodies[i].heads.iter()).filter(|h| labelled(h)).collect();
-            !named.is_empty() && named.iter().all(|h| a.ends.contains(h))
+            named.iter().all(|h| a.ends.contains(h)) && named.iter().any(|h| **h != a.rail)
         })
         .collect()
 }

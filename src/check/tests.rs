@@ -417,3 +417,34 @@ fn the_dummy_walk_of_an_array_stops_at_the_first_body_off_the_rail() {
     array_dummies(&mut report, &Array { end_dummies: 0, ..a }, &body_band(&[3, 4], &turned), 3, 4, &turned);
     assert_eq!(report.lines[0], "dummies r1: bottom 0, top 1 (need 0): pass");
 }
+
+#[test]
+fn an_end_on_the_rail_leaves_the_dummies_out_of_the_chain() {
+    let a = Array { ends: vec!["REF".into(), "VSS".into()], ..resistors(Wiring::Series, 3) };
+    let bodies = vec![
+        unit(0, ["VSS", "VSS"]),
+        unit(2000, ["REF", "~1"]),
+        unit(4000, ["~2", "~1"]),
+        unit(6000, ["~2", "VSS"]),
+        unit(8000, ["VSS", "VSS"]),
+    ];
+    assert_eq!(array_bodies(&a, &bodies), vec![vec![1, 2, 3]]);
+    assert_eq!(joined_of(&a, &bodies), (Joined::Series, vec![1, 2, 3]));
+    let mut report = Report::default();
+    array(&mut report, &a, &array_bodies(&a, &bodies), &bodies);
+    assert!(report.passed(), "{:?}", report.lines);
+
+    // the last unit shorted to the rail reads as a dummy, and the chain falls a unit short
+    let shorted = vec![
+        unit(0, ["VSS", "VSS"]),
+        unit(2000, ["REF", "~1"]),
+        unit(4000, ["VSS", "~1"]),
+        unit(6000, ["VSS", "VSS"]),
+        unit(8000, ["VSS", "VSS"]),
+    ];
+    let mut report = Report::default();
+    array(&mut report, &a, &array_bodies(&a, &shorted), &shorted);
+    assert_eq!(report.lines[1], "wiring r1: 2 units between REF and VSS in series, the manifest has 3 in series: FAIL");
+    assert_eq!(report.lines[3], "dummies r1: left 1, right 2 (need 1): pass");
+    assert_eq!(report.misses, ["wiring r1"]);
+}

@@ -184,13 +184,12 @@ impl RppdArray {
         lines
     }
 
-    /// The array in a closed p+ ring on `rail`, its dummies tied to the ring.
+    /// The array in a closed p+ ring on `rail`, its dummies tied to the ring. An end on the rail
+    /// (a reference to ground) is tied to the ring through the dummy heads on its side: the first
+    /// end to the left, the second to the right.
     pub fn block(&self, name: &str, device: &str, ends: [&str; 2], rail: &str) -> Result<Block, Error> {
         if ends[0] == ends[1] {
             return Err(Error::new(format!("{name}: both ends of the array are on {}", ends[0])));
-        }
-        if ends.contains(&rail) {
-            return Err(Error::new(format!("{name}: an end of the array is on the rail {rail}")));
         }
         let mut layout = Layout::new(name);
         let pitch = self.pitch();
@@ -255,6 +254,14 @@ impl RppdArray {
             let right_run = Rect::new(dummy_pads[inner][head].x0, dummy_pads[inner][head].y0, right.x1, dummy_pads[inner][head].y1);
             layout.add(METAL1, left_run, Some(rail))?;
             layout.add(METAL1, right_run, Some(rail))?;
+        }
+
+        // an end on the rail out to the ring
+        for (k, (end, _, pad)) in terminals.iter().enumerate() {
+            if end == rail {
+                let run = if k == 0 { Rect::new(left.x0, pad.y0, pad.x1, pad.y1) } else { Rect::new(pad.x0, pad.y0, right.x1, pad.y1) };
+                layout.add(METAL1, run, Some(rail))?;
+            }
         }
         for side in sides {
             terminals.push((rail.to_string(), METAL1, side));

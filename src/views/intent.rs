@@ -221,9 +221,6 @@ impl Manifest {
             if a.w_nm <= 0 || a.l_nm <= 0 {
                 return Err(Error::new(format!("array {}: fields `w_nm` and `l_nm` must be positive", a.name)));
             }
-            if a.ends.contains(&a.rail) {
-                return Err(Error::new(format!("array {}: field `rail` names {}, which is also one of its `ends`", a.name, a.rail)));
-            }
             if a.end_dummies == 0 {
                 return Err(Error::new(format!("array {}: field `end_dummies` is 0, and every array ends in dummy units", a.name)));
             }

@@ -935,22 +935,24 @@ fn rppd_array(r: &Resistors) -> Drawing {
 
     // units between the ends: a serpentine, or every head on a bar of its end
     let last = pads.len() - 1;
-    match r.wiring {
+    let ends = match r.wiring {
         Wiring::Series => {
             for k in 0..last {
                 let head = if k % 2 == 0 { 1 } else { 0 };
                 d.add(METAL1, pads[k][head].union(pads[k + 1][head]));
             }
-            d.label(METAL1_TEXT, &a.ends[0], pads[0][0]);
-            d.label(METAL1_TEXT, &a.ends[1], pads[last][if last % 2 == 0 { 1 } else { 0 }]);
+            [pads[0][0], pads[last][if last % 2 == 0 { 1 } else { 0 }]]
         }
         Wiring::Parallel => {
-            for head in 0..2 {
-                let bar = pads[0][head].union(pads[last][head]);
+            let bars = [0, 1].map(|head| pads[0][head].union(pads[last][head]));
+            for bar in bars {
                 d.add(METAL1, bar);
-                d.label(METAL1_TEXT, &a.ends[head], bar);
             }
+            bars
         }
+    };
+    for (end, pad) in a.ends.iter().zip(ends) {
+        d.label(METAL1_TEXT, end, pad);
     }
 
     // implants over the row, or over every unit but one
@@ -1000,6 +1002,14 @@ fn rppd_array(r: &Resistors) -> Drawing {
         }
         if let Some(pad) = right.first() {
             d.add(METAL1, Rect::new(pad[head].x0, pad[head].y0, inner.x1 + RING_WIDTH / 2, pad[head].y1));
+        }
+    }
+
+    // an end on the rail runs out to the ring on its own side
+    for (k, pad) in ends.iter().enumerate() {
+        if a.ends[k] == a.rail {
+            let run = if k == 0 { Rect::new(inner.x0 - RING_WIDTH / 2, pad.y0, pad.x1, pad.y1) } else { Rect::new(pad.x0, pad.y0, inner.x1 + RING_WIDTH / 2, pad.y1) };
+            d.add(METAL1, run);
         }
     }
     d
@@ -1252,6 +1262,9 @@ pub fn cases() -> Vec<Case> {
 
     // rppd arrays
     cases.push(resistor_case("rppd_series", resistors(Wiring::Series)));
+    let mut grounded = resistors(Wiring::Series);
+    grounded.array.ends[1] = "VSS".into();
+    cases.push(resistor_case("rppd_series_end_on_rail", grounded));
     let core = rppd_array(&resistors(Wiring::Series));
     let strans = GdsStrans { angle: Some(90.0), ..Default::default() };
     cases.push(Case {
@@ -1409,7 +1422,6 @@ pub fn cases() -> Vec<Case> {
     };
     cases.push(wrong_array("manifest_array_one_end", &|m| m.arrays[0].ends = names(&["PB1", "PB1"])));
     cases.push(wrong_array("manifest_array_no_units", &|m| m.arrays[0].units = 0));
-    cases.push(wrong_array("manifest_array_end_on_rail", &|m| m.arrays[0].ends[1] = "VSS".into()));
     cases.push(wrong_array("manifest_ring_unknown", &|m| m.rings[0].encloses.push("r9".into())));
     cases.push(wrong_array("unknown_array_end", &|m| m.arrays[0].ends[1] = "PBX".into()));
     let wrong_group = |name: &str, change: &dyn Fn(&mut Group)| {

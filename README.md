@@ -46,6 +46,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `ota_mirror` | `CascodeMirror`: mirror M10, M11 (228.12 um / 4 um each, 24 fingers of 9.505 um) in units of 4 fingers on shared diffusion, the cascodes M8, M9 (45.3 um / 1 um each) one island over each mirror unit with a dummy on each side, p+ ring on VSS; beside it R2 (3 rppd units of 1 um x 8.89 um in series, 7.06 kOhm) with a dummy unit at each end in a p+ ring of its own | NG NM OUT VSS | 238.06 um x 23.565 um |
 | `ota_bias` | replicas M12, M14 (30.8 um / 2 um each) as A B B A on shared diffusion and their cascodes M13, M15 (13.61 um / 1 um each) on islands above, n-well ring on VDD; beside it R1 (17 rppd units in series, 40.02 kOhm) with a dummy unit at each end in a p+ ring on VSS | PB1 PB2 VDD VSS | 73.36 um x 21.935 um |
 | `ota_trim_dac` | offset-trim DAC: reference MTR and sinks MT0, MT1, MT2 (hv NMOS, units of 4 um / 2 um, 2, 1, 2 and 4 units) one island a unit in a symmetric order, bit switches ST0 to ST2 and the sign decode's pull-down MTI (2 x 2 um / 0.5 um), sign switches STP, STN (4 x 2.5 um / 0.5 um each) as A B B A, one dummy at each end of the sink and sign rows, p+ ring on VSS; beside it the feed MTF and the decode's load MTL (hv PMOS, units of 3.94 um / 2 um, 2 and 1 units) in an n-well ring on VDD | VDD VSS PB1 F1 F2 TRIM0 TRIM1 TRIM2 TRIM3 | 57.8 um x 17.07 um |
+| `fuse_read` | read path of one fuse bit: read sources MPD, MPF, MPR (hv PMOS, units of 5 um / 2 um, 1, 10 and 10 units) one island a unit in a symmetric order, one dummy at each end, n-well ring on VDD; below it the select pair MSF, MSR (hv NMOS, 2 x 5 um / 0.5 um each) on single-finger islands as A B B A, one dummy at each end, p+ ring on VSS; beside it RREF (4 rppd units of 2 um x 4.76 um in series, 2.6 kOhm, from REF to VSS) with a dummy unit at each end in a p+ ring of its own | VDD VSS IBIAS READ F REF | 71.5 um x 23.3 um |
 | `ota` | the whole OTA, flat: `ota_tail` at the bottom, `ota_trim_dac` above it, `ota_pair` with `ota_bias` to its left, `ota_fold`, and `ota_mirror` turned over on top, wired in Metal3 with the two branches of each differential path as mirror images; its schematic is the sized design's netlist (M1 to M15, MB1, MB2, R1, R2 and the DAC's devices) | VDD VSS INP INN OUT IBIAS TRIM0 TRIM1 TRIM2 TRIM3 | 315.96 um x 110.86 um |
 
 Members whose sources differ (M6 and M7 on the fold nodes, M8 and M9 on the mirror drains, M13 and M15) cannot share diffusion, so they are drawn as a row of islands: each unit on Activ of its own, the second half of the row in the reverse order and with its diffusion reversed, so that every member's centroid falls on the row's centre. The tail devices share their source but are drawn the same way, so that every unit of the ratio stands on an island of the same shape and the ratio is set by the unit count alone.
@@ -54,11 +55,13 @@ The fold cascodes M6 and M7 are a second row of `ota_fold` rather than a cell of
 
 R2 lies in `ota_mirror` rather than in `ota_bias`, because both its ends (the cascode gate NG and the mirror gate NM) are nodes of the mirror, and the mirror gate's pole is the OTA's third. In the cell NG reaches R2 over 43 um of Metal3 and Metal4 and NM over 32 um, where in `ota_bias` they would cross the OTA. R1 and R2 use one unit size, 1 um by 8.89 um, chosen so that both are whole numbers of units.
 
+In `fuse_read` the reference RREF runs from REF to VSS, and VSS is also the net of its ring and its dummies. The head of RREF on VSS is tied to the ring through the head of the dummy beside it, and the intent check reads RREF as the chain from REF to VSS and leaves out the dummies, whose heads are all on VSS. The sources and the select pair share one vertical axis, and the drains SF and SR rise to the sources as mirror images 1.5 um either side of it. READ, F and REF leave the cell on Metal4 at its right edge, where the bit's comparator will stand, with READ between F and REF so that its coupling reaches both alike (4.7 fF and 4.4 fF in the extraction). IBIAS leaves on Metal4 at the left edge.
+
 `ota` copies the shapes of its cells into one structure rather than instantiating them, with each cell's nets renamed to the OTA's, so the signed-off cells appear in it exactly as drawn and `spar check` finds every group of every cell in it. The pair, the fold and the mirror share one vertical axis. The pair's drains reach the fold nodes over two Metal3 wires 14 um either side of it, and the fold cascodes reach the mirror over two wires 8.07 um either side, each pair of wires mirror images of one another with the same vias. Wires are as wide as their largest current needs at half the process specification's current density, which leaves every signal wire at the routing width of 0.3 um, and the supply trunks are 2 um wide to keep their drop near 1 mV. The layout and its figures are described in `doc/ota.rst`.
 
 TRIM[3:0] is a sign-magnitude code. TRIM[2:0] sinks that many LSB currents from one fold node (sized at 0.8 uA, 0.95 uA at tt as built), and TRIM[3] = 1 takes it from F1, which lowers the input offset. Code 0 and code 8 sink nothing. Every bench of the sign-off table ties TRIM to VSS, and `benches/trim.sp` runs all 16 codes. The DAC is described in `doc/ota.rst`.
 
-Inner nets that the intent check needs (C1 and C2 in `ota_mirror`, PXA and PXB in `ota_bias`, and TREF, TD0 to TD2, TN and TRIM3B in `ota_trim_dac`) are named by text on the metal's text layer only, and are not ports.
+Inner nets that the intent check needs (C1 and C2 in `ota_mirror`, PXA and PXB in `ota_bias`, TREF, TD0 to TD2, TN and TRIM3B in `ota_trim_dac`, and SF and SR in `fuse_read`) are named by text on the metal's text layer only, and are not ports.
 
 The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a drawn size (`pair_w`, `pair_l`, `fold_w`, `fold_l`, the rppd unit's `res_w` and `res_l`, and `dummies` and `tail_reference` as counts), and `--target KEY=VALUE` a design target (`slew_vus`, `load_pf`, `gbw_mhz`, `fold_factor`, `vsat`). A size off the 5 nm grid or outside the model range or the layout rules, a ratio that is no whole number of units, a target that the procedure refuses, or a design that fails the operating-point check is refused and no view is written. The design, its sizing and its figures are described in `doc/ota.rst`.
 
@@ -71,12 +74,12 @@ The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a
 | `src/check/` | the intent check: reading and flattening the GDS, devices and nets, then a file for each decision |
 | `src/design/` | `sizing` (the procedure), `ota` (sized devices, netlist, operating-point check), `trim` (the DAC's devices and its LSB from the simulated offset slope), `offset` (hand sum) and `characterise` |
 | `src/sim/` | `ngspice` (runs and their figures), `crosscheck` (the second methods), and `swing` and `trim`, which read the figures of those benches from their logs |
-| `src/cells/` | a file for each cell of the OTA (`ota_pair`, `ota_fold`, `ota_tail`, `ota_mirror`, `ota_bias`, `ota_trim_dac`), `ota` (the whole OTA from its cells), and the drawn sizes and the writing of views in `cells/mod.rs` |
+| `src/cells/` | a file for each cell of the OTA (`ota_pair`, `ota_fold`, `ota_tail`, `ota_mirror`, `ota_bias`, `ota_trim_dac`), `ota` (the whole OTA from its cells), `fuse_read` (the read path of one fuse bit), and the drawn sizes and the writing of views in `cells/mod.rs` |
 | `src/bin/spar.rs` | the `spar` command |
 | `views/` | committed SPICE, LEF and intent views and `kprime.toml`, held equal to `build/` by `[[rebuilt]]` |
 | `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply`, and `openloop` (open-loop gain under a DC servo and the tail source's headroom over its saturation voltage, at input common modes of 1.2 V and VDD - 0.6 V), `psrr` and `cmrr` (the gain from VDD, from VSS and from the input common mode to OUT against the open-loop gain, under the same servo) `swing` (the open-loop gain with OUT held at each point from 0.2 V to VDD - 0.2 V) and `trim` (the offset at each of the 16 trim codes) |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | Rust tests (among them the second methods for R1, R2 and the tail ratios in `second_cells.rs`, `swing_command.rs` for `spar swing` and `trim_command.rs` for `spar trim`), the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, the generator of the rule cases in `tests/cases/rules/`, and the fault patches in `tests/faults/` |
+| `tests/` | Rust tests (among them the second methods for R1, R2, the tail ratios and the read current and RREF of `fuse_read` in `second_cells.rs`, `swing_command.rs` for `spar swing` and `trim_command.rs` for `spar trim`), the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, the generator of the rule cases in `tests/cases/rules/`, and the fault patches in `tests/faults/` |
 | `scripts/` | `rules.py`, the project's own measure of LU.b and the wide-line spacing rules on a GDS (`doc/ota.rst`), and `render_layout.py`, a PNG of a cell's GDS with the main layers in distinct colours |
 | `studies/` | short simulations run outside CI |
 | `doc/` | the OTA, the intent check, the design review table and the changes to the plan |
