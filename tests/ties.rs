@@ -242,7 +242,7 @@ fn missing_or_garbled_layout_fails() {
 #[test]
 fn built_cells_within_latch_up_limits() {
     let sizes = OtaSizes::default();
-    for name in ["ota_pair", "ota_tail", "ota_mirror", "ota_fold", "ota_bias", "fuse_read"] {
+    for name in ["ota_pair", "ota_tail", "ota_mirror", "ota_fold", "ota_bias", "fuse_read", "fuse_comparator"] {
         let view = cells::by_name(name, &sizes).unwrap();
         let found = tie_reach(&view.layout).unwrap();
         print!("{found}");
@@ -293,7 +293,7 @@ fn built_cells_against_a_sampled_grid() {
     // near an edge off the grid the nearest sample inside can be a whole step away on each axis,
     // so the grid may fall short by 50 * sqrt(2) nm but never overshoot
     let sizes = OtaSizes::default();
-    for name in ["ota_pair", "ota_tail", "ota_mirror", "ota_fold", "ota_bias", "fuse_read"] {
+    for name in ["ota_pair", "ota_tail", "ota_mirror", "ota_fold", "ota_bias", "fuse_read", "fuse_comparator"] {
         let layout = cells::by_name(name, &sizes).unwrap().layout;
         let found = tie_reach(&layout).unwrap();
         let grid = sampled(&layout, 50);

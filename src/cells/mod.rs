@@ -1,5 +1,6 @@
 //! Cells of the folded-cascode OTA and of the trim-fuse read path.
 
+mod fuse_comparator;
 mod fuse_read;
 mod ota_bias;
 mod ota_fold;
@@ -11,6 +12,7 @@ mod shared;
 
 pub mod ota;
 
+pub use fuse_comparator::fuse_comparator;
 pub use fuse_read::{fuse_read, PORTS as FUSE_READ_PORTS};
 pub use ota_bias::ota_bias;
 pub use ota_fold::ota_fold;
@@ -195,6 +197,7 @@ pub fn all(sizes: &OtaSizes) -> Result<Vec<CellView>, Error> {
         ota_bias(sizes)?,
         ota_trim_dac(sizes)?,
         fuse_read(sizes)?,
+        fuse_comparator(sizes)?,
     ])
 }
 
@@ -305,6 +308,7 @@ pub fn by_name(name: &str, sizes: &OtaSizes) -> Result<CellView, Error> {
         "ota_bias" => ota_bias(sizes),
         "ota_trim_dac" => ota_trim_dac(sizes),
         "fuse_read" => fuse_read(sizes),
+        "fuse_comparator" => fuse_comparator(sizes),
         _ => Err(Error::new(format!("no cell named {name}"))),
     }
 }

@@ -250,6 +250,7 @@ pub struct IslandNets {
     pub sources: Vec<String>,
     pub rail: String,
     /// Metal2 straps from the bottom of the row up: every diffusion net, the rail among them where there are dummies.
+    /// An empty list draws no strap and leaves the contact columns on Metal1, to be reached from above.
     pub tracks: Vec<String>,
 }
 
@@ -440,12 +441,14 @@ pub fn draw_islands<K: MosKind>(
     }
 
     // straps
-    for (net, _) in &columns {
-        if !nets.tracks.contains(net) {
+    let straps = if nets.tracks.is_empty() {
+        Vec::new()
+    } else {
+        if let Some((net, _)) = columns.iter().find(|(net, _)| !nets.tracks.contains(net)) {
             return Err(Error::new(format!("{name}: diffusion net {net} has no Metal2 track")));
         }
-    }
-    let straps = straps(&mut layout, name, w, &nets.tracks, &columns)?;
+        straps(&mut layout, name, w, &nets.tracks, &columns)?
+    };
 
     let diffusion = crate::layout::geom::bounds(layout.on(ACTIV).map(|s| &s.rect)).expect("a row has diffusion");
     Ok(Row { layout, gate_bars, straps, dummy_bars: Vec::new(), channels, dummy_channels, diffusion })
