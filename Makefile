@@ -4,7 +4,7 @@ CARGO ?= cargo
 SHELL := /bin/bash
 SPAR := target/release/spar
 BUILD := build
-CONFIGS := signoff/ota.toml
+CONFIGS := signoff/ota.toml signoff/fuse.toml
 APT_TOOLS := pdftotext:poppler-utils
 
 
@@ -84,10 +84,12 @@ signoff: views
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # second methods against the table that the sign-off just wrote
-# the run keeps its extracted netlists to itself, so the OTA's is written again where the tests read it
+# the run keeps its extracted netlists to itself, so the OTA's and the fuse bit's are written again
+# where the tests read them
 crosscheck:
 	@status=0; \
 	signoff extract signoff/ota.toml ota || status=1; \
+	signoff extract signoff/fuse.toml fuse_bit || status=1; \
 	set -o pipefail; $(CARGO) test --release --locked --test crosscheck -- --ignored 2>&1 | tee -a $(BUILD)/cargo-test.out || status=1; \
 	exit $$status
 
@@ -132,9 +134,10 @@ bench-check:
 	end=$$(date +%s.%N); \
 	awk -v start=$$start -v end=$$end 'BEGIN { printf "spar check ota_fold: %.3f s, mean of 20\n", (end - start) / 20 }'
 
-# picture of the whole OTA for the documents, outside make test
+# pictures of the OTA and of the fuse bit for the documents, outside make test
 picture: python
 	$$PYTHON_EXE scripts/render_layout.py $(BUILD)/gds/ota.gds doc/ota_layout.png 1600
+	$$PYTHON_EXE scripts/render_layout.py $(BUILD)/gds/fuse_bit.gds doc/fuse_layout.png 1600
 
 clean:
 	rm -rf $(BUILD)

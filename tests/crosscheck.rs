@@ -13,6 +13,8 @@ use spar_weave::design::ota::{self, Bias, Targets};
 
 const VALUES: &str = "build/signoff/ota/spec/values.csv";
 const EXTRACTED: &str = "build/extracted/ota.spice";
+const FUSE_VALUES: &str = "build/signoff/fuse/spec/values.csv";
+const FUSE_EXTRACTED: &str = "build/extracted/fuse_bit.spice";
 
 fn scratch(name: &str) -> PathBuf {
     let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("crosscheck").join(name);
@@ -393,4 +395,19 @@ fn swing_ends_against_two_operating_points_a_millivolt_apart() {
             assert!((point.gain_db - dc).abs() < 1.0, "{} {end} end: {} dB against {dc}", corner.name, point.gain_db);
         }
     }
+}
+
+#[test]
+#[ignore = "reads the table of signoff run signoff/fuse.toml and the netlist of signoff extract, made by make crosscheck"]
+fn bit_margin_against_the_read_path_operating_point() {
+    // the inputs settle long before CLK rises, so the operating point with READ high must give
+    // the difference that the bench finds at the decision; each state in its own sense
+    let text = std::fs::read_to_string(FUSE_VALUES).unwrap_or_else(|e| panic!("{FUSE_VALUES}: {e}; run the sign-off first"));
+    let values = read_values(&text).unwrap();
+    let margin = pick(&values, "bit_margin", "tt", "layout").unwrap()[0];
+    let op = second_on("read_margin", &TT, FUSE_EXTRACTED);
+    let least = op["intact_mv"].min(op["blown_mv"]);
+    println!("fuse_bit at tt: margin {margin:.2} mV at the decision, {:.2} mV intact and {:.2} mV blown at the operating point", op["intact_mv"], op["blown_mv"]);
+    assert!(op["intact_mv"] > 0.0 && op["blown_mv"] > 0.0, "a state reads the wrong way at the operating point");
+    assert!((margin - least).abs() < 10.0, "{margin} mV at the decision against {least} mV");
 }

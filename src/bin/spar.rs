@@ -1,8 +1,10 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use spar_weave::cells::{self, OtaSizes};
-use spar_weave::design::{characterise, trim};
+use spar_weave::design::fuse::{self, FuseBit};
+use spar_weave::design::{characterise, offset, trim};
+use spar_weave::layout::geom::um;
 use spar_weave::sim::{ngspice, swing};
 use spar_weave::design::ota::{self, Targets};
 use spar_weave::layout::tech;
@@ -11,7 +13,7 @@ use spar_weave::Error;
 const USAGE: &str = "usage: spar build [--kit NAME] [--out DIR] [--kprime FILE] [--target KEY=VALUE ...] [--size KEY=UM ...] [CELL ...]
        spar check CELL.gds CELL.toml
        spar characterise [--out FILE] [--runs DIR]
-       spar size [--kprime FILE] [--target KEY=VALUE ...]
+       spar size [--kprime FILE] [--runs DIR] [--target KEY=VALUE ...]
        spar swing LOG --min-db GAIN
        spar trim LOG";
 
@@ -75,6 +77,19 @@ fn build(args: &[String]) -> Result<(), Error> {
         tightest.bias.name(),
         tightest.spare() * 1e3
     );
+    let reads = FuseBit::new()?.check_read_path(&out.join("sizing"))?;
+    let least = reads
+        .iter()
+        .flat_map(|r| r.sources.iter().map(move |s| (r, s.margin())))
+        .min_by(|a, b| a.1.total_cmp(&b.1))
+        .expect("reads exist");
+    println!(
+        "fuse_bit: read path holds at {} points; least source headroom {:.0} mV at {} with the fuse {}",
+        reads.len(),
+        least.1 * 1e3,
+        least.0.corner,
+        least.0.state
+    );
 
     cells::write(&files, &out)?;
     for view in views {
@@ -85,11 +100,13 @@ fn build(args: &[String]) -> Result<(), Error> {
 
 fn size(args: &[String]) -> Result<(), Error> {
     let mut kprime = PathBuf::from("views/kprime.toml");
+    let mut runs = PathBuf::from("build/size");
     let mut targets = Targets::default();
     let mut rest = args.iter();
     while let Some(arg) = rest.next() {
         match arg.as_str() {
             "--kprime" => kprime = PathBuf::from(value(&mut rest, arg)?),
+            "--runs" => runs = PathBuf::from(value(&mut rest, arg)?),
             "--target" => targets.set(value(&mut rest, arg)?)?,
             other => return Err(Error::new(format!("unknown argument {other}\n{USAGE}"))),
         }
@@ -105,6 +122,56 @@ fn size(args: &[String]) -> Result<(), Error> {
     println!("power = {:.3} mW at {} V; gain estimate {:.0} ({:.1} dB)", s.power * 1e3, ngspice::SS_HOT.vdd, s.gain, 20.0 * s.gain.log10());
     for device in &design.devices {
         println!("{:<4} {}", device.name, device.nets.join(" "));
+    }
+    fuse_figures(&runs)
+}
+
+/// The fuse bit's sizing figures: the reference, the read path's operating point and the margin by hand.
+fn fuse_figures(runs: &Path) -> Result<(), Error> {
+    let bit = FuseBit::new()?;
+    println!();
+    println!(
+        "fuse_bit: read current {:.1} uA ({} x IBIAS), reference {} rppd units of {} x {} um, {:.0} ohm at tt (the mean of {:.0} and {:.0} ohm)",
+        bit.read_current() * 1e6,
+        fuse::SOURCE_UNITS / fuse::DIODE_UNITS,
+        fuse::REFERENCE_UNITS,
+        um(fuse::REFERENCE_W),
+        um(bit.reference_l),
+        bit.reference_typical(),
+        fuse::R_FUSE_INTACT,
+        fuse::R_FUSE_BLOWN
+    );
+    let (_, pmos) = offset::kit_mismatch()?;
+    println!(
+        "comparator: input pair {} x {} um / {} um each, offset sigma {:.2} mV from the threshold mismatch",
+        bit.input.fingers(),
+        um(bit.input.w_finger()),
+        um(bit.input.l()),
+        bit.offset_sigma(&pmos) * 1e3
+    );
+    println!("corner   reference  intact side  blown side  3 sigma offset  margin (mV, by hand)");
+    for hand in bit.hand_margins(&fuse::kit_rppd_sheets()?, &pmos)? {
+        println!(
+            "{:<8} {:>7.0} ohm {:>11.1} {:>11.1} {:>15.1} {:>8.1}",
+            hand.corner,
+            hand.reference,
+            hand.intact * 1e3,
+            hand.blown * 1e3,
+            hand.offset * 1e3,
+            hand.margin() * 1e3
+        );
+    }
+    println!("corner   fuse     V(F)-V(REF)  select drop  source headroom over saturation (mV, operating point)");
+    for read in bit.check_read_path(runs)? {
+        println!(
+            "{:<8} {:<7} {:>11.1} {:>12.1} {:>12.0} {:>6.0}",
+            read.corner,
+            read.state,
+            read.dv * 1e3,
+            read.selects[0].vds.max(read.selects[1].vds) * 1e3,
+            read.sources[0].margin() * 1e3,
+            read.sources[1].margin() * 1e3
+        );
     }
     Ok(())
 }

@@ -1,5 +1,6 @@
 //! Cells of the folded-cascode OTA and of the trim-fuse read path.
 
+mod fuse_bit;
 mod fuse_comparator;
 mod fuse_read;
 mod ota_bias;
@@ -12,6 +13,7 @@ mod shared;
 
 pub mod ota;
 
+pub use fuse_bit::fuse_bit;
 pub use fuse_comparator::fuse_comparator;
 pub use fuse_read::{fuse_read, PORTS as FUSE_READ_PORTS};
 pub use ota_bias::ota_bias;
@@ -198,6 +200,7 @@ pub fn all(sizes: &OtaSizes) -> Result<Vec<CellView>, Error> {
         ota_trim_dac(sizes)?,
         fuse_read(sizes)?,
         fuse_comparator(sizes)?,
+        fuse_bit(sizes)?,
     ])
 }
 
@@ -309,6 +312,7 @@ pub fn by_name(name: &str, sizes: &OtaSizes) -> Result<CellView, Error> {
         "ota_trim_dac" => ota_trim_dac(sizes),
         "fuse_read" => fuse_read(sizes),
         "fuse_comparator" => fuse_comparator(sizes),
+        "fuse_bit" => fuse_bit(sizes),
         _ => Err(Error::new(format!("no cell named {name}"))),
     }
 }

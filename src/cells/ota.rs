@@ -92,13 +92,18 @@ impl WireCurrents {
 /// Highest supply current that the specification allows, which sizes the supply wires.
 pub const SUPPLY_LIMIT: f64 = 400e-6;
 
-/// A cell placed in the OTA: its drawing with nets renamed, and its ports as places to wire to.
-struct Placed {
-    cell: String,
-    layout: Layout,
-    ports: Vec<(String, Layer, Rect)>,
-    manifest: Manifest,
-    devices: Vec<String>,
+/// A cell placed in a larger one: its drawing with nets renamed, and its ports as places to wire to.
+pub(super) struct Placed {
+    pub(super) cell: String,
+    pub(super) layout: Layout,
+    pub(super) ports: Vec<(String, Layer, Rect)>,
+    pub(super) manifest: Manifest,
+    pub(super) devices: Vec<String>,
+}
+
+/// A cell's name less the block's prefix, which names its groups, rings and dummies in the block.
+fn short_name(cell: &str) -> &str {
+    cell.trim_start_matches("ota_").trim_start_matches("fuse_")
 }
 
 fn renamed(map: &[(&str, &str)], net: &str) -> String {
@@ -106,7 +111,7 @@ fn renamed(map: &[(&str, &str)], net: &str) -> String {
 }
 
 impl Placed {
-    fn new(view: CellView, map: &[(&str, &str)]) -> Self {
+    pub(super) fn new(view: CellView, map: &[(&str, &str)]) -> Self {
         let rename = |n: &str| renamed(map, n);
         let mut layout = view.layout.clone();
         for shape in &mut layout.shapes {
@@ -118,7 +123,7 @@ impl Placed {
             *name = rename(name);
         }
         let mut manifest = view.manifest.clone();
-        let short = view.name().trim_start_matches("ota_").to_string();
+        let short = short_name(view.name()).to_string();
         let named = |n: &str| if n.starts_with(&short) { n.to_string() } else { format!("{short}_{n}") };
         for g in &mut manifest.groups {
             g.name = named(&g.name);
@@ -145,11 +150,11 @@ impl Placed {
         Placed { cell, layout, ports, manifest, devices }
     }
 
-    fn bbox(&self) -> Rect {
+    pub(super) fn bbox(&self) -> Rect {
         self.layout.bbox()
     }
 
-    fn shift(&mut self, dx: i64, dy: i64) {
+    pub(super) fn shift(&mut self, dx: i64, dy: i64) {
         self.layout.shift(dx, dy);
         for (_, _, r) in &mut self.ports {
             *r = r.shift(dx, dy);
@@ -171,17 +176,17 @@ impl Placed {
         }
     }
 
-    fn port(&self, net: &str) -> Result<(Layer, Rect), Error> {
+    pub(super) fn port(&self, net: &str) -> Result<(Layer, Rect), Error> {
         self.ports
             .iter()
             .find(|(n, _, _)| n == net)
             .map(|(_, l, r)| (*l, *r))
-            .ok_or_else(|| Error::new(format!("ota: {} has no port on {net}", self.cell)))
+            .ok_or_else(|| Error::new(format!("{} has no port on {net}", self.cell)))
     }
 
     /// Horizontal sides of a ring on `net` drawn in Metal1 as high as the side its port is on
     /// and within its span, lowest first. A side drawn in pieces is given as their hull.
-    fn ring_sides(&self, net: &str, port: &Rect) -> Vec<Rect> {
+    pub(super) fn ring_sides(&self, net: &str, port: &Rect) -> Vec<Rect> {
         let mut levels: BTreeMap<(i64, i64), Rect> = BTreeMap::new();
         let pieces = self
             .layout
@@ -197,7 +202,7 @@ impl Placed {
     }
 
     /// Vertical sides of the ring whose bottom side is `bottom`, left first.
-    fn ring_columns(&self, net: &str, bottom: &Rect) -> Vec<Rect> {
+    pub(super) fn ring_columns(&self, net: &str, bottom: &Rect) -> Vec<Rect> {
         let mut sides: Vec<Rect> = self
             .layout
             .shapes
@@ -219,7 +224,7 @@ fn device_line(line: &str, cell: &str, rename: &dyn Fn(&str) -> String) -> Strin
     let model = tokens.iter().position(|t| ["sg13_hv_nmos", "sg13_hv_pmos", "rppd"].contains(t)).unwrap_or(tokens.len());
     let nets: Vec<String> = tokens[1..model].iter().map(|n| rename(n)).collect();
     let shorted = nets.iter().all(|n| *n == nets[0]);
-    let name = if shorted { format!("X{}_{}", cell.trim_start_matches("ota_").to_ascii_uppercase(), &tokens[0][1..]) } else { tokens[0].to_string() };
+    let name = if shorted { format!("X{}_{}", short_name(cell).to_ascii_uppercase(), &tokens[0][1..]) } else { tokens[0].to_string() };
     let mut out = vec![name];
     out.extend(nets);
     out.extend(tokens[model..].iter().map(|t| t.to_string()));
@@ -236,7 +241,7 @@ fn centre_y(r: &Rect) -> i64 {
 
 /// Vias from Metal `from` to Metal `to` over the whole of `region`, with a pad of the region on
 /// each metal between. The metals at both ends must cover the region.
-fn via_array(layout: &mut Layout, region: Rect, from: usize, to: usize, net: &str) -> Result<usize, Error> {
+pub(super) fn via_array(layout: &mut Layout, region: Rect, from: usize, to: usize, net: &str) -> Result<usize, Error> {
     let margin = 60;
     let below = route::metal(from.min(to))?;
     if !layout.on(below).any(|s| s.net.as_deref() == Some(net) && s.rect.contains(&region)) {

@@ -11,10 +11,13 @@
 //! inverses, QI and QB the latch nodes (QI = Q) and NA, NB, NG the nodes inside the NAND stacks.
 
 use std::fmt::Write as _;
+use std::path::Path;
 
-use crate::design::ota::{rppd_length, rppd_ohms, Device, Part};
+use crate::design::offset::Mismatch;
+use crate::design::ota::{rppd_length, rppd_ohms, Device, Part, SOURCE_MARGIN};
 use crate::layout::geom::um;
 use crate::layout::mos::{HvNmos, HvPmos, Mos};
+use crate::sim::ngspice::{self, Corner, DeviceOp, CORNERS};
 use crate::Error;
 
 /// Ports of `fuse_bit`, in the order of its subcircuit.
@@ -178,4 +181,251 @@ impl FuseBit {
 /// The reference that maximises the smaller margin: the mean of the two stated states.
 pub fn reference_ohms() -> f64 {
     (R_FUSE_INTACT + R_FUSE_BLOWN) / 2.0
+}
+
+/// Temperature coefficient of rppd's sheet resistance, 1/K (tc1 of the kit's rppd model).
+pub const RPPD_TC1: f64 = 170e-6;
+
+/// rppd's sheet resistance of each resistor corner, ohm per square, read from the kit's
+/// `cornerRES.lib` text (`.param rsh_rppd` under `.LIB res_typ`, `res_bcs`, `res_wcs`).
+pub fn rppd_sheets(text: &str, origin: &str) -> Result<[(String, f64); 3], Error> {
+    let mut section = String::new();
+    let mut found: Vec<(String, f64)> = Vec::new();
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            [lib, name] if lib.eq_ignore_ascii_case(".lib") => section = name.to_ascii_lowercase(),
+            [param, rest @ ..] if param.eq_ignore_ascii_case(".param") => {
+                let joined = rest.join("");
+                let Some(value) = joined.strip_prefix("rsh_rppd=") else { continue };
+                if !["res_typ", "res_bcs", "res_wcs"].contains(&section.as_str()) {
+                    continue;
+                }
+                let value: f64 = value
+                    .parse()
+                    .map_err(|_| Error::new(format!("{origin}: rsh_rppd of {section} is '{value}', not a number")))?;
+                if found.iter().any(|(name, _)| *name == section) {
+                    return Err(Error::new(format!("{origin}: rsh_rppd of {section} is given twice")));
+                }
+                found.push((section.clone(), value));
+            }
+            _ => {}
+        }
+    }
+    let get = |name: &str| {
+        found
+            .iter()
+            .find(|(n, _)| n == name)
+            .map(|(_, v)| (name.trim_start_matches("res_").to_string(), *v))
+            .ok_or_else(|| Error::new(format!("{origin}: no rsh_rppd under {name}")))
+    };
+    Ok([get("res_typ")?, get("res_bcs")?, get("res_wcs")?])
+}
+
+pub fn kit_rppd_sheets() -> Result<[(String, f64); 3], Error> {
+    let root = std::env::var("PDK_ROOT").map_err(|_| Error::new("PDK_ROOT is not set"))?;
+    let path = Path::new(&root).join("ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib");
+    let text = std::fs::read_to_string(&path).map_err(|e| Error::new(format!("{}: {e}", path.display())))?;
+    rppd_sheets(&text, &path.display().to_string())
+}
+
+/// The hand figures of the bit at one corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct HandMargin {
+    pub corner: &'static str,
+    /// The reference, ohm.
+    pub reference: f64,
+    /// Read current times (reference less intact fuse), and times (blown fuse less reference), V.
+    pub intact: f64,
+    pub blown: f64,
+    /// Three sigma of the comparator's input-referred offset, V.
+    pub offset: f64,
+}
+
+impl HandMargin {
+    /// The smaller of the two differences, less the comparator's three-sigma offset.
+    pub fn margin(&self) -> f64 {
+        self.intact.min(self.blown) - self.offset
+    }
+}
+
+impl FuseBit {
+    /// Sigma of the comparator's input offset from the input pair's threshold mismatch (the kit's
+    /// figure over the root of W L, for each of the two devices).
+    pub fn offset_sigma(&self, pmos: &Mismatch) -> f64 {
+        let area = self.input.w_total() as f64 * 1e-3 * self.input.l() as f64 * 1e-3;
+        std::f64::consts::SQRT_2 * pmos.vt / area.sqrt()
+    }
+
+    /// The margin at each corner: the read current from the mirror ratio, the reference from its
+    /// typical value scaled by the corner's sheet resistance and the temperature, and the offset.
+    pub fn hand_margins(&self, sheets: &[(String, f64); 3], pmos: &Mismatch) -> Result<Vec<HandMargin>, Error> {
+        let typical = sheets[0].1;
+        let current = self.read_current();
+        let offset = 3.0 * self.offset_sigma(pmos);
+        CORNERS
+            .iter()
+            .map(|corner| {
+                let sheet = sheets
+                    .iter()
+                    .find(|(name, _)| name == corner.res)
+                    .map(|(_, v)| *v)
+                    .ok_or_else(|| Error::new(format!("no rppd sheet for res_{}", corner.res)))?;
+                let reference = self.reference_typical() * sheet / typical * (1.0 + RPPD_TC1 * (corner.temp - 27.0));
+                Ok(HandMargin {
+                    corner: corner.name,
+                    reference,
+                    intact: current * (reference - R_FUSE_INTACT),
+                    blown: current * (R_FUSE_BLOWN - reference),
+                    offset,
+                })
+            })
+            .collect()
+    }
+
+    /// Operating point of the read path with READ high, CLK low and a fuse of `fuse` ohm on F.
+    pub fn op_deck(&self, corner: &Corner, fuse: f64) -> Result<String, Error> {
+        let mut deck = format!("fuse bit read path, READ high, fuse {fuse} ohm, {}\n", corner.name);
+        deck.push_str(&corner.header());
+        deck.push_str(&self.netlist()?);
+        let _ = writeln!(deck, "vdd vdd 0 {}\nibias ibias 0 dc {IBIAS}\nrfuse f 0 {fuse}", corner.vdd);
+        let _ = writeln!(deck, "vread read 0 {}\nvclk clk 0 0", corner.vdd);
+        deck.push_str("xdut vdd 0 ibias f read clk q fuse_bit\n.control\nop\n");
+        deck.push_str("let dv = v(f) - v(xdut.ref)\necho \"dv = $&dv\"\n");
+        let devices: Vec<(String, String, bool)> =
+            ["MPF", "MPR", "MSF", "MSR"].iter().map(|d| (d.to_string(), format!("xdut.x{}", d.to_ascii_lowercase()), d.starts_with("MP"))).collect();
+        deck.push_str(&ngspice::op_probes(&devices));
+        deck.push_str(".endc\n.end\n");
+        Ok(deck)
+    }
+
+    /// The read path's operating point at each corner with each stated fuse: the sources must
+    /// stand SOURCE_MARGIN above saturation and the difference at the inputs must have the
+    /// state's sign.
+    pub fn check_read_path(&self, dir: &Path) -> Result<Vec<ReadOp>, Error> {
+        let mut found = Vec::new();
+        for corner in CORNERS {
+            for (state, fuse) in [("intact", R_FUSE_INTACT), ("blown", R_FUSE_BLOWN)] {
+                let text = ngspice::run(&dir.join(format!("fuse_{}_{state}", corner.name)), &self.op_deck(&corner, fuse)?)?;
+                let figures = ngspice::figures(&text)?;
+                let read = ReadOp {
+                    corner: corner.name,
+                    state,
+                    dv: ngspice::figure(&figures, "dv")?,
+                    sources: [DeviceOp::read(&figures, "MPF")?, DeviceOp::read(&figures, "MPR")?],
+                    selects: [DeviceOp::read(&figures, "MSF")?, DeviceOp::read(&figures, "MSR")?],
+                };
+                read.judge()?;
+                found.push(read);
+            }
+        }
+        Ok(found)
+    }
+}
+
+/// The read path's operating point at one corner with one stated fuse.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ReadOp {
+    pub corner: &'static str,
+    pub state: &'static str,
+    /// V(F) less V(REF).
+    pub dv: f64,
+    pub sources: [DeviceOp; 2],
+    pub selects: [DeviceOp; 2],
+}
+
+impl ReadOp {
+    pub fn judge(&self) -> Result<(), Error> {
+        let worst = self.sources.iter().map(DeviceOp::margin).fold(f64::INFINITY, f64::min);
+        if worst < SOURCE_MARGIN {
+            return Err(Error::new(format!(
+                "fuse bit at {} with the fuse {}: a read source stands {:.3} V above saturation, less than {SOURCE_MARGIN} V",
+                self.corner, self.state, worst
+            )));
+        }
+        let right = if self.state == "blown" { self.dv > 0.0 } else { self.dv < 0.0 };
+        if !right {
+            return Err(Error::new(format!(
+                "fuse bit at {} with the fuse {}: V(F) - V(REF) is {:.1} mV, of the wrong sign",
+                self.corner, self.state, self.dv * 1e3
+            )));
+        }
+        Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const CORNER_TEXT: &str = ".LIB res_typ\n  .param rsh_rppd  = 260.0\n.ENDL res_typ\n.LIB res_typ_mismatch\n  .param rsh_rppd = 261.0\n.ENDL\n.LIB res_bcs\n  .param rsh_rppd  = 234.0\n.ENDL\n.LIB res_wcs\n  .param rsh_rppd  = 286.0\n.ENDL\n";
+
+    fn pmos() -> Mismatch {
+        Mismatch { vt: 0.0045, mobility: 0.004, dw: 3e-9, dl: 3e-9 }
+    }
+
+    fn op(vds: f64, vdss: f64) -> DeviceOp {
+        DeviceOp { vds, vdss, ..DeviceOp::default() }
+    }
+
+    fn read(state: &'static str, dv: f64, sources: [f64; 2]) -> ReadOp {
+        ReadOp { corner: "tt", state, dv, sources: sources.map(|m| op(0.3 + m, 0.3)), selects: [op(0.02, 0.1); 2] }
+    }
+
+    #[test]
+    fn the_sheets_are_read_under_their_own_corner() {
+        let sheets = rppd_sheets(CORNER_TEXT, "corner").unwrap();
+        assert_eq!(sheets.map(|(n, v)| (n, v)), [("typ".to_string(), 260.0), ("bcs".to_string(), 234.0), ("wcs".to_string(), 286.0)]);
+        // a missing corner, a value that is no number, and a corner given twice
+        assert!(rppd_sheets(&CORNER_TEXT.replace("res_wcs", "res_other"), "corner").is_err());
+        assert!(rppd_sheets(&CORNER_TEXT.replace("= 234.0", "= 2x4"), "corner").is_err());
+        assert!(rppd_sheets(&format!("{CORNER_TEXT}.LIB res_bcs\n.param rsh_rppd = 230\n"), "corner").is_err());
+        assert!(rppd_sheets("", "corner").is_err());
+    }
+
+    #[test]
+    fn the_reference_lies_at_the_mean_of_the_two_states() {
+        let bit = FuseBit::new().unwrap();
+        assert!((bit.reference_typical() - 2600.0).abs() < 5.0, "{}", bit.reference_typical());
+        assert!((bit.read_current() - 100e-6).abs() < 1e-12);
+    }
+
+    #[test]
+    fn the_hand_margin_takes_the_smaller_side_at_each_corner() {
+        let bit = FuseBit::new().unwrap();
+        let sheets = rppd_sheets(CORNER_TEXT, "corner").unwrap();
+        let hands = bit.hand_margins(&sheets, &pmos()).unwrap();
+        let by = |name: &str| hands.iter().find(|h| h.corner == name).unwrap().clone();
+        // the wcs reference at 125 C sits nearer the blown state, the bcs one at -40 C nearer the intact
+        let (hot, cold) = (by("ss_hot"), by("ff_cold"));
+        assert!(hot.blown < hot.intact && cold.intact < cold.blown);
+        assert!((hot.margin() - (hot.blown - hot.offset)).abs() < 1e-12);
+        assert!((cold.margin() - (cold.intact - cold.offset)).abs() < 1e-12);
+        // 2.6 kOhm x 1.1 x (1 + 170 ppm/K x 98 K) at 100 uA, against the blown 5 kOhm
+        assert!((hot.blown - 100e-6 * (5000.0 - 2600.0 * 1.1 * (1.0 + 170e-6 * 98.0))).abs() < 2e-3, "{}", hot.blown);
+        // 4.5 mV um over the root of 16 um2, for two devices, three times
+        assert!((hot.offset - 3.0 * 2f64.sqrt() * 4.5e-3 / 4.0).abs() < 1e-6, "{}", hot.offset);
+    }
+
+    #[test]
+    fn a_read_needs_headroom_on_both_sources_and_the_state_sign() {
+        assert!(read("blown", 0.2, [SOURCE_MARGIN + 0.001, 1.0]).judge().is_ok());
+        // just under the margin, on either source
+        assert!(read("blown", 0.2, [SOURCE_MARGIN - 0.001, 1.0]).judge().is_err());
+        assert!(read("blown", 0.2, [1.0, SOURCE_MARGIN - 0.001]).judge().is_err());
+        // the wrong sign for either state
+        assert!(read("blown", -0.2, [1.0, 1.0]).judge().is_err());
+        assert!(read("intact", 0.2, [1.0, 1.0]).judge().is_err());
+        assert!(read("intact", -0.2, [1.0, 1.0]).judge().is_ok());
+    }
+
+    #[test]
+    fn the_schematic_names_every_device_once() {
+        let netlist = FuseBit::new().unwrap().netlist().unwrap();
+        assert!(netlist.contains(".subckt fuse_bit VDD VSS IBIAS F READ CLK Q\n"));
+        for name in ["XMPD ", "XMPF ", "XMSR ", "XRREF_1 REF RREF_1 ", "XRREF_4 RREF_3 VSS ", "XMCAP VDD QB VDD VDD ", "XMON Q QB VSS VSS "] {
+            assert_eq!(netlist.matches(name).count(), 1, "{name}");
+        }
+        assert!(!netlist.contains(" m="));
+    }
 }

@@ -89,7 +89,7 @@ pub fn at_corner(template: &str, corner: &Corner, netlist: &str) -> Result<Strin
         } else if line.trim() == ".lib cornerRES.lib res_typ" {
             res = true;
             format!(".lib cornerRES.lib res_{}", corner.res)
-        } else if line.trim() == ".include views/spice/ota.spice" {
+        } else if line.trim().starts_with(".include views/spice/") && line.trim().ends_with(".spice") && !cell {
             cell = true;
             format!(".include {netlist}")
         } else {
@@ -99,7 +99,7 @@ pub fn at_corner(template: &str, corner: &Corner, netlist: &str) -> Result<Strin
         out.push('\n');
     }
     if !(mos && res && cell) {
-        return Err(Error::new("deck lacks the typical .lib lines or the include of views/spice/ota.spice"));
+        return Err(Error::new("deck lacks the typical .lib lines or the include of a cell under views/spice"));
     }
     Ok(out)
 }
