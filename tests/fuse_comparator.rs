@@ -62,7 +62,7 @@ fn comparator_devices_stand_mirror_symmetric() {
     // dummies, the comparator and its inverters, but neither the clock gate nor the latch
     let view = comparator();
     let x = axis(&view);
-    let reach = 7_600;
+    let reach = 9_100;
     let near = |r: &Rect| r.x0 >= x - reach && r.x1 <= x + reach;
     let swap = |net: &str| match net {
         "O1" => "O2".to_string(),

@@ -20,8 +20,12 @@ fn write(name: &str, lines: &[String]) -> String {
         text.push_str(line);
         text.push('\n');
     }
+    // tests that share a log write it in parallel, so each writes a copy of its own and renames
+    // it into place, which a reader sees whole
     let path = folder().join(name);
-    std::fs::write(&path, text).unwrap();
+    let own = folder().join(format!("{name}.{:?}", std::thread::current().id()));
+    std::fs::write(&own, text).unwrap();
+    std::fs::rename(&own, &path).unwrap();
     path.to_str().unwrap().to_string()
 }
 

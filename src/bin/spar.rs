@@ -141,16 +141,23 @@ fn fuse_figures(runs: &Path) -> Result<(), Error> {
         fuse::R_FUSE_INTACT,
         fuse::R_FUSE_BLOWN
     );
-    let (_, pmos) = offset::kit_mismatch()?;
+    let (nmos, pmos) = offset::kit_mismatch()?;
+    let offsets = bit.offsets(runs, &nmos, &pmos)?;
     println!(
-        "comparator: input pair {} x {} um / {} um each, offset sigma {:.2} mV from the threshold mismatch",
+        "comparator: input pair {} x {} um / {} um each, tail {} x {} um / {} um; offset sigma from the threshold mismatch",
         bit.input.fingers(),
         um(bit.input.w_finger()),
         um(bit.input.l()),
-        bit.offset_sigma(&pmos) * 1e3
+        bit.tail.fingers(),
+        um(bit.tail.w_finger()),
+        um(bit.tail.l())
     );
+    println!("corner   pair  cross-coupled  gain  sigma (mV, gain from the operating point)");
+    for o in &offsets {
+        println!("{:<8} {:>5.2} {:>13.2} {:>5.1} {:>6.2}", o.corner, o.pair * 1e3, o.latch * 1e3, o.gain, o.sigma() * 1e3);
+    }
     println!("corner   reference  intact side  blown side  3 sigma offset  margin (mV, by hand)");
-    for hand in bit.hand_margins(&fuse::kit_rppd_sheets()?, &pmos)? {
+    for hand in bit.hand_margins(&fuse::kit_rppd_sheets()?, &offsets)? {
         println!(
             "{:<8} {:>7.0} ohm {:>11.1} {:>11.1} {:>15.1} {:>8.1}",
             hand.corner,

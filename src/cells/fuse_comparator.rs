@@ -59,33 +59,33 @@ const fn spot(name: &'static str, centre: i64, drain_left: bool, gates: &'static
 
 /// The comparator's left half: the PMOS row, then the NMOS row. The right half is its mirror image
 /// about x = 0, the tail MCT stands on the axis, and the input pair lies centred above.
-const COMPARATOR_P: [Spot; 2] = [spot("MI1P", -5_630, true, &[Reach::Right]), spot("MC3", -1_890, true, &[Reach::At(-2_910)])];
+const COMPARATOR_P: [Spot; 2] = [spot("MI1P", -7_130, true, &[Reach::Right]), spot("MC3", -3_390, true, &[Reach::At(-4_410)])];
 const COMPARATOR_N: [Spot; 4] = [
-    spot("MI1N", -5_630, true, &[Reach::Right]),
-    spot("MR3", -4_050, false, &[Reach::Left]),
-    spot("MN1", -2_470, false, &[Reach::Left]),
+    spot("MI1N", -7_130, true, &[Reach::Right]),
+    spot("MR3", -5_550, false, &[Reach::Left]),
+    spot("MN1", -3_970, false, &[Reach::Left]),
     spot("MR1", -790, true, &[Reach::At(-880)]),
 ];
 const TAIL: Spot = spot("MCT", 0, false, &[Reach::At(-880), Reach::At(880)]);
 const PARTNERS: [(&str, &str); 6] = [("MI1P", "MI2P"), ("MC3", "MC4"), ("MI1N", "MI2N"), ("MR3", "MR4"), ("MN1", "MN2"), ("MR1", "MR2")];
 
 /// The clock gate to the left of the comparator, and the latch and the output to its right.
-const LEFT_P: [Spot; 2] = [spot("MG2", -9_290, false, &[Reach::Left]), spot("MG1", -7_710, true, &[Reach::Left])];
-const LEFT_N: [Spot; 2] = [spot("MG4", -9_290, false, &[Reach::Left]), spot("MG3", -7_710, false, &[Reach::Left])];
+const LEFT_P: [Spot; 2] = [spot("MG2", -10_790, false, &[Reach::Left]), spot("MG1", -9_210, true, &[Reach::Left])];
+const LEFT_N: [Spot; 2] = [spot("MG4", -10_790, false, &[Reach::Left]), spot("MG3", -9_210, false, &[Reach::Left])];
 const RIGHT_P: [Spot; 6] = [
-    spot("MLA2", 7_960, false, &[Reach::Left]),
-    spot("MLA1", 10_040, true, &[Reach::Left]),
-    spot("MLB2", 11_870, false, &[Reach::Left]),
-    spot("MLB1", 13_450, true, &[Reach::Left]),
-    spot("MOP", 15_030, false, &[Reach::Left]),
-    spot("MCAP", 18_360, false, &[Reach::Gate]),
+    spot("MLA2", 9_460, false, &[Reach::Left]),
+    spot("MLA1", 11_540, true, &[Reach::Left]),
+    spot("MLB2", 13_370, false, &[Reach::Left]),
+    spot("MLB1", 14_950, true, &[Reach::Left]),
+    spot("MOP", 16_530, false, &[Reach::Left]),
+    spot("MCAP", 19_860, false, &[Reach::Gate]),
 ];
 const RIGHT_N: [Spot; 5] = [
-    spot("MLA4", 7_710, false, &[Reach::Left]),
-    spot("MLA3", 9_790, false, &[Reach::Left]),
-    spot("MLB4", 11_870, false, &[Reach::Left]),
-    spot("MLB3", 13_450, false, &[Reach::Left]),
-    spot("MON", 15_030, false, &[Reach::Left]),
+    spot("MLA4", 9_210, false, &[Reach::Left]),
+    spot("MLA3", 11_290, false, &[Reach::Left]),
+    spot("MLB4", 13_370, false, &[Reach::Left]),
+    spot("MLB3", 14_950, false, &[Reach::Left]),
+    spot("MON", 16_530, false, &[Reach::Left]),
 ];
 
 /// Facing columns of neighbouring islands joined in Metal1: the net, the two devices, and the one
@@ -355,7 +355,17 @@ pub fn fuse_comparator(sizes: &OtaSizes) -> Result<CellView, Error> {
             let joined = BRIDGES.iter().find(|(n, a, b, _)| n == net && (*a == d.name || *b == d.name));
             let riser_here = joined.is_none_or(|(_, _, _, carrier)| *carrier == Some(d.name.as_str()));
             if net != "VDD" && net != "VSS" && riser_here {
-                taps.entry(net.clone()).or_default().push((METAL1, Point::new(middle(column), column.y1 - COLUMN_TAP)));
+                // a column too short for the usual tap, as the tail's, is tapped at its middle on a
+                // pad of Metal1 that meets M1.d and V1.c1
+                let y = if column.height() < 2 * COLUMN_TAP {
+                    let y = middle_y(column);
+                    let x = middle(column);
+                    layout.add(METAL1, Rect::new(x - route::PAD / 2, y - route::PAD / 2, x + route::PAD / 2, y + route::PAD / 2), Some(net))?;
+                    y
+                } else {
+                    column.y1 - COLUMN_TAP
+                };
+                taps.entry(net.clone()).or_default().push((METAL1, Point::new(middle(column), y)));
             }
         }
     }
@@ -369,9 +379,9 @@ pub fn fuse_comparator(sizes: &OtaSizes) -> Result<CellView, Error> {
     }
     let f_bar = need(pair_row.gate_bar("F"), cell, "F bar")?;
     let ref_bar = need(pair_row.gate_bar("REF"), cell, "REF bar")?;
-    // F at the first finger of MC1, REF where it keeps clear of the X1 riser
+    // F at the first finger of MC1, REF at the first finger of MC2, both clear of the X1 riser
     let f_x = grid_floor(f_bar.x0 + 500);
-    let ref_x = grid_floor(x1 - 650);
+    let ref_x = grid_floor(ref_bar.x0 + 500);
     taps.entry("F".into()).or_default().push((METAL1, Point::new(f_x, middle_y(&f_bar))));
     taps.entry("REF".into()).or_default().push((METAL1, Point::new(ref_x, middle_y(&ref_bar))));
 

@@ -75,7 +75,7 @@ impl FuseBit {
             select: Mos::new(5_000, 500, 2)?,
             reference_l: rppd_length(reference_ohms() / REFERENCE_UNITS as f64, REFERENCE_W)?,
             input: Mos::new(4_000, 1_000, 4)?,
-            tail: Mos::new(4_000, 500, 2)?,
+            tail: Mos::new(300, 2_000, 2)?,
             cross_p: Mos::new(4_000, 500, 1)?,
             cross_n: Mos::new(2_000, 500, 1)?,
             reset: Mos::new(1_000, 500, 1)?,
@@ -229,6 +229,31 @@ pub fn kit_rppd_sheets() -> Result<[(String, f64); 3], Error> {
     rppd_sheets(&text, &path.display().to_string())
 }
 
+/// Input-referred offset of the comparator from the kit's threshold mismatch.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Offset {
+    pub corner: &'static str,
+    /// Sigma of the threshold difference of the input pair MC1, MC2, V.
+    pub pair: f64,
+    /// Sigma of the threshold differences of the cross-coupled pairs MC3, MC4 and MN1, MN2, V.
+    pub latch: f64,
+    /// Gain from the inputs to the latch while the pair integrates: gm/ID of MC1 times the
+    /// threshold of MC3 with X1 at VSS, which X1 must pass before the latch takes over.
+    pub gain: f64,
+}
+
+impl Offset {
+    pub fn sigma(&self) -> f64 {
+        (self.pair.powi(2) + (self.latch / self.gain).powi(2)).sqrt()
+    }
+}
+
+/// Sigma of the threshold difference of two equal devices of `w` by `l` nm.
+fn pair_sigma(vt: f64, w: i64, l: i64) -> f64 {
+    let area = w as f64 * 1e-3 * l as f64 * 1e-3;
+    std::f64::consts::SQRT_2 * vt / area.sqrt()
+}
+
 /// The hand figures of the bit at one corner.
 #[derive(Clone, Debug, PartialEq)]
 pub struct HandMargin {
@@ -249,20 +274,77 @@ impl HandMargin {
     }
 }
 
+/// Devices of the read path; every other device of the bit belongs to the comparator.
+const READ_PATH: [&str; 6] = ["MPD", "MPF", "MPR", "MSF", "MSR", "RREF"];
+
 impl FuseBit {
-    /// Sigma of the comparator's input offset from the input pair's threshold mismatch (the kit's
-    /// figure over the root of W L, for each of the two devices).
-    pub fn offset_sigma(&self, pmos: &Mismatch) -> f64 {
-        let area = self.input.w_total() as f64 * 1e-3 * self.input.l() as f64 * 1e-3;
-        std::f64::consts::SQRT_2 * pmos.vt / area.sqrt()
+    /// The comparator's offset at one corner, with `gain` from the comparator's operating point.
+    pub fn offset(&self, corner: &'static str, nmos: &Mismatch, pmos: &Mismatch, gain: f64) -> Result<Offset, Error> {
+        if !(gain.is_finite() && gain > 0.0) {
+            return Err(Error::new(format!("comparator at {corner}: a gain of {gain} refers no offset to the inputs")));
+        }
+        let cross_p = pair_sigma(pmos.vt, self.cross_p.w_total(), self.cross_p.l());
+        let cross_n = pair_sigma(nmos.vt, self.cross_n.w_total(), self.cross_n.l());
+        Ok(Offset {
+            corner,
+            pair: pair_sigma(pmos.vt, self.input.w_total(), self.input.l()),
+            latch: (cross_p.powi(2) + cross_n.powi(2)).sqrt(),
+            gain,
+        })
+    }
+
+    /// The comparator alone as a subcircuit `comparator`, ports VDD VSS F REF READ CLK Q and then
+    /// the inner nets `inner`.
+    pub fn comparator_netlist(&self, inner: &[&str]) -> Result<String, Error> {
+        let mut out = String::from(".subckt comparator VDD VSS F REF READ CLK Q");
+        for net in inner {
+            out.push(' ');
+            out.push_str(net);
+        }
+        out.push('\n');
+        for device in self.devices()?.iter().filter(|d| !READ_PATH.contains(&d.name.as_str())) {
+            out.push_str(&device.spice());
+            out.push('\n');
+        }
+        out.push_str(".ends\n");
+        Ok(out)
+    }
+
+    /// The comparator as it starts to evaluate: READ and CLK high, both inputs at the reference's
+    /// voltage, and X1, X2 held at their reset level, VSS. Left alone the comparator decides and its
+    /// current stops, so no operating point of it stands for the integration.
+    pub fn comparator_deck(&self, corner: &Corner) -> Result<String, Error> {
+        let level = self.read_current() * self.reference_typical();
+        let mut deck = format!("fuse bit comparator starting to evaluate, inputs at {level:.3} V, {}\n", corner.name);
+        deck.push_str(&corner.header());
+        deck.push_str(&self.comparator_netlist(&["X1", "X2"])?);
+        let _ = writeln!(deck, "vdd vdd 0 {v}\nvread read 0 {v}\nvclk clk 0 {v}\nvf f 0 {level}\nvref ref 0 {level}", v = corner.vdd);
+        deck.push_str("vx1 x1 0 0\nvx2 x2 0 0\nxdut vdd 0 f ref read clk q x1 x2 comparator\n.control\nop\n");
+        let devices: Vec<(String, String, bool)> = vec![("MC1".into(), "xdut.xmc1".into(), true), ("MC3".into(), "xdut.xmc3".into(), true)];
+        deck.push_str(&ngspice::op_probes(&devices));
+        deck.push_str(".endc\n.end\n");
+        Ok(deck)
+    }
+
+    /// The comparator's offset at each corner, its gain from the operating point of `comparator_deck`.
+    pub fn offsets(&self, dir: &Path, nmos: &Mismatch, pmos: &Mismatch) -> Result<Vec<Offset>, Error> {
+        CORNERS
+            .iter()
+            .map(|corner| {
+                let text = ngspice::run(&dir.join(format!("comparator_{}", corner.name)), &self.comparator_deck(corner)?)?;
+                let figures = ngspice::figures(&text)?;
+                let (input, cross) = (DeviceOp::read(&figures, "MC1")?, DeviceOp::read(&figures, "MC3")?);
+                self.offset(corner.name, nmos, pmos, input.gm / input.ids * cross.vth)
+            })
+            .collect()
     }
 
     /// The margin at each corner: the read current from the mirror ratio, the reference from its
-    /// typical value scaled by the corner's sheet resistance and the temperature, and the offset.
-    pub fn hand_margins(&self, sheets: &[(String, f64); 3], pmos: &Mismatch) -> Result<Vec<HandMargin>, Error> {
+    /// typical value scaled by the corner's sheet resistance and the temperature, less three sigma
+    /// of the comparator's offset at that corner.
+    pub fn hand_margins(&self, sheets: &[(String, f64); 3], offsets: &[Offset]) -> Result<Vec<HandMargin>, Error> {
         let typical = sheets[0].1;
         let current = self.read_current();
-        let offset = 3.0 * self.offset_sigma(pmos);
         CORNERS
             .iter()
             .map(|corner| {
@@ -271,13 +353,17 @@ impl FuseBit {
                     .find(|(name, _)| name == corner.res)
                     .map(|(_, v)| *v)
                     .ok_or_else(|| Error::new(format!("no rppd sheet for res_{}", corner.res)))?;
+                let offset = offsets
+                    .iter()
+                    .find(|o| o.corner == corner.name)
+                    .ok_or_else(|| Error::new(format!("no comparator offset at {}", corner.name)))?;
                 let reference = self.reference_typical() * sheet / typical * (1.0 + RPPD_TC1 * (corner.temp - 27.0));
                 Ok(HandMargin {
                     corner: corner.name,
                     reference,
                     intact: current * (reference - R_FUSE_INTACT),
                     blown: current * (R_FUSE_BLOWN - reference),
-                    offset,
+                    offset: 3.0 * offset.sigma(),
                 })
             })
             .collect()
@@ -364,6 +450,15 @@ mod tests {
         Mismatch { vt: 0.0045, mobility: 0.004, dw: 3e-9, dl: 3e-9 }
     }
 
+    fn nmos() -> Mismatch {
+        Mismatch { vt: 0.007, mobility: 0.005, dw: 3e-9, dl: 3e-9 }
+    }
+
+    fn offsets(gain: f64) -> Vec<Offset> {
+        let bit = FuseBit::new().unwrap();
+        CORNERS.iter().map(|c| bit.offset(c.name, &nmos(), &pmos(), gain).unwrap()).collect()
+    }
+
     fn op(vds: f64, vdss: f64) -> DeviceOp {
         DeviceOp { vds, vdss, ..DeviceOp::default() }
     }
@@ -394,7 +489,7 @@ mod tests {
     fn the_hand_margin_takes_the_smaller_side_at_each_corner() {
         let bit = FuseBit::new().unwrap();
         let sheets = rppd_sheets(CORNER_TEXT, "corner").unwrap();
-        let hands = bit.hand_margins(&sheets, &pmos()).unwrap();
+        let hands = bit.hand_margins(&sheets, &offsets(8.0)).unwrap();
         let by = |name: &str| hands.iter().find(|h| h.corner == name).unwrap().clone();
         // the wcs reference at 125 C sits nearer the blown state, the bcs one at -40 C nearer the intact
         let (hot, cold) = (by("ss_hot"), by("ff_cold"));
@@ -403,8 +498,33 @@ mod tests {
         assert!((cold.margin() - (cold.intact - cold.offset)).abs() < 1e-12);
         // 2.6 kOhm x 1.1 x (1 + 170 ppm/K x 98 K) at 100 uA, against the blown 5 kOhm
         assert!((hot.blown - 100e-6 * (5000.0 - 2600.0 * 1.1 * (1.0 + 170e-6 * 98.0))).abs() < 2e-3, "{}", hot.blown);
-        // 4.5 mV um over the root of 16 um2, for two devices, three times
-        assert!((hot.offset - 3.0 * 2f64.sqrt() * 4.5e-3 / 4.0).abs() < 1e-6, "{}", hot.offset);
+        // the pair: 4.5 mV um over the root of 16 um2, for two devices; the latch: 4.5 mV um over the
+        // root of 2 um2 and 7 mV um over the root of 1 um2, each for two devices, over the gain of 8
+        let pair = 2f64.sqrt() * 4.5e-3 / 4.0;
+        let latch = (2.0 * 4.5e-3f64.powi(2) / 2.0 + 2.0 * 7e-3f64.powi(2)).sqrt() / 8.0;
+        assert!((hot.offset - 3.0 * (pair * pair + latch * latch).sqrt()).abs() < 1e-9, "{}", hot.offset);
+        // a corner without its offset
+        assert!(bit.hand_margins(&sheets, &offsets(8.0)[..2]).is_err());
+    }
+
+    #[test]
+    fn the_offset_needs_a_gain_and_shrinks_with_it() {
+        let bit = FuseBit::new().unwrap();
+        for bad in [0.0, -1.0, f64::NAN, f64::INFINITY] {
+            assert!(bit.offset("tt", &nmos(), &pmos(), bad).is_err(), "{bad}");
+        }
+        let (low, high) = (bit.offset("tt", &nmos(), &pmos(), 4.0).unwrap(), bit.offset("tt", &nmos(), &pmos(), 16.0).unwrap());
+        assert!(high.sigma() < low.sigma() && high.sigma() > high.pair);
+    }
+
+    #[test]
+    fn the_comparator_alone_leaves_out_the_read_path() {
+        let text = FuseBit::new().unwrap().comparator_netlist(&["X1"]).unwrap();
+        assert!(text.starts_with(".subckt comparator VDD VSS F REF READ CLK Q X1\n"));
+        assert_eq!(text.matches("\nX").count() + usize::from(text.starts_with('X')), 30);
+        for name in ["XMPD ", "XMSF ", "XRREF_1 "] {
+            assert!(!text.contains(name), "{name}");
+        }
     }
 
     #[test]

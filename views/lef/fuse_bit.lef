@@ -2,7 +2,7 @@ VERSION 5.8 ;
 MACRO fuse_bit
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 111.320 BY 24.880 ;
+    SIZE 114.320 BY 24.880 ;
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
@@ -43,48 +43,48 @@ MACRO fuse_bit
                 RECT 0.620 22.080 70.880 22.680 ; 
                 RECT 0.620 14.020 1.220 22.080 ; 
                 RECT 70.280 14.020 70.880 22.080 ; 
-                RECT 86.990 12.240 87.250 15.900 ; 
-                RECT 88.750 12.240 89.010 15.900 ; 
+                RECT 86.990 15.790 87.250 16.050 ; 
+                RECT 91.750 15.790 92.010 16.050 ; 
                 RECT 82.680 14.090 82.940 16.050 ; 
-                RECT 93.060 14.090 93.320 16.050 ; 
+                RECT 96.060 14.090 96.320 16.050 ; 
                 RECT 78.140 14.090 78.400 16.050 ; 
                 RECT 80.600 14.090 80.860 16.050 ; 
-                RECT 95.140 15.100 95.400 16.040 ; 
-                RECT 98.600 15.100 98.860 16.040 ; 
-                RECT 99.300 12.240 99.560 15.900 ; 
-                RECT 101.760 12.240 102.020 15.900 ; 
-                RECT 102.460 14.090 102.720 16.050 ; 
-                RECT 104.040 12.240 104.300 15.900 ; 
-                RECT 108.420 12.240 108.680 15.900 ; 
-                RECT 80.460 18.300 80.720 21.960 ; 
-                RECT 81.840 18.300 82.100 21.960 ; 
-                RECT 80.460 22.380 82.100 22.640 ; 
-                RECT 80.460 21.910 80.720 22.640 ; 
-                RECT 81.840 21.910 82.100 22.640 ; 
-                RECT 93.900 18.300 94.160 21.960 ; 
-                RECT 95.280 18.300 95.540 21.960 ; 
-                RECT 93.900 22.380 95.540 22.640 ; 
-                RECT 93.900 21.910 94.160 22.640 ; 
-                RECT 95.280 21.910 95.540 22.640 ; 
-                RECT 76.120 10.070 110.700 10.670 ; 
-                RECT 76.120 23.660 110.700 24.260 ; 
+                RECT 98.140 15.100 98.400 16.040 ; 
+                RECT 101.600 15.100 101.860 16.040 ; 
+                RECT 102.300 12.240 102.560 15.900 ; 
+                RECT 104.760 12.240 105.020 15.900 ; 
+                RECT 105.460 14.090 105.720 16.050 ; 
+                RECT 107.040 12.240 107.300 15.900 ; 
+                RECT 111.420 12.240 111.680 15.900 ; 
+                RECT 81.960 18.300 82.220 21.960 ; 
+                RECT 83.340 18.300 83.600 21.960 ; 
+                RECT 81.960 22.380 83.600 22.640 ; 
+                RECT 81.960 21.910 82.220 22.640 ; 
+                RECT 83.340 21.910 83.600 22.640 ; 
+                RECT 95.400 18.300 95.660 21.960 ; 
+                RECT 96.780 18.300 97.040 21.960 ; 
+                RECT 95.400 22.380 97.040 22.640 ; 
+                RECT 95.400 21.910 95.660 22.640 ; 
+                RECT 96.780 21.910 97.040 22.640 ; 
+                RECT 76.120 10.070 113.700 10.670 ; 
+                RECT 76.120 23.660 113.700 24.260 ; 
                 RECT 76.120 10.670 76.720 23.660 ; 
-                RECT 110.100 10.670 110.700 23.660 ; 
-                RECT 76.120 22.380 82.100 22.640 ; 
-                RECT 93.900 22.380 110.700 22.640 ; 
-                RECT 86.990 10.070 87.250 15.900 ; 
-                RECT 88.750 10.070 89.010 15.900 ; 
+                RECT 113.100 10.670 113.700 23.660 ; 
+                RECT 76.120 22.380 83.600 22.640 ; 
+                RECT 95.400 22.380 113.700 22.640 ; 
+                RECT 86.990 10.070 87.250 16.050 ; 
+                RECT 91.750 10.070 92.010 16.050 ; 
                 RECT 82.680 10.070 82.940 16.050 ; 
-                RECT 93.060 10.070 93.320 16.050 ; 
+                RECT 96.060 10.070 96.320 16.050 ; 
                 RECT 78.140 10.070 78.400 16.050 ; 
                 RECT 80.600 10.070 80.860 16.050 ; 
-                RECT 95.140 10.070 95.400 16.040 ; 
-                RECT 98.600 10.070 98.860 16.040 ; 
-                RECT 99.300 10.070 99.560 15.900 ; 
-                RECT 101.760 10.070 102.020 15.900 ; 
-                RECT 102.460 10.070 102.720 16.050 ; 
-                RECT 104.040 10.070 104.300 15.900 ; 
-                RECT 108.420 10.070 108.680 15.900 ; 
+                RECT 98.140 10.070 98.400 16.040 ; 
+                RECT 101.600 10.070 101.860 16.040 ; 
+                RECT 102.300 10.070 102.560 15.900 ; 
+                RECT 104.760 10.070 105.020 15.900 ; 
+                RECT 105.460 10.070 105.720 16.050 ; 
+                RECT 107.040 10.070 107.300 15.900 ; 
+                RECT 111.420 10.070 111.680 15.900 ; 
                 RECT 70.880 17.050 76.120 19.050 ; 
             LAYER Metal2 ;
                 RECT 2.640 15.825 68.860 16.525 ; 
@@ -126,33 +126,33 @@ MACRO fuse_bit
                 RECT 57.185 1.500 63.585 1.800 ; 
                 RECT 41.415 0.870 43.785 2.870 ; 
                 RECT 82.680 3.080 82.940 4.020 ; 
-                RECT 93.060 3.080 93.320 4.020 ; 
+                RECT 96.060 3.080 96.320 4.020 ; 
                 RECT 83.380 3.080 83.640 4.020 ; 
-                RECT 92.360 3.080 92.620 4.020 ; 
+                RECT 95.360 3.080 95.620 4.020 ; 
                 RECT 84.960 2.070 85.220 4.030 ; 
-                RECT 90.780 2.070 91.040 4.030 ; 
-                RECT 87.520 3.080 87.780 4.020 ; 
-                RECT 88.220 3.080 88.480 4.020 ; 
+                RECT 93.780 2.070 94.040 4.030 ; 
+                RECT 89.020 3.080 89.280 4.020 ; 
+                RECT 89.720 3.080 89.980 4.020 ; 
                 RECT 78.140 2.070 78.400 4.030 ; 
-                RECT 95.140 2.070 95.400 4.030 ; 
-                RECT 99.300 2.070 99.560 4.030 ; 
-                RECT 102.460 3.080 102.720 4.020 ; 
-                RECT 76.520 0.270 105.220 0.870 ; 
-                RECT 76.520 5.580 105.220 6.180 ; 
+                RECT 98.140 2.070 98.400 4.030 ; 
+                RECT 102.300 2.070 102.560 4.030 ; 
+                RECT 105.460 3.080 105.720 4.020 ; 
+                RECT 76.520 0.270 108.220 0.870 ; 
+                RECT 76.520 5.580 108.220 6.180 ; 
                 RECT 76.520 0.870 77.120 5.580 ; 
-                RECT 104.620 0.870 105.220 5.580 ; 
+                RECT 107.620 0.870 108.220 5.580 ; 
                 RECT 82.680 0.270 82.940 4.020 ; 
-                RECT 93.060 0.270 93.320 4.020 ; 
+                RECT 96.060 0.270 96.320 4.020 ; 
                 RECT 83.380 0.270 83.640 4.020 ; 
-                RECT 92.360 0.270 92.620 4.020 ; 
+                RECT 95.360 0.270 95.620 4.020 ; 
                 RECT 84.960 0.270 85.220 4.030 ; 
-                RECT 90.780 0.270 91.040 4.030 ; 
-                RECT 87.520 0.270 87.780 4.020 ; 
-                RECT 88.220 0.270 88.480 4.020 ; 
+                RECT 93.780 0.270 94.040 4.030 ; 
+                RECT 89.020 0.270 89.280 4.020 ; 
+                RECT 89.720 0.270 89.980 4.020 ; 
                 RECT 78.140 0.270 78.400 4.030 ; 
-                RECT 95.140 0.270 95.400 4.030 ; 
-                RECT 99.300 0.270 99.560 4.030 ; 
-                RECT 102.460 0.270 102.720 4.020 ; 
+                RECT 98.140 0.270 98.400 4.030 ; 
+                RECT 102.300 0.270 102.560 4.030 ; 
+                RECT 105.460 0.270 105.720 4.020 ; 
                 RECT 63.585 2.225 76.520 4.225 ; 
             LAYER Metal2 ;
                 RECT 31.705 2.640 39.795 3.160 ; 
@@ -184,19 +184,19 @@ MACRO fuse_bit
             LAYER Metal1 ;
                 RECT 33.095 2.560 33.355 7.240 ; 
                 RECT 38.145 2.560 38.405 7.240 ; 
-                RECT 82.670 22.380 93.330 22.640 ; 
+                RECT 84.170 22.380 94.830 22.640 ; 
             LAYER Metal2 ;
                 RECT 31.705 3.640 39.795 4.160 ; 
-                RECT 82.970 22.310 83.370 22.710 ; 
+                RECT 84.470 22.310 84.870 22.710 ; 
             LAYER Metal3 ;
                 RECT 32.600 3.750 32.900 10.750 ; 
-                RECT 82.970 22.310 83.370 22.710 ; 
+                RECT 84.470 22.310 84.870 22.710 ; 
                 RECT 72.150 0.000 72.450 10.750 ; 
                 RECT 72.150 10.450 72.450 22.660 ; 
             LAYER Metal4 ;
                 RECT 32.600 10.450 71.500 10.750 ; 
-                RECT 83.020 22.360 83.320 22.660 ; 
-                RECT 75.500 22.360 83.320 22.660 ; 
+                RECT 84.520 22.360 84.820 22.660 ; 
+                RECT 75.500 22.360 84.820 22.660 ; 
                 RECT 70.500 10.450 72.450 10.750 ; 
                 RECT 72.150 22.360 76.150 22.660 ; 
         END 
@@ -254,16 +254,16 @@ MACRO fuse_bit
         USE ANALOG ; 
         PORT 
             LAYER Metal1 ;
-                RECT 103.340 14.090 103.600 16.050 ; 
-                RECT 103.340 3.080 103.600 4.020 ; 
+                RECT 106.340 14.090 106.600 16.050 ; 
+                RECT 106.340 3.080 106.600 4.020 ; 
             LAYER Metal2 ;
-                RECT 103.270 15.450 103.670 15.850 ; 
-                RECT 103.270 3.420 103.670 3.820 ; 
+                RECT 106.270 15.450 106.670 15.850 ; 
+                RECT 106.270 3.420 106.670 3.820 ; 
             LAYER Metal3 ;
-                RECT 103.320 3.470 103.620 15.800 ; 
+                RECT 106.320 3.470 106.620 15.800 ; 
             LAYER Metal4 ;
-                RECT 103.320 7.035 103.620 7.335 ; 
-                RECT 103.320 7.035 111.320 7.335 ; 
+                RECT 106.320 7.035 106.620 7.335 ; 
+                RECT 106.320 7.035 114.320 7.335 ; 
         END 
     END Q 
     OBS 
@@ -304,103 +304,104 @@ MACRO fuse_bit
             RECT 57.550 15.710 57.810 20.390 ; 
             RECT 60.440 15.710 60.700 20.390 ; 
             RECT 63.330 15.710 63.590 20.390 ; 
-            RECT 87.870 12.240 88.130 15.900 ; 
-            RECT 87.310 16.320 88.690 16.580 ; 
+            RECT 89.370 15.790 89.630 16.050 ; 
+            RECT 87.310 16.320 91.690 16.580 ; 
             RECT 81.800 14.090 82.060 16.050 ; 
             RECT 82.120 16.320 82.620 16.580 ; 
-            RECT 93.940 14.090 94.200 16.050 ; 
-            RECT 93.380 16.320 93.880 16.580 ; 
+            RECT 96.940 14.090 97.200 16.050 ; 
+            RECT 96.380 16.320 96.880 16.580 ; 
             RECT 85.540 12.240 85.800 15.900 ; 
             RECT 86.420 12.240 86.680 15.900 ; 
             RECT 85.860 16.320 86.360 16.580 ; 
-            RECT 89.320 12.240 89.580 15.900 ; 
-            RECT 90.200 12.240 90.460 15.900 ; 
-            RECT 89.640 16.320 90.140 16.580 ; 
+            RECT 92.320 12.240 92.580 15.900 ; 
+            RECT 93.200 12.240 93.460 15.900 ; 
+            RECT 92.640 16.320 93.140 16.580 ; 
             RECT 79.020 14.090 79.280 16.050 ; 
             RECT 79.720 14.090 79.980 16.050 ; 
-            RECT 96.520 15.100 96.780 16.040 ; 
-            RECT 95.460 16.320 96.460 16.580 ; 
-            RECT 97.220 15.100 97.480 16.040 ; 
-            RECT 97.540 16.320 98.540 16.580 ; 
-            RECT 100.180 12.240 100.440 15.900 ; 
-            RECT 99.620 16.320 100.120 16.580 ; 
-            RECT 100.880 12.240 101.140 15.900 ; 
-            RECT 101.200 16.320 101.700 16.580 ; 
-            RECT 102.780 16.320 103.280 16.580 ; 
-            RECT 104.360 16.320 108.360 16.580 ; 
-            RECT 82.350 18.300 82.610 21.960 ; 
-            RECT 83.730 18.300 83.990 21.960 ; 
-            RECT 85.110 18.300 85.370 21.960 ; 
-            RECT 86.490 18.300 86.750 21.960 ; 
-            RECT 87.870 18.300 88.130 21.960 ; 
-            RECT 89.250 18.300 89.510 21.960 ; 
-            RECT 90.630 18.300 90.890 21.960 ; 
-            RECT 92.010 18.300 92.270 21.960 ; 
-            RECT 93.390 18.300 93.650 21.960 ; 
-            RECT 85.430 17.620 90.570 17.880 ; 
+            RECT 99.520 15.100 99.780 16.040 ; 
+            RECT 98.460 16.320 99.460 16.580 ; 
+            RECT 100.220 15.100 100.480 16.040 ; 
+            RECT 100.540 16.320 101.540 16.580 ; 
+            RECT 103.180 12.240 103.440 15.900 ; 
+            RECT 102.620 16.320 103.120 16.580 ; 
+            RECT 103.880 12.240 104.140 15.900 ; 
+            RECT 104.200 16.320 104.700 16.580 ; 
+            RECT 105.780 16.320 106.280 16.580 ; 
+            RECT 107.360 16.320 111.360 16.580 ; 
+            RECT 83.850 18.300 84.110 21.960 ; 
+            RECT 85.230 18.300 85.490 21.960 ; 
+            RECT 86.610 18.300 86.870 21.960 ; 
+            RECT 87.990 18.300 88.250 21.960 ; 
+            RECT 89.370 18.300 89.630 21.960 ; 
+            RECT 90.750 18.300 91.010 21.960 ; 
+            RECT 92.130 18.300 92.390 21.960 ; 
+            RECT 93.510 18.300 93.770 21.960 ; 
+            RECT 94.890 18.300 95.150 21.960 ; 
+            RECT 86.930 17.620 92.070 17.880 ; 
             RECT 81.800 3.080 82.060 4.020 ; 
             RECT 82.120 4.300 82.620 4.560 ; 
-            RECT 93.940 3.080 94.200 4.020 ; 
-            RECT 93.380 4.300 93.880 4.560 ; 
+            RECT 96.940 3.080 97.200 4.020 ; 
+            RECT 96.380 4.300 96.880 4.560 ; 
             RECT 84.260 3.080 84.520 4.020 ; 
             RECT 83.700 4.300 84.200 4.560 ; 
-            RECT 91.480 3.080 91.740 4.020 ; 
-            RECT 91.800 4.300 92.300 4.560 ; 
+            RECT 94.480 3.080 94.740 4.020 ; 
+            RECT 94.800 4.300 95.300 4.560 ; 
             RECT 85.840 2.070 86.100 4.030 ; 
             RECT 85.280 4.300 85.780 4.560 ; 
-            RECT 89.900 2.070 90.160 4.030 ; 
-            RECT 90.220 4.300 90.720 4.560 ; 
-            RECT 86.640 3.080 86.900 4.020 ; 
-            RECT 86.960 4.300 87.460 4.560 ; 
-            RECT 89.100 3.080 89.360 4.020 ; 
-            RECT 88.540 4.300 89.040 4.560 ; 
+            RECT 92.900 2.070 93.160 4.030 ; 
+            RECT 93.220 4.300 93.720 4.560 ; 
+            RECT 88.140 3.080 88.400 4.020 ; 
+            RECT 88.460 4.300 88.960 4.560 ; 
+            RECT 90.600 3.080 90.860 4.020 ; 
+            RECT 90.040 4.300 90.540 4.560 ; 
             RECT 79.020 2.070 79.280 4.030 ; 
             RECT 79.720 2.070 79.980 4.030 ; 
             RECT 80.600 2.070 80.860 4.030 ; 
-            RECT 96.020 2.070 96.280 4.030 ; 
-            RECT 95.460 4.300 95.960 4.560 ; 
-            RECT 97.220 2.070 97.480 4.030 ; 
-            RECT 98.100 2.070 98.360 4.030 ; 
-            RECT 97.540 4.300 98.040 4.560 ; 
-            RECT 100.180 2.070 100.440 4.030 ; 
-            RECT 99.620 4.300 100.120 4.560 ; 
-            RECT 100.880 2.070 101.140 4.030 ; 
-            RECT 101.760 2.070 102.020 4.030 ; 
-            RECT 101.200 4.300 101.700 4.560 ; 
-            RECT 102.780 4.300 103.280 4.560 ; 
-            RECT 86.970 16.320 88.690 16.580 ; 
-            RECT 87.310 16.320 89.030 16.580 ; 
+            RECT 99.020 2.070 99.280 4.030 ; 
+            RECT 98.460 4.300 98.960 4.560 ; 
+            RECT 100.220 2.070 100.480 4.030 ; 
+            RECT 101.100 2.070 101.360 4.030 ; 
+            RECT 100.540 4.300 101.040 4.560 ; 
+            RECT 103.180 2.070 103.440 4.030 ; 
+            RECT 102.620 4.300 103.120 4.560 ; 
+            RECT 103.880 2.070 104.140 4.030 ; 
+            RECT 104.760 2.070 105.020 4.030 ; 
+            RECT 104.200 4.300 104.700 4.560 ; 
+            RECT 105.780 4.300 106.280 4.560 ; 
+            RECT 87.310 16.320 91.690 16.580 ; 
+            RECT 87.310 16.320 91.690 16.580 ; 
             RECT 82.120 16.320 82.960 16.580 ; 
-            RECT 93.040 16.320 93.880 16.580 ; 
+            RECT 96.040 16.320 96.880 16.580 ; 
             RECT 84.940 16.320 86.360 16.580 ; 
-            RECT 89.640 16.320 91.060 16.580 ; 
-            RECT 95.120 16.320 96.460 16.580 ; 
-            RECT 97.200 16.320 98.540 16.580 ; 
-            RECT 99.280 16.320 100.120 16.580 ; 
-            RECT 100.860 16.320 101.700 16.580 ; 
-            RECT 102.440 16.320 103.280 16.580 ; 
-            RECT 104.360 16.320 108.360 16.580 ; 
+            RECT 92.640 16.320 94.060 16.580 ; 
+            RECT 98.120 16.320 99.460 16.580 ; 
+            RECT 100.200 16.320 101.540 16.580 ; 
+            RECT 102.280 16.320 103.120 16.580 ; 
+            RECT 103.860 16.320 104.700 16.580 ; 
+            RECT 105.440 16.320 106.280 16.580 ; 
+            RECT 107.360 16.320 111.360 16.580 ; 
             RECT 82.120 4.300 82.960 4.560 ; 
-            RECT 93.040 4.300 93.880 4.560 ; 
+            RECT 96.040 4.300 96.880 4.560 ; 
             RECT 83.360 4.300 84.200 4.560 ; 
-            RECT 91.800 4.300 92.640 4.560 ; 
+            RECT 94.800 4.300 95.640 4.560 ; 
             RECT 84.940 4.300 85.780 4.560 ; 
-            RECT 90.220 4.300 91.060 4.560 ; 
-            RECT 86.960 4.300 87.460 4.560 ; 
-            RECT 88.540 4.300 89.040 4.560 ; 
-            RECT 95.120 4.300 95.960 4.560 ; 
-            RECT 97.200 4.300 98.040 4.560 ; 
-            RECT 99.280 4.300 100.120 4.560 ; 
-            RECT 100.860 4.300 101.700 4.560 ; 
-            RECT 102.440 4.300 103.280 4.560 ; 
+            RECT 93.220 4.300 94.060 4.560 ; 
+            RECT 88.460 4.300 88.960 4.560 ; 
+            RECT 90.040 4.300 90.540 4.560 ; 
+            RECT 98.120 4.300 98.960 4.560 ; 
+            RECT 100.200 4.300 101.040 4.560 ; 
+            RECT 102.280 4.300 103.120 4.560 ; 
+            RECT 103.860 4.300 104.700 4.560 ; 
+            RECT 105.440 4.300 106.280 4.560 ; 
             RECT 79.020 14.090 79.980 14.390 ; 
-            RECT 96.520 15.100 97.480 15.400 ; 
-            RECT 100.180 12.240 101.140 12.540 ; 
+            RECT 99.520 15.100 100.480 15.400 ; 
+            RECT 103.180 12.240 104.140 12.540 ; 
             RECT 79.020 2.070 79.980 2.370 ; 
-            RECT 85.840 3.080 86.900 3.380 ; 
-            RECT 89.100 3.080 90.160 3.380 ; 
-            RECT 96.020 2.070 97.480 2.370 ; 
-            RECT 100.180 2.070 101.140 2.370 ; 
+            RECT 85.840 3.080 88.400 3.380 ; 
+            RECT 90.600 3.080 93.160 3.380 ; 
+            RECT 99.020 2.070 100.480 2.370 ; 
+            RECT 103.180 2.070 104.140 2.370 ; 
+            RECT 89.300 15.720 89.700 16.120 ; 
         LAYER Metal2 ;
             RECT 31.705 4.640 39.795 5.160 ; 
             RECT 31.705 5.640 39.795 6.160 ; 
@@ -408,54 +409,54 @@ MACRO fuse_bit
             RECT 2.640 17.075 68.860 17.775 ; 
             RECT 2.640 18.325 68.860 19.025 ; 
             RECT 48.985 1.450 49.385 1.850 ; 
-            RECT 82.350 18.445 93.650 19.145 ; 
-            RECT 82.350 19.775 93.650 20.475 ; 
-            RECT 82.350 21.110 93.650 21.810 ; 
-            RECT 86.920 16.250 87.320 16.650 ; 
-            RECT 88.680 16.250 89.080 16.650 ; 
+            RECT 83.850 18.445 95.150 19.145 ; 
+            RECT 83.850 19.775 95.150 20.475 ; 
+            RECT 83.850 21.110 95.150 21.810 ; 
+            RECT 88.420 16.250 88.820 16.650 ; 
+            RECT 90.180 16.250 90.580 16.650 ; 
             RECT 78.950 15.450 79.350 15.850 ; 
             RECT 83.310 4.230 83.710 4.630 ; 
-            RECT 92.290 4.230 92.690 4.630 ; 
-            RECT 86.920 4.230 87.320 4.630 ; 
-            RECT 88.680 4.230 89.080 4.630 ; 
+            RECT 95.290 4.230 95.690 4.630 ; 
+            RECT 88.420 4.230 88.820 4.630 ; 
+            RECT 90.180 4.230 90.580 4.630 ; 
             RECT 80.530 3.430 80.930 3.830 ; 
             RECT 82.610 16.250 83.010 16.650 ; 
             RECT 85.470 15.300 85.870 15.700 ; 
-            RECT 90.710 16.250 91.110 16.650 ; 
+            RECT 93.710 16.250 94.110 16.650 ; 
             RECT 82.610 4.230 83.010 4.630 ; 
             RECT 85.770 3.430 86.170 3.830 ; 
-            RECT 90.710 4.230 91.110 4.630 ; 
-            RECT 92.990 16.250 93.390 16.650 ; 
+            RECT 93.710 4.230 94.110 4.630 ; 
+            RECT 95.990 16.250 96.390 16.650 ; 
             RECT 84.890 16.250 85.290 16.650 ; 
-            RECT 90.130 15.300 90.530 15.700 ; 
-            RECT 92.990 4.230 93.390 4.630 ; 
+            RECT 93.130 15.300 93.530 15.700 ; 
+            RECT 95.990 4.230 96.390 4.630 ; 
             RECT 84.890 4.230 85.290 4.630 ; 
-            RECT 89.830 3.430 90.230 3.830 ; 
-            RECT 95.070 16.250 95.470 16.650 ; 
-            RECT 100.110 15.300 100.510 15.700 ; 
-            RECT 102.390 16.250 102.790 16.650 ; 
-            RECT 106.160 16.250 106.560 16.650 ; 
-            RECT 95.070 4.230 95.470 4.630 ; 
-            RECT 101.690 3.430 102.090 3.830 ; 
-            RECT 102.390 4.230 102.790 4.630 ; 
-            RECT 96.450 15.440 96.850 15.840 ; 
-            RECT 99.230 16.250 99.630 16.650 ; 
-            RECT 98.030 3.430 98.430 3.830 ; 
-            RECT 99.230 4.230 99.630 4.630 ; 
-            RECT 85.700 17.550 86.100 17.950 ; 
+            RECT 92.830 3.430 93.230 3.830 ; 
+            RECT 98.070 16.250 98.470 16.650 ; 
+            RECT 103.110 15.300 103.510 15.700 ; 
+            RECT 105.390 16.250 105.790 16.650 ; 
+            RECT 109.160 16.250 109.560 16.650 ; 
+            RECT 98.070 4.230 98.470 4.630 ; 
+            RECT 104.690 3.430 105.090 3.830 ; 
+            RECT 105.390 4.230 105.790 4.630 ; 
+            RECT 99.450 15.440 99.850 15.840 ; 
+            RECT 102.230 16.250 102.630 16.650 ; 
+            RECT 101.030 3.430 101.430 3.830 ; 
+            RECT 102.230 4.230 102.630 4.630 ; 
+            RECT 87.230 17.550 87.630 17.950 ; 
             RECT 81.730 15.450 82.130 15.850 ; 
-            RECT 100.810 16.250 101.210 16.650 ; 
+            RECT 103.810 16.250 104.210 16.650 ; 
             RECT 81.730 3.420 82.130 3.820 ; 
-            RECT 100.810 4.230 101.210 4.630 ; 
-            RECT 93.870 15.450 94.270 15.850 ; 
-            RECT 97.150 16.250 97.550 16.650 ; 
-            RECT 93.870 3.420 94.270 3.820 ; 
-            RECT 97.150 4.230 97.550 4.630 ; 
-            RECT 87.800 15.300 88.200 15.700 ; 
+            RECT 103.810 4.230 104.210 4.630 ; 
+            RECT 96.870 15.450 97.270 15.850 ; 
+            RECT 100.150 16.250 100.550 16.650 ; 
+            RECT 96.870 3.420 97.270 3.820 ; 
+            RECT 100.150 4.230 100.550 4.630 ; 
+            RECT 89.300 15.720 89.700 16.120 ; 
             RECT 86.350 15.300 86.750 15.700 ; 
             RECT 84.190 3.420 84.590 3.820 ; 
-            RECT 89.250 15.300 89.650 15.700 ; 
-            RECT 91.410 3.420 91.810 3.820 ; 
+            RECT 92.250 15.300 92.650 15.700 ; 
+            RECT 94.410 3.420 94.810 3.820 ; 
         LAYER Metal3 ;
             RECT 34.100 5.750 34.400 18.825 ; 
             RECT 37.100 5.750 37.400 18.825 ; 
@@ -464,53 +465,53 @@ MACRO fuse_bit
             RECT 79.000 8.565 79.300 15.800 ; 
             RECT 80.580 3.480 80.880 8.865 ; 
             RECT 83.360 4.280 83.660 8.865 ; 
-            RECT 86.970 4.280 87.270 16.600 ; 
-            RECT 88.730 4.280 89.030 16.600 ; 
-            RECT 92.340 4.280 92.640 8.865 ; 
+            RECT 88.470 4.280 88.770 16.600 ; 
+            RECT 90.230 4.280 90.530 16.600 ; 
+            RECT 95.340 4.280 95.640 8.865 ; 
             RECT 82.660 4.280 82.960 16.600 ; 
             RECT 85.520 8.055 85.820 15.650 ; 
             RECT 85.820 3.480 86.120 8.355 ; 
-            RECT 90.760 4.280 91.060 16.600 ; 
+            RECT 93.760 4.280 94.060 16.600 ; 
             RECT 85.520 8.055 86.120 8.355 ; 
             RECT 84.940 4.280 85.240 16.600 ; 
-            RECT 89.880 3.480 90.180 7.335 ; 
-            RECT 90.180 7.035 90.480 15.650 ; 
-            RECT 93.040 4.280 93.340 16.600 ; 
-            RECT 89.880 7.035 90.480 7.335 ; 
-            RECT 95.120 4.280 95.420 16.600 ; 
-            RECT 100.160 8.565 100.460 15.650 ; 
-            RECT 101.740 3.480 102.040 8.865 ; 
-            RECT 102.440 4.280 102.740 16.600 ; 
-            RECT 106.210 8.565 106.510 16.600 ; 
-            RECT 96.500 8.055 96.800 15.790 ; 
-            RECT 98.080 3.480 98.380 8.355 ; 
-            RECT 99.280 4.280 99.580 16.600 ; 
-            RECT 85.700 17.550 86.100 17.950 ; 
+            RECT 92.880 3.480 93.180 7.335 ; 
+            RECT 93.180 7.035 93.480 15.650 ; 
+            RECT 96.040 4.280 96.340 16.600 ; 
+            RECT 92.880 7.035 93.480 7.335 ; 
+            RECT 98.120 4.280 98.420 16.600 ; 
+            RECT 103.160 8.565 103.460 15.650 ; 
+            RECT 104.740 3.480 105.040 8.865 ; 
+            RECT 105.440 4.280 105.740 16.600 ; 
+            RECT 109.210 8.565 109.510 16.600 ; 
+            RECT 99.500 8.055 99.800 15.790 ; 
+            RECT 101.080 3.480 101.380 8.355 ; 
+            RECT 102.280 4.280 102.580 16.600 ; 
+            RECT 87.230 17.550 87.630 17.950 ; 
             RECT 81.780 3.470 82.080 15.800 ; 
-            RECT 100.860 4.280 101.160 16.600 ; 
-            RECT 93.920 3.470 94.220 15.800 ; 
-            RECT 97.200 4.280 97.500 16.600 ; 
-            RECT 87.850 15.350 88.150 18.945 ; 
+            RECT 103.860 4.280 104.160 16.600 ; 
+            RECT 96.920 3.470 97.220 15.800 ; 
+            RECT 100.200 4.280 100.500 16.600 ; 
+            RECT 89.350 15.770 89.650 18.945 ; 
             RECT 84.240 3.470 84.540 7.845 ; 
             RECT 86.400 7.545 86.700 21.610 ; 
-            RECT 89.300 7.545 89.600 21.610 ; 
-            RECT 91.460 3.470 91.760 7.845 ; 
+            RECT 92.300 7.545 92.600 21.610 ; 
+            RECT 94.460 3.470 94.760 7.845 ; 
             RECT 73.750 11.850 74.050 17.900 ; 
         LAYER Metal4 ;
             RECT 38.600 1.500 49.335 1.800 ; 
             RECT 38.600 11.850 71.500 12.150 ; 
-            RECT 79.000 8.565 92.640 8.865 ; 
-            RECT 82.660 8.055 91.060 8.355 ; 
-            RECT 84.940 7.035 93.340 7.335 ; 
-            RECT 95.120 8.565 106.510 8.865 ; 
-            RECT 96.500 8.055 99.580 8.355 ; 
-            RECT 85.750 17.600 86.050 17.900 ; 
-            RECT 81.780 9.075 101.160 9.375 ; 
-            RECT 93.920 7.545 97.500 7.845 ; 
+            RECT 79.000 8.565 95.640 8.865 ; 
+            RECT 82.660 8.055 94.060 8.355 ; 
+            RECT 84.940 7.035 96.340 7.335 ; 
+            RECT 98.120 8.565 109.510 8.865 ; 
+            RECT 99.500 8.055 102.580 8.355 ; 
+            RECT 87.280 17.600 87.580 17.900 ; 
+            RECT 81.780 9.075 104.160 9.375 ; 
+            RECT 96.920 7.545 100.500 7.845 ; 
             RECT 84.240 7.545 86.700 7.845 ; 
-            RECT 89.300 7.545 91.760 7.845 ; 
-            RECT 84.940 6.525 93.340 6.825 ; 
-            RECT 75.500 17.600 86.050 17.900 ; 
+            RECT 92.300 7.545 94.760 7.845 ; 
+            RECT 84.940 6.525 96.340 6.825 ; 
+            RECT 75.500 17.600 87.580 17.900 ; 
             RECT 70.500 11.850 74.050 12.150 ; 
             RECT 73.750 17.600 76.150 17.900 ; 
     END 

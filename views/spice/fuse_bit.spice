@@ -20,7 +20,7 @@ XMG1 ENB CLK VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMG2 ENB READ VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMG3 ENB CLK NG VSS sg13_hv_nmos w=2u l=0.5u ng=1
 XMG4 NG READ VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
-XMCT TS ENB VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2
+XMCT TS ENB VDD VDD sg13_hv_pmos w=0.6u l=2u ng=2
 XMC1 X1 F TS VDD sg13_hv_pmos w=16u l=1u ng=4
 XMC2 X2 REF TS VDD sg13_hv_pmos w=16u l=1u ng=4
 XMC3 O1 O2 X1 VDD sg13_hv_pmos w=4u l=0.5u ng=1

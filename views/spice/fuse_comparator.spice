@@ -1,11 +1,11 @@
-* fuse_comparator (input pair MC1, MC2 sg13_hv_pmos of 4 x 4 um by 1 um as A B B A; tail sg13_hv_pmos of 2 x 4 um by 0.5 um; latch pull-ups sg13_hv_pmos of 1 x 1 um by 1 um on QI and sg13_hv_pmos of 1 x 4 um by 0.5 um on QB; MCAP sg13_hv_pmos of 1 x 4 um by 4 um)
+* fuse_comparator (input pair MC1, MC2 sg13_hv_pmos of 4 x 4 um by 1 um as A B B A; tail sg13_hv_pmos of 2 x 0.3 um by 2 um; latch pull-ups sg13_hv_pmos of 1 x 1 um by 1 um on QI and sg13_hv_pmos of 1 x 4 um by 0.5 um on QB; MCAP sg13_hv_pmos of 1 x 4 um by 4 um)
 * written by spar build from the typed description; dummies are shorted devices on the rail
 .subckt fuse_comparator VDD VSS F REF READ CLK Q
 XMG1 ENB CLK VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMG2 ENB READ VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMG3 ENB CLK NG VSS sg13_hv_nmos w=2u l=0.5u ng=1
 XMG4 NG READ VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
-XMCT TS ENB VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2
+XMCT TS ENB VDD VDD sg13_hv_pmos w=0.6u l=2u ng=2
 XMC1 X1 F TS VDD sg13_hv_pmos w=16u l=1u ng=4
 XMC2 X2 REF TS VDD sg13_hv_pmos w=16u l=1u ng=4
 XMC3 O1 O2 X1 VDD sg13_hv_pmos w=4u l=0.5u ng=1
