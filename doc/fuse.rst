@@ -1,0 +1,132 @@
+Trim-fuse bit
+=============
+
+``fuse_bit`` reads one fuse element and holds what it read. A read current from an hv PMOS source runs through an hv NMOS select device into the fuse element on F, and an equal current through an equal select device into an rppd reference of 2.6 kOhm. A clocked comparator with a PMOS input pair compares the two voltages near VSS, and a static latch behind it holds Q. Q drives one TRIM input of the OTA, so a blown fuse reads as 1 and the OTA starts untrimmed with every fuse intact. The kit has no fuse device, so the fuse element is the testbench's, two stated resistances of 200 Ohm (intact) and 5 kOhm (blown) connected from F to VSS.
+
+The bit is drawn as two signed-off cells, ``fuse_read`` (the read path) and ``fuse_comparator`` (the clock gate, comparator, latch and output), which ``fuse_bit`` copies flat side by side. The four-bit bank ``fuse_bank`` is built from it in the next step of the plan.
+
+Ports
+-----
+
+=======  =========  ==============================================================
+Port     Direction  Description
+=======  =========  ==============================================================
+VDD      supply     3.3 V nominal, 3.0 V to 3.6 V
+VSS      ground     substrate and p+ rings
+IBIAS    input      10 uA drawn out of the pin sets the read current; the bank
+                    draws the current of all its bits from one line
+F        inout      fuse element to VSS
+READ     input      turns the select devices on and gates CLK
+CLK      input      a rising edge while READ is high fires the comparator
+Q        output     the bit read, VSS (intact) or VDD (blown)
+=======  =========  ==============================================================
+
+Circuit
+-------
+
+========================  =======  ============  ======  =======  ==================================================
+Device                    Type     W (um)        L (um)  Fingers  Role
+========================  =======  ============  ======  =======  ==================================================
+MPD                       hv PMOS  5             2       1        diode on IBIAS, one unit
+MPF, MPR                  hv PMOS  50            2       10       read sources, ten units each
+MSF, MSR                  hv NMOS  10            0.5     2        select devices, gate READ
+RREF                      rppd     2             4.76    4        reference, four units in series, REF to VSS
+MG1 to MG4                hv       2             0.5     1        ENB = NAND(CLK, READ)
+MCT                       hv PMOS  0.6           2       2        comparator tail, gate ENB
+MC1, MC2                  hv PMOS  16            1       4        input pair, gates F and REF
+MC3, MC4, MN1, MN2        hv       4 (P), 2 (N)  0.5     1        cross-coupled pairs, outputs O1 and O2
+MR1 to MR4                hv NMOS  1             0.5     1        reset of O1, O2, X1 and X2 while ENB is high
+MI1P/N, MI2P/N            hv       2 (P), 1 (N)  0.5     1        inverters, S1B from O1 and S2B from O2
+MLA1 to MLA4              hv       1 (P), 2 (N)  1, 0.5  1        QI = NAND(S2B, QB), weak pull-ups
+MLB1 to MLB4              hv       4 (P), 2 (N)  0.5     1        QB = NAND(S1B, QI), strong pull-ups
+MCAP                      hv PMOS  4             4       1        gate capacitor from QB to VDD
+MOP, MON                  hv       2 (P), 1 (N)  0.5     1        output inverter, Q from QB
+========================  =======  ============  ======  =======  ==================================================
+
+The comparator senses F and REF below the select devices, so their drop takes no part in the margin and only costs the sources' headroom. With READ low the select devices are off, no read current flows, and both inputs sit at VSS through the fuse and the reference.
+
+The comparator is a StrongARM latch with its input pair in PMOS, because both inputs lie between 20 mV and 0.5 V. While ENB is high, MR1 to MR4 hold X1, X2, O1 and O2 at VSS and the tail is off. When ENB falls, the tail charges TS, and the input device with the lower gate charges its X node faster. Once an X node passes the threshold of MC3 or MC4, the cross-coupled pairs take over, and O2 rises for F above REF (blown) or O1 for F below REF (intact). The tail is deliberately weak (W/L of 0.3), so that the input pair integrates at a low current density and the cross-coupled pairs' mismatch is divided by the gain of that integration.
+
+The latch is a pair of NAND gates. While ENB is high both comparator outputs are low, S1B and S2B are high, and the latch holds. A decision pulls one of S1B or S2B low and loads the latch. Its two halves are deliberately unequal: QB has pull-ups four times wider and twice shorter than those of QI, and MCAP couples QB to VDD, so that the latch powers up with QB high and Q low.
+
+Timing
+------
+
+The comparator fires only on a rising CLK while READ is high, because ENB = NAND(CLK, READ). A rising CLK while READ is low leaves ENB high, the comparator in reset and Q unchanged. READ must rise, and the read current settle, before CLK rises, and READ must fall only while CLK is low. A READ edge while CLK is high starts or ends an evaluation without a CLK edge. ``benches/read_bit.sp`` leaves 1.9 us from READ to CLK. With 200 mV at its inputs the comparator decides within 4.4 ns of ENB falling at tt and 6.2 ns at ss_hot, in a run of the testbench on the schematic with the decision timed, made outside the tests.
+
+Sizing
+------
+
+``design::fuse`` holds the devices and the figures that set them, and ``spar size`` prints them after the OTA's. The read current is IBIAS times the ratio of the sources' units to the diode's, 100 uA. The reference is the mean of the two stated states, 2.6 kOhm, because that maximises the smaller margin. Its unit is 2 um wide for matching, and its length of 4.76 um gives 650 Ohm from the kit's sheet resistance and head resistance at tt. Over the resistor corners the reference follows the sheet resistance (234, 260 and 286 Ohm per square at bcs, typical and wcs) and the temperature (tc1 of 170 ppm/K), so it lies nearer the blown state at ss_hot and nearer the intact state at ff_cold.
+
+The comparator's offset is the input pair's threshold mismatch, sqrt(2) times 4.5 mV um over the root of W L, plus the cross-coupled pairs' threshold mismatch divided by the gain of the integration. That gain is gm/ID of MC1 times the threshold of MC3, both from an operating point of the comparator with READ and CLK high, both inputs at 0.26 V and X1 and X2 held at VSS, as at the start of an evaluation.
+
+Figures of ``spar size`` at commit 2eef7e4:
+
+========  ===========  ===================  ======  ============  ==============  ==========  ================
+Corner    Reference    Intact side (mV)     Blown   Gain          Offset sigma    3 sigma     Margin by hand
+                                            side                  (mV)            (mV)        (mV)
+========  ===========  ===================  ======  ============  ==============  ==========  ================
+tt        2600 Ohm     240.0                240.0   11.6          1.84            5.5         234.4
+ss_hot    2908 Ohm     270.8                209.2   11.9          1.84            5.5         203.7
+ff_cold   2314 Ohm     211.4                268.6   10.6          1.89            5.7         205.7
+========  ===========  ===================  ======  ============  ==============  ==========  ================
+
+Of each offset sigma, 1.59 mV is the input pair's and the rest the cross-coupled pairs' 10.87 mV over the gain. ``spar build`` refuses a bit whose read sources stand less than 0.1 V above saturation, or whose inputs differ with the wrong sign, at an operating point with READ high at any corner with either stated fuse. The least headroom is 2.04 V (ss_hot, blown), and the select devices drop at most 31 mV.
+
+Layout
+------
+
+.. image:: fuse_layout.png
+
+The picture is drawn from ``build/gds/fuse_bit.gds`` by ``scripts/render_layout.py`` (``make picture``). ``fuse_read`` stands on the left: the read sources on islands in an n-well ring on VDD at the top, the select pair below it on the sources' axis in a p+ ring on VSS, and the reference in a p+ ring of its own to the right. ``fuse_comparator`` stands on the right: the input pair above the comparator's PMOS row in one n-well ring, and the NMOS row in a p+ ring below. F, READ, REF and CLK run on Metal3 columns in the 4 um between the two cells, and F, READ and CLK continue to the bottom edge, where the bank reaches them. The cell is 114.32 um by 24.88 um (2844 um2).
+
+================  ===================  ====================================================================
+Group             Kind                 Drawn as
+================  ===================  ====================================================================
+read_sources      ratioed              MPD:MPF:MPR = 1:10:10, single-finger islands in a symmetric order,
+                                       one dummy at each end
+read_select       interdigitated       MSF, MSR as A B B A on single-finger islands, one dummy at each end
+read_rref         rppd array           four units in series from REF to VSS, one dummy unit at each end
+comparator_pair   common centroid      MC1, MC2 as A B B A on shared diffusion, source TS, one dummy at
+                                       each end
+================  ===================  ====================================================================
+
+The comparator's own pairs (MC3 and MC4, MN1 and MN2, MR1 and MR2, MR3 and MR4, and the two inverters) stand mirror-symmetric about the input pair's axis, and X1 and X2 are wired as mirror images. O1 and O2 cannot be exact mirror images, because the cross-coupling makes them cross on the axis. Their Metal3 and Metal4 lie one track apart, with equal area and the same number of vias, and the extraction gives them 13.33 fF and 13.30 fF (``fuse_comparator`` alone, before the tail was changed). These pairs are single-finger devices, so they are not in the manifest, whose groups need an even finger count, and ``tests/fuse_comparator.rs`` holds their symmetry instead.
+
+Because one end of the reference is VSS, its array ends on its rail. That end's head runs through the head of the dummy beside it to the ring, and the intent check leaves out as a dummy any chain of units whose heads are all on the rail.
+
+Sign-off
+--------
+
+``signoff run signoff/fuse.toml`` checks ``fuse_read``, ``fuse_comparator`` and ``fuse_bit`` in DRC, LVS, extraction and LEF, and runs two testbenches on the extracted ``fuse_bit`` at tt, ss_hot and ff_cold.
+
+``benches/read_bit.sp`` ramps the supply from 0 V over 10 us with READ and CLK low, then reads a blown fuse, lowers READ, pulses CLK once more and only then compares Q. Four CLK pulses with READ low follow, and Q is compared again. The fuse element then changes to intact and the sequence repeats, so both a change from 0 to 1 and one from 1 to 0 are read. The margin is the smaller of V(F) - V(REF) at the blown read and V(REF) - V(F) at the intact read, each taken as ENB falls through 90% of the supply. ``benches/powerup.sp`` ramps the supply over 1 ms, which lets leakage rather than the gate capacitor decide the latch, in 40 fixed-seed mismatch samples at each corner.
+
+Figures of ``signoff run signoff/fuse.toml`` at commit 92e3e57, on the capacitance-only extraction:
+
+=====================  =====================================  ========  ========  ========
+Row                    Limit                                  tt        ss_hot    ff_cold
+=====================  =====================================  ========  ========  ========
+bit_powerup            Q low after a 10 us ramp               met       met       met
+bit_read_blown         Q high after a blown read              met       met       met
+bit_read_intact        Q low after an intact read             met       met       met
+bit_hold               both reads held over four CLK pulses   met       met       met
+bit_margin (stretch)   at least 100 mV                        241.16    211.97    215.54
+bit_powerup_mismatch   Q low in every one of 40 samples       40 of 40  40 of 40  40 of 40
+=====================  =====================================  ========  ========  ========
+
+DRC, LVS, extraction and LEF pass on all three cells. LVS matches 47 devices and 7 ports of ``fuse_bit``, and the extraction adds 208.4 fF of wiring. The locked rows ``read_codes`` and ``read_margin`` belong to ``fuse_bank`` and stay pending until it is built.
+
+The fault ``powerup_cap_removed`` leaves MCAP out of the schematic and the layout alike. ``bit_powerup_mismatch`` catches it: without MCAP, 1 of the 40 samples at tt and 15 of 40 at ff_cold power up with Q high, and none at ss_hot.
+
+Second methods
+--------------
+
+The margin is compared with an operating point of the extracted bit at tt with READ high and CLK low (``tests/cases/second/read_margin.sp``), which gives 241.41 mV for the intact fuse and 241.04 mV for the blown fuse against the testbench's 241.16 mV at the decision. The two must lie within 10 mV.
+
+The hand margins are compared with the operating point of the read path on the schematic at each corner and each state (``tests/fuse_sizing.rs``). They lie within 2.1% of it, the widest at ff_cold with the fuse intact (211.4 mV by hand, 215.7 mV simulated), because the heads of the rppd units do not follow the sheet resistance's corner.
+
+The comparator's offset sigma is compared with 40 fixed-seed mismatch samples of the ``fuse_comparator`` schematic at tt (``tests/cases/second/comparator_offset.sp``), in each of which the input difference at one rising CLK is halved eight times between -8 mV and 8 mV. The samples give a sigma of 2.22 mV and a mean of 0.96 mV against 1.84 mV by hand, and the two sigmas must lie within 30% of each other. The mean comes from the unequal loads of the latch on S1B and S2B. With mismatch on MC1 and MC2 alone the same deck gives 1.36 mV, and on the cross-coupled pairs alone 1.29 mV (runs of the deck with the kit's mm_ok switch off on the other devices, outside the tests).
+
+The first comparator had a tail of 2 x 4 um / 0.5 um, which turns the input pair fully on, so the input pair integrated at a gain near 1 and the cross-coupled pairs set the offset. With the ``fuse_comparator`` schematic of commit 80f4e7e, 21 of the 40 samples of the same deck lay outside its search of 8 mV either way. The weak tail brought every sample inside it.
