@@ -33,7 +33,7 @@ fn every_device_from_mg1_on_as_in_the_schematic() {
     let view = comparator();
     let bit = OtaSizes::default().fuse;
     let schematic: Vec<String> = bit.devices().unwrap().iter().skip_while(|d| d.name != "MG1").map(|d| d.spice()).collect();
-    assert_eq!(schematic.len(), 30);
+    assert_eq!(schematic.len(), 40);
     assert_eq!(view.devices[..schematic.len()], schematic[..]);
 
     // the rest are the input pair's dummies, shorted on VDD
@@ -41,6 +41,25 @@ fn every_device_from_mg1_on_as_in_the_schematic() {
     assert_eq!(dummies.len(), 2);
     assert!(dummies.iter().all(|line| line.split_whitespace().skip(1).take(4).all(|net| net == "VDD")), "{dummies:?}");
     assert_eq!(view.ports, ["VDD", "VSS", "F", "REF", "READ", "CLK", "Q"]);
+}
+
+#[test]
+fn read_reaches_the_pass_gate_alone() {
+    // gates by net, and the READ columns of MT1 and MT2 as READ's only Metal1
+    let view = comparator();
+    let gates = |net: &str| view.layout.on(GATPOLY).filter(|s| s.net.as_deref() == Some(net)).count();
+    for (net, count) in [("READ", 0), ("CLK", 6), ("CLKB", 2), ("RH", 4), ("RHB", 2)] {
+        assert_eq!(gates(net), count, "{net}");
+    }
+    assert_eq!(on_net(&view.layout, METAL1, "READ").len(), 2);
+}
+
+#[test]
+fn the_hold_nets_are_labelled() {
+    let view = comparator();
+    for (net, layer) in [("CLKB", METAL4), ("RH", METAL4), ("RHB", METAL4), ("NK1", METAL1), ("NK2", METAL1)] {
+        assert!(view.layout.labels.iter().any(|(name, on, _)| name == net && *on == layer), "{net}");
+    }
 }
 
 #[test]

@@ -69,9 +69,28 @@ const COMPARATOR_N: [Spot; 4] = [
 const TAIL: Spot = spot("MCT", 0, false, &[Reach::At(-880), Reach::At(880)]);
 const PARTNERS: [(&str, &str); 6] = [("MI1P", "MI2P"), ("MC3", "MC4"), ("MI1N", "MI2N"), ("MR3", "MR4"), ("MN1", "MN2"), ("MR1", "MR2")];
 
-/// The clock gate to the left of the comparator, and the latch and the output to its right.
-const LEFT_P: [Spot; 2] = [spot("MG2", -10_790, false, &[Reach::Left]), spot("MG1", -9_210, true, &[Reach::Left])];
-const LEFT_N: [Spot; 2] = [spot("MG4", -10_790, false, &[Reach::Left]), spot("MG3", -9_210, false, &[Reach::Left])];
+/// The clock gate to the left of the comparator, the READ hold to the left of the clock gate, and
+/// the latch and the output to the comparator's right. MT1 and MT2 carry READ and RH on both
+/// columns, so their gates, and those of the devices stacked with them, are reached from a riser
+/// of their own beside the island.
+const LEFT_P: [Spot; 7] = [
+    spot("MK1", -18_730, false, &[Reach::Left]),
+    spot("MH4", -17_150, true, &[Reach::At(-16_180)]),
+    spot("MH3", -15_550, true, &[Reach::Gate]),
+    spot("MT2", -13_950, false, &[Reach::At(-14_920)]),
+    spot("MH1", -12_370, true, &[Reach::Right]),
+    spot("MG2", -10_790, false, &[Reach::Left]),
+    spot("MG1", -9_210, true, &[Reach::Left]),
+];
+const LEFT_N: [Spot; 7] = [
+    spot("MK2", -18_730, false, &[Reach::Left]),
+    spot("MT1", -17_150, true, &[Reach::At(-16_180)]),
+    spot("MH6", -15_550, false, &[Reach::Gate]),
+    spot("MH5", -13_950, false, &[Reach::At(-14_920)]),
+    spot("MH2", -12_370, true, &[Reach::Right]),
+    spot("MG4", -10_790, false, &[Reach::Left]),
+    spot("MG3", -9_210, false, &[Reach::Left]),
+];
 const RIGHT_P: [Spot; 6] = [
     spot("MLA2", 9_460, false, &[Reach::Left]),
     spot("MLA1", 11_540, true, &[Reach::Left]),
@@ -90,7 +109,9 @@ const RIGHT_N: [Spot; 5] = [
 
 /// Facing columns of neighbouring islands joined in Metal1: the net, the two devices, and the one
 /// whose column carries the net's riser (none for a node inside a NAND stack).
-const BRIDGES: [(&str, &str, &str, Option<&str>); 8] = [
+const BRIDGES: [(&str, &str, &str, Option<&str>); 10] = [
+    ("NK1", "MH4", "MH3", None),
+    ("NK2", "MH6", "MH5", None),
     ("ENB", "MG2", "MG1", Some("MG2")),
     ("QI", "MLA2", "MLA1", Some("MLA2")),
     ("QB", "MLB2", "MLB1", Some("MLB2")),
@@ -103,7 +124,7 @@ const BRIDGES: [(&str, &str, &str, Option<&str>); 8] = [
 
 /// Metal4 tracks between the two rings, from the top down, and the nets that share each. O1 and O2
 /// lie on either side of X1 and X2, and the last track carries a second run of ENB along O2.
-const TRACKS: [&[&str]; 6] = [&["S1B"], &["ENB", "QB"], &["O1", "QI", "READ"], &["X1", "X2", "S2B"], &["O2", "Q", "CLK"], &[]];
+const TRACKS: [&[&str]; 6] = [&["CLKB", "RHB", "S1B"], &["RH", "ENB", "QB"], &["O1", "QI", "READ"], &["X1", "X2", "S2B"], &["O2", "Q", "CLK"], &[]];
 const TRACK_PITCH: i64 = WIRE + MN_B;
 
 /// A column's via stack stands this far below the column's top.
@@ -269,11 +290,12 @@ fn wire(layout: &mut Layout, net: &str, taps: &[Tap], track: Option<i64>) -> Res
     Ok(Some(span))
 }
 
-/// The clocked comparator, clock gate, latch and output inverter of one trim-fuse bit. In an n-well
-/// ring on VDD: a row of single PMOS, and above it the input pair MC1, MC2 as A B B A on shared
-/// diffusion. Below, in a p+ ring on VSS: a row of single NMOS. The comparator's devices stand
-/// mirror-symmetric about the axis of the pair, the clock gate to their left and the latch to their
-/// right, and every wire between the rows runs on Metal4 tracks between the rings.
+/// The clocked comparator, READ hold, clock gate, latch and output inverter of one trim-fuse bit. In
+/// an n-well ring on VDD: a row of single PMOS, and above it the input pair MC1, MC2 as A B B A on
+/// shared diffusion. Below, in a p+ ring on VSS: a row of single NMOS. The comparator's devices
+/// stand mirror-symmetric about the axis of the pair, the clock gate and the READ hold to their left
+/// and the latch to their right, and every wire between the rows runs on Metal4 tracks between the
+/// rings.
 pub fn fuse_comparator(sizes: &OtaSizes) -> Result<CellView, Error> {
     let cell = "fuse_comparator";
     let bit = &sizes.fuse;
@@ -447,10 +469,10 @@ pub fn fuse_comparator(sizes: &OtaSizes) -> Result<CellView, Error> {
     for net in ["TS", "X1", "X2"] {
         layout.add_label(net, METAL2, strap(net)?)?;
     }
-    for net in ["ENB", "O1", "O2", "S1B", "S2B", "QI", "QB"] {
+    for net in ["CLKB", "RH", "RHB", "ENB", "O1", "O2", "S1B", "S2B", "QI", "QB"] {
         layout.add_label(net, METAL4, need(spans.get(net).copied(), cell, &format!("{net} track"))?)?;
     }
-    for net in ["NG", "NA", "NB"] {
+    for net in ["NK1", "NK2", "NG", "NA", "NB"] {
         layout.add_label(net, METAL1, bridges[net])?;
     }
 

@@ -5,10 +5,12 @@
 //! on REF. A clocked comparator with a PMOS input pair (MC1 on F, MC2 on REF) compares the two
 //! voltages near VSS, and a static NAND latch behind it holds the decision.
 //!
-//! Nets: SF and SR are the drains of the sources, ENB the gated clock (low while CLK and READ are
-//! both high), TS the comparator's tail node, X1 and X2 the input pair's drains, O1 and O2 the
-//! comparator's outputs (O2 rises when F lies above REF, a blown fuse), S1B and S2B their
-//! inverses, QI and QB the latch nodes (QI = Q) and NA, NB, NG the nodes inside the NAND stacks.
+//! Nets: SF and SR are the drains of the sources, RH the READ level taken while CLK is low and held
+//! while it is high, RHB its inverse, CLKB the inverse of CLK, NK1 and NK2 the nodes inside the
+//! hold's clocked inverter, ENB the gated clock (low while CLK and RH are both high), TS the
+//! comparator's tail node, X1 and X2 the input pair's drains, O1 and O2 the comparator's outputs
+//! (O2 rises when F lies above REF, a blown fuse), S1B and S2B their inverses, QI and QB the latch
+//! nodes (QI = Q) and NA, NB, NG the nodes inside the NAND stacks.
 
 use std::fmt::Write as _;
 use std::path::Path;
@@ -56,10 +58,11 @@ pub struct FuseBit {
     pub cross_n: Mos<HvNmos>,
     /// The comparator's reset devices MR1 to MR4.
     pub reset: Mos<HvNmos>,
-    /// Every NMOS and PMOS of the clock gate, the inverters and the output, and the latch's NMOS.
+    /// The NMOS of the clock gate and of the latch, and every PMOS of the clock gate, the READ
+    /// hold, the inverters and the output.
     pub logic_n: Mos<HvNmos>,
     pub logic_p: Mos<HvPmos>,
-    /// The NMOS of the inverters S1B, S2B and the output.
+    /// The NMOS of the READ hold, of the inverters S1B, S2B and of the output.
     pub inverter_n: Mos<HvNmos>,
     /// The latch's pull-ups: weak on QI, strong on QB, so that the latch powers up with QB high.
     pub weak_p: Mos<HvPmos>,
@@ -116,11 +119,22 @@ impl FuseBit {
                 nets: vec!["REF".into(), "VSS".into()],
                 part: Part::Rppd { w: REFERENCE_W, l: self.reference_l, units: REFERENCE_UNITS },
             },
-            // clock gate: ENB = NAND(CLK, READ)
+            // clock gate: ENB = NAND(CLK, RH)
             p("MG1", self.logic_p, ["ENB", "CLK", "VDD", "VDD"]),
-            p("MG2", self.logic_p, ["ENB", "READ", "VDD", "VDD"]),
+            p("MG2", self.logic_p, ["ENB", "RH", "VDD", "VDD"]),
             n("MG3", self.logic_n, ["ENB", "CLK", "NG", "VSS"]),
-            n("MG4", self.logic_n, ["NG", "READ", "VSS", "VSS"]),
+            n("MG4", self.logic_n, ["NG", "RH", "VSS", "VSS"]),
+            // READ passed to RH while CLK is low, and held while CLK is high
+            p("MK1", self.logic_p, ["CLKB", "CLK", "VDD", "VDD"]),
+            n("MK2", self.inverter_n, ["CLKB", "CLK", "VSS", "VSS"]),
+            n("MT1", self.inverter_n, ["RH", "CLKB", "READ", "VSS"]),
+            p("MT2", self.logic_p, ["RH", "CLK", "READ", "VDD"]),
+            p("MH1", self.logic_p, ["RHB", "RH", "VDD", "VDD"]),
+            n("MH2", self.inverter_n, ["RHB", "RH", "VSS", "VSS"]),
+            p("MH3", self.logic_p, ["NK1", "RHB", "VDD", "VDD"]),
+            p("MH4", self.logic_p, ["RH", "CLKB", "NK1", "VDD"]),
+            n("MH5", self.inverter_n, ["RH", "CLK", "NK2", "VSS"]),
+            n("MH6", self.inverter_n, ["NK2", "RHB", "VSS", "VSS"]),
             // comparator
             p("MCT", self.tail, ["TS", "ENB", "VDD", "VDD"]),
             p("MC1", self.input, ["X1", "F", "TS", "VDD"]),
@@ -312,14 +326,15 @@ impl FuseBit {
 
     /// The comparator as it starts to evaluate: READ and CLK high, both inputs at the reference's
     /// voltage, and X1, X2 held at their reset level, VSS. Left alone the comparator decides and its
-    /// current stops, so no operating point of it stands for the integration.
+    /// current stops, so no operating point of it stands for the integration. RH is driven high too,
+    /// because with CLK high the hold is a bistable that an operating point may settle either way.
     pub fn comparator_deck(&self, corner: &Corner) -> Result<String, Error> {
         let level = self.read_current() * self.reference_typical();
         let mut deck = format!("fuse bit comparator starting to evaluate, inputs at {level:.3} V, {}\n", corner.name);
         deck.push_str(&corner.header());
-        deck.push_str(&self.comparator_netlist(&["X1", "X2"])?);
-        let _ = writeln!(deck, "vdd vdd 0 {v}\nvread read 0 {v}\nvclk clk 0 {v}\nvf f 0 {level}\nvref ref 0 {level}", v = corner.vdd);
-        deck.push_str("vx1 x1 0 0\nvx2 x2 0 0\nxdut vdd 0 f ref read clk q x1 x2 comparator\n.control\nop\n");
+        deck.push_str(&self.comparator_netlist(&["X1", "X2", "RH"])?);
+        let _ = writeln!(deck, "vdd vdd 0 {v}\nvread read 0 {v}\nvclk clk 0 {v}\nvrh rh 0 {v}\nvf f 0 {level}\nvref ref 0 {level}", v = corner.vdd);
+        deck.push_str("vx1 x1 0 0\nvx2 x2 0 0\nxdut vdd 0 f ref read clk q x1 x2 rh comparator\n.control\nop\n");
         let devices: Vec<(String, String, bool)> = vec![("MC1".into(), "xdut.xmc1".into(), true), ("MC3".into(), "xdut.xmc3".into(), true)];
         deck.push_str(&ngspice::op_probes(&devices));
         deck.push_str(".endc\n.end\n");
@@ -521,7 +536,7 @@ mod tests {
     fn the_comparator_alone_leaves_out_the_read_path() {
         let text = FuseBit::new().unwrap().comparator_netlist(&["X1"]).unwrap();
         assert!(text.starts_with(".subckt comparator VDD VSS F REF READ CLK Q X1\n"));
-        assert_eq!(text.matches("\nX").count() + usize::from(text.starts_with('X')), 30);
+        assert_eq!(text.matches("\nX").count() + usize::from(text.starts_with('X')), 40);
         for name in ["XMPD ", "XMSF ", "XRREF_1 "] {
             assert!(!text.contains(name), "{name}");
         }

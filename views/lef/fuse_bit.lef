@@ -2,7 +2,7 @@ VERSION 5.8 ;
 MACRO fuse_bit
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 114.320 BY 24.880 ;
+    SIZE 122.260 BY 24.880 ;
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
@@ -43,48 +43,54 @@ MACRO fuse_bit
                 RECT 0.620 22.080 70.880 22.680 ; 
                 RECT 0.620 14.020 1.220 22.080 ; 
                 RECT 70.280 14.020 70.880 22.080 ; 
-                RECT 86.990 15.790 87.250 16.050 ; 
-                RECT 91.750 15.790 92.010 16.050 ; 
-                RECT 82.680 14.090 82.940 16.050 ; 
-                RECT 96.060 14.090 96.320 16.050 ; 
+                RECT 94.930 15.790 95.190 16.050 ; 
+                RECT 99.690 15.790 99.950 16.050 ; 
+                RECT 90.620 14.090 90.880 16.050 ; 
+                RECT 104.000 14.090 104.260 16.050 ; 
                 RECT 78.140 14.090 78.400 16.050 ; 
-                RECT 80.600 14.090 80.860 16.050 ; 
-                RECT 98.140 15.100 98.400 16.040 ; 
-                RECT 101.600 15.100 101.860 16.040 ; 
-                RECT 102.300 12.240 102.560 15.900 ; 
-                RECT 104.760 12.240 105.020 15.900 ; 
-                RECT 105.460 14.090 105.720 16.050 ; 
-                RECT 107.040 12.240 107.300 15.900 ; 
-                RECT 111.420 12.240 111.680 15.900 ; 
-                RECT 81.960 18.300 82.220 21.960 ; 
-                RECT 83.340 18.300 83.600 21.960 ; 
-                RECT 81.960 22.380 83.600 22.640 ; 
-                RECT 81.960 21.910 82.220 22.640 ; 
-                RECT 83.340 21.910 83.600 22.640 ; 
-                RECT 95.400 18.300 95.660 21.960 ; 
-                RECT 96.780 18.300 97.040 21.960 ; 
-                RECT 95.400 22.380 97.040 22.640 ; 
-                RECT 95.400 21.910 95.660 22.640 ; 
-                RECT 96.780 21.910 97.040 22.640 ; 
-                RECT 76.120 10.070 113.700 10.670 ; 
-                RECT 76.120 23.660 113.700 24.260 ; 
+                RECT 82.200 14.090 82.460 16.050 ; 
+                RECT 85.380 14.090 85.640 16.050 ; 
+                RECT 86.080 14.090 86.340 16.050 ; 
+                RECT 88.540 14.090 88.800 16.050 ; 
+                RECT 106.080 15.100 106.340 16.040 ; 
+                RECT 109.540 15.100 109.800 16.040 ; 
+                RECT 110.240 12.240 110.500 15.900 ; 
+                RECT 112.700 12.240 112.960 15.900 ; 
+                RECT 113.400 14.090 113.660 16.050 ; 
+                RECT 114.980 12.240 115.240 15.900 ; 
+                RECT 119.360 12.240 119.620 15.900 ; 
+                RECT 89.900 18.300 90.160 21.960 ; 
+                RECT 91.280 18.300 91.540 21.960 ; 
+                RECT 89.900 22.380 91.540 22.640 ; 
+                RECT 89.900 21.910 90.160 22.640 ; 
+                RECT 91.280 21.910 91.540 22.640 ; 
+                RECT 103.340 18.300 103.600 21.960 ; 
+                RECT 104.720 18.300 104.980 21.960 ; 
+                RECT 103.340 22.380 104.980 22.640 ; 
+                RECT 103.340 21.910 103.600 22.640 ; 
+                RECT 104.720 21.910 104.980 22.640 ; 
+                RECT 76.120 10.070 121.640 10.670 ; 
+                RECT 76.120 23.660 121.640 24.260 ; 
                 RECT 76.120 10.670 76.720 23.660 ; 
-                RECT 113.100 10.670 113.700 23.660 ; 
-                RECT 76.120 22.380 83.600 22.640 ; 
-                RECT 95.400 22.380 113.700 22.640 ; 
-                RECT 86.990 10.070 87.250 16.050 ; 
-                RECT 91.750 10.070 92.010 16.050 ; 
-                RECT 82.680 10.070 82.940 16.050 ; 
-                RECT 96.060 10.070 96.320 16.050 ; 
+                RECT 121.040 10.670 121.640 23.660 ; 
+                RECT 76.120 22.380 91.540 22.640 ; 
+                RECT 103.340 22.380 121.640 22.640 ; 
+                RECT 94.930 10.070 95.190 16.050 ; 
+                RECT 99.690 10.070 99.950 16.050 ; 
+                RECT 90.620 10.070 90.880 16.050 ; 
+                RECT 104.000 10.070 104.260 16.050 ; 
                 RECT 78.140 10.070 78.400 16.050 ; 
-                RECT 80.600 10.070 80.860 16.050 ; 
-                RECT 98.140 10.070 98.400 16.040 ; 
-                RECT 101.600 10.070 101.860 16.040 ; 
-                RECT 102.300 10.070 102.560 15.900 ; 
-                RECT 104.760 10.070 105.020 15.900 ; 
-                RECT 105.460 10.070 105.720 16.050 ; 
-                RECT 107.040 10.070 107.300 15.900 ; 
-                RECT 111.420 10.070 111.680 15.900 ; 
+                RECT 82.200 10.070 82.460 16.050 ; 
+                RECT 85.380 10.070 85.640 16.050 ; 
+                RECT 86.080 10.070 86.340 16.050 ; 
+                RECT 88.540 10.070 88.800 16.050 ; 
+                RECT 106.080 10.070 106.340 16.040 ; 
+                RECT 109.540 10.070 109.800 16.040 ; 
+                RECT 110.240 10.070 110.500 15.900 ; 
+                RECT 112.700 10.070 112.960 15.900 ; 
+                RECT 113.400 10.070 113.660 16.050 ; 
+                RECT 114.980 10.070 115.240 15.900 ; 
+                RECT 119.360 10.070 119.620 15.900 ; 
                 RECT 70.880 17.050 76.120 19.050 ; 
             LAYER Metal2 ;
                 RECT 2.640 15.825 68.860 16.525 ; 
@@ -125,34 +131,40 @@ MACRO fuse_bit
                 RECT 60.185 6.820 63.585 7.120 ; 
                 RECT 57.185 1.500 63.585 1.800 ; 
                 RECT 41.415 0.870 43.785 2.870 ; 
-                RECT 82.680 3.080 82.940 4.020 ; 
-                RECT 96.060 3.080 96.320 4.020 ; 
-                RECT 83.380 3.080 83.640 4.020 ; 
-                RECT 95.360 3.080 95.620 4.020 ; 
-                RECT 84.960 2.070 85.220 4.030 ; 
-                RECT 93.780 2.070 94.040 4.030 ; 
-                RECT 89.020 3.080 89.280 4.020 ; 
-                RECT 89.720 3.080 89.980 4.020 ; 
-                RECT 78.140 2.070 78.400 4.030 ; 
-                RECT 98.140 2.070 98.400 4.030 ; 
-                RECT 102.300 2.070 102.560 4.030 ; 
-                RECT 105.460 3.080 105.720 4.020 ; 
-                RECT 76.520 0.270 108.220 0.870 ; 
-                RECT 76.520 5.580 108.220 6.180 ; 
+                RECT 90.620 3.080 90.880 4.020 ; 
+                RECT 104.000 3.080 104.260 4.020 ; 
+                RECT 91.320 3.080 91.580 4.020 ; 
+                RECT 103.300 3.080 103.560 4.020 ; 
+                RECT 92.900 2.070 93.160 4.030 ; 
+                RECT 101.720 2.070 101.980 4.030 ; 
+                RECT 96.960 3.080 97.220 4.020 ; 
+                RECT 97.660 3.080 97.920 4.020 ; 
+                RECT 78.140 3.080 78.400 4.020 ; 
+                RECT 81.320 3.080 81.580 4.020 ; 
+                RECT 85.380 3.080 85.640 4.020 ; 
+                RECT 86.080 2.070 86.340 4.030 ; 
+                RECT 106.080 2.070 106.340 4.030 ; 
+                RECT 110.240 2.070 110.500 4.030 ; 
+                RECT 113.400 3.080 113.660 4.020 ; 
+                RECT 76.520 0.270 116.160 0.870 ; 
+                RECT 76.520 5.580 116.160 6.180 ; 
                 RECT 76.520 0.870 77.120 5.580 ; 
-                RECT 107.620 0.870 108.220 5.580 ; 
-                RECT 82.680 0.270 82.940 4.020 ; 
-                RECT 96.060 0.270 96.320 4.020 ; 
-                RECT 83.380 0.270 83.640 4.020 ; 
-                RECT 95.360 0.270 95.620 4.020 ; 
-                RECT 84.960 0.270 85.220 4.030 ; 
-                RECT 93.780 0.270 94.040 4.030 ; 
-                RECT 89.020 0.270 89.280 4.020 ; 
-                RECT 89.720 0.270 89.980 4.020 ; 
-                RECT 78.140 0.270 78.400 4.030 ; 
-                RECT 98.140 0.270 98.400 4.030 ; 
-                RECT 102.300 0.270 102.560 4.030 ; 
-                RECT 105.460 0.270 105.720 4.020 ; 
+                RECT 115.560 0.870 116.160 5.580 ; 
+                RECT 90.620 0.270 90.880 4.020 ; 
+                RECT 104.000 0.270 104.260 4.020 ; 
+                RECT 91.320 0.270 91.580 4.020 ; 
+                RECT 103.300 0.270 103.560 4.020 ; 
+                RECT 92.900 0.270 93.160 4.030 ; 
+                RECT 101.720 0.270 101.980 4.030 ; 
+                RECT 96.960 0.270 97.220 4.020 ; 
+                RECT 97.660 0.270 97.920 4.020 ; 
+                RECT 78.140 0.270 78.400 4.020 ; 
+                RECT 81.320 0.270 81.580 4.020 ; 
+                RECT 85.380 0.270 85.640 4.020 ; 
+                RECT 86.080 0.270 86.340 4.030 ; 
+                RECT 106.080 0.270 106.340 4.030 ; 
+                RECT 110.240 0.270 110.500 4.030 ; 
+                RECT 113.400 0.270 113.660 4.020 ; 
                 RECT 63.585 2.225 76.520 4.225 ; 
             LAYER Metal2 ;
                 RECT 31.705 2.640 39.795 3.160 ; 
@@ -184,19 +196,19 @@ MACRO fuse_bit
             LAYER Metal1 ;
                 RECT 33.095 2.560 33.355 7.240 ; 
                 RECT 38.145 2.560 38.405 7.240 ; 
-                RECT 84.170 22.380 94.830 22.640 ; 
+                RECT 92.110 22.380 102.770 22.640 ; 
             LAYER Metal2 ;
                 RECT 31.705 3.640 39.795 4.160 ; 
-                RECT 84.470 22.310 84.870 22.710 ; 
+                RECT 92.410 22.310 92.810 22.710 ; 
             LAYER Metal3 ;
                 RECT 32.600 3.750 32.900 10.750 ; 
-                RECT 84.470 22.310 84.870 22.710 ; 
+                RECT 92.410 22.310 92.810 22.710 ; 
                 RECT 72.150 0.000 72.450 10.750 ; 
                 RECT 72.150 10.450 72.450 22.660 ; 
             LAYER Metal4 ;
                 RECT 32.600 10.450 71.500 10.750 ; 
-                RECT 84.520 22.360 84.820 22.660 ; 
-                RECT 75.500 22.360 84.820 22.660 ; 
+                RECT 92.460 22.360 92.760 22.660 ; 
+                RECT 75.500 22.360 92.760 22.660 ; 
                 RECT 70.500 10.450 72.450 10.750 ; 
                 RECT 72.150 22.360 76.150 22.660 ; 
         END 
@@ -207,23 +219,22 @@ MACRO fuse_bit
         PORT 
             LAYER Metal1 ;
                 RECT 33.415 7.650 38.085 7.910 ; 
-                RECT 78.460 16.320 78.960 16.580 ; 
-                RECT 78.460 4.300 78.960 4.560 ; 
-                RECT 78.120 16.320 78.960 16.580 ; 
-                RECT 78.120 4.300 78.960 4.560 ; 
+                RECT 82.920 14.090 83.180 16.050 ; 
+                RECT 80.600 3.080 80.860 4.020 ; 
             LAYER Metal2 ;
                 RECT 35.550 7.580 35.950 7.980 ; 
-                RECT 78.070 16.250 78.470 16.650 ; 
-                RECT 78.070 4.230 78.470 4.630 ; 
+                RECT 82.850 15.450 83.250 15.850 ; 
+                RECT 80.530 3.420 80.930 3.820 ; 
             LAYER Metal3 ;
                 RECT 35.600 7.630 35.900 11.450 ; 
-                RECT 78.120 4.280 78.420 16.600 ; 
+                RECT 80.580 3.470 80.880 8.355 ; 
+                RECT 82.900 8.055 83.200 15.800 ; 
                 RECT 72.950 0.000 73.250 11.450 ; 
                 RECT 72.950 8.055 73.250 11.450 ; 
             LAYER Metal4 ;
                 RECT 35.600 11.150 71.500 11.450 ; 
-                RECT 78.120 8.055 78.420 8.355 ; 
-                RECT 75.500 8.055 78.420 8.355 ; 
+                RECT 80.580 8.055 83.200 8.355 ; 
+                RECT 75.500 8.055 83.200 8.355 ; 
                 RECT 70.500 11.150 73.250 11.450 ; 
                 RECT 72.950 8.055 76.150 8.355 ; 
         END 
@@ -233,19 +244,33 @@ MACRO fuse_bit
         USE ANALOG ; 
         PORT 
             LAYER Metal1 ;
-                RECT 80.040 16.320 80.540 16.580 ; 
-                RECT 80.040 4.300 80.540 4.560 ; 
-                RECT 79.700 16.320 80.540 16.580 ; 
-                RECT 79.700 4.300 80.540 4.560 ; 
+                RECT 78.460 16.320 78.960 16.580 ; 
+                RECT 83.240 16.320 83.740 16.580 ; 
+                RECT 87.980 16.320 88.480 16.580 ; 
+                RECT 78.460 4.300 78.960 4.560 ; 
+                RECT 83.240 4.300 83.740 4.560 ; 
+                RECT 87.980 4.300 88.480 4.560 ; 
+                RECT 78.120 16.320 78.960 16.580 ; 
+                RECT 82.370 16.320 83.740 16.580 ; 
+                RECT 87.640 16.320 88.480 16.580 ; 
+                RECT 78.120 4.300 78.960 4.560 ; 
+                RECT 82.370 4.300 83.740 4.560 ; 
+                RECT 87.640 4.300 88.480 4.560 ; 
             LAYER Metal2 ;
-                RECT 79.650 16.250 80.050 16.650 ; 
-                RECT 79.650 4.230 80.050 4.630 ; 
+                RECT 78.070 16.250 78.470 16.650 ; 
+                RECT 82.320 16.250 82.720 16.650 ; 
+                RECT 87.590 16.250 87.990 16.650 ; 
+                RECT 78.070 4.230 78.470 4.630 ; 
+                RECT 82.320 4.230 82.720 4.630 ; 
+                RECT 87.590 4.230 87.990 4.630 ; 
             LAYER Metal3 ;
-                RECT 79.700 4.280 80.000 16.600 ; 
+                RECT 78.120 4.280 78.420 16.600 ; 
+                RECT 82.370 4.280 82.670 16.600 ; 
+                RECT 87.640 4.280 87.940 16.600 ; 
                 RECT 74.550 0.000 74.850 7.335 ; 
             LAYER Metal4 ;
-                RECT 79.700 7.035 80.000 7.335 ; 
-                RECT 75.500 7.035 80.000 7.335 ; 
+                RECT 78.120 7.035 87.940 7.335 ; 
+                RECT 75.500 7.035 87.940 7.335 ; 
                 RECT 74.550 7.035 76.150 7.335 ; 
         END 
     END CLK 
@@ -254,16 +279,16 @@ MACRO fuse_bit
         USE ANALOG ; 
         PORT 
             LAYER Metal1 ;
-                RECT 106.340 14.090 106.600 16.050 ; 
-                RECT 106.340 3.080 106.600 4.020 ; 
+                RECT 114.280 14.090 114.540 16.050 ; 
+                RECT 114.280 3.080 114.540 4.020 ; 
             LAYER Metal2 ;
-                RECT 106.270 15.450 106.670 15.850 ; 
-                RECT 106.270 3.420 106.670 3.820 ; 
+                RECT 114.210 15.450 114.610 15.850 ; 
+                RECT 114.210 3.420 114.610 3.820 ; 
             LAYER Metal3 ;
-                RECT 106.320 3.470 106.620 15.800 ; 
+                RECT 114.260 3.470 114.560 15.800 ; 
             LAYER Metal4 ;
-                RECT 106.320 7.035 106.620 7.335 ; 
-                RECT 106.320 7.035 114.320 7.335 ; 
+                RECT 114.260 7.035 114.560 7.335 ; 
+                RECT 114.260 7.035 122.260 7.335 ; 
         END 
     END Q 
     OBS 
@@ -304,104 +329,134 @@ MACRO fuse_bit
             RECT 57.550 15.710 57.810 20.390 ; 
             RECT 60.440 15.710 60.700 20.390 ; 
             RECT 63.330 15.710 63.590 20.390 ; 
-            RECT 89.370 15.790 89.630 16.050 ; 
-            RECT 87.310 16.320 91.690 16.580 ; 
-            RECT 81.800 14.090 82.060 16.050 ; 
-            RECT 82.120 16.320 82.620 16.580 ; 
-            RECT 96.940 14.090 97.200 16.050 ; 
-            RECT 96.380 16.320 96.880 16.580 ; 
-            RECT 85.540 12.240 85.800 15.900 ; 
-            RECT 86.420 12.240 86.680 15.900 ; 
-            RECT 85.860 16.320 86.360 16.580 ; 
-            RECT 92.320 12.240 92.580 15.900 ; 
-            RECT 93.200 12.240 93.460 15.900 ; 
-            RECT 92.640 16.320 93.140 16.580 ; 
+            RECT 97.310 15.790 97.570 16.050 ; 
+            RECT 95.250 16.320 99.630 16.580 ; 
+            RECT 89.740 14.090 90.000 16.050 ; 
+            RECT 90.060 16.320 90.560 16.580 ; 
+            RECT 104.880 14.090 105.140 16.050 ; 
+            RECT 104.320 16.320 104.820 16.580 ; 
+            RECT 93.480 12.240 93.740 15.900 ; 
+            RECT 94.360 12.240 94.620 15.900 ; 
+            RECT 93.800 16.320 94.300 16.580 ; 
+            RECT 100.260 12.240 100.520 15.900 ; 
+            RECT 101.140 12.240 101.400 15.900 ; 
+            RECT 100.580 16.320 101.080 16.580 ; 
             RECT 79.020 14.090 79.280 16.050 ; 
             RECT 79.720 14.090 79.980 16.050 ; 
-            RECT 99.520 15.100 99.780 16.040 ; 
-            RECT 98.460 16.320 99.460 16.580 ; 
-            RECT 100.220 15.100 100.480 16.040 ; 
-            RECT 100.540 16.320 101.540 16.580 ; 
-            RECT 103.180 12.240 103.440 15.900 ; 
-            RECT 102.620 16.320 103.120 16.580 ; 
-            RECT 103.880 12.240 104.140 15.900 ; 
-            RECT 104.200 16.320 104.700 16.580 ; 
-            RECT 105.780 16.320 106.280 16.580 ; 
-            RECT 107.360 16.320 111.360 16.580 ; 
-            RECT 83.850 18.300 84.110 21.960 ; 
-            RECT 85.230 18.300 85.490 21.960 ; 
-            RECT 86.610 18.300 86.870 21.960 ; 
-            RECT 87.990 18.300 88.250 21.960 ; 
-            RECT 89.370 18.300 89.630 21.960 ; 
-            RECT 90.750 18.300 91.010 21.960 ; 
-            RECT 92.130 18.300 92.390 21.960 ; 
-            RECT 93.510 18.300 93.770 21.960 ; 
-            RECT 94.890 18.300 95.150 21.960 ; 
-            RECT 86.930 17.620 92.070 17.880 ; 
-            RECT 81.800 3.080 82.060 4.020 ; 
-            RECT 82.120 4.300 82.620 4.560 ; 
-            RECT 96.940 3.080 97.200 4.020 ; 
-            RECT 96.380 4.300 96.880 4.560 ; 
-            RECT 84.260 3.080 84.520 4.020 ; 
-            RECT 83.700 4.300 84.200 4.560 ; 
-            RECT 94.480 3.080 94.740 4.020 ; 
-            RECT 94.800 4.300 95.300 4.560 ; 
-            RECT 85.840 2.070 86.100 4.030 ; 
-            RECT 85.280 4.300 85.780 4.560 ; 
-            RECT 92.900 2.070 93.160 4.030 ; 
+            RECT 80.600 14.090 80.860 16.050 ; 
+            RECT 80.040 16.320 80.540 16.580 ; 
+            RECT 81.320 14.090 81.580 16.050 ; 
+            RECT 81.640 16.320 82.140 16.580 ; 
+            RECT 83.800 14.090 84.060 16.050 ; 
+            RECT 84.500 14.090 84.760 16.050 ; 
+            RECT 84.820 16.320 85.320 16.580 ; 
+            RECT 86.960 14.090 87.220 16.050 ; 
+            RECT 86.400 16.320 86.900 16.580 ; 
+            RECT 87.660 14.090 87.920 16.050 ; 
+            RECT 107.460 15.100 107.720 16.040 ; 
+            RECT 106.400 16.320 107.400 16.580 ; 
+            RECT 108.160 15.100 108.420 16.040 ; 
+            RECT 108.480 16.320 109.480 16.580 ; 
+            RECT 111.120 12.240 111.380 15.900 ; 
+            RECT 110.560 16.320 111.060 16.580 ; 
+            RECT 111.820 12.240 112.080 15.900 ; 
+            RECT 112.140 16.320 112.640 16.580 ; 
+            RECT 113.720 16.320 114.220 16.580 ; 
+            RECT 115.300 16.320 119.300 16.580 ; 
+            RECT 91.790 18.300 92.050 21.960 ; 
+            RECT 93.170 18.300 93.430 21.960 ; 
+            RECT 94.550 18.300 94.810 21.960 ; 
+            RECT 95.930 18.300 96.190 21.960 ; 
+            RECT 97.310 18.300 97.570 21.960 ; 
+            RECT 98.690 18.300 98.950 21.960 ; 
+            RECT 100.070 18.300 100.330 21.960 ; 
+            RECT 101.450 18.300 101.710 21.960 ; 
+            RECT 102.830 18.300 103.090 21.960 ; 
+            RECT 94.870 17.620 100.010 17.880 ; 
+            RECT 89.740 3.080 90.000 4.020 ; 
+            RECT 90.060 4.300 90.560 4.560 ; 
+            RECT 104.880 3.080 105.140 4.020 ; 
+            RECT 104.320 4.300 104.820 4.560 ; 
+            RECT 92.200 3.080 92.460 4.020 ; 
+            RECT 91.640 4.300 92.140 4.560 ; 
+            RECT 102.420 3.080 102.680 4.020 ; 
+            RECT 102.740 4.300 103.240 4.560 ; 
+            RECT 93.780 2.070 94.040 4.030 ; 
             RECT 93.220 4.300 93.720 4.560 ; 
-            RECT 88.140 3.080 88.400 4.020 ; 
-            RECT 88.460 4.300 88.960 4.560 ; 
-            RECT 90.600 3.080 90.860 4.020 ; 
-            RECT 90.040 4.300 90.540 4.560 ; 
-            RECT 79.020 2.070 79.280 4.030 ; 
-            RECT 79.720 2.070 79.980 4.030 ; 
-            RECT 80.600 2.070 80.860 4.030 ; 
-            RECT 99.020 2.070 99.280 4.030 ; 
-            RECT 98.460 4.300 98.960 4.560 ; 
-            RECT 100.220 2.070 100.480 4.030 ; 
-            RECT 101.100 2.070 101.360 4.030 ; 
-            RECT 100.540 4.300 101.040 4.560 ; 
-            RECT 103.180 2.070 103.440 4.030 ; 
-            RECT 102.620 4.300 103.120 4.560 ; 
-            RECT 103.880 2.070 104.140 4.030 ; 
-            RECT 104.760 2.070 105.020 4.030 ; 
-            RECT 104.200 4.300 104.700 4.560 ; 
-            RECT 105.780 4.300 106.280 4.560 ; 
-            RECT 87.310 16.320 91.690 16.580 ; 
-            RECT 87.310 16.320 91.690 16.580 ; 
-            RECT 82.120 16.320 82.960 16.580 ; 
-            RECT 96.040 16.320 96.880 16.580 ; 
-            RECT 84.940 16.320 86.360 16.580 ; 
-            RECT 92.640 16.320 94.060 16.580 ; 
-            RECT 98.120 16.320 99.460 16.580 ; 
-            RECT 100.200 16.320 101.540 16.580 ; 
-            RECT 102.280 16.320 103.120 16.580 ; 
-            RECT 103.860 16.320 104.700 16.580 ; 
-            RECT 105.440 16.320 106.280 16.580 ; 
-            RECT 107.360 16.320 111.360 16.580 ; 
-            RECT 82.120 4.300 82.960 4.560 ; 
-            RECT 96.040 4.300 96.880 4.560 ; 
-            RECT 83.360 4.300 84.200 4.560 ; 
-            RECT 94.800 4.300 95.640 4.560 ; 
-            RECT 84.940 4.300 85.780 4.560 ; 
-            RECT 93.220 4.300 94.060 4.560 ; 
-            RECT 88.460 4.300 88.960 4.560 ; 
-            RECT 90.040 4.300 90.540 4.560 ; 
-            RECT 98.120 4.300 98.960 4.560 ; 
-            RECT 100.200 4.300 101.040 4.560 ; 
-            RECT 102.280 4.300 103.120 4.560 ; 
-            RECT 103.860 4.300 104.700 4.560 ; 
-            RECT 105.440 4.300 106.280 4.560 ; 
-            RECT 79.020 14.090 79.980 14.390 ; 
-            RECT 99.520 15.100 100.480 15.400 ; 
-            RECT 103.180 12.240 104.140 12.540 ; 
-            RECT 79.020 2.070 79.980 2.370 ; 
-            RECT 85.840 3.080 88.400 3.380 ; 
-            RECT 90.600 3.080 93.160 3.380 ; 
-            RECT 99.020 2.070 100.480 2.370 ; 
-            RECT 103.180 2.070 104.140 2.370 ; 
-            RECT 89.300 15.720 89.700 16.120 ; 
+            RECT 100.840 2.070 101.100 4.030 ; 
+            RECT 101.160 4.300 101.660 4.560 ; 
+            RECT 96.080 3.080 96.340 4.020 ; 
+            RECT 96.400 4.300 96.900 4.560 ; 
+            RECT 98.540 3.080 98.800 4.020 ; 
+            RECT 97.980 4.300 98.480 4.560 ; 
+            RECT 79.020 3.080 79.280 4.020 ; 
+            RECT 79.720 3.080 79.980 4.020 ; 
+            RECT 80.040 4.300 80.540 4.560 ; 
+            RECT 82.200 3.080 82.460 4.020 ; 
+            RECT 81.640 4.300 82.140 4.560 ; 
+            RECT 82.920 3.080 83.180 4.020 ; 
+            RECT 83.800 3.080 84.060 4.020 ; 
+            RECT 84.500 3.080 84.760 4.020 ; 
+            RECT 84.820 4.300 85.320 4.560 ; 
+            RECT 86.960 2.070 87.220 4.030 ; 
+            RECT 86.400 4.300 86.900 4.560 ; 
+            RECT 87.660 2.070 87.920 4.030 ; 
+            RECT 88.540 2.070 88.800 4.030 ; 
+            RECT 106.960 2.070 107.220 4.030 ; 
+            RECT 106.400 4.300 106.900 4.560 ; 
+            RECT 108.160 2.070 108.420 4.030 ; 
+            RECT 109.040 2.070 109.300 4.030 ; 
+            RECT 108.480 4.300 108.980 4.560 ; 
+            RECT 111.120 2.070 111.380 4.030 ; 
+            RECT 110.560 4.300 111.060 4.560 ; 
+            RECT 111.820 2.070 112.080 4.030 ; 
+            RECT 112.700 2.070 112.960 4.030 ; 
+            RECT 112.140 4.300 112.640 4.560 ; 
+            RECT 113.720 4.300 114.220 4.560 ; 
+            RECT 95.250 16.320 99.630 16.580 ; 
+            RECT 95.250 16.320 99.630 16.580 ; 
+            RECT 90.060 16.320 90.900 16.580 ; 
+            RECT 103.980 16.320 104.820 16.580 ; 
+            RECT 92.880 16.320 94.300 16.580 ; 
+            RECT 100.580 16.320 102.000 16.580 ; 
+            RECT 80.040 16.320 81.410 16.580 ; 
+            RECT 81.640 16.320 82.140 16.580 ; 
+            RECT 84.820 16.320 85.660 16.580 ; 
+            RECT 86.060 16.320 86.900 16.580 ; 
+            RECT 106.060 16.320 107.400 16.580 ; 
+            RECT 108.140 16.320 109.480 16.580 ; 
+            RECT 110.220 16.320 111.060 16.580 ; 
+            RECT 111.800 16.320 112.640 16.580 ; 
+            RECT 113.380 16.320 114.220 16.580 ; 
+            RECT 115.300 16.320 119.300 16.580 ; 
+            RECT 90.060 4.300 90.900 4.560 ; 
+            RECT 103.980 4.300 104.820 4.560 ; 
+            RECT 91.300 4.300 92.140 4.560 ; 
+            RECT 102.740 4.300 103.580 4.560 ; 
+            RECT 92.880 4.300 93.720 4.560 ; 
+            RECT 101.160 4.300 102.000 4.560 ; 
+            RECT 96.400 4.300 96.900 4.560 ; 
+            RECT 97.980 4.300 98.480 4.560 ; 
+            RECT 80.040 4.300 81.410 4.560 ; 
+            RECT 81.640 4.300 82.140 4.560 ; 
+            RECT 84.820 4.300 85.660 4.560 ; 
+            RECT 86.060 4.300 86.900 4.560 ; 
+            RECT 106.060 4.300 106.900 4.560 ; 
+            RECT 108.140 4.300 108.980 4.560 ; 
+            RECT 110.220 4.300 111.060 4.560 ; 
+            RECT 111.800 4.300 112.640 4.560 ; 
+            RECT 113.380 4.300 114.220 4.560 ; 
+            RECT 80.600 14.090 81.580 14.390 ; 
+            RECT 82.200 3.080 83.180 3.380 ; 
+            RECT 86.960 14.090 87.920 14.390 ; 
+            RECT 107.460 15.100 108.420 15.400 ; 
+            RECT 111.120 12.240 112.080 12.540 ; 
+            RECT 86.960 2.070 87.920 2.370 ; 
+            RECT 93.780 3.080 96.340 3.380 ; 
+            RECT 98.540 3.080 101.100 3.380 ; 
+            RECT 106.960 2.070 108.420 2.370 ; 
+            RECT 111.120 2.070 112.080 2.370 ; 
+            RECT 97.240 15.720 97.640 16.120 ; 
         LAYER Metal2 ;
             RECT 31.705 4.640 39.795 5.160 ; 
             RECT 31.705 5.640 39.795 6.160 ; 
@@ -409,109 +464,136 @@ MACRO fuse_bit
             RECT 2.640 17.075 68.860 17.775 ; 
             RECT 2.640 18.325 68.860 19.025 ; 
             RECT 48.985 1.450 49.385 1.850 ; 
-            RECT 83.850 18.445 95.150 19.145 ; 
-            RECT 83.850 19.775 95.150 20.475 ; 
-            RECT 83.850 21.110 95.150 21.810 ; 
-            RECT 88.420 16.250 88.820 16.650 ; 
-            RECT 90.180 16.250 90.580 16.650 ; 
+            RECT 91.790 18.445 103.090 19.145 ; 
+            RECT 91.790 19.775 103.090 20.475 ; 
+            RECT 91.790 21.110 103.090 21.810 ; 
             RECT 78.950 15.450 79.350 15.850 ; 
-            RECT 83.310 4.230 83.710 4.630 ; 
-            RECT 95.290 4.230 95.690 4.630 ; 
-            RECT 88.420 4.230 88.820 4.630 ; 
-            RECT 90.180 4.230 90.580 4.630 ; 
-            RECT 80.530 3.430 80.930 3.830 ; 
-            RECT 82.610 16.250 83.010 16.650 ; 
-            RECT 85.470 15.300 85.870 15.700 ; 
-            RECT 93.710 16.250 94.110 16.650 ; 
-            RECT 82.610 4.230 83.010 4.630 ; 
-            RECT 85.770 3.430 86.170 3.830 ; 
-            RECT 93.710 4.230 94.110 4.630 ; 
-            RECT 95.990 16.250 96.390 16.650 ; 
-            RECT 84.890 16.250 85.290 16.650 ; 
-            RECT 93.130 15.300 93.530 15.700 ; 
-            RECT 95.990 4.230 96.390 4.630 ; 
-            RECT 84.890 4.230 85.290 4.630 ; 
-            RECT 92.830 3.430 93.230 3.830 ; 
-            RECT 98.070 16.250 98.470 16.650 ; 
-            RECT 103.110 15.300 103.510 15.700 ; 
-            RECT 105.390 16.250 105.790 16.650 ; 
-            RECT 109.160 16.250 109.560 16.650 ; 
-            RECT 98.070 4.230 98.470 4.630 ; 
-            RECT 104.690 3.430 105.090 3.830 ; 
-            RECT 105.390 4.230 105.790 4.630 ; 
-            RECT 99.450 15.440 99.850 15.840 ; 
-            RECT 102.230 16.250 102.630 16.650 ; 
-            RECT 101.030 3.430 101.430 3.830 ; 
-            RECT 102.230 4.230 102.630 4.630 ; 
-            RECT 87.230 17.550 87.630 17.950 ; 
-            RECT 81.730 15.450 82.130 15.850 ; 
-            RECT 103.810 16.250 104.210 16.650 ; 
-            RECT 81.730 3.420 82.130 3.820 ; 
-            RECT 103.810 4.230 104.210 4.630 ; 
-            RECT 96.870 15.450 97.270 15.850 ; 
-            RECT 100.150 16.250 100.550 16.650 ; 
-            RECT 96.870 3.420 97.270 3.820 ; 
-            RECT 100.150 4.230 100.550 4.630 ; 
-            RECT 89.300 15.720 89.700 16.120 ; 
-            RECT 86.350 15.300 86.750 15.700 ; 
-            RECT 84.190 3.420 84.590 3.820 ; 
-            RECT 92.250 15.300 92.650 15.700 ; 
-            RECT 94.410 3.420 94.810 3.820 ; 
+            RECT 81.060 16.250 81.460 16.650 ; 
+            RECT 78.950 3.420 79.350 3.820 ; 
+            RECT 81.060 4.230 81.460 4.630 ; 
+            RECT 96.360 16.250 96.760 16.650 ; 
+            RECT 98.120 16.250 98.520 16.650 ; 
+            RECT 86.890 15.450 87.290 15.850 ; 
+            RECT 91.250 4.230 91.650 4.630 ; 
+            RECT 103.230 4.230 103.630 4.630 ; 
+            RECT 96.360 4.230 96.760 4.630 ; 
+            RECT 98.120 4.230 98.520 4.630 ; 
+            RECT 88.470 3.430 88.870 3.830 ; 
+            RECT 90.550 16.250 90.950 16.650 ; 
+            RECT 93.410 15.300 93.810 15.700 ; 
+            RECT 101.650 16.250 102.050 16.650 ; 
+            RECT 90.550 4.230 90.950 4.630 ; 
+            RECT 93.710 3.430 94.110 3.830 ; 
+            RECT 101.650 4.230 102.050 4.630 ; 
+            RECT 103.930 16.250 104.330 16.650 ; 
+            RECT 92.830 16.250 93.230 16.650 ; 
+            RECT 101.070 15.300 101.470 15.700 ; 
+            RECT 103.930 4.230 104.330 4.630 ; 
+            RECT 92.830 4.230 93.230 4.630 ; 
+            RECT 100.770 3.430 101.170 3.830 ; 
+            RECT 106.010 16.250 106.410 16.650 ; 
+            RECT 111.050 15.300 111.450 15.700 ; 
+            RECT 113.330 16.250 113.730 16.650 ; 
+            RECT 117.100 16.250 117.500 16.650 ; 
+            RECT 106.010 4.230 106.410 4.630 ; 
+            RECT 112.630 3.430 113.030 3.830 ; 
+            RECT 113.330 4.230 113.730 4.630 ; 
+            RECT 107.390 15.440 107.790 15.840 ; 
+            RECT 110.170 16.250 110.570 16.650 ; 
+            RECT 108.970 3.430 109.370 3.830 ; 
+            RECT 110.170 4.230 110.570 4.630 ; 
+            RECT 95.170 17.550 95.570 17.950 ; 
+            RECT 79.650 15.450 80.050 15.850 ; 
+            RECT 83.730 15.450 84.130 15.850 ; 
+            RECT 85.310 16.250 85.710 16.650 ; 
+            RECT 86.010 16.250 86.410 16.650 ; 
+            RECT 79.650 3.420 80.050 3.820 ; 
+            RECT 83.730 3.420 84.130 3.820 ; 
+            RECT 85.310 4.230 85.710 4.630 ; 
+            RECT 86.010 4.230 86.410 4.630 ; 
+            RECT 81.690 16.250 82.090 16.650 ; 
+            RECT 84.430 15.450 84.830 15.850 ; 
+            RECT 81.690 4.230 82.090 4.630 ; 
+            RECT 84.430 3.420 84.830 3.820 ; 
+            RECT 89.670 15.450 90.070 15.850 ; 
+            RECT 111.750 16.250 112.150 16.650 ; 
+            RECT 89.670 3.420 90.070 3.820 ; 
+            RECT 111.750 4.230 112.150 4.630 ; 
+            RECT 104.810 15.450 105.210 15.850 ; 
+            RECT 108.090 16.250 108.490 16.650 ; 
+            RECT 104.810 3.420 105.210 3.820 ; 
+            RECT 108.090 4.230 108.490 4.630 ; 
+            RECT 97.240 15.720 97.640 16.120 ; 
+            RECT 94.290 15.300 94.690 15.700 ; 
+            RECT 92.130 3.420 92.530 3.820 ; 
+            RECT 100.190 15.300 100.590 15.700 ; 
+            RECT 102.350 3.420 102.750 3.820 ; 
         LAYER Metal3 ;
             RECT 34.100 5.750 34.400 18.825 ; 
             RECT 37.100 5.750 37.400 18.825 ; 
             RECT 38.600 1.500 38.900 12.150 ; 
             RECT 48.985 1.450 49.385 1.850 ; 
-            RECT 79.000 8.565 79.300 15.800 ; 
-            RECT 80.580 3.480 80.880 8.865 ; 
-            RECT 83.360 4.280 83.660 8.865 ; 
-            RECT 88.470 4.280 88.770 16.600 ; 
-            RECT 90.230 4.280 90.530 16.600 ; 
-            RECT 95.340 4.280 95.640 8.865 ; 
-            RECT 82.660 4.280 82.960 16.600 ; 
-            RECT 85.520 8.055 85.820 15.650 ; 
-            RECT 85.820 3.480 86.120 8.355 ; 
-            RECT 93.760 4.280 94.060 16.600 ; 
-            RECT 85.520 8.055 86.120 8.355 ; 
-            RECT 84.940 4.280 85.240 16.600 ; 
-            RECT 92.880 3.480 93.180 7.335 ; 
-            RECT 93.180 7.035 93.480 15.650 ; 
-            RECT 96.040 4.280 96.340 16.600 ; 
-            RECT 92.880 7.035 93.480 7.335 ; 
-            RECT 98.120 4.280 98.420 16.600 ; 
-            RECT 103.160 8.565 103.460 15.650 ; 
-            RECT 104.740 3.480 105.040 8.865 ; 
-            RECT 105.440 4.280 105.740 16.600 ; 
-            RECT 109.210 8.565 109.510 16.600 ; 
-            RECT 99.500 8.055 99.800 15.790 ; 
-            RECT 101.080 3.480 101.380 8.355 ; 
-            RECT 102.280 4.280 102.580 16.600 ; 
-            RECT 87.230 17.550 87.630 17.950 ; 
-            RECT 81.780 3.470 82.080 15.800 ; 
-            RECT 103.860 4.280 104.160 16.600 ; 
-            RECT 96.920 3.470 97.220 15.800 ; 
-            RECT 100.200 4.280 100.500 16.600 ; 
-            RECT 89.350 15.770 89.650 18.945 ; 
-            RECT 84.240 3.470 84.540 7.845 ; 
-            RECT 86.400 7.545 86.700 21.610 ; 
-            RECT 92.300 7.545 92.600 21.610 ; 
-            RECT 94.460 3.470 94.760 7.845 ; 
+            RECT 79.000 3.470 79.300 15.800 ; 
+            RECT 81.110 4.280 81.410 16.600 ; 
+            RECT 86.940 8.565 87.240 15.800 ; 
+            RECT 88.520 3.480 88.820 8.865 ; 
+            RECT 91.300 4.280 91.600 8.865 ; 
+            RECT 96.410 4.280 96.710 16.600 ; 
+            RECT 98.170 4.280 98.470 16.600 ; 
+            RECT 103.280 4.280 103.580 8.865 ; 
+            RECT 90.600 4.280 90.900 16.600 ; 
+            RECT 93.460 8.055 93.760 15.650 ; 
+            RECT 93.760 3.480 94.060 8.355 ; 
+            RECT 101.700 4.280 102.000 16.600 ; 
+            RECT 93.460 8.055 94.060 8.355 ; 
+            RECT 92.880 4.280 93.180 16.600 ; 
+            RECT 100.820 3.480 101.120 7.335 ; 
+            RECT 101.120 7.035 101.420 15.650 ; 
+            RECT 103.980 4.280 104.280 16.600 ; 
+            RECT 100.820 7.035 101.420 7.335 ; 
+            RECT 106.060 4.280 106.360 16.600 ; 
+            RECT 111.100 8.565 111.400 15.650 ; 
+            RECT 112.680 3.480 112.980 8.865 ; 
+            RECT 113.380 4.280 113.680 16.600 ; 
+            RECT 117.150 8.565 117.450 16.600 ; 
+            RECT 107.440 8.055 107.740 15.790 ; 
+            RECT 109.020 3.480 109.320 8.355 ; 
+            RECT 110.220 4.280 110.520 16.600 ; 
+            RECT 95.170 17.550 95.570 17.950 ; 
+            RECT 79.700 3.470 80.000 15.800 ; 
+            RECT 83.780 3.470 84.080 15.800 ; 
+            RECT 85.360 4.280 85.660 16.600 ; 
+            RECT 86.060 4.280 86.360 16.600 ; 
+            RECT 81.740 4.280 82.040 16.600 ; 
+            RECT 84.480 3.470 84.780 15.800 ; 
+            RECT 89.720 3.470 90.020 15.800 ; 
+            RECT 111.800 4.280 112.100 16.600 ; 
+            RECT 104.860 3.470 105.160 15.800 ; 
+            RECT 108.140 4.280 108.440 16.600 ; 
+            RECT 97.290 15.770 97.590 18.945 ; 
+            RECT 92.180 3.470 92.480 7.845 ; 
+            RECT 94.340 7.545 94.640 21.610 ; 
+            RECT 100.240 7.545 100.540 21.610 ; 
+            RECT 102.400 3.470 102.700 7.845 ; 
             RECT 73.750 11.850 74.050 17.900 ; 
         LAYER Metal4 ;
             RECT 38.600 1.500 49.335 1.800 ; 
             RECT 38.600 11.850 71.500 12.150 ; 
-            RECT 79.000 8.565 95.640 8.865 ; 
-            RECT 82.660 8.055 94.060 8.355 ; 
-            RECT 84.940 7.035 96.340 7.335 ; 
-            RECT 98.120 8.565 109.510 8.865 ; 
-            RECT 99.500 8.055 102.580 8.355 ; 
-            RECT 87.280 17.600 87.580 17.900 ; 
-            RECT 81.780 9.075 104.160 9.375 ; 
-            RECT 96.920 7.545 100.500 7.845 ; 
-            RECT 84.240 7.545 86.700 7.845 ; 
-            RECT 92.300 7.545 94.760 7.845 ; 
-            RECT 84.940 6.525 96.340 6.825 ; 
-            RECT 75.500 17.600 87.580 17.900 ; 
+            RECT 79.000 9.075 81.410 9.375 ; 
+            RECT 86.940 8.565 103.580 8.865 ; 
+            RECT 90.600 8.055 102.000 8.355 ; 
+            RECT 92.880 7.035 104.280 7.335 ; 
+            RECT 106.060 8.565 117.450 8.865 ; 
+            RECT 107.440 8.055 110.520 8.355 ; 
+            RECT 95.220 17.600 95.520 17.900 ; 
+            RECT 79.700 8.565 86.360 8.865 ; 
+            RECT 81.740 9.075 84.780 9.375 ; 
+            RECT 89.720 9.075 112.100 9.375 ; 
+            RECT 104.860 7.545 108.440 7.845 ; 
+            RECT 92.180 7.545 94.640 7.845 ; 
+            RECT 100.240 7.545 102.700 7.845 ; 
+            RECT 92.880 6.525 104.280 6.825 ; 
+            RECT 75.500 17.600 95.520 17.900 ; 
             RECT 70.500 11.850 74.050 12.150 ; 
             RECT 73.750 17.600 76.150 17.900 ; 
     END 

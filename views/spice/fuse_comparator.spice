@@ -2,9 +2,19 @@
 * written by spar build from the typed description; dummies are shorted devices on the rail
 .subckt fuse_comparator VDD VSS F REF READ CLK Q
 XMG1 ENB CLK VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
-XMG2 ENB READ VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMG2 ENB RH VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMG3 ENB CLK NG VSS sg13_hv_nmos w=2u l=0.5u ng=1
-XMG4 NG READ VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMG4 NG RH VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMK1 CLKB CLK VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMK2 CLKB CLK VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMT1 RH CLKB READ VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMT2 RH CLK READ VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMH1 RHB RH VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMH2 RHB RH VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMH3 NK1 RHB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMH4 RH CLKB NK1 VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMH5 RH CLK NK2 VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMH6 NK2 RHB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XMCT TS ENB VDD VDD sg13_hv_pmos w=0.6u l=2u ng=2
 XMC1 X1 F TS VDD sg13_hv_pmos w=16u l=1u ng=4
 XMC2 X2 REF TS VDD sg13_hv_pmos w=16u l=1u ng=4
