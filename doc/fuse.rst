@@ -3,7 +3,7 @@ Trim-fuse bit
 
 ``fuse_bit`` reads one fuse element and holds what it read. A read current from an hv PMOS source runs through an hv NMOS select device into the fuse element on F, and an equal current through an equal select device into an rppd reference of 2.6 kOhm. A clocked comparator with a PMOS input pair compares the two voltages near VSS, and a static latch behind it holds Q. Q drives one TRIM input of the OTA, so a blown fuse reads as 1 and the OTA starts untrimmed with every fuse intact. The kit has no fuse device, so the fuse element is the testbench's, two stated resistances of 200 Ohm (intact) and 5 kOhm (blown) connected from F to VSS.
 
-The bit is drawn as two signed-off cells, ``fuse_read`` (the read path) and ``fuse_comparator`` (the clock gate, comparator, latch and output), which ``fuse_bit`` copies flat side by side. The four-bit bank ``fuse_bank`` is built from it in the next step of the plan.
+The bit is drawn as two signed-off cells, ``fuse_read`` (the read path) and ``fuse_comparator`` (the READ hold, clock gate, comparator, latch and output), which ``fuse_bit`` copies flat side by side. The four-bit bank ``fuse_bank`` is built from it in the next step of the plan.
 
 Ports
 -----
@@ -31,7 +31,11 @@ MPD                       hv PMOS  5             2       1        diode on IBIAS
 MPF, MPR                  hv PMOS  50            2       10       read sources, ten units each
 MSF, MSR                  hv NMOS  10            0.5     2        select devices, gate READ
 RREF                      rppd     2             4.76    4        reference, four units in series, REF to VSS
-MG1 to MG4                hv       2             0.5     1        ENB = NAND(CLK, READ)
+MG1 to MG4                hv       2             0.5     1        ENB = NAND(CLK, RH)
+MK1, MK2                  hv       2 (P), 1 (N)  0.5     1        CLKB, the inverse of CLK
+MT1, MT2                  hv       1 (N), 2 (P)  0.5     1        pass gate from READ to RH while CLK is low
+MH1, MH2                  hv       2 (P), 1 (N)  0.5     1        RHB, the inverse of RH
+MH3 to MH6                hv       2 (P), 1 (N)  0.5     1        hold of RH from RHB while CLK is high
 MCT                       hv PMOS  0.6           2       2        comparator tail, gate ENB
 MC1, MC2                  hv PMOS  16            1       4        input pair, gates F and REF
 MC3, MC4, MN1, MN2        hv       4 (P), 2 (N)  0.5     1        cross-coupled pairs, outputs O1 and O2
@@ -52,16 +56,18 @@ The latch is a pair of NAND gates. While ENB is high both comparator outputs are
 Timing
 ------
 
-The comparator fires only on a rising CLK while READ is high, because ENB = NAND(CLK, READ). A rising CLK while READ is low leaves ENB high, the comparator in reset and Q unchanged. READ must rise, and the read current settle, before CLK rises, and READ must fall only while CLK is low. A READ edge while CLK is high starts or ends an evaluation without a CLK edge. ``benches/read_bit.sp`` leaves 1.9 us from READ to CLK. With 200 mV at its inputs the comparator decides within 4.4 ns of ENB falling at tt and 6.2 ns at ss_hot, in a run of the testbench on the schematic with the decision timed, made outside the tests.
+The comparator fires only on a rising CLK while READ is high. READ reaches the clock gate through the pass gate MT1, MT2, which conducts while CLK is low, onto RH. While CLK is high the pass gate is off and the clocked inverter MH3 to MH6 holds RH, so ENB = NAND(CLK, RH) sees READ as it stood when CLK rose. A rising CLK while READ is low leaves ENB high, the comparator in reset and Q unchanged. A READ edge while CLK is high reaches RH only after CLK falls, so it neither starts nor ends an evaluation. In a run of the schematic at tt with a blown fuse and READ rising and falling while CLK is high, ENB stays at VDD and Q low, where the bit without the hold (commit 2daf1a2) fires on the READ edge and Q rises.
+
+READ must rise, and the read current settle, before CLK rises. READ must also stay high until the comparator has decided, because the select devices carry the read current and the inputs fall to VSS without it. ``benches/read_bit.sp`` leaves 1.9 us from READ to CLK. With 200 mV at its inputs the comparator decides (O2 through half the supply) within 4.4 ns of ENB falling at tt and 6.2 ns at ss_hot, in runs of the testbench on the schematic with the decision timed. The hold leaves the path from CLK to ENB as it was, and both figures are the same with and without it. These runs were made outside the tests.
 
 Sizing
 ------
 
 ``design::fuse`` holds the devices and the figures that set them, and ``spar size`` prints them after the OTA's. The read current is IBIAS times the ratio of the sources' units to the diode's, 100 uA. The reference is the mean of the two stated states, 2.6 kOhm, because that maximises the smaller margin. Its unit is 2 um wide for matching, and its length of 4.76 um gives 650 Ohm from the kit's sheet resistance and head resistance at tt. Over the resistor corners the reference follows the sheet resistance (234, 260 and 286 Ohm per square at bcs, typical and wcs) and the temperature (tc1 of 170 ppm/K), so it lies nearer the blown state at ss_hot and nearer the intact state at ff_cold.
 
-The comparator's offset is the input pair's threshold mismatch, sqrt(2) times 4.5 mV um over the root of W L, plus the cross-coupled pairs' threshold mismatch divided by the gain of the integration. That gain is gm/ID of MC1 times the threshold of MC3, both from an operating point of the comparator with READ and CLK high, both inputs at 0.26 V and X1 and X2 held at VSS, as at the start of an evaluation.
+The comparator's offset is the input pair's threshold mismatch, sqrt(2) times 4.5 mV um over the root of W L, plus the cross-coupled pairs' threshold mismatch divided by the gain of the integration. That gain is gm/ID of MC1 times the threshold of MC3, both from an operating point of the comparator with READ and CLK high, both inputs at 0.26 V and X1 and X2 held at VSS, as at the start of an evaluation. RH is held at VDD in that operating point, because with CLK high the hold is bistable and the solution could settle with RH low and the tail off.
 
-Figures of ``spar size`` at commit 2eef7e4:
+Figures of ``spar size`` at commit 2eef7e4, unchanged at commit 7123651:
 
 ========  ===========  ===================  ======  ============  ==============  ==========  ================
 Corner    Reference    Intact side (mV)     Blown   Gain          Offset sigma    3 sigma     Margin by hand
@@ -79,7 +85,9 @@ Layout
 
 .. image:: fuse_layout.png
 
-The picture is drawn from ``build/gds/fuse_bit.gds`` by ``scripts/render_layout.py`` (``make picture``). ``fuse_read`` stands on the left: the read sources on islands in an n-well ring on VDD at the top, the select pair below it on the sources' axis in a p+ ring on VSS, and the reference in a p+ ring of its own to the right. ``fuse_comparator`` stands on the right: the input pair above the comparator's PMOS row in one n-well ring, and the NMOS row in a p+ ring below. F, READ, REF and CLK run on Metal3 columns in the 4 um between the two cells, and F, READ and CLK continue to the bottom edge, where the bank reaches them. The cell is 114.32 um by 24.88 um (2844 um2).
+The picture is drawn from ``build/gds/fuse_bit.gds`` by ``scripts/render_layout.py`` (``make picture``). ``fuse_read`` stands on the left: the read sources on islands in an n-well ring on VDD at the top, the select pair below it on the sources' axis in a p+ ring on VSS, and the reference in a p+ ring of its own to the right. ``fuse_comparator`` stands on the right: the input pair above the comparator's PMOS row in one n-well ring, and the NMOS row in a p+ ring below. F, READ, REF and CLK run on Metal3 columns in the 4 um between the two cells, and F, READ and CLK continue to the bottom edge, where the bank reaches them. The cell is 122.26 um by 24.88 um (3042 um2), and ``fuse_comparator`` alone 46.76 um by 24.88 um.
+
+In ``fuse_comparator`` the READ hold stands to the left of the clock gate, its PMOS in the comparator's PMOS row and its NMOS in the NMOS row, each NMOS under the PMOS that shares its gate (MK2 under MK1, MT1 under MH4, MH6 under MH3, MH5 under MT2 and MH2 under MH1). NK1 and NK2 join facing columns in Metal1. MT1 and MT2 carry READ and RH on both of their columns, so the gates of MH4 and MT1 (CLKB), and of MT2 and MH5 (CLK), are reached on a Metal3 riser of their own beside the island. READ reaches only MT1 and MT2 in this cell, and CLKB, RH and RHB run on Metal4 tracks between the rings beside the comparator's own nets.
 
 ================  ===================  ====================================================================
 Group             Kind                 Drawn as
@@ -103,7 +111,7 @@ Sign-off
 
 ``benches/read_bit.sp`` ramps the supply from 0 V over 10 us with READ and CLK low, then reads a blown fuse, lowers READ, pulses CLK once more and only then compares Q. Four CLK pulses with READ low follow, and Q is compared again. The fuse element then changes to intact and the sequence repeats, so both a change from 0 to 1 and one from 1 to 0 are read. The margin is the smaller of V(F) - V(REF) at the blown read and V(REF) - V(F) at the intact read, each taken as ENB falls through 90% of the supply. ``benches/powerup.sp`` ramps the supply over 1 ms, which lets leakage rather than the gate capacitor decide the latch, in 40 fixed-seed mismatch samples at each corner.
 
-Figures of ``signoff run signoff/fuse.toml`` at commit 92e3e57, on the capacitance-only extraction:
+Figures of ``signoff run signoff/fuse.toml`` at commit 7123651, on the capacitance-only extraction:
 
 =====================  =====================================  ========  ========  ========
 Row                    Limit                                  tt        ss_hot    ff_cold
@@ -112,21 +120,21 @@ bit_powerup            Q low after a 10 us ramp               met       met     
 bit_read_blown         Q high after a blown read              met       met       met
 bit_read_intact        Q low after an intact read             met       met       met
 bit_hold               both reads held over four CLK pulses   met       met       met
-bit_margin (stretch)   at least 100 mV                        241.16    211.97    215.54
+bit_margin (stretch)   at least 100 mV                        241.12    211.92    215.59
 bit_powerup_mismatch   Q low in every one of 40 samples       40 of 40  40 of 40  40 of 40
 =====================  =====================================  ========  ========  ========
 
-DRC, LVS, extraction and LEF pass on all three cells. LVS matches 47 devices and 7 ports of ``fuse_bit``, and the extraction adds 208.4 fF of wiring. The locked rows ``read_codes`` and ``read_margin`` belong to ``fuse_bank`` and stay pending until it is built.
+DRC, LVS, extraction and LEF pass on all three cells. LVS matches 57 devices and 7 ports of ``fuse_bit``, and the extraction adds 233.0 fF of wiring. The locked rows ``read_codes`` and ``read_margin`` belong to ``fuse_bank`` and stay pending until it is built.
 
-The fault ``powerup_cap_removed`` leaves MCAP out of the schematic and the layout alike. ``bit_powerup_mismatch`` catches it: without MCAP, 1 of the 40 samples at tt and 15 of 40 at ff_cold power up with Q high, and none at ss_hot.
+The fault ``powerup_cap_removed`` leaves MCAP out of the schematic and the layout alike. ``bit_powerup_mismatch`` catches it: without MCAP, 1 of the 40 samples at tt and 8 of 40 at ff_cold power up with Q high, and none at ss_hot. Before the READ hold (commit 92e3e57) the count at ff_cold was 15 of 40. The hold does not act on the latch while READ and CLK are low, but its ten devices change the mismatch drawn in every sample.
 
 Second methods
 --------------
 
-The margin is compared with an operating point of the extracted bit at tt with READ high and CLK low (``tests/cases/second/read_margin.sp``), which gives 241.41 mV for the intact fuse and 241.04 mV for the blown fuse against the testbench's 241.16 mV at the decision. The two must lie within 10 mV.
+The margin is compared with an operating point of the extracted bit at tt with READ high and CLK low (``tests/cases/second/read_margin.sp``), which gives 241.41 mV for the intact fuse and 241.04 mV for the blown fuse against the testbench's 241.12 mV at the decision. The two must lie within 10 mV.
 
 The hand margins are compared with the operating point of the read path on the schematic at each corner and each state (``tests/fuse_sizing.rs``). They lie within 2.1% of it, the widest at ff_cold with the fuse intact (211.4 mV by hand, 215.7 mV simulated), because the heads of the rppd units do not follow the sheet resistance's corner.
 
-The comparator's offset sigma is compared with 40 fixed-seed mismatch samples of the ``fuse_comparator`` schematic at tt (``tests/cases/second/comparator_offset.sp``), in each of which the input difference at one rising CLK is halved eight times between -8 mV and 8 mV. The samples give a sigma of 2.22 mV and a mean of 0.96 mV against 1.84 mV by hand, and the two sigmas must lie within 30% of each other. The mean comes from the unequal loads of the latch on S1B and S2B. With mismatch on MC1 and MC2 alone the same deck gives 1.36 mV, and on the cross-coupled pairs alone 1.29 mV (runs of the deck with the kit's mm_ok switch off on the other devices, outside the tests).
+The comparator's offset sigma is compared with 40 fixed-seed mismatch samples of the ``fuse_comparator`` schematic at tt (``tests/cases/second/comparator_offset.sp``), in each of which the input difference at one rising CLK is halved eight times between -8 mV and 8 mV. The samples give a sigma of 2.21 mV and a mean of -0.15 mV against 1.84 mV by hand, and the two sigmas must lie within 30% of each other. Before the READ hold (commit 2daf1a2) they gave 2.22 mV and a mean of 0.96 mV. Without mismatch, and with the search halved fourteen times, the deck finds the threshold within 0.01 mV of zero, with the hold and without it, so the mean is the spread of 40 samples and not an offset of the design. Before the hold, with mismatch on MC1 and MC2 alone, the same deck gave a sigma of 1.36 mV, and on the cross-coupled pairs alone 1.29 mV. These are runs of the deck made outside the tests, the first without the mismatch corner and the others with the kit's mm_ok switch off on the other devices.
 
 The first comparator had a tail of 2 x 4 um / 0.5 um, which turns the input pair fully on, so the input pair integrated at a gain near 1 and the cross-coupled pairs set the offset. With the ``fuse_comparator`` schematic of commit 80f4e7e, 21 of the 40 samples of the same deck lay outside its search of 8 mV either way. The weak tail brought every sample inside it.
