@@ -116,6 +116,15 @@ studies:
 	cp studies/offset_mc/offset_mc.sp views/spice/ota.spice $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/studies/offset_mc/
 	cd $(BUILD)/studies/offset_mc && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 OMP_WAIT_POLICY=PASSIVE ngspice -b offset_mc.sp > offset_mc.out 2>&1
 	grep '^vos_' $(BUILD)/studies/offset_mc/offset_mc.out
+	signoff extract signoff/fuse.toml fuse_bit
+	@for corner in "tt tt typ 3.3 27" "ss_hot ss wcs 3.0 125" "ff_cold ff bcs 3.6 -40"; do \
+	  set -- $$corner; dir=$(BUILD)/studies/fuse_timing/$$1; rm -rf $$dir && mkdir -p $$dir; \
+	  cp $(BUILD)/extracted/fuse_bit.spice $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; \
+	  sed -e "s/mos_tt/mos_$$2/" -e "s/res_typ/res_$$3/" -e "s/^.param vdd=3.3/.param vdd=$$4/" -e "s/^.temp 27/.temp $$5/" \
+	    studies/fuse_timing/timing.sp > $$dir/timing.sp; \
+	  (cd $$dir && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b timing.sp > timing.out 2>&1) || exit 1; \
+	  echo "fuse_timing $$1: $$(grep -E '^(f_final|settle_ns|decide_ns) =' $$dir/timing.out | tr '\n' ' ')"; \
+	done
 
 # wall time of the kit's klayout lvs beside spar check, both on core 1
 # run_lvs.py exits with 0 on a mismatch too, so its verdict is left in run_lvs.out

@@ -447,4 +447,32 @@ fn an_end_on_the_rail_leaves_the_dummies_out_of_the_chain() {
     assert_eq!(report.lines[1], "wiring r1: 2 units between REF and VSS in series, the manifest has 3 in series: FAIL");
     assert_eq!(report.lines[3], "dummies r1: left 1, right 2 (need 1): pass");
     assert_eq!(report.misses, ["wiring r1"]);
+
+    // a chain that reaches the rail halfway falls two units short
+    let a = Array { ends: vec!["REF".into(), "VSS".into()], ..resistors(Wiring::Series, 4) };
+    let halfway = vec![
+        unit(0, ["VSS", "VSS"]),
+        unit(2000, ["REF", "~1"]),
+        unit(4000, ["VSS", "~1"]),
+        unit(6000, ["VSS", "VSS"]),
+        unit(8000, ["VSS", "VSS"]),
+        unit(10_000, ["VSS", "VSS"]),
+    ];
+    let mut report = Report::default();
+    array(&mut report, &a, &array_bodies(&a, &halfway), &halfway);
+    assert_eq!(report.lines[1], "wiring r1: 2 units between REF and VSS in series, the manifest has 4 in series: FAIL");
+
+    // in parallel, a unit shorted at both heads leaves the others a unit short
+    let a = Array { ends: vec!["REF".into(), "VSS".into()], ..resistors(Wiring::Parallel, 3) };
+    let parallel = vec![
+        unit(0, ["VSS", "VSS"]),
+        unit(2000, ["REF", "VSS"]),
+        unit(4000, ["VSS", "VSS"]),
+        unit(6000, ["REF", "VSS"]),
+        unit(8000, ["VSS", "VSS"]),
+    ];
+    let mut report = Report::default();
+    array(&mut report, &a, &array_bodies(&a, &parallel), &parallel);
+    assert!(!report.passed(), "{:?}", report.lines);
+    assert!(report.misses.contains(&"wiring r1".to_string()), "{:?}", report.lines);
 }
