@@ -442,3 +442,58 @@ A reviewer who had no part in the DAC was given only the plan and the section of
      - About 20 new instances, and the extraction's own order of devices, give every sample other random values, so the offset figures before and after the DAC differ by sampling alone.
      - No change. The page of the OTA gives the figures before and after and their sampling error.
      - Folded-cascode OTA, Offset trim.
+
+Review of the fuse bit
+----------------------
+
+A reviewer who had no part in the bit was given only the plan and the section of the changes to the plan on the fuse bit. The reviewer ran no simulation and worked each case by hand from the plan's figures. The cases that held were the margin at each corner (214 mV at least, with 100 uA and the reference between 2.34 kOhm and 2.86 kOhm), a 2% mismatch of the two read currents (204 mV left), sensing below the select devices, the reference's return through its ring, a rising CLK, a CLK train or a CLK glitch with READ low, READ falling after the decision, the comparator held in reset through a ramp or a dip with READ and CLK low, and an end unit of the reference shorted to the rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 26 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - A READ edge while CLK is high fires the comparator
+     - high
+     - With ENB = NAND(CLK, READ), READ rising while CLK is high starts an evaluation before the read current has settled. With a blown fuse F lies below REF for the first few ns, so a decision then reads the bit as intact and holds it until the next rising CLK. The plan lets the comparator fire only on a rising CLK.
+     - READ passes to RH through a transmission gate (MT1, MT2) only while CLK is low, a clocked keeper (MH1 to MH6) holds RH while CLK is high, and ENB = NAND(CLK, RH), as a clock gate does. The testbench raises CLK at 32.5 us and READ at 33 us, with the fuse just changed to intact, and Q must still hold the blown read at 34.9 us.
+     - The row ``bit_read_edge``. The comparator with ENB = NAND(CLK, READ) fails it at all three corners on the schematic (runs of the testbench outside the tests).
+   * - The power-up state rests on MCAP, one ramp rate and a sample count
+     - medium
+     - MCAP's pull on QB is C dV/dt, which falls with the ramp rate while leakage does not, and only a 1 ms ramp was run. Without MCAP 15 of 40 samples at ff_cold powered up with Q high. The testbenches' ideal 10 uA sink on IBIAS also pulled IBIAS to -1.18 V at the start of the ramp, which no mirror in the bank can do.
+     - The power-up testbench runs a 1 ms and a 100 ms ramp in each sample, and the row asks every sample at every corner to power up low on both. The IBIAS sink of both testbenches scales with the supply. No power-on reset is added, because the plan gives the bank no reset and the bit powers up low on its own. A count of 0 in 40 bounds the failure rate only below about 7% a corner, so the row is a gate on the design and its fault, not a yield figure. Dips of the supply to 2.0 V, 1.5 V, 1.0 V and 0.5 V for 1 us with Q high left Q high at all three corners on the schematic (runs outside the tests).
+     - The row ``bit_powerup_mismatch`` and the fault ``powerup_cap_removed``.
+   * - The bank's bias line needs its ratio and direction
+     - medium
+     - Four bits on one IBIAS line draw 40 uA. A bank that mirrored its 10 uA reference 1:1 into the line would read at 25 uA a bit and leave about 54 mV of margin, under the 100 mV row. The bit's current flows out of its IBIAS pin, the other way from the OTA's.
+     - The changes to the plan give both: the bank sinks four times its reference from the bits' line through an NMOS mirror of its own.
+     - The bank's ``read`` testbench, not written yet (``unbuilt:bench:read``).
+   * - The weak tail buys an offset that the margin does not need
+     - low
+     - With the strong tail the offset sigma was above 8 mV, which still leaves more than 150 mV of margin.
+     - No change. The weak tail also made the decisions monotonic in the input difference, and the comparator decides within 6.2 ns at ss_hot with 200 mV at its inputs against 1 us of CLK high. ``spar size`` prints the offset at each corner and the margin less three sigma of it.
+     - ``comparator_offset_against_forty_samples`` (``tests/fuse_sizing.rs``).
+   * - No timing figures for the bank
+     - medium
+     - The bank needs a setup time from READ to CLK, a least CLK high time and the settling of F, for example 31 ns at 5 kOhm and 1 pF.
+     - The page of the bit gives the settling of F and the decision time at each corner on the extracted bit, and the READ to CLK time that the testbench uses.
+     - ``studies/fuse_timing`` on the extracted bit (Trim-fuse bit, Timing).
+   * - An rppd array that ends on its rail needs more refusals
+     - low
+     - A unit shorted to the rail halfway along the chain leaves the array more than one unit short, a shorted unit of a parallel array ends on the rail at both heads, and a manifest could name the rail at both ends.
+     - Each of these fails: the chain is counted short (two units short for a short halfway), the parallel array is counted a unit short, and a manifest whose two ends are the same net is refused, as it was before.
+     - ``an_end_on_the_rail_leaves_the_dummies_out_of_the_chain`` and the case ``manifest_array_one_end``.
+   * - The new rows and the plan's rules
+     - low
+     - The review asked that each new row have a limit, that one configuration name every new cell, and that the MCAP fault remove MCAP from the layout and the schematic alike.
+     - No change: every row has a limit, ``signoff/fuse.toml`` lists the three cells, and the fault's patch removes MCAP from ``design::fuse`` and from the comparator's layout, so LVS passes and the row fails. The power-up runs move to the bank once it exists.
+     - ``signoff run signoff/fuse.toml`` (faults).
+   * - The bank loads Q
+     - low
+     - A long wire to the OTA's TRIM inputs on the latch node would change its power-up balance and its hold.
+     - No change: Q is driven by the inverter MOP, MON from QB, so the bank's wiring loads the inverter and not the latch.
+     - ``fuse_bit``'s schematic.

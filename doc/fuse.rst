@@ -58,7 +58,17 @@ Timing
 
 The comparator fires only on a rising CLK while READ is high. READ reaches the clock gate through the pass gate MT1, MT2, which conducts while CLK is low, onto RH. While CLK is high the pass gate is off and the clocked inverter MH3 to MH6 holds RH, so ENB = NAND(CLK, RH) sees READ as it stood when CLK rose. A rising CLK while READ is low leaves ENB high, the comparator in reset and Q unchanged. A READ edge while CLK is high reaches RH only after CLK falls, so it neither starts nor ends an evaluation. In a run of the schematic at tt with a blown fuse and READ rising and falling while CLK is high, ENB stays at VDD and Q low, where the bit without the hold (commit 2daf1a2) fires on the READ edge and Q rises.
 
-READ must rise, and the read current settle, before CLK rises. READ must also stay high until the comparator has decided, because the select devices carry the read current and the inputs fall to VSS without it. ``benches/read_bit.sp`` leaves 1.9 us from READ to CLK. With 200 mV at its inputs the comparator decides (O2 through half the supply) within 4.4 ns of ENB falling at tt and 6.2 ns at ss_hot, in runs of the testbench on the schematic with the decision timed. The hold leaves the path from CLK to ENB as it was, and both figures are the same with and without it. These runs were made outside the tests.
+READ must rise, and the read current settle, before CLK rises. READ must also stay high until the comparator has decided, because the select devices carry the read current and the inputs fall to VSS without it. ``benches/read_bit.sp`` leaves 1.9 us from READ to CLK and 1 us of CLK high.
+
+The study ``studies/fuse_timing`` raises READ with a blown fuse on the extracted bit of commit 71d1e25 and times F settling to within 1% of its final value from READ crossing half the supply, and the decision (O2 through half the supply) from ENB falling through 90% of it. F overshoots as SF, held at VDD while the select device was off, discharges into it. The hold leaves the path from CLK to ENB as it was, and the decision times on the schematic are the same with and without it.
+
+========  ==============  ===============
+Corner    F settled (ns)  Decision (ns)
+========  ==============  ===============
+tt        82.8            5.40
+ss_hot    96.3            7.74
+ff_cold   74.4            4.22
+========  ==============  ===============
 
 Sizing
 ------
@@ -67,7 +77,7 @@ Sizing
 
 The comparator's offset is the input pair's threshold mismatch, sqrt(2) times 4.5 mV um over the root of W L, plus the cross-coupled pairs' threshold mismatch divided by the gain of the integration. That gain is gm/ID of MC1 times the threshold of MC3, both from an operating point of the comparator with READ and CLK high, both inputs at 0.26 V and X1 and X2 held at VSS, as at the start of an evaluation. RH is held at VDD in that operating point, because with CLK high the hold is bistable and the solution could settle with RH low and the tail off.
 
-Figures of ``spar size`` at commit 2eef7e4, unchanged at commit 7123651:
+Figures of ``spar size`` at commit 2eef7e4, unchanged at commit c7014c1:
 
 ========  ===========  ===================  ======  ============  ==============  ==========  ================
 Corner    Reference    Intact side (mV)     Blown   Gain          Offset sigma    3 sigma     Margin by hand
@@ -109,24 +119,27 @@ Sign-off
 
 ``signoff run signoff/fuse.toml`` checks ``fuse_read``, ``fuse_comparator`` and ``fuse_bit`` in DRC, LVS, extraction and LEF, and runs two testbenches on the extracted ``fuse_bit`` at tt, ss_hot and ff_cold.
 
-``benches/read_bit.sp`` ramps the supply from 0 V over 10 us with READ and CLK low, then reads a blown fuse, lowers READ, pulses CLK once more and only then compares Q. Four CLK pulses with READ low follow, and Q is compared again. The fuse element then changes to intact and the sequence repeats, so both a change from 0 to 1 and one from 1 to 0 are read. The margin is the smaller of V(F) - V(REF) at the blown read and V(REF) - V(F) at the intact read, each taken as ENB falls through 90% of the supply. ``benches/powerup.sp`` ramps the supply over 1 ms, which lets leakage rather than the gate capacitor decide the latch, in 40 fixed-seed mismatch samples at each corner.
+``benches/read_bit.sp`` ramps the supply from 0 V over 10 us with READ and CLK low, then reads a blown fuse, lowers READ, pulses CLK once more and only then compares Q. Four CLK pulses with READ low follow, and Q is compared again. The fuse element then changes to intact, CLK rises and READ rises while CLK is high, and Q must still hold the blown read before the next rising CLK. The intact read and its CLK pulses follow, so both a change from 0 to 1 and one from 1 to 0 are read. The margin is the smaller of V(F) - V(REF) at the blown read and V(REF) - V(F) at the intact read, each taken as ENB falls through 90% of the supply. ``benches/powerup.sp`` ramps the supply over 1 ms and then, in the same mismatch sample, over 100 ms, over which leakage rather than the gate capacitor decides the latch, in 40 fixed-seed samples at each corner. In both testbenches the 10 uA drawn from IBIAS scales with the supply, as a mirror in the bank would, because an ideal sink pulled IBIAS to -1.18 V at the start of the ramp.
 
-Figures of ``signoff run signoff/fuse.toml`` at commit 7123651, on the capacitance-only extraction:
+Figures of ``signoff run signoff/fuse.toml`` at commit 71d1e25, on the capacitance-only extraction:
 
-=====================  =====================================  ========  ========  ========
-Row                    Limit                                  tt        ss_hot    ff_cold
-=====================  =====================================  ========  ========  ========
-bit_powerup            Q low after a 10 us ramp               met       met       met
-bit_read_blown         Q high after a blown read              met       met       met
-bit_read_intact        Q low after an intact read             met       met       met
-bit_hold               both reads held over four CLK pulses   met       met       met
-bit_margin (stretch)   at least 100 mV                        241.12    211.92    215.59
-bit_powerup_mismatch   Q low in every one of 40 samples       40 of 40  40 of 40  40 of 40
-=====================  =====================================  ========  ========  ========
+=====================  ==============================================  ========  ========  ========
+Row                    Limit                                           tt        ss_hot    ff_cold
+=====================  ==============================================  ========  ========  ========
+bit_powerup            Q low after a 10 us ramp                        met       met       met
+bit_read_blown         Q high after a blown read                       met       met       met
+bit_read_intact        Q low after an intact read                      met       met       met
+bit_read_edge          Q unchanged when READ rises while CLK is high   met       met       met
+bit_hold               both reads held over four CLK pulses            met       met       met
+bit_margin (stretch)   at least 100 mV                                 241.12    211.92    215.56
+bit_powerup_mismatch   Q low after both ramps in every sample          40 of 40  40 of 40  40 of 40
+=====================  ==============================================  ========  ========  ========
 
 DRC, LVS, extraction and LEF pass on all three cells. LVS matches 57 devices and 7 ports of ``fuse_bit``, and the extraction adds 233.0 fF of wiring. The locked rows ``read_codes`` and ``read_margin`` belong to ``fuse_bank`` and stay pending until it is built.
 
-The fault ``powerup_cap_removed`` leaves MCAP out of the schematic and the layout alike. ``bit_powerup_mismatch`` catches it: without MCAP, 1 of the 40 samples at tt and 8 of 40 at ff_cold power up with Q high, and none at ss_hot. Before the READ hold (commit 92e3e57) the count at ff_cold was 15 of 40. The hold does not act on the latch while READ and CLK are low, but its ten devices change the mismatch drawn in every sample.
+The fault ``powerup_cap_removed`` leaves MCAP out of the schematic and the layout alike. ``bit_powerup_mismatch`` catches it: without MCAP, 12 of the 40 samples at ff_cold power up with Q high, and none at tt or ss_hot (commit 71d1e25). With the 1 ms ramp alone and an ideal IBIAS sink, the count was 15 of 40 at ff_cold and 1 of 40 at tt before the READ hold (commit 92e3e57), and 8 and 1 with it (commit c7014c1). Every added device changes the mismatch drawn in each sample, so these counts move with the netlist.
+
+Supply dips to 2.0 V, 1.5 V, 1.0 V and 0.5 V for 1 us, with 0.1 us edges, left a held Q high at all three corners, in runs of the schematic with the READ hold made outside the tests.
 
 Second methods
 --------------

@@ -131,6 +131,6 @@ The plan gives the bit's parts, its timing and its ports. Where it leaves a choi
 - The comparator senses F and REF below the select devices, so the select devices' drop costs the sources' headroom and not the margin.
 - The comparator is a StrongARM latch with a PMOS input pair, and its tail (2 x 0.3 um / 2 um) is deliberately weak. With a tail that turned the input pair fully on (2 x 4 um / 0.5 um) the cross-coupled pairs set the offset, and in 21 of 40 mismatch samples the threshold lay more than 8 mV from zero. The hand figure of the offset takes the input pair's threshold mismatch and the cross-coupled pairs' over the gain of the integration, gm/ID of MC1 times the threshold of MC3 from an operating point of the comparator as it starts to evaluate.
 - CLK is gated in each bit: READ passes to RH through a pass gate while CLK is low and is held while CLK is high, and ENB = NAND(CLK, RH) fires the comparator. A rising CLK while READ is low leaves Q unchanged, and a READ edge while CLK is high reaches RH only after CLK falls, so it neither starts nor ends an evaluation. READ must still stay high until the comparator has decided, because it also turns the select devices on.
-- The latch is a pair of NAND gates loaded from the comparator's outputs through an inverter each, so a decision loads it and the reset state holds it. The bit has no reset port. Q is low from power-up because the latch's QB half is the stronger (pull-ups of 4 um / 0.5 um against 1 um / 1 um) and a PMOS gate capacitor MCAP couples QB to VDD. Without MCAP, 1 of 40 mismatch samples at tt and 8 of 40 at ff_cold powered up with Q high over a 1 ms ramp on the extracted bit.
-- The bit's own rows (``bit_powerup``, ``bit_read_blown``, ``bit_read_intact``, ``bit_hold``, the stretch row ``bit_margin`` and ``bit_powerup_mismatch``) stand in ``signoff/fuse.toml`` beside the locked rows of the bank, with the testbenches ``read_bit`` and ``powerup``. ``bit_powerup_mismatch`` runs the 1 ms ramp in 40 fixed-seed mismatch samples at each corner, and the fault ``powerup_cap_removed`` must fail it.
+- The latch is a pair of NAND gates loaded from the comparator's outputs through an inverter each, so a decision loads it and the reset state holds it. The bit has no reset port. Q is low from power-up because the latch's QB half is the stronger (pull-ups of 4 um / 0.5 um against 1 um / 1 um) and a PMOS gate capacitor MCAP couples QB to VDD. Without MCAP, 12 of 40 mismatch samples at ff_cold powered up with Q high over ramps of 1 ms and 100 ms on the extracted bit (commit 71d1e25).
+- The bit's own rows (``bit_powerup``, ``bit_read_blown``, ``bit_read_intact``, ``bit_read_edge``, ``bit_hold``, the stretch row ``bit_margin`` and ``bit_powerup_mismatch``) stand in ``signoff/fuse.toml`` beside the locked rows of the bank, with the testbenches ``read_bit`` and ``powerup``. ``bit_powerup_mismatch`` runs a 1 ms and a 100 ms ramp in each of 40 fixed-seed mismatch samples at each corner, and the fault ``powerup_cap_removed`` must fail it. Both testbenches draw the 10 uA from IBIAS in proportion to the supply, as the bank's mirror would.
 - An rppd array may end on its rail. The reference runs from REF to VSS, the rail of its ring and dummies, so the head on VSS runs through the head of the dummy beside it to the ring. The intent check leaves out as a dummy any chain whose heads are all on the rail, where it used to refuse a manifest whose array named its rail among its ends. A unit shorted to the rail at both heads is then counted as a dummy, and the wiring check reports the array one unit short.

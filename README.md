@@ -79,7 +79,7 @@ The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a
 | `src/cells/` | a file for each cell of the OTA (`ota_pair`, `ota_fold`, `ota_tail`, `ota_mirror`, `ota_bias`, `ota_trim_dac`), `ota` (the whole OTA from its cells), `fuse_read`, `fuse_comparator` and `fuse_bit` (one bit of the fuse read path), and the drawn sizes and the writing of views in `cells/mod.rs` |
 | `src/bin/spar.rs` | the `spar` command |
 | `views/` | committed SPICE, LEF and intent views and `kprime.toml`, held equal to `build/` by `[[rebuilt]]` |
-| `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply`, and `openloop` (open-loop gain under a DC servo and the tail source's headroom over its saturation voltage, at input common modes of 1.2 V and VDD - 0.6 V), `psrr` and `cmrr` (the gain from VDD, from VSS and from the input common mode to OUT against the open-loop gain, under the same servo) `swing` (the open-loop gain with OUT held at each point from 0.2 V to VDD - 0.2 V) `trim` (the offset at each of the 16 trim codes), and for the fuse bit `read_bit` (power-up, a read of each stated fuse compared after READ falls and CLK pulses again, and CLK pulses with READ low) and `powerup` (a 1 ms supply ramp over mismatch samples) |
+| `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply`, and `openloop` (open-loop gain under a DC servo and the tail source's headroom over its saturation voltage, at input common modes of 1.2 V and VDD - 0.6 V), `psrr` and `cmrr` (the gain from VDD, from VSS and from the input common mode to OUT against the open-loop gain, under the same servo) `swing` (the open-loop gain with OUT held at each point from 0.2 V to VDD - 0.2 V) `trim` (the offset at each of the 16 trim codes), and for the fuse bit `read_bit` (power-up, a read of each stated fuse compared after READ falls and CLK pulses again, CLK pulses with READ low, and READ rising while CLK is high) and `powerup` (supply ramps of 1 ms and 100 ms over mismatch samples) |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | Rust tests (among them the second methods for R1, R2, the tail ratios and the read current and RREF of `fuse_read` in `second_cells.rs`, the fuse bit's hand margins and comparator offset in `fuse_sizing.rs`, `swing_command.rs` for `spar swing` and `trim_command.rs` for `spar trim`), the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, the generator of the rule cases in `tests/cases/rules/`, and the fault patches in `tests/faults/` |
 | `scripts/` | `rules.py`, the project's own measure of LU.b and the wide-line spacing rules on a GDS (`doc/ota.rst`), and `render_layout.py`, a PNG of a cell's GDS with the main layers in distinct colours |
