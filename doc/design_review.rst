@@ -446,7 +446,7 @@ A reviewer who had no part in the DAC was given only the plan and the section of
 Review of the fuse bit
 ----------------------
 
-A reviewer who had no part in the bit was given only the plan and the section of the changes to the plan on the fuse bit. The reviewer ran no simulation and worked each case by hand from the plan's figures. The cases that held were the margin at each corner (214 mV at least, with 100 uA and the reference between 2.34 kOhm and 2.86 kOhm), a 2% mismatch of the two read currents (204 mV left), sensing below the select devices, the reference's return through its ring, a rising CLK, a CLK train or a CLK glitch with READ low, READ falling after the decision, the comparator held in reset through a ramp or a dip with READ and CLK low, and an end unit of the reference shorted to the rail.
+The review was given only the plan and the section of the changes to the plan on the fuse bit. It ran no simulation, and each case was worked as a calculation from the plan's figures. The cases that held were the margin at each corner (214 mV at least, with 100 uA and the reference between 2.34 kOhm and 2.86 kOhm), a 2% mismatch of the two read currents (204 mV left), sensing below the select devices, the reference's return through its ring, a rising CLK, a CLK train or a CLK glitch with READ low, READ falling after the decision, the comparator held in reset through a ramp or a dip with READ and CLK low, and an end unit of the reference shorted to the rail.
 
 .. list-table::
    :header-rows: 1

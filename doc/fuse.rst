@@ -80,7 +80,7 @@ The comparator's offset is the input pair's threshold mismatch, sqrt(2) times 4.
 Figures of ``spar size`` at commit 2eef7e4, unchanged at commit c7014c1:
 
 ========  ===========  ===================  ======  ============  ==============  ==========  ================
-Corner    Reference    Intact side (mV)     Blown   Gain          Offset sigma    3 sigma     Margin by hand
+Corner    Reference    Intact side (mV)     Blown   Gain          Offset sigma    3 sigma     Hand margin
                                             side                  (mV)            (mV)        (mV)
 ========  ===========  ===================  ======  ============  ==============  ==========  ================
 tt        2600 Ohm     240.0                240.0   11.6          1.84            5.5         234.4
@@ -146,8 +146,8 @@ Second methods
 
 The margin is compared with an operating point of the extracted bit at tt with READ high and CLK low (``tests/cases/second/read_margin.sp``), which gives 241.41 mV for the intact fuse and 241.04 mV for the blown fuse against the testbench's 241.12 mV at the decision. The two must lie within 10 mV.
 
-The hand margins are compared with the operating point of the read path on the schematic at each corner and each state (``tests/fuse_sizing.rs``). They lie within 2.1% of it, the widest at ff_cold with the fuse intact (211.4 mV by hand, 215.7 mV simulated), because the heads of the rppd units do not follow the sheet resistance's corner.
+The hand margins are compared with the operating point of the read path on the schematic at each corner and each state (``tests/fuse_sizing.rs``). They lie within 2.1% of it, the widest at ff_cold with the fuse intact (211.4 mV from the hand formula, 215.7 mV simulated), because the heads of the rppd units do not follow the sheet resistance's corner.
 
-The comparator's offset sigma is compared with 40 fixed-seed mismatch samples of the ``fuse_comparator`` schematic at tt (``tests/cases/second/comparator_offset.sp``), in each of which the input difference at one rising CLK is halved eight times between -8 mV and 8 mV. The samples give a sigma of 2.21 mV and a mean of -0.15 mV against 1.84 mV by hand, and the two sigmas must lie within 30% of each other. Before the READ hold (commit 2daf1a2) they gave 2.22 mV and a mean of 0.96 mV. Without mismatch, and with the search halved fourteen times, the deck finds the threshold within 0.01 mV of zero, with the hold and without it, so the mean is the spread of 40 samples and not an offset of the design. Before the hold, with mismatch on MC1 and MC2 alone, the same deck gave a sigma of 1.36 mV, and on the cross-coupled pairs alone 1.29 mV. These are runs of the deck made outside the tests, the first without the mismatch corner and the others with the kit's mm_ok switch off on the other devices.
+The comparator's offset sigma is compared with 40 fixed-seed mismatch samples of the ``fuse_comparator`` schematic at tt (``tests/cases/second/comparator_offset.sp``), in each of which the input difference at one rising CLK is halved eight times between -8 mV and 8 mV. The samples give a sigma of 2.21 mV and a mean of -0.15 mV against 1.84 mV from the hand formula, and the two sigmas must lie within 30% of each other. Before the READ hold (commit 2daf1a2) they gave 2.22 mV and a mean of 0.96 mV. Without mismatch, and with the search halved fourteen times, the deck finds the threshold within 0.01 mV of zero, with the hold and without it, so the mean is the spread of 40 samples and not an offset of the design. Before the hold, with mismatch on MC1 and MC2 alone, the same deck gave a sigma of 1.36 mV, and on the cross-coupled pairs alone 1.29 mV. These are runs of the deck made outside the tests, the first without the mismatch corner and the others with the kit's mm_ok switch off on the other devices.
 
 The first comparator had a tail of 2 x 4 um / 0.5 um, which turns the input pair fully on, so the input pair integrated at a gain near 1 and the cross-coupled pairs set the offset. With the ``fuse_comparator`` schematic of commit 80f4e7e, 21 of the 40 samples of the same deck lay outside its search of 8 mV either way. The weak tail brought every sample inside it.

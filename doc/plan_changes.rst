@@ -126,7 +126,7 @@ The fuse bit
 
 The plan gives the bit's parts, its timing and its ports. Where it leaves a choice open, ``fuse_bit`` makes it as follows.
 
-- The bit is drawn as two cells, each signed off alone: ``fuse_read`` (the read sources, the select pair and the reference) and ``fuse_comparator`` (the clock gate, the comparator, the latch and the output). ``fuse_bit`` copies both flat, as ``ota`` copies its cells, and its schematic is the netlist of ``design::fuse``.
+- The bit is drawn as two cells, each signed off alone: ``fuse_read`` (the read sources, the select pair and the reference) and ``fuse_comparator`` (the clock gate, the comparator, the latch and the output). ``fuse_bit`` copies both flat, as ``ota`` copies its cells, and its schematic is the device lines of both cells, the devices of ``design::fuse`` and the cells' dummies.
 - IBIAS of a bit is 10 uA drawn out of the pin, into the PMOS diode MPD of one source unit, and each read source MPF, MPR is ten units. The bank draws the current of all its bits from one line, so its own 10 uA reference at IBIAS must be mirrored into that line.
 - The comparator senses F and REF below the select devices, so the select devices' drop costs the sources' headroom and not the margin.
 - The comparator is a StrongARM latch with a PMOS input pair, and its tail (2 x 0.3 um / 2 um) is deliberately weak. With a tail that turned the input pair fully on (2 x 4 um / 0.5 um) the cross-coupled pairs set the offset, and in 21 of 40 mismatch samples the threshold lay more than 8 mV from zero. The hand figure of the offset takes the input pair's threshold mismatch and the cross-coupled pairs' over the gain of the integration, gm/ID of MC1 times the threshold of MC3 from an operating point of the comparator as it starts to evaluate.

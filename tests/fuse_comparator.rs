@@ -32,7 +32,7 @@ fn image(shapes: &BTreeSet<Rect>, axis: i64) -> BTreeSet<Rect> {
 fn every_device_from_mg1_on_as_in_the_schematic() {
     let view = comparator();
     let bit = OtaSizes::default().fuse;
-    let schematic: Vec<String> = bit.devices().unwrap().iter().skip_while(|d| d.name != "MG1").map(|d| d.spice()).collect();
+    let schematic: Vec<String> = bit.comparator_devices().unwrap().iter().map(|d| d.spice()).collect();
     assert_eq!(schematic.len(), 40);
     assert_eq!(view.devices[..schematic.len()], schematic[..]);
 

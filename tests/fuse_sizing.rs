@@ -18,7 +18,7 @@ fn hand_margins_against_the_read_path_operating_point() {
     for read in &reads {
         let hand = hands.iter().find(|h| h.corner == read.corner).unwrap();
         let (by_hand, simulated) = if read.state == "blown" { (hand.blown, read.dv) } else { (hand.intact, -read.dv) };
-        println!("{} {}: {:.1} mV by hand, {:.1} mV at the operating point", read.corner, read.state, by_hand * 1e3, simulated * 1e3);
+        println!("{} {}: {:.1} mV from the hand formula, {:.1} mV at the operating point", read.corner, read.state, by_hand * 1e3, simulated * 1e3);
         assert!((simulated / by_hand - 1.0).abs() < 0.03, "{} {}: {simulated} V against {by_hand} V", read.corner, read.state);
     }
 }
@@ -39,7 +39,7 @@ fn comparator_offset_against_forty_samples() {
     let figures = ngspice::figures(&ngspice::run(&dir.join("samples"), &deck).unwrap()).unwrap();
     let (sigma, mean) = (figures["sigma_mv"] * 1e-3, figures["mean_mv"] * 1e-3);
     println!(
-        "comparator at tt: sigma {:.2} mV by hand (pair {:.2} mV, cross-coupled {:.2} mV over a gain of {:.1}), {:.2} mV over 40 samples with a mean of {:.2} mV",
+        "comparator at tt: sigma {:.2} mV from the hand formula (pair {:.2} mV, cross-coupled {:.2} mV over a gain of {:.1}), {:.2} mV over 40 samples with a mean of {:.2} mV",
         hand.sigma() * 1e3,
         hand.pair * 1e3,
         hand.latch * 1e3,
@@ -48,5 +48,5 @@ fn comparator_offset_against_forty_samples() {
         mean * 1e3
     );
     assert_eq!(figures["clamped"], 0.0, "a sample's threshold lies outside the search");
-    assert!((sigma / hand.sigma() - 1.0).abs() < 0.3, "{sigma} V over the samples against {} V by hand", hand.sigma());
+    assert!((sigma / hand.sigma() - 1.0).abs() < 0.3, "{sigma} V over the samples against {} V from the hand formula", hand.sigma());
 }

@@ -77,7 +77,7 @@ fn build(args: &[String]) -> Result<(), Error> {
         tightest.bias.name(),
         tightest.spare() * 1e3
     );
-    let reads = FuseBit::new()?.check_read_path(&out.join("sizing"))?;
+    let reads = OtaSizes::from_design(&design).fuse.check_read_path(&out.join("sizing"))?;
     let least = reads
         .iter()
         .flat_map(|r| r.sources.iter().map(move |s| (r, s.margin())))
@@ -123,12 +123,12 @@ fn size(args: &[String]) -> Result<(), Error> {
     for device in &design.devices {
         println!("{:<4} {}", device.name, device.nets.join(" "));
     }
-    fuse_figures(&runs)
+    fuse_figures(&OtaSizes::from_design(&design).fuse, &runs)
 }
 
-/// The fuse bit's sizing figures: the reference, the read path's operating point and the margin by hand.
-fn fuse_figures(runs: &Path) -> Result<(), Error> {
-    let bit = FuseBit::new()?;
+/// The fuse bit's sizing figures: the reference, the comparator's offset, the margin from the hand
+/// formula and the read path's operating point.
+fn fuse_figures(bit: &FuseBit, runs: &Path) -> Result<(), Error> {
     println!();
     println!(
         "fuse_bit: read current {:.1} uA ({} x IBIAS), reference {} rppd units of {} x {} um, {:.0} ohm at tt (the mean of {:.0} and {:.0} ohm)",
@@ -156,7 +156,7 @@ fn fuse_figures(runs: &Path) -> Result<(), Error> {
     for o in &offsets {
         println!("{:<8} {:>5.2} {:>13.2} {:>5.1} {:>6.2}", o.corner, o.pair * 1e3, o.latch * 1e3, o.gain, o.sigma() * 1e3);
     }
-    println!("corner   reference  intact side  blown side  3 sigma offset  margin (mV, by hand)");
+    println!("corner   reference  intact side  blown side  3 sigma offset  margin (mV, hand formula)");
     for hand in bit.hand_margins(&fuse::kit_rppd_sheets()?, &offsets)? {
         println!(
             "{:<8} {:>7.0} ohm {:>11.1} {:>11.1} {:>15.1} {:>8.1}",

@@ -299,7 +299,7 @@ fn wire(layout: &mut Layout, net: &str, taps: &[Tap], track: Option<i64>) -> Res
 pub fn fuse_comparator(sizes: &OtaSizes) -> Result<CellView, Error> {
     let cell = "fuse_comparator";
     let bit = &sizes.fuse;
-    let devices: Vec<Device> = bit.devices()?.into_iter().skip_while(|d| d.name != "MG1").collect();
+    let devices: Vec<Device> = bit.comparator_devices()?;
 
     // rows of single devices
     let mut spots_p = vec![TAIL];

@@ -17,7 +17,6 @@ use std::path::Path;
 
 use crate::design::offset::Mismatch;
 use crate::design::ota::{rppd_length, rppd_ohms, Device, Part, SOURCE_MARGIN};
-use crate::layout::geom::um;
 use crate::layout::mos::{HvNmos, HvPmos, Mos};
 use crate::sim::ngspice::{self, Corner, DeviceOp, CORNERS};
 use crate::Error;
@@ -170,26 +169,24 @@ impl FuseBit {
 
     /// The schematic: every device as one instance, the reference as its units in series.
     pub fn netlist(&self) -> Result<String, Error> {
-        let mut out = String::new();
-        out.push_str("* fuse_bit (one bit of the trim-fuse read path, schematic)\n");
-        out.push_str("* written by spar build from design::fuse\n");
-        let _ = writeln!(
-            out,
-            "* read current {:.1} uA, reference {} units of {} x {} um, {:.0} ohm at tt",
-            self.read_current() * 1e6,
-            REFERENCE_UNITS,
-            um(REFERENCE_W),
-            um(self.reference_l),
-            self.reference_typical()
-        );
-        let _ = writeln!(out, ".subckt fuse_bit {}", PORTS.join(" "));
-        for device in self.devices()? {
-            out.push_str(&device.spice());
-            out.push('\n');
-        }
-        out.push_str(".ends\n");
-        Ok(out)
+        Ok(subckt("fuse_bit", &PORTS, &self.devices()?))
     }
+
+    /// The comparator's devices: every device of the bit outside the read path.
+    pub fn comparator_devices(&self) -> Result<Vec<Device>, Error> {
+        Ok(self.devices()?.into_iter().filter(|d| !READ_PATH.contains(&d.name.as_str())).collect())
+    }
+}
+
+/// A subcircuit of `devices` with `ports`.
+fn subckt(name: &str, ports: &[&str], devices: &[Device]) -> String {
+    let mut out = format!(".subckt {name} {}\n", ports.join(" "));
+    for device in devices {
+        out.push_str(&device.spice());
+        out.push('\n');
+    }
+    out.push_str(".ends\n");
+    out
 }
 
 /// The reference that maximises the smaller margin: the mean of the two stated states.
@@ -310,18 +307,8 @@ impl FuseBit {
     /// The comparator alone as a subcircuit `comparator`, ports VDD VSS F REF READ CLK Q and then
     /// the inner nets `inner`.
     pub fn comparator_netlist(&self, inner: &[&str]) -> Result<String, Error> {
-        let mut out = String::from(".subckt comparator VDD VSS F REF READ CLK Q");
-        for net in inner {
-            out.push(' ');
-            out.push_str(net);
-        }
-        out.push('\n');
-        for device in self.devices()?.iter().filter(|d| !READ_PATH.contains(&d.name.as_str())) {
-            out.push_str(&device.spice());
-            out.push('\n');
-        }
-        out.push_str(".ends\n");
-        Ok(out)
+        let ports: Vec<&str> = ["VDD", "VSS", "F", "REF", "READ", "CLK", "Q"].iter().chain(inner).copied().collect();
+        Ok(subckt("comparator", &ports, &self.comparator_devices()?))
     }
 
     /// The comparator as it starts to evaluate: READ and CLK high, both inputs at the reference's

@@ -18,7 +18,7 @@ Both install what they need that is missing (`poppler-utils` from Debian, for th
 | `spar` command | does |
 |---|---|
 | `spar characterise` | fits K' of each hv device role from ngspice operating points and iterates with the sizing until gm1 agrees within 2% (`build/kprime.toml`) |
-| `spar size` | prints what the sizing procedure returns from `views/kprime.toml`, then the fuse bit's figures: the comparator's offset at each corner (its gain from an operating point), the margin at each corner by hand, and the read path's operating point with each stated fuse (`--runs DIR` holds those runs, `build/size` by default) |
+| `spar size` | prints what the sizing procedure returns from `views/kprime.toml`, then the fuse bit's figures: the comparator's offset at each corner (its gain from an operating point), the margin at each corner from the hand formula, and the read path's operating point with each stated fuse (`--runs DIR` holds those runs, `build/size` by default) |
 | `spar swing LOG --min-db GAIN` | reads the points of a run of the `swing` bench and prints the lowest and highest OUT reached from mid-supply at which the open-loop gain still meets GAIN; `signoff` runs it after each run of the bench |
 | `spar trim LOG` | reads the offset at each of the 16 codes from a run of the `trim` bench and prints the figures of the trim rows (sign count, code 8 against code 0, full scale each way, and each step over the mean step); `signoff` runs it after each run of the bench |
 | `spar build` | sizes the OTA, runs its operating-point check at three corners, and writes the views |
@@ -48,7 +48,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `ota_trim_dac` | offset-trim DAC: reference MTR and sinks MT0, MT1, MT2 (hv NMOS, units of 4 um / 2 um, 2, 1, 2 and 4 units) one island a unit in a symmetric order, bit switches ST0 to ST2 and the sign decode's pull-down MTI (2 x 2 um / 0.5 um), sign switches STP, STN (4 x 2.5 um / 0.5 um each) as A B B A, one dummy at each end of the sink and sign rows, p+ ring on VSS; beside it the feed MTF and the decode's load MTL (hv PMOS, units of 3.94 um / 2 um, 2 and 1 units) in an n-well ring on VDD | VDD VSS PB1 F1 F2 TRIM0 TRIM1 TRIM2 TRIM3 | 57.8 um x 17.07 um |
 | `fuse_read` | read path of one fuse bit: read sources MPD, MPF, MPR (hv PMOS, units of 5 um / 2 um, 1, 10 and 10 units) one island a unit in a symmetric order, one dummy at each end, n-well ring on VDD; below it the select pair MSF, MSR (hv NMOS, 2 x 5 um / 0.5 um each) on single-finger islands as A B B A, one dummy at each end, p+ ring on VSS; beside it RREF (4 rppd units of 2 um x 4.76 um in series, 2.6 kOhm, from REF to VSS) with a dummy unit at each end in a p+ ring of its own | VDD VSS IBIAS READ F REF | 71.5 um x 23.3 um |
 | `fuse_comparator` | READ hold, clock gate, comparator, latch and output of one fuse bit: READ passed to RH while CLK is low and held while it is high (MK1, MK2, MT1, MT2 and MH1 to MH6), ENB = NAND(CLK, RH) (MG1 to MG4), a PMOS-input StrongARM comparator with its input pair MC1, MC2 (hv PMOS, 4 x 4 um / 1 um each) as A B B A with one dummy at each end and a weak tail MCT (2 x 0.3 um / 2 um), inverters of its outputs, a NAND latch whose QB half is the stronger (MLA1 to MLB4, and MCAP from QB to VDD) and the output inverter; PMOS in an n-well ring on VDD, NMOS in a p+ ring on VSS, the comparator mirror-symmetric about the input pair's axis | VDD VSS F REF READ CLK Q | 46.76 um x 24.88 um |
-| `fuse_bit` | one bit of the trim-fuse read path, flat: `fuse_read` on the left, `fuse_comparator` on the right, F, READ, REF and CLK on Metal3 columns between them, F, READ and CLK out to the bottom edge; its schematic is the netlist of `design::fuse` | VDD VSS IBIAS F READ CLK Q | 122.26 um x 24.88 um |
+| `fuse_bit` | one bit of the trim-fuse read path, flat: `fuse_read` on the left, `fuse_comparator` on the right, F, READ, REF and CLK on Metal3 columns between them, F, READ and CLK out to the bottom edge; its schematic is the device lines of both cells, the devices of `design::fuse` and the cells' dummies | VDD VSS IBIAS F READ CLK Q | 122.26 um x 24.88 um |
 | `ota` | the whole OTA, flat: `ota_tail` at the bottom, `ota_trim_dac` above it, `ota_pair` with `ota_bias` to its left, `ota_fold`, and `ota_mirror` turned over on top, wired in Metal3 with the two branches of each differential path as mirror images; its schematic is the sized design's netlist (M1 to M15, MB1, MB2, R1, R2 and the DAC's devices) | VDD VSS INP INN OUT IBIAS TRIM0 TRIM1 TRIM2 TRIM3 | 315.96 um x 110.86 um |
 
 Members whose sources differ (M6 and M7 on the fold nodes, M8 and M9 on the mirror drains, M13 and M15) cannot share diffusion, so they are drawn as a row of islands: each unit on Activ of its own, the second half of the row in the reverse order and with its diffusion reversed, so that every member's centroid falls on the row's centre. The tail devices share their source but are drawn the same way, so that every unit of the ratio stands on an island of the same shape and the ratio is set by the unit count alone.
