@@ -15,7 +15,8 @@ const USAGE: &str = "usage: spar build [--kit NAME] [--out DIR] [--kprime FILE] 
        spar characterise [--out FILE] [--runs DIR]
        spar size [--kprime FILE] [--runs DIR] [--target KEY=VALUE ...]
        spar swing LOG --min-db GAIN
-       spar trim LOG";
+       spar trim LOG
+       spar trimmed LOG";
 
 fn value<'a>(rest: &mut impl Iterator<Item = &'a String>, flag: &str) -> Result<&'a String, Error> {
     rest.next().ok_or_else(|| Error::new(format!("{flag} needs a value\n{USAGE}")))
@@ -285,6 +286,35 @@ fn trim(args: &[String]) -> Result<(), Error> {
     Ok(())
 }
 
+/// The trimmed bench's figure from its log, for signoff's post step.
+fn trimmed(args: &[String]) -> Result<(), Error> {
+    use spar_weave::sim::trimmed::{read_codes, Figures};
+
+    let log = match args {
+        [flag, ..] if flag.starts_with('-') => return Err(Error::new(format!("unknown option {flag}\n{USAGE}"))),
+        [log] => PathBuf::from(log),
+        [] => return Err(Error::new(format!("trimmed needs the bench's log\n{USAGE}"))),
+        [_, extra, ..] => return Err(Error::new(format!("one log only, not also {extra}\n{USAGE}"))),
+    };
+    let text = std::fs::read_to_string(&log).map_err(|e| Error::new(format!("{}: {e}", log.display())))?;
+    let readings = read_codes(&text).map_err(|e| Error::new(format!("{}: {e}", log.display())))?;
+    let figures = Figures::of(&readings).map_err(|e| Error::new(format!("{}: {e}", log.display())))?;
+
+    println!("code  bank (mV)  reference (mV)  bank shift  reference shift     error");
+    let zero = readings[0].expect("code 0 is read");
+    println!("{:>4}  {:>9.4}  {:>14.4}", 0, zero.bank_mv, zero.reference_mv);
+    for shift in &figures.shifts {
+        let reading = readings[shift.code].expect("every shifted code is read");
+        let mark = if shift.code == figures.worst_code { "  largest" } else { "" };
+        println!(
+            "{:>4}  {:>9.4}  {:>14.4}  {:>10.4}  {:>15.4}  {:>8.4}{mark}",
+            shift.code, reading.bank_mv, reading.reference_mv, shift.bank_mv, shift.reference_mv, shift.error_mv
+        );
+    }
+    println!("shift_error_mv = {}", figures.shift_error_mv);
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
@@ -294,6 +324,7 @@ fn main() -> ExitCode {
         Some("size") => size(&args[1..]),
         Some("swing") => swing(&args[1..]),
         Some("trim") => trim(&args[1..]),
+        Some("trimmed") => trimmed(&args[1..]),
         _ => Err(Error::new(USAGE)),
     };
     match result {

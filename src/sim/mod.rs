@@ -4,3 +4,4 @@ pub mod crosscheck;
 pub mod ngspice;
 pub mod swing;
 pub mod trim;
+pub mod trimmed;
