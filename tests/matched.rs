@@ -114,7 +114,7 @@ fn committed_sizes_build_every_cell() {
     let out = scratch("all");
     let views = cells::build(&[], &OtaSizes::default(), &out).unwrap();
     let names: Vec<&str> = views.iter().map(|v| v.name()).collect();
-    assert_eq!(names, ["ota_pair", "ota_fold", "ota_tail", "ota_mirror", "ota_bias", "ota_trim_dac", "fuse_read", "fuse_comparator", "fuse_bit"]);
+    assert_eq!(names, ["ota_pair", "ota_fold", "ota_tail", "ota_mirror", "ota_bias", "ota_trim_dac", "fuse_read", "fuse_comparator", "fuse_bit", "fuse_bank"]);
     let _ = fs::remove_dir_all(&out);
 }
 

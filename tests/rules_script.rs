@@ -303,7 +303,7 @@ fn lu_b_of_the_built_cells_against_tie_reach() {
     fs::create_dir_all(&folder).unwrap();
     let mut views = cells::all(&sizes).unwrap();
     views.push(cells::ota::ota(&sizes).unwrap());
-    assert_eq!(views.len(), 10);
+    assert_eq!(views.len(), 11);
     for view in &views {
         let name = view.name();
         let gds = folder.join(format!("{name}.gds"));

@@ -242,7 +242,7 @@ fn missing_or_garbled_layout_fails() {
 #[test]
 fn built_cells_within_latch_up_limits() {
     let sizes = OtaSizes::default();
-    for name in ["ota_pair", "ota_tail", "ota_mirror", "ota_fold", "ota_bias", "fuse_read", "fuse_comparator"] {
+    for name in ["ota_pair", "ota_tail", "ota_mirror", "ota_fold", "ota_bias", "fuse_read", "fuse_comparator", "fuse_bank"] {
         let view = cells::by_name(name, &sizes).unwrap();
         let found = tie_reach(&view.layout).unwrap();
         print!("{found}");

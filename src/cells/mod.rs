@@ -1,5 +1,6 @@
 //! Cells of the folded-cascode OTA and of the trim-fuse read path.
 
+mod fuse_bank;
 mod fuse_bit;
 mod fuse_comparator;
 mod fuse_read;
@@ -13,6 +14,7 @@ mod shared;
 
 pub mod ota;
 
+pub use fuse_bank::fuse_bank;
 pub use fuse_bit::fuse_bit;
 pub use fuse_comparator::fuse_comparator;
 pub use fuse_read::{fuse_read, PORTS as FUSE_READ_PORTS};
@@ -201,6 +203,7 @@ pub fn all(sizes: &OtaSizes) -> Result<Vec<CellView>, Error> {
         fuse_read(sizes)?,
         fuse_comparator(sizes)?,
         fuse_bit(sizes)?,
+        fuse_bank(sizes)?,
     ])
 }
 
@@ -313,6 +316,7 @@ pub fn by_name(name: &str, sizes: &OtaSizes) -> Result<CellView, Error> {
         "fuse_read" => fuse_read(sizes),
         "fuse_comparator" => fuse_comparator(sizes),
         "fuse_bit" => fuse_bit(sizes),
+        "fuse_bank" => fuse_bank(sizes),
         _ => Err(Error::new(format!("no cell named {name}"))),
     }
 }

@@ -40,6 +40,14 @@ pub const REFERENCE_UNITS: u32 = 4;
 /// Width of a reference unit, nm.
 pub const REFERENCE_W: i64 = 2_000;
 
+/// Bits of the bank.
+pub const BANK_BITS: usize = 4;
+/// Ports of `fuse_bank`, in the order of its subcircuit.
+pub const BANK_PORTS: [&str; 13] = ["VDD", "VSS", "IBIAS", "F0", "F1", "F2", "F3", "READ", "CLK", "Q0", "Q1", "Q2", "Q3"];
+/// Units of each member of the bank's bias mirror: the diode MBD on IBIAS, and the sinks MB0 to
+/// MB3, each of which draws IBIAS from the diode MPD of its own bit on PG0 to PG3.
+pub const BIAS_UNITS: u32 = 2;
+
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct FuseBit {
     /// One unit of the read sources' ratioed group (MPD, MPF, MPR), one finger.
@@ -68,6 +76,8 @@ pub struct FuseBit {
     pub strong_p: Mos<HvPmos>,
     /// Gate capacitor MCAP from QB to VDD, which carries QB up with the supply.
     pub cap: Mos<HvPmos>,
+    /// One unit of the bank's bias mirror (MBD, MBS), one finger.
+    pub bias: Mos<HvNmos>,
 }
 
 impl FuseBit {
@@ -87,6 +97,7 @@ impl FuseBit {
             weak_p: Mos::new(1_000, 1_000, 1)?,
             strong_p: Mos::new(4_000, 500, 1)?,
             cap: Mos::new(4_000, 4_000, 1)?,
+            bias: Mos::new(5_000, 4_000, 1)?,
         })
     }
 

@@ -19,6 +19,8 @@ pub struct CellView {
     pub devices: Vec<String>,
     pub manifest: Manifest,
     pub description: String,
+    /// Texts of the subcircuits that `devices` instantiate, written ahead of the cell's own.
+    pub subcircuits: Vec<String>,
 }
 
 /// A view file: folder under the build, file name and contents.
@@ -50,7 +52,7 @@ impl CellView {
                 return Err(Error::new(format!("{}: label {p} is not a port of the netlist", layout.name)));
             }
         }
-        Ok(CellView { layout, ports, devices, manifest, description: description.to_string() })
+        Ok(CellView { layout, ports, devices, manifest, description: description.to_string(), subcircuits: Vec::new() })
     }
 
     pub fn name(&self) -> &str {

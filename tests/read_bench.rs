@@ -1,0 +1,86 @@
+//! The fuse states of the read testbench: the deck's vsel sources are the generator's, and they
+//! hold each window's code while it is read and its complement on the CLK edge with READ low.
+
+use std::process::Command;
+
+const DECK: &str = include_str!("../benches/read.sp");
+
+/// The lines of every vsel source in the deck, with their continuation lines.
+fn sel_lines(deck: &str) -> Vec<String> {
+    let mut out = Vec::new();
+    let mut inside = false;
+    for line in deck.lines() {
+        if line.starts_with("vsel") {
+            inside = true;
+        } else if !line.starts_with('+') {
+            inside = false;
+        }
+        if inside {
+            out.push(line.to_string());
+        }
+    }
+    out
+}
+
+/// (time in s, level) of source `bit`, read from the deck.
+fn points(deck: &str, bit: usize) -> Vec<(f64, f64)> {
+    let lines = sel_lines(deck);
+    let head = format!("vsel{bit} ");
+    let start = lines.iter().position(|l| l.starts_with(&head)).unwrap_or_else(|| panic!("no vsel{bit} in the deck"));
+    let mut text = lines[start].clone();
+    for more in lines[start + 1..].iter().take_while(|l| l.starts_with('+')) {
+        text.push(' ');
+        text.push_str(&more[1..]);
+    }
+    let inner = text.split_once("pwl(").unwrap().1.trim_end().strip_suffix(')').unwrap();
+    let words: Vec<&str> = inner.split_whitespace().collect();
+    assert_eq!(words.len() % 2, 0, "vsel{bit} has an odd count of words");
+    words
+        .chunks(2)
+        .map(|pair| (pair[0].strip_suffix('u').unwrap().parse::<f64>().unwrap() * 1e-6, pair[1].parse::<f64>().unwrap()))
+        .collect()
+}
+
+fn level(points: &[(f64, f64)], t: f64) -> u32 {
+    let before = points.iter().rev().find(|(at, _)| *at <= t).expect("a point before t");
+    before.1 as u32
+}
+
+fn sel_code(deck: &str, t: f64) -> u32 {
+    (0..4).map(|bit| level(&points(deck, bit), t) << bit).sum()
+}
+
+#[test]
+fn the_deck_holds_the_generators_sources() {
+    let python = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".into());
+    let out = Command::new(python).arg("benches/read_fuses.py").output().expect("python starts");
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    let typed: Vec<String> = String::from_utf8(out.stdout).unwrap().lines().map(String::from).collect();
+    assert_eq!(sel_lines(DECK), typed);
+}
+
+#[test]
+fn each_window_reads_its_code_and_clocks_the_complement() {
+    let us = 1e-6;
+    for window in 0..16u32 {
+        let start = 14.0 + 4.0 * window as f64;
+        let code = (window + 8) % 16;
+        // first CLK edge with READ high, then the edge with READ low
+        assert_eq!(sel_code(DECK, (start + 1.2) * us), code, "window {window} at its read");
+        assert_eq!(sel_code(DECK, (start + 3.0) * us), 15 - code, "window {window} at the edge with READ low");
+    }
+    for edge in [78.5, 79.5, 80.5, 81.5] {
+        assert_eq!(sel_code(DECK, edge * us), 8, "the train at {edge} us");
+    }
+}
+
+#[test]
+fn every_bit_is_read_both_ways() {
+    // Q powers up at 0000, ahead of the first window
+    let codes: Vec<u32> = std::iter::once(0).chain((0..16).map(|w| (w + 8) % 16)).collect();
+    for bit in 0..4 {
+        let values: Vec<u32> = codes.iter().map(|c| (c >> bit) & 1).collect();
+        assert!(values.windows(2).any(|w| w == [0, 1]), "bit {bit} never rises");
+        assert!(values.windows(2).any(|w| w == [1, 0]), "bit {bit} never falls");
+    }
+}
