@@ -143,10 +143,12 @@ bench-check:
 	end=$$(date +%s.%N); \
 	awk -v start=$$start -v end=$$end 'BEGIN { printf "spar check ota_fold: %.3f s, mean of 20\n", (end - start) / 20 }'
 
-# pictures of the OTA and of the fuse bit for the documents, outside make test
+# pictures of the OTA, the fuse bit and the fuse bank for the documents, outside make test
 picture: python
 	$$PYTHON_EXE scripts/render_layout.py $(BUILD)/gds/ota.gds doc/ota_layout.png 1600
 	$$PYTHON_EXE scripts/render_layout.py $(BUILD)/gds/fuse_bit.gds doc/fuse_layout.png 1600
+	$$PYTHON_EXE scripts/render_layout.py $(BUILD)/gds/fuse_bank.gds doc/fuse_bank_layout.png 2400
+	$$PYTHON_EXE scripts/render_layout.py $(BUILD)/gds/fuse_bank.gds doc/fuse_bank_detail.png 1600 0 0 180 43
 
 clean:
 	rm -rf $(BUILD)

@@ -67,13 +67,21 @@ def layer_node(layer, datatype, name, colour, dither, visible_fill=True):
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
-        fail("usage: render_layout.py LAYOUT.gds OUT.png [WIDTH_PX]")
+    if len(argv) not in (3, 4, 8):
+        fail("usage: render_layout.py LAYOUT.gds OUT.png [WIDTH_PX [X0 Y0 X1 Y1]], the window in um")
     source, target = argv[1], argv[2]
     try:
-        width = int(argv[3]) if len(argv) == 4 else DEFAULT_WIDTH
+        width = int(argv[3]) if len(argv) >= 4 else DEFAULT_WIDTH
     except ValueError:
         fail(f"width '{argv[3]}' is not a whole number of pixels")
+    window = None
+    if len(argv) == 8:
+        try:
+            window = [float(word) for word in argv[4:8]]
+        except ValueError:
+            fail(f"window {' '.join(argv[4:8])} is not four numbers in um")
+        if window[2] <= window[0] or window[3] <= window[1]:
+            fail(f"window {' '.join(argv[4:8])} is empty or inverted")
     if not 100 <= width <= 8000:
         fail(f"width {width} px is outside 100 to 8000")
     if not os.path.isfile(source):
@@ -113,6 +121,11 @@ def main(argv):
         view.insert_layer(view.end_layers(), layer_node(layer, datatype, name, colour, 1, False))
 
     view.max_hier()
+    if window is not None:
+        part = db.DBox(*window) & box
+        if part.empty() or part.width() <= 0 or part.height() <= 0:
+            fail(f"window {window} does not overlap cell {cell.name}")
+        box = part
     margin = MARGIN * max(box.width(), box.height())
     frame = box.enlarged(margin, margin)
     height = max(1, round(width * frame.height() / frame.width()))

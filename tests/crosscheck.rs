@@ -411,3 +411,38 @@ fn bit_margin_against_the_read_path_operating_point() {
     assert!(op["intact_mv"] > 0.0 && op["blown_mv"] > 0.0, "a state reads the wrong way at the operating point");
     assert!((margin - least).abs() < 10.0, "{margin} mV at the decision against {least} mV");
 }
+
+#[test]
+#[ignore = "reads the table of signoff run signoff/fuse.toml, made by make crosscheck"]
+fn bank_margin_against_the_bits_hand_figure() {
+    // the hand figure is the read current from the unit counts times the smaller distance of the
+    // stated states from the reference, less three sigma of the comparator's offset; the bank's
+    // mirror adds its own error in the read current
+    use spar_weave::design::fuse::{kit_rppd_sheets, FuseBit};
+    let text = std::fs::read_to_string(FUSE_VALUES).unwrap_or_else(|e| panic!("{FUSE_VALUES}: {e}; run the sign-off first"));
+    let margin = pick(&read_values(&text).unwrap(), "read_margin", "tt", "layout").unwrap()[0];
+    let bit = FuseBit::new().unwrap();
+    let (nmos, pmos) = offset::kit_mismatch().unwrap();
+    let dir = scratch("bank_margin");
+    let offsets = bit.offsets(&dir, &nmos, &pmos).unwrap();
+    let hand = bit.hand_margins(&kit_rppd_sheets().unwrap(), &offsets).unwrap().into_iter().find(|h| h.corner == "tt").unwrap();
+    let figure = hand.margin() * 1e3;
+    println!("fuse_bank at tt: margin {margin:.2} mV, hand figure {figure:.2} mV ({:.2} mV less {:.2} mV of offset)", hand.intact.min(hand.blown) * 1e3, hand.offset * 1e3);
+    assert!((margin - figure).abs() < 15.0, "{margin} mV against {figure} mV");
+}
+
+#[test]
+#[ignore = "reads the logs of signoff run signoff/ota.toml and signoff run signoff/fuse.toml, made by make crosscheck"]
+fn trimmed_reference_against_the_trim_bench() {
+    // the reference OTA of the trimmed bench is a follower settled in a transient; the trim bench
+    // finds the same offsets with a DC servo at an operating point
+    use spar_weave::sim::trimmed::{self, REQUIRED};
+    let read = |path: &str| std::fs::read_to_string(path).unwrap_or_else(|e| panic!("{path}: {e}; run the sign-off first"));
+    let servo = trim::read_codes(&read("build/signoff/ota/spec/trim/tt/run.log")).unwrap();
+    let follower = trimmed::read_codes(&read("build/signoff/fuse/spec/trimmed/tt/run.log")).unwrap();
+    for code in REQUIRED {
+        let reference = follower[code].as_ref().unwrap().reference_mv;
+        println!("code {code}: {reference:.4} mV as a follower, {:.4} mV under the servo", servo[code]);
+        assert!((reference - servo[code]).abs() < 0.02, "code {code}: {reference} mV against {} mV", servo[code]);
+    }
+}
