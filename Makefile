@@ -84,12 +84,12 @@ signoff: views
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # second methods against the table that the sign-off just wrote
-# the run keeps its extracted netlists to itself, so the OTA's and the fuse bit's are written again
+# the run keeps its extracted netlists to itself, so the OTA's, the fuse bit's and the bank's are written again
 # where the tests read them
 crosscheck:
 	@status=0; \
 	signoff extract signoff/ota.toml ota || status=1; \
-	signoff extract signoff/fuse.toml fuse_bit || status=1; \
+	signoff extract signoff/fuse.toml fuse_bit fuse_bank || status=1; \
 	set -o pipefail; $(CARGO) test --release --locked --test crosscheck -- --ignored 2>&1 | tee -a $(BUILD)/cargo-test.out || status=1; \
 	exit $$status
 

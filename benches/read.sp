@@ -15,7 +15,7 @@ bibias vdd ibias i = 10u * v(vdd) / {vdd}
 * window, after READ has fallen, until the next window, SELk is the complement of that bit, so that
 * a comparator that fired on the CLK edge with READ low would load another code; after the last
 * window the complement of 7 stands through the CLK train. The four vsel sources are typed out by
-* benches/read_fuses.py.
+* benches/fuse_sources.py.
 vsel0 sel0 0 pwl(0u 0 16.6u 0 16.601u 1 20.6u 1 20.601u 0 24.6u 0 24.601u 1 28.6u 1
 + 28.601u 0 32.6u 0 32.601u 1 36.6u 1 36.601u 0 40.6u 0 40.601u 1 44.6u 1
 + 44.601u 0 48.6u 0 48.601u 1 52.6u 1 52.601u 0 56.6u 0 56.601u 1 60.6u 1
@@ -49,9 +49,10 @@ bf1 f1 0 i = v(f1) / (v(sel1) > 0.5 ? r_fuse_blown : r_fuse_intact)
 bf2 f2 0 i = v(f2) / (v(sel2) > 0.5 ? r_fuse_blown : r_fuse_intact)
 bf3 f3 0 i = v(f3) / (v(sel3) > 0.5 ? r_fuse_blown : r_fuse_intact)
 
-* In each window: READ up at 0.2 us, CLK up at 1.2 us and down at 2.2 us, READ down at 2.5 us, CLK
-* up again at 3.0 us and down at 3.5 us, and Q compared at 3.9 us. After the last window, four
-* CLK pulses with READ low from 78.5 us, and Q compared again at 82.6 us.
+* In each window: READ up at 0.2 us, Q compared with the previous code at 1.1 us, CLK up at 1.2 us
+* and down at 2.2 us, READ down at 2.5 us, CLK up again at 3.0 us and down at 3.5 us, and Q
+* compared with the code at 3.9 us. After the last window, four CLK pulses with READ low from
+* 78.5 us, and Q compared again at 82.6 us.
 vread read 0 pulse(0 {vdd} 14.2u 10n 10n 2.29u 4u 16)
 vclkread clkread 0 pulse(0 {vdd} 15.2u 10n 10n 0.99u 4u 16)
 vclkheld clkheld 0 pulse(0 {vdd} 17u 10n 10n 0.49u 4u 16)
@@ -65,8 +66,8 @@ xdut vdd 0 ibias f0 f1 f2 f3 read clk q0 q1 q2 q3 fuse_bank
 set num_threads=1
 tran 1n 83u 0 20n
 let supply = v(vdd)[length(v(vdd)) - 1]
-let half = 0.5 * supply
-let threshold = 0.9 * supply
+let high = 0.9 * supply
+let low = 0.1 * supply
 * each bit's comparator inputs, F less REF, and its gated clock ENB
 let dv0 = v(f0) - v(xdut.x0.ref)
 let dv1 = v(f1) - v(xdut.x1.ref)
@@ -76,39 +77,40 @@ let enb0 = v(xdut.x0.enb)
 let enb1 = v(xdut.x1.enb)
 let enb2 = v(xdut.x2.enb)
 let enb3 = v(xdut.x3.enb)
+* Q read as a code: a bit is 1 above 90 % of the supply and 0 below 10 %, and a level between
+* counts -16, so that the code matches none
+let level = (v(q0) gt high) + 2 * (v(q1) gt high) + 4 * (v(q2) gt high) + 8 * (v(q3) gt high)
+let between = ((v(q0) gt low) * (v(q0) lt high)) + ((v(q1) gt low) * (v(q1) lt high)) + ((v(q2) gt low) * (v(q2) lt high)) + ((v(q3) gt low) * (v(q3) lt high))
+let qcode = level - 16 * between
 
 * Q after the ramp, before any read
-meas tran up0 find v(q0) at=13u
-meas tran up1 find v(q1) at=13u
-meas tran up2 find v(q2) at=13u
-meas tran up3 find v(q3) at=13u
-let powerup_ok = 0
-if (up0 lt half) & (up1 lt half) & (up2 lt half) & (up3 lt half)
-  let powerup_ok = 1
-end
+meas tran powerup_code find qcode at=13u
+let powerup_ok = powerup_code eq 0
 
 let codes_ok = 0
+let early_ok = 0
+let quiet_ok = 0
 let margin_mv = 1e6
+let previous = 0
 let i = 0
 while i lt 16
   let code = i + 8 - 16 * floor((i + 8) / 16)
   let start = 14u + 4u * i
+  let before = start + 1.1u
   let first = start + 1u
   let last = start + 2.2u
+  let quiet_from = start + 2.9u
+  let quiet_to = start + 3.7u
   let compare = start + 3.9u
   * the decision: ENB of each bit falls through 90 % of the supply after the first CLK edge
-  meas tran at0 when enb0 = threshold fall = 1 from = $&first to = $&last
-  meas tran at1 when enb1 = threshold fall = 1 from = $&first to = $&last
-  meas tran at2 when enb2 = threshold fall = 1 from = $&first to = $&last
-  meas tran at3 when enb3 = threshold fall = 1 from = $&first to = $&last
+  meas tran at0 when enb0 = high fall = 1 from = $&first to = $&last
+  meas tran at1 when enb1 = high fall = 1 from = $&first to = $&last
+  meas tran at2 when enb2 = high fall = 1 from = $&first to = $&last
+  meas tran at3 when enb3 = high fall = 1 from = $&first to = $&last
   meas tran diff0 find dv0 at = $&at0
   meas tran diff1 find dv1 at = $&at1
   meas tran diff2 find dv2 at = $&at2
   meas tran diff3 find dv3 at = $&at3
-  meas tran read0 find v(q0) at = $&compare
-  meas tran read1 find v(q1) at = $&compare
-  meas tran read2 find v(q2) at = $&compare
-  meas tran read3 find v(q3) at = $&compare
   * each difference in the sense that its stated state needs: F above REF for a blown fuse
   let b0 = code - 2 * floor(code / 2)
   let b1 = floor(code / 2) - 2 * floor(code / 4)
@@ -131,28 +133,38 @@ while i lt 16
   if worst lt margin_mv
     let margin_mv = worst
   end
-  let code_read = (read0 gt half) + 2 * (read1 gt half) + 4 * (read2 gt half) + 8 * (read3 gt half)
+
+  * Q still at the previous code after READ rose, every ENB high through the CLK pulse with READ
+  * low, and Q at the code at the end of the window
+  meas tran early_code find qcode at = $&before
+  meas tran quiet0 min enb0 from = $&quiet_from to = $&quiet_to
+  meas tran quiet1 min enb1 from = $&quiet_from to = $&quiet_to
+  meas tran quiet2 min enb2 from = $&quiet_from to = $&quiet_to
+  meas tran quiet3 min enb3 from = $&quiet_from to = $&quiet_to
+  meas tran code_read find qcode at = $&compare
+  if early_code eq previous
+    let early_ok = early_ok + 1
+  end
+  if (quiet0 gt high) & (quiet1 gt high) & (quiet2 gt high) & (quiet3 gt high)
+    let quiet_ok = quiet_ok + 1
+  end
   if code_read eq code
     let codes_ok = codes_ok + 1
   end
-  echo "window $&i: code $&code read $&code_read, smallest margin $&worst mV"
+  echo "window $&i: code $&code read $&code_read, held $&early_code before CLK, smallest margin $&worst mV"
+  let previous = code
   let i = i + 1
 end
 
 * the last code, 7, must stand after four CLK pulses with READ low and the fuses at 8
-meas tran held0 find v(q0) at=82.6u
-meas tran held1 find v(q1) at=82.6u
-meas tran held2 find v(q2) at=82.6u
-meas tran held3 find v(q3) at=82.6u
-let held = (held0 gt half) + 2 * (held1 gt half) + 4 * (held2 gt half) + 8 * (held3 gt half)
-let held_ok = 0
-if held eq 7
-  let held_ok = 1
-end
-echo "after the train: read $&held"
+meas tran held_code find qcode at=82.6u
+let held_ok = held_code eq 7
+echo "after the train: read $&held_code"
 
 echo "powerup_ok = $&powerup_ok"
 echo "codes_ok = $&codes_ok"
+echo "early_ok = $&early_ok"
+echo "quiet_ok = $&quiet_ok"
 echo "held_ok = $&held_ok"
 echo "margin_mv = $&margin_mv"
 .endc

@@ -3,7 +3,7 @@ Trim-fuse bit
 
 ``fuse_bit`` reads one fuse element and holds what it read. A read current from an hv PMOS source runs through an hv NMOS select device into the fuse element on F, and an equal current through an equal select device into an rppd reference of 2.6 kOhm. A clocked comparator with a PMOS input pair compares the two voltages near VSS, and a static latch behind it holds Q. Q drives one TRIM input of the OTA, so a blown fuse reads as 1 and the OTA starts untrimmed with every fuse intact. The kit has no fuse device, so the fuse element is the testbench's, two stated resistances of 200 Ohm (intact) and 5 kOhm (blown) connected from F to VSS.
 
-The bit is drawn as two signed-off cells, ``fuse_read`` (the read path) and ``fuse_comparator`` (the READ hold, clock gate, comparator, latch and output), which ``fuse_bit`` copies flat side by side. The four-bit bank ``fuse_bank`` is built from it in the next step of the plan.
+The bit is drawn as two signed-off cells, ``fuse_read`` (the read path) and ``fuse_comparator`` (the READ hold, clock gate, comparator, latch and output), which ``fuse_bit`` copies flat side by side. The four-bit bank ``fuse_bank`` holds four of them and the bias mirror that feeds them (see Bank, below).
 
 Ports
 -----
@@ -13,8 +13,8 @@ Port     Direction  Description
 =======  =========  ==============================================================
 VDD      supply     3.3 V nominal, 3.0 V to 3.6 V
 VSS      ground     substrate and p+ rings
-IBIAS    input      10 uA drawn out of the pin sets the read current; the bank
-                    draws the current of all its bits from one line
+IBIAS    input      10 uA drawn out of the pin sets the read current; in the bank
+                    one sink of its mirror draws it
 F        inout      fuse element to VSS
 READ     input      turns the select devices on and gates CLK
 CLK      input      a rising edge while READ is high fires the comparator
@@ -135,7 +135,7 @@ bit_margin (stretch)   at least 100 mV                                 241.12   
 bit_powerup_mismatch   Q low after both ramps in every sample          40 of 40  40 of 40  40 of 40
 =====================  ==============================================  ========  ========  ========
 
-DRC, LVS, extraction and LEF pass on all three cells. LVS matches 57 devices and 7 ports of ``fuse_bit``, and the extraction adds 233.0 fF of wiring. The locked rows ``read_codes`` and ``read_margin`` belong to ``fuse_bank`` and stay pending until it is built.
+DRC, LVS, extraction and LEF pass on all three cells. LVS matches 57 devices and 7 ports of ``fuse_bit``, and the extraction adds 233.0 fF of wiring. The locked rows ``read_codes`` and ``read_margin`` belong to ``fuse_bank`` (see Bank sign-off, below).
 
 The fault ``powerup_cap_removed`` leaves MCAP out of the schematic and the layout alike. ``bit_powerup_mismatch`` catches it: without MCAP, 12 of the 40 samples at ff_cold power up with Q high, and none at tt or ss_hot (commit 71d1e25). With the 1 ms ramp alone and an ideal IBIAS sink, the count was 15 of 40 at ff_cold and 1 of 40 at tt before the READ hold (commit 92e3e57), and 8 and 1 with it (commit c7014c1). Every added device changes the mismatch drawn in each sample, so these counts move with the netlist.
 
@@ -151,3 +151,112 @@ The hand margins are compared with the operating point of the read path on the s
 The comparator's offset sigma is compared with 40 fixed-seed mismatch samples of the ``fuse_comparator`` schematic at tt (``tests/cases/second/comparator_offset.sp``), in each of which the input difference at one rising CLK is halved eight times between -8 mV and 8 mV. The samples give a sigma of 2.21 mV and a mean of -0.15 mV against 1.84 mV from the hand formula, and the two sigmas must lie within 30% of each other. Before the READ hold (commit 2daf1a2) they gave 2.22 mV and a mean of 0.96 mV. Without mismatch, and with the search halved fourteen times, the deck finds the threshold within 0.01 mV of zero, with the hold and without it, so the mean is the spread of 40 samples and not an offset of the design. Before the hold, with mismatch on MC1 and MC2 alone, the same deck gave a sigma of 1.36 mV, and on the cross-coupled pairs alone 1.29 mV. These are runs of the deck made outside the tests, the first without the mismatch corner and the others with the kit's mm_ok switch off on the other devices.
 
 The first comparator had a tail of 2 x 4 um / 0.5 um, which turns the input pair fully on, so the input pair integrated at a gain near 1 and the cross-coupled pairs set the offset. With the ``fuse_comparator`` schematic of commit 80f4e7e, 21 of the 40 samples of the same deck lay outside its search of 8 mV either way. The weak tail brought every sample inside it.
+
+Bank
+----
+
+``fuse_bank`` reads four fuse elements at once. It holds four ``fuse_bit`` cells and an hv NMOS mirror that copies the bank's 10 uA reference into each bit. The mirror's diode MBD takes IBIAS, and each of its four equal sinks MB0 to MB3 draws 10 uA from the diode MPD of one bit, on the nets PG0 to PG3, as the bit's testbench does alone. READ and CLK are shared by all bits, and Qk drives TRIMk of the OTA.
+
+========  =======  ======  ======  =======  =================================================
+Device    Type     W (um)  L (um)  Units    Role
+========  =======  ======  ======  =======  =================================================
+MBD       hv NMOS  5       4       2        diode on IBIAS
+MB0-MB3   hv NMOS  5       4       2 each   sink of 10 uA from PG0 to PG3, one for each bit
+========  =======  ======  ======  =======  =================================================
+
+The sinks' drains sit near VDD less a PMOS gate-source voltage, about 2 V above VSS at tt, against the diode's 0.9 V, so channel-length modulation makes each sink draw slightly more than IBIAS. With units of 5 um / 2 um the read margin at tt rose from the bit's 241.12 mV to 253.71 mV, 5.2% (a run of the read testbench on the first drawing of the bank, outside the commits). At 4 um it rises to 245.89 mV, 2.0%. The schematic instantiates ``fuse_bit`` four times as X0 to X3, so that a net inside bit k is named ``xk_NET`` once flattened (for example ``x0_ref``), and the testbenches probe the bits' REF and ENB by those names.
+
+Bank ports
+----------
+
+=========  =========  ============================================================
+Port       Direction  Description
+=========  =========  ============================================================
+VDD        supply     3.3 V nominal, 3.0 V to 3.6 V, Metal2 at the left edge
+VSS        ground     substrate and p+ rings, Metal2 at the left edge
+IBIAS      input      10 uA into the pin, as the OTA's IBIAS, Metal4 at the left edge
+F0 to F3   inout      fuse elements to VSS, Metal3 at the bottom edge
+READ       input      turns every bit's select devices on and gates its CLK, Metal2
+                      at the left edge
+CLK        input      a rising edge while READ is high reads every bit, Metal2 at
+                      the left edge
+Q0 to Q3   output     the code read (Q3 the sign of the trim), Metal3 at the top edge
+=========  =========  ============================================================
+
+The subcircuit's port order is VDD VSS IBIAS F0 F1 F2 F3 READ CLK Q0 Q1 Q2 Q3. F[3:0] and Q[3:0] of the plan are named F0 to F3 and Q0 to Q3, as the OTA names TRIM0 to TRIM3.
+
+Bank layout
+-----------
+
+.. image:: fuse_bank_layout.png
+   :alt: fuse_bank layout
+
+.. image:: fuse_bank_detail.png
+   :alt: the bias mirror and bit 0 of fuse_bank
+
+The pictures are drawn from ``build/gds/fuse_bank.gds`` by ``scripts/render_layout.py`` (``make picture``), the second over the left 180 um. The bias mirror stands at the left in a p+ ring of its own: MBD and MB0 to MB3 are one ratioed group of ten single-finger units of 5 um / 4 um in a symmetric order with a dummy at each end. The four bits stand to its right, 4 um apart, bottoms level. Below the bits run the VSS trunk and the READ and CLK buses on Metal2, and above them the buses PG0 to PG3 and the VDD trunk on Metal2. Every bit meets them in the same way. F, READ and CLK leave its bottom edge on Metal3 columns, F on to the bank's bottom edge and READ and CLK onto their buses. PGk comes down a Metal3 column in the space left of bit k into its IBIAS stub, and Qk goes up a Metal3 column in the space to its right to the top edge. Metal1 straps join each ring side on the bank's edges to a trunk, with two rows of vias in the trunk. The cell is 571.25 um by 42.88 um (24495 um2).
+
+Reading the bank
+----------------
+
+``benches/read.sp`` ramps the supply from 0 V over 10 us and compares Q[3:0] with 0000 at 13 us. It then reads the 16 codes in windows of 4 us from 14 us, in the order 8, 9, ..., 15, 0, 1, ..., 7, so that every bit is read both ways after the other state.
+
+========  ==================================================
+Time      Event in a window
+========  ==================================================
+0         fuse elements set to the window's code
+0.2 us    READ rises
+1.2 us    CLK rises, and each bit decides
+2.2 us    CLK falls
+2.5 us    READ falls
+2.6 us    fuse elements set to the complement of the code
+3.0 us    CLK rises with READ low, which must change nothing
+3.5 us    CLK falls
+3.9 us    Q[3:0] compared with the code
+========  ==================================================
+
+After the last window four CLK pulses with READ low follow, with the fuse elements at 1000, and Q must still read 0111 at 82.6 us. The testbench prints ``codes_ok`` (codes read back exactly), ``margin_mv`` (each bit's V(F) - V(REF) as its ENB falls through 90% of the supply, in the sense that its state needs, least over every code and bit), ``powerup_ok`` and ``held_ok``. The fuse sources are typed out by ``benches/read_fuses.py``, and ``tests/read_bench.rs`` holds them to it and to the code of each window.
+
+The fuse elements change to the complement before the CLK edge with READ low because a comparator that fires on that edge does not decide from its own offset. Its clock kickback pulls the inputs up through their sources' resistances, REF by about 15 mV through the reference and F by 1 mV through an intact fuse or 30 mV through a blown one, so it reads the fuse again with no read current. In an earlier form of the testbench, with the fuse elements held at the code through each window, the fault ``clk_ungated`` read all 16 codes right on the extracted bank at tt and failed only the hold after the train (a run outside the commits). With the complement, a comparator that fires on that edge loads another code whichever way it decides.
+
+Bank sign-off
+-------------
+
+``signoff run signoff/fuse.toml`` checks ``fuse_bank`` whole in DRC, LVS, extraction and LEF beside the bit's cells, and lists ``ota`` too, for the trimmed testbench. LVS matches 235 devices and 13 ports of ``fuse_bank``, and the extraction adds 1267 fF of wiring. Figures of the run at commit ff4b7ec, on the capacitance-only extraction:
+
+==========================  ==================================  ========  ========  ========
+Row                         Limit                               tt        ss_hot    ff_cold
+==========================  ==================================  ========  ========  ========
+read_codes                  16 codes                            16        16        16
+read_margin (stretch)       at least 100 mV                     245.89    214.64    221.61
+bank_powerup                Q[3:0] at 0000 after the ramp       met       met       met
+bank_hold                   0111 held over the CLK train        met       met       met
+trimmed_shift               at most 0.2 mV                      0.0000    not run   not run
+==========================  ==================================  ========  ========  ========
+
+Every one of the 16 codes reads back at every corner. The smallest margin of each window is the same for every code to within 0.03 mV, except where every bit stands in the state farther from the reference: code 0 at ss_hot, where the reference lies nearer the blown state (273.32 mV against 214.64 mV), and code 15 at ff_cold, where it lies nearer the intact state (274.95 mV against 221.61 mV). The margin is the read current times the smaller distance of a stated state from the reference, so it is the same for every bit of a code.
+
+The fault ``clk_ungated`` takes the second input of each bit's clock gate from CLK instead of RH, in the schematic and so in the layout, and ``read_codes`` catches it with 0 of 16 codes at every corner: each window reads the complement of its code (run at ff4b7ec).
+
+Trimmed OTA
+-----------
+
+``benches/trimmed.sp`` lets the extracted bank drive the extracted OTA's TRIM[3:0] from Q[3:0]. The supply ramps from 0 V over 10 us, and the bank reads the codes 0, 3, 8 and 11 in windows of 20 us, each read as in ``benches/read.sp``. The OTA is a unity-gain follower into 10 pF at mid-supply, so its input less its output is its offset to within a part in its open-loop gain, and the offset is the mean over the last 2 us of each window. A second OTA in the same deck, whose TRIM comes from sources that step to each window's code as the bank decides, is the reference. ``spar trimmed`` takes the largest difference, over codes 3, 8 and 11, between the two OTAs' shifts from code 0, and the row ``trimmed_shift`` holds it under 0.2 mV at tt. It runs at tt only, because it checks the order, sense and polarity of the bank's outputs on TRIM, which no corner changes. The shift at each code and corner is the trim rows' of the OTA, and the read at each corner is ``read_codes``.
+
+=====  ====================  ===========================
+Code   Bank-trimmed (mV)     Trimmed from sources (mV)
+=====  ====================  ===========================
+0      0.0597                0.0597
+3      3.9990                3.9990
+8      0.0596                0.0596
+11     -3.8795               -3.8795
+=====  ====================  ===========================
+
+Figures of the run at commit ff4b7ec at tt. Codes 3, 8 and 11 all catch the bits in reverse order, codes 3 and 11 a swapped sign bit, and codes 8 and 11 inverted outputs (in ``tests/trimmed_command.rs``, from the trim testbench's figures).
+
+Bank second methods
+-------------------
+
+The read margin at tt, 245.89 mV, is compared with the bit's hand figure: the read current from the unit counts, 100 uA, times the smaller distance of a stated state from the reference, 239.96 mV, less three sigma of the comparator's offset, 5.53 mV, which gives 234.42 mV. The two must lie within 15 mV (``tests/crosscheck.rs``, run at ba099b8). The testbench has no mismatch, so it holds none of the offset, and the mirror's error adds 2%.
+
+The reference OTA of the trimmed testbench is compared with the trim testbench, which finds the offset with a DC servo at an operating point. At codes 0, 3, 8 and 11 the two agree within 0.6 uV (0.0597, 3.9989, 0.0597 and -3.8801 mV under the servo), and they must agree within 0.02 mV.

@@ -15,6 +15,7 @@ const VALUES: &str = "build/signoff/ota/spec/values.csv";
 const EXTRACTED: &str = "build/extracted/ota.spice";
 const FUSE_VALUES: &str = "build/signoff/fuse/spec/values.csv";
 const FUSE_EXTRACTED: &str = "build/extracted/fuse_bit.spice";
+const BANK_EXTRACTED: &str = "build/extracted/fuse_bank.spice";
 
 fn scratch(name: &str) -> PathBuf {
     let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("crosscheck").join(name);
@@ -440,9 +441,28 @@ fn trimmed_reference_against_the_trim_bench() {
     let read = |path: &str| std::fs::read_to_string(path).unwrap_or_else(|e| panic!("{path}: {e}; run the sign-off first"));
     let servo = trim::read_codes(&read("build/signoff/ota/spec/trim/tt/run.log")).unwrap();
     let follower = trimmed::read_codes(&read("build/signoff/fuse/spec/trimmed/tt/run.log")).unwrap();
-    for code in REQUIRED {
-        let reference = follower[code].as_ref().unwrap().reference_mv;
+    assert!(REQUIRED.iter().all(|&code| follower[code].is_some()));
+    for (code, reading) in follower.iter().enumerate().filter_map(|(c, r)| r.as_ref().map(|r| (c, r))) {
+        let reference = reading.reference_mv;
         println!("code {code}: {reference:.4} mV as a follower, {:.4} mV under the servo", servo[code]);
         assert!((reference - servo[code]).abs() < 0.02, "code {code}: {reference} mV against {} mV", servo[code]);
+    }
+}
+
+#[test]
+#[ignore = "reads the table of signoff run signoff/fuse.toml and the netlist of signoff extract, made by make crosscheck"]
+fn bank_margin_against_the_operating_point_at_each_corner() {
+    // every bit in both states at the operating point with READ high and CLK low, settled as the
+    // inputs must be before CLK rises, against the least difference the bench finds at the decisions
+    let text = std::fs::read_to_string(FUSE_VALUES).unwrap_or_else(|e| panic!("{FUSE_VALUES}: {e}; run the sign-off first"));
+    let values = read_values(&text).unwrap();
+    for corner in CORNERS {
+        let margin = pick(&values, "read_margin", corner.name, "layout").unwrap()[0];
+        let op = second_on("bank_margin", &corner, BANK_EXTRACTED);
+        let states = ["blown0_mv", "intact1_mv", "blown2_mv", "intact3_mv", "intact0_mv", "blown1_mv", "intact2_mv", "blown3_mv"];
+        let least = states.iter().map(|s| op[*s]).fold(f64::INFINITY, f64::min);
+        println!("fuse_bank at {}: margin {margin:.2} mV at the decisions, {least:.2} mV least at the operating point", corner.name);
+        assert!(states.iter().all(|s| op[*s] > 0.0), "{}: a bit reads the wrong way at the operating point", corner.name);
+        assert!((margin / least - 1.0).abs() < 0.02, "{}: {margin} mV at the decisions against {least} mV", corner.name);
     }
 }

@@ -1,16 +1,18 @@
-//! The fuse states of the read testbench: the deck's vsel sources are the generator's, and they
-//! hold each window's code while it is read and its complement on the CLK edge with READ low.
+//! The fuse states of the bank's testbenches: the decks' sources are the generator's, and in the
+//! read testbench they hold each window's code while it is read and its complement on the CLK edge
+//! with READ low.
 
 use std::process::Command;
 
 const DECK: &str = include_str!("../benches/read.sp");
+const TRIMMED: &str = include_str!("../benches/trimmed.sp");
 
-/// The lines of every vsel source in the deck, with their continuation lines.
+/// The lines of every vsel and vref source in the deck, with their continuation lines.
 fn sel_lines(deck: &str) -> Vec<String> {
     let mut out = Vec::new();
     let mut inside = false;
     for line in deck.lines() {
-        if line.starts_with("vsel") {
+        if line.starts_with("vsel") || line.starts_with("vref") {
             inside = true;
         } else if !line.starts_with('+') {
             inside = false;
@@ -24,9 +26,12 @@ fn sel_lines(deck: &str) -> Vec<String> {
 
 /// (time in s, level) of source `bit`, read from the deck.
 fn points(deck: &str, bit: usize) -> Vec<(f64, f64)> {
+    points_named(deck, &format!("vsel{bit} "))
+}
+
+fn points_named(deck: &str, head: &str) -> Vec<(f64, f64)> {
     let lines = sel_lines(deck);
-    let head = format!("vsel{bit} ");
-    let start = lines.iter().position(|l| l.starts_with(&head)).unwrap_or_else(|| panic!("no vsel{bit} in the deck"));
+    let start = lines.iter().position(|l| l.starts_with(head)).unwrap_or_else(|| panic!("no {head}in the deck"));
     let mut text = lines[start].clone();
     for more in lines[start + 1..].iter().take_while(|l| l.starts_with('+')) {
         text.push(' ');
@@ -34,11 +39,17 @@ fn points(deck: &str, bit: usize) -> Vec<(f64, f64)> {
     }
     let inner = text.split_once("pwl(").unwrap().1.trim_end().strip_suffix(')').unwrap();
     let words: Vec<&str> = inner.split_whitespace().collect();
-    assert_eq!(words.len() % 2, 0, "vsel{bit} has an odd count of words");
+    assert_eq!(words.len() % 2, 0, "{head}has an odd count of words");
     words
         .chunks(2)
         .map(|pair| (pair[0].strip_suffix('u').unwrap().parse::<f64>().unwrap() * 1e-6, pair[1].parse::<f64>().unwrap()))
         .collect()
+}
+
+/// (time in s, 0 or 1) of the reference OTA's source TREF`bit`, whose high level is {vdd}.
+fn ref_points(deck: &str, bit: usize) -> Vec<(f64, f64)> {
+    let renamed = deck.replace(&format!("vref{bit} tref{bit}"), &format!("vsel{bit}x sel{bit}x")).replace("{vdd}", "1");
+    points_named(&renamed, &format!("vsel{bit}x "))
 }
 
 fn level(points: &[(f64, f64)], t: f64) -> u32 {
@@ -50,13 +61,37 @@ fn sel_code(deck: &str, t: f64) -> u32 {
     (0..4).map(|bit| level(&points(deck, bit), t) << bit).sum()
 }
 
-#[test]
-fn the_deck_holds_the_generators_sources() {
+fn typed(bench: &str) -> Vec<String> {
     let python = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".into());
-    let out = Command::new(python).arg("benches/read_fuses.py").output().expect("python starts");
+    let out = Command::new(python).args(["benches/fuse_sources.py", bench]).output().expect("python starts");
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
-    let typed: Vec<String> = String::from_utf8(out.stdout).unwrap().lines().map(String::from).collect();
-    assert_eq!(sel_lines(DECK), typed);
+    String::from_utf8(out.stdout).unwrap().lines().map(String::from).collect()
+}
+
+#[test]
+fn the_decks_hold_the_generators_sources() {
+    assert_eq!(sel_lines(DECK), typed("read"));
+    assert_eq!(sel_lines(TRIMMED), typed("trimmed"));
+}
+
+#[test]
+fn the_generator_refuses_an_unknown_bench() {
+    let python = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".into());
+    let out = Command::new(python).args(["benches/fuse_sources.py", "nobench"]).output().expect("python starts");
+    assert!(!out.status.success());
+    assert!(String::from_utf8_lossy(&out.stderr).contains("no testbench named"));
+}
+
+#[test]
+fn the_trimmed_windows_read_their_codes_and_the_reference_follows() {
+    let us = 1e-6;
+    for (window, code) in [0u32, 3, 8, 11, 5, 14].into_iter().enumerate() {
+        let start = 14.0 + 12.0 * window as f64;
+        let fuses: u32 = (0..4).map(|bit| level(&points(TRIMMED, bit), (start + 1.2) * us) << bit).sum();
+        assert_eq!(fuses, code, "window {window} at its read");
+        let reference: u32 = (0..4).map(|bit| level(&ref_points(TRIMMED, bit), (start + 11.0) * us) << bit).sum();
+        assert_eq!(reference, code, "window {window}: the reference OTA's code");
+    }
 }
 
 #[test]

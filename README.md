@@ -13,13 +13,14 @@ The blocks built on it are a folded-cascode OTA (3.3 V, 10 pF), a 4-bit trim-fus
 | `make rules` | `scripts/rules.py` on every built GDS: the farthest N+ diffusion from a substrate tie (LU.b) and the least space beside wide lines (M1.e, Mn.e, M1.f, Mn.f, TM2.bR), each with its margin |
 | `make test` | `cargo test`, `make`, `make check`, `make rules`, `signoff run` on every configuration, the second methods against the sign-off's figures, then prints `signoff/pending` |
 
-Both install what they need that is missing (`poppler-utils` from Debian, for the rule-table test). `make committed` copies the built SPICE, LEF, intent views and `kprime.toml` over the committed ones in `views/` after a deliberate change, `make cells` redraws the cells and the schematic from the committed `kprime.toml` without characterising, `make studies` runs the studies in `studies/`, `make bench-check` times `spar check` against the kit's KLayout LVS on `ota_fold`, and `make picture` draws `build/gds/ota.gds` to `doc/ota_layout.png` and `build/gds/fuse_bit.gds` to `doc/fuse_layout.png` with KLayout's Python (`$PYTHON_EXE`). The last three are kept out of CI.
+Both install what they need that is missing (`poppler-utils` from Debian, for the rule-table test). `make committed` copies the built SPICE, LEF, intent views and `kprime.toml` over the committed ones in `views/` after a deliberate change, `make cells` redraws the cells and the schematic from the committed `kprime.toml` without characterising, `make studies` runs the studies in `studies/`, `make bench-check` times `spar check` against the kit's KLayout LVS on `ota_fold`, and `make picture` draws `build/gds/ota.gds` to `doc/ota_layout.png` `build/gds/fuse_bit.gds` to `doc/fuse_layout.png`, and `build/gds/fuse_bank.gds` to `doc/fuse_bank_layout.png` and, its left 180 um, `doc/fuse_bank_detail.png`, with KLayout's Python (`$PYTHON_EXE`). The last three are kept out of CI.
 
 | `spar` command | does |
 |---|---|
 | `spar characterise` | fits K' of each hv device role from ngspice operating points and iterates with the sizing until gm1 agrees within 2% (`build/kprime.toml`) |
 | `spar size` | prints what the sizing procedure returns from `views/kprime.toml`, then the fuse bit's figures: the comparator's offset at each corner (its gain from an operating point), the margin at each corner from the hand formula, and the read path's operating point with each stated fuse (`--runs DIR` holds those runs, `build/size` by default) |
 | `spar swing LOG --min-db GAIN` | reads the points of a run of the `swing` bench and prints the lowest and highest OUT reached from mid-supply at which the open-loop gain still meets GAIN; `signoff` runs it after each run of the bench |
+| `spar trimmed LOG` | reads the offsets of the bank-trimmed OTA and of the OTA trimmed from sources at each code from a run of the `trimmed` bench, and prints the largest difference between their shifts from code 0 (`shift_error_mv`); `signoff` runs it after each run of the bench |
 | `spar trim LOG` | reads the offset at each of the 16 codes from a run of the `trim` bench and prints the figures of the trim rows (sign count, code 8 against code 0, full scale each way, and each step over the mean step); `signoff` runs it after each run of the bench |
 | `spar build` | sizes the OTA, runs its operating-point check at three corners, and writes the views |
 | `spar check CELL.gds CELL.toml` | the intent check: centroids, dummies and their sizes, the placement of the gates, rings and rppd unit sizes read from the GDS against the manifest (`doc/intent_check.rst`) |
@@ -28,7 +29,7 @@ Both install what they need that is missing (`poppler-utils` from Debian, for th
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS with Magic and Netgen, extraction, the LEF check, the benches over corners and mismatch, the rebuilt views and the faults (`missing_dummy`, `narrow_dummy`, `pair_gate_moved`, `ring_gap` and `pair_ring_unjoined` through `make check`, `trim_sign_swapped` through the trim bench, and `powerup_cap_removed` through the fuse bit's power-up bench) |
+| `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS with Magic and Netgen, extraction, the LEF check, the benches over corners and mismatch, the rebuilt views and the faults (`missing_dummy`, `narrow_dummy`, `pair_gate_moved`, `ring_gap` and `pair_ring_unjoined` through `make check`, `trim_sign_swapped` through the trim bench, `powerup_cap_removed` through the fuse bit's power-up bench, and `clk_ungated` through the fuse bank's read bench) |
 | cargo and rustc | the library and the `spar` command |
 | ngspice | the characterisation, the sizing's operating-point check, the second methods and the studies, and called by `signoff` |
 | Magic, Netgen, KLayout | called by `signoff`; KLayout's Python module (`$PYTHON_EXE`, with numpy) also runs `scripts/rules.py` and draws the layout picture (`scripts/render_layout.py`) |
@@ -49,6 +50,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `fuse_read` | read path of one fuse bit: read sources MPD, MPF, MPR (hv PMOS, units of 5 um / 2 um, 1, 10 and 10 units) one island a unit in a symmetric order, one dummy at each end, n-well ring on VDD; below it the select pair MSF, MSR (hv NMOS, 2 x 5 um / 0.5 um each) on single-finger islands as A B B A, one dummy at each end, p+ ring on VSS; beside it RREF (4 rppd units of 2 um x 4.76 um in series, 2.6 kOhm, from REF to VSS) with a dummy unit at each end in a p+ ring of its own | VDD VSS IBIAS READ F REF | 71.5 um x 23.3 um |
 | `fuse_comparator` | READ hold, clock gate, comparator, latch and output of one fuse bit: READ passed to RH while CLK is low and held while it is high (MK1, MK2, MT1, MT2 and MH1 to MH6), ENB = NAND(CLK, RH) (MG1 to MG4), a PMOS-input StrongARM comparator with its input pair MC1, MC2 (hv PMOS, 4 x 4 um / 1 um each) as A B B A with one dummy at each end and a weak tail MCT (2 x 0.3 um / 2 um), inverters of its outputs, a NAND latch whose QB half is the stronger (MLA1 to MLB4, and MCAP from QB to VDD) and the output inverter; PMOS in an n-well ring on VDD, NMOS in a p+ ring on VSS, the comparator mirror-symmetric about the input pair's axis | VDD VSS F REF READ CLK Q | 46.76 um x 24.88 um |
 | `fuse_bit` | one bit of the trim-fuse read path, flat: `fuse_read` on the left, `fuse_comparator` on the right, F, READ, REF and CLK on Metal3 columns between them, F, READ and CLK out to the bottom edge; its schematic is the device lines of both cells, the devices of `design::fuse` and the cells' dummies | VDD VSS IBIAS F READ CLK Q | 122.26 um x 24.88 um |
+| `fuse_bank` | the four-bit trim-fuse read path: an hv NMOS mirror (MBD and the sinks MB0 to MB3, each of 2 units of 5 um / 4 um, one ratioed group with a dummy at each end in a p+ ring on VSS) that draws 10 uA from each bit's IBIAS on PG0 to PG3, and four `fuse_bit` side by side; READ and CLK on Metal2 buses below the bits, PG0 to PG3 and the supply trunks on Metal2 above and below; its schematic instantiates `fuse_bit` four times (X0 to X3) | VDD VSS IBIAS F0 F1 F2 F3 READ CLK Q0 Q1 Q2 Q3 | 571.25 um x 42.88 um |
 | `ota` | the whole OTA, flat: `ota_tail` at the bottom, `ota_trim_dac` above it, `ota_pair` with `ota_bias` to its left, `ota_fold`, and `ota_mirror` turned over on top, wired in Metal3 with the two branches of each differential path as mirror images; its schematic is the sized design's netlist (M1 to M15, MB1, MB2, R1, R2 and the DAC's devices) | VDD VSS INP INN OUT IBIAS TRIM0 TRIM1 TRIM2 TRIM3 | 315.96 um x 110.86 um |
 
 Members whose sources differ (M6 and M7 on the fold nodes, M8 and M9 on the mirror drains, M13 and M15) cannot share diffusion, so they are drawn as a row of islands: each unit on Activ of its own, the second half of the row in the reverse order and with its diffusion reversed, so that every member's centroid falls on the row's centre. The tail devices share their source but are drawn the same way, so that every unit of the ratio stands on an island of the same shape and the ratio is set by the unit count alone.
@@ -63,9 +65,9 @@ In `fuse_read` the reference RREF runs from REF to VSS, and VSS is also the net 
 
 TRIM[3:0] is a sign-magnitude code. TRIM[2:0] sinks that many LSB currents from one fold node (sized at 0.8 uA, 0.95 uA at tt as built), and TRIM[3] = 1 takes it from F1, which lowers the input offset. Code 0 and code 8 sink nothing. Every bench of the sign-off table ties TRIM to VSS, and `benches/trim.sp` runs all 16 codes. The DAC is described in `doc/ota.rst`.
 
-Inner nets that the intent check needs (C1 and C2 in `ota_mirror`, PXA and PXB in `ota_bias`, TREF, TD0 to TD2, TN and TRIM3B in `ota_trim_dac`, SF and SR in `fuse_read`, and CLKB, RH, RHB, NK1, NK2, ENB, NG, TS, X1, X2, O1, O2, S1B, S2B, QI, QB, NA and NB in `fuse_comparator`, with REF in `fuse_bit`) are named by text on the metal's text layer only, and are not ports.
+Inner nets that the intent check needs (C1 and C2 in `ota_mirror`, PXA and PXB in `ota_bias`, TREF, TD0 to TD2, TN and TRIM3B in `ota_trim_dac`, SF and SR in `fuse_read`, and CLKB, RH, RHB, NK1, NK2, ENB, NG, TS, X1, X2, O1, O2, S1B, S2B, QI, QB, NA and NB in `fuse_comparator`, with REF in `fuse_bit`, and PG0 to PG3 in `fuse_bank`) are named by text on the metal's text layer only, and are not ports.
 
-The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a drawn size (`pair_w`, `pair_l`, `fold_w`, `fold_l`, the rppd unit's `res_w` and `res_l`, and `dummies` and `tail_reference` as counts), and `--target KEY=VALUE` a design target (`slew_vus`, `load_pf`, `gbw_mhz`, `fold_factor`, `vsat`). A size off the 5 nm grid or outside the model range or the layout rules, a ratio that is no whole number of units, a target that the procedure refuses, or a design that fails the operating-point check is refused and no view is written. The design, its sizing and its figures are described in `doc/ota.rst`, and the fuse bit in `doc/fuse.rst`.
+The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a drawn size (`pair_w`, `pair_l`, `fold_w`, `fold_l`, the rppd unit's `res_w` and `res_l`, and `dummies` and `tail_reference` as counts), and `--target KEY=VALUE` a design target (`slew_vus`, `load_pf`, `gbw_mhz`, `fold_factor`, `vsat`). A size off the 5 nm grid or outside the model range or the layout rules, a ratio that is no whole number of units, a target that the procedure refuses, or a design that fails the operating-point check is refused and no view is written. The design, its sizing and its figures are described in `doc/ota.rst`, and the fuse bit and the bank in `doc/fuse.rst`.
 
 ## Layout of the repository
 
@@ -75,13 +77,13 @@ The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a
 | `src/views/` | the SPICE, GDS and LEF writers and `intent` (the manifest) |
 | `src/check/` | the intent check: reading and flattening the GDS, devices and nets, then a file for each decision |
 | `src/design/` | `sizing` (the procedure), `ota` (sized devices, netlist, operating-point check), `trim` (the DAC's devices and its LSB from the simulated offset slope), `fuse` (the fuse bit's devices, its hand margins and comparator offset, and its read path's operating-point check), `offset` (hand sum) and `characterise` |
-| `src/sim/` | `ngspice` (runs and their figures), `crosscheck` (the second methods), and `swing` and `trim`, which read the figures of those benches from their logs |
-| `src/cells/` | a file for each cell of the OTA (`ota_pair`, `ota_fold`, `ota_tail`, `ota_mirror`, `ota_bias`, `ota_trim_dac`), `ota` (the whole OTA from its cells), `fuse_read`, `fuse_comparator` and `fuse_bit` (one bit of the fuse read path), and the drawn sizes and the writing of views in `cells/mod.rs` |
+| `src/sim/` | `ngspice` (runs and their figures), `crosscheck` (the second methods), and `swing`, `trim` and `trimmed`, which read the figures of those benches from their logs |
+| `src/cells/` | a file for each cell of the OTA (`ota_pair`, `ota_fold`, `ota_tail`, `ota_mirror`, `ota_bias`, `ota_trim_dac`), `ota` (the whole OTA from its cells), `fuse_read`, `fuse_comparator` and `fuse_bit` (one bit of the fuse read path), `fuse_bank` (the four-bit bank), and the drawn sizes and the writing of views in `cells/mod.rs` |
 | `src/bin/spar.rs` | the `spar` command |
 | `views/` | committed SPICE, LEF and intent views and `kprime.toml`, held equal to `build/` by `[[rebuilt]]` |
-| `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply`, and `openloop` (open-loop gain under a DC servo and the tail source's headroom over its saturation voltage, at input common modes of 1.2 V and VDD - 0.6 V), `psrr` and `cmrr` (the gain from VDD, from VSS and from the input common mode to OUT against the open-loop gain, under the same servo) `swing` (the open-loop gain with OUT held at each point from 0.2 V to VDD - 0.2 V) `trim` (the offset at each of the 16 trim codes), and for the fuse bit `read_bit` (power-up, a read of each stated fuse compared after READ falls and CLK pulses again, CLK pulses with READ low, and READ rising while CLK is high) and `powerup` (supply ramps of 1 ms and 100 ms over mismatch samples) |
+| `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply`, and `openloop` (open-loop gain under a DC servo and the tail source's headroom over its saturation voltage, at input common modes of 1.2 V and VDD - 0.6 V), `psrr` and `cmrr` (the gain from VDD, from VSS and from the input common mode to OUT against the open-loop gain, under the same servo) `swing` (the open-loop gain with OUT held at each point from 0.2 V to VDD - 0.2 V) `trim` (the offset at each of the 16 trim codes), and for the fuse bit `read_bit` (power-up, a read of each stated fuse compared after READ falls and CLK pulses again, CLK pulses with READ low, and READ rising while CLK is high) and `powerup` (supply ramps of 1 ms and 100 ms over mismatch samples), and for the bank `read` (power-up, the 16 codes, each compared after READ falls and CLK pulses again with the fuse elements at the complement, and a CLK train with READ low; its fuse sources typed out by `read_fuses.py`) and `trimmed` (the bank's Q on the OTA's TRIM against an OTA trimmed from sources, at codes 0, 3, 8 and 11) |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | Rust tests (among them the second methods for R1, R2, the tail ratios and the read current and RREF of `fuse_read` in `second_cells.rs`, the fuse bit's hand margins and comparator offset in `fuse_sizing.rs`, `swing_command.rs` for `spar swing` and `trim_command.rs` for `spar trim`), the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, the generator of the rule cases in `tests/cases/rules/`, and the fault patches in `tests/faults/` |
+| `tests/` | Rust tests (among them the second methods for R1, R2, the tail ratios and the read current and RREF of `fuse_read` in `second_cells.rs`, the fuse bit's hand margins and comparator offset in `fuse_sizing.rs`, `swing_command.rs` for `spar swing`, `trim_command.rs` for `spar trim`, `trimmed_command.rs` for `spar trimmed`, and `read_bench.rs` for the read bench's fuse sources), the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, the generator of the rule cases in `tests/cases/rules/`, and the fault patches in `tests/faults/` |
 | `scripts/` | `rules.py`, the project's own measure of LU.b and the wide-line spacing rules on a GDS (`doc/ota.rst`), and `render_layout.py`, a PNG of a cell's GDS with the main layers in distinct colours |
 | `studies/` | short simulations run outside CI |
-| `doc/` | the OTA, the fuse bit, the intent check, the design review table and the changes to the plan |
+| `doc/` | the OTA, the fuse bit and the bank, the intent check, the design review table and the changes to the plan |
