@@ -49,22 +49,28 @@ bf1 f1 0 i = v(f1) / (v(sel1) > 0.5 ? r_fuse_blown : r_fuse_intact)
 bf2 f2 0 i = v(f2) / (v(sel2) > 0.5 ? r_fuse_blown : r_fuse_intact)
 bf3 f3 0 i = v(f3) / (v(sel3) > 0.5 ? r_fuse_blown : r_fuse_intact)
 
-* In each window: READ up at 0.2 us, Q compared with the previous code at 1.1 us, CLK up at 1.2 us
-* and down at 2.2 us, READ down at 2.5 us, CLK up again at 3.0 us and down at 3.5 us, and Q
-* compared with the code at 3.9 us. After the last window, four CLK pulses with READ low from
-* 78.5 us, and Q compared again at 82.6 us.
-vread read 0 pulse(0 {vdd} 14.2u 10n 10n 2.29u 4u 16)
+* In each window: READ up at 0.2 us, Q compared with the previous code at 1.1 us, CLK up at 1.2 us,
+* Q compared with the code at 2.1 us, CLK down at 2.2 us, READ down at 2.5 us, CLK up again at
+* 3.0 us and down at 3.5 us, and Q compared with the code at 3.9 us. After the last window, four
+* CLK pulses with READ low from 78.5 us, and Q compared again at 82.6 us. Then READ edges while
+* CLK is high: CLK high from 83 us to 84.5 us with READ rising at 83.5 us, which must fire nothing,
+* and CLK high from 85 us to 86 us, which reads 1000, with READ falling at 85.5 us, which must
+* fire nothing more.
+vreadwin readwin 0 pulse(0 {vdd} 14.2u 10n 10n 2.29u 4u 16)
+vreadedge readedge 0 pwl(0 0 83.5u 0 83.51u {vdd} 85.5u {vdd} 85.51u 0)
+bread read 0 v = v(readwin) + v(readedge)
 vclkread clkread 0 pulse(0 {vdd} 15.2u 10n 10n 0.99u 4u 16)
 vclkheld clkheld 0 pulse(0 {vdd} 17u 10n 10n 0.49u 4u 16)
 vtrain clktrain 0 pulse(0 {vdd} 78.5u 10n 10n 0.49u 1u 4)
-bclk clk 0 v = v(clkread) + v(clkheld) + v(clktrain)
+vclkedge clkedge 0 pwl(0 0 83u 0 83.01u {vdd} 84.5u {vdd} 84.51u 0 85u 0 85.01u {vdd} 86u {vdd} 86.01u 0)
+bclk clk 0 v = v(clkread) + v(clkheld) + v(clktrain) + v(clkedge)
 
 xdut vdd 0 ibias f0 f1 f2 f3 read clk q0 q1 q2 q3 fuse_bank
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 1n 83u 0 20n
+tran 1n 87u 0 20n
 let supply = v(vdd)[length(v(vdd)) - 1]
 let high = 0.9 * supply
 let low = 0.1 * supply
@@ -89,6 +95,7 @@ let powerup_ok = powerup_code eq 0
 
 let codes_ok = 0
 let early_ok = 0
+let loaded_ok = 0
 let quiet_ok = 0
 let margin_mv = 1e6
 let previous = 0
@@ -99,7 +106,8 @@ while i lt 16
   let before = start + 1.1u
   let first = start + 1u
   let last = start + 2.2u
-  let quiet_from = start + 2.9u
+  let loaded = start + 2.1u
+  let quiet_from = start + 2.3u
   let quiet_to = start + 3.7u
   let compare = start + 3.9u
   * the decision: ENB of each bit falls through 90 % of the supply after the first CLK edge
@@ -134,9 +142,11 @@ while i lt 16
     let margin_mv = worst
   end
 
-  * Q still at the previous code after READ rose, every ENB high through the CLK pulse with READ
-  * low, and Q at the code at the end of the window
+  * Q still at the previous code after READ rose, at the code while CLK is high, every ENB high
+  * from after the first CLK pulse through READ falling and the pulse with READ low, and Q at the
+  * code at the end of the window
   meas tran early_code find qcode at = $&before
+  meas tran loaded_code find qcode at = $&loaded
   meas tran quiet0 min enb0 from = $&quiet_from to = $&quiet_to
   meas tran quiet1 min enb1 from = $&quiet_from to = $&quiet_to
   meas tran quiet2 min enb2 from = $&quiet_from to = $&quiet_to
@@ -144,6 +154,9 @@ while i lt 16
   meas tran code_read find qcode at = $&compare
   if early_code eq previous
     let early_ok = early_ok + 1
+  end
+  if loaded_code eq code
+    let loaded_ok = loaded_ok + 1
   end
   if (quiet0 gt high) & (quiet1 gt high) & (quiet2 gt high) & (quiet3 gt high)
     let quiet_ok = quiet_ok + 1
@@ -161,11 +174,34 @@ meas tran held_code find qcode at=82.6u
 let held_ok = held_code eq 7
 echo "after the train: read $&held_code"
 
+* READ rising while CLK is high fires nothing, the next rising CLK reads 1000, and READ falling
+* while CLK is high fires nothing more
+meas tran edge_quiet0 min enb0 from = 82.9u to = 84.6u
+meas tran edge_quiet1 min enb1 from = 82.9u to = 84.6u
+meas tran edge_quiet2 min enb2 from = 82.9u to = 84.6u
+meas tran edge_quiet3 min enb3 from = 82.9u to = 84.6u
+meas tran edge_held find qcode at = 84.4u
+meas tran edge_read find qcode at = 86.4u
+* with READ held, each ENB stays low until CLK falls, though READ has fallen
+meas tran edge_low0 max enb0 from = 85.1u to = 85.95u
+meas tran edge_low1 max enb1 from = 85.1u to = 85.95u
+meas tran edge_low2 max enb2 from = 85.1u to = 85.95u
+meas tran edge_low3 max enb3 from = 85.1u to = 85.95u
+let edge_ok = 0
+if (edge_quiet0 gt high) & (edge_quiet1 gt high) & (edge_quiet2 gt high) & (edge_quiet3 gt high) & (edge_held eq 7) & (edge_read eq 8)
+  if (edge_low0 lt low) & (edge_low1 lt low) & (edge_low2 lt low) & (edge_low3 lt low)
+    let edge_ok = 1
+  end
+end
+echo "read edges while CLK is high: held $&edge_held, then read $&edge_read"
+
 echo "powerup_ok = $&powerup_ok"
 echo "codes_ok = $&codes_ok"
 echo "early_ok = $&early_ok"
+echo "loaded_ok = $&loaded_ok"
 echo "quiet_ok = $&quiet_ok"
 echo "held_ok = $&held_ok"
+echo "edge_ok = $&edge_ok"
 echo "margin_mv = $&margin_mv"
 .endc
 .end

@@ -197,6 +197,29 @@ mod tests {
         assert_eq!([reversed(3), reversed(8), reversed(11)], [12, 1, 13]);
     }
 
+    /// A log of the codes that the trimmed bench reads, 0, 3, 8, 11, 5 and 14.
+    fn bench_log(bank: impl Fn(usize) -> f64) -> String {
+        let mut text = String::new();
+        for code in [0, 3, 8, 11, 5, 14] {
+            text.push_str(&line(code, bank(code), GOOD[code]));
+        }
+        text
+    }
+
+    #[test]
+    fn the_benchs_codes_catch_q0_q1_swapped_and_q2_lost() {
+        // 0, 3, 8 and 11 alone never set bit 2 and never part bits 0 and 1; 5 and 14 do both
+        let swapped = |c: usize| (c & !3) | ((c & 1) << 1) | ((c >> 1) & 1);
+        let lost = |c: usize| c & !4;
+        for (name, wrong) in [("Q0 and Q1 swapped", &swapped as &dyn Fn(usize) -> usize), ("Q2 lost", &lost)] {
+            let four = figures(&log(|c| GOOD[wrong(c)]));
+            assert!(four.shift_error_mv < 1e-9, "{name} with 0, 3, 8 and 11 alone: {four:?}");
+            let six = figures(&bench_log(|c| GOOD[wrong(c)]));
+            assert!(six.shift_error_mv > 1.0 && [5, 14].contains(&six.worst_code), "{name}: {six:?}");
+        }
+        assert_eq!([swapped(5), swapped(14), lost(5), lost(14)], [6, 13, 1, 10]);
+    }
+
     #[test]
     fn missing_repeated_or_garbled_codes_fail() {
         let good = log(|c| GOOD[c]);
