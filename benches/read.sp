@@ -176,10 +176,18 @@ echo "after the train: read $&held_code"
 
 * READ rising while CLK is high fires nothing, the next rising CLK reads 1000, and READ falling
 * while CLK is high fires nothing more
-meas tran edge_quiet0 min enb0 from = 82.9u to = 84.6u
-meas tran edge_quiet1 min enb1 from = 82.9u to = 84.6u
-meas tran edge_quiet2 min enb2 from = 82.9u to = 84.6u
-meas tran edge_quiet3 min enb3 from = 82.9u to = 84.6u
+* As CLK falls with READ high, RH takes READ while CLK is still falling, and ENB dips for a few ns
+* (to 83 % of the supply at ff_cold) with the reset devices still on. A firing is therefore judged by
+* the comparator's outputs, which stay at VSS unless it evaluates.
+let fired0 = 0.5 * (v(xdut.x0.o1) + v(xdut.x0.o2) + abs(v(xdut.x0.o1) - v(xdut.x0.o2)))
+let fired1 = 0.5 * (v(xdut.x1.o1) + v(xdut.x1.o2) + abs(v(xdut.x1.o1) - v(xdut.x1.o2)))
+let fired2 = 0.5 * (v(xdut.x2.o1) + v(xdut.x2.o2) + abs(v(xdut.x2.o1) - v(xdut.x2.o2)))
+let fired3 = 0.5 * (v(xdut.x3.o1) + v(xdut.x3.o2) + abs(v(xdut.x3.o1) - v(xdut.x3.o2)))
+meas tran edge_quiet0 max fired0 from = 82.9u to = 84.6u
+meas tran edge_quiet1 max fired1 from = 82.9u to = 84.6u
+meas tran edge_quiet2 max fired2 from = 82.9u to = 84.6u
+meas tran edge_quiet3 max fired3 from = 82.9u to = 84.6u
+meas tran edge_dip0 min enb0 from = 82.9u to = 84.6u
 meas tran edge_held find qcode at = 84.4u
 meas tran edge_read find qcode at = 86.4u
 * with READ held, each ENB stays low until CLK falls, though READ has fallen
@@ -188,7 +196,7 @@ meas tran edge_low1 max enb1 from = 85.1u to = 85.95u
 meas tran edge_low2 max enb2 from = 85.1u to = 85.95u
 meas tran edge_low3 max enb3 from = 85.1u to = 85.95u
 let edge_ok = 0
-if (edge_quiet0 gt high) & (edge_quiet1 gt high) & (edge_quiet2 gt high) & (edge_quiet3 gt high) & (edge_held eq 7) & (edge_read eq 8)
+if (edge_quiet0 lt low) & (edge_quiet1 lt low) & (edge_quiet2 lt low) & (edge_quiet3 lt low) & (edge_held eq 7) & (edge_read eq 8)
   if (edge_low0 lt low) & (edge_low1 lt low) & (edge_low2 lt low) & (edge_low3 lt low)
     let edge_ok = 1
   end
