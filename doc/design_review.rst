@@ -470,8 +470,8 @@ The review was given only the plan and the section of the changes to the plan on
    * - The bank's bias line needs its ratio and direction
      - medium
      - Four bits on one IBIAS line draw 40 uA. A bank that mirrored its 10 uA reference 1:1 into the line would read at 25 uA a bit and leave about 54 mV of margin, under the 100 mV row. The bit's current flows out of its IBIAS pin, the other way from the OTA's.
-     - The changes to the plan give both: the bank sinks four times its reference from the bits' line through an NMOS mirror of its own.
-     - The bank's ``read`` testbench, not written yet (``unbuilt:bench:read``).
+     - The changes to the plan give both. The bank as built gives each bit a sink of its own (see Review of the fuse bank), so each bit draws its 10 uA as it does alone.
+     - The bank's ``read`` testbench (rows ``read_codes`` and ``read_margin``) and ``bank_margin_against_the_operating_point_at_each_corner``.
    * - The weak tail buys an offset that the margin does not need
      - low
      - With the strong tail the offset sigma was above 8 mV, which still leaves more than 150 mV of margin.
@@ -497,3 +497,94 @@ The review was given only the plan and the section of the changes to the plan on
      - A long wire to the OTA's TRIM inputs on the latch node would change its power-up balance and its hold.
      - No change: Q is driven by the inverter MOP, MON from QB, so the bank's wiring loads the inverter and not the latch.
      - ``fuse_bit``'s schematic.
+
+Review of the fuse bank
+-----------------------
+
+The review was given only the plan and the section of the changes to the plan on the fuse bank, as it stood at commit ba099b8. It ran no simulation, and each case was worked as a calculation from the plan's and the change's figures. The cases that held were the IBIAS direction against the OTA's, the mirror's error (common to a bit's fuse and reference branches, so it scales the margin and never moves the threshold), the drop along the supply trunks (about 2 mV on VSS at bit 3), the kickback during a read (it adds to the margin), the READ and CLK edges of the windows against the hold, the code order, what ``read_codes`` catches (a stuck bit, swapped F or Q lines, an inverted Q), the complement fuses against a correct bank, the follower against the servo (about 0.2 uV), the 0.2 mV limit against a step of 1.1 mV, the trimmed row at tt only, and the port names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 26 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - The trimmed codes never set TRIM2 and never tell Q0 from Q1
+     - high
+     - In 0, 3, 8 and 11, bit 2 is always 0 and bits 0 and 1 are always equal, so Q0 and Q1 swapped (one step, 1.1 mV at tt) or Q2 lost (four steps) pass the row.
+     - The trimmed testbench reads 0, 3, 8, 11, 5 and 14 in windows of 12 us instead of 20 us, in 86 us against 94 us before. 5 becomes 6 and 14 becomes 13 with Q0 and Q1 swapped, and 1 and 10 with Q2 lost. All 16 codes were not read, to keep the run time.
+     - ``the_benchs_codes_catch_q0_q1_swapped_and_q2_lost`` (``src/sim/trimmed.rs``) and the row ``trimmed_shift``.
+   * - The margin's second method compares unlike quantities
+     - medium
+     - The hand figure subtracts three sigma of the comparator's offset, which a nominal run does not hold, and it cannot see the mirror's error or a read current that has not settled. It ran at tt only.
+     - The hand comparison stays as the issue gives it (245.89 mV against 234.42 mV, within 15 mV). Beside it, each bit's V(F) - V(REF) at the operating point with READ high and CLK low, in both states at codes 0101 and 1010, is compared with the testbench's margin at every corner within 2%.
+     - ``bank_margin_against_the_bits_hand_figure`` and ``bank_margin_against_the_operating_point_at_each_corner`` (``tests/crosscheck.rs``).
+   * - The read testbench never changes READ while CLK is high
+     - medium
+     - Every READ edge of a window falls while CLK is low, so a bank whose clock gate takes READ itself in place of RH passes every row.
+     - After the train, CLK rises with READ low and READ rises while it is high, and every ENB must stay high and Q at 0111; the next CLK pulse reads 1000, and READ falls while it is high, and every ENB must stay low until CLK falls. A run of the testbench at tt on the bank with ENB = NAND(CLK, READ) gave edge_ok 0 and every other figure met (outside the tests). The fault ``read_hold_bypassed`` plants it.
+     - The row ``bank_read_edge`` and the fault ``read_hold_bypassed``.
+   * - Q is compared only at 3.9 us
+     - medium
+     - A latch that loads as READ rises, that is transparent while READ is high, or that loads as CLK falls ends every window right.
+     - Q is compared with the previous code at 1.1 us and with the code at 2.1 us, while CLK is high, and a Q level counts only within 10% of a rail.
+     - The rows ``bank_early`` and ``bank_loaded``.
+   * - The plan's reason for gating CLK does not hold on the extracted bank
+     - medium
+     - The comparator's kickback, about 6 uA, makes a difference of the read's sign across the fuse and the reference with READ low, so an ungated comparator reads the fuse again. The complement fuses are a way to make a wrong load visible, not a model of the chip, and a decision as READ falls came before the complement.
+     - The changes to the plan give the mechanism. Every ENB is checked from 0.1 us after the read's CLK pulse through READ falling and the pulse with READ low, which shows a firing whatever the fuses. The complement stays at 2.6 us. ``bank_hold`` is not given as a second entry of ``clk_ungated``, to keep CI's time, though the fault fails it (held_ok 0 in a run at tt outside the tests).
+     - The row ``bank_gated``, which ``clk_ungated`` fails with quiet_ok 0 (run at tt outside the tests).
+   * - Settling at ss_hot is not gated, and the bank's timing is not stated
+     - medium
+     - A read current 60% settled at the CLK edge would still read every code and leave about 128 mV of margin.
+     - The operating-point comparison at every corner catches it: the margins at the decisions lie within 0.25 mV of the operating point's (245.89 against 245.68 mV at tt, 214.63 against 214.44 mV at ss_hot, 221.61 against 221.76 mV at ff_cold). The testbench's window table gives the timing used. The shortest READ to CLK time at ss_hot was not measured, and the bit's timing study gives F settled within 96.3 ns there.
+     - ``bank_margin_against_the_operating_point_at_each_corner``; ``studies/fuse_timing`` on the bit.
+   * - Power-up to 0000 has no stated mechanism
+     - low
+     - One 10 us ramp of a nominal run proves little about a latch that powers up by its asymmetry.
+     - No change in the bank. Each bit powers up low by its stronger QB half and MCAP, which the bit's row ``bit_powerup_mismatch`` holds over 1 ms and 100 ms ramps in 40 mismatch samples at each corner, against the fault ``powerup_cap_removed``. ``bank_powerup`` samples Q at 13 us, before the first READ at 14.2 us. No ramp rates or samples were run on the bank.
+     - ``bit_powerup_mismatch`` on ``fuse_bit``; ``bank_powerup``.
+   * - The mirror's figures do not add up
+     - low
+     - A 3.5% rise in one sink's current cannot give 5% more margin, and the 2% at 4 um did not say whether it is current or margin.
+     - The 3.5% was one unit alone at 2.0 V and is dropped. The figures given are the bank's margin over the bit's from the sign-off runs: 2.0% at tt, 1.3% at ss_hot and 2.8% at ff_cold.
+     - The sign-off tables of the bit and the bank (Trim-fuse bit, Bank sign-off).
+   * - IBIAS has one sense at the blocks and the other at the bit
+     - low
+     - The bank and the OTA take 10 uA into the pin, and ``fuse_bit`` draws 10 uA out of its pin, which has the same name.
+     - The port tables give each direction and the bank's currents. The bit's pin keeps its name, because ``fuse_bit`` is signed off with it and the bank renames it PGk.
+     - ``doc/fuse.rst`` (Ports, Bank ports).
+   * - The trimmed figure departs from the plan's testbench
+     - low
+     - The plan's testbench prints vos_mv against the code, and the followers have no .nodeset or guard against a false operating point.
+     - No change. The testbench prints both OTAs' offsets at each code in its log and ``spar trimmed`` the figure, as ``spar trim`` does for the trim testbench. The transient starts from 0 V, so no operating point is solved at full supply. The guard of the plan belongs to the sign-off on wire resistance, which is not built (``unbuilt:ota:rc_signoff``).
+     - ``tests/trimmed_command.rs``.
+   * - Port placement for a bank beside the OTA
+     - low
+     - Q crosses the PG buses and the VDD trunk, F crosses the CLK and READ buses, and every supply and control pin is on the left edge.
+     - No change until a level places the bank and the OTA together. The crossings are in the extraction, and the margin at the decisions lies within 0.25 mV of the operating point's at every corner.
+     - ``bank_margin_against_the_operating_point_at_each_corner``.
+   * - Inner net names in the testbenches
+     - low
+     - ngspice names a net inside X0 as x0.ref on the schematic and x0_ref on the flat extraction.
+     - No change: ``signoff`` rewrites xdut.x0.ref to xdut.x0_ref for an extracted cell, and the inner labels of the bank are on the text datatype. F is read at the pin, which is the comparator's gate while the extraction has no wire resistance.
+     - ``signoff run signoff/fuse.toml`` (spec).
+   * - The mirror group's intent is only half checked
+     - low
+     - The review expected the centroid rule to compare only two members, so that an order like 0 0 1 1 D D 2 2 3 3 would pass.
+     - No change: the intent check compares every member's centroid with the first member's and the drawn order with the manifest's sequence ABCDEEDCBA, and ``spar check`` on ``fuse_bank`` reports all five members at one centroid. The split into PG0 to PG3 biases each bit as it is alone, and one shared PG was also refused by the check because the four diodes MPD would share a drain net.
+     - ``spar check`` on ``fuse_bank`` (``make check``).
+   * - A figure of the plan is inconsistent
+     - low
+     - 6.0 mV to 8.4 mV for magnitudes 5 to 7 at ss_hot corresponds to 1.2 mV a step, not the plan's 1.37 mV.
+     - Recorded in the changes to the plan (6.9 mV to 9.6 mV).
+     - The changes to the plan (The fuse bank).
+   * - Project rows and CI time
+     - low
+     - Project rows may not stand pending, and the change gave no run times.
+     - Every project row of the bank is met at every corner it runs. The times are in the sign-off section and the closing of the issue.
+     - ``signoff run signoff/fuse.toml``.
+

@@ -155,7 +155,7 @@ The first comparator had a tail of 2 x 4 um / 0.5 um, which turns the input pair
 Bank
 ----
 
-``fuse_bank`` reads four fuse elements at once. It holds four ``fuse_bit`` cells and an hv NMOS mirror that copies the bank's 10 uA reference into each bit. The mirror's diode MBD takes IBIAS, and each of its four equal sinks MB0 to MB3 draws 10 uA from the diode MPD of one bit, on the nets PG0 to PG3, as the bit's testbench does alone. READ and CLK are shared by all bits, and Qk drives TRIMk of the OTA.
+``fuse_bank`` reads four fuse elements at once. It holds four ``fuse_bit`` cells and an hv NMOS mirror that copies the bank's 10 uA reference into each bit. The mirror's diode MBD takes IBIAS, and each of its four equal sinks MB0 to MB3 draws 10 uA from the diode MPD of one bit, on the nets PG0 to PG3, so every bit is biased as its own testbench biases it. READ and CLK are shared by all bits, and Qk drives TRIMk of the OTA.
 
 ========  =======  ======  ======  =======  =================================================
 Device    Type     W (um)  L (um)  Units    Role
@@ -164,26 +164,28 @@ MBD       hv NMOS  5       4       2        diode on IBIAS
 MB0-MB3   hv NMOS  5       4       2 each   sink of 10 uA from PG0 to PG3, one for each bit
 ========  =======  ======  ======  =======  =================================================
 
-The sinks' drains sit near VDD less a PMOS gate-source voltage, about 2 V above VSS at tt, against the diode's 0.9 V, so channel-length modulation makes each sink draw slightly more than IBIAS. With units of 5 um / 2 um the read margin at tt rose from the bit's 241.12 mV to 253.71 mV, 5.2% (a run of the read testbench on the first drawing of the bank, outside the commits). At 4 um it rises to 245.89 mV, 2.0%. The schematic instantiates ``fuse_bit`` four times as X0 to X3, so that a net inside bit k is named ``xk_NET`` once flattened (for example ``x0_ref``), and the testbenches probe the bits' REF and ENB by those names.
+The sinks' drains sit near VDD less a PMOS gate-source voltage, about 2 V above VSS at tt, against the diode's 0.9 V, so channel-length modulation makes each sink draw slightly more than IBIAS. The error scales a bit's fuse branch and reference branch alike, so it raises the margin and never moves the decision threshold. With units of 5 um / 2 um the margin at tt was 5.2% above the bit's (a run of the read testbench on the first drawing of the bank, outside the commits). With the 4 um units drawn, the bank's margin lies 2.0% above the bit's at tt, 1.3% at ss_hot and 2.8% at ff_cold (the sign-off tables below and above). By the unit counts the bank's VDD draws 40 uA while READ is low (the four diodes MPD) and 840 uA while it is high, besides the 10 uA into IBIAS.
+
+The schematic instantiates ``fuse_bit`` four times as X0 to X3, so that a net inside bit k is named ``xk_NET`` once flattened (for example ``x0_ref``), and the testbenches probe the bits' REF, ENB, O1 and O2 by those names.
 
 Bank ports
 ----------
 
-=========  =========  ============================================================
+=========  =========  ===============================================================
 Port       Direction  Description
-=========  =========  ============================================================
+=========  =========  ===============================================================
 VDD        supply     3.3 V nominal, 3.0 V to 3.6 V, Metal2 at the left edge
 VSS        ground     substrate and p+ rings, Metal2 at the left edge
 IBIAS      input      10 uA into the pin, as the OTA's IBIAS, Metal4 at the left edge
 F0 to F3   inout      fuse elements to VSS, Metal3 at the bottom edge
-READ       input      turns every bit's select devices on and gates its CLK, Metal2
-                      at the left edge
-CLK        input      a rising edge while READ is high reads every bit, Metal2 at
+READ       input      turns every bit's select devices on and gates its CLK, Metal2 at
                       the left edge
+CLK        input      a rising edge while READ is high reads every bit, Metal2 at the
+                      left edge
 Q0 to Q3   output     the code read (Q3 the sign of the trim), Metal3 at the top edge
-=========  =========  ============================================================
+=========  =========  ===============================================================
 
-The subcircuit's port order is VDD VSS IBIAS F0 F1 F2 F3 READ CLK Q0 Q1 Q2 Q3. F[3:0] and Q[3:0] of the plan are named F0 to F3 and Q0 to Q3, as the OTA names TRIM0 to TRIM3.
+The subcircuit's port order is VDD VSS IBIAS F0 F1 F2 F3 READ CLK Q0 Q1 Q2 Q3. F[3:0] and Q[3:0] of the plan are named F0 to F3 and Q0 to Q3, as the OTA names TRIM0 to TRIM3. IBIAS of the bank takes its current into the pin, the other way from the IBIAS pin of ``fuse_bit``, which the bank's nets PG0 to PG3 reach.
 
 Bank layout
 -----------
@@ -194,54 +196,62 @@ Bank layout
 .. image:: fuse_bank_detail.png
    :alt: the bias mirror and bit 0 of fuse_bank
 
-The pictures are drawn from ``build/gds/fuse_bank.gds`` by ``scripts/render_layout.py`` (``make picture``), the second over the left 180 um. The bias mirror stands at the left in a p+ ring of its own: MBD and MB0 to MB3 are one ratioed group of ten single-finger units of 5 um / 4 um in a symmetric order with a dummy at each end. The four bits stand to its right, 4 um apart, bottoms level. Below the bits run the VSS trunk and the READ and CLK buses on Metal2, and above them the buses PG0 to PG3 and the VDD trunk on Metal2. Every bit meets them in the same way. F, READ and CLK leave its bottom edge on Metal3 columns, F on to the bank's bottom edge and READ and CLK onto their buses. PGk comes down a Metal3 column in the space left of bit k into its IBIAS stub, and Qk goes up a Metal3 column in the space to its right to the top edge. Metal1 straps join each ring side on the bank's edges to a trunk, with two rows of vias in the trunk. The cell is 571.25 um by 42.88 um (24495 um2).
+The pictures are drawn from ``build/gds/fuse_bank.gds`` by ``scripts/render_layout.py`` (``make picture``), the second over the left 180 um. The bias mirror stands at the left in a p+ ring of its own: MBD and MB0 to MB3 are one ratioed group of ten single-finger units in the order ABCDEEDCBA, with a dummy at each end, so every member's centroid lies on the group's axis. The four bits stand to its right, 4 um apart, bottoms level. Below the bits run the VSS trunk and the READ and CLK buses on Metal2, and above them the buses PG0 to PG3 and the VDD trunk on Metal2. Every bit meets them in the same way. F, READ and CLK leave its bottom edge on Metal3 columns, F on to the bank's bottom edge and READ and CLK onto their buses. PGk comes down a Metal3 column in the space left of bit k into its IBIAS stub, and Qk goes up a Metal3 column in the space to its right to the top edge. Metal1 straps join each ring side on the bank's edges to a trunk, with two rows of vias in the trunk. The cell is 571.25 um by 42.88 um (24495 um2). Where the bank stands beside the OTA is left to the level that places both.
 
 Reading the bank
 ----------------
 
-``benches/read.sp`` ramps the supply from 0 V over 10 us and compares Q[3:0] with 0000 at 13 us. It then reads the 16 codes in windows of 4 us from 14 us, in the order 8, 9, ..., 15, 0, 1, ..., 7, so that every bit is read both ways after the other state.
+``benches/read.sp`` ramps the supply from 0 V over 10 us and compares Q[3:0] with 0000 at 13 us. It then reads the 16 codes in windows of 4 us from 14 us, in the order 8, 9, ..., 15, 0, 1, ..., 7, so that every bit is read both ways after the other state and both 1010 and 0101 are read.
 
-========  ==================================================
+========  ===============================================================
 Time      Event in a window
-========  ==================================================
+========  ===============================================================
 0         fuse elements set to the window's code
 0.2 us    READ rises
+1.1 us    Q[3:0] compared with the previous code
 1.2 us    CLK rises, and each bit decides
+2.1 us    Q[3:0] compared with the code
 2.2 us    CLK falls
 2.5 us    READ falls
 2.6 us    fuse elements set to the complement of the code
 3.0 us    CLK rises with READ low, which must change nothing
 3.5 us    CLK falls
 3.9 us    Q[3:0] compared with the code
-========  ==================================================
+========  ===============================================================
 
-After the last window four CLK pulses with READ low follow, with the fuse elements at 1000, and Q must still read 0111 at 82.6 us. The testbench prints ``codes_ok`` (codes read back exactly), ``margin_mv`` (each bit's V(F) - V(REF) as its ENB falls through 90% of the supply, in the sense that its state needs, least over every code and bit), ``powerup_ok`` and ``held_ok``. The fuse sources are typed out by ``benches/read_fuses.py``, and ``tests/read_bench.rs`` holds them to it and to the code of each window.
+A Q level counts only within 10% of a rail, and every bit's ENB must stay above 90% of the supply from 2.3 us to 3.7 us. After the last window four CLK pulses with READ low follow, with the fuse elements at 1000, and Q must still read 0111 at 82.6 us. Then CLK is high from 83 us to 84.5 us and READ rises at 83.5 us, which must start no evaluation (each comparator's outputs O1 and O2 stay within 10% of VSS) and leave Q at 0111. The next CLK pulse, from 85 us to 86 us, reads 1000, and READ falls at 85.5 us, which must not end the evaluation: every ENB stays within 10% of VSS until CLK falls. The fuse sources are typed out by ``benches/fuse_sources.py``, and ``tests/read_bench.rs`` holds them to it and to the code of each window.
 
-The fuse elements change to the complement before the CLK edge with READ low because a comparator that fires on that edge does not decide from its own offset. Its clock kickback pulls the inputs up through their sources' resistances, REF by about 15 mV through the reference and F by 1 mV through an intact fuse or 30 mV through a blown one, so it reads the fuse again with no read current. In an earlier form of the testbench, with the fuse elements held at the code through each window, the fault ``clk_ungated`` read all 16 codes right on the extracted bank at tt and failed only the hold after the train (a run outside the commits). With the complement, a comparator that fires on that edge loads another code whichever way it decides.
+As CLK falls after READ rose while it was high, RH takes READ while CLK is still falling, and ENB dips for a few ns, to 2.98 V at tt, 2.84 V at ss_hot and 2.99 V at ff_cold (83% of the supply). The reset devices stay on through the dip and O1 and O2 stay below 4 mV, so nothing is decided, and the edge check therefore judges a firing by the comparator's outputs (run at 54d4fce). READ changes only while CLK is low in a normal read, and then RH does not change as CLK falls.
+
+The fuse elements change to the complement before the CLK edge with READ low because a comparator that fires on that edge does not decide from its own offset. Its clock kickback pulls the inputs up through their sources' resistances, REF by about 15 mV through the reference and F by 1 mV through an intact fuse or 30 mV through a blown one, so it reads the fuse again with no read current. In an earlier form of the testbench, with the fuse elements held at the code through each window, the fault ``clk_ungated`` read all 16 codes right on the extracted bank at tt and failed only the hold after the train (a run outside the commits). With the complement, a comparator that fires on that edge loads another code in a nominal run. The complement is a means of making a wrong load visible, not a model of the chip, whose fuses never change, and the ENB check shows the firing whatever the fuses.
 
 Bank sign-off
 -------------
 
-``signoff run signoff/fuse.toml`` checks ``fuse_bank`` whole in DRC, LVS, extraction and LEF beside the bit's cells, and lists ``ota`` too, for the trimmed testbench. LVS matches 235 devices and 13 ports of ``fuse_bank``, and the extraction adds 1267 fF of wiring. Figures of the run at commit ff4b7ec, on the capacitance-only extraction:
+``signoff run signoff/fuse.toml`` checks ``fuse_bank`` whole in DRC, LVS, extraction and LEF beside the bit's cells, and lists ``ota`` too, for the trimmed testbench. LVS matches 235 devices and 13 ports of ``fuse_bank``, and the extraction adds 1267 fF of wiring. Figures of the run at commit 54d4fce, on the capacitance-only extraction:
 
-==========================  ==================================  ========  ========  ========
-Row                         Limit                               tt        ss_hot    ff_cold
-==========================  ==================================  ========  ========  ========
-read_codes                  16 codes                            16        16        16
-read_margin (stretch)       at least 100 mV                     245.89    214.64    221.61
-bank_powerup                Q[3:0] at 0000 after the ramp       met       met       met
-bank_hold                   0111 held over the CLK train        met       met       met
-trimmed_shift               at most 0.2 mV                      0.0000    not run   not run
-==========================  ==================================  ========  ========  ========
+==========================  ============================================  ========  ========  ========
+Row                         Limit                                         tt        ss_hot    ff_cold
+==========================  ============================================  ========  ========  ========
+read_codes                  16 codes                                      16        16        16
+read_margin (stretch)       at least 100 mV                               245.89    214.64    221.61
+bank_powerup                Q[3:0] at 0000 after the ramp                 met       met       met
+bank_early                  previous code held until CLK, 16 reads        16        16        16
+bank_loaded                 code loaded while CLK is high, 16 reads       16        16        16
+bank_gated                  no ENB falling with READ low, 16 reads        16        16        16
+bank_hold                   0111 held over the CLK train                  met       met       met
+bank_read_edge              READ edges while CLK is high change nothing   met       met       met
+trimmed_shift               at most 0.2 mV                                0.0000    not run   not run
+==========================  ============================================  ========  ========  ========
 
 Every one of the 16 codes reads back at every corner. The smallest margin of each window is the same for every code to within 0.03 mV, except where every bit stands in the state farther from the reference: code 0 at ss_hot, where the reference lies nearer the blown state (273.32 mV against 214.64 mV), and code 15 at ff_cold, where it lies nearer the intact state (274.95 mV against 221.61 mV). The margin is the read current times the smaller distance of a stated state from the reference, so it is the same for every bit of a code.
 
-The fault ``clk_ungated`` takes the second input of each bit's clock gate from CLK instead of RH, in the schematic and so in the layout, and ``read_codes`` catches it with 0 of 16 codes at every corner: each window reads the complement of its code (run at ff4b7ec).
+The fault ``clk_ungated`` takes the second input of each bit's clock gate from CLK instead of RH, in the schematic and so in the layout, and ``read_codes`` catches it with 0 of 16 codes at every corner, each window reading the complement of its code. The fault ``read_hold_bypassed`` takes that input from READ itself, which was the clock gate before the READ hold, and ``bank_read_edge`` catches it. Both are caught at all three corners, and ``powerup_cap_removed`` still catches the bit without MCAP (run at 54d4fce).
 
 Trimmed OTA
 -----------
 
-``benches/trimmed.sp`` lets the extracted bank drive the extracted OTA's TRIM[3:0] from Q[3:0]. The supply ramps from 0 V over 10 us, and the bank reads the codes 0, 3, 8 and 11 in windows of 20 us, each read as in ``benches/read.sp``. The OTA is a unity-gain follower into 10 pF at mid-supply, so its input less its output is its offset to within a part in its open-loop gain, and the offset is the mean over the last 2 us of each window. A second OTA in the same deck, whose TRIM comes from sources that step to each window's code as the bank decides, is the reference. ``spar trimmed`` takes the largest difference, over codes 3, 8 and 11, between the two OTAs' shifts from code 0, and the row ``trimmed_shift`` holds it under 0.2 mV at tt. It runs at tt only, because it checks the order, sense and polarity of the bank's outputs on TRIM, which no corner changes. The shift at each code and corner is the trim rows' of the OTA, and the read at each corner is ``read_codes``.
+``benches/trimmed.sp`` lets the extracted bank drive the extracted OTA's TRIM[3:0] from Q[3:0]. The supply ramps from 0 V over 10 us, and the bank reads the codes 0, 3, 8, 11, 5 and 14 in windows of 12 us, each read as in ``benches/read.sp``. The OTA is a unity-gain follower into 10 pF at mid-supply, so its input less its output is its offset to within a part in its open-loop gain, and the offset is the mean over the last 2 us of each window. A second OTA in the same deck, whose TRIM comes from sources that step to each window's code as the bank decides, is the reference. ``spar trimmed`` takes the largest difference between the two OTAs' shifts from code 0, and the row ``trimmed_shift`` holds it under 0.2 mV at tt. It runs at tt only, because it checks the order, sense and polarity of the bank's outputs on TRIM, which no corner changes. The shift at each code and corner is the trim rows' of the OTA, and the read at each corner is ``read_codes``.
 
 =====  ====================  ===========================
 Code   Bank-trimmed (mV)     Trimmed from sources (mV)
@@ -250,13 +260,19 @@ Code   Bank-trimmed (mV)     Trimmed from sources (mV)
 3      3.9990                3.9990
 8      0.0596                0.0596
 11     -3.8795               -3.8795
+5      6.6185                6.6185
+14     -7.8096               -7.8096
 =====  ====================  ===========================
 
-Figures of the run at commit ff4b7ec at tt. Codes 3, 8 and 11 all catch the bits in reverse order, codes 3 and 11 a swapped sign bit, and codes 8 and 11 inverted outputs (in ``tests/trimmed_command.rs``, from the trim testbench's figures).
+Figures of the run at commit 54d4fce at tt. Codes 3 and 11 catch a swapped sign bit, 8 and 11 inverted outputs, all of 3, 8 and 11 the bits in reverse order, and 5 and 14 Q0 and Q1 swapped or Q2 lost, which 0, 3, 8 and 11 alone cannot see (``src/sim/trimmed.rs`` and ``tests/trimmed_command.rs``, from the trim testbench's figures). Windows of 12 us gave the same offsets as windows of 20 us within 0.02 uV at codes 0, 3, 8 and 11 (runs at tt outside the commits).
 
 Bank second methods
 -------------------
 
-The read margin at tt, 245.89 mV, is compared with the bit's hand figure: the read current from the unit counts, 100 uA, times the smaller distance of a stated state from the reference, 239.96 mV, less three sigma of the comparator's offset, 5.53 mV, which gives 234.42 mV. The two must lie within 15 mV (``tests/crosscheck.rs``, run at ba099b8). The testbench has no mismatch, so it holds none of the offset, and the mirror's error adds 2%.
+The read margin at tt, 245.89 mV, is compared with the bit's hand figure: the read current from the unit counts, 100 uA, times the smaller distance of a stated state from the reference, 239.96 mV, less three sigma of the comparator's offset, 5.53 mV, which gives 234.42 mV. The two must lie within 15 mV (``bank_margin_against_the_bits_hand_figure``). The testbench has no mismatch, so it holds none of the offset, and the mirror's error adds 2%.
 
-The reference OTA of the trimmed testbench is compared with the trim testbench, which finds the offset with a DC servo at an operating point. At codes 0, 3, 8 and 11 the two agree within 0.6 uV (0.0597, 3.9989, 0.0597 and -3.8801 mV under the servo), and they must agree within 0.02 mV.
+Each bit's V(F) - V(REF) at the operating point with READ high and CLK low, in both states at codes 0101 and 1010 (``tests/cases/second/bank_margin.sp``), is compared with the testbench's margin at every corner and must lie within 2% (``bank_margin_against_the_operating_point_at_each_corner``). The least of the eight is 245.68 mV at tt, 214.44 mV at ss_hot and 221.76 mV at ff_cold, against 245.89 mV, 214.63 mV and 221.61 mV at the decisions, so the read current has settled by the decision at every corner.
+
+The reference OTA of the trimmed testbench is compared with the trim testbench, which finds the offset with a DC servo at an operating point, at every code that the trimmed testbench reads, and the two must agree within 0.02 mV (``trimmed_reference_against_the_trim_bench``). The largest difference is 1.9 uV, at code 14 (-7.8096 mV as a follower, -7.8114 mV under the servo), against the trim testbench of a sign-off of the OTA at ba099b8, whose OTA is the one drawn at 54d4fce.
+
+All three comparisons are in ``tests/crosscheck.rs`` and ran on the table and the extraction of the sign-off at 54d4fce.

@@ -134,3 +134,19 @@ The plan gives the bit's parts, its timing and its ports. Where it leaves a choi
 - The latch is a pair of NAND gates loaded from the comparator's outputs through an inverter each, so a decision loads it and the reset state holds it. The bit has no reset port. Q is low from power-up because the latch's QB half is the stronger (pull-ups of 4 um / 0.5 um against 1 um / 1 um) and a PMOS gate capacitor MCAP couples QB to VDD. Without MCAP, 12 of 40 mismatch samples at ff_cold powered up with Q high over ramps of 1 ms and 100 ms on the extracted bit (commit 71d1e25).
 - The bit's own rows (``bit_powerup``, ``bit_read_blown``, ``bit_read_intact``, ``bit_read_edge``, ``bit_hold``, the stretch row ``bit_margin`` and ``bit_powerup_mismatch``) stand in ``signoff/fuse.toml`` beside the locked rows of the bank, with the testbenches ``read_bit`` and ``powerup``. ``bit_powerup_mismatch`` runs a 1 ms and a 100 ms ramp in each of 40 fixed-seed mismatch samples at each corner, and the fault ``powerup_cap_removed`` must fail it. Both testbenches draw the 10 uA from IBIAS in proportion to the supply, as the bank's mirror would.
 - An rppd array may end on its rail. The reference runs from REF to VSS, the rail of its ring and dummies, so the head on VSS runs through the head of the dummy beside it to the ring. The intent check leaves out as a dummy any chain whose heads are all on the rail, where it used to refuse a manifest whose array named its rail among its ends. A unit shorted to the rail at both heads is then counted as a dummy, and the wiring check reports the array one unit short.
+
+The fuse bank
+-------------
+
+The plan gives the bank's ports, its read testbench and its trimmed testbench. Where it leaves a choice open, ``fuse_bank`` makes it as follows.
+
+- The bank is four ``fuse_bit`` cells copied flat, side by side with 4 um between them, and its schematic instantiates ``fuse_bit`` four times (X0 to X3), so that a net inside bit k is named ``xk_NET`` once flattened (``x0_ref``, ``x0_enb``). Inner nets carry text on the text datatype only.
+- F[3:0] and Q[3:0] are the ports F0 to F3 and Q0 to Q3, as the OTA names TRIM0 to TRIM3, and Qk drives TRIMk. The subcircuit's port order is VDD VSS IBIAS F0 F1 F2 F3 READ CLK Q0 Q1 Q2 Q3. F0 to F3 leave at the bottom edge on Metal3, Q0 to Q3 at the top edge on Metal3, and IBIAS (Metal4), READ, CLK, VDD and VSS (Metal2) at the left edge. Where the bank stands beside the OTA is left to the level that places both.
+- IBIAS takes 10 uA into the pin, as the OTA's IBIAS does, so whoever feeds both needs two sources. A bit draws its 10 uA out of its own IBIAS pin into its PMOS diode MPD, so the bank mirrors its reference with an hv NMOS mirror: the diode MBD and four equal sinks MB0 to MB3, each of two units of 5 um / 4 um, one sink for each bit on its own net PG0 to PG3. Each bit is then biased exactly as it is alone. The five members are one ratioed group (ABCDEEDCBA with end dummies) in a p+ ring left of bit 0. By the unit counts the bank's VDD draws 40 uA while READ is low (the four diodes MPD) and 840 uA while it is high, besides the 10 uA into IBIAS.
+- The sinks' drains sit near VDD less a PMOS gate-source voltage, about 2 V above VSS at tt, against the diode's 0.9 V, so each sink draws slightly more than IBIAS. With units of 5 um / 2 um the margin at tt was 5.2% above the bit's, and at 4 um it is 2.0% above at tt, 1.3% at ss_hot and 2.8% at ff_cold. The error scales the read current of a bit's fuse branch and reference branch alike, so it moves the margin and never the decision threshold.
+- The read testbench reads the codes 8, 9, ..., 15, 0, 1, ..., 7 in windows of 4 us after a 10 us ramp from 0 V, so that every bit is read both ways after the other state and 1010 and 0101 are both read. It compares Q with the previous code before CLK rises, with the code while CLK is high and again after a CLK pulse with READ low, and it judges a Q level only within 10% of a rail. It checks that every ENB stays high from after the read through READ falling and the CLK pulse with READ low. After the last code come four CLK pulses with READ low, then READ rising and falling while CLK is high. The project's rows bank_powerup, bank_early, bank_loaded, bank_gated, bank_hold and bank_read_edge take these figures beside the locked read_codes and read_margin.
+- With CLK ungated, a CLK edge with READ low does not leave the comparator deciding from its own offset, as the plan expects. On the extracted bank the comparator's clock kickback pulls its inputs up through their sources' resistances, REF by about 15 mV through 2.6 kOhm and F by 1 mV through an intact fuse or 30 mV through a blown one, which fits one kickback current of about 6 uA. The difference has the sign of the read, so an ungated comparator reads the fuse again even with no read current, unless its offset exceeds about 14 mV. The testbench therefore sets the fuse elements to the complement of the code just read from 2.6 us into each window, after READ has fallen, until the next window, and to 1000 through the train. This is a means of making a wrong load visible, not a model of the chip, whose fuses never change. A comparator that fires on the edge with READ low then loads another code in a nominal run, and the ENB check shows the firing itself whatever the fuses.
+- The trimmed testbench drives the OTA's TRIM[3:0] from the bank's Q[3:0] and reads the codes 0, 3, 8, 11, 5 and 14 in windows of 12 us. The OTA is a unity-gain follower into 10 pF at mid-supply, whose input less output is its offset within a part in its open-loop gain, and the offset is the mean over the last 2 us of each window. A second OTA in the same deck, its TRIM driven from sources that step to each window's code as the bank decides, is the reference. ``spar trimmed`` gives the largest difference between the two OTAs' shifts from code 0, and the project's row trimmed_shift holds it under 0.2 mV at tt only, because the row checks the order, sense and polarity of the bank's outputs on TRIM. Codes 3 and 11 catch a swapped sign bit, 8 and 11 inverted outputs, all of 3, 8 and 11 a reversed bit order, and 5 and 14 a swap of Q0 and Q1 and a lost Q2, which 0, 3, 8 and 11 alone cannot see. The reference OTA is compared with the trim testbench's servo at each code within 0.02 mV.
+- The faults ``clk_ungated`` (the clock gate's second input from CLK instead of RH) must fail read_codes, and ``read_hold_bypassed`` (from READ instead of RH) must fail bank_read_edge. Both change the netlist and so the layout, and lvs passes.
+- The read margin is compared with the fuse bit's hand figure at tt within 15 mV, and with each bit's V(F) - V(REF) at the operating point with READ high and CLK low, in both states, at every corner within 2%. The second comparison sees the mirror's error and a read current that has not settled by the decision, which the first cannot.
+- The plan's figure of 6.0 mV to 8.4 mV for magnitudes 5 to 7 at ss_hot corresponds to 1.2 mV a step. At the 1.37 mV a step that the plan gives for ss_hot it is 6.9 mV to 9.6 mV.

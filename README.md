@@ -29,7 +29,7 @@ Both install what they need that is missing (`poppler-utils` from Debian, for th
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS with Magic and Netgen, extraction, the LEF check, the benches over corners and mismatch, the rebuilt views and the faults (`missing_dummy`, `narrow_dummy`, `pair_gate_moved`, `ring_gap` and `pair_ring_unjoined` through `make check`, `trim_sign_swapped` through the trim bench, `powerup_cap_removed` through the fuse bit's power-up bench, and `clk_ungated` through the fuse bank's read bench) |
+| `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS with Magic and Netgen, extraction, the LEF check, the benches over corners and mismatch, the rebuilt views and the faults (`missing_dummy`, `narrow_dummy`, `pair_gate_moved`, `ring_gap` and `pair_ring_unjoined` through `make check`, `trim_sign_swapped` through the trim bench, `powerup_cap_removed` through the fuse bit's power-up bench, and `clk_ungated` and `read_hold_bypassed` through the fuse bank's read bench) |
 | cargo and rustc | the library and the `spar` command |
 | ngspice | the characterisation, the sizing's operating-point check, the second methods and the studies, and called by `signoff` |
 | Magic, Netgen, KLayout | called by `signoff`; KLayout's Python module (`$PYTHON_EXE`, with numpy) also runs `scripts/rules.py` and draws the layout picture (`scripts/render_layout.py`) |
@@ -81,9 +81,9 @@ The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a
 | `src/cells/` | a file for each cell of the OTA (`ota_pair`, `ota_fold`, `ota_tail`, `ota_mirror`, `ota_bias`, `ota_trim_dac`), `ota` (the whole OTA from its cells), `fuse_read`, `fuse_comparator` and `fuse_bit` (one bit of the fuse read path), `fuse_bank` (the four-bit bank), and the drawn sizes and the writing of views in `cells/mod.rs` |
 | `src/bin/spar.rs` | the `spar` command |
 | `views/` | committed SPICE, LEF and intent views and `kprime.toml`, held equal to `build/` by `[[rebuilt]]` |
-| `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply`, and `openloop` (open-loop gain under a DC servo and the tail source's headroom over its saturation voltage, at input common modes of 1.2 V and VDD - 0.6 V), `psrr` and `cmrr` (the gain from VDD, from VSS and from the input common mode to OUT against the open-loop gain, under the same servo) `swing` (the open-loop gain with OUT held at each point from 0.2 V to VDD - 0.2 V) `trim` (the offset at each of the 16 trim codes), and for the fuse bit `read_bit` (power-up, a read of each stated fuse compared after READ falls and CLK pulses again, CLK pulses with READ low, and READ rising while CLK is high) and `powerup` (supply ramps of 1 ms and 100 ms over mismatch samples), and for the bank `read` (power-up, the 16 codes, each compared after READ falls and CLK pulses again with the fuse elements at the complement, and a CLK train with READ low; its fuse sources typed out by `read_fuses.py`) and `trimmed` (the bank's Q on the OTA's TRIM against an OTA trimmed from sources, at codes 0, 3, 8 and 11) |
+| `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply`, and `openloop` (open-loop gain under a DC servo and the tail source's headroom over its saturation voltage, at input common modes of 1.2 V and VDD - 0.6 V), `psrr` and `cmrr` (the gain from VDD, from VSS and from the input common mode to OUT against the open-loop gain, under the same servo) `swing` (the open-loop gain with OUT held at each point from 0.2 V to VDD - 0.2 V) `trim` (the offset at each of the 16 trim codes), and for the fuse bit `read_bit` (power-up, a read of each stated fuse compared after READ falls and CLK pulses again, CLK pulses with READ low, and READ rising while CLK is high) and `powerup` (supply ramps of 1 ms and 100 ms over mismatch samples), and for the bank `read` (power-up, the 16 codes, each compared before CLK, while CLK is high and after READ falls and CLK pulses again with the fuse elements at the complement, ENB watched with READ low, a CLK train with READ low, and READ rising and falling while CLK is high) and `trimmed` (the bank's Q on the OTA's TRIM against an OTA trimmed from sources, at codes 0, 3, 8, 11, 5 and 14), whose piecewise-linear sources `fuse_sources.py` types out |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | Rust tests (among them the second methods for R1, R2, the tail ratios and the read current and RREF of `fuse_read` in `second_cells.rs`, the fuse bit's hand margins and comparator offset in `fuse_sizing.rs`, `swing_command.rs` for `spar swing`, `trim_command.rs` for `spar trim`, `trimmed_command.rs` for `spar trimmed`, and `read_bench.rs` for the read bench's fuse sources), the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, the generator of the rule cases in `tests/cases/rules/`, and the fault patches in `tests/faults/` |
+| `tests/` | Rust tests (among them the second methods for R1, R2, the tail ratios and the read current and RREF of `fuse_read` in `second_cells.rs`, the fuse bit's hand margins and comparator offset in `fuse_sizing.rs`, `swing_command.rs` for `spar swing`, `trim_command.rs` for `spar trim`, `trimmed_command.rs` for `spar trimmed`, and `read_bench.rs` for the bank benches' sources), the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, the generator of the rule cases in `tests/cases/rules/`, and the fault patches in `tests/faults/` |
 | `scripts/` | `rules.py`, the project's own measure of LU.b and the wide-line spacing rules on a GDS (`doc/ota.rst`), and `render_layout.py`, a PNG of a cell's GDS with the main layers in distinct colours |
 | `studies/` | short simulations run outside CI |
 | `doc/` | the OTA, the fuse bit and the bank, the intent check, the design review table and the changes to the plan |
