@@ -119,3 +119,26 @@ fn every_bit_is_read_both_ways() {
         assert!(values.windows(2).any(|w| w == [1, 0]), "bit {bit} never falls");
     }
 }
+
+#[test]
+fn the_trimmed_deck_prints_every_code_it_reads() {
+    // the codes of the offset lines, the fuse windows and the loop's count must agree, because
+    // spar trimmed asks only for 0, 3, 8 and 11 and would not miss a dropped 5 or 14
+    let printed: Vec<u32> = TRIMMED
+        .lines()
+        .find_map(|l| l.strip_prefix("compose codes values "))
+        .expect("a compose line of the codes")
+        .split_whitespace()
+        .map(|w| w.parse().unwrap())
+        .collect();
+    assert_eq!(printed, [0, 3, 8, 11, 5, 14]);
+    assert!(TRIMMED.contains(&format!("while window lt {}\n", printed.len())));
+    let python = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".into());
+    let out = Command::new(python)
+        .args(["-c", "import sys; sys.path.insert(0, 'benches'); import fuse_sources; print(*fuse_sources.TRIMMED_CODES)"])
+        .output()
+        .expect("python starts");
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    let windows: Vec<u32> = String::from_utf8(out.stdout).unwrap().split_whitespace().map(|w| w.parse().unwrap()).collect();
+    assert_eq!(windows, printed);
+}

@@ -1,15 +1,12 @@
-use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+use std::path::PathBuf;
+
+mod common;
+use common::spar;
 
 fn folder() -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("swing_command");
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
+    common::folder("swing_command")
 }
 
-fn spar(args: &[&str]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_spar")).args(args).output().expect("spar starts")
-}
 
 fn log(name: &str, gains: &[f64]) -> String {
     let mut text = format!("swing points {}\n", gains.len());

@@ -1,6 +1,8 @@
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+use std::path::PathBuf;
+
+mod common;
+use common::spar;
 
 /// Offsets of a right DAC in mV, codes 0 to 15.
 const GOOD: [f64; 16] = [0.05, 1.35, 2.7, 4.0, 5.25, 6.55, 7.85, 9.15, 0.06, -1.24, -2.64, -3.94, -5.14, -6.44, -7.74, -9.04];
@@ -8,25 +10,12 @@ const GOOD: [f64; 16] = [0.05, 1.35, 2.7, 4.0, 5.25, 6.55, 7.85, 9.15, 0.06, -1.
 const UNDER: [f64; 16] = [0.05, 0.9, 1.75, 2.6, 3.45, 4.3, 5.15, 6.04, 0.05, -0.8, -1.65, -2.5, -3.35, -4.2, -5.05, -5.96];
 
 fn folder() -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("trim_command");
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
+    common::folder("trim_command")
 }
 
 /// A log as the trim bench writes it, with its code lines given whole.
 fn write(name: &str, lines: &[String]) -> String {
-    let mut text = String::from("Circuit: ota input offset at each of the 16 trim codes, dc servo to an output at vdd/2\n\n");
-    for line in lines {
-        text.push_str(line);
-        text.push('\n');
-    }
-    // tests that share a log write it in parallel, so each writes a copy of its own and renames
-    // it into place, which a reader sees whole
-    let path = folder().join(name);
-    let own = folder().join(format!("{name}.{:?}", std::thread::current().id()));
-    std::fs::write(&own, text).unwrap();
-    std::fs::rename(&own, &path).unwrap();
-    path.to_str().unwrap().to_string()
+    common::write_log(&folder(), name, "Circuit: ota input offset at each of the 16 trim codes, dc servo to an output at vdd/2", lines)
 }
 
 fn code_lines(vos: &[f64; 16]) -> Vec<String> {
@@ -55,9 +44,6 @@ fn case(name: &str) -> String {
     }
 }
 
-fn spar(args: &[&str]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_spar")).args(args).output().expect("spar starts")
-}
 
 /// Every value printed under each figure name, in order.
 fn figures(log: &str) -> BTreeMap<String, Vec<f64>> {

@@ -1,29 +1,18 @@
-use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+use std::path::PathBuf;
+
+mod common;
+use common::spar;
 
 /// Offsets of a right DAC in mV, codes 0 to 15, from the trim bench at tt.
 const GOOD: [f64; 16] = [0.05, 1.35, 2.7, 4.0, 5.25, 6.55, 7.85, 9.15, 0.06, -1.24, -2.64, -3.94, -5.14, -6.44, -7.74, -9.04];
 const CODES: [usize; 4] = [0, 3, 8, 11];
 
 fn folder() -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("trimmed_command");
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
+    common::folder("trimmed_command")
 }
 
 fn write(name: &str, lines: &[String]) -> String {
-    let mut text = String::from("Circuit: ota trimmed by the fuse bank beside an ota trimmed by sources, both followers\n\n");
-    for line in lines {
-        text.push_str(line);
-        text.push('\n');
-    }
-    // tests that share a log write it in parallel, so each writes a copy of its own and renames
-    // it into place, which a reader sees whole
-    let path = folder().join(name);
-    let own = folder().join(format!("{name}.{:?}", std::thread::current().id()));
-    std::fs::write(&own, text).unwrap();
-    std::fs::rename(&own, &path).unwrap();
-    path.to_str().unwrap().to_string()
+    common::write_log(&folder(), name, "Circuit: ota trimmed by the fuse bank beside an ota trimmed by sources, both followers", lines)
 }
 
 fn line(code: usize, bank: f64, reference: f64) -> String {
@@ -69,9 +58,6 @@ fn case(name: &str) -> String {
     }
 }
 
-fn spar(args: &[&str]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_spar")).args(args).output().expect("spar starts")
-}
 
 /// The one figure printed, after checking that no other line reads as one.
 fn figure(log: &str) -> f64 {

@@ -10,9 +10,9 @@
 //! its left down from its own bus, Q on a Metal3 column in the space to its right up to the top
 //! edge, and Metal1 straps from its rings to the trunks.
 
-use crate::cells::ota::{check_spacing, via_array, Placed};
+use crate::cells::ota::{check_spacing, merged_manifest, via_array, Placed};
 use crate::cells::{self, OtaSizes};
-use crate::design::fuse::{BANK_BITS, BANK_PORTS, BIAS_UNITS};
+use crate::design::fuse::{BANK_BITS, BANK_PORTS, BIAS_UNITS, PORTS as BIT_PORTS};
 use crate::layout::geom::{grid_floor, Point, Rect};
 use crate::layout::matched::{dummy_lines, member_lines, ring_rows, Ratio, Ratioed};
 use crate::layout::mos::HvNmos;
@@ -24,7 +24,7 @@ use crate::views::intent::{Manifest, MemberNet, Ring};
 use crate::views::CellView;
 use crate::Error;
 
-use super::shared::{at, describe_plain, member_fingers, middle, need, IslandMembers};
+use super::shared::{at, centre, describe_plain, member_fingers, middle, need, IslandMembers};
 
 /// Space between neighbouring bits, and between the mirror and the first bit, outline to outline.
 pub const GAP: i64 = 4_000;
@@ -111,10 +111,31 @@ fn nets_of(layout: &Layout) -> Vec<String> {
     nets
 }
 
+/// The bank's net on each port of bit `k`, in the order of the bit's subcircuit.
+fn bit_nets(k: usize) -> Vec<(&'static str, String)> {
+    BIT_PORTS
+        .iter()
+        .map(|&port| {
+            let net = match port {
+                "IBIAS" => format!("PG{k}"),
+                "F" | "Q" => format!("{port}{k}"),
+                _ => port.to_string(),
+            };
+            (port, net)
+        })
+        .collect()
+}
+
+/// The schematic's instance of bit `k`.
+fn bit_instance(k: usize) -> String {
+    let nets: Vec<String> = bit_nets(k).into_iter().map(|(_, net)| net).collect();
+    format!("X{k} {} fuse_bit", nets.join(" "))
+}
+
 /// Bit `k` placed: its ports on the bank's nets, every inner net named as the schematic's
 /// instance X`k` names it once flattened, and its groups, arrays and rings named for the bit.
 fn placed_bit(bit: &CellView, k: usize) -> Placed {
-    let ports = [("VDD", "VDD".to_string()), ("VSS", "VSS".to_string()), ("IBIAS", format!("PG{k}")), ("READ", "READ".to_string()), ("CLK", "CLK".to_string()), ("F", format!("F{k}")), ("Q", format!("Q{k}"))];
+    let ports = bit_nets(k);
     let owned: Vec<(String, String)> = nets_of(&bit.layout)
         .into_iter()
         .map(|net| {
@@ -184,11 +205,6 @@ fn strap_to_trunk(layout: &mut Layout, net: &str, side: Rect, trunk: Rect) -> Re
     Ok(())
 }
 
-/// Centre of a port rectangle, on the grid.
-fn centre(r: &Rect) -> Point {
-    Point::new(grid_floor((r.x0 + r.x1) / 2), grid_floor((r.y0 + r.y1) / 2))
-}
-
 pub fn fuse_bank(sizes: &OtaSizes) -> Result<CellView, Error> {
     let bit = cells::fuse_bit(sizes)?;
     let mirror_view = bias_mirror(sizes)?;
@@ -197,8 +213,8 @@ pub fn fuse_bank(sizes: &OtaSizes) -> Result<CellView, Error> {
     // the channel below the band: CLK bus, READ bus, VSS trunk, from the bottom edge up
     let clk_y = PITCH;
     let read_y = clk_y + PITCH;
-    let vss = Rect::new(0, read_y + PITCH, 0, read_y + PITCH + TRUNK);
-    let band = grid_floor(vss.y1 + PITCH);
+    let vss_y0 = read_y + PITCH;
+    let band = grid_floor(vss_y0 + TRUNK + PITCH);
 
     // the band: the mirror, then the bits, a space before each
     mirror.shift(-mirror.bbox().x0, band - mirror.bbox().y0);
@@ -215,9 +231,9 @@ pub fn fuse_bank(sizes: &OtaSizes) -> Result<CellView, Error> {
 
     // the channel above the band: the PG buses, bit 0's lowest, the VDD trunk, and the top edge
     let pg_y = |k: usize| top_of_band + PITCH * (k as i64 + 1);
-    let vdd = Rect::new(0, pg_y(BANK_BITS) , right, pg_y(BANK_BITS) + TRUNK);
+    let vdd = Rect::new(0, pg_y(BANK_BITS), right, pg_y(BANK_BITS) + TRUNK);
     let top = vdd.y1 + PITCH;
-    let vss = Rect::new(0, vss.y0, right, vss.y1);
+    let vss = Rect::new(0, vss_y0, right, vss_y0 + TRUNK);
 
     let mut layout = Layout::new("fuse_bank");
     for p in bits.iter().chain([&mirror]) {
@@ -314,16 +330,9 @@ pub fn fuse_bank(sizes: &OtaSizes) -> Result<CellView, Error> {
 
     // the schematic: the mirror's devices and one instance of fuse_bit for each bit
     let mut devices = mirror_view.devices.clone();
-    for k in 0..BANK_BITS {
-        devices.push(format!("X{k} VDD VSS PG{k} F{k} READ CLK Q{k} fuse_bit"));
-    }
-    let mut manifest = Manifest { cell: "fuse_bank".into(), kit: crate::layout::tech::KIT.into(), groups: Vec::new(), arrays: Vec::new(), rings: Vec::new() };
-    for p in [&mirror].into_iter().chain(bits.iter()) {
-        manifest.groups.extend(p.manifest.groups.iter().cloned());
-        manifest.arrays.extend(p.manifest.arrays.iter().cloned());
-        manifest.rings.extend(p.manifest.rings.iter().cloned());
-    }
-    manifest.validate()?;
+    devices.extend((0..BANK_BITS).map(bit_instance));
+    let placed: Vec<&Placed> = [&mirror].into_iter().chain(bits.iter()).collect();
+    let manifest = merged_manifest("fuse_bank", &placed)?;
     let description = format!("four fuse_bit instances and the {}", mirror_view.description);
     let mut view = CellView::assemble(layout, devices, &BANK_PORTS, manifest, &description)?;
     view.subcircuits.push(bit.spice());

@@ -2,14 +2,14 @@
 //! left and `fuse_comparator` on the right, bottoms level, with F, READ, REF and CLK on Metal3
 //! columns in the space between them.
 
-use crate::cells::ota::{check_spacing, Placed};
+use crate::cells::ota::{check_spacing, merged_manifest, Placed};
+use crate::cells::shared::centre;
 use crate::cells::{self, OtaSizes};
 use crate::design::fuse::PORTS;
 use crate::layout::geom::{grid_floor, Point, Rect};
 use crate::layout::route;
 use crate::layout::tech::{Layer, METAL1, METAL3, METAL4};
 use crate::layout::{Direction, Layout};
-use crate::views::intent::Manifest;
 use crate::views::CellView;
 use crate::Error;
 
@@ -22,11 +22,6 @@ const FIRST_COLUMN: i64 = 800;
 const PORT_LENGTH: i64 = 1_000;
 /// Most of a ring's side that a supply strap across the space covers.
 const STRAP: i64 = 2_000;
-
-/// Centre of a horizontal Metal4 port stub, on the grid.
-fn centre(r: &Rect) -> Point {
-    Point::new(grid_floor((r.x0 + r.x1) / 2), grid_floor((r.y0 + r.y1) / 2))
-}
 
 /// The tallest Metal1 side of a ring on `net`, the rightmost or the leftmost.
 fn ring_side(placed: &Placed, net: &str, rightmost: bool) -> Result<Rect, Error> {
@@ -111,14 +106,7 @@ pub fn fuse_bit(sizes: &OtaSizes) -> Result<CellView, Error> {
         layout.add_port(net, direction, layer, rect)?;
     }
 
-    let mut manifest = Manifest { cell: "fuse_bit".into(), kit: crate::layout::tech::KIT.into(), groups: Vec::new(), arrays: Vec::new(), rings: Vec::new() };
-    let mut devices = Vec::new();
-    for p in [&read, &comparator] {
-        manifest.groups.extend(p.manifest.groups.iter().cloned());
-        manifest.arrays.extend(p.manifest.arrays.iter().cloned());
-        manifest.rings.extend(p.manifest.rings.iter().cloned());
-        devices.extend(p.devices.iter().cloned());
-    }
-    manifest.validate()?;
+    let manifest = merged_manifest("fuse_bit", &[&read, &comparator])?;
+    let devices = [&read, &comparator].iter().flat_map(|p| p.devices.iter().cloned()).collect();
     CellView::assemble(layout, devices, &PORTS, manifest, "one bit of the trim-fuse read path, drawn from fuse_read and fuse_comparator")
 }

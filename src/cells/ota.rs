@@ -101,6 +101,18 @@ pub(super) struct Placed {
     pub(super) devices: Vec<String>,
 }
 
+/// The manifest of a cell drawn from `placed`: their groups, arrays and rings, validated.
+pub(super) fn merged_manifest(cell: &str, placed: &[&Placed]) -> Result<Manifest, Error> {
+    let mut manifest = Manifest { cell: cell.into(), kit: crate::layout::tech::KIT.into(), groups: Vec::new(), arrays: Vec::new(), rings: Vec::new() };
+    for p in placed {
+        manifest.groups.extend(p.manifest.groups.iter().cloned());
+        manifest.arrays.extend(p.manifest.arrays.iter().cloned());
+        manifest.rings.extend(p.manifest.rings.iter().cloned());
+    }
+    manifest.validate()?;
+    Ok(manifest)
+}
+
 /// A cell's name less the block's prefix, which names its groups, rings and dummies in the block.
 fn short_name(cell: &str) -> &str {
     cell.trim_start_matches("ota_").trim_start_matches("fuse_")
@@ -531,15 +543,9 @@ pub fn ota(sizes: &OtaSizes) -> Result<CellView, Error> {
     }
     check_spacing(&layout)?;
 
-    let mut manifest = Manifest { cell: "ota".into(), kit: crate::layout::tech::KIT.into(), groups: Vec::new(), arrays: Vec::new(), rings: Vec::new() };
-    let mut devices = Vec::new();
-    for p in [&pair, &fold, &tail, &mirror, &bias, &dac] {
-        manifest.groups.extend(p.manifest.groups.iter().cloned());
-        manifest.arrays.extend(p.manifest.arrays.iter().cloned());
-        manifest.rings.extend(p.manifest.rings.iter().cloned());
-        devices.extend(p.devices.iter().cloned());
-    }
-    manifest.validate()?;
+    let cells = [&pair, &fold, &tail, &mirror, &bias, &dac];
+    let manifest = merged_manifest("ota", &cells)?;
+    let devices = cells.iter().flat_map(|p| p.devices.iter().cloned()).collect();
     CellView::assemble(layout, devices, &crate::design::ota::PORTS, manifest, "folded-cascode OTA, drawn from ota_pair, ota_fold, ota_tail, ota_mirror, ota_bias and ota_trim_dac")
 }
 

@@ -121,6 +121,11 @@ pub(super) fn unit_centres(row: &row::Row, units: &[(usize, u32)]) -> Vec<i64> {
     centres
 }
 
+/// Centre of a rectangle, on the grid.
+pub(super) fn centre(r: &Rect) -> Point {
+    Point::new(grid_floor((r.x0 + r.x1) / 2), grid_floor((r.y0 + r.y1) / 2))
+}
+
 pub(super) fn middle(r: &Rect) -> i64 {
     grid_floor((r.x0 + r.x1) / 2)
 }

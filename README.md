@@ -83,7 +83,7 @@ The sizes come from the sizing procedure. `spar build --size KEY=UM` overrides a
 | `views/` | committed SPICE, LEF and intent views and `kprime.toml`, held equal to `build/` by `[[rebuilt]]` |
 | `benches/` | the ngspice benches that `signoff` runs: `loop`, `step`, `offset`, `supply`, and `openloop` (open-loop gain under a DC servo and the tail source's headroom over its saturation voltage, at input common modes of 1.2 V and VDD - 0.6 V), `psrr` and `cmrr` (the gain from VDD, from VSS and from the input common mode to OUT against the open-loop gain, under the same servo) `swing` (the open-loop gain with OUT held at each point from 0.2 V to VDD - 0.2 V) `trim` (the offset at each of the 16 trim codes), and for the fuse bit `read_bit` (power-up, a read of each stated fuse compared after READ falls and CLK pulses again, CLK pulses with READ low, and READ rising while CLK is high) and `powerup` (supply ramps of 1 ms and 100 ms over mismatch samples), and for the bank `read` (power-up, the 16 codes, each compared before CLK, while CLK is high and after READ falls and CLK pulses again with the fuse elements at the complement, ENB watched with READ low, a CLK train with READ low, and READ rising and falling while CLK is high) and `trimmed` (the bank's Q on the OTA's TRIM against an OTA trimmed from sources, at codes 0, 3, 8, 11, 5 and 14), whose piecewise-linear sources `fuse_sources.py` types out |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | Rust tests (among them the second methods for R1, R2, the tail ratios and the read current and RREF of `fuse_read` in `second_cells.rs`, the fuse bit's hand margins and comparator offset in `fuse_sizing.rs`, `swing_command.rs` for `spar swing`, `trim_command.rs` for `spar trim`, `trimmed_command.rs` for `spar trimmed`, and `read_bench.rs` for the bank benches' sources), the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, the generator of the rule cases in `tests/cases/rules/`, and the fault patches in `tests/faults/` |
+| `tests/` | Rust tests (among them the second methods for R1, R2, the tail ratios and the read current and RREF of `fuse_read` in `second_cells.rs`, the fuse bit's hand margins and comparator offset in `fuse_sizing.rs`, `swing_command.rs` for `spar swing`, `trim_command.rs` for `spar trim`, `trimmed_command.rs` for `spar trimmed`, and `read_bench.rs` for the bank benches' sources, with helpers of the command tests in `tests/common`), the second-method decks in `tests/cases/second/`, the intent-check cases and their generator in `tests/cases/intent/`, the generator of the rule cases in `tests/cases/rules/`, and the fault patches in `tests/faults/` |
 | `scripts/` | `rules.py`, the project's own measure of LU.b and the wide-line spacing rules on a GDS (`doc/ota.rst`), and `render_layout.py`, a PNG of a cell's GDS with the main layers in distinct colours |
 | `studies/` | short simulations run outside CI |
 | `doc/` | the OTA, the fuse bit and the bank, the intent check, the design review table and the changes to the plan |
